@@ -1,0 +1,234 @@
+"""Phase detector bench: decision offset over the mismatch seeds, and decision time."""
+
+import numpy as np
+
+import measure
+import spicerun
+
+# stimulus timing
+HIGH = 110e-12
+LOW = 60e-12
+DECIDE_HIGH = 600e-12
+HIGH_LEAST = 60e-12
+HIGH_MARGIN = 1.6
+FIRST_EDGE = 100e-12
+CLOCK_RAMP = 18.75e-12
+TAP_RAMP = 30e-12
+MAX_STEP = "1p"
+
+# search
+FAR = 20e-12
+NOMINAL_SPAN = 4e-12
+SEED_SPAN = 1.0e-12
+COARSE_POINTS = 5
+FINE_POINTS = 7
+HYSTERESIS = 50e-15
+RESOLUTION = 10e-15
+MAX_TRANSIENTS = 8
+DECIDE_SKEW = 0.5e-12
+
+# ck is REFB as refbuf makes it: a 15 ps ramp through copies of refbuf's last two inverters,
+# loaded by the mux's reference input. d is FB from the real tap, loaded by the mux's feedback
+# input. The copies carry no mismatch, so only the detector and the tap move with the seed.
+CIRCUIT = """
+Vsupply vdd 0 {{vdd}}
+Vground vss 0 0
+
+Vclock clock_source 0 PWL({clock})
+Nclockp1 clock_mid clock_source vdd vdd pmos_rvt l=20n nfin=5
+Nclockn1 clock_mid clock_source vss vss nmos_rvt l=20n nfin=5
+Nclockp2 ck clock_mid vdd vdd pmos_rvt l=20n nfin=8
+Nclockn2 ck clock_mid vss vss nmos_rvt l=20n nfin=8
+Cclockmid clock_mid vss {{0.15f*kc}}
+Cclock ck vss {{0.15f*kc}}
+Nrefloadp ref_load ck vdd vdd pmos_rvt l=20n nfin=4
+Nrefloadn ref_load ck vss vss nmos_rvt l=20n nfin=4
+Crefload ref_load vss {{0.15f*kc}}
+
+Vtap tap_in 0 PWL({tap})
+Xtap tap_in d vdd vss fbtap
+Nfbloadp fb_load d vdd vdd pmos_rvt l=20n nfin=4
+Nfbloadn fb_load d vss vss nmos_rvt l=20n nfin=4
+Cfbload fb_load vss {{0.15f*kc}}
+
+Xpd ck d early vdd vss bbpd
+
+Nflopp flop_in early vdd vdd pmos_rvt l=20n nfin=1
+Nflopn flop_in early vss vss nmos_rvt l=20n nfin=1
+Cflop flop_in vss {{0.15f*kc}}
+Cwire early vss {{0.15f*kc}}
+"""
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
+
+
+def stimulus(vdd, delays, high):
+    """Clock and tap-input ramps for one cycle a delay; the tap inverts, so its input falls."""
+    clock = [(0.0, 0.0)]
+    tap = [(0.0, vdd)]
+    edge = FIRST_EDGE
+    for delay in delays:
+        clock += [(edge, 0.0), (edge + CLOCK_RAMP, vdd), (edge + high, vdd), (edge + high + CLOCK_RAMP, 0.0)]
+        tap += [(edge + delay, vdd), (edge + delay + TAP_RAMP, 0.0), (edge + high, 0.0), (edge + high + TAP_RAMP, vdd)]
+        edge += high + LOW
+    return pwl(clock), pwl(tap), edge
+
+
+class Cycles:
+    """One transient of the detector, one decision per clock cycle."""
+
+    def __init__(self, corner, seed, delays, name, high=HIGH):
+        self.delays = np.asarray(delays, dtype=float)
+        self.high = high
+        vdd = corner.vdd
+        clock, tap, stop = stimulus(vdd, self.delays, high)
+        text = spicerun.deck(corner, CIRCUIT.format(clock=clock, tap=tap),
+                             spicerun.tran(MAX_STEP, f"{stop:.9e}", ["v(ck)", "v(d)", "v(early)"]),
+                             seed=seed, title=f"bbpd {name}")
+        folder, _ = spicerun.run(corner, name, text, stop)
+        wave = measure.read_wrdata(folder / "wave.txt")
+        time, ck, d, early = wave["time"], wave["v(ck)"], wave["v(d)"], wave["v(early)"]
+        self.time, self.early = time, early
+
+        count = len(self.delays)
+        ck_rise = measure.crossings(time, ck, vdd / 2, "rise")
+        d_rise = measure.crossings(time, d, vdd / 2, "rise")
+        if ck_rise.size != count or d_rise.size != count:
+            raise spicerun.BenchError(f"{name}: {ck_rise.size} ck and {d_rise.size} d edges for {count} cycles")
+        self.ck_rise = ck_rise
+        self.skew = d_rise - ck_rise
+        self.ck_edge = measure.edge_10_90(time, ck, 0.0, vdd, "rise")
+        self.d_edge = measure.edge_10_90(time, d, 0.0, vdd, "rise")
+
+        # the decision is read just before the next clock edge, so it must have held all period
+        ends = FIRST_EDGE + (np.arange(count) + 1) * (high + LOW) - 5e-12
+        level = np.interp(ends, time, early)
+        if np.any((level > 0.1 * vdd) & (level < 0.9 * vdd)):
+            raise spicerun.BenchError(f"{name}: early is not at a rail at the end of a cycle")
+        self.early_decision = level > vdd / 2
+
+        # a decision still open when ck falls would leave the old one standing, so every cycle
+        # that changes the decision must settle while ck is high
+        changes = np.flatnonzero(self.early_decision[1:] != self.early_decision[:-1]) + 1
+        self.switch_times = np.array([self.settle(index, vdd) for index in changes])
+        if np.any(self.switch_times > high):
+            raise spicerun.BenchError(f"{name}: a decision took {np.max(self.switch_times) * 1e12:.1f} ps, "
+                                      f"longer than ck's {high * 1e12:.0f} ps high time")
+
+    def settle(self, index, vdd):
+        """Clock crossing to early within 10% of the rail that it ends the cycle on."""
+        start = self.ck_rise[index]
+        window = (self.time >= start) & (self.time <= start + self.high + LOW)
+        time, early = self.time[window], self.early[window]
+        if self.early_decision[index]:
+            times = measure.crossings(time, early, 0.9 * vdd, "rise")
+        else:
+            times = measure.crossings(time, early, 0.1 * vdd, "fall")
+        if times.size == 0:
+            raise spicerun.BenchError(f"cycle {index}: early did not switch")
+        return times[-1] - start
+
+
+def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH):
+    """Input skew at which the decision flips, bracketed to RESOLUTION, and the transients run.
+
+    Near the flip the previous decision can move the next one by a few tens of fs. Where the
+    decisions alternate inside a band no wider than HYSTERESIS, the flip is the middle of the band.
+    """
+    delays = np.linspace(centre - span, centre + span, COARSE_POINTS)
+    below = above = None
+    coarse = True
+    runs = []
+    for step in range(MAX_TRANSIENTS):
+        # every transient starts with a far-early cycle, so each test cycle has a settled history;
+        # until the flip is bracketed, a far-late cycle closes it
+        ends = [centre + FAR] if coarse else []
+        cycles = Cycles(corner, seed, np.concatenate(([centre - FAR], delays, ends)), f"{tag}_{step}", high)
+        test = slice(1, 1 + len(delays))
+        runs.append(cycles)
+        points = [(delay, skew, bool(decision)) for delay, skew, decision in
+                  zip(cycles.delays[test], cycles.skew[test], cycles.early_decision[test])]
+        points += [point for point in (below, above) if point is not None]
+        points.sort()
+        decision = np.array([point[2] for point in points])
+        if decision.all() or not decision.any():
+            if below is not None:
+                raise spicerun.BenchError(f"{tag}: the flip left its bracket")
+            # move the grid to where the skew is the target, or else one grid width on
+            later = bool(decision.all())
+            level = target - float(np.median(cycles.skew - cycles.delays))
+            if (level > delays[-1]) if later else (level < delays[0]):
+                centre = level
+            else:
+                centre += (1 if later else -1) * 2 * span
+            delays = np.linspace(centre - span, centre + span, COARSE_POINTS)
+            continue
+        if coarse and not (cycles.early_decision[0] and not cycles.early_decision[-1]):
+            raise spicerun.BenchError(f"{tag}: d {FAR * 1e12:.0f} ps before and after ck do not give early and late")
+        coarse = False
+        last_early = np.flatnonzero(decision)[-1]
+        first_late = np.flatnonzero(~decision)[0]
+        if last_early > first_late:
+            band = points[last_early][1] - points[first_late][1]
+            if band > HYSTERESIS:
+                listing = " ".join(f"{skew * 1e12:.3f}:{int(early)}" for _, skew, early in points)
+                raise spicerun.BenchError(f"{tag}: decision is not monotonic in the skew (ps:early) {listing}")
+            return 0.5 * (points[last_early][1] + points[first_late][1]), band, runs
+        below, above = points[last_early], points[first_late]
+        if above[1] - below[1] <= RESOLUTION:
+            return 0.5 * (below[1] + above[1]), 0.0, runs
+        # just enough points for the next bracket to reach the resolution, if it can
+        count = int(min(FINE_POINTS, max(1, np.ceil((above[0] - below[0]) / (0.7 * RESOLUTION)) - 1)))
+        delays = np.linspace(below[0], above[0], count + 2)[1:-1]
+    raise spicerun.BenchError(f"{tag}: no {RESOLUTION * 1e15:.0f} fs bracket after {MAX_TRANSIENTS} transients")
+
+
+def delay_for(runs, skew):
+    """Tap delay that gives a wanted skew, interpolated over the cycles run."""
+    delays = np.concatenate([cycles.delays for cycles in runs])
+    skews = np.concatenate([cycles.skew for cycles in runs])
+    order = np.argsort(delays)
+    return float(np.interp(skew, skews[order], delays[order]))
+
+
+def body(corner):
+    nominal, band, runs = flip_point(corner, 0, 0.0, NOMINAL_SPAN, "nominal")
+    bands = [band]
+    every_run = list(runs)
+    print(f"offset_nominal_ps = {nominal * 1e12:.3f}")
+    print(f"ck_edge_ps = {np.mean(runs[0].ck_edge) * 1e12:.2f}")
+    print(f"d_edge_ps = {np.mean(runs[0].d_edge) * 1e12:.2f}")
+
+    # decision time, each order entered from the other decision
+    centre = delay_for(runs, nominal)
+    delays = [centre + FAR, delay_for(runs, -DECIDE_SKEW), delay_for(runs, DECIDE_SKEW)]
+    cycles = Cycles(corner, 0, delays, "decide", high=DECIDE_HIGH)
+    if list(cycles.early_decision) != [False, True, False]:
+        raise spicerun.BenchError(f"decide: decisions {cycles.early_decision.astype(int)}, not 0 1 0")
+    early, late = cycles.settle(1, corner.vdd), cycles.settle(2, corner.vdd)
+    decide = max(early, late)
+    print(f"decide_early_skew_ps = {cycles.skew[1] * 1e12:.3f}")
+    print(f"decide_late_skew_ps = {cycles.skew[2] * 1e12:.3f}")
+    print(f"decide_early_ps = {early * 1e12:.2f}")
+    print(f"decide_late_ps = {late * 1e12:.2f}")
+    print(f"decide_ps = {decide * 1e12:.2f}")
+
+    # the seeds run with ck high for a margin over this corner's decision time
+    high = round(max(HIGH_LEAST, HIGH_MARGIN * decide), 12)
+    offsets = [nominal]
+    for seed in spicerun.MISMATCH_SEEDS:
+        offset, band, seed_runs = flip_point(corner, seed, centre, SEED_SPAN, f"seed{seed}", nominal, high)
+        print(f"offset_seed{seed}_ps = {offset * 1e12:.3f}")
+        offsets.append(offset)
+        bands.append(band)
+        every_run += seed_runs
+    print(f"offset_ps = {np.max(np.abs(offsets)) * 1e12:.3f}")
+    print(f"hysteresis_fs = {np.max(bands) * 1e15:.1f}")
+    slowest = max(np.max(cycles.switch_times, initial=0.0) for cycles in every_run)
+    print(f"slowest_search_decision_ps = {slowest * 1e12:.1f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(body)

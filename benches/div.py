@@ -1,0 +1,177 @@
+"""Divider bench: div8sel on a frequency-stepped clock, the range where it divides by 8 and opens one window."""
+
+import numpy
+
+import measure
+import spicerun
+
+START_GHZ = 3.0
+TOP_GHZ = 6.5
+BOTTOM_GHZ = 0.8
+STEP_GHZ = 0.1
+STEP_CYCLES = 24
+SETTLE_CYCLES = 40
+POINTS_PER_CYCLE = 40
+REF_DELAY = 0.1
+
+# Each run starts at START_GHZ, where the counter works, and steps away from it, so a failure at
+# one end cannot upset the other. Runs are split so the step limit follows the clock period.
+RUNS = [
+    ("up_low", START_GHZ, 4.5),
+    ("up_high", 4.4, TOP_GHZ),
+    ("down_high", START_GHZ, 1.9),
+    ("down_low", 2.0, BOTTOM_GHZ),
+]
+
+# The clock comes from an inverter of a line stage's 12 fins with that stage's fixed 40-fin load,
+# fed by a PWL square wave, so ck has LOUT's source impedance and an edge like band 0. FB is a
+# copy of fbtap's taper, the reference a copy of refbuf's last two stages.
+CIRCUIT = """
+Vdd vdd 0 {{vdd}}
+Vclock clock_src 0 PWL({clock})
+Nckp ck clock_src vdd vdd pmos_rvt l=20n nfin=12
+Nckn ck clock_src 0 0 nmos_rvt l=20n nfin=12
+Nckload vdd ck vdd vdd pmos_rvt l=20n nfin=40
+Cck ck 0 {{0.15f*kc}}
+
+Ntap1p tap1 ck vdd vdd pmos_rvt l=20n nfin=2
+Ntap1n tap1 ck 0 0 nmos_rvt l=20n nfin=2
+Ntap2p tap2 tap1 vdd vdd pmos_rvt l=20n nfin=4
+Ntap2n tap2 tap1 0 0 nmos_rvt l=20n nfin=4
+Ntap3p fb tap2 vdd vdd pmos_rvt l=20n nfin=8
+Ntap3n fb tap2 0 0 nmos_rvt l=20n nfin=8
+Ctap1 tap1 0 {{0.15f*kc}}
+Ctap2 tap2 0 {{0.15f*kc}}
+Cfb fb 0 {{0.15f*kc}}
+
+Vref ref_src 0 PWL({ref})
+Nref1p ref_mid ref_src vdd vdd pmos_rvt l=20n nfin=5
+Nref1n ref_mid ref_src 0 0 nmos_rvt l=20n nfin=5
+Nref2p refb ref_mid vdd vdd pmos_rvt l=20n nfin=8
+Nref2n refb ref_mid 0 0 nmos_rvt l=20n nfin=8
+Crefmid ref_mid 0 {{0.15f*kc}}
+Crefb refb 0 {{0.15f*kc}}
+
+Ven en_src 0 PWL({en})
+Ren en_src en 1k
+
+Xdiv ck refb en sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel
+Xmux refb fb sel selb lin vdd 0 nandmux
+Nlinp lin_load lin vdd vdd pmos_rvt l=20n nfin=12
+Nlinn lin_load lin 0 0 nmos_rvt l=20n nfin=12
+Clinload lin_load 0 {{0.15f*kc}}
+Xpd refb fb early vdd 0 bbpd
+Cearly early 0 {{0.15f*kc}}
+
+* logic inputs: one gate on div8, a flip-flop D pin (about 0.5 fF) on each count bit
+Ndivp div8_load div8 vdd vdd pmos_rvt l=20n nfin=1
+Ndivn div8_load div8 0 0 nmos_rvt l=20n nfin=1
+Cdivload div8_load 0 {{0.15f*kc}}
+Ccnt3 cnt3 0 0.5f
+Ccnt2 cnt2 0 0.5f
+Ccnt1 cnt1 0 0.5f
+Ccnt0 cnt0 0 0.5f
+.option rshunt=1e12
+"""
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.5g}" for time, value in points)
+
+
+def frequencies(first, last):
+    count = int(round(abs(last - first) / STEP_GHZ)) + 1
+    sign = 1 if last > first else -1
+    return [round(first + sign * index * STEP_GHZ, 3) for index in range(count)]
+
+
+def stimulus(vdd, steps):
+    """Clock rising edges, the matching reference and enable, and where each step starts."""
+    periods = [1e-9 / steps[0]] * SETTLE_CYCLES
+    starts = []
+    for ghz in steps:
+        starts.append(len(periods))
+        periods += [1e-9 / ghz] * STEP_CYCLES
+    periods += [1e-9 / steps[-1]] * 2
+    rises = 0.2e-9 + numpy.concatenate(([0.0], numpy.cumsum(periods)))
+
+    # ck is the inverse of the driver input
+    clock = [(0.0, vdd)]
+    for index, rise in enumerate(rises[:-1]):
+        period = periods[index]
+        ramp = min(20e-12, period / 8)
+        clock += [(rise - ramp / 2, vdd), (rise + ramp / 2, 0.0),
+                  (rise + period / 2 - ramp / 2, 0.0), (rise + period / 2 + ramp / 2, vdd)]
+
+    # The reference rises a tenth of a period after every eighth falling edge, where FB would
+    # rise in the ring, and is inverted twice on its way to refb. The reference edge detected
+    # after the falling edge of clock cycle n presets the count at the rising edge n + 2, which
+    # then launches every DIV8 rising edge; steps start on those edges.
+    ref = [(0.0, 0.0)]
+    for index in range(SETTLE_CYCLES - 2 - 16, len(periods) - 5, 8):
+        period = periods[index]
+        rise = rises[index] + (0.5 + REF_DELAY) * period
+        fall = rises[index + 4] + (0.5 + REF_DELAY) * periods[index + 4]
+        ref += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0)]
+    en_on = rises[6]
+    en = [(0.0, 0.0), (en_on, 0.0), (en_on + 20e-12, vdd)]
+    return rises, starts, clock, ref, en
+
+
+def run_steps(corner, name, steps):
+    rises, starts, clock, ref, en = stimulus(corner.vdd, steps)
+    stop = rises[-1]
+    maxstep = min(1e-9 / ghz for ghz in steps) / POINTS_PER_CYCLE
+    control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)"], maxstep=f"{maxstep:.3e}")
+    control = control.replace(f" {maxstep:.3e}\n", f" {maxstep:.3e} uic\n", 1)
+    circuit = CIRCUIT.format(clock=pwl(clock), ref=pwl(ref), en=pwl(en))
+    text = spicerun.deck(corner, circuit, control, title=f"div {name}")
+    folder, _ = spicerun.run(corner, name, text, stop)
+    wave = measure.read_wrdata(folder / "wave.txt")
+    time, level = wave["time"], corner.vdd / 2
+    ck = measure.crossings(time, wave["v(ck)"], level, "rise")
+    div8 = measure.crossings(time, wave["v(div8)"], level, "rise")
+    sel = measure.crossings(time, wave["v(sel)"], level, "rise")
+
+    # each DIV8 period, from the clock edge that launched its rising edge to the one that ends it
+    launch = numpy.searchsorted(ck, div8, side="left") - 1
+    edges_in = numpy.diff(launch)
+    windows_in = numpy.searchsorted(sel, div8[1:]) - numpy.searchsorted(sel, div8[:-1])
+    works = []
+    for ghz, start in zip(steps, starts):
+        inside = (launch[:-1] >= start) & (launch[:-1] + edges_in <= start + STEP_CYCLES)
+        works.append(bool(numpy.sum(inside) == STEP_CYCLES // 8 and numpy.all(edges_in[inside] == 8)
+                          and numpy.all(windows_in[inside] == 1)))
+    return works
+
+
+def body(corner):
+    results = {}
+    for name, first, last in RUNS:
+        steps = frequencies(first, last)
+        for ghz, ok in zip(steps, run_steps(corner, name, steps)):
+            print(f"step_{name}_{ghz:.1f}_ok = {int(ok)}")
+            results.setdefault(ghz, []).append(ok)
+    works = {ghz: all(found) for ghz, found in results.items()}
+    if not works.get(START_GHZ):
+        raise spicerun.BenchError(f"the counter does not work at {START_GHZ} GHz, so no range can be given")
+
+    ordered = sorted(works)
+    top = START_GHZ
+    for ghz in ordered:
+        if ghz > START_GHZ:
+            if not works[ghz]:
+                break
+            top = ghz
+    bottom = START_GHZ
+    for ghz in reversed(ordered):
+        if ghz < START_GHZ:
+            if not works[ghz]:
+                break
+            bottom = ghz
+    print(f"fmax_ghz = {top:.2f}")
+    print(f"fmin_ghz = {bottom:.2f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(body)

@@ -1,0 +1,263 @@
+"""Transistor loop bench: the whole core with the accumulator RTL through d_cosim."""
+
+import os
+import pathlib
+import subprocess
+
+import numpy
+
+import measure
+import spicerun
+
+REF_HZ = 400e6
+REF_PERIOD = 1 / REF_HZ
+REF_EDGE = 50e-12
+REF_OHMS = 50
+FINE_BITS = 10
+FINE_TOP = 2 ** FINE_BITS - 1
+K = 4
+
+# preset band for each corner; the fine preset is found by the bench's own free-running pre-run
+PRESET_BAND = {"tt": 3, "ss": 0, "ff": 7}
+START_ERROR_PS = 16
+PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
+PRE_SETTLE = 1
+PRE_MEASURE = 6
+
+# schedule in reference cycles
+ENABLE_AT = 8
+LOCK_CYCLES = 56
+LOCKED_WINDOW = 32
+PHASE_STEP_PS = 25
+AFTER_PHASE_STEP = 10
+FREQUENCY_STEP_PS = 12
+ACQUIRE_CYCLES = 24
+AFTER_FREQUENCY_STEP = 16
+
+FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
+BAND_NETS = "band3 band2 band1 band0"
+
+
+# free-running pre-run
+
+def pre_run(corner, band):
+    slot = (PRE_SETTLE + PRE_MEASURE + 1.5) * 1.15 * 0.8e-9 * {"ss": 1.0, "tt": 0.8, "ff": 0.7}.get(corner.process, 1.0)
+    slot *= 1 + 0.09 * band
+    # reference stopped and injection off, both tied, as a gate on a resistor whose stack floats
+    # makes the time step collapse
+    lines = ["Vdd vdd 0 {vdd}"]
+    for bit in range(4):
+        level = (band >> bit) & 1
+        lines.append(f"Vband{bit} band{bit}_src 0 {{{level}*vdd}}")
+        lines.append(f"Rband{bit} band{bit}_src band{bit} 1k")
+    starts = [0.5e-9 + index * slot for index in range(len(PRE_CODES))]
+    for bit in range(FINE_BITS):
+        points = []
+        for index, (code, start) in enumerate(zip(PRE_CODES, starts)):
+            level = (code >> bit) & 1
+            if index == 0:
+                points.append(f"0 {level * corner.vdd:.4g}")
+            else:
+                before = (PRE_CODES[index - 1] >> bit) & 1
+                if before != level:
+                    points.append(f"{start:.6g} {before * corner.vdd:.4g} {start + 10e-12:.6g} {level * corner.vdd:.4g}")
+        lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
+        lines.append(f"Rfine{bit} fine{bit}_src fine{bit} 1k")
+    lines.append(f"Xdut 0 refb ckout early div8 cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
+    stop = starts[-1] + slot
+    control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", ["v(xdut.lout)"], maxstep="2p", uic=True)
+    text = spicerun.deck(corner, "\n".join(lines) + "\n", control, levels=("dline", "spine", "mdll"),
+                         title="loop pre-run")
+    folder, _ = spicerun.run(corner, "prerun", text, stop)
+    wave = measure.read_wrdata(folder / "wave.txt")
+    rises = measure.crossings(wave["time"], wave["v(xdut.lout)"], corner.vdd / 2, "rise")
+    periods = []
+    for code, start in zip(PRE_CODES, starts):
+        window = rises[(rises > start) & (rises < start + slot)]
+        if len(window) < PRE_SETTLE + PRE_MEASURE + 1:
+            raise spicerun.BenchError(f"pre-run: fine {code} gave {len(window)} edges in its slot")
+        used = window[PRE_SETTLE:PRE_SETTLE + PRE_MEASURE + 1]
+        periods.append(numpy.polyfit(numpy.arange(len(used)), used, 1)[0])
+    return periods
+
+
+def lock_code(periods):
+    """Fine code at which eight ring periods equal one reference period, from a quadratic fit."""
+    fit = numpy.polyfit(PRE_CODES, periods, 2)
+    target = REF_PERIOD / 8
+    roots = numpy.roots(fit - numpy.array([0, 0, target]))
+    inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= FINE_TOP]
+    if len(inside) != 1:
+        raise spicerun.BenchError(f"3.2 GHz is not inside the preset band: periods {periods}")
+    slope = numpy.polyval(numpy.polyder(fit), inside[0])
+    return inside[0], slope
+
+
+# main run
+
+def reference_edges(corner):
+    """Rising edge times of the reference, with the phase step and the frequency step."""
+    phase_step_at = ENABLE_AT + LOCK_CYCLES + LOCKED_WINDOW
+    frequency_step_at = phase_step_at + AFTER_PHASE_STEP
+    total = frequency_step_at + ACQUIRE_CYCLES + AFTER_FREQUENCY_STEP
+    edges, time = [], 1e-9
+    for cycle in range(total + 1):
+        edges.append(time + (PHASE_STEP_PS * 1e-12 if cycle >= phase_step_at else 0.0))
+        time += REF_PERIOD + (FREQUENCY_STEP_PS * 1e-12 if cycle >= frequency_step_at else 0.0)
+    return numpy.array(edges), phase_step_at, frequency_step_at
+
+
+def reference_source(corner, edges):
+    points = ["0 0"]
+    for rise, fall in zip(edges[:-1], edges[1:]):
+        high = rise + (fall - rise) / 2
+        points.append(f"{rise:.6g} 0 {rise + REF_EDGE:.6g} {corner.vdd:.4g}")
+        points.append(f"{high:.6g} {corner.vdd:.4g} {high + REF_EDGE:.6g} 0")
+    return f"Vrefsrc refsrc 0 PWL({' '.join(points)})\nRref refsrc refin {REF_OHMS}\n"
+
+
+def step_source(name, times_levels, vdd):
+    points = []
+    for time, level in times_levels:
+        points.append(f"{time:.6g} {level * vdd:.4g}")
+    return f"V{name} {name} 0 PWL({' '.join(points)})\n"
+
+
+def compile_control(folder, band, preset):
+    vvp = folder / "loop_ctrl.vvp"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [spicerun.ROOT / "benches" / "loop_ctrl.sv", spicerun.ROOT / "rtl" / "bb_acc.sv"]
+    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(vvp),
+               f"-Ploop_ctrl.BAND={band}", f"-Ploop_ctrl.PRESET={preset}", f"-Ploop_ctrl.K={K}"]
+    result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
+    if result.returncode != 0 or not vvp.is_file():
+        raise spicerun.BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return vvp
+
+
+COSIM = """* the accumulator RTL through d_cosim
+* in_low equals in_high, because an undefined band between them makes REFB count two rising edges
+aadc [refb early rst_n enable acquire] [refb_d early_d rst_n_d enable_d acquire_d] to_logic
+.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+actrl [refb_d early_d rst_n_d enable_d acquire_d] [{outs_d}] loop_ctrl
+.model loop_ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
+adac [{outs_d}] [{outs}] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=15p t_fall=15p
+"""
+
+
+def main_run(corner, band, preset):
+    edges, phase_step_at, frequency_step_at = reference_edges(corner)
+    stop = edges[-1] + REF_PERIOD / 2
+    folder = corner.dir / "loop"
+    vvp = compile_control(folder, band, preset)
+    outs = [f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
+    enable_time = edges[ENABLE_AT] + 200e-12
+    acquire_on = edges[frequency_step_at] - REF_PERIOD / 2
+    acquire_off = edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2
+    lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
+    lines.append(step_source("rst_n", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], corner.vdd))
+    lines.append(step_source("enable", [(0, 0), (enable_time, 0), (enable_time + 20e-12, 1)], corner.vdd))
+    lines.append(step_source("acquire", [(0, 0), (acquire_on, 0), (acquire_on + 20e-12, 1),
+                                         (acquire_off, 1), (acquire_off + 20e-12, 0)], corner.vdd))
+    lines.append(f"Xdut refin refb ckout early div8 cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    lines.append(COSIM.format(outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp))
+    lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
+    vectors = ["v(refb)", "v(xdut.fb)", "v(ckout)", "v(xdut.sel)", "v(early)", "i(vdd)"]
+    control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", vectors, maxstep="2p", uic=True)
+    text = spicerun.deck(corner, "\n".join(lines) + "\n", control, levels=("dline", "spine", "mdll"),
+                         title="loop bench")
+    folder, _ = spicerun.run(corner, "loop", text, stop)
+    return measure.read_wrdata(folder / "wave.txt"), edges, phase_step_at, frequency_step_at, enable_time
+
+
+# figures
+
+def phase_errors(time, refb, fb, half):
+    """Reference rise less the nearest FB rise, for every reference rise."""
+    ref_rises = measure.crossings(time, refb, half, "rise")
+    fb_rises = measure.crossings(time, fb, half, "rise")
+    if len(ref_rises) < 2 or len(fb_rises) < 2:
+        raise spicerun.BenchError("no clock edges at the detector")
+    nearest = numpy.searchsorted(fb_rises, ref_rises)
+    errors = []
+    for ref, index in zip(ref_rises, nearest):
+        candidates = [fb_rises[i] for i in (index - 1, index) if 0 <= i < len(fb_rises)]
+        errors.append(ref - min(candidates, key=lambda edge: abs(edge - ref)))
+    return ref_rises, numpy.array(errors)
+
+
+def body(corner):
+    band = PRESET_BAND.get(corner.name)
+    if band is None:
+        raise spicerun.BenchError(f"no preset band for corner {corner.name}")
+    periods = pre_run(corner, band)
+    lock, slope = lock_code(periods)
+    if slope <= 0:
+        raise spicerun.BenchError("the fine code does not slow the ring")
+    offset = START_ERROR_PS * 1e-12 / (8 * slope)
+    preset = int(round(lock - offset))
+    if not 0 <= preset <= FINE_TOP:
+        raise spicerun.BenchError(f"preset {preset} outside the fine code")
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {preset}")
+    print(f"lock_code_estimate = {lock:.1f}")
+    print(f"lsb_period_fs = {slope * 1e15:.2f}")
+
+    wave, edges, phase_step_at, frequency_step_at, enable_time = main_run(corner, band, preset)
+    time = wave["time"]
+    half = corner.vdd / 2
+    ref_rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fb)"], half)
+    if len(ref_rises) != len(edges):
+        raise spicerun.BenchError(f"{len(ref_rises)} REFB rises for {len(edges)} reference edges")
+    numpy.savetxt(corner.dir / "phase_error.txt", numpy.column_stack([ref_rises, errors]),
+                  header="refb_rise_s phase_error_s")
+
+    # restart edge: the first reference rise inside a select window after enable
+    sel = wave["v(xdut.sel)"]
+    at_rise = numpy.interp(ref_rises, time, sel)
+    inside = [n for n, rise in enumerate(ref_rises) if rise > enable_time and at_rise[n] > half]
+    if not inside:
+        raise spicerun.BenchError("no select window opened after enable")
+    restart = inside[0]
+    start_error = abs(errors[restart + 1])
+
+    # locked window and lock
+    window_start = ENABLE_AT + LOCK_CYCLES
+    final = errors[phase_step_at - 16:phase_step_at]
+    final_rms = numpy.sqrt(numpy.mean(final ** 2))
+
+    out = wave["v(ckout)"]
+    out_rises = measure.crossings(time, out, half, "rise")
+    t0, t1 = ref_rises[window_start], ref_rises[phase_step_at - 1]
+    locked = out_rises[(out_rises >= t0) & (out_rises < t1)]
+    fout = measure.mean_frequency(locked)
+    spur = measure.spur_dbc(locked, REF_HZ, fout)
+
+    crossings = measure.crossings(time, out, half, "both")
+    crossings = crossings[crossings > enable_time]
+    min_half = measure.least(numpy.diff(crossings)) / (1 / 3.2e9 / 2) * 100
+
+    in_window = (time >= t0) & (time <= t1)
+    current = -wave["i(vdd)"][in_window]
+    power = numpy.trapezoid(current, time[in_window]) / (t1 - t0) * corner.vdd
+
+    # steps
+    step = errors[phase_step_at] - errors[phase_step_at - 1]
+    frequency_error = errors[frequency_step_at + 1]
+
+    print(f"restart_edge = {restart}")
+    print(f"start_err_ps = {start_error * 1e12:.3f}")
+    print(f"final_err_ps = {final_rms * 1e12:.3f}")
+    print(f"final_err_mean_ps = {numpy.mean(final) * 1e12:.3f}")
+    print(f"fout_ghz = {fout * 1e-9:.5f}")
+    print(f"spur_dbc = {spur:.2f}")
+    print(f"min_half_pct = {min_half:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"step_ps = {abs(step) * 1e12:.3f}")
+    print(f"fstep_err_ps = {abs(frequency_error) * 1e12:.3f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(body)

@@ -1,0 +1,257 @@
+"""Edge and waveform measurements shared by the benches."""
+
+import math
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# wrdata files
+
+def read_wrdata(path):
+    """Vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with path.open() as handle:
+        header = handle.readline()
+        while header and not header.strip():
+            header = handle.readline()
+        names = header.split()
+        if not names:
+            raise MeasureError(f"{path}: empty")
+        if names[0] != "time":
+            raise MeasureError(f"{path}: header starts with '{names[0]}', not 'time'")
+        if len(set(names)) != len(names):
+            # without wr_singlescale every vector brings its own time column
+            raise MeasureError(f"{path}: repeated names in header, was wr_singlescale set?")
+        rows = handle.read().splitlines()
+    if not any(row.strip() for row in rows):
+        raise MeasureError(f"{path}: header only")
+    try:
+        data = np.loadtxt(rows, ndmin=2, comments=None)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[1] != len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinite values")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards (more than one run in the file?)")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+# input checks
+
+def _waveform(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be 1-D arrays of equal length, at least 2 points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds NaN or infinite values")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time goes backwards")
+    return t, v
+
+
+def _edges(times, least_count):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1:
+        raise MeasureError("edge times must be a 1-D array")
+    if times.size < least_count:
+        raise MeasureError(f"{times.size} edges, at least {least_count} needed")
+    if not np.all(np.isfinite(times)):
+        raise MeasureError("edge times hold NaN or infinite values")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("edge times are not strictly increasing")
+    return times
+
+
+# crossings and edges
+
+def crossings(t, v, level, edge="rise"):
+    """Times at which v crosses level, by linear interpolation between samples.
+
+    A sample exactly at level counts as high, so rising and falling crossings always alternate.
+    """
+    if edge not in ("rise", "fall", "both"):
+        raise MeasureError(f"edge must be 'rise', 'fall' or 'both', not {edge!r}")
+    t, v = _waveform(t, v)
+    if not math.isfinite(level):
+        raise MeasureError("level must be finite")
+
+    high = v >= level
+    change = np.flatnonzero(high[1:] != high[:-1])
+    rising = high[change + 1]
+    if edge == "rise":
+        change = change[rising]
+    elif edge == "fall":
+        change = change[~rising]
+    fraction = (level - v[change]) / (v[change + 1] - v[change])
+    return t[change] + fraction * (t[change + 1] - t[change])
+
+
+def edge_10_90(t, v, low, high, edge):
+    """10-90% transition time of every complete edge of one kind, between rails low and high.
+
+    Edges cut by the start or end of the record are left out. An edge inside the record that
+    does not reach 10% or 90% within its half cycle raises, and so does a record with no edge.
+    """
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    if not high > low:
+        raise MeasureError("high rail must be above low rail")
+    t, v = _waveform(t, v)
+    swing = high - low
+    level10 = low + 0.1 * swing
+    level90 = low + 0.9 * swing
+    middle = low + 0.5 * swing
+
+    centres = crossings(t, v, middle, "both")
+    first_level, last_level = (level10, level90) if edge == "rise" else (level90, level10)
+    starts = crossings(t, v, first_level, edge)
+    ends = crossings(t, v, last_level, edge)
+    rising_first = v[0] < middle
+
+    # rising and falling centres alternate
+    kind = np.arange(centres.size) % 2 == (0 if rising_first else 1)
+    if edge == "fall":
+        kind = ~kind
+
+    times = []
+    for index in np.flatnonzero(kind):
+        centre = centres[index]
+        first = index == 0
+        last = index + 1 == centres.size
+        start = np.searchsorted(starts, centre, side="right") - 1
+        end = np.searchsorted(ends, centre, side="left")
+        if start < 0 or (not first and starts[start] < centres[index - 1]):
+            if first:
+                continue
+            raise MeasureError(f"{edge} edge at {centre:.6g} s does not start from the {first_level:.4g} V level")
+        if end == ends.size or (not last and ends[end] > centres[index + 1]):
+            if last:
+                continue
+            raise MeasureError(f"{edge} edge at {centre:.6g} s does not reach the {last_level:.4g} V level")
+        times.append(ends[end] - starts[start])
+    if not times:
+        raise MeasureError(f"no complete {edge} edge in the record")
+    return np.array(times)
+
+
+# periods, frequency and duty cycle
+
+def periods(times):
+    return np.diff(_edges(times, 2))
+
+
+def mean_frequency(rise_times):
+    """Mean frequency from the first to the last edge."""
+    times = _edges(rise_times, 2)
+    return (times.size - 1) / (times[-1] - times[0])
+
+
+def duty_cycles(rise, fall):
+    """High time over period, in percent, for each cycle from a rising edge to the next one."""
+    rise = _edges(rise, 2)
+    fall = _edges(fall, 1)
+    fall = fall[fall > rise[0]]
+
+    # exactly one falling edge between consecutive rising edges, at most one after the last
+    count = np.searchsorted(fall, rise[1:]) - np.searchsorted(fall, rise[:-1], side="right")
+    if np.any(count != 1) or np.sum(fall > rise[-1]) > 1:
+        raise MeasureError("rising and falling edges do not alternate")
+    high = fall[: rise.size - 1] - rise[:-1]
+    return 100.0 * high / np.diff(rise)
+
+
+# jitter
+
+def time_interval_error(times, nominal_period=None):
+    """Edge time less the best straight-line fit, or less a grid at nominal_period with the best offset."""
+    times = _edges(times, 3)
+    times = times - times[0]
+    index = np.arange(times.size)
+    if nominal_period is None:
+        slope, offset = np.polyfit(index, times, 1)
+        return times - (offset + slope * index)
+    error = times - index * nominal_period
+    return error - error.mean()
+
+
+def rms_jitter(times, nominal_period=None):
+    error = time_interval_error(times, nominal_period)
+    return float(np.sqrt(np.mean(error ** 2)))
+
+
+def period_jitter_rms(times):
+    period = periods(_edges(times, 3))
+    return float(np.sqrt(np.mean((period - period.mean()) ** 2)))
+
+
+# reference spur
+
+def spur_dbc(edge_times, f_ref, f_out=None):
+    """Reference spur of a clock from its rising edge times, in dBc.
+
+    We take the time interval error against a grid at the mean period over a whole number of
+    reference periods, and its sinusoid at f_ref of amplitude a is a phase modulation of
+    phi = 2 pi f_out a, which puts a line of phi/2 on each side of the carrier. The specification
+    takes the larger of the lines at plus and minus f_ref, and for small-angle modulation they are
+    equal. A train with no error at f_ref returns minus infinity.
+    """
+    times = _edges(edge_times, 3)
+    if not f_ref > 0:
+        raise MeasureError("f_ref must be positive")
+    rough_frequency = mean_frequency(times)
+    ratio = rough_frequency / f_ref
+    if ratio < 2:
+        raise MeasureError(f"{ratio:.3g} edges per reference period, at least 2 needed")
+    whole = math.floor((times.size - 1) / ratio * (1 + 1e-9))
+    if whole < 1:
+        raise MeasureError("the edges span less than one reference period")
+
+    # grid over exactly `whole` reference periods, so the TIE pattern repeats end to end
+    count = int(round(whole * ratio))
+    period = (times[count] - times[0]) / count
+    index = np.arange(count)
+    error = times[:count] - times[0] - index * period
+    error -= error.mean()
+    component = np.mean(error * np.exp(-2j * np.pi * f_ref * period * index))
+
+    if f_out is None:
+        f_out = 1.0 / period
+    line = 2 * np.pi * f_out * abs(component)
+    if line == 0:
+        return float("-inf")
+    return float(20 * np.log10(line))
+
+
+# worst over seeds and codes
+
+def _values(values):
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick from")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("values hold NaN or infinite entries")
+    return values
+
+
+def least(values):
+    return float(_values(values).min())
+
+
+def most(values):
+    return float(_values(values).max())
+
+
+def worst_abs(values):
+    """The value with the largest magnitude, sign kept."""
+    values = _values(values)
+    return float(values[np.argmax(np.abs(values))])

@@ -1,0 +1,312 @@
+"""Select-window bench: the ring with div8sel and refbuf, its select margins, enables and reference stops."""
+
+import math
+
+import numpy
+
+import measure
+import spicerun
+
+TARGET_HZ = 3.2e9
+FINE_BITS = 10
+FINE_TOP = 2 ** FINE_BITS - 1
+PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
+PRE_SETTLE_NS = 0.6
+PRE_PERIODS = 6
+CODE_OHMS = 1000
+REF_OHMS = 50
+REF_RAMP = 50e-12
+EN_RAMP = 20e-12
+MAXSTEP = "2p"
+
+# Lock offsets are fractions of a ring period; a positive offset brings the reference late.
+OFFSETS = [-0.25, -0.125, 0.0, 0.125, 0.25]
+STOP_OFFSETS = [-0.25, -0.125, 0.125, 0.25]
+ENABLE_STEP = 10e-12
+
+
+def band_for(corner):
+    hot = corner.temp > 50
+    return {"tt": 2 if hot else 3, "ss": 0, "ff": 5 if hot else 6}.get(corner.process, 3)
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.5g}" for time, value in points)
+
+
+def ring(corner, band, fine_points, refin_points, en_points):
+    """The ring, its loads and sources; fine_points gives each fine bit as a list of (time, level)."""
+    vdd = corner.vdd
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vrefin refin_src 0 PWL({pwl(refin_points)})",
+        f"Rrefin refin_src refin {REF_OHMS}",
+        "Xref refin refb vdd 0 refbuf",
+        "Xmux refb fb sel selb lin vdd 0 nandmux",
+        "Xline lin lout fb band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 "
+        "fine1 fine0 vdd 0 dline",
+        f"Ven en_src 0 PWL({pwl(en_points)})",
+        f"Ren en_src en {CODE_OHMS}",
+        "Xdiv lout refb en sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
+        "Xpd refb fb early vdd 0 bbpd",
+        "Xdrv lout drv vdd 0 outdrv",
+        # first spine section as the tap buffer's load
+        "Rspine drv spine {40*kr*kw}",
+        "Cdrv drv 0 {30f*kc*kw}",
+        "Cspine spine 0 {30f*kc*kw}",
+        # logic inputs on div8 and the count
+        "Cdiv8 div8 0 0.3f",
+        "Ccnt3 cnt3 0 0.3f",
+        "Ccnt2 cnt2 0 0.3f",
+        "Ccnt1 cnt1 0 0.3f",
+        "Ccnt0 cnt0 0 0.3f",
+        "Cearly early 0 0.3f",
+    ]
+    for bit in range(4):
+        level = (band >> bit) & 1
+        lines.append(f"Vband{bit} band{bit}_src 0 {level * vdd:.4g}")
+        lines.append(f"Rband{bit} band{bit}_src band{bit} {CODE_OHMS}")
+    for bit in range(FINE_BITS):
+        lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({pwl(fine_points[bit])})")
+        lines.append(f"Rfine{bit} fine{bit}_src fine{bit} {CODE_OHMS}")
+    lines += [".option rshunt=1e12", ".ic v(lin)=0"]
+    return "\n".join(lines) + "\n"
+
+
+def control(stop, vectors):
+    return spicerun.tran("1p", f"{stop:.6e}", vectors, maxstep=MAXSTEP).replace(
+        f" {MAXSTEP}\n", f" {MAXSTEP} uic\n", 1)
+
+
+def fine_levels(codes, starts, vdd):
+    bits = []
+    for bit in range(FINE_BITS):
+        points = [(0.0, ((codes[0] >> bit) & 1) * vdd)]
+        for before, code, start in zip(codes, codes[1:], starts[1:]):
+            old, new = (before >> bit) & 1, (code >> bit) & 1
+            if old != new:
+                points += [(start, old * vdd), (start + 10e-12, new * vdd)]
+        bits.append(points)
+    return bits
+
+
+def free_periods(corner, band, codes, name):
+    """Free-running ring period at each fine code, one slot a code, in one transient."""
+    slot = PRE_SETTLE_NS * 1e-9 + (PRE_PERIODS + 1.5) / (0.8 * TARGET_HZ)
+    starts = [index * slot for index in range(len(codes))]
+    stop = len(codes) * slot
+    circuit = ring(corner, band, fine_levels(codes, starts, corner.vdd), [(0.0, 0.0)], [(0.0, 0.0)])
+    text = spicerun.deck(corner, circuit, control(stop, ["v(lout)"]), levels=("dline",), title=f"sel {name}")
+    folder, _ = spicerun.run(corner, name, text, stop)
+    wave = measure.read_wrdata(folder / "wave.txt")
+    rises = measure.crossings(wave["time"], wave["v(lout)"], corner.vdd / 2, "rise")
+    periods = []
+    for code, start in zip(codes, starts):
+        edges = rises[(rises > start + PRE_SETTLE_NS * 1e-9) & (rises < start + slot)]
+        if edges.size < PRE_PERIODS + 1:
+            raise spicerun.BenchError(f"{name}: fine {code} gave {edges.size} edges in its slot")
+        edges = edges[:PRE_PERIODS + 1]
+        periods.append(numpy.polyfit(numpy.arange(edges.size), edges, 1)[0])
+    return periods
+
+
+def pick_fine(codes, periods):
+    """Fine code nearest to the target period, from a quadratic through the pre-run periods."""
+    target = 1 / TARGET_HZ
+    fit = numpy.polyfit(codes, periods, 2)
+    grid = numpy.arange(FINE_TOP + 1)
+    return int(grid[numpy.argmin(numpy.abs(numpy.polyval(fit, grid) - target))])
+
+
+# stimulus schedule
+
+class Schedule:
+    """Reference pulses, enable levels and the marked stretches that the figures read."""
+
+    def __init__(self, period):
+        self.period = period
+        self.ref_period = 8 * period
+        self.pulses = []
+        self.en = [(0.0, 0)]
+        self.marks = []
+        self.detections = []
+
+    def pulse(self, rise, fall=None):
+        self.pulses.append((rise, rise + self.ref_period / 2 if fall is None else fall))
+
+    def set_en(self, time, level):
+        self.en.append((time, level))
+
+    def enable(self, anchor, phase, kind):
+        """en falls after the injection at anchor and rises again before the detection edge."""
+        detect = anchor + self.ref_period + phase
+        inject = detect + self.ref_period
+        self.set_en(anchor + 0.3 * self.ref_period, 0)
+        self.set_en(detect - 0.45 * self.ref_period, 1)
+        self.pulse(detect)
+        self.pulse(inject)
+        self.detections.append((detect, kind))
+        self.marks.append((kind, detect - 0.45 * self.ref_period, inject + 0.5 * self.ref_period, phase))
+        return inject
+
+    def offset(self, anchor, offset, fall=None):
+        rise = anchor + self.ref_period + offset * self.period
+        self.pulse(rise, fall)
+        self.marks.append(("offset", rise - self.period, rise + self.period, offset))
+        return rise
+
+    def stop(self, anchor, offset, phase):
+        """The last reference rise comes at the offset, and the source stops phase x Tr after it.
+
+        A stop in the high half holds the reference high; it falls only when the source returns,
+        after en has dropped. Two windows are due while it is stopped and en is still high.
+        """
+        high = phase < 0.5
+        rise = anchor + self.ref_period + offset * self.period
+        self.offset(anchor, offset, rise + 2.5 * self.ref_period if high else None)
+        self.marks.append(("stopped", rise + phase * self.ref_period, rise + 2.3 * self.ref_period, offset))
+        return rise + 2 * self.ref_period
+
+    def refin(self, vdd):
+        points = [(0.0, 0.0)]
+        for rise, fall in sorted(self.pulses):
+            points += [(rise - REF_RAMP / 2, 0.0), (rise + REF_RAMP / 2, vdd),
+                       (fall - REF_RAMP / 2, vdd), (fall + REF_RAMP / 2, 0.0)]
+        return points
+
+    def enable_levels(self, vdd):
+        points, level = [(0.0, 0.0)], 0
+        for time, new in sorted(self.en[1:]):
+            if new != level:
+                points += [(time, level * vdd), (time + EN_RAMP, new * vdd)]
+                level = new
+        return points
+
+
+def build(period):
+    """Initial enable, the enable sweep with lock and stop stretches between its events."""
+    plan = Schedule(period)
+    ref_period = plan.ref_period
+    count = math.ceil(period / ENABLE_STEP)
+    phases = [index * period / count for index in range(count)]
+
+    # first enable from the free-running ring, whose phase is not known
+    plan.set_en(1.2e-9, 1)
+    first = 1.2e-9 + 0.45 * ref_period
+    plan.pulse(first)
+    plan.pulse(first + ref_period)
+    plan.marks.append(("enable_extra", 1.2e-9, first + 1.5 * ref_period, 0.0))
+    anchor = first + ref_period
+
+    # lock offsets, each stretch ends with the reference stopped high
+    for index, offset in enumerate(STOP_OFFSETS):
+        anchor = plan.enable(anchor, phases[index], "enable")
+        anchor = plan.stop(anchor, offset, (2 * index + 1) / 16)
+    anchor = plan.enable(anchor, phases[len(STOP_OFFSETS)], "enable")
+    anchor = plan.offset(anchor, 0.0)
+    anchor = plan.offset(anchor, 0.0)
+
+    # the rest of the enable sweep
+    for phase in phases[len(STOP_OFFSETS) + 1:]:
+        anchor = plan.enable(anchor, phase, "enable")
+
+    # stopped low; the stalls move the ring, so each return is an enable at an unknown phase
+    for index, offset in enumerate(STOP_OFFSETS):
+        anchor = plan.stop(anchor, offset, 0.5 + (2 * index + 1) / 16)
+        anchor = plan.enable(anchor, 0.0, "enable_extra")
+    stop = anchor + 1.5 * ref_period
+    return plan, stop, count
+
+
+# figures
+
+def halves(time, lin, level):
+    edges = measure.crossings(time, lin, level, "both")
+    if edges.size < 3:
+        raise spicerun.BenchError("LIN does not toggle")
+    return edges[:-1], numpy.diff(edges)
+
+
+def margins(time, refb, fb, selects, level, start, end):
+    """Signed time from each select edge in [start, end] to the nearest mux input edge."""
+    ref_edges = measure.crossings(time, refb, level, "both")
+    fb_edges = measure.crossings(time, fb, level, "both")
+    inputs = numpy.sort(numpy.concatenate([ref_edges, fb_edges]))
+    found = []
+    for edges in selects:
+        for edge in edges[(edges > start) & (edges < end)]:
+            before = inputs[inputs <= edge]
+            after = inputs[inputs > edge]
+            if before.size == 0 or after.size == 0:
+                continue
+            distance = min(edge - before[-1], after[0] - edge)
+            agree = (numpy.interp(edge, time, refb) > level) == (numpy.interp(edge, time, fb) > level)
+            found.append(distance if agree else -distance)
+    return found
+
+
+def body(corner):
+    band = band_for(corner)
+    periods = free_periods(corner, band, PRE_CODES, "prerun")
+    fine = pick_fine(PRE_CODES, periods)
+    period = free_periods(corner, band, [fine], "prerun_code")[0]
+    nominal_half = period / 2
+
+    plan, stop, count = build(period)
+    vdd = corner.vdd
+    circuit = ring(corner, band, fine_levels([fine], [0.0], vdd), plan.refin(vdd), plan.enable_levels(vdd))
+    vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
+    text = spicerun.deck(corner, circuit, control(stop, vectors), levels=("dline",), title="sel bench")
+    folder, _ = spicerun.run(corner, "sel", text, stop)
+    try:
+        wave = measure.read_wrdata(folder / "wave.txt")
+        time = wave["time"]
+        level = vdd / 2
+        starts, lengths = halves(time, wave["v(lin)"], level)
+        selects = [measure.crossings(time, wave[name], level, edge)
+                   for name in ("v(sel)", "v(selb)") for edge in ("rise", "fall")]
+        sel_rise = selects[0]
+
+        margin_by_offset = {}
+        for kind, start, end, offset in plan.marks:
+            if kind != "offset":
+                continue
+            if not numpy.any((sel_rise > start) & (sel_rise < end)):
+                raise spicerun.BenchError(f"no select window near the reference edge at {end * 1e9:.3f} ns")
+            found = margins(time, wave["v(refb)"], wave["v(fb)"], selects, level, start, end)
+            margin_by_offset.setdefault(offset, []).extend(found)
+
+        def inside(kinds):
+            keep = numpy.zeros(starts.size, dtype=bool)
+            for kind, start, end, _ in plan.marks:
+                if kind in kinds:
+                    keep |= (starts >= start) & (starts + lengths <= end)
+            return lengths[keep]
+
+        after_start = lengths[starts > plan.marks[0][2]]
+        enabled = inside(("enable", "enable_extra"))
+        stopped = inside(("stopped",))
+        if stopped.size == 0 or enabled.size == 0:
+            raise spicerun.BenchError("no LIN half-period inside the enable or stopped stretches")
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(str(error)) from None
+
+    all_margins = [value for found in margin_by_offset.values() for value in found]
+    print(f"band = {band}")
+    print(f"fine = {fine}")
+    print(f"ring_ghz = {1e-9 / period:.4f}")
+    print(f"enable_events = {count}")
+    for offset in OFFSETS:
+        if offset in margin_by_offset:
+            tag = f"{'m' if offset < 0 else 'p'}{abs(offset) * 1000:03.0f}"
+            print(f"margin_{tag}_ps = {measure.least(margin_by_offset[offset]) * 1e12:.2f}")
+    print(f"margin_ps = {measure.least(all_margins) * 1e12:.2f}")
+    print(f"enable_min_half_pct = {100 * measure.least(enabled) / nominal_half:.1f}")
+    print(f"enable_max_half_pct = {100 * measure.most(enabled) / nominal_half:.1f}")
+    print(f"stopped_min_half_pct = {100 * measure.least(stopped) / nominal_half:.1f}")
+    print(f"min_half_pct = {100 * measure.least(after_start) / nominal_half:.1f}")
+    print(f"max_half_pct = {100 * measure.most(stopped) / nominal_half:.1f}")
+
+
+if __name__ == "__main__":
+    spicerun.main(body)

@@ -1,0 +1,299 @@
+"""Spine bench: jitter added by rail noise, duty cycle over mismatch, delay and power, fed by the ring."""
+
+import numpy as np
+from scipy import signal
+
+import measure
+import spicerun
+
+TARGET_HZ = 3.2e9
+BANDS = 16
+FINE_BITS = 10
+FINE_TOP = 2 ** FINE_BITS - 1
+START_BAND = 5
+CODE_OHMS = 1000
+FINE_MAXSTEP = "3p"
+COARSE_MAXSTEP = "4p"
+
+# the ring starts from uic, and the spine settles within a few cycles after it
+SETTLE_S = 1.0e-9
+DUTY_SETTLE_S = 0.5e-9
+PROBE_SETTLE_S = 0.5e-9
+PROBE_CYCLES = 6
+PROBE_SLOWEST_HZ = 2.4e9
+DUTY_CYCLES = 20
+JITTER_EDGES = 500
+
+# rail noise
+NOISE_RMS_V = 5e-3
+NOISE_BAND_HZ = 1e9
+NOISE_ORDER = 4
+NOISE_STEP_S = 20e-12
+NOISE_SEED = 20240611
+NOISE_WARMUP = 500
+
+# The ring runs free on clean rails: nandmux held on FB, the line, the tap, and the real loads on
+# LOUT and FB. The spine has rails of its own, vdd_s and vss_s, so its supply current is measured
+# apart and the noise run can move them against the ring's.
+RING = """
+.option rshunt=1e12
+.ic v(lin)=0
+
+Vsupply vdd 0 {{vdd}}
+Vground vss 0 0
+{spine_rails}
+
+* mux held on the feedback path
+Vsel sel_source 0 0
+Rsel sel_source sel {ohms}
+Vselb selb_source 0 {{vdd}}
+Rselb selb_source selb {ohms}
+Vref ref_source 0 0
+Rref ref_source ref {ohms}
+Ven en_source 0 0
+Ren en_source en {ohms}
+
+* codes as static register levels
+{codes}
+
+Xmux ref fb sel selb lin vdd vss nandmux
+Xline lin lout fb band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss dline
+Xdiv lout ref en div_sel div_selb div8 cnt3 cnt2 cnt1 cnt0 vdd vss div8sel
+Xpd ref fb early vdd vss bbpd
+Xspine lout ckout vdd_s vss_s spine
+"""
+
+CLEAN_RAILS = """Vspine_dd vdd_s 0 {vdd}
+Vspine_ss vss_s 0 0"""
+
+
+def code_sources(band, fine):
+    lines = []
+    for name, width, value in (("band", 4, band), ("fine", FINE_BITS, fine)):
+        for bit in range(width):
+            level = "{vdd}" if (value >> bit) & 1 else "0"
+            lines.append(f"V{name}{bit} {name}{bit}_source 0 {level}")
+            lines.append(f"R{name}{bit} {name}{bit}_source {name}{bit} {CODE_OHMS}")
+    return "\n".join(lines)
+
+
+def rail_noise(stop_s):
+    """Seeded Gaussian noise, low-passed at 1 GHz and scaled to exactly 5 mV rms after the filter."""
+    count = int(np.ceil(stop_s / NOISE_STEP_S)) + 2
+    white = np.random.default_rng(NOISE_SEED).standard_normal(count + NOISE_WARMUP)
+    sections = signal.butter(NOISE_ORDER, NOISE_BAND_HZ, fs=1 / NOISE_STEP_S, output="sos")
+    # drop the filter's start-up so the record is stationary from t = 0
+    noise = signal.sosfilt(sections, white)[NOISE_WARMUP:]
+    noise *= NOISE_RMS_V / np.sqrt(np.mean(noise ** 2))
+    return np.arange(count) * NOISE_STEP_S, noise
+
+
+def noisy_rails(vdd, stop_s):
+    time, noise = rail_noise(stop_s)
+    upper = " ".join(f"{t:.5e} {vdd + n:.7f}" for t, n in zip(time, noise))
+    lower = " ".join(f"{t:.5e} {-n:.7f}" for t, n in zip(time, noise))
+    return f"Vspine_dd vdd_s 0 PWL({upper})\nVspine_ss vss_s 0 PWL({lower})"
+
+
+class Run:
+    """One transient of the ring and spine at one code, with its LOUT and CKOUT edges."""
+
+    def __init__(self, corner, name, band, fine, stop_s, seed=0, rails=None, vectors=(), maxstep=FINE_MAXSTEP,
+                 settle=SETTLE_S):
+        circuit = RING.format(spine_rails=rails or CLEAN_RAILS.format(vdd=corner.vdd), ohms=CODE_OHMS,
+                              codes=code_sources(band, fine))
+        wanted = ["v(lout)", "v(ckout)"] + list(vectors)
+        control = spicerun.tran("1p", f"{stop_s:.6e}", wanted, maxstep=maxstep)
+        control = control.replace(f" {maxstep}\n", f" {maxstep} uic\n", 1)
+        text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed,
+                             title=f"spine bench {name}")
+        folder, _ = spicerun.run(corner, name, text, stop_s)
+        self.wave = measure.read_wrdata(folder / "wave.txt")
+        self.time = self.wave["time"]
+        self.half = corner.vdd / 2
+        self.settle = settle
+        self.lout_rise = self.edges("v(lout)", "rise")
+        if self.lout_rise.size < 3:
+            raise spicerun.BenchError(f"{name}: the ring does not run ({self.lout_rise.size} LOUT edges)")
+
+    def edges(self, vector, edge, after=None):
+        times = measure.crossings(self.time, self.wave[vector], self.half, edge)
+        return times[times > (self.settle if after is None else after)]
+
+    def frequency(self):
+        return measure.mean_frequency(self.lout_rise)
+
+
+def cycles_stop(frequency, cycles, settle=SETTLE_S):
+    return settle + (cycles + 1.5) / frequency
+
+
+class Codes:
+    """Short free-running probes, each code measured once, to place the ring near 3.2 GHz."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.measured = {}
+
+    def frequency(self, band, fine):
+        if (band, fine) not in self.measured:
+            stop = PROBE_SETTLE_S + (PROBE_CYCLES + 2) / PROBE_SLOWEST_HZ
+            run = Run(self.corner, f"probe_b{band}_f{fine}", band, fine, stop, maxstep=COARSE_MAXSTEP,
+                      settle=PROBE_SETTLE_S)
+            self.measured[(band, fine)] = run.frequency()
+            print(f"probe_b{band}_f{fine}_ghz = {self.measured[(band, fine)] * 1e-9:.4f}")
+        return self.measured[(band, fine)]
+
+    def band_step(self, fine):
+        """Period per band from the probes so far, at this fine code if it has two bands."""
+        for code in (fine, 0, FINE_TOP):
+            bands = sorted(band for band, other in self.measured if other == code)
+            if len(bands) >= 2:
+                low, high = bands[0], bands[-1]
+                return (1 / self.measured[(high, code)] - 1 / self.measured[(low, code)]) / (high - low)
+        return None
+
+    def next_band(self, band, fine):
+        """Secant step on period over band towards 3.2 GHz, at least one band, within the range."""
+        error = 1 / TARGET_HZ - 1 / self.frequency(band, fine)
+        direction = 1 if error > 0 else -1
+        step = self.band_step(fine)
+        jump = direction if not step or step <= 0 else round(error / step)
+        if jump * direction < 1:
+            jump = direction
+        return min(max(band + jump, 0), BANDS - 1)
+
+    def bracket(self, fine, band):
+        """The slowest band still at or above 3.2 GHz, or None when band 0 is below (a larger band is slower)."""
+        for _ in range(2 * BANDS):
+            fast = self.frequency(band, fine) >= TARGET_HZ
+            neighbour = band + 1 if fast else band - 1
+            if neighbour < 0:
+                return None
+            if neighbour == BANDS:
+                return band
+            if (neighbour, fine) in self.measured and (self.measured[(neighbour, fine)] >= TARGET_HZ) != fast:
+                return band if fast else neighbour
+            band = self.next_band(band, fine)
+        raise spicerun.BenchError(f"fine {fine}: no band bracket after {2 * BANDS} probes")
+
+    def nearest_band(self, fine, start):
+        fast = self.bracket(fine, start)
+        if fast is None:
+            return 0
+        candidates = [fast] + ([fast + 1] if fast + 1 < BANDS else [])
+        return min(candidates, key=lambda band: abs(self.frequency(band, fine) - TARGET_HZ))
+
+    def trimmed(self, start):
+        """A band whose fine span holds 3.2 GHz, and the fine code that puts it there (period linear in code)."""
+        band = self.bracket(0, start)
+        if band is None:
+            return 0, 0
+        slow = self.frequency(band, FINE_TOP)
+        if slow > TARGET_HZ:
+            return band, FINE_TOP
+        fast_period, slow_period = 1 / self.frequency(band, 0), 1 / slow
+        fine = round(FINE_TOP * (1 / TARGET_HZ - fast_period) / (slow_period - fast_period))
+        return band, int(min(max(fine, 0), FINE_TOP))
+
+
+def spine_delays(run):
+    """LOUT to CKOUT delay for every settled LOUT edge, chained through the spine's middle."""
+    # The chain is inverting (outdrv even, eight segments, receiver odd), and the middle node s4
+    # follows LOUT. Each hop is shorter than a period, so pairing by the next edge cannot slip.
+    delays = {}
+    for lout_edge, ckout_edge in (("rise", "fall"), ("fall", "rise")):
+        start = run.edges("v(lout)", lout_edge)
+        middle = run.edges("v(xspine.s4)", lout_edge, after=0)
+        end = run.edges("v(ckout)", ckout_edge, after=0)
+        first = np.searchsorted(middle, start)
+        start = start[first < middle.size]
+        middle = middle[first[first < middle.size]]
+        last = np.searchsorted(end, middle)
+        keep = last < end.size
+        start, middle, end = start[keep], middle[keep], end[last[keep]]
+        period = 1 / run.frequency()
+        if np.any(middle - start > period) or np.any(end - middle > period):
+            raise spicerun.BenchError("a spine hop is longer than one ring period")
+        if np.unique(end).size != end.size:
+            raise spicerun.BenchError("two LOUT edges paired with one CKOUT edge")
+        delays[lout_edge] = end - start
+    return delays
+
+
+def jitter(delays):
+    residual = np.concatenate([values - values.mean() for values in delays.values()])
+    return float(np.sqrt(np.mean(residual ** 2))), residual.size
+
+
+def spine_power(run, vdd):
+    """Mean power into the spine's rail over whole LOUT cycles after settling."""
+    rises = run.lout_rise
+    start, end = rises[0], rises[-1]
+    window = (run.time >= start) & (run.time <= end)
+    current = -run.wave["i(vspine_dd)"][window]
+    charge = np.trapezoid(current, run.time[window])
+    return vdd * charge / (end - start)
+
+
+def duty(run):
+    rises = run.edges("v(ckout)", "rise")
+    falls = run.edges("v(ckout)", "fall")
+    cycles = measure.duty_cycles(rises, falls)
+    if cycles.size < DUTY_CYCLES:
+        raise spicerun.BenchError(f"{cycles.size} settled cycles at ckout, {DUTY_CYCLES} needed")
+    return float(np.mean(cycles[:DUTY_CYCLES]))
+
+
+def body(corner):
+    codes = Codes(corner)
+
+    # codes near 3.2 GHz
+    band, fine = codes.trimmed(START_BAND)
+    duty_codes = [(codes.nearest_band(0, band), 0), (codes.nearest_band(FINE_TOP, band), FINE_TOP)]
+    print(f"jitter_band = {band}")
+    print(f"jitter_fine = {fine}")
+
+    # quiet and noisy runs at the trimmed code
+    stop = cycles_stop(TARGET_HZ, JITTER_EDGES // 2 + 2)
+    quiet = Run(corner, "quiet", band, fine, stop, vectors=["v(xspine.s4)", "i(vspine_dd)"])
+    noisy = Run(corner, "noisy", band, fine, stop, rails=noisy_rails(corner.vdd, stop),
+                vectors=["v(xspine.s4)"])
+    quiet_delays, noisy_delays = spine_delays(quiet), spine_delays(noisy)
+    quiet_jitter, _ = jitter(quiet_delays)
+    noisy_jitter, edges = jitter(noisy_delays)
+    if edges < JITTER_EDGES:
+        raise spicerun.BenchError(f"{edges} spine edges in the noise run, {JITTER_EDGES} needed")
+    delay = np.mean(np.concatenate(list(quiet_delays.values())))
+    print(f"jitter_freq_ghz = {quiet.frequency() * 1e-9:.4f}")
+    print(f"jitter_edges = {edges}")
+    print(f"delay_rise_ps = {quiet_delays['rise'].mean() * 1e12:.2f}")
+    print(f"delay_fall_ps = {quiet_delays['fall'].mean() * 1e12:.2f}")
+    print(f"delay_ps = {delay * 1e12:.2f}")
+    print(f"power_mw = {spine_power(quiet, corner.vdd) * 1e3:.4f}")
+    print(f"added_jitter_quiet_ps = {quiet_jitter * 1e12:.4f}")
+    print(f"added_jitter_ps = {noisy_jitter * 1e12:.4f}")
+
+    # duty cycle at both ends of the fine code over the mismatch seeds
+    values = []
+    for band, fine in duty_codes:
+        for seed in [0] + spicerun.MISMATCH_SEEDS:
+            run = Run(corner, f"duty_b{band}_f{fine}_s{seed}", band, fine,
+                      cycles_stop(codes.frequency(band, fine), DUTY_CYCLES + 1, DUTY_SETTLE_S), seed=seed,
+                      maxstep=COARSE_MAXSTEP, settle=DUTY_SETTLE_S)
+            value = duty(run)
+            values.append(value)
+            print(f"duty_b{band}_f{fine}_s{seed}_pct = {value:.3f}")
+    print(f"duty_min_pct = {measure.least(values):.3f}")
+    print(f"duty_max_pct = {measure.most(values):.3f}")
+
+
+def checked(corner):
+    try:
+        body(corner)
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(str(error)) from None
+
+
+if __name__ == "__main__":
+    spicerun.main(checked)

@@ -1,0 +1,18 @@
+* spine_seg: inverting repeater and one pi section of the spine wire
+
+* The repeater is slvt because rail noise acts through the spine delay. In rvt at ss the same fins
+* give about 220 ps of spine delay and 4.8 ps rms added jitter, in slvt about 150 ps and 1.6 ps.
+* Each device is drawn in two halves so their threshold offsets average in the mismatch runs.
+.subckt spine_seg in out vdd vss
+Nna a in vss vss nmos_slvt l=20n nfin=64 ; 128 fins in all: about 9 ps a segment into 60 fF at tt
+Nnb a in vss vss nmos_slvt l=20n nfin=64 ; as Nna
+Npa a in vdd vdd pmos_slvt l=20n nfin=70 ; 140 fins in all, slvt pmos is about 9% weaker per fin
+Npb a in vdd vdd pmos_slvt l=20n nfin=70 ; as Npa
+Ca a vss {0.15f*kc*kw}
+
+* wire
+R1 a out {40*kr*kw}
+C1 a vss {30f*kc*kw}
+C2 out vss {30f*kc*kw}
+Cout out vss {0.15f*kc*kw}
+.ends spine_seg

@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix that the design carries.
+The runs named are schematic runs of the benches at the corner given.
+
+Delay line
+----------
+
+Non-monotonic fine code at the major carry
+   The first line had a code driver in every stage, one fin for up to 128 load fins. The dl bench
+   at tt read -3.4 ps of period for the step from code 511 to 512. Cause: a weak driver lets its
+   net follow ``out`` through the channel charge of its load fins, so the upper bits counted for
+   less than their weight. Fix: one driver per code bit (finedrv) with one fin for every eight
+   load fins, its net shared by the four stages. The step at the carry is now about one LSB.
+
+Operating point of the ring does not converge
+   With a band unit off, the node between its series switch and its gate capacitor floated, and
+   ngspice reported a singular matrix and no operating point. Fix: a pmos in every band unit
+   parks an off unit at vdd, sized one fin a unit so the node settles within about 40 ps of a
+   band change. A band change used to move the period for over a nanosecond.
+
+Slow FB edge at the upper bands
+   With a single 6-fin inverter as the tap, FB's 10-90% edge reached 23 ps at band 15 at tt,
+   against 15 ps for fb_edge, because LOUT's own edge is slow there. Fix: fbtap is a tapered chain
+   of three inverters (2, 4 and 8 fins), which gives about 5.5 ps. The two extra gates cost
+   highest frequency, so the fixed load on each stage went from 80 to 40 fins.
+
+Fine loads on two stages moved the duty cycle
+   The plan's nmos-type and pmos-type fine halves on neighbouring stages slow the same ring edge.
+   Fix: every fine load is nmos-type and each code bit of weight 4 or more puts a quarter of its
+   fins on each stage, so stages in opposite phase carry the same fins within one.
+
+Simulation
+----------
+
+Period noise at the upper fine codes
+   With a 2 ps maximum step, the same code measured in successive slots differed by up to 0.1 ps
+   of period at fine codes near 1023, larger than the LSB. At 1.5 ps and 1 ps it repeats within
+   0.005 ps. The dl bench runs at 1.5 ps and falls back to 1 ps if the step collapses.
+
+Time step collapses on static inputs
+   A static input held through a resistor on a gate whose NAND stack floats (the mux with its
+   select low, div8sel's enable, the band bits at the operating point) made ngspice stop with
+   "timestep too small" at ff. Static inputs in the line and loop benches are tied, and ring decks
+   start with ``uic`` and an initial condition on one ring node.
+
+Code drivers slowed every run
+   A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv
+   brought the line to about 100 and cut the simulation time by about 40%.
+
+Two rising edges for one REFB edge in the logic
+   With an undefined band between the adc_bridge thresholds, REFB went 0, X, 1, which the RTL
+   took as two rising edges, and the code stepped by 2 LSB a cycle. Fix: both thresholds at vdd/2.
+
+Mux and reference buffer
+------------------------
+
+Mux skew over mismatch at ss
+   The first mux used single 4-, 8- and 10-fin devices and gave 1.67 ps of skew at ss over 20
+   seeds. The data devices of the first NANDs and the output pmos dominated. Fix: those devices
+   are split into repeated 1- and 2-fin instances, which brought ss to 0.95 ps.

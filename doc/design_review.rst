@@ -1,0 +1,159 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, and a second reading
+of the plan added four cases later. Each fault below was worked through by hand against the plan.
+The table gives the fix that the design carries and the row, test or run that covers it. Where
+the covering part is not built yet, the item stands in ``signoff/pending``.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A select window one ring period long cannot switch the NAND mux without a glitch, and its
+       edges time a ring edge every reference period (10 ps there is a -30 dBc spur).
+     - high
+     - div8sel narrows the count window with the opposite ring edge to about half a ring period
+       centred on the injected edge. SELB rises before SEL falls.
+     - rows select_margin and reference_spur (bench ``sel``, bench ``loop``)
+   * - 2
+     - Mux plus four inverting stages is an even ring that cannot oscillate.
+     - high
+     - fbtap closes the ring inside dline. FB goes to nandmux.fb and bbpd.d, LOUT to div8sel and
+       outdrv. ``early`` means FB was high at REFB's rising edge.
+     - bench ``dl`` fails any code whose ring does not toggle; lock rows
+   * - 3
+     - A fine load switched onto ``out`` through a series switch brings its own 0.15 fF net, so
+       the LSB is three times too large and every carry steps backwards.
+     - high
+     - Fine loads keep their gates on ``out``. Source and drain sit on an active-low code net
+       driven by finedrv. The LSB is one fin.
+     - row dither at both ends and the major carry of every band, at 0 and 105 C (bench ``dl``)
+   * - 4
+     - Too few fine bits cannot give 10% band overlap, and a coarse band count leaves cold starts
+       beyond a fine rail.
+     - high
+     - F is 10. The fine span is checked against one band step plus twice the 1% search residual
+       (``span_margin_pct`` in bench ``dl``). Band search by counting waits for the logic.
+     - row band_overlap; cold lock over 300 to 400 MHz waits for the logic bench (pending)
+   * - 5
+     - Injection enabled from the reference lands at a random ring phase and can cut a runt.
+     - high
+     - inj_en is synchronised into the ring domain in div8sel and acts only at a window opening.
+     - rows select_half_period (enable instants in steps of 10 ps) and half_period_injection
+   * - 6
+     - A reference stopped low stalls the ring inside the window; stopped high it cuts a runt
+       every eighth cycle.
+     - high
+     - A window opens only if REFB was low when last sampled, and closes by itself about one ring
+       period after opening.
+     - rows select_free_run and select_half_period; reference-loss cases wait for the logic bench
+   * - 7
+     - Reference loss never cleared the lock flag, and the relock split missed lock qualification.
+     - medium
+     - The watchdog clears lock at once. Relock is budgeted at 0.33 us.
+     - waits for the logic and the model (pending)
+   * - 8
+     - Tracking at 2^-K LSB needs 16 or more decisions of one sign per LSB, so a 16-decision
+       loss-of-lock rule fires in ordinary tracking.
+     - high
+     - Lock is lost after more than 2^(K+2) + 4 decisions of one sign or at a rail. The tracking
+       fraction starts at one half.
+     - bb_acc tests (tests/test_bb_acc.py); the lock detector waits for the logic
+   * - 9
+     - With a stop-and-restart enable the first reference edge has nothing to replace, so the
+       start error was undefined.
+     - medium
+     - The first compare is the reference edge after the restart edge, whose decision bb_acc
+       drops.
+     - row start_error (bench ``loop``), bb_acc tests
+   * - 10
+     - 10 mV per device on a slow FB edge gives a detector offset of 2.6 to 5.2 ps.
+     - medium
+     - fbtap drives FB with edges near 10 ps. The detector's input devices are split into
+       repeated instances, and its reference input is biased on the cell.
+     - rows fb_edge (bench ``dl``) and pd_offset (bench ``bbpd``, driven through fbtap)
+   * - 11
+     - The spur split left too little for the window residue.
+     - medium
+     - The split is 4 ps (-37.6 dBc) with a line for tap and window residue.
+     - row reference_spur
+   * - 12
+     - The duty split left out the fine bank's rise and fall asymmetry.
+     - medium
+     - Fine loads are all of one type and spread evenly over stages in opposite phase (see case
+       S4 below).
+     - duty rows at both ends of the fine code (bench ``spine``)
+   * - 13
+     - The benches and the loop could overrun CI's time.
+     - medium
+     - Every bench prints its simulated time, time points and CPU seconds. The line bench is one
+       transient per temperature with stepped codes.
+     - ``sim_ns``, ``points`` and ``cpu_s`` of every bench; CI wall time
+   * - 14
+     - A reference phase step is realigned by the next injection, so it tests one cycle only.
+     - medium
+     - model_match also compares a frequency step; the bandwidth is taken on period modulation.
+     - rows phase_step and frequency_step (bench ``loop``); model_match and loop_bandwidth wait
+       for the model
+   * - 15
+     - The fastest code at ff runs near 5 GHz, beyond the divider's first range.
+     - medium
+     - The divider rows run from 1.0 to 5.5 GHz, and DIV8 is constrained at 1.4 ns.
+     - rows divider_fast and divider_slow (bench ``div``); logic_setup waits for the flow
+   * - 16
+     - A code override while locked moves the reference edge outside the window, and ``early``
+       was captured on the edge that races the logic's clock.
+     - medium
+     - Overrides act only while inj_en is low. bb_acc captures ``early`` on REFB's falling edge.
+     - bb_acc tests; the register case waits for the logic
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A free-running counter's window can fall while REFB is high, so the window rule never
+       opens and injection never starts (about half of all return phases, and cold start).
+     - high
+     - At enable, div8sel detects REFB's rising edge with the ring clock and re-phases the
+       counter, so the next window opens less than one ring period before the following
+       reference edge.
+     - row select_half_period over enable instants (bench ``sel``), bench ``loop``
+   * - S2
+     - After band search the ring can be too far off for the window to capture at ss.
+     - high
+     - The search is to continue through the top two fine bits before injection is enabled.
+     - waits for the logic (pending, ``band_search_rules``)
+   * - S3
+     - The band-search count can be wrong by eight ring cycles when DIV8 rolls over as REFB
+       samples it.
+     - high
+     - Two DIV8 counts, one on each edge, with the sampled cnt choosing the one away from its
+       update.
+     - waits for the logic (pending, ``band_search_rules``)
+   * - S4
+     - nmos-type and pmos-type fine halves on neighbouring stages slow the same ring edge, so the
+       fine code moves the duty cycle by about 2%.
+     - medium
+     - All fine loads are nmos-type, and each code bit of weight 4 or more has a quarter of its
+       fins on each of the four stages, so stages in opposite phase carry equal loads within
+       one fin.
+     - duty rows at fine 0 and fine 1023 (bench ``spine``)

@@ -1,0 +1,391 @@
+"""cocotb cases for rtl/bb_acc.sv, run by tests/test_bb_acc.py."""
+
+import random
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+PERIOD_PS = 2500
+DECIDE_PS = 300
+F = 9
+FRACTION = 7
+CODE_MAX = (1 << F) - 1
+RESET_CODE = 1 << (F - 1)
+
+
+class Harness:
+    """Drives bb_acc one reference cycle at a time, as the detector and the registers would.
+
+    Expected code lists are indexed by rising edge, counted from the restart edge as edge 0.
+    The decision made at edge i shows in the code that the line holds at edge i + 2.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.clock = None
+
+    async def start(self, preset=100, k=4):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.enable.value = 0
+        dut.acquire.value = 0
+        dut.early.value = 0
+        dut.k.value = k
+        dut.preset.value = preset
+        if self.clock is None:
+            self.clock = Clock(dut.clk, PERIOD_PS, unit="ps")
+            self.clock.start(start_high=False)
+        await Timer(3 * PERIOD_PS, unit="ps")
+        await RisingEdge(dut.clk)
+        await Timer(DECIDE_PS, unit="ps")
+        dut.rst_n.value = 1
+        for _ in range(3):
+            await self.step(0)
+
+    async def step(self, early, **inputs):
+        """Wait for the next rising edge and return the code that the line holds at it.
+
+        `early` is the decision of that edge, set a little after it as the detector would.
+        Other inputs change at the same moment, so they are first sampled at the next edge.
+        """
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        seen = int(dut.fine.value)
+        await Timer(DECIDE_PS, unit="ps")
+        dut.early.value = early
+        for name, value in inputs.items():
+            getattr(dut, name).value = value
+        return seen
+
+    async def run(self, decisions):
+        return [await self.step(early) for early in decisions]
+
+    async def restart(self):
+        """Raise enable, so that the next rising edge is the restart edge."""
+        await self.step(0, enable=1)
+
+    async def flags(self):
+        await ReadOnly()
+        return int(self.dut.tracking.value), int(self.dut.rail.value)
+
+
+def steps_between(values):
+    return [after - before for before, after in zip(values, values[1:])]
+
+
+def change_edges(codes):
+    return [index + 1 for index, step in enumerate(steps_between(codes)) if step]
+
+
+# Reset and unknown outputs
+
+def known(signal):
+    return signal.value.is_resolvable
+
+
+@cocotb.test()
+async def reset_leaves_no_unknown_output(dut):
+    dut.rst_n.value = 0
+    dut.enable.value = 0
+    dut.acquire.value = 0
+    dut.k.value = 4
+    dut.preset.value = 300
+    await Timer(100, unit="ps")
+    outputs = (dut.fine, dut.tracking, dut.rail)
+    assert all(known(signal) for signal in outputs), "unknown output in reset before any clock"
+    assert int(dut.fine.value) == RESET_CODE
+
+    # Early is left undriven while enable is low and must not reach the outputs.
+    Clock(dut.clk, PERIOD_PS, unit="ps").start(start_high=False)
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+        assert all(known(signal) for signal in outputs), "unknown output in reset"
+    dut.rst_n.value = 1
+    for _ in range(8):
+        await FallingEdge(dut.clk)
+        await Timer(100, unit="ps")
+        assert all(known(signal) for signal in outputs), "unknown output after reset"
+    assert int(dut.fine.value) == 300
+
+    rng = random.Random(7)
+    dut.enable.value = 1
+    for _ in range(64):
+        await RisingEdge(dut.clk)
+        await Timer(DECIDE_PS, unit="ps")
+        dut.early.value = rng.randint(0, 1)
+        dut.acquire.value = int(rng.random() < 0.1)
+        await FallingEdge(dut.clk)
+        await Timer(100, unit="ps")
+        assert all(known(signal) for signal in outputs), "unknown output while enabled"
+
+
+# Latency and the dropped restart decision
+
+@cocotb.test()
+async def decision_reaches_code_in_two_cycles(dut):
+    harness = Harness(dut)
+    await harness.start(preset=100)
+    await harness.restart()
+
+    # The rise decided at edge 1 must reach the line on the falling edge after edge 2.
+    codes = await harness.run([0, 1, 0])
+    await Timer(PERIOD_PS // 2 - DECIDE_PS - 50, unit="ps")
+    assert int(dut.fine.value) == 100, "code changed before the falling edge"
+    await Timer(100, unit="ps")
+    assert int(dut.fine.value) == 101, "code did not change on the falling edge"
+    codes += await harness.run([0, 0])
+    assert codes == [100, 100, 100, 101, 100], codes
+
+
+@cocotb.test()
+async def restart_decision_is_dropped(dut):
+    harness = Harness(dut)
+    await harness.start(preset=100)
+    await harness.restart()
+
+    # Early is high only at the restart edge, so only falls may show.
+    codes = await harness.run([1, 0, 0, 0, 0, 0])
+    assert codes == [100, 100, 100, 99, 98, 97], codes
+
+
+# Acquisition, tracking and the fraction
+
+@cocotb.test()
+async def acquisition_steps_one_lsb(dut):
+    harness = Harness(dut)
+    await harness.start(preset=200)
+    await harness.restart()
+    codes = await harness.run([0] + [1] * 12)
+    assert codes == [200, 200] + list(range(200, 211)), codes
+    assert await harness.flags() == (0, 0)
+
+
+async def decisions_to_first_tracking_step(harness, k, direction):
+    """Acquire to a sign change, then count the decisions of one sign up to the first step."""
+    toward, back = (1, 0) if direction > 0 else (0, 1)
+    await harness.start(preset=256, k=k)
+    await harness.restart()
+
+    # Decisions 1 to 3 move back, decision 4 changes sign and still moves a whole LSB.
+    codes = await harness.run([0, back, back, back] + [toward] * 3)
+    assert codes == [256, 256, 256] + [256 - direction * n for n in (1, 2, 3, 2)], codes
+    assert (await harness.flags())[0] == 1, "tracking did not start at the sign change"
+
+    # Tracking decisions start at edge 5, and decision i shows at edge i + 2.
+    codes += await harness.run([toward] * ((1 << k) + 8))
+    first = change_edges(codes[6:])[0] + 6
+    assert codes[first] == codes[6] + direction, codes
+    return first - 2 - 5 + 1
+
+
+@cocotb.test()
+async def tracking_starts_at_one_half(dut):
+    harness = Harness(dut)
+    for k in (4, 5, 6, 7):
+        # A rise from one half needs 2^(K-1) steps, a fall one more to go below the code.
+        up = await decisions_to_first_tracking_step(harness, k, +1)
+        assert up == 1 << (k - 1), f"K = {k}: {up} rising decisions to the first step"
+        down = await decisions_to_first_tracking_step(harness, k, -1)
+        assert down == (1 << (k - 1)) + 1, f"K = {k}: {down} falling decisions to the first step"
+
+
+@cocotb.test()
+async def tracking_steps_every_two_to_the_k(dut):
+    harness = Harness(dut)
+    k = 5
+    await harness.start(preset=300, k=k)
+    await harness.restart()
+    codes = await harness.run([0, 1, 1, 0] + [1] * (3 * (1 << k) + 24))
+    assert set(steps_between(codes[6:])) == {0, 1}, codes
+
+    # Tracking rises start at edge 4, and the first of them shows at edge 6.
+    changes = [edge for edge in change_edges(codes) if edge > 5]
+    assert changes[0] - 2 - 4 + 1 == 1 << (k - 1), changes
+    assert steps_between(changes) == [1 << k] * (len(changes) - 1), changes
+    assert len(changes) == 4, changes
+
+
+@cocotb.test()
+async def k_below_four_is_four(dut):
+    harness = Harness(dut)
+    for k in (0, 3):
+        await harness.start(preset=300, k=k)
+        await harness.restart()
+        codes = await harness.run([0, 1, 1, 0] + [1] * 48)
+        changes = [edge for edge in change_edges(codes) if edge > 5]
+        assert steps_between(changes) == [16, 16], (k, changes)
+
+
+# Saturation and rail
+
+@cocotb.test()
+async def code_saturates_at_both_rails(dut):
+    harness = Harness(dut)
+    await harness.start(preset=2)
+    await harness.restart()
+    codes = await harness.run([0] * 8)
+    assert codes == [2, 2, 2, 1, 0, 0, 0, 0], codes
+    assert await harness.flags() == (0, 1)
+
+    # The first rise is a change of sign, so it moves a whole LSB and tracking starts.
+    codes = await harness.run([1] * 4)
+    assert codes == [0, 0, 1, 1], codes
+    assert await harness.flags() == (1, 0)
+
+    await harness.step(0, enable=0, preset=CODE_MAX - 2)
+    await harness.run([0, 0])
+    await harness.restart()
+    codes = await harness.run([0] + [1] * 7)
+    assert codes == [509, 509, 509, 510, 511, 511, 511, 511], codes
+    assert await harness.flags() == (0, 1)
+
+    # In tracking the accumulator clamps too, so the code never wraps to the other rail.
+    codes = await harness.run([0] + [1] * 63)
+    assert codes[2] == CODE_MAX - 1, codes
+    assert min(codes) == CODE_MAX - 1 and codes[-1] == CODE_MAX, codes
+    assert await harness.flags() == (1, 1)
+
+
+# Acquire register bit
+
+@cocotb.test()
+async def acquire_forces_acquisition_gain(dut):
+    harness = Harness(dut)
+    await harness.start(preset=150, k=4)
+    await harness.restart()
+
+    # Acquire to a sign change at edge 3, then three tracking rises that stay in the fraction.
+    codes = await harness.run([0, 1, 1, 0, 1, 1, 1])
+    assert (await harness.flags())[0] == 1
+
+    # Acquire is raised after edge 7, so the decision of edge 7 already moves a whole LSB.
+    codes.append(await harness.step(1, acquire=1))
+    codes += await harness.run([1] * 5)
+    assert (await harness.flags())[0] == 0, "tracking flag stayed high under acquire"
+
+    # Alternating decisions must not end acquisition while acquire is high.
+    codes += await harness.run([0, 1, 0, 1])
+    assert (await harness.flags())[0] == 0
+
+    # Released after edge 17, tracking restarts at edge 18 with the fraction at one half.
+    codes.append(await harness.step(1, acquire=0))
+    codes += await harness.run([1] * 12)
+    assert (await harness.flags())[0] == 1
+    expected = [150, 150, 150, 151, 152, 151, 151, 151, 151, 152, 153, 154, 155,
+                156, 157, 156, 157, 156, 157] + [158] * 8 + [159] * 3
+    assert codes == expected, codes
+
+
+# Enable and preset
+
+@cocotb.test()
+async def enable_low_holds_preset(dut):
+    harness = Harness(dut)
+    await harness.start(preset=40)
+    codes = await harness.run([1, 0, 1, 1, 1, 0])
+    assert codes == [40] * 6, codes
+    await harness.step(1, preset=41)
+    codes = await harness.run([1, 1, 1])
+    assert codes == [40, 41, 41], codes
+
+    await harness.restart()
+    await harness.run([0, 0, 1, 1, 0])
+    assert (await harness.flags())[0] == 1
+    await harness.step(1, enable=0)
+    codes = await harness.run([1, 1, 1])
+    assert codes[-1] == 41, codes
+    assert await harness.flags() == (0, 0)
+
+    # A second enable drops its restart decision too and acquires from the preset.
+    await harness.restart()
+    codes = await harness.run([0, 1, 1, 1, 1])
+    assert codes == [41, 41, 41, 42, 43], codes
+
+
+# Random decisions against a cycle model
+
+class Model:
+    """Cycle model of the accumulator, stepped on the rising and on the falling edge."""
+
+    def __init__(self):
+        self.half = 1 << (FRACTION - 1)
+        self.accumulator = (RESET_CODE << FRACTION) | self.half
+        self.decision = 0
+        self.counts = False
+        self.enable_seen = False
+        self.acquire_seen = False
+        self.tracking = False
+        self.have_previous = False
+        self.previous = 0
+        self.fine = RESET_CODE
+
+    def rise(self, enable, acquire, k, preset):
+        if not enable:
+            self.accumulator = (preset << FRACTION) | self.half
+            self.counts = self.enable_seen = self.acquire_seen = False
+            self.tracking = self.have_previous = False
+            return
+        sign_change = self.counts and self.have_previous and self.decision != self.previous
+        tracking_next = not acquire and (self.tracking or self.acquire_seen or sign_change)
+        if self.counts:
+            if self.tracking and not acquire:
+                step = 1 << (FRACTION - max(k, 4))
+                value = self.accumulator + (step if self.decision else -step)
+                self.accumulator = min(max(value, 0), (1 << (F + FRACTION)) - 1)
+            else:
+                code = self.accumulator >> FRACTION
+                code = min(code + 1, CODE_MAX) if self.decision else max(code - 1, 0)
+                self.accumulator = (code << FRACTION) | self.half
+            self.have_previous = True
+            self.previous = self.decision
+        self.counts = self.enable_seen
+        self.enable_seen = True
+        self.acquire_seen = acquire
+        self.tracking = tracking_next
+
+    def fall(self, early):
+        self.decision = early
+        self.fine = self.accumulator >> FRACTION
+
+
+@cocotb.test()
+async def random_decisions_match_model(dut):
+    rng = random.Random(2024)
+    model = Model()
+    inputs = {"enable": 0, "acquire": 0, "k": 4, "preset": 256}
+    for name, value in inputs.items():
+        getattr(dut, name).value = value
+    dut.early.value = 0
+    dut.rst_n.value = 0
+    Clock(dut.clk, PERIOD_PS, unit="ps").start(start_high=False)
+    await Timer(2 * PERIOD_PS, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+    # The lock point drifts, so the code walks, dithers and now and then meets a rail.
+    target = 256.0
+    for cycle in range(3000):
+        await RisingEdge(dut.clk)
+        model.rise(**inputs)
+        await Timer(DECIDE_PS, unit="ps")
+        target += rng.choice((-0.05, 0.05)) + (0.5 if cycle % 700 > 640 else 0.0)
+        early = int(model.fine < target) if rng.random() > 0.1 else rng.randint(0, 1)
+        dut.early.value = early
+        if rng.random() < 0.01:
+            inputs["enable"] ^= 1
+        if rng.random() < 0.01:
+            inputs["acquire"] ^= 1
+        if rng.random() < 0.005:
+            inputs["k"] = rng.randint(0, 7)
+        if rng.random() < 0.005:
+            inputs["preset"] = rng.choice((0, 3, 256, 508, CODE_MAX))
+        for name, value in inputs.items():
+            getattr(dut, name).value = value
+        await FallingEdge(dut.clk)
+        model.fall(early)
+        await Timer(100, unit="ps")
+        fine = int(dut.fine.value)
+        assert fine == model.fine, f"cycle {cycle}: fine {fine}, model {model.fine}"
+        assert int(dut.tracking.value) == int(model.tracking), f"cycle {cycle}: tracking"
+        assert int(dut.rail.value) == int(model.fine in (0, CODE_MAX)), f"cycle {cycle}: rail"
