@@ -9,8 +9,6 @@ import spicerun
 HIGH = 110e-12
 LOW = 60e-12
 DECIDE_HIGH = 600e-12
-HIGH_LEAST = 60e-12
-HIGH_MARGIN = 1.6
 FIRST_EDGE = 100e-12
 CLOCK_RAMP = 18.75e-12
 TAP_RAMP = 30e-12
@@ -27,9 +25,15 @@ RESOLUTION = 10e-15
 MAX_TRANSIENTS = 8
 DECIDE_SKEW = 0.5e-12
 
-# ck is REFB as refbuf makes it: a 15 ps ramp through copies of refbuf's last two inverters,
-# loaded by the mux's reference input. d is FB from the real tap, loaded by the mux's feedback
-# input. The copies carry no mismatch, so only the detector and the tap move with the seed.
+# Near the flip a decision resolves slowly, and one still open when ck falls would leave the last
+# one standing. The seeds keep ck high for this margin over the corner's decision time.
+HIGH_MARGIN = 1.6
+HIGH_LEAST = 60e-12
+
+# ck comes from a 15 ps ramp through copies of refbuf's last two inverters (5 and 8 fins), so its
+# edge and drive move with the corner as REFB's do, which a fixed resistor would not give. Both
+# inputs also carry a gate like the mux input they drive (8 fins). d is FB from the real tap.
+# The copies carry no mismatch, so only the detector and the tap move with the seed.
 CIRCUIT = """
 Vsupply vdd 0 {{vdd}}
 Vground vss 0 0
@@ -88,9 +92,16 @@ class Cycles:
                              spicerun.tran(MAX_STEP, f"{stop:.9e}", ["v(ck)", "v(d)", "v(early)"]),
                              seed=seed, title=f"bbpd {name}")
         folder, _ = spicerun.run(corner, name, text, stop)
+        try:
+            self._measure(folder, vdd, name)
+        except measure.MeasureError as error:
+            raise spicerun.BenchError(f"{name}: {error}") from None
+
+    def _measure(self, folder, vdd, name):
         wave = measure.read_wrdata(folder / "wave.txt")
         time, ck, d, early = wave["time"], wave["v(ck)"], wave["v(d)"], wave["v(early)"]
         self.time, self.early = time, early
+        high = self.high
 
         count = len(self.delays)
         ck_rise = measure.crossings(time, ck, vdd / 2, "rise")
@@ -109,8 +120,7 @@ class Cycles:
             raise spicerun.BenchError(f"{name}: early is not at a rail at the end of a cycle")
         self.early_decision = level > vdd / 2
 
-        # a decision still open when ck falls would leave the old one standing, so every cycle
-        # that changes the decision must settle while ck is high
+        # every cycle that changes the decision must settle while ck is high
         changes = np.flatnonzero(self.early_decision[1:] != self.early_decision[:-1]) + 1
         self.switch_times = np.array([self.settle(index, vdd) for index in changes])
         if np.any(self.switch_times > high):
@@ -122,10 +132,13 @@ class Cycles:
         start = self.ck_rise[index]
         window = (self.time >= start) & (self.time <= start + self.high + LOW)
         time, early = self.time[window], self.early[window]
-        if self.early_decision[index]:
-            times = measure.crossings(time, early, 0.9 * vdd, "rise")
-        else:
-            times = measure.crossings(time, early, 0.1 * vdd, "fall")
+        try:
+            if self.early_decision[index]:
+                times = measure.crossings(time, early, 0.9 * vdd, "rise")
+            else:
+                times = measure.crossings(time, early, 0.1 * vdd, "fall")
+        except measure.MeasureError as error:
+            raise spicerun.BenchError(f"cycle {index}: {error}") from None
         if times.size == 0:
             raise spicerun.BenchError(f"cycle {index}: early did not switch")
         return times[-1] - start
@@ -134,7 +147,7 @@ class Cycles:
 def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH):
     """Input skew at which the decision flips, bracketed to RESOLUTION, and the transients run.
 
-    Near the flip the previous decision can move the next one by a few tens of fs. Where the
+    Near the flip the previous decision can move the next one by some tens of fs. Where the
     decisions alternate inside a band no wider than HYSTERESIS, the flip is the middle of the band.
     """
     delays = np.linspace(centre - span, centre + span, COARSE_POINTS)
@@ -153,19 +166,21 @@ def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH):
         points += [point for point in (below, above) if point is not None]
         points.sort()
         decision = np.array([point[2] for point in points])
+        far_ends = bool(cycles.early_decision[0] and not cycles.early_decision[-1])
         if decision.all() or not decision.any():
             if below is not None:
                 raise spicerun.BenchError(f"{tag}: the flip left its bracket")
-            # move the grid to where the skew is the target, or else one grid width on
-            later = bool(decision.all())
-            level = target - float(np.median(cycles.skew - cycles.delays))
-            if (level > delays[-1]) if later else (level < delays[0]):
-                centre = level
+            # move the grid onto the target skew, or else one grid width towards the flip
+            tested = cycles.skew[test]
+            if not tested.min() <= target <= tested.max():
+                centre = target - float(np.median(cycles.skew - cycles.delays))
+            elif not far_ends:
+                raise spicerun.BenchError(f"{tag}: d {FAR * 1e12:.0f} ps before and after ck do not give early and late")
             else:
-                centre += (1 if later else -1) * 2 * span
+                centre += (1 if decision.all() else -1) * 2 * span
             delays = np.linspace(centre - span, centre + span, COARSE_POINTS)
             continue
-        if coarse and not (cycles.early_decision[0] and not cycles.early_decision[-1]):
+        if coarse and not far_ends:
             raise spicerun.BenchError(f"{tag}: d {FAR * 1e12:.0f} ps before and after ck do not give early and late")
         coarse = False
         last_early = np.flatnonzero(decision)[-1]
@@ -202,6 +217,7 @@ def body(corner):
     print(f"d_edge_ps = {np.mean(runs[0].d_edge) * 1e12:.2f}")
 
     # decision time, each order entered from the other decision
+    # The 600 ps high time lets the figure run past the 500 ps limit, so a miss is measured.
     centre = delay_for(runs, nominal)
     delays = [centre + FAR, delay_for(runs, -DECIDE_SKEW), delay_for(runs, DECIDE_SKEW)]
     cycles = Cycles(corner, 0, delays, "decide", high=DECIDE_HIGH)
@@ -215,7 +231,7 @@ def body(corner):
     print(f"decide_late_ps = {late * 1e12:.2f}")
     print(f"decide_ps = {decide * 1e12:.2f}")
 
-    # the seeds run with ck high for a margin over this corner's decision time
+    # mismatch seeds
     high = round(max(HIGH_LEAST, HIGH_MARGIN * decide), 12)
     offsets = [nominal]
     for seed in spicerun.MISMATCH_SEEDS:

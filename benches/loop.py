@@ -19,20 +19,23 @@ K = 4
 
 # preset band for each corner; the fine preset is found by the bench's own free-running pre-run
 PRESET_BAND = {"tt": 3, "ss": 0, "ff": 7}
-START_ERROR_PS = 16
+START_ERROR_PS = 14
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE = 1
 PRE_MEASURE = 6
 
 # schedule in reference cycles
-ENABLE_AT = 8
-LOCK_CYCLES = 56
+ENABLE_AT = 3
+LOCK_CYCLES = 32
 LOCKED_WINDOW = 32
 PHASE_STEP_PS = 25
-AFTER_PHASE_STEP = 10
-FREQUENCY_STEP_PS = 12
+AFTER_PHASE_STEP = 8
+FREQUENCY_STEP_PS = 11
 ACQUIRE_CYCLES = 24
-AFTER_FREQUENCY_STEP = 16
+AFTER_FREQUENCY_STEP = 4
+
+# the step falls back to the next one where the time step collapses
+MAXSTEPS = ["2p", "1.5p", "1p"]
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
@@ -40,7 +43,7 @@ BAND_NETS = "band3 band2 band1 band0"
 
 # free-running pre-run
 
-def pre_run(corner, band):
+def pre_run(corner, band, codes, name):
     slot = (PRE_SETTLE + PRE_MEASURE + 1.5) * 1.15 * 0.8e-9 * {"ss": 1.0, "tt": 0.8, "ff": 0.7}.get(corner.process, 1.0)
     slot *= 1 + 0.09 * band
     # reference stopped and injection off, both tied, as a gate on a resistor whose stack floats
@@ -50,15 +53,15 @@ def pre_run(corner, band):
         level = (band >> bit) & 1
         lines.append(f"Vband{bit} band{bit}_src 0 {{{level}*vdd}}")
         lines.append(f"Rband{bit} band{bit}_src band{bit} 1k")
-    starts = [0.5e-9 + index * slot for index in range(len(PRE_CODES))]
+    starts = [0.5e-9 + index * slot for index in range(len(codes))]
     for bit in range(FINE_BITS):
         points = []
-        for index, (code, start) in enumerate(zip(PRE_CODES, starts)):
+        for index, (code, start) in enumerate(zip(codes, starts)):
             level = (code >> bit) & 1
             if index == 0:
                 points.append(f"0 {level * corner.vdd:.4g}")
             else:
-                before = (PRE_CODES[index - 1] >> bit) & 1
+                before = (codes[index - 1] >> bit) & 1
                 if before != level:
                     points.append(f"{start:.6g} {before * corner.vdd:.4g} {start + 10e-12:.6g} {level * corner.vdd:.4g}")
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
@@ -66,14 +69,18 @@ def pre_run(corner, band):
     lines.append(f"Xdut 0 refb ckout early div8 cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
     stop = starts[-1] + slot
-    control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", ["v(xdut.lout)"], maxstep="2p", uic=True)
-    text = spicerun.deck(corner, "\n".join(lines) + "\n", control, levels=("dline", "spine", "mdll"),
-                         title="loop pre-run")
-    folder, _ = spicerun.run(corner, "prerun", text, stop)
+    circuit = "\n".join(lines) + "\n"
+
+    def text(step):
+        control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", ["v(xdut.lout)"], maxstep=step, uic=True)
+        return spicerun.deck(corner, circuit, control, levels=("dline", "spine", "mdll"),
+                             title="loop pre-run", merge=True)
+
+    folder, _ = spicerun.run_steps(corner, name, text, stop, MAXSTEPS)
     wave = measure.read_wrdata(folder / "wave.txt")
     rises = measure.crossings(wave["time"], wave["v(xdut.lout)"], corner.vdd / 2, "rise")
     periods = []
-    for code, start in zip(PRE_CODES, starts):
+    for code, start in zip(codes, starts):
         window = rises[(rises > start) & (rises < start + slot)]
         if len(window) < PRE_SETTLE + PRE_MEASURE + 1:
             raise spicerun.BenchError(f"pre-run: fine {code} gave {len(window)} edges in its slot")
@@ -165,10 +172,14 @@ def main_run(corner, band, preset):
     lines.append(COSIM.format(outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp))
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
     vectors = ["v(refb)", "v(xdut.fb)", "v(ckout)", "v(xdut.sel)", "v(early)", "i(vdd)"]
-    control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", vectors, maxstep="2p", uic=True)
-    text = spicerun.deck(corner, "\n".join(lines) + "\n", control, levels=("dline", "spine", "mdll"),
-                         title="loop bench")
-    folder, _ = spicerun.run(corner, "loop", text, stop)
+    circuit = "\n".join(lines) + "\n"
+
+    def text(step):
+        control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", vectors, maxstep=step, uic=True)
+        return spicerun.deck(corner, circuit, control, levels=("dline", "spine", "mdll"),
+                             title="loop bench", merge=True)
+
+    folder, _ = spicerun.run_steps(corner, "loop", text, stop, MAXSTEPS)
     return measure.read_wrdata(folder / "wave.txt"), edges, phase_step_at, frequency_step_at, enable_time
 
 
@@ -192,10 +203,14 @@ def body(corner):
     band = PRESET_BAND.get(corner.name)
     if band is None:
         raise spicerun.BenchError(f"no preset band for corner {corner.name}")
-    periods = pre_run(corner, band)
-    lock, slope = lock_code(periods)
+    # coarse estimate over the whole fine code, then a line through two codes near it
+    lock, slope = lock_code(pre_run(corner, band, PRE_CODES, "prerun"))
+    near = [max(0, int(lock) - 40), min(FINE_TOP, int(lock) + 8)]
+    periods = pre_run(corner, band, near, "prerun_near")
+    slope = (periods[1] - periods[0]) / (near[1] - near[0])
     if slope <= 0:
         raise spicerun.BenchError("the fine code does not slow the ring")
+    lock = near[0] + (REF_PERIOD / 8 - periods[0]) / slope
     offset = START_ERROR_PS * 1e-12 / (8 * slope)
     preset = int(round(lock - offset))
     if not 0 <= preset <= FINE_TOP:
@@ -205,12 +220,15 @@ def body(corner):
     print(f"lock_code_estimate = {lock:.1f}")
     print(f"lsb_period_fs = {slope * 1e15:.2f}")
 
-    wave, edges, phase_step_at, frequency_step_at, enable_time = main_run(corner, band, preset)
+    analyse(corner, *main_run(corner, band, preset))
+
+
+def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     time = wave["time"]
     half = corner.vdd / 2
     ref_rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fb)"], half)
-    if len(ref_rises) != len(edges):
-        raise spicerun.BenchError(f"{len(ref_rises)} REFB rises for {len(edges)} reference edges")
+    if len(ref_rises) != len(edges) - 1:
+        raise spicerun.BenchError(f"{len(ref_rises)} REFB rises for {len(edges) - 1} reference edges")
     numpy.savetxt(corner.dir / "phase_error.txt", numpy.column_stack([ref_rises, errors]),
                   header="refb_rise_s phase_error_s")
 

@@ -21,8 +21,14 @@ MAXSTEP = "2p"
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
 OFFSETS = [-0.25, -0.125, 0.0, 0.125, 0.25]
-STOP_OFFSETS = [-0.25, -0.125, 0.125, 0.25]
+LATER_OFFSETS = [0.125, 0.25, -0.125]
+# The source stops at four phases of the reference period after its last rise, the first two
+# while it is high. That last rise comes at a lock offset of its own.
+STOP_PHASES = [0.125, 0.375, 0.625, 0.875]
+STOPS_HIGH = [0.125, -0.125]
+STOPS_LOW = [0.25, 0.0]
 ENABLE_STEP = 10e-12
+FREE_RUN = 1.2e-9
 
 
 def band_for(corner):
@@ -41,12 +47,14 @@ def ring(corner, band, fine_points, refin_points, en_points):
         "Vdd vdd 0 {vdd}",
         f"Vrefin refin_src 0 PWL({pwl(refin_points)})",
         f"Rrefin refin_src refin {REF_OHMS}",
+        "Crefin refin 0 {0.15f*kc}",
         "Xref refin refb vdd 0 refbuf",
         "Xmux refb fb sel selb lin vdd 0 nandmux",
         "Xline lin lout fb band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 "
         "fine1 fine0 vdd 0 dline",
         f"Ven en_src 0 PWL({pwl(en_points)})",
         f"Ren en_src en {CODE_OHMS}",
+        "Cen en 0 {0.15f*kc}",
         "Xdiv lout refb en sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
         "Xpd refb fb early vdd 0 bbpd",
         "Xdrv lout drv vdd 0 outdrv",
@@ -152,7 +160,7 @@ class Schedule:
     def offset(self, anchor, offset, fall=None):
         rise = anchor + self.ref_period + offset * self.period
         self.pulse(rise, fall)
-        self.marks.append(("offset", rise - self.period, rise + self.period, offset))
+        self.marks.append(("offset", rise - self.period, rise + 0.5 * self.ref_period, offset))
         return rise
 
     def stop(self, anchor, offset, phase):
@@ -184,38 +192,46 @@ class Schedule:
 
 
 def build(period):
-    """Initial enable, the enable sweep with lock and stop stretches between its events."""
+    """Initial enable, the enable sweep, lock offsets and reference stops, in one schedule."""
     plan = Schedule(period)
     ref_period = plan.ref_period
     count = math.ceil(period / ENABLE_STEP)
-    phases = [index * period / count for index in range(count)]
+    phases = iter([index * period / count for index in range(count)])
 
     # first enable from the free-running ring, whose phase is not known
-    plan.set_en(1.2e-9, 1)
-    first = 1.2e-9 + 0.45 * ref_period
+    plan.set_en(FREE_RUN, 1)
+    first = FREE_RUN + 0.45 * ref_period
     plan.pulse(first)
     plan.pulse(first + ref_period)
-    plan.marks.append(("enable_extra", 1.2e-9, first + 1.5 * ref_period, 0.0))
+    plan.marks.append(("enable_extra", FREE_RUN, first + 1.5 * ref_period, 0.0))
     anchor = first + ref_period
 
-    # lock offsets, each stretch ends with the reference stopped high
-    for index, offset in enumerate(STOP_OFFSETS):
-        anchor = plan.enable(anchor, phases[index], "enable")
-        anchor = plan.stop(anchor, offset, (2 * index + 1) / 16)
-    anchor = plan.enable(anchor, phases[len(STOP_OFFSETS)], "enable")
-    anchor = plan.offset(anchor, 0.0)
-    anchor = plan.offset(anchor, 0.0)
+    # lock and two stops high between the first sweep events
+    anchor = plan.enable(anchor, next(phases), "enable")
+    for _ in range(2):
+        anchor = plan.offset(anchor, 0.0)
+    for offset, phase in zip(STOPS_HIGH, STOP_PHASES[:2]):
+        anchor = plan.enable(anchor, next(phases), "enable")
+        anchor = plan.stop(anchor, offset, phase)
+    anchor = plan.enable(anchor, next(phases), "enable")
+    for offset in LATER_OFFSETS:
+        for _ in range(2):
+            anchor = plan.offset(anchor, offset)
 
-    # the rest of the enable sweep
-    for phase in phases[len(STOP_OFFSETS) + 1:]:
+    # the rest of the sweep
+    for phase in phases:
         anchor = plan.enable(anchor, phase, "enable")
 
-    # stopped low; the stalls move the ring, so each return is an enable at an unknown phase
-    for index, offset in enumerate(STOP_OFFSETS):
-        anchor = plan.stop(anchor, offset, 0.5 + (2 * index + 1) / 16)
+    # Stops low: the stalls move the ring, so each return is an enable at a phase not set here.
+    for offset, phase in zip(STOPS_LOW, STOP_PHASES[2:]):
+        anchor = plan.stop(anchor, offset, phase)
         anchor = plan.enable(anchor, 0.0, "enable_extra")
-    stop = anchor + 1.5 * ref_period
-    return plan, stop, count
+
+    # The earliest offset comes last: a line that cannot pass the half period it leaves loses an
+    # edge, and nothing after it depends on the ring's phase.
+    for _ in range(2):
+        anchor = plan.offset(anchor, OFFSETS[0])
+    return plan, anchor + 1.5 * ref_period, count
 
 
 # figures
@@ -249,10 +265,9 @@ def body(corner):
     band = band_for(corner)
     periods = free_periods(corner, band, PRE_CODES, "prerun")
     fine = pick_fine(PRE_CODES, periods)
-    period = free_periods(corner, band, [fine], "prerun_code")[0]
-    nominal_half = period / 2
+    estimate = numpy.polyval(numpy.polyfit(PRE_CODES, periods, 2), fine)
 
-    plan, stop, count = build(period)
+    plan, stop, count = build(estimate)
     vdd = corner.vdd
     circuit = ring(corner, band, fine_levels([fine], [0.0], vdd), plan.refin(vdd), plan.enable_levels(vdd))
     vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
@@ -262,17 +277,25 @@ def body(corner):
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]
         level = vdd / 2
+
+        # nominal from the free-running stretch before the first enable
+        rises = measure.crossings(time, wave["v(lout)"], level, "rise")
+        free = rises[(rises > PRE_SETTLE_NS * 1e-9) & (rises < FREE_RUN + 0.4 * plan.ref_period)]
+        if free.size < 4:
+            raise spicerun.BenchError(f"{free.size} ring edges before the first enable")
+        period = numpy.polyfit(numpy.arange(free.size), free, 1)[0]
+        nominal_half = period / 2
+
         starts, lengths = halves(time, wave["v(lin)"], level)
         selects = [measure.crossings(time, wave[name], level, edge)
                    for name in ("v(sel)", "v(selb)") for edge in ("rise", "fall")]
-        sel_rise = selects[0]
 
         margin_by_offset = {}
         for kind, start, end, offset in plan.marks:
             if kind != "offset":
                 continue
-            if not numpy.any((sel_rise > start) & (sel_rise < end)):
-                raise spicerun.BenchError(f"no select window near the reference edge at {end * 1e9:.3f} ns")
+            if not numpy.any((selects[0] > start) & (selects[0] < end)):
+                raise spicerun.BenchError(f"no select window by the reference edge near {end * 1e9:.3f} ns")
             found = margins(time, wave["v(refb)"], wave["v(fb)"], selects, level, start, end)
             margin_by_offset.setdefault(offset, []).extend(found)
 
@@ -283,29 +306,35 @@ def body(corner):
                     keep |= (starts >= start) & (starts + lengths <= end)
             return lengths[keep]
 
-        after_start = lengths[starts > plan.marks[0][2]]
         enabled = inside(("enable", "enable_extra"))
         stopped = inside(("stopped",))
-        if stopped.size == 0 or enabled.size == 0:
-            raise spicerun.BenchError("no LIN half-period inside the enable or stopped stretches")
+        locked = inside(("offset",))
+        if stopped.size == 0 or enabled.size == 0 or locked.size == 0:
+            raise spicerun.BenchError("no LIN half-period inside the enable, stopped or lock stretches")
+        all_margins = [value for found in margin_by_offset.values() for value in found]
+        share = lambda value: 100 * value / nominal_half
+        figures = [
+            ("margin_ps", measure.least(all_margins) * 1e12, 2),
+            ("min_half_pct", share(measure.least(numpy.concatenate([enabled, stopped]))), 1),
+            ("max_half_pct", share(measure.most(stopped)), 1),
+            ("enable_min_half_pct", share(measure.least(enabled)), 1),
+            ("enable_max_half_pct", share(measure.most(enabled)), 1),
+            ("stopped_min_half_pct", share(measure.least(stopped)), 1),
+            ("lock_min_half_pct", share(measure.least(locked)), 1),
+        ]
+        for offset in sorted(margin_by_offset):
+            tag = f"{'m' if offset < 0 else 'p'}{abs(offset) * 1000:03.0f}"
+            figures.append((f"margin_{tag}_ps", measure.least(margin_by_offset[offset]) * 1e12, 2))
     except measure.MeasureError as error:
         raise spicerun.BenchError(str(error)) from None
 
-    all_margins = [value for found in margin_by_offset.values() for value in found]
     print(f"band = {band}")
     print(f"fine = {fine}")
     print(f"ring_ghz = {1e-9 / period:.4f}")
+    print(f"reference_error_ps = {8 * (estimate - period) * 1e12:.2f}")
     print(f"enable_events = {count}")
-    for offset in OFFSETS:
-        if offset in margin_by_offset:
-            tag = f"{'m' if offset < 0 else 'p'}{abs(offset) * 1000:03.0f}"
-            print(f"margin_{tag}_ps = {measure.least(margin_by_offset[offset]) * 1e12:.2f}")
-    print(f"margin_ps = {measure.least(all_margins) * 1e12:.2f}")
-    print(f"enable_min_half_pct = {100 * measure.least(enabled) / nominal_half:.1f}")
-    print(f"enable_max_half_pct = {100 * measure.most(enabled) / nominal_half:.1f}")
-    print(f"stopped_min_half_pct = {100 * measure.least(stopped) / nominal_half:.1f}")
-    print(f"min_half_pct = {100 * measure.least(after_start) / nominal_half:.1f}")
-    print(f"max_half_pct = {100 * measure.most(stopped) / nominal_half:.1f}")
+    for name, value, digits in figures:
+        print(f"{name} = {value:.{digits}f}")
 
 
 if __name__ == "__main__":

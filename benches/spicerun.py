@@ -138,6 +138,35 @@ def flatten(text, top_lines, seed):
     return "\n".join(lines)
 
 
+def merge_parallel(text):
+    """Merge transistors that share all four nodes, model and every setting but nfin.
+
+    Cells split some devices into repeated instances so that mismatch averages; in a nominal run
+    such repeats are one device with their fins added, and merging them saves simulation time.
+    """
+    merged, order = {}, []
+    others = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].lower() != "n" or any(w.startswith("delvtrand") for w in words):
+            others.append(line)
+            continue
+        settings = [w for w in words[6:] if not w.lower().startswith("nfin=")]
+        fins = [int(w.split("=")[1]) for w in words[6:] if w.lower().startswith("nfin=")]
+        if len(fins) != 1:
+            raise BenchError(f"transistor without one nfin: {line}")
+        key = tuple(words[1:6] + sorted(settings))
+        if key not in merged:
+            merged[key] = [words[0], 0, settings]
+            order.append(key)
+        merged[key][1] += fins[0]
+    lines = others
+    for key in order:
+        name, fins, settings = merged[key]
+        lines.append(" ".join([name] + list(key[:5]) + settings + [f"nfin={fins}"]))
+    return "\n".join(lines)
+
+
 def instances(text):
     """Top-level instance lines of a bench circuit, kept apart from its sources."""
     return [line for line in _logical_lines(text) if line[0].lower() == "x"]
@@ -163,10 +192,18 @@ def _spiceinit(folder):
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
 
 
-def deck(corner, circuit, control, levels=(), seed=0, title="bench"):
-    """A whole deck: header, cells, levels and the bench circuit, flattened when a seed is given."""
+def deck(corner, circuit, control, levels=(), seed=0, title="bench", merge=False):
+    """A whole deck: header, cells, levels and the bench circuit, flattened when a seed is given.
+
+    With merge, a nominal deck is flattened too and its repeated transistors merged.
+    """
     level_text = "".join(level(name).read_text() + "\n" for name in levels)
-    if seed <= 0:
+    if seed <= 0 and merge:
+        library = corner.netlist.read_text() + "\n" + level_text
+        tops = instances(circuit)
+        rest = "\n".join(line for line in circuit.splitlines() if line.strip() and line.strip()[0].lower() != "x")
+        body = "* nominal, repeated transistors merged\n" + merge_parallel(flatten(library, tops, 0)) + "\n" + rest + "\n"
+    elif seed <= 0:
         body = f".include {corner.netlist}\n" + "".join(f".include {level(n)}\n" for n in levels) + circuit
     else:
         library = corner.netlist.read_text() + "\n" + level_text
@@ -190,6 +227,9 @@ def run(corner, name, text, stop_s):
     (folder / f"{name}.out").write_text(log)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     corner.cpu_s += cpu
+    collapsed = re.search(r"Timestep too small.*", log)
+    if collapsed:
+        raise BenchError(f"{name}: ngspice said '{collapsed.group(0).strip()}', see {folder / (name + '.out')}")
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {proc.returncode}, see {folder / (name + '.out')}")
     for pattern in (r"^\s*Error", r"doAnalyses: TRAN:  Timestep too small", r"simulation\(s\) aborted",

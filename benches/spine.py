@@ -89,10 +89,12 @@ def rail_noise(stop_s):
 
 
 def noisy_rails(vdd, stop_s):
+    # The table goes into behavioural sources, because a PWL voltage source puts a breakpoint on
+    # every 20 ps vertex and the run then takes half as many time points again.
     time, noise = rail_noise(stop_s)
-    upper = " ".join(f"{t:.5e} {vdd + n:.7f}" for t, n in zip(time, noise))
-    lower = " ".join(f"{t:.5e} {-n:.7f}" for t, n in zip(time, noise))
-    return f"Vspine_dd vdd_s 0 PWL({upper})\nVspine_ss vss_s 0 PWL({lower})"
+    upper = ", ".join(f"{t:.5e}, {vdd + n:.7f}" for t, n in zip(time, noise))
+    lower = ", ".join(f"{t:.5e}, {-n:.7f}" for t, n in zip(time, noise))
+    return f"Bspine_dd vdd_s 0 V=pwl(time, {upper})\nBspine_ss vss_s 0 V=pwl(time, {lower})"
 
 
 class Run:
@@ -105,7 +107,7 @@ class Run:
         wanted = ["v(lout)", "v(ckout)"] + list(vectors)
         control = spicerun.tran("1p", f"{stop_s:.6e}", wanted, maxstep=maxstep)
         control = control.replace(f" {maxstep}\n", f" {maxstep} uic\n", 1)
-        text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed,
+        text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed, merge=True,
                              title=f"spine bench {name}")
         folder, _ = spicerun.run(corner, name, text, stop_s)
         self.wave = measure.read_wrdata(folder / "wave.txt")
@@ -255,7 +257,7 @@ def body(corner):
     print(f"jitter_fine = {fine}")
 
     # quiet and noisy runs at the trimmed code
-    stop = cycles_stop(TARGET_HZ, JITTER_EDGES // 2 + 2)
+    stop = cycles_stop(TARGET_HZ, JITTER_EDGES // 2 + 1)
     quiet = Run(corner, "quiet", band, fine, stop, vectors=["v(xspine.s4)", "i(vspine_dd)"])
     noisy = Run(corner, "noisy", band, fine, stop, rails=noisy_rails(corner.vdd, stop),
                 vectors=["v(xspine.s4)"])

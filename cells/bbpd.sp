@@ -5,8 +5,8 @@
 * The second input is ck itself, so a rising d races a rising ck through matched halves and the
 * time the amplifier takes to open is common to both. Against a mid-rail reference that time was
 * the offset: 40 ps at tt with rvt inputs, 5 to 8 ps over the corners with slvt (first cut).
-Ntail tail ck vss vss nmos_slvt l=20n nfin=18 ; 18 fins: pulls tail down as ck rises, so ck's edge rate barely moves the offset
-Nind1 drain_d d tail vss nmos_slvt l=20n nfin=1 ; 1 fin, six repeats: averages the 10 mV mismatch, slvt conducts from low input
+Ntail tail ck vss vss nmos_slvt l=20n nfin=18 ; 18 fins slvt: grounds the tail early in ck's rise, so ck's edge rate barely moves the offset
+Nind1 drain_d d tail vss nmos_slvt l=20n nfin=1 ; 1 fin, six repeats: averages the 10 mV mismatch; slvt conducts well below mid-rail
 Nind2 drain_d d tail vss nmos_slvt l=20n nfin=1 ; repeat of Nind1
 Nind3 drain_d d tail vss nmos_slvt l=20n nfin=1 ; repeat of Nind1
 Nind4 drain_d d tail vss nmos_slvt l=20n nfin=1 ; repeat of Nind1
@@ -18,11 +18,11 @@ Nink3 drain_k ck tail vss nmos_slvt l=20n nfin=1 ; mirror of Nind1
 Nink4 drain_k ck tail vss nmos_slvt l=20n nfin=1 ; mirror of Nind1
 Nink5 drain_k ck tail vss nmos_slvt l=20n nfin=1 ; mirror of Nind1
 Nink6 drain_k ck tail vss nmos_slvt l=20n nfin=1 ; mirror of Nind1
-Nlatd1 out_d out_k drain_d vss nmos_slvt l=20n nfin=1 ; 1 fin, two repeats: regeneration with its mismatch halved
+Nlatd1 out_d out_k drain_d vss nmos_slvt l=20n nfin=1 ; 1 fin, two repeats: mismatch averaged; slvt keeps the three-high stack fast at 0.7 V
 Nlatd2 out_d out_k drain_d vss nmos_slvt l=20n nfin=1 ; repeat of Nlatd1
 Nlatk1 out_k out_d drain_k vss nmos_slvt l=20n nfin=1 ; mirror of Nlatd1
 Nlatk2 out_k out_d drain_k vss nmos_slvt l=20n nfin=1 ; mirror of Nlatd1
-Nlatpd out_d out_k vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin: restores the high side, small share of the offset
+Nlatpd out_d out_k vdd vdd pmos_slvt l=20n nfin=1 ; 1 fin slvt: restores the high side as soon as the other side falls
 Nlatpk out_k out_d vdd vdd pmos_slvt l=20n nfin=1 ; mirror of Nlatpd
 Npred out_d ck vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: precharge settles in a few ps
 Nprek out_k ck vdd vdd pmos_rvt l=20n nfin=1 ; mirror of Npred
@@ -35,14 +35,15 @@ Nprdk drain_k ck vdd vdd pmos_rvt l=20n nfin=1 ; mirror of Nprdd
 Ntrim vss out_d vss vss nmos_rvt l=20n nfin=1 ; 1 fin: slows the d half by about 0.3 ps
 
 * tail reset
-* The tail is emptied while ck and d are both low. Left charged by the last d pulse, it would keep
-* the pair off until ck is near its top, and that late window favours the sharper input.
+* The tail is emptied while ck and d are both low. Left charged by the last d pulse, it would hold
+* the pair off until Ntail pulls it down, well after ck's mid-rail crossing, and that late window
+* favours the sharper input.
 Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: drives one reset gate
 Nckbn ckb ck vss vss nmos_rvt l=20n nfin=1 ; 1 fin: as Nckbp
 Ndbp db d vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: same load on d as Nckbp on ck
 Ndbn db d vss vss nmos_rvt l=20n nfin=1 ; 1 fin: as Ndbp
-Nresetk tail ckb reset_mid vss nmos_slvt l=20n nfin=2 ; 2 fins: empties the tail in a few ps
-Nresetd reset_mid db vss vss nmos_slvt l=20n nfin=2 ; 2 fins: opens the path whenever d is high, so no current fights the precharge
+Nresetk tail ckb reset_mid vss nmos_slvt l=20n nfin=2 ; 2 fins slvt: empties the tail in a few ps
+Nresetd reset_mid db vss vss nmos_slvt l=20n nfin=2 ; as Nresetk; off while d is high, so nothing fights the precharge
 
 * output buffers
 Nfirstpd d_first out_d vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: equal light load on both outputs
@@ -53,14 +54,14 @@ Nfirstnk ck_first out_k vss vss nmos_rvt l=20n nfin=1 ; mirror of Nfirstnd
 * hold latch
 * NOR pair behind the buffers. A NAND pair on out_d and out_k loaded them by its own state, so
 * each decision leaned towards the last one.
-Nearlyp1 mid_early ck_first vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: stacked pull-up of early
-Nearlyp2 early late mid_early vdd pmos_rvt l=20n nfin=2 ; 2 fins: stacked pull-up of early
-Nearlyn1 early ck_first vss vss nmos_rvt l=20n nfin=1 ; 1 fin: clears early on a late decision
-Nearlyn2 early late vss vss nmos_rvt l=20n nfin=1 ; 1 fin: holds early low
-Nlatep1 mid_late d_first vdd vdd pmos_rvt l=20n nfin=2 ; mirror of Nearlyp1
-Nlatep2 late early mid_late vdd pmos_rvt l=20n nfin=2 ; mirror of Nearlyp2
-Nlaten1 late d_first vss vss nmos_rvt l=20n nfin=1 ; mirror of Nearlyn1
-Nlaten2 late early vss vss nmos_rvt l=20n nfin=1 ; mirror of Nearlyn2
+Nearlyup1 mid_early ck_first vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: stacked pull-up of early
+Nearlyup2 early late mid_early vdd pmos_rvt l=20n nfin=2 ; 2 fins: stacked pull-up of early
+Nearlydn1 early ck_first vss vss nmos_rvt l=20n nfin=1 ; 1 fin: clears early on a late decision
+Nearlydn2 early late vss vss nmos_rvt l=20n nfin=1 ; 1 fin: holds early low
+Nlateup1 mid_late d_first vdd vdd pmos_rvt l=20n nfin=2 ; mirror of Nearlyup1
+Nlateup2 late early mid_late vdd pmos_rvt l=20n nfin=2 ; mirror of Nearlyup2
+Nlatedn1 late d_first vss vss nmos_rvt l=20n nfin=1 ; mirror of Nearlydn1
+Nlatedn2 late early vss vss nmos_rvt l=20n nfin=1 ; mirror of Nearlydn2
 
 * local nets
 Ctail tail vss {0.15f*kc}

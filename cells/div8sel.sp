@@ -126,8 +126,8 @@ Ngbp2 gate_b ckd gb_p1 vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Ngbn gate_b gx vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 
 * window latch, set while LOUT is high and reset while it is low
-Nstp1 st_p1 gate_b vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: stacked, sets the open delay
-Nstp2 set ckb st_p1 vdd pmos_rvt l=20n nfin=2 ; as Nstp1
+Nstp1 st_p1 gate_b vdd vdd pmos_rvt l=20n nfin=1 ; 2 fins: stacked, sets the open delay
+Nstp2 set ckb st_p1 vdd pmos_rvt l=20n nfin=1 ; as Nstp1
 Nstn1 set gate_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Nstn2 set ckb vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 
@@ -136,22 +136,20 @@ Nrsp2 reset quiet rs_p1 vdd pmos_rvt l=20n nfin=1 ; as Nrsp1
 Nrsn1 reset ck vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Nrsn2 reset quiet vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 
-Nwnp1 wn_p1 reset vdd vdd pmos_rvt l=20n nfin=3 ; 2 fins: stacked pull-up of the latch
-Nwnp2 window window_b wn_p1 vdd pmos_rvt l=20n nfin=3 ; as Nwnp1
+Nwnp1 wn_p1 reset vdd vdd pmos_rvt l=20n nfin=3 ; stacked pull-up of the latch
+Nwnp2 window selb wn_p1 vdd pmos_rvt l=20n nfin=3 ; as Nwnp1
 Nwnn1 window reset vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Nwnn2 window window_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Nwbp1 wb_p1 set vdd vdd pmos_rvt l=20n nfin=3 ; as Nwnp1
-Nwbp2 window_b window wb_p1 vdd pmos_rvt l=20n nfin=3 ; as Nwnp1
-Nwbn1 window_b set vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Nwbn2 window_b window vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
+Nwnn2 window selb vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
+Nwbp1 wb_p1 set vdd vdd pmos_rvt l=20n nfin=4 ; stacked pull-up that also drives the mux
+Nwbp2 selb window wb_p1 vdd pmos_rvt l=20n nfin=4 ; as Nwbp1
+Nwbn1 selb set vss vss nmos_rvt l=20n nfin=2 ; pulls selb down within a gate delay of set
+Nwbn2 selb window vss vss nmos_rvt l=20n nfin=2 ; as Nwbn1
 
-* select drivers
-* The set reaches window_b first and the reset reaches window first, so sel rises before selb
-* falls and selb rises before sel falls.
-Nselp sel window_b vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: 7 mux fins and a wire
-Nseln sel window_b vss vss nmos_rvt l=20n nfin=2 ; as the pmos
-Nselbp selb window vdd vdd pmos_rvt l=20n nfin=2 ; as Nselp
-Nselbn selb window vss vss nmos_rvt l=20n nfin=2 ; as Nselp
+* sel driver
+* selb is the latch node itself: the set reaches it first and the reset reaches window first, so
+* selb falls before sel rises and rises before sel falls.
+Nselp sel selb vdd vdd pmos_rvt l=20n nfin=3 ; fast rise keeps sel close behind selb
+Nseln sel selb vss vss nmos_rvt l=20n nfin=2 ; the mux select input and its wire
 
 * self-close timer, runs while the window is open and LOUT is low
 Nrmp1 ramp window vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: rearms the ramp within a phase
@@ -232,7 +230,6 @@ Creset reset vss {0.15f*kc}
 Cwnp1 wn_p1 vss {0.15f*kc}
 Cwindow window vss {0.15f*kc}
 Cwbp1 wb_p1 vss {0.15f*kc}
-Cwindowb window_b vss {0.15f*kc}
 Csel sel vss {0.15f*kc}
 Cselb selb vss {0.15f*kc}
 Cramp ramp vss {0.15f*kc}

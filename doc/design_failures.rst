@@ -60,3 +60,25 @@ Mux skew over mismatch at ss
    The first mux used single 4-, 8- and 10-fin devices and gave 1.67 ps of skew at ss over 20
    seeds. The data devices of the first NANDs and the output pmos dominated. Fix: those devices
    are split into repeated 1- and 2-fin instances, which brought ss to 0.95 ps.
+
+Phase detector
+--------------
+
+Offset from the amplifier's opening time
+   The first detector compared FB against a mid-rail level made on the cell. Its offset was the
+   time the sense amplifier takes to open: +40 ps at tt with rvt inputs and 5 to 8 ps with slvt.
+   No reference level holds that under 1 ps over the corners. Fix: the amplifier compares FB
+   against REFB itself, so a rising FB races a rising REFB through matched halves and the opening
+   time is common to both.
+
+Decision leaning on the previous one
+   A NAND latch on the amplifier outputs loaded them according to its own state, which moved the
+   decision by more than 0.1 ps towards the last one. Fix: inverters buffer the outputs into a
+   NOR latch.
+
+Tail left charged by the last FB pulse
+   The sensing window opened late and favoured the sharper edge (0.23 ps of offset for each ps
+   of edge-rate difference). A reset gated by the clock alone fought the precharge while FB was
+   high. Fix: a reset stack gated by both inverted REFB and inverted FB, with no static path, and
+   an 18-fin tail, which leaves about 0.08 ps of offset for each ps of FB edge rate. One fin of
+   gate on one output (Ntrim) takes back the part due to FB's 6 ps edge.

@@ -1,0 +1,74 @@
+"""Writes the results tables of the README from a signoff run: `python3 doc/results.py build/signoff/mdll`."""
+
+import csv
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss", "ff"]
+
+
+def limits():
+    rows = {}
+    data = tomllib.loads((ROOT / "signoff" / "mdll.limits.toml").read_text())
+    for spec in data["spec"]:
+        bound = []
+        if "min" in spec:
+            bound.append(f">= {spec['min']}")
+        if "max" in spec:
+            bound.append(f"<= {spec['max']}")
+        rows[spec["name"]] = (spec["figure"], " and ".join(bound), spec.get("unit", ""), spec.get("stretch", False))
+    return rows
+
+
+def values(run):
+    table = {}
+    with open(run / "spec" / "values.csv") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            extra = " ".join(record["where"].split()[1:]).replace("temp=", "").replace(".0", "")
+            key = corner + (f" {extra} C" if extra else "")
+            table.setdefault(record["row"], {})[key] = (record["value"], record["netlist"])
+    return table
+
+
+def runtimes(run):
+    times = {}
+    for log in sorted(run.glob("spec/*/*/command.log")):
+        bench, where = log.parent.parent.name, log.parent.name
+        text = log.read_text()
+        cpu = re.search(r"^cpu_s = (\S+)", text, re.MULTILINE)
+        sim = re.search(r"^sim_ns = (\S+)", text, re.MULTILINE)
+        times.setdefault(bench, {})[where.replace("_temp_", " ").replace(".0", " C")] = (
+            cpu.group(1) if cpu else "failed", sim.group(1) if sim else "")
+    return times
+
+
+def main(run):
+    bounds, figures = limits(), values(run)
+    print(f"Rows from `signoff run` in {run}; schematic unless the row says model.\n")
+    print("| row | figure | limit | tt | ss | ff |")
+    print("|---|---|---|---|---|---|")
+    for name, (figure, bound, unit, stretch) in bounds.items():
+        got = figures.get(name, {})
+        cells = []
+        for corner in CORNERS:
+            entries = [f"{value} ({where.split(' ', 1)[1]})" if " " in where else value
+                       for where, (value, _) in sorted(got.items()) if where.split()[0] == corner]
+            cells.append(", ".join(entries) if entries else "not measured")
+        label = f"{name} (stretch)" if stretch else name
+        print(f"| {label} | {figure} | {bound} {unit} | " + " | ".join(cells) + " |")
+    print("\nCPU seconds and simulated ns of each bench run, from the same run.\n")
+    print("| bench | where | CPU s | simulated ns |")
+    print("|---|---|---|---|")
+    for bench, places in runtimes(run).items():
+        for where, (cpu, sim) in places.items():
+            print(f"| {bench} | {where} | {cpu} | {sim} |")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 doc/results.py RUN_FOLDER")
+    main(pathlib.Path(sys.argv[1]))
