@@ -27,7 +27,9 @@ RUNS = [
 # fed by a PWL square wave, so ck has LOUT's source impedance and an edge like band 0. FB is a
 # copy of fbtap's taper, the reference a copy of refbuf's last two stages.
 CIRCUIT = """
-Vdd vdd 0 {{vdd}}
+* The supply ramps up over the first 100 ps and the charge tolerance is tightened: from a cold
+* start, or with the default, ngspice's step control stalls on this kit at steps over 2 ps.
+Vdd vdd 0 PWL(0 0 100p {{vdd}})
 Vclock clock_src 0 PWL({clock})
 Nckp ck clock_src vdd vdd pmos_rvt l=20n nfin=12
 Nckn ck clock_src 0 0 nmos_rvt l=20n nfin=12
@@ -71,7 +73,7 @@ Ccnt3 cnt3 0 0.5f
 Ccnt2 cnt2 0 0.5f
 Ccnt1 cnt1 0 0.5f
 Ccnt0 cnt0 0 0.5f
-.option rshunt=1e12
+.option rshunt=1e12 chgtol=1e-16
 """
 
 

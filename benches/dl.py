@@ -81,11 +81,12 @@ def circuit(corner, slots):
 
 def body(corner):
     slots, stop_ns = schedule(corner.process)
+    stop_ns = round(stop_ns, 4)
     nodes = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb)"]
     circuit_text = circuit(corner, slots)
 
     def text(step):
-        control = spicerun.tran("1p", f"{stop_ns:.4f}n", nodes, maxstep=step)
+        control = spicerun.tran("1p", f"{stop_ns:.4f}n", nodes, maxstep=step, uic=True)
         return spicerun.deck(corner, circuit_text, control, levels=("dline",), title="dl bench")
 
     folder, _ = spicerun.run_steps(corner, "dl", text, stop_ns * 1e-9, MAXSTEPS)

@@ -19,14 +19,14 @@ K = 4
 
 # preset band for each corner; the fine preset is found by the bench's own free-running pre-run
 PRESET_BAND = {"tt": 3, "ss": 0, "ff": 7}
-START_ERROR_PS = 14
+START_ERROR_PS = 17
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE = 1
-PRE_MEASURE = 6
+PRE_MEASURE = 8
 
 # schedule in reference cycles
 ENABLE_AT = 3
-LOCK_CYCLES = 32
+LOCK_CYCLES = 48
 LOCKED_WINDOW = 32
 PHASE_STEP_PS = 25
 AFTER_PHASE_STEP = 8
@@ -46,9 +46,12 @@ BAND_NETS = "band3 band2 band1 band0"
 def pre_run(corner, band, codes, name):
     slot = (PRE_SETTLE + PRE_MEASURE + 1.5) * 1.15 * 0.8e-9 * {"ss": 1.0, "tt": 0.8, "ff": 0.7}.get(corner.process, 1.0)
     slot *= 1 + 0.09 * band
-    # reference stopped and injection off, both tied, as a gate on a resistor whose stack floats
-    # makes the time step collapse
-    lines = ["Vdd vdd 0 {vdd}"]
+    # The reference runs, so the detector and the divider load FB and LOUT as they will in the
+    # loop; their load depends on REFB and moved the free-running period by about 0.2%. Injection
+    # is off and tied, as a gate on a resistor whose stack floats makes the time step collapse.
+    stop_estimate = 0.5e-9 + len(codes) * slot * (1 + 0.09 * band) + REF_PERIOD
+    edges = 1e-9 + REF_PERIOD * numpy.arange(int(stop_estimate / REF_PERIOD) + 2)
+    lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
     for bit in range(4):
         level = (band >> bit) & 1
         lines.append(f"Vband{bit} band{bit}_src 0 {{{level}*vdd}}")
@@ -66,9 +69,9 @@ def pre_run(corner, band, codes, name):
                     points.append(f"{start:.6g} {before * corner.vdd:.4g} {start + 10e-12:.6g} {level * corner.vdd:.4g}")
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} 1k")
-    lines.append(f"Xdut 0 refb ckout early div8 cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    lines.append(f"Xdut refin refb ckout early div8 cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
-    stop = starts[-1] + slot
+    stop = round((starts[-1] + slot) * 1e9, 4) * 1e-9
     circuit = "\n".join(lines) + "\n"
 
     def text(step):
@@ -156,7 +159,7 @@ adac [{outs_d}] [{outs}] to_analog
 
 def main_run(corner, band, preset):
     edges, phase_step_at, frequency_step_at = reference_edges(corner)
-    stop = edges[-1] + REF_PERIOD / 2
+    stop = round((edges[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
     folder = corner.dir / "loop"
     vvp = compile_control(folder, band, preset)
     outs = [f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]

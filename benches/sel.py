@@ -20,13 +20,13 @@ EN_RAMP = 20e-12
 MAXSTEP = "2p"
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
-OFFSETS = [-0.25, -0.125, 0.0, 0.125, 0.25]
-LATER_OFFSETS = [0.125, 0.25, -0.125]
 # The source stops at four phases of the reference period after its last rise, the first two
-# while it is high. That last rise comes at a lock offset of its own.
+# while it is high. Each last rise comes at one of the lock offsets, and the earliest offset
+# gets two windows of its own at the end.
 STOP_PHASES = [0.125, 0.375, 0.625, 0.875]
 STOPS_HIGH = [0.125, -0.125]
 STOPS_LOW = [0.25, 0.0]
+EARLIEST = -0.25
 ENABLE_STEP = 10e-12
 FREE_RUN = 1.2e-9
 
@@ -77,7 +77,9 @@ def ring(corner, band, fine_points, refin_points, en_points):
     for bit in range(FINE_BITS):
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({pwl(fine_points[bit])})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} {CODE_OHMS}")
-    lines += [".option rshunt=1e12", ".ic v(lin)=0"]
+    # The detector's regeneration on each REFB rise stalls ngspice's step control at the default
+    # charge tolerance (timestep too small at refin), so the tolerance is tightened.
+    lines += [".option rshunt=1e12 chgtol=1e-16", ".ic v(lin)=0"]
     return "\n".join(lines) + "\n"
 
 
@@ -140,21 +142,29 @@ class Schedule:
         self.detections = []
 
     def pulse(self, rise, fall=None):
-        self.pulses.append((rise, rise + self.ref_period / 2 if fall is None else fall))
+        self.pulses.append([rise, rise + self.ref_period / 2 if fall is None else fall])
 
     def set_en(self, time, level):
         self.en.append((time, level))
 
     def enable(self, anchor, phase, kind):
-        """en falls after the injection at anchor and rises again before the detection edge."""
-        detect = anchor + self.ref_period + phase
+        """en drops after the injection at anchor and rises again before the next reference edge.
+
+        Between the two the reference skips ahead: its pulse at anchor ends after two ring periods
+        and the next rise comes five ring periods plus phase after anchor, so each enable costs
+        13 ring periods and not 16. en rises phase later as well, so its instant steps with phase.
+        """
+        last = self.pulses[-1]
+        if last[0] == anchor:
+            last[1] = min(last[1], anchor + 2 * self.period)
+        detect = anchor + 5 * self.period + phase
         inject = detect + self.ref_period
-        self.set_en(anchor + 0.3 * self.ref_period, 0)
-        self.set_en(detect - 0.45 * self.ref_period, 1)
+        self.set_en(anchor + self.period, 0)
+        self.set_en(anchor + 3 * self.period + phase, 1)
         self.pulse(detect)
         self.pulse(inject)
         self.detections.append((detect, kind))
-        self.marks.append((kind, detect - 0.45 * self.ref_period, inject + 0.5 * self.ref_period, phase))
+        self.marks.append((kind, anchor + 3 * self.period, inject + 0.5 * self.ref_period, phase))
         return inject
 
     def offset(self, anchor, offset, fall=None):
@@ -206,19 +216,10 @@ def build(period):
     plan.marks.append(("enable_extra", FREE_RUN, first + 1.5 * ref_period, 0.0))
     anchor = first + ref_period
 
-    # lock and two stops high between the first sweep events
-    anchor = plan.enable(anchor, next(phases), "enable")
-    for _ in range(2):
-        anchor = plan.offset(anchor, 0.0)
+    # two stops high between the first sweep events, then the rest of the sweep
     for offset, phase in zip(STOPS_HIGH, STOP_PHASES[:2]):
         anchor = plan.enable(anchor, next(phases), "enable")
         anchor = plan.stop(anchor, offset, phase)
-    anchor = plan.enable(anchor, next(phases), "enable")
-    for offset in LATER_OFFSETS:
-        for _ in range(2):
-            anchor = plan.offset(anchor, offset)
-
-    # the rest of the sweep
     for phase in phases:
         anchor = plan.enable(anchor, phase, "enable")
 
@@ -230,7 +231,7 @@ def build(period):
     # The earliest offset comes last: a line that cannot pass the half period it leaves loses an
     # edge, and nothing after it depends on the ring's phase.
     for _ in range(2):
-        anchor = plan.offset(anchor, OFFSETS[0])
+        anchor = plan.offset(anchor, EARLIEST)
     return plan, anchor + 1.5 * ref_period, count
 
 

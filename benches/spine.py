@@ -260,7 +260,10 @@ def body(corner):
     stop = cycles_stop(TARGET_HZ, JITTER_EDGES // 2 + 1)
     quiet = Run(corner, "quiet", band, fine, stop, vectors=["v(xspine.s4)", "i(vspine_dd)"])
     noisy = Run(corner, "noisy", band, fine, stop, rails=noisy_rails(corner.vdd, stop),
-                vectors=["v(xspine.s4)"])
+                vectors=["v(xspine.s4)", "v(vdd_s)", "v(vss_s)"])
+    rail_difference = noisy.wave["v(vdd_s)"] - noisy.wave["v(vss_s)"] - corner.vdd
+    mean_square = np.trapezoid(rail_difference ** 2, noisy.time) / (noisy.time[-1] - noisy.time[0])
+    print(f"rail_difference_mv = {1e3 * np.sqrt(mean_square):.3f}")
     quiet_delays, noisy_delays = spine_delays(quiet), spine_delays(noisy)
     quiet_jitter, _ = jitter(quiet_delays)
     noisy_jitter, edges = jitter(noisy_delays)

@@ -79,8 +79,9 @@ Plan review
    * - 10
      - 10 mV per device on a slow FB edge gives a detector offset of 2.6 to 5.2 ps.
      - medium
-     - fbtap drives FB with edges near 10 ps. The detector's input devices are split into
-       repeated instances, and its reference input is biased on the cell.
+     - fbtap drives FB with edges near 6 ps. The detector compares FB against REFB itself, so
+       the amplifier's opening time is common to both inputs (a mid-rail reference on the cell
+       gave 5 to 40 ps of offset; see the design failures).
      - rows fb_edge (bench ``dl``) and pd_offset (bench ``bbpd``, driven through fbtap)
    * - 11
      - The spur split left too little for the window residue.

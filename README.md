@@ -30,6 +30,40 @@ estimated wire loads. None comes from an extracted layout, as there is no layout
 rows, the logic and its flow are not built yet and stand in `signoff/pending`, which also lists
 every other open item with its reason.
 
+## The delay line
+
+The line has four shunt-capacitor stages. Each stage is a 12-fin inverter loaded by a fixed 40-fin
+gate capacitor, four binary-weighted band units (a series nmos switch and a pmos gate capacitor,
+parked at vdd while off) and the fine loads. A fine load is an nmos fin with its gate on the stage
+output and its source and drain on an active-low code net, so nothing switched hangs on the output
+and the LSB is the difference between one fin with and without a channel. The fine code has 10
+bits. Bit 0 is one fin on the first stage, bit 1 one fin on each of the first two, and every other
+bit puts a quarter of its fins on each stage, so stages in opposite phase carry the same load
+within one fin and the fine code does not move the duty cycle. The code nets are driven by finedrv,
+one driver a bit shared by the four stages.
+
+## Changes from the plan
+
+| item | plan | design | reason |
+|---|---|---|---|
+| fine bits | about 9, nmos and pmos halves on two stages | 10, all nmos-type, spread over four stages | duty cycle over the fine code; LSB below 0.125 ps of period at ss |
+| finedrv | none | one leaf cell of code drivers | a weak driver in each stage made the major carry step backwards |
+| sci_stage ports | fine bits | fineb9..fineb0, the active-low fine-load nets | the drivers are shared |
+| fbtap | one inverter | three tapered inverters | FB edge at the upper bands |
+| div8sel ports | no reference input | `ref` added | the window rule and the enable re-phasing sample REFB |
+| bbpd | FB against a mid-rail bias | FB against REFB | the amplifier's opening time gave 5 to 40 ps of offset |
+
+## Run time
+
+The loop bench runs the whole transistor deck (about 380 transistors once repeated devices are
+merged) with the accumulator RTL through d_cosim for 101 reference cycles at 400 MHz. One core
+takes RUNTIME_LOOP, which is over the 30 minutes a corner that the specification allows for
+the whole loop. The plan for the specification's two shorter runs is: the settling run uses the
+edge-by-edge model with behavioural oscillator and dividers fitted to the dl and div benches of the
+same corner, and ten reference cycles on transistors alone start in lock from the codes that the
+settling run ends on, and show eight ring cycles per reference cycle and a code correction of the
+right sign. That comes with the model; until then the full transistor loop runs at every corner.
+
 ## Getting started
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog, Python 3.11 and the
