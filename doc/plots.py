@@ -32,15 +32,20 @@ def tuning(runs):
     if not logs:
         return False
     figure, axes = plt.subplots(figsize=(6, 4))
+    plotted = 0
     for log in logs:
         values = printed(log)
         bands = sorted(int(key[4:-9]) for key in values if key.startswith("band") and key.endswith("_fast_ghz"))
         if not bands:
             continue
+        plotted += 1
         fast = [values[f"band{band}_fast_ghz"] for band in bands]
         slow = [values[f"band{band}_slow_ghz"] for band in bands]
         line, = axes.plot(bands, fast, marker="o", markersize=3, label=log.parent.name)
         axes.plot(bands, slow, marker="v", markersize=3, color=line.get_color(), linestyle="--")
+    if not plotted:
+        plt.close(figure)
+        return False
     axes.axhspan(2.4, 3.2, color="0.9", zorder=0)
     axes.set_xlabel("band code (solid: fine 0, dashed: fine 1023)")
     axes.set_ylabel("ring frequency (GHz)")

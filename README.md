@@ -23,7 +23,42 @@ fine code of the delay line by one LSB a decision in acquisition and by 2^-K LSB
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic (ngspice on the hand-written netlists with estimated wire loads). Run A
+is `signoff run signoff/mdll.toml` on a clean clone of commit ba51000, which differs from this
+commit only in the benches' time limits, the pending list and the documents. Run B is the same loop
+bench at ff from commit a39facf, run by hand before its preset search was refined (its start error
+came from a preset search with the reference stopped). Run C is the dl bench at tt, 25 C, on the
+line before the tap became three inverters, run by hand; the dl bench of run A hit its 30-minute
+limit under load at five of its six runs and was still running at the sixth when this was written.
+
+| row | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| lock_typical, lock (final_err_ps) | <= 2 ps | 0.194 | 0.243 | 0.194 | A (tt, ss), B (ff) |
+| start_error (start_err_ps) | >= 10 ps | 13.54 | 12.74 | 11.47 | A, B |
+| loop_frequency (fout_ghz) | 3.199 to 3.201 GHz | 3.19998 | 3.19996 | 3.19999 | A, B |
+| reference_spur (spur_dbc) | <= -35 dBc | -38.06 | -36.08 | -39.45 | A, B |
+| half_period_injection (min_half_pct) | >= 40% | 96.15 | 97.67 | 94.17 | A, B |
+| power (power_mw) | <= 10 mW at tt | 1.291 | 1.226 | 1.433 | A, B |
+| phase_step (step_ps) | >= 20 ps | 24.88 | 24.82 | 25.05 | A, B |
+| frequency_step (fstep_err_ps) | >= 10 ps | 10.23 | 10.53 | 10.52 | A, B |
+| mux_skew (skew_ps) | <= 1.5 ps | 0.661 | 0.950 | 0.481 | A |
+| ref_edge (edge_ps) | <= 15 ps | 8.95 | 12.27 | 7.46 | A |
+| pd_offset (offset_ps) | <= 1 ps | 0.125 | 0.161 | 0.227 | A |
+| pd_decision (decide_ps) | <= 500 ps | 44.4 | 66.6 | 32.4 | A |
+| spine_jitter (added_jitter_ps) | <= 3 ps | 0.93 | 1.52 | not measured | A |
+| duty_high (duty_max_pct) | <= 53% | 53.27 or more | | not measured | A |
+| range_low, range_high, band_overlap, dither, fb_edge | | 1.586 GHz, 4.573 GHz, 64.6%, 0.66 ps, 23.0 ps | | | C |
+
+Run C's fb_edge of 23 ps came from the single-inverter tap; the three-inverter tap gives 5.5 ps at
+tt and 7.5 ps at ss in partial runs of the same bench (bands 0, 1, 14 and 15). The dither of run C
+was taken with a 2 ps step, whose period noise is larger than the LSB (see the design failures).
+The divider rows have no figure yet (see `signoff/pending`). `doc/lock.png` shows the phase error
+at the detector through enable, lock, the phase step and the frequency step at tt and ss (run A,
+made by `doc/plots.py`).
+
+CPU seconds of one bench run on one core, run A: loop 2204 (tt) and 2031 (ss), ff 2394 in run B;
+mux 75, 67, 60; refbuf 15, 17, 18; bbpd 135, 166, 119 (tt, ss, ff). The dl bench takes about 20
+CPU minutes at tt in run C and over 30 minutes at each of its runs in run A.
 
 Figures marked schematic come from ngspice on the hand-written transistor netlists with their
 estimated wire loads. None comes from an extracted layout, as there is no layout yet. The model
@@ -57,7 +92,7 @@ one driver a bit shared by the four stages.
 
 The loop bench runs the whole transistor deck (about 380 transistors once repeated devices are
 merged) with the accumulator RTL through d_cosim for 101 reference cycles at 400 MHz. One core
-takes RUNTIME_LOOP, which is over the 30 minutes a corner that the specification allows for
+takes about 37 minutes at tt (run A), which is over the 30 minutes a corner that the specification allows for
 the whole loop. The plan for the specification's two shorter runs is: the settling run uses the
 edge-by-edge model with behavioural oscillator and dividers fitted to the dl and div benches of the
 same corner, and ten reference cycles on transistors alone start in lock from the codes that the
