@@ -28,8 +28,9 @@ is `signoff run signoff/mdll.toml` on a clean clone of commit ba51000, which dif
 commit only in the benches' time limits, the pending list and the documents. Run B is the same loop
 bench at ff from commit a39facf, run by hand before its preset search was refined (its start error
 came from a preset search with the reference stopped). Run C is the dl bench at tt, 25 C, on the
-line before the tap became three inverters, run by hand; the dl bench of run A hit its 30-minute
-limit under load at five of its six runs and was still running at the sixth when this was written.
+line before the tap became three inverters, run by hand; the dl bench of run A, its spine
+bench at tt and its loop at ff stopped at their time limits on the loaded machine, which are now
+90, 60 and 90 minutes, and its select bench had not finished when this was written.
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
