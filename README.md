@@ -30,7 +30,8 @@ bench at ff from commit a39facf, run by hand before its preset search was refine
 came from a preset search with the reference stopped). Run C is the dl bench at tt, 25 C, on the
 line before the tap became three inverters, run by hand; the dl bench of run A, its spine
 bench at tt and its loop at ff stopped at their time limits on the loaded machine, which are now
-90, 60 and 90 minutes, and its select bench had not finished when this was written.
+90, 60 and 90 minutes, and its select bench stopped at tt, 0 C
+with no select window by one reference edge (listed in `signoff/pending`).
 
 | row | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -53,7 +54,7 @@ bench at tt and its loop at ff stopped at their time limits on the loaded machin
 Run C's fb_edge of 23 ps came from the single-inverter tap; the three-inverter tap gives 5.5 ps at
 tt and 7.5 ps at ss in partial runs of the same bench (bands 0, 1, 14 and 15). The dither of run C
 was taken with a 2 ps step, whose period noise is larger than the LSB (see the design failures).
-The divider rows have no figure yet (see `signoff/pending`). `doc/lock.png` shows the phase error
+The divider and select rows have no figure yet (see `signoff/pending`). `doc/lock.png` shows the phase error
 at the detector through enable, lock, the phase step and the frequency step at tt and ss (run A,
 made by `doc/plots.py`).
 
