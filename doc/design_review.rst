@@ -24,7 +24,7 @@ Plan review
      - high
      - div8sel narrows the count window with the opposite ring edge to about half a ring period
        centred on the injected edge. SELB rises before SEL falls.
-     - rows select_margin and reference_spur (bench ``sel``, bench ``loop``)
+     - rows select_margin (bench ``sel``, pending) and reference_spur (bench ``loop``)
    * - 2
      - Mux plus four inverting stages is an even ring that cannot oscillate.
      - high
@@ -49,14 +49,16 @@ Plan review
      - Injection enabled from the reference lands at a random ring phase and can cut a runt.
      - high
      - inj_en is synchronised into the ring domain in div8sel and acts only at a window opening.
-     - rows select_half_period (enable instants in steps of 10 ps) and half_period_injection
+     - rows select_half_period (enable instants in steps of 10 ps; pending) and
+       half_period_injection
    * - 6
      - A reference stopped low stalls the ring inside the window; stopped high it cuts a runt
        every eighth cycle.
      - high
      - A window opens only if REFB was low when last sampled, and closes by itself about one ring
        period after opening.
-     - rows select_free_run and select_half_period; reference-loss cases wait for the logic bench
+     - rows select_free_run and select_half_period (pending); reference-loss cases wait for the
+       logic bench
    * - 7
      - Reference loss never cleared the lock flag, and the relock split missed lock qualification.
      - medium
@@ -110,7 +112,7 @@ Plan review
      - The fastest code at ff runs near 5 GHz, beyond the divider's first range.
      - medium
      - The divider rows run from 1.0 to 5.5 GHz, and DIV8 is constrained at 1.4 ns.
-     - rows divider_fast and divider_slow (bench ``div``); logic_setup waits for the flow
+     - rows divider_fast and divider_slow (bench ``div``, pending); logic_setup waits for the flow
    * - 16
      - A code override while locked moves the reference edge outside the window, and ``early``
        was captured on the edge that races the logic's clock.
@@ -137,7 +139,8 @@ Second reading
      - At enable, div8sel detects REFB's rising edge with the ring clock and re-phases the
        counter, so the next window opens less than one ring period before the following
        reference edge.
-     - row select_half_period over enable instants (bench ``sel``), bench ``loop``
+     - row select_half_period over enable instants (bench ``sel``, pending: the bench stops at
+       tt, 0 C), and the loop bench, which enables through it
    * - S2
      - After band search the ring can be too far off for the window to capture at ss.
      - high
