@@ -1,50 +1,40 @@
 """Divider bench: div8sel on a frequency-stepped clock, the range where it divides by 8 and opens one window."""
 
+import sys
+
 import numpy
 
 import measure
 import spicerun
 
 START_GHZ = 3.0
-TOP_GHZ = 6.5
-BOTTOM_GHZ = 0.8
+TOP_GHZ = 5.8
+BOTTOM_GHZ = 0.9
 STEP_GHZ = 0.1
 STEP_CYCLES = 24
-SETTLE_CYCLES = 40
-POINTS_PER_CYCLE = 40
+SETTLE_CYCLES = 32
+POINTS_PER_CYCLE = 30
+LONGEST_STEP = 8e-12
 REF_DELAY = 0.1
 
 # Each run starts at START_GHZ, where the counter works, and steps away from it, so a failure at
-# one end cannot upset the other. Runs are split so the step limit follows the clock period.
-RUNS = [
-    ("up_low", START_GHZ, 4.5),
-    ("up_high", 4.4, TOP_GHZ),
-    ("down_high", START_GHZ, 1.9),
-    ("down_low", 2.0, BOTTOM_GHZ),
-]
+# one end cannot upset the other.
+RUNS = [("up", START_GHZ, TOP_GHZ), ("down", START_GHZ, BOTTOM_GHZ)]
 
 # The clock comes from an inverter of a line stage's 12 fins with that stage's fixed 40-fin load,
-# fed by a PWL square wave, so ck has LOUT's source impedance and an edge like band 0. FB is a
-# copy of fbtap's taper, the reference a copy of refbuf's last two stages.
+# fed by a PWL square wave, so ck has LOUT's source impedance and an edge like band 0. The
+# reference is a copy of refbuf's last two stages. The mux loads sel and selb with its data
+# inputs held low, which leaves its select inputs as they are in the ring and keeps it quiet; the
+# detector is left out, since it loads only REFB and FB.
 CIRCUIT = """
-* The supply ramps up over the first 100 ps and the charge tolerance is tightened: from a cold
-* start, or with the default, ngspice's step control stalls on this kit at steps over 2 ps.
-Vdd vdd 0 PWL(0 0 100p {{vdd}})
+* The supply ramps up over the first 300 ps and the charge tolerance is tightened, because with
+* steps over 2 ps ngspice's step control stalls on this kit otherwise (timestep too small).
+Vdd vdd 0 PWL(0 0 300p {{vdd}})
 Vclock clock_src 0 PWL({clock})
 Nckp ck clock_src vdd vdd pmos_rvt l=20n nfin=12
 Nckn ck clock_src 0 0 nmos_rvt l=20n nfin=12
 Nckload vdd ck vdd vdd pmos_rvt l=20n nfin=40
 Cck ck 0 {{0.15f*kc}}
-
-Ntap1p tap1 ck vdd vdd pmos_rvt l=20n nfin=2
-Ntap1n tap1 ck 0 0 nmos_rvt l=20n nfin=2
-Ntap2p tap2 tap1 vdd vdd pmos_rvt l=20n nfin=4
-Ntap2n tap2 tap1 0 0 nmos_rvt l=20n nfin=4
-Ntap3p fb tap2 vdd vdd pmos_rvt l=20n nfin=8
-Ntap3n fb tap2 0 0 nmos_rvt l=20n nfin=8
-Ctap1 tap1 0 {{0.15f*kc}}
-Ctap2 tap2 0 {{0.15f*kc}}
-Cfb fb 0 {{0.15f*kc}}
 
 Vref ref_src 0 PWL({ref})
 Nref1p ref_mid ref_src vdd vdd pmos_rvt l=20n nfin=5
@@ -56,14 +46,10 @@ Crefb refb 0 {{0.15f*kc}}
 
 Ven en_src 0 PWL({en})
 Ren en_src en 1k
+Cen en 0 {{0.15f*kc}}
 
 Xdiv ck refb en sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel
-Xmux refb fb sel selb lin vdd 0 nandmux
-Nlinp lin_load lin vdd vdd pmos_rvt l=20n nfin=12
-Nlinn lin_load lin 0 0 nmos_rvt l=20n nfin=12
-Clinload lin_load 0 {{0.15f*kc}}
-Xpd refb fb early vdd 0 bbpd
-Cearly early 0 {{0.15f*kc}}
+Xmux 0 0 sel selb lin vdd 0 nandmux
 
 * logic inputs: one gate on div8, a flip-flop D pin (about 0.5 fF) on each count bit
 Ndivp div8_load div8 vdd vdd pmos_rvt l=20n nfin=1
@@ -95,10 +81,10 @@ def stimulus(vdd, steps):
         starts.append(len(periods))
         periods += [1e-9 / ghz] * STEP_CYCLES
     periods += [1e-9 / steps[-1]] * 2
-    rises = 0.2e-9 + numpy.concatenate(([0.0], numpy.cumsum(periods)))
+    rises = 0.5e-9 + numpy.concatenate(([0.0], numpy.cumsum(periods)))
 
-    # ck is the inverse of the driver input
-    clock = [(0.0, vdd)]
+    # ck is the inverse of the driver input, which ramps up with the supply
+    clock = [(0.0, 0.0), (300e-12, vdd)]
     for index, rise in enumerate(rises[:-1]):
         period = periods[index]
         ramp = min(20e-12, period / 8)
@@ -123,24 +109,30 @@ def stimulus(vdd, steps):
 def run_steps(corner, name, steps):
     rises, starts, clock, ref, en = stimulus(corner.vdd, steps)
     stop = rises[-1]
-    maxstep = min(1e-9 / ghz for ghz in steps) / POINTS_PER_CYCLE
+    # even so it stalled once at a reference edge with a 17 ps limit, so the limit stays at 8 ps
+    maxstep = min(min(1e-9 / ghz for ghz in steps) / POINTS_PER_CYCLE, LONGEST_STEP)
     control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)"], maxstep=f"{maxstep:.3e}")
     control = control.replace(f" {maxstep:.3e}\n", f" {maxstep:.3e} uic\n", 1)
     circuit = CIRCUIT.format(clock=pwl(clock), ref=pwl(ref), en=pwl(en))
     text = spicerun.deck(corner, circuit, control, title=f"div {name}")
     folder, _ = spicerun.run(corner, name, text, stop)
-    wave = measure.read_wrdata(folder / "wave.txt")
-    time, level = wave["time"], corner.vdd / 2
-    ck = measure.crossings(time, wave["v(ck)"], level, "rise")
-    div8 = measure.crossings(time, wave["v(div8)"], level, "rise")
-    sel = measure.crossings(time, wave["v(sel)"], level, "rise")
+    try:
+        wave = measure.read_wrdata(folder / "wave.txt")
+        time, level = wave["time"], corner.vdd / 2
+        ck = measure.crossings(time, wave["v(ck)"], level, "rise")
+        div8 = measure.crossings(time, wave["v(div8)"], level, "rise")
+        sel = measure.crossings(time, wave["v(sel)"], level, "rise")
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(f"{name}: {error}") from None
+    if div8.size < 2:
+        raise spicerun.BenchError(f"{name}: DIV8 does not toggle")
 
     # each DIV8 period, from the clock edge that launched its rising edge to the one that ends it
     launch = numpy.searchsorted(ck, div8, side="left") - 1
     edges_in = numpy.diff(launch)
     windows_in = numpy.searchsorted(sel, div8[1:]) - numpy.searchsorted(sel, div8[:-1])
     works = []
-    for ghz, start in zip(steps, starts):
+    for start in starts:
         inside = (launch[:-1] >= start) & (launch[:-1] + edges_in <= start + STEP_CYCLES)
         works.append(bool(numpy.sum(inside) == STEP_CYCLES // 8 and numpy.all(edges_in[inside] == 8)
                           and numpy.all(windows_in[inside] == 1)))
@@ -152,12 +144,15 @@ def body(corner):
     for name, first, last in RUNS:
         steps = frequencies(first, last)
         for ghz, ok in zip(steps, run_steps(corner, name, steps)):
-            print(f"step_{name}_{ghz:.1f}_ok = {int(ok)}")
             results.setdefault(ghz, []).append(ok)
     works = {ghz: all(found) for ghz, found in results.items()}
     if not works.get(START_GHZ):
         raise spicerun.BenchError(f"the counter does not work at {START_GHZ} GHz, so no range can be given")
+    failed = sorted(ghz for ghz, ok in works.items() if not ok)
+    if failed:
+        print("steps that fail (GHz): " + " ".join(f"{ghz:.1f}" for ghz in failed), file=sys.stderr)
 
+    # the range reaches out from START_GHZ to the first failing step; an end of the sweep bounds it
     ordered = sorted(works)
     top = START_GHZ
     for ghz in ordered:
@@ -171,6 +166,8 @@ def body(corner):
             if not works[ghz]:
                 break
             bottom = ghz
+    print(f"steps = {len(works)}")
+    print(f"steps_failed = {len(failed)}")
     print(f"fmax_ghz = {top:.2f}")
     print(f"fmin_ghz = {bottom:.2f}")
 

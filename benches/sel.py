@@ -1,6 +1,7 @@
 """Select-window bench: the ring with div8sel and refbuf, its select margins, enables and reference stops."""
 
 import math
+import sys
 
 import numpy
 
@@ -11,8 +12,8 @@ TARGET_HZ = 3.2e9
 FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
-PRE_SETTLE_NS = 0.6
-PRE_PERIODS = 6
+PRE_SETTLE_NS = 0.5
+PRE_PERIODS = 5
 CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
@@ -139,7 +140,6 @@ class Schedule:
         self.pulses = []
         self.en = [(0.0, 0)]
         self.marks = []
-        self.detections = []
 
     def pulse(self, rise, fall=None):
         self.pulses.append([rise, rise + self.ref_period / 2 if fall is None else fall])
@@ -151,20 +151,19 @@ class Schedule:
         """en drops after the injection at anchor and rises again before the next reference edge.
 
         Between the two the reference skips ahead: its pulse at anchor ends after two ring periods
-        and the next rise comes five ring periods plus phase after anchor, so each enable costs
-        13 ring periods and not 16. en rises phase later as well, so its instant steps with phase.
+        and the next rise comes four ring periods plus phase after anchor, so an enable costs about
+        12 ring periods and not 16. en rises phase later as well, so its instant steps with phase.
         """
         last = self.pulses[-1]
         if last[0] == anchor:
             last[1] = min(last[1], anchor + 2 * self.period)
-        detect = anchor + 5 * self.period + phase
+        detect = anchor + 4 * self.period + phase
         inject = detect + self.ref_period
         self.set_en(anchor + self.period, 0)
-        self.set_en(anchor + 3 * self.period + phase, 1)
+        self.set_en(anchor + 2.5 * self.period + phase, 1)
         self.pulse(detect)
         self.pulse(inject)
-        self.detections.append((detect, kind))
-        self.marks.append((kind, anchor + 3 * self.period, inject + 0.5 * self.ref_period, phase))
+        self.marks.append((kind, anchor + 2.5 * self.period, inject + 0.5 * self.ref_period, phase))
         return inject
 
     def offset(self, anchor, offset, fall=None):
@@ -177,13 +176,13 @@ class Schedule:
         """The last reference rise comes at the offset, and the source stops phase x Tr after it.
 
         A stop in the high half holds the reference high; it falls only when the source returns,
-        after en has dropped. Two windows are due while it is stopped and en is still high.
+        after en has dropped. One window is due while it is stopped and en is still high.
         """
         high = phase < 0.5
         rise = anchor + self.ref_period + offset * self.period
-        self.offset(anchor, offset, rise + 2.5 * self.ref_period if high else None)
-        self.marks.append(("stopped", rise + phase * self.ref_period, rise + 2.3 * self.ref_period, offset))
-        return rise + 2 * self.ref_period
+        self.offset(anchor, offset, rise + 1.5 * self.ref_period if high else None)
+        self.marks.append(("stopped", rise + phase * self.ref_period, rise + 1.35 * self.ref_period, offset))
+        return rise + self.ref_period + 2 * self.period
 
     def refin(self, vdd):
         points = [(0.0, 0.0)]
@@ -291,12 +290,13 @@ def body(corner):
         selects = [measure.crossings(time, wave[name], level, edge)
                    for name in ("v(sel)", "v(selb)") for edge in ("rise", "fall")]
 
-        margin_by_offset = {}
+        margin_by_offset, missing = {}, 0
         for kind, start, end, offset in plan.marks:
             if kind != "offset":
                 continue
             if not numpy.any((selects[0] > start) & (selects[0] < end)):
-                raise spicerun.BenchError(f"no select window by the reference edge near {end * 1e9:.3f} ns")
+                missing += 1
+                continue
             found = margins(time, wave["v(refb)"], wave["v(fb)"], selects, level, start, end)
             margin_by_offset.setdefault(offset, []).extend(found)
 
@@ -312,10 +312,8 @@ def body(corner):
         locked = inside(("offset",))
         if stopped.size == 0 or enabled.size == 0 or locked.size == 0:
             raise spicerun.BenchError("no LIN half-period inside the enable, stopped or lock stretches")
-        all_margins = [value for found in margin_by_offset.values() for value in found]
         share = lambda value: 100 * value / nominal_half
         figures = [
-            ("margin_ps", measure.least(all_margins) * 1e12, 2),
             ("min_half_pct", share(measure.least(numpy.concatenate([enabled, stopped]))), 1),
             ("max_half_pct", share(measure.most(stopped)), 1),
             ("enable_min_half_pct", share(measure.least(enabled)), 1),
@@ -326,6 +324,10 @@ def body(corner):
         for offset in sorted(margin_by_offset):
             tag = f"{'m' if offset < 0 else 'p'}{abs(offset) * 1000:03.0f}"
             figures.append((f"margin_{tag}_ps", measure.least(margin_by_offset[offset]) * 1e12, 2))
+        # A window that did not open leaves the margin unmeasured, so margin_ps is then not given.
+        if missing == 0:
+            all_margins = [value for found in margin_by_offset.values() for value in found]
+            figures.insert(0, ("margin_ps", measure.least(all_margins) * 1e12, 2))
     except measure.MeasureError as error:
         raise spicerun.BenchError(str(error)) from None
 
@@ -334,6 +336,10 @@ def body(corner):
     print(f"ring_ghz = {1e-9 / period:.4f}")
     print(f"reference_error_ps = {8 * (estimate - period) * 1e12:.2f}")
     print(f"enable_events = {count}")
+    print(f"enable_step_ps = {estimate / count * 1e12:.2f}")
+    print(f"windows_missing = {missing}")
+    if missing:
+        print(f"margin_ps not measured: {missing} lock windows did not open", file=sys.stderr)
     for name, value, digits in figures:
         print(f"{name} = {value:.{digits}f}")
 

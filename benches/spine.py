@@ -12,8 +12,8 @@ FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
 START_BAND = 5
 CODE_OHMS = 1000
-FINE_MAXSTEP = "3p"
-COARSE_MAXSTEP = "4p"
+# ASAP7 at ff can stall the ring's start at 4 ps steps, so a stalled run is retried once at 2 ps
+MAXSTEPS = ("3p", "2p")
 
 # the ring starts from uic, and the spine settles within a few cycles after it
 SETTLE_S = 1.0e-9
@@ -100,16 +100,24 @@ def noisy_rails(vdd, stop_s):
 class Run:
     """One transient of the ring and spine at one code, with its LOUT and CKOUT edges."""
 
-    def __init__(self, corner, name, band, fine, stop_s, seed=0, rails=None, vectors=(), maxstep=FINE_MAXSTEP,
-                 settle=SETTLE_S):
+    retries = 0
+
+    def __init__(self, corner, name, band, fine, stop_s, seed=0, rails=None, vectors=(), settle=SETTLE_S):
         circuit = RING.format(spine_rails=rails or CLEAN_RAILS.format(vdd=corner.vdd), ohms=CODE_OHMS,
                               codes=code_sources(band, fine))
         wanted = ["v(lout)", "v(ckout)"] + list(vectors)
-        control = spicerun.tran("1p", f"{stop_s:.6e}", wanted, maxstep=maxstep)
-        control = control.replace(f" {maxstep}\n", f" {maxstep} uic\n", 1)
-        text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed, merge=True,
-                             title=f"spine bench {name}")
-        folder, _ = spicerun.run(corner, name, text, stop_s)
+        for maxstep in MAXSTEPS:
+            control = spicerun.tran("1p", f"{stop_s:.6e}", wanted, maxstep=maxstep)
+            control = control.replace(f" {maxstep}\n", f" {maxstep} uic\n", 1)
+            text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed, merge=True,
+                                 title=f"spine bench {name}")
+            try:
+                folder, _ = spicerun.run(corner, name, text, stop_s)
+                break
+            except spicerun.BenchError as error:
+                if "Timestep too small" not in str(error) or maxstep == MAXSTEPS[-1]:
+                    raise
+                Run.retries += 1
         self.wave = measure.read_wrdata(folder / "wave.txt")
         self.time = self.wave["time"]
         self.half = corner.vdd / 2
@@ -140,8 +148,7 @@ class Codes:
     def frequency(self, band, fine):
         if (band, fine) not in self.measured:
             stop = PROBE_SETTLE_S + (PROBE_CYCLES + 2) / PROBE_SLOWEST_HZ
-            run = Run(self.corner, f"probe_b{band}_f{fine}", band, fine, stop, maxstep=COARSE_MAXSTEP,
-                      settle=PROBE_SETTLE_S)
+            run = Run(self.corner, f"probe_b{band}_f{fine}", band, fine, stop, settle=PROBE_SETTLE_S)
             self.measured[(band, fine)] = run.frequency()
             print(f"probe_b{band}_f{fine}_ghz = {self.measured[(band, fine)] * 1e-9:.4f}")
         return self.measured[(band, fine)]
@@ -285,12 +292,13 @@ def body(corner):
         for seed in [0] + spicerun.MISMATCH_SEEDS:
             run = Run(corner, f"duty_b{band}_f{fine}_s{seed}", band, fine,
                       cycles_stop(codes.frequency(band, fine), DUTY_CYCLES + 1, DUTY_SETTLE_S), seed=seed,
-                      maxstep=COARSE_MAXSTEP, settle=DUTY_SETTLE_S)
+                      settle=DUTY_SETTLE_S)
             value = duty(run)
             values.append(value)
             print(f"duty_b{band}_f{fine}_s{seed}_pct = {value:.3f}")
     print(f"duty_min_pct = {measure.least(values):.3f}")
     print(f"duty_max_pct = {measure.most(values):.3f}")
+    print(f"runs_retried_at_2ps = {Run.retries}")
 
 
 def checked(corner):

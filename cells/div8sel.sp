@@ -92,7 +92,7 @@ Nron refold_a ref_now_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Xrefold refold_a ckd ref_old vdd vss div8sel_tspc
 
 * load: enabled, not yet injecting, and a reference rise seen; it re-phases the count once an enable
-Nldp1 load_p1 enabled_b vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: four in series drive nine gates
+Nldp1 load_p1 enabled_b vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: four in series drive twelve gates in half a period
 Nldp2 load_p2 injecting load_p1 vdd pmos_rvt l=20n nfin=2 ; as Nldp1
 Nldp3 load_p3 ref_now_b load_p2 vdd pmos_rvt l=20n nfin=2 ; as Nldp1
 Nldp4 load ref_old load_p3 vdd pmos_rvt l=20n nfin=2 ; as Nldp1
@@ -160,9 +160,10 @@ Nselp sel selb vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: sel rises soon after selb
 Nseln sel selb vss vss nmos_rvt l=20n nfin=2 ; 2 fins: the mux select input and its wire
 
 * self-close timer, runs while the window is open and LOUT is low
-* The ramp reaches mid-rail about 160 ps after LOUT falls at tt. In the first window after an
-* enable it has the extra capacitor as well and waits about 2.5 times as long, because the
-* reference may come up to a ring period after LOUT falls there.
+* It closes a window that REFB has not closed about 230 ps after LOUT falls at tt, so a reference
+* stopped low stalls the ring for well under two ring periods. In the first window after an enable
+* the extra capacitor is switched in and it waits about 2.5 times as long, because there the
+* reference may come up to a whole ring period after LOUT falls.
 Nrmpp1 ramp window vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: recharges the ramp within a phase
 Nrmpp2 ramp ckb vdd vdd pmos_rvt l=20n nfin=1 ; as Nrmpp1
 Nrmpn1 ramp window ramp_n1 vss nmos_rvt l=40n nfin=1 ; four long devices in series: the slow discharge

@@ -1,8 +1,9 @@
 * spine_seg: inverting repeater and one pi section of the spine wire
 
-* The repeater is slvt because rail noise acts through the spine delay. In rvt at ss the same fins
-* give about 220 ps of spine delay and 4.8 ps rms added jitter, in slvt about 150 ps and 1.6 ps.
-* Each device is drawn in two halves so their threshold offsets average in the mismatch runs.
+* The repeater is slvt because rail noise acts through the spine delay. In a schematic run of the
+* spine alone at ss, fed by sharp edges, rvt repeaters gave about 220 ps of delay and 4.8 ps rms of
+* added jitter, slvt ones about 150 ps and 1.6 ps. Each device is split in two so that the
+* threshold offsets of the mismatch runs average.
 .subckt spine_seg in out vdd vss
 Nna a in vss vss nmos_slvt l=20n nfin=64 ; 128 fins in all: about 9 ps a segment into 60 fF at tt
 Nnb a in vss vss nmos_slvt l=20n nfin=64 ; as Nna

@@ -27,7 +27,9 @@ All figures are schematic (ngspice on the hand-written netlists with estimated w
 is `signoff run signoff/mdll.toml` on a clean clone of commit ba51000, which differs from this
 commit only in the benches' time limits, the pending list and the documents. Run B is the same loop
 bench at ff from commit a39facf, run by hand before its preset search was refined (its start error
-came from a preset search with the reference stopped). Run C is the dl bench at tt, 25 C, on the
+came from a preset search with the reference stopped). Run D is the dl bench of this commit's cells at each corner and both temperatures, limited to bands
+0 and 1 (tt 0 C, ss) or 14 and 15 (ff, tt 105 C), run by hand with the same script. Run C is the dl
+bench at tt, 25 C, on the
 line before the tap became three inverters, run by hand; the dl bench of run A, its spine
 bench at tt and its loop at ff stopped at their time limits on the loaded machine, which are now
 90, 60 and 90 minutes, and its select bench stopped at tt, 0 C
@@ -50,6 +52,7 @@ with no select window by one reference edge (listed in `signoff/pending`).
 | spine_jitter (added_jitter_ps) | <= 3 ps | 0.93 | 1.52 | not measured | A |
 | duty_high (duty_max_pct) | <= 53% | 53.27 or more | | not measured | A |
 | range_low, range_high, band_overlap, dither, fb_edge | | 1.586 GHz, 4.573 GHz, 64.6%, 0.66 ps, 23.0 ps | | | C |
+| range_high at 105 C, range_low at 0 C, least overlap, dither, fb_edge (bands 0, 1, 14, 15 only) | >= 3.2 GHz, <= 2.4 GHz, >= 10%, <= 1 ps, <= 15 ps | 4.73 GHz (0 C), 67.7%, 0.58 ps, 4.7 ps | 3.37 GHz, 60.7%, 0.57 ps, 6.9 ps | 1.90 GHz, 65.9%, 0.55 ps, 5.0 ps | D |
 
 Run C's fb_edge of 23 ps came from the single-inverter tap; the three-inverter tap gives 5.5 ps at
 tt and 7.5 ps at ss in partial runs of the same bench (bands 0, 1, 14 and 15). The dither of run C
