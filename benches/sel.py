@@ -18,7 +18,8 @@ CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
-MAXSTEP = "2p"
+# a run whose step collapses (at refin, at ff) is taken again with the shorter limit
+MAXSTEPS = ("2p", "1.5p")
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
 # The source stops at four phases of the reference period after its last rise, the first two
@@ -84,9 +85,8 @@ def ring(corner, band, fine_points, refin_points, en_points):
     return "\n".join(lines) + "\n"
 
 
-def control(stop, vectors):
-    return spicerun.tran("1p", f"{stop:.6e}", vectors, maxstep=MAXSTEP).replace(
-        f" {MAXSTEP}\n", f" {MAXSTEP} uic\n", 1)
+def control(stop, vectors, maxstep):
+    return spicerun.tran("1p", f"{stop:.6e}", vectors, maxstep=maxstep, uic=True)
 
 
 def fine_levels(codes, starts, vdd):
@@ -107,8 +107,9 @@ def free_periods(corner, band, codes, name):
     starts = [index * slot for index in range(len(codes))]
     stop = len(codes) * slot
     circuit = ring(corner, band, fine_levels(codes, starts, corner.vdd), [(0.0, 0.0)], [(0.0, 0.0)])
-    text = spicerun.deck(corner, circuit, control(stop, ["v(lout)"]), levels=("dline",), title=f"sel {name}")
-    folder, _ = spicerun.run(corner, name, text, stop)
+    folder, _ = spicerun.run_steps(
+        corner, name, lambda step: spicerun.deck(corner, circuit, control(stop, ["v(lout)"], step),
+                                                 levels=("dline",), title=f"sel {name}"), stop, MAXSTEPS)
     wave = measure.read_wrdata(folder / "wave.txt")
     rises = measure.crossings(wave["time"], wave["v(lout)"], corner.vdd / 2, "rise")
     periods = []
@@ -271,8 +272,9 @@ def body(corner):
     vdd = corner.vdd
     circuit = ring(corner, band, fine_levels([fine], [0.0], vdd), plan.refin(vdd), plan.enable_levels(vdd))
     vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
-    text = spicerun.deck(corner, circuit, control(stop, vectors), levels=("dline",), title="sel bench")
-    folder, _ = spicerun.run(corner, "sel", text, stop)
+    folder, _ = spicerun.run_steps(
+        corner, "sel", lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
+                                                  title="sel bench"), stop, MAXSTEPS)
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]
@@ -289,6 +291,13 @@ def body(corner):
         starts, lengths = halves(time, wave["v(lin)"], level)
         selects = [measure.crossings(time, wave[name], level, edge)
                    for name in ("v(sel)", "v(selb)") for edge in ("rise", "fall")]
+
+        # Every enable must lead to an injection, whatever phase the free-running count had.
+        silent = [start for kind, start, end, _ in plan.marks
+                  if kind in ("enable", "enable_extra") and not numpy.any((selects[0] > start) & (selects[0] < end))]
+        if silent:
+            raise spicerun.BenchError(f"{len(silent)} enables opened no select window, the first at "
+                                      f"{silent[0] * 1e9:.3f} ns")
 
         margin_by_offset, missing = {}, 0
         for kind, start, end, offset in plan.marks:

@@ -210,6 +210,8 @@ def spine_delays(run):
     """LOUT to CKOUT delay for every settled LOUT edge, chained through the spine's middle."""
     # The chain is inverting (outdrv even, eight segments, receiver odd), and the middle node s4
     # follows LOUT. Each hop is shorter than a period, so pairing by the next edge cannot slip.
+    # The spine's local mid-rail stays at vdd/2 in the noise run, because its rails move in
+    # opposite directions.
     delays = {}
     for lout_edge, ckout_edge in (("rise", "fall"), ("fall", "rise")):
         start = run.edges("v(lout)", lout_edge)

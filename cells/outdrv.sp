@@ -1,21 +1,23 @@
 * outdrv: non-inverting tap buffer from LOUT into the spine
 
-* LOUT's edges are 40 to 50 ps and its rise is slower than its fall, so this stage sets most of
-* the spine's duty error. With 12:15 fins the spine's rise and fall delays stayed within 1.3 ps of
-* each other at the three corners (schematic, spine alone fed by recorded LOUT waveforms). The
-* devices are split so that the threshold offsets of the mismatch runs average.
+* LOUT's edges are 40 to 50 ps and its low phase is about 2% longer than its high phase at 3.2 GHz,
+* which CKOUT shows as 52% duty. The first stage takes that back with a trip point below mid-rail.
+* Nominal CKOUT duty in the spine bench with 12:15 fins was 52.1% at tt, 51.2% at ss and 52.4% at
+* ff, and with 14:12 fins 50.7, 49.8 and 51.0%. 14:12 leaves about equal room to 47% at ss and
+* fine 1023 and to 53% at ff and fine 0 over the mismatch seeds. The devices are split so that the
+* threshold offsets of the mismatch runs average.
 .subckt outdrv in out vdd vss
-Nn1a mid in vss vss nmos_slvt l=20n nfin=2 ; 12 fins in six devices: about 1.1 fF on LOUT with the pmos
+Nn1a mid in vss vss nmos_slvt l=20n nfin=2 ; 14 fins in seven devices: about 1.1 fF on LOUT with the pmos
 Nn1b mid in vss vss nmos_slvt l=20n nfin=2 ; as Nn1a
 Nn1c mid in vss vss nmos_slvt l=20n nfin=2 ; as Nn1a
 Nn1d mid in vss vss nmos_slvt l=20n nfin=2 ; as Nn1a
 Nn1e mid in vss vss nmos_slvt l=20n nfin=2 ; as Nn1a
 Nn1f mid in vss vss nmos_slvt l=20n nfin=2 ; as Nn1a
-Np1a mid in vdd vdd pmos_slvt l=20n nfin=3 ; 15 fins in five devices: trip point within 7 mV of mid-rail
+Nn1g mid in vss vss nmos_slvt l=20n nfin=2 ; as Nn1a
+Np1a mid in vdd vdd pmos_slvt l=20n nfin=3 ; 12 fins in four devices: trip point below mid-rail for the duty
 Np1b mid in vdd vdd pmos_slvt l=20n nfin=3 ; as Np1a
 Np1c mid in vdd vdd pmos_slvt l=20n nfin=3 ; as Np1a
 Np1d mid in vdd vdd pmos_slvt l=20n nfin=3 ; as Np1a
-Np1e mid in vdd vdd pmos_slvt l=20n nfin=3 ; as Np1a
 Cmid mid vss {0.15f*kc*kw}
 
 * output stage

@@ -31,6 +31,30 @@ Fine loads on two stages moved the duty cycle
    Fix: every fine load is nmos-type and each code bit of weight 4 or more puts a quarter of its
    fins on each stage, so stages in opposite phase carry the same fins within one.
 
+Select window and divider
+-------------------------
+
+Window open too early at ff
+   Still open. The select window opens about 0.4 of a ring period before the expected FB edge,
+   not a quarter. In the sel bench at ff a reference a quarter ring period early is then admitted
+   and leaves a LIN low pulse of 47.5 to 48.7% of the half period, which the line narrows. At
+   0 C the FB pulse that comes out is 26 ps long and does not close the window; at 105 C the line
+   at band 5 swallows the pulse. Either way the ring holds with LIN high until REFB falls, and
+   the next window at that offset is refused, so select_margin has no figure at ff (the windows
+   that opened gave at least 22 ps). At tt and ss the same pulse passes. The fix is to time the
+   opening from a point that tracks the line delay, such as a middle stage of the line, so that
+   the window stays centred on the injected edge.
+
+Spine output
+------------
+
+Duty offset of the ring
+   LOUT's low phase is about 2% longer than its high phase at 3.2 GHz, and CKOUT read 52.1% at tt
+   with an outdrv sized for a mid-rail trip point. Mismatch then took it to 53.3%, over the 53%
+   of duty_high. Fix: outdrv's first stage is 15:12 fins (nmos to pmos), so its trip point sits
+   below mid-rail and the LOUT-to-CKOUT delays take back the offset. The nominal CKOUT duty is
+   50.4% at tt.
+
 Simulation
 ----------
 
@@ -43,7 +67,9 @@ Time step collapses on static inputs
    A static input held through a resistor on a gate whose NAND stack floats (the mux with its
    select low, div8sel's enable, the band bits at the operating point) made ngspice stop with
    "timestep too small" at ff. Static inputs in the line and loop benches are tied, and ring decks
-   start with ``uic`` and an initial condition on one ring node.
+   start with ``uic`` and an initial condition on one ring node. Where the step still
+   collapses (the sel bench at ff, 0 C, at refin; the spine bench's ring start at ff), the run is
+   taken again with a shorter maximum step.
 
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv

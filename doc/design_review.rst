@@ -1,9 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, and a second reading
-of the plan added four cases later. Each fault below was worked through by hand against the plan.
-The table gives the fix that the design carries and the row, test or run that covers it. Where
+The faults below were found in the plan before design work, and a second reading of the plan
+added four cases later. The table gives the fix that the design carries and the row, test or run that covers it. Where
 the covering part is not built yet, the item stands in ``signoff/pending``.
 
 Plan review
@@ -24,7 +23,8 @@ Plan review
      - high
      - div8sel narrows the count window with the opposite ring edge to about half a ring period
        centred on the injected edge. SELB rises before SEL falls.
-     - rows select_margin (bench ``sel``, pending) and reference_spur (bench ``loop``)
+     - rows select_margin (bench ``sel``; met at tt and ss, pending at ff, where the window opens
+       early; see the design failures) and reference_spur (bench ``loop``)
    * - 2
      - Mux plus four inverting stages is an even ring that cannot oscillate.
      - high
@@ -49,16 +49,16 @@ Plan review
      - Injection enabled from the reference lands at a random ring phase and can cut a runt.
      - high
      - inj_en is synchronised into the ring domain in div8sel and acts only at a window opening.
-     - rows select_half_period (enable instants in steps of 10 ps; pending) and
-       half_period_injection
+     - rows select_half_period (bench ``sel``, enable instants in steps of 10 ps or less) and
+       half_period_injection (bench ``loop``)
    * - 6
      - A reference stopped low stalls the ring inside the window; stopped high it cuts a runt
        every eighth cycle.
      - high
      - A window opens only if REFB was low when last sampled, and closes by itself about one ring
        period after opening.
-     - rows select_free_run and select_half_period (pending); reference-loss cases wait for the
-       logic bench
+     - rows select_free_run and select_half_period (bench ``sel``); reference-loss cases wait
+       for the logic bench
    * - 7
      - Reference loss never cleared the lock flag, and the relock split missed lock qualification.
      - medium
@@ -94,7 +94,8 @@ Plan review
      - The duty split left out the fine bank's rise and fall asymmetry.
      - medium
      - Fine loads are all of one type and spread evenly over stages in opposite phase (see case
-       S4 below).
+       S4 below). outdrv's trip point sits below mid-rail to take back the ring's own duty
+       offset.
      - duty rows at both ends of the fine code (bench ``spine``)
    * - 13
      - The benches and the loop could overrun CI's time.
@@ -112,7 +113,8 @@ Plan review
      - The fastest code at ff runs near 5 GHz, beyond the divider's first range.
      - medium
      - The divider rows run from 1.0 to 5.5 GHz, and DIV8 is constrained at 1.4 ns.
-     - rows divider_fast and divider_slow (bench ``div``, pending); logic_setup waits for the flow
+     - rows divider_fast and divider_slow (bench ``div``, a sweep from 0.9 to 5.8 GHz at 0 and
+       105 C); logic_setup waits for the flow
    * - 16
      - A code override while locked moves the reference edge outside the window, and ``early``
        was captured on the edge that races the logic's clock.
