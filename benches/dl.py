@@ -14,8 +14,8 @@ MEASURE_CYCLES = 4
 EDGE_PS = 10
 CODE_OHMS = 1000
 RESIDUAL = 0.01
-# a 2 ps step leaves 0.1 ps of noise on the period at the upper fine codes
-MAXSTEPS = ["1.5p", "1p"]
+# A 1.5 ps step still left up to 0.06 ps of noise on single LSBs at ff, over half an LSB.
+MAXSTEPS = ["1p", "0.75p"]
 
 
 # slowest period of a band at ss and 105 C, with the other corners as a share of it

@@ -60,8 +60,10 @@ Simulation
 
 Period noise at the upper fine codes
    With a 2 ps maximum step, the same code measured in successive slots differed by up to 0.1 ps
-   of period at fine codes near 1023, larger than the LSB. At 1.5 ps and 1 ps it repeats within
-   0.005 ps. The dl bench runs at 1.5 ps and falls back to 1 ps if the step collapses.
+   of period at fine codes near 1023, larger than the LSB. At 1.5 ps the full dl bench at ff, 0 C
+   still read 0.127 ps for one LSB of band 10 and 1.01 ps of dither, where a run of bands 9 to 11
+   alone read 0.068 ps. At 1 ps every LSB of those bands came out between 0.048 and 0.063 ps. The
+   dl bench runs at 1 ps and falls back to 0.75 ps if the step collapses.
 
 Time step collapses on static inputs
    A static input held through a resistor on a gate whose NAND stack floats (the mux with its

@@ -1,8 +1,8 @@
-"""Makes the datasheet plots from bench runs: `python3 doc/plots.py RUN_FOLDER`.
+"""Makes the datasheet plots from bench runs: `python3 doc/plots.py RUN_FOLDER [--label TEXT]`.
 
 RUN_FOLDER is a signoff run or sim folder such as build/signoff/mdll or build/signoff/mdll.sim.dl.
 The tuning curves come from the dl bench's printed band edges and the lock transient from the loop
-bench's phase_error.txt. Each plot names the run folder it came from.
+bench's phase_error.txt. Each plot names the run it came from, by its label or else its folder.
 """
 
 import pathlib
@@ -27,7 +27,7 @@ def printed(log):
     return values
 
 
-def tuning(runs):
+def tuning(runs, label):
     logs = sorted(runs.glob("spec/dl/*/command.log"))
     if not logs:
         return False
@@ -51,13 +51,13 @@ def tuning(runs):
     axes.set_ylabel("ring frequency (GHz)")
     axes.set_title("Delay-line tuning, schematic (dl bench)", fontsize=10)
     axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"run: {runs}", fontsize=6)
+    figure.text(0.01, 0.01, f"run: {label or runs}", fontsize=6)
     figure.tight_layout()
     figure.savefig(HERE / "tuning.png", dpi=110)
     return True
 
 
-def lock_transient(runs):
+def lock_transient(runs, label):
     files = sorted(runs.glob("spec/loop/*/phase_error.txt"))
     if not files:
         return False
@@ -69,21 +69,27 @@ def lock_transient(runs):
     axes.set_ylabel("phase error at the detector (ps)")
     axes.set_title("Lock, phase step and frequency step, schematic (loop bench)", fontsize=10)
     axes.legend(fontsize=7)
-    figure.text(0.01, 0.01, f"run: {runs}", fontsize=6)
+    figure.text(0.01, 0.01, f"run: {label or runs}", fontsize=6)
     figure.tight_layout()
     figure.savefig(HERE / "lock.png", dpi=110)
     return True
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 2:
-        sys.exit("usage: python3 doc/plots.py RUN_FOLDER [RUN_FOLDER ...]")
+    arguments = sys.argv[1:]
+    label = None
+    if "--label" in arguments:
+        at = arguments.index("--label")
+        label = " ".join(arguments[at + 1:at + 2])
+        del arguments[at:at + 2]
+    if not arguments:
+        sys.exit("usage: python3 doc/plots.py RUN_FOLDER [RUN_FOLDER ...] [--label TEXT]")
     made = []
-    for folder in sys.argv[1:]:
+    for folder in arguments:
         runs = pathlib.Path(folder)
-        if tuning(runs):
+        if tuning(runs, label):
             made.append("tuning.png")
-        if lock_transient(runs):
+        if lock_transient(runs, label):
             made.append("lock.png")
     if not made:
         sys.exit("no dl or loop runs found")

@@ -79,7 +79,7 @@ output and its source and drain on an active-low code net, so nothing switched h
 and the LSB is the difference between one fin with and without a channel. The fine code has 10
 bits. Bit 0 is one fin on the first stage, bit 1 one fin on each of the first two, and every other
 bit puts a quarter of its fins on each stage, so stages in opposite phase carry the same load
-within one fin and the fine code does not move the duty cycle. The code nets are driven by finedrv,
+within one fin and the fine loads slow both ring edges alike. The code nets are driven by finedrv,
 one driver a bit shared by the four stages.
 
 ## Changes from the plan
@@ -92,6 +92,7 @@ one driver a bit shared by the four stages.
 | fbtap | one inverter | three tapered inverters | FB edge at the upper bands |
 | div8sel ports | no reference input | `ref` added | the window rule and the enable re-phasing sample REFB |
 | bbpd | FB against a mid-rail bias | FB against REFB | the amplifier's opening time gave 5 to 40 ps of offset |
+| outdrv | balanced first stage | 14:12 fins, trip point below mid-rail | takes back the ring's own duty offset of about 2% at CKOUT |
 
 ## Run time
 
