@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that the design carries.
-The runs named are schematic runs of the benches at the corner given.
+The runs named are schematic runs of the benches at the corner given. Run E is the full sign-off
+run of commit 52a567b whose results the README gives.
 
 Delay line
 ----------
@@ -36,14 +37,16 @@ Select window and divider
 
 Window open too early at ff
    Still open. The select window opens about 0.4 of a ring period before the expected FB edge,
-   not a quarter. In the sel bench at ff a reference a quarter ring period early is then admitted
-   and leaves a LIN low pulse of 47.5 to 48.7% of the half period, which the line narrows. At
-   0 C the FB pulse that comes out is 26 ps long and does not close the window; at 105 C the line
-   at band 5 swallows the pulse. Either way the ring holds with LIN high until REFB falls, and
-   the next window at that offset is refused, so select_margin has no figure at ff (the windows
-   that opened gave at least 22 ps). At tt and ss the same pulse passes. The fix is to time the
-   opening from a point that tracks the line delay, such as a middle stage of the line, so that
-   the window stays centred on the injected edge.
+   not a quarter. In the sel bench at ff a reference a quarter ring period early is then
+   admitted and leaves a LIN low pulse of 47.6 to 48.7% of the half period (run E), which the
+   line narrows. At 0 C the FB pulse that comes out is 26 ps long and does not close the window;
+   at 105 C the line at band 5 swallows the pulse. Either way the ring holds with LIN high until
+   REFB falls, and the next window at that offset is refused, so select_margin has no figure at
+   ff (the windows that opened gave at least 22 ps). At tt and ss the same pulse passes. A
+   window that gives 15 ps of select margin to a quarter-early edge must admit that edge, so the
+   fix has to let the ring carry the pulse it leaves: line stages that pass a pulse of about 45%
+   of the half period at the upper bands at ff, or a self-close path that also runs while LOUT
+   is high, so that a swallowed edge costs one ring period and not half a reference period.
 
 Spine output
 ------------
@@ -51,9 +54,10 @@ Spine output
 Duty offset of the ring
    LOUT's low phase is about 2% longer than its high phase at 3.2 GHz, and CKOUT read 52.1% at tt
    with an outdrv sized for a mid-rail trip point. Mismatch then took it to 53.3%, over the 53%
-   of duty_high. Fix: outdrv's first stage is 15:12 fins (nmos to pmos), so its trip point sits
-   below mid-rail and the LOUT-to-CKOUT delays take back the offset. The nominal CKOUT duty is
-   50.4% at tt.
+   of duty_high. Fix: outdrv's first stage is 14:12 fins (nmos to pmos), so its trip point sits
+   below mid-rail and the LOUT-to-CKOUT delays take back the offset. In run E the nominal CKOUT
+   duty is 50.7% at tt, and the mismatch seeds at both ends of the fine code stay within 47.3 to
+   52.3% over the corners.
 
 Simulation
 ----------

@@ -23,8 +23,9 @@ Plan review
      - high
      - div8sel narrows the count window with the opposite ring edge to about half a ring period
        centred on the injected edge. SELB rises before SEL falls.
-     - rows select_margin (bench ``sel``; met at tt and ss, pending at ff, where the window opens
-       early; see the design failures) and reference_spur (bench ``loop``)
+     - rows select_margin (bench ``sel``; met at tt and ss, pending at ff, where a reference a
+       quarter period early leaves a pulse that the line does not carry; see the design
+       failures) and reference_spur (bench ``loop``)
    * - 2
      - Mux plus four inverting stages is an even ring that cannot oscillate.
      - high
@@ -141,8 +142,8 @@ Second reading
      - At enable, div8sel detects REFB's rising edge with the ring clock and re-phases the
        counter, so the next window opens less than one ring period before the following
        reference edge.
-     - row select_half_period over enable instants (bench ``sel``, pending: the bench stops at
-       tt, 0 C), and the loop bench, which enables through it
+     - row select_half_period over enable instants, and the sel bench fails any enable that
+       opens no window (bench ``sel``); the loop bench, which enables through it
    * - S2
      - After band search the ring can be too far off for the window to capture at ss.
      - high

@@ -67,7 +67,10 @@ def lock_transient(runs, label):
         axes.plot(data[:, 0] * 1e9, data[:, 1] * 1e12, marker=".", markersize=3, label=path.parent.name)
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("phase error at the detector (ps)")
-    axes.set_title("Lock, phase step and frequency step, schematic (loop bench)", fontsize=10)
+    # the free-running cycles before enable reach hundreds of ps and would hide the lock
+    axes.set_ylim(-30, 30)
+    axes.set_title("Lock, phase step and frequency step, schematic (loop bench)\n"
+                   "cycles before enable run off the scale", fontsize=9)
     axes.legend(fontsize=7)
     figure.text(0.01, 0.01, f"run: {label or runs}", fontsize=6)
     figure.tight_layout()

@@ -19,7 +19,8 @@ def limits():
             bound.append(f">= {spec['min']}")
         if "max" in spec:
             bound.append(f"<= {spec['max']}")
-        rows[spec["name"]] = (spec["figure"], " and ".join(bound), spec.get("unit", ""), spec.get("stretch", False))
+        rows[spec["name"]] = (spec["figure"], " and ".join(bound), spec.get("unit", ""), spec.get("stretch", False),
+                              spec.get("corners", CORNERS))
     return rows
 
 
@@ -31,6 +32,19 @@ def values(run):
             extra = " ".join(record["where"].split()[1:]).replace("temp=", "").replace(".0", "")
             key = corner + (f" {extra} C" if extra else "")
             table.setdefault(record["row"], {})[key] = (record["value"], record["netlist"])
+    return table
+
+
+def printed(run, figure):
+    """A row's figure as each run of its bench printed it, for rows that signoff left unmeasured."""
+    bench, name = figure.split(".", 1)
+    table = {}
+    for log in sorted(run.glob(f"spec/{bench}/*/command.log")):
+        hit = re.search(rf"^{re.escape(name)} = (\S+)", log.read_text(), re.MULTILINE)
+        if hit:
+            where = log.parent.name.replace("_temp_", " ").replace(".0", "")
+            key = where + (" C" if " " in where else "")
+            table[key] = (hit.group(1), "printed")
     return table
 
 
@@ -48,16 +62,20 @@ def runtimes(run):
 
 def main(run):
     bounds, figures = limits(), values(run)
-    print(f"Rows from `signoff run` in {run}; schematic unless the row says model.\n")
+    print(f"Rows from `signoff run` in {run}; schematic unless the row says model. A row that signoff")
+    print("left unmeasured, because some of its runs gave no value, shows what the other runs printed.\n")
     print("| row | figure | limit | tt | ss | ff |")
     print("|---|---|---|---|---|---|")
-    for name, (figure, bound, unit, stretch) in bounds.items():
-        got = figures.get(name, {})
+    for name, (figure, bound, unit, stretch, judged) in bounds.items():
+        got = figures.get(name) or printed(run, figure)
         cells = []
         for corner in CORNERS:
             entries = [f"{value} ({where.split(' ', 1)[1]})" if " " in where else value
                        for where, (value, _) in sorted(got.items()) if where.split()[0] == corner]
-            cells.append(", ".join(entries) if entries else "not measured")
+            if corner not in judged:
+                cells.append("not judged")
+            else:
+                cells.append(", ".join(entries) if entries else "not measured")
         label = f"{name} (stretch)" if stretch else name
         print(f"| {label} | {figure} | {bound} {unit} | " + " | ".join(cells) + " |")
     print("\nCPU seconds and simulated ns of each bench run, from the same run.\n")

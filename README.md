@@ -23,52 +23,102 @@ fine code of the delay line by one LSB a decision in acquisition and by 2^-K LSB
 
 ## Results
 
-All figures are schematic (ngspice on the hand-written netlists with estimated wire loads). Run A
-is `signoff run signoff/mdll.toml` on a clean clone of commit ba51000, which differs from this
-commit only in the benches' time limits, the pending list and the documents. Run B is the same loop
-bench at ff from commit a39facf, run by hand before its preset search was refined (its start error
-came from a preset search with the reference stopped). Run D is the dl bench of this commit's cells at each corner and both temperatures, limited to bands
-0 and 1 (tt 0 C, ss) or 14 and 15 (ff, tt 105 C), run by hand with the same script. Run C is the dl
-bench at tt, 25 C, on the
-line before the tap became three inverters, run by hand; the dl bench of run A, its spine
-bench at tt and its loop at ff stopped at their time limits on the loaded machine, which are now
-90, 60 and 90 minutes, and its select bench stopped at tt, 0 C
-with no select window by one reference edge (listed in `signoff/pending`).
+Every figure below is schematic: ngspice on the hand-written netlists with estimated wire loads,
+with no layout and no model yet. Run E is `.ci/run` (which runs `signoff run signoff/mdll.toml`
+whole) on a clean clone of commit 52a567b, which differs from this commit only in the documents,
+the plot and table scripts and the reasons in `signoff/pending`. Its verdict was SIGNOFF OPEN: every row that
+failed is on the pending list. The tables were written by `python3 doc/results.py` from run E's
+folder. A row that signoff left unmeasured, because some of its runs gave no value, shows what the
+other runs printed. The dl, div and sel rows are taken at 0 and 105 C at each corner.
 
-| row | limit | tt | ss | ff | run |
+| row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical, lock (final_err_ps) | <= 2 ps | 0.194 | 0.243 | 0.194 | A (tt, ss), B (ff) |
-| start_error (start_err_ps) | >= 10 ps | 13.54 | 12.74 | 11.47 | A, B |
-| loop_frequency (fout_ghz) | 3.199 to 3.201 GHz | 3.19998 | 3.19996 | 3.19999 | A, B |
-| reference_spur (spur_dbc) | <= -35 dBc | -38.06 | -36.08 | -39.45 | A, B |
-| half_period_injection (min_half_pct) | >= 40% | 96.15 | 97.67 | 94.17 | A, B |
-| power (power_mw) | <= 10 mW at tt | 1.291 | 1.226 | 1.433 | A, B |
-| phase_step (step_ps) | >= 20 ps | 24.88 | 24.82 | 25.05 | A, B |
-| frequency_step (fstep_err_ps) | >= 10 ps | 10.23 | 10.53 | 10.52 | A, B |
-| mux_skew (skew_ps) | <= 1.5 ps | 0.661 | 0.950 | 0.481 | A |
-| ref_edge (edge_ps) | <= 15 ps | 8.95 | 12.27 | 7.46 | A |
-| pd_offset (offset_ps) | <= 1 ps | 0.125 | 0.161 | 0.227 | A |
-| pd_decision (decide_ps) | <= 500 ps | 44.4 | 66.6 | 32.4 | A |
-| spine_jitter (added_jitter_ps) | <= 3 ps | 0.93 | 1.52 | not measured | A |
-| duty_high (duty_max_pct) | <= 53% | 53.27 or more | | not measured | A |
-| range_low, range_high, band_overlap, dither, fb_edge | | 1.586 GHz, 4.573 GHz, 64.6%, 0.66 ps, 23.0 ps | | | C |
-| range_high at 105 C, range_low at 0 C, least overlap, dither, fb_edge (bands 0, 1, 14, 15 only) | >= 3.2 GHz, <= 2.4 GHz, >= 10%, <= 1 ps, <= 15 ps | 4.73 GHz (0 C), 67.7%, 0.58 ps, 4.7 ps | 3.37 GHz, 60.7%, 0.57 ps, 6.9 ps | 1.90 GHz, 65.9%, 0.55 ps, 5.0 ps | D |
+| lock_typical | loop.final_err_ps | <= 2 ps | 0.22 | not judged | not judged |
+| lock | loop.final_err_ps | <= 2 ps | 0.22 | 0.236 | 0.165 |
+| start_error | loop.start_err_ps | >= 10 ps | 13.487 | 12.447 | 15.959 |
+| loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.19998 | 3.19996 | 3.19998 |
+| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.6477 (0 C), 1.4498 (105 C) | 1.3676 (0 C), 1.2014 (105 C) | 1.9043 (0 C), 1.686 (105 C) |
+| range_high | dl.f_hi_ghz | >= 3.2 GHz | 4.736 (0 C), 4.3757 (105 C) | 3.6283 (0 C), 3.3788 (105 C) | 5.9926 (0 C), 5.5064 (105 C) |
+| band_overlap | dl.overlap_pct | >= 10 % | 65.49 (0 C), 61.48 (105 C) | 61.89 (0 C), 57.45 (105 C) | 69.32 (0 C), 65.89 (105 C) |
+| dither | dl.dither_ps | <= 1 ps | 0.5558 (0 C), 0.5698 (105 C) | 0.5595 (0 C), 0.6228 (105 C) | 0.5519 (0 C), 0.5569 (105 C) |
+| reference_spur | loop.spur_dbc | <= -35 dBc | -38.09 | -36.12 | -39.21 |
+| half_period_injection | loop.min_half_pct | >= 40 % | 98.88 | 97.72 | 96.89 |
+| power | loop.power_mw | <= 10 mW | 1.291 | not judged | not judged |
+| model_match | loop.step_err_pct | <= 20 % | not measured | not measured | not measured |
+| phase_step | loop.step_ps | >= 20 ps | 24.905 | 24.469 | 24.71 |
+| frequency_step | loop.fstep_err_ps | >= 10 ps | 10.277 | 10.392 | 10.962 |
+| cold_lock | model.lock_us | <= 2 us | not measured | not measured | not measured |
+| relock | model.relock_us | <= 0.5 us | not measured | not measured | not measured |
+| half_period_refloss | model.min_half_pct | >= 40 % | not measured | not measured | not measured |
+| random_jitter | model.rj_ps | <= 4 ps | not measured | not measured | not measured |
+| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | not measured | not measured | not measured |
+| loop_bandwidth | model.bw_mhz | <= 10 MHz | not measured | not measured | not measured |
+| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9186 | 1.5227 | 0.5402 |
+| duty_low | spine.duty_min_pct | >= 47 % | 47.881 | 47.285 | 48.436 |
+| duty_high | spine.duty_max_pct | <= 53 % | 52.055 | 51.144 | 52.329 |
+| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.881 | 47.285 | 48.436 |
+| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.055 | 51.144 | 52.329 |
+| mux_skew | mux.skew_ps | <= 1.5 ps | 0.661 | 0.95 | 0.481 |
+| pd_offset | bbpd.offset_ps | <= 1 ps | 0.125 | 0.161 | 0.227 |
+| pd_decision | bbpd.decide_ps | <= 500 ps | 44.38 | 66.57 | 32.35 |
+| divider_fast | div.fmax_ghz | >= 5.5 GHz | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) |
+| divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
+| ref_edge | refbuf.edge_ps | <= 15 ps | 8.95 | 12.272 | 7.461 |
+| fb_edge | dl.fb_edge_ps | <= 15 ps | 4.689 (0 C), 5.841 (105 C) | 5.853 (0 C), 7.387 (105 C) | 3.896 (0 C), 4.697 (105 C) |
+| select_margin | sel.margin_ps | >= 15 ps | 26.39 (0 C), 24.45 (105 C) | 25.06 (0 C), 21.19 (105 C) | not measured |
+| select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.0 (0 C), 97.3 (105 C) | 99.3 (0 C), 99.0 (105 C) |
+| select_free_run | sel.max_half_pct | <= 400 % | 234.2 (0 C), 246.2 (105 C) | 266.5 (0 C), 278.8 (105 C) | 215.9 (0 C), 227.1 (105 C) |
+| logic_tests | logic.failures | <= 0  | not measured | not judged | not judged |
+| logic_cases | logic.tests | >= 8  | not measured | not judged | not judged |
+| logic_setup | flow.setup_slack_ns | >= 0 ns | not measured | not judged | not judged |
+| logic_hold | flow.hold_slack_ns | >= 0 ns | not measured | not judged | not judged |
+| logic_drc | flow.drc_violations | <= 0  | not measured | not judged | not judged |
 
-Run C's fb_edge of 23 ps came from the single-inverter tap; the three-inverter tap gives 5.5 ps at
-tt and 7.5 ps at ss in partial runs of the same bench (bands 0, 1, 14 and 15). The dither of run C
-was taken with a 2 ps step, whose period noise is larger than the LSB (see the design failures).
-The divider and select rows have no figure yet (see `signoff/pending`). `doc/lock.png` shows the phase error
-at the detector through enable, lock, the phase step and the frequency step at tt and ss (run A,
-made by `doc/plots.py`).
+CPU seconds and simulated ns of each bench run, from the same run.
 
-CPU seconds of one bench run on one core, run A: loop 2204 (tt) and 2031 (ss), ff 2394 in run B;
-mux 75, 67, 60; refbuf 15, 17, 18; bbpd 135, 166, 119 (tt, ss, ff). The dl bench takes about 20
-CPU minutes at tt in run C and over 30 minutes at each of its runs in run A.
+| bench | where | CPU s | simulated ns |
+|---|---|---|---|
+| bbpd | ff | 76.18 | 71.610 |
+| bbpd | ss | 90.07 | 93.888 |
+| bbpd | tt | 78.54 | 76.824 |
+| div | ff 0 | 375.86 | 495.716 |
+| div | ff 105 | 367.62 | 495.716 |
+| div | ss 0 | 358.13 | 495.716 |
+| div | ss 105 | 332.71 | 495.716 |
+| div | tt 0 | 374.97 | 495.716 |
+| div | tt 105 | 371.08 | 495.716 |
+| dl | ff 0 | 2176.67 | 338.117 |
+| dl | ff 105 | 2074.67 | 338.117 |
+| dl | ss 0 | 2938.37 | 482.810 |
+| dl | ss 105 | 2888.23 | 482.810 |
+| dl | tt 0 | 2407.14 | 386.348 |
+| dl | tt 105 | 2375.50 | 386.348 |
+| loop | ff | 1469.51 | 356.193 |
+| loop | ss | 1066.79 | 349.383 |
+| loop | tt | 1087.30 | 350.156 |
+| mux | ff | 39.47 | 15.120 |
+| mux | ss | 45.64 | 15.120 |
+| mux | tt | 44.32 | 15.120 |
+| refbuf | ff | 7.37 | 6.833 |
+| refbuf | ss | 8.23 | 6.833 |
+| refbuf | tt | 7.57 | 6.833 |
+| sel | ff 0 | 999.31 | 177.464 |
+| sel | ff 105 | 521.78 | 177.443 |
+| sel | ss 0 | 512.25 | 177.449 |
+| sel | ss 105 | 488.19 | 177.465 |
+| sel | tt 0 | 556.70 | 177.460 |
+| sel | tt 105 | 531.86 | 177.455 |
+| spine | ff | 1200.62 | 496.664 |
+| spine | ss | 1265.75 | 527.830 |
+| spine | tt | 1226.69 | 488.232 |
 
-Figures marked schematic come from ngspice on the hand-written transistor netlists with their
-estimated wire loads. None comes from an extracted layout, as there is no layout yet. The model
-rows, the logic and its flow are not built yet and stand in `signoff/pending`, which also lists
-every other open item with its reason.
+The divider rows are bounded by the sweep, which runs from 0.9 to 5.8 GHz, so the counter works
+over at least that range. select_margin has no figure at ff because one lock window at the
+earliest reference offset did not open (see the design failures and `signoff/pending`); the
+windows that did open there gave 22.05 ps or more. The stretch duty rows (48 to 52%) are missed at
+tt, ss and ff and gate nothing. `doc/lock.png` shows the phase error at the detector through
+enable, lock, the phase step and the frequency step, and `doc/tuning.png` the ring frequency of
+every band at both ends of the fine code, both from run E (made by `doc/plots.py`).
 
 ## The delay line
 
@@ -97,13 +147,18 @@ one driver a bit shared by the four stages.
 ## Run time
 
 The loop bench runs the whole transistor deck (about 380 transistors once repeated devices are
-merged) with the accumulator RTL through d_cosim for 101 reference cycles at 400 MHz. One core
-takes about 37 minutes at tt (run A), which is over the 30 minutes a corner that the specification allows for
-the whole loop. The plan for the specification's two shorter runs is: the settling run uses the
-edge-by-edge model with behavioural oscillator and dividers fitted to the dl and div benches of the
-same corner, and ten reference cycles on transistors alone start in lock from the codes that the
-settling run ends on, and show eight ring cycles per reference cycle and a code correction of the
-right sign. That comes with the model; until then the full transistor loop runs at every corner.
+merged) with the accumulator RTL through d_cosim for 101 reference cycles at 400 MHz. In run E it
+took 18 CPU minutes at tt and ss and 24.5 at ff, where both pre-runs collapsed at a 2 ps step and
+were taken again at 1.5 ps. That is under the 30 minutes a corner that the specification allows for
+the whole loop, but not by much at ff, and the full sign-off run of an earlier commit (ba51000) took
+37 minutes at tt. The plan for the specification's two shorter runs stays ready: the settling run
+uses the edge-by-edge model with behavioural oscillator and dividers fitted to the dl and div
+benches of the same corner, and ten reference cycles on transistors alone start in lock from the
+codes that the settling run ends on and show eight ring cycles per reference cycle and a code
+correction of the right sign. It comes with the model.
+
+The whole of run E took about 70 minutes on 8 cores. The dl bench is the longest at 35 to 49 CPU
+minutes a run, because its 1 ps step is needed for the dither figure (see the design failures).
 
 ## Getting started
 
