@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that the design carries.
-The runs named are schematic runs of the benches at the corner given. Run E is the full sign-off
-run of commit 52a567b whose results the README gives.
+Every figure here is schematic. Run E is the full sign-off run of commit 52a567b whose results
+the README gives. Figures without a run name come from runs of the named bench by hand, at the
+corner given, on the circuit before and after the fix, and were not repeated later.
 
 Delay line
 ----------
@@ -47,6 +48,16 @@ Window open too early at ff
    fix has to let the ring carry the pulse it leaves: line stages that pass a pulse of about 45%
    of the half period at the upper bands at ff, or a self-close path that also runs while LOUT
    is high, so that a swallowed edge costs one ring period and not half a reference period.
+
+Divider bench stopped on its clock input
+   In the full sign-off run of commit ba51000 the div bench stopped with "timestep too small" on
+   its clock input at five of its six corner and temperature runs, so the divider rows had no
+   figure. The supply ramped over 100 ps while the clock driver's input started high, the step
+   could grow to a fortieth of the clock period (31 ps at the slow end), and a live mux and
+   detector ran on a copied FB. Fix: the supply and the clock driver's input ramp up together over
+   300 ps, the step is held to 8 ps at most, and the mux loads SEL and SELB with its data inputs
+   tied low, with no detector.
+   In run E it works from 0.9 to 5.8 GHz, the ends of its sweep, at every corner and temperature.
 
 Spine output
 ------------

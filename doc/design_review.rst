@@ -2,7 +2,9 @@ Design review
 =============
 
 The faults below were found in the plan before design work, and a second reading of the plan
-added four cases later. The table gives the fix that the design carries and the row, test or run that covers it. Where
+added four cases later. Figures in the failing cases are estimates from the plan's budgets.
+Figures in the fixes are schematic, from run E (the full sign-off run named in the README) or from
+the hand runs in the design failures. The table gives the fix that the design carries and the row, test or run that covers it. Where
 the covering part is not built yet, the item stands in ``signoff/pending``.
 
 Plan review
@@ -82,7 +84,7 @@ Plan review
    * - 10
      - 10 mV per device on a slow FB edge gives a detector offset of 2.6 to 5.2 ps.
      - medium
-     - fbtap drives FB with edges near 6 ps. The detector compares FB against REFB itself, so
+     - fbtap drives FB with edges of 3.9 to 7.4 ps (run E). The detector compares FB against REFB itself, so
        the amplifier's opening time is common to both inputs (a mid-rail reference on the cell
        gave 5 to 40 ps of offset; see the design failures).
      - rows fb_edge (bench ``dl``) and pd_offset (bench ``bbpd``, driven through fbtap)

@@ -136,13 +136,13 @@ one driver a bit shared by the four stages.
 
 | item | plan | design | reason |
 |---|---|---|---|
-| fine bits | about 9, nmos and pmos halves on two stages | 10, all nmos-type, spread over four stages | duty cycle over the fine code; LSB below 0.125 ps of period at ss |
+| fine bits | about 9, nmos and pmos halves on two stages | 10, all nmos-type, spread over four stages | duty cycle over the fine code; LSB below 0.125 ps of period at ss (at most 0.078 ps in run E) |
 | finedrv | none | one leaf cell of code drivers | a weak driver in each stage made the major carry step backwards |
 | sci_stage ports | fine bits | fineb9..fineb0, the active-low fine-load nets | the drivers are shared |
 | fbtap | one inverter | three tapered inverters | FB edge at the upper bands |
 | div8sel ports | no reference input | `ref` added | the window rule and the enable re-phasing sample REFB |
-| bbpd | FB against a mid-rail bias | FB against REFB | the amplifier's opening time gave 5 to 40 ps of offset |
-| outdrv | balanced first stage | 14:12 fins, trip point below mid-rail | takes back the ring's own duty offset of about 2% at CKOUT |
+| bbpd | FB against a mid-rail bias | FB against REFB | the amplifier's opening time gave 5 to 40 ps of offset (hand runs of the bbpd bench, see the design failures) |
+| outdrv | balanced first stage | 14:12 fins, trip point below mid-rail | takes back the ring's own duty offset of about 2% at CKOUT (hand runs of the spine bench, see the design failures) |
 
 ## Run time
 
