@@ -172,7 +172,9 @@ def main_run(corner, band, preset):
     lines.append(step_source("acquire", [(0, 0), (acquire_on, 0), (acquire_on + 20e-12, 1),
                                          (acquire_off, 1), (acquire_off + 20e-12, 0)], corner.vdd))
     lines.append(f"Xdut refin refb ckout early div8 cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
-    lines.append(COSIM.format(outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp))
+    # ngspice lower-cases the model line, so an absolute path with capitals is not found; the run
+    # folder is ngspice's working directory, and the file name is lower case
+    lines.append(COSIM.format(outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
     vectors = ["v(refb)", "v(xdut.fb)", "v(ckout)", "v(xdut.sel)", "v(early)", "i(vdd)"]
     circuit = "\n".join(lines) + "\n"

@@ -233,7 +233,8 @@ def run(corner, name, text, stop_s):
     if proc.returncode != 0:
         raise BenchError(f"{name}: ngspice exit {proc.returncode}, see {folder / (name + '.out')}")
     for pattern in (r"^\s*Error", r"doAnalyses: TRAN:  Timestep too small", r"simulation\(s\) aborted",
-                    r"Fatal error", r"could not find a valid modelname"):
+                    r"Fatal error", r"could not find a valid modelname",
+                    r"mismatched XSPICE/co-simulator", r"Unable to open input file"):
         hit = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
         if hit:
             raise BenchError(f"{name}: ngspice said '{hit.group(0).strip()}', see {folder / (name + '.out')}")

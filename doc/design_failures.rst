@@ -88,6 +88,13 @@ Time step collapses on static inputs
    collapses (the sel bench at ff, 0 C, at refin; the spine bench's ring start at ff), the run is
    taken again with a shorter maximum step.
 
+Accumulator lost in a folder with capitals
+   A CI run in a fresh temporary folder (its name had capitals) failed the loop at every corner
+   with no select window after enable. ngspice lower-cases the d_cosim model line, so Icarus
+   could not open the compiled RTL by its absolute path, and ngspice went on with only a warning
+   and the codes undriven. Fix: the model names the file relative to the run folder, and a run
+   whose log shows a co-simulator that did not load now fails.
+
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv
    brought the line to about 100 and cut the simulation time by about 40%.
