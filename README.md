@@ -24,12 +24,15 @@ fine code of the delay line by one LSB a decision in acquisition and by 2^-K LSB
 ## Results
 
 Every figure below is schematic: ngspice on the hand-written netlists with estimated wire loads,
-with no layout and no model yet. Run E is `.ci/run` (which runs `signoff run signoff/mdll.toml`
-whole) on a clean clone of commit 52a567b, which differs from this commit only in the documents,
-the plot and table scripts and the reasons in `signoff/pending`. Its verdict was SIGNOFF OPEN: every row that
-failed is on the pending list. The tables were written by `python3 doc/results.py` from run E's
-folder. A row that signoff left unmeasured, because some of its runs gave no value, shows what the
-other runs printed. The dl, div and sel rows are taken at 0 and 105 C at each corner.
+with no layout and no model yet. Run F is `CI=true .ci/run` with an empty HOME on a fresh clone of
+commit 1340abf in a new temporary folder; `.ci/run` runs `signoff run signoff/mdll.toml` whole. It
+ended SIGNOFF OPEN with exit 0: every row that failed is on the pending list. Later commits change
+only documents and pending reasons. Run E is the same on commit 52a567b, which differs from 1340abf
+only in documents and in how the loop bench names the compiled RTL and checks that it loaded; its
+figures are the same as run F's to the digits shown except for CPU time. The tables were written by
+`python3 doc/results.py` from run F's folder. A row that signoff left unmeasured, because some of
+its runs gave no value, shows what the other runs printed. The dl, div and sel rows are taken at 0
+and 105 C at each corner.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -78,39 +81,39 @@ CPU seconds and simulated ns of each bench run, from the same run.
 
 | bench | where | CPU s | simulated ns |
 |---|---|---|---|
-| bbpd | ff | 76.18 | 71.610 |
-| bbpd | ss | 90.07 | 93.888 |
-| bbpd | tt | 78.54 | 76.824 |
-| div | ff 0 | 375.86 | 495.716 |
-| div | ff 105 | 367.62 | 495.716 |
-| div | ss 0 | 358.13 | 495.716 |
-| div | ss 105 | 332.71 | 495.716 |
-| div | tt 0 | 374.97 | 495.716 |
-| div | tt 105 | 371.08 | 495.716 |
-| dl | ff 0 | 2176.67 | 338.117 |
-| dl | ff 105 | 2074.67 | 338.117 |
-| dl | ss 0 | 2938.37 | 482.810 |
-| dl | ss 105 | 2888.23 | 482.810 |
-| dl | tt 0 | 2407.14 | 386.348 |
-| dl | tt 105 | 2375.50 | 386.348 |
-| loop | ff | 1469.51 | 356.193 |
-| loop | ss | 1066.79 | 349.383 |
-| loop | tt | 1087.30 | 350.156 |
-| mux | ff | 39.47 | 15.120 |
-| mux | ss | 45.64 | 15.120 |
-| mux | tt | 44.32 | 15.120 |
-| refbuf | ff | 7.37 | 6.833 |
-| refbuf | ss | 8.23 | 6.833 |
-| refbuf | tt | 7.57 | 6.833 |
-| sel | ff 0 | 999.31 | 177.464 |
-| sel | ff 105 | 521.78 | 177.443 |
-| sel | ss 0 | 512.25 | 177.449 |
-| sel | ss 105 | 488.19 | 177.465 |
-| sel | tt 0 | 556.70 | 177.460 |
-| sel | tt 105 | 531.86 | 177.455 |
-| spine | ff | 1200.62 | 496.664 |
-| spine | ss | 1265.75 | 527.830 |
-| spine | tt | 1226.69 | 488.232 |
+| bbpd | ff | 65.32 | 71.610 |
+| bbpd | ss | 76.57 | 93.888 |
+| bbpd | tt | 69.00 | 76.824 |
+| div | ff 0 | 427.11 | 495.716 |
+| div | ff 105 | 413.00 | 495.716 |
+| div | ss 0 | 333.40 | 495.716 |
+| div | ss 105 | 324.08 | 495.716 |
+| div | tt 0 | 357.32 | 495.716 |
+| div | tt 105 | 340.33 | 495.716 |
+| dl | ff 0 | 2086.60 | 338.117 |
+| dl | ff 105 | 1916.20 | 338.117 |
+| dl | ss 0 | 2786.95 | 482.810 |
+| dl | ss 105 | 2747.39 | 482.810 |
+| dl | tt 0 | 2299.93 | 386.348 |
+| dl | tt 105 | 2257.05 | 386.348 |
+| loop | ff | 1401.03 | 356.193 |
+| loop | ss | 1054.26 | 349.383 |
+| loop | tt | 1095.40 | 350.156 |
+| mux | ff | 34.98 | 15.120 |
+| mux | ss | 36.13 | 15.120 |
+| mux | tt | 36.24 | 15.120 |
+| refbuf | ff | 7.07 | 6.833 |
+| refbuf | ss | 7.09 | 6.833 |
+| refbuf | tt | 7.54 | 6.833 |
+| sel | ff 0 | 1109.60 | 177.464 |
+| sel | ff 105 | 574.09 | 177.443 |
+| sel | ss 0 | 600.96 | 177.449 |
+| sel | ss 105 | 577.11 | 177.465 |
+| sel | tt 0 | 617.68 | 177.460 |
+| sel | tt 105 | 597.74 | 177.455 |
+| spine | ff | 1174.41 | 496.664 |
+| spine | ss | 1126.48 | 527.830 |
+| spine | tt | 1175.57 | 488.232 |
 
 The divider rows are bounded by the sweep, which runs from 0.9 to 5.8 GHz, so the counter works
 over at least that range. select_margin has no figure at ff because one lock window at the
@@ -118,7 +121,7 @@ earliest reference offset did not open (see the design failures and `signoff/pen
 windows that did open there gave 22.05 ps or more. The stretch duty rows (48 to 52%) are missed at
 tt, ss and ff and gate nothing. `doc/lock.png` shows the phase error at the detector through
 enable, lock, the phase step and the frequency step, and `doc/tuning.png` the ring frequency of
-every band at both ends of the fine code, both from run E (made by `doc/plots.py`).
+every band at both ends of the fine code, both from run F (made by `doc/plots.py`).
 
 ## The delay line
 
@@ -147,18 +150,19 @@ one driver a bit shared by the four stages.
 ## Run time
 
 The loop bench runs the whole transistor deck (about 380 transistors once repeated devices are
-merged) with the accumulator RTL through d_cosim for 101 reference cycles at 400 MHz. In run E it
-took 18 CPU minutes at tt and ss and 24.5 at ff, where both pre-runs collapsed at a 2 ps step and
-were taken again at 1.5 ps. That is under the 30 minutes a corner that the specification allows for
-the whole loop, but not by much at ff, and the full sign-off run of an earlier commit (ba51000) took
-37 minutes at tt. The plan for the specification's two shorter runs stays ready: the settling run
-uses the edge-by-edge model with behavioural oscillator and dividers fitted to the dl and div
-benches of the same corner, and ten reference cycles on transistors alone start in lock from the
-codes that the settling run ends on and show eight ring cycles per reference cycle and a code
-correction of the right sign. It comes with the model.
+merged) with the accumulator RTL through d_cosim for 101 reference cycles at 400 MHz. In run F it
+took 18, 17.5 and 23.4 CPU minutes at tt, ss and ff, where both pre-runs collapsed at a 2 ps step
+and were taken again at 1.5 ps. That is under the 30 minutes a corner that the specification allows
+for the whole loop, so the whole loop runs at every corner, but the full sign-off run of an earlier
+commit (ba51000) took 37 minutes at tt. Should it pass 30 minutes again, the specification's two
+shorter runs take its place: the settling run uses the edge-by-edge model with behavioural
+oscillator and dividers fitted to the dl and div benches of the same corner, and ten reference
+cycles on transistors alone start in lock from the codes that the settling run ends on and show
+eight ring cycles per reference cycle and a code correction of the right sign.
 
-The whole of run E took about 70 minutes on 8 cores. The dl bench is the longest at 35 to 49 CPU
-minutes a run, because its 1 ps step is needed for the dither figure (see the design failures).
+The whole of run F took 69 minutes on 8 cores, against the 30 minutes that CI aims at (listed in
+`signoff/pending`). The dl bench is the longest at 32 to 46 CPU minutes a run, because its 1 ps step
+is needed for the dither figure (see the design failures).
 
 ## Getting started
 
