@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux dl div sel bbpd spine loop
 
-.PHONY: test signoff $(BENCHES) plots
+.PHONY: test signoff crossings $(BENCHES) plots
 
 test:
 	python3 -m pytest -q tests
@@ -13,3 +13,7 @@ $(BENCHES):
 
 signoff:
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the range crossings, outside CI; writes doc/crossings.rst
+crossings:
+	python3 tools/crossings.py

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""Runs each block's shortest bench at the range crossings and writes doc/crossings.rst."""
+
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/mdll.toml"
+OUT = ROOT / "build" / "crossings"
+DOC = ROOT / "doc" / "crossings.rst"
+
+# crossing name, locked corner, --at settings
+CROSSINGS = [
+    ("slow_cold", "ss", ["temp=0"]),
+    ("fast_hot_low_supply", "ff", ["temp=105", "vdd=0.665"]),
+    ("slow_passives_low", "ss", ["kr=0.85", "kc=0.85"]),
+    ("fast_passives_high", "ff", ["kr=1.15", "kc=1.15"]),
+]
+
+# block, the shortest bench that judges its rows
+BENCHES = [
+    ("refbuf", "refbuf"),
+    ("nandmux", "mux"),
+    ("bbpd", "bbpd"),
+    ("div8sel", "div"),
+    ("sci_stage, finedrv, fbtap", "dl"),
+    ("outdrv, spine_seg", "spine"),
+]
+
+
+def run_one(bench, crossing, corner, settings):
+    folder = OUT / f"{bench}-{crossing}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder / "signoff")]
+    for setting in settings:
+        command += ["--at", setting]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "output.txt").write_text(result.stdout + result.stderr)
+    return bench, crossing, result.returncode
+
+
+def rows(text):
+    """The row verdicts that signoff sim printed, one per line."""
+    return [line.strip() for line in text.splitlines() if line.startswith("row ")]
+
+
+def write_doc(commit):
+    lines = [
+        "Range crossings",
+        "===============",
+        "",
+        "Each block's shortest bench was run once outside CI at the crossings of the specification's",
+        "ranges, with ``signoff sim`` and ``--at`` on a locked corner (``make crossings``, which runs",
+        f"``tools/crossings.py``). Every figure is schematic. Commit {commit}.",
+        "",
+        "This file is written by ``tools/crossings.py`` from the outputs in build/crossings/.",
+        "",
+    ]
+    for crossing, corner, settings in CROSSINGS:
+        title = f"{crossing.replace('_', ' ')} ({corner}, {', '.join(settings)})"
+        lines += [title, "-" * len(title), ""]
+        for block, bench in BENCHES:
+            output = OUT / f"{bench}-{crossing}" / "output.txt"
+            lines.append(f"``{bench}`` ({block})")
+            lines.append("")
+            if not output.is_file():
+                lines += ["   not run", ""]
+                continue
+            verdicts = rows(output.read_text())
+            if not verdicts:
+                tail = output.read_text().strip().splitlines()[-3:]
+                verdicts = ["no row printed: " + " / ".join(tail)]
+            lines += ["   " + verdict for verdict in verdicts] + [""]
+    DOC.write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--doc-only", action="store_true")
+    args = parser.parse_args()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True).stdout.strip()
+    if dirty:
+        commit += " with uncommitted changes"
+    if not args.doc_only:
+        jobs = [(bench, crossing, corner, settings) for _, bench in BENCHES
+                for crossing, corner, settings in CROSSINGS if not args.bench or bench in args.bench]
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            for bench, crossing, code in pool.map(lambda job: run_one(*job), jobs):
+                print(f"{bench} {crossing}: exit {code}", flush=True)
+    write_doc(commit)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
