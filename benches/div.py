@@ -48,10 +48,10 @@ Ven en_src 0 PWL({en})
 Ren en_src en 1k
 Cen en 0 {{0.15f*kc}}
 
-Xdiv ck refb en sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel
+Xdiv ck refb en sel selb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel
 Xmux 0 0 sel selb lin vdd 0 nandmux
 
-* logic inputs: one gate on div8, a flip-flop D pin (about 0.5 fF) on each count bit
+* logic inputs: one gate on div8, a flip-flop D pin (about 0.5 fF) on each count bit and injecting
 Ndivp div8_load div8 vdd vdd pmos_rvt l=20n nfin=1
 Ndivn div8_load div8 0 0 nmos_rvt l=20n nfin=1
 Cdivload div8_load 0 {{0.15f*kc}}
@@ -59,6 +59,7 @@ Ccnt3 cnt3 0 0.5f
 Ccnt2 cnt2 0 0.5f
 Ccnt1 cnt1 0 0.5f
 Ccnt0 cnt0 0 0.5f
+Cinjecting injecting 0 0.5f
 .option rshunt=1e12 chgtol=1e-16
 """
 
@@ -111,7 +112,7 @@ def run_steps(corner, name, steps):
     stop = rises[-1]
     # even so it stalled once at a reference edge with a 17 ps limit, so the limit stays at 8 ps
     maxstep = min(min(1e-9 / ghz for ghz in steps) / POINTS_PER_CYCLE, LONGEST_STEP)
-    control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)"], maxstep=f"{maxstep:.3e}")
+    control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)", "v(injecting)"], maxstep=f"{maxstep:.3e}")
     control = control.replace(f" {maxstep:.3e}\n", f" {maxstep:.3e} uic\n", 1)
     circuit = CIRCUIT.format(clock=pwl(clock), ref=pwl(ref), en=pwl(en))
     text = spicerun.deck(corner, circuit, control, title=f"div {name}")
@@ -122,6 +123,8 @@ def run_steps(corner, name, steps):
         ck = measure.crossings(time, wave["v(ck)"], level, "rise")
         div8 = measure.crossings(time, wave["v(div8)"], level, "rise")
         sel = measure.crossings(time, wave["v(sel)"], level, "rise")
+        en_on = en[1][0]
+        delay = measure.flag_delay(time, wave["v(injecting)"], level, en_on, sel)
     except measure.MeasureError as error:
         raise spicerun.BenchError(f"{name}: {error}") from None
     if div8.size < 2:
@@ -136,14 +139,16 @@ def run_steps(corner, name, steps):
         inside = (launch[:-1] >= start) & (launch[:-1] + edges_in <= start + STEP_CYCLES)
         works.append(bool(numpy.sum(inside) == STEP_CYCLES // 8 and numpy.all(edges_in[inside] == 8)
                           and numpy.all(windows_in[inside] == 1)))
-    return works
+    return works, delay
 
 
 def body(corner):
-    results = {}
+    results, delays = {}, []
     for name, first, last in RUNS:
         steps = frequencies(first, last)
-        for ghz, ok in zip(steps, run_steps(corner, name, steps)):
+        works, delay = run_steps(corner, name, steps)
+        delays.append(delay)
+        for ghz, ok in zip(steps, works):
             results.setdefault(ghz, []).append(ok)
     works = {ghz: all(found) for ghz, found in results.items()}
     if not works.get(START_GHZ):
@@ -170,6 +175,7 @@ def body(corner):
     print(f"steps_failed = {len(failed)}")
     print(f"fmax_ghz = {top:.2f}")
     print(f"fmin_ghz = {bottom:.2f}")
+    print(f"injecting_delay_ns = {max(delays) * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -69,7 +69,7 @@ def circuit(corner, slots):
         "* real loads on LOUT and FB",
         "Xdrv lout drv vdd 0 outdrv",
         "Xseg drv seg vdd 0 spine_seg",
-        "Xdiv lout 0 0 dsel dselb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
+        "Xdiv lout 0 0 dsel dselb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
         "Xpd 0 fb early vdd 0 bbpd",
         "* code steps",
     ]

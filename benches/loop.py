@@ -69,7 +69,7 @@ def pre_run(corner, band, codes, name):
                     points.append(f"{start:.6g} {before * corner.vdd:.4g} {start + 10e-12:.6g} {level * corner.vdd:.4g}")
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} 1k")
-    lines.append(f"Xdut refin refb ckout early div8 cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
     stop = round((starts[-1] + slot) * 1e9, 4) * 1e-9
     circuit = "\n".join(lines) + "\n"
@@ -171,7 +171,7 @@ def main_run(corner, band, preset):
     lines.append(step_source("enable", [(0, 0), (enable_time, 0), (enable_time + 20e-12, 1)], corner.vdd))
     lines.append(step_source("acquire", [(0, 0), (acquire_on, 0), (acquire_on + 20e-12, 1),
                                          (acquire_off, 1), (acquire_off + 20e-12, 0)], corner.vdd))
-    lines.append(f"Xdut refin refb ckout early div8 cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
     # ngspice lower-cases the model line, so an absolute path with capitals is not found; the run
     # folder is ngspice's working directory, and the file name is lower case
     lines.append(COSIM.format(outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))

@@ -234,6 +234,31 @@ def spur_dbc(edge_times, f_ref, f_out=None):
 
 # worst over seeds and codes
 
+def flag_delay(t, flag, level, enable_at, window_rises):
+    """Time from enable_at to the one rise of a flag that must follow the first window after it.
+
+    The flag must be low at enable_at, rise exactly once after it, no earlier than the first
+    window rise after enable_at, and stay high to the end of the record.
+    """
+    rises = crossings(t, flag, level, "rise")
+    falls = crossings(t, flag, level, "fall")
+    t, flag = _waveform(t, flag)
+    if np.interp(enable_at, t, flag) >= level:
+        raise MeasureError("the flag is high when the enable rises")
+    rises, falls = rises[rises > enable_at], falls[falls > enable_at]
+    if rises.size != 1:
+        raise MeasureError(f"the flag rises {rises.size} times after the enable, not once")
+    if falls.size:
+        raise MeasureError(f"the flag falls again at {falls[0]:.4g} s")
+    windows = np.asarray(window_rises, dtype=float)
+    windows = windows[windows > enable_at]
+    if windows.size == 0:
+        raise MeasureError("no window opens after the enable")
+    if rises[0] < windows[0]:
+        raise MeasureError(f"the flag rises at {rises[0]:.4g} s, before the first window at {windows[0]:.4g} s")
+    return float(rises[0] - enable_at)
+
+
 def _values(values):
     values = np.asarray(list(values), dtype=float)
     if values.size == 0:

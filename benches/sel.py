@@ -57,19 +57,20 @@ def ring(corner, band, fine_points, refin_points, en_points):
         f"Ven en_src 0 PWL({pwl(en_points)})",
         f"Ren en_src en {CODE_OHMS}",
         "Cen en 0 {0.15f*kc}",
-        "Xdiv lout refb en sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
+        "Xdiv lout refb en sel selb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
         "Xpd refb fb early vdd 0 bbpd",
         "Xdrv lout drv vdd 0 outdrv",
         # first spine section as the tap buffer's load
         "Rspine drv spine {40*kr*kw}",
         "Cdrv drv 0 {30f*kc*kw}",
         "Cspine spine 0 {30f*kc*kw}",
-        # logic inputs on div8 and the count
+        # logic inputs on div8, the count and injecting
         "Cdiv8 div8 0 0.3f",
         "Ccnt3 cnt3 0 0.3f",
         "Ccnt2 cnt2 0 0.3f",
         "Ccnt1 cnt1 0 0.3f",
         "Ccnt0 cnt0 0 0.3f",
+        "Cinjecting injecting 0 0.3f",
         "Cearly early 0 0.3f",
     ]
     for bit in range(4):

@@ -19,7 +19,7 @@ Cqnmid qn_mid vss {0.15f*kc}
 Cqn qn vss {0.15f*kc}
 .ends div8sel_tspc
 
-.subckt div8sel ck ref en sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd vss
+.subckt div8sel ck ref en sel selb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd vss
 
 * clock
 Nckbp ckb ck vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: light load on LOUT
@@ -91,37 +91,37 @@ Nrop2 refold_a ckd refold_p1 vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Nron refold_a ref_now_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Xrefold refold_a ckd ref_old vdd vss div8sel_tspc
 
-* load: enabled, not yet injecting, and a reference rise seen; it re-phases the count once an enable
+* load: enabled, not yet armed, and a reference rise seen; it re-phases the count once an enable
 Nldp1 load_p1 enabled_b vdd vdd pmos_rvt l=20n nfin=2 ; 2 fins: four in series drive twelve gates in half a period
-Nldp2 load_p2 injecting load_p1 vdd pmos_rvt l=20n nfin=2 ; as Nldp1
+Nldp2 load_p2 armed load_p1 vdd pmos_rvt l=20n nfin=2 ; as Nldp1
 Nldp3 load_p3 ref_now_b load_p2 vdd pmos_rvt l=20n nfin=2 ; as Nldp1
 Nldp4 load ref_old load_p3 vdd pmos_rvt l=20n nfin=2 ; as Nldp1
 Nldn1 load enabled_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Nldn2 load injecting vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
+Nldn2 load armed vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Nldn3 load ref_now_b vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Nldn4 load ref_old vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 
-* injecting <- enabled and (injecting or load)
+* armed <- enabled and (armed or load)
 Ninp1 inject_p1 enabled vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Ninp2 inject_p2 injecting vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
+Ninp2 inject_p2 armed vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Ninp3 inject_p1 load inject_p2 vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Ninp4 inject_a ckd inject_p1 vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Ninn1 inject_a enabled inject_n1 vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Ninn2 inject_n1 injecting vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
+Ninn2 inject_n1 armed vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Ninn3 inject_n1 load vss vss nmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Xinject inject_a ckd injecting_b vdd vss div8sel_tspc
-Ninqp injecting injecting_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: three gates
-Ninqn injecting injecting_b vss vss nmos_rvt l=20n nfin=1 ; as the pmos
+Xinject inject_a ckd armed_b vdd vss div8sel_tspc
+Ninqp armed armed_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: three gates
+Ninqn armed armed_b vss vss nmos_rvt l=20n nfin=1 ; as the pmos
 
 * window due in the next cycle, latched while LOUT is low
 * gate_b is low through the LOUT high phase that opens the window, and only if REFB was low when
 * that phase began.
 Ndup1 due_b cnt0 vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Ndup2 due_b cnt1_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
-Ndup3 due_b injecting vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
+Ndup3 due_b armed vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: minimum
 Ndun1 due_b cnt0 due_n1 vss nmos_rvt l=20n nfin=1 ; 1 fin: a whole low phase to settle
 Ndun2 due_n1 cnt1_b due_n2 vss nmos_rvt l=20n nfin=1 ; as Ndun1
-Ndun3 due_n2 injecting vss vss nmos_rvt l=20n nfin=1 ; as Ndun1
+Ndun3 due_n2 armed vss vss nmos_rvt l=20n nfin=1 ; as Ndun1
 Ngpp1 gate_p1 due_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: a whole low phase to settle
 Ngpp2 gate_p2 ref gate_p1 vdd pmos_rvt l=20n nfin=1 ; as Ngpp1
 Ngpp3 gate_pre ckd gate_p2 vdd pmos_rvt l=20n nfin=1 ; as Ngpp1
@@ -158,6 +158,17 @@ Nselbn2 selb window vss vss nmos_rvt l=20n nfin=2 ; as Nselbn1
 * while both mux inputs are high.
 Nselp sel selb vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: sel rises soon after selb falls
 Nseln sel selb vss vss nmos_rvt l=20n nfin=2 ; 2 fins: the mux select input and its wire
+
+* injecting flag for the logic: set by the first window after the count is armed, cleared by en
+* It is a static latch on en and sel, so it needs no clock, and it drops at once when en falls.
+Nflgp1 flag_b en vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: read by the logic through two flip-flops
+Nflgp2 flag_p1 injecting vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: as Nflgp1
+Nflgp3 flag_b sel flag_p1 vdd pmos_rvt l=20n nfin=1 ; 1 fin: as Nflgp1
+Nflgn1 flag_b en flag_n1 vss nmos_rvt l=20n nfin=1 ; 1 fin: a window holds sel high for half a ring period
+Nflgn2 flag_n1 injecting vss vss nmos_rvt l=20n nfin=1 ; 1 fin: holds the flag
+Nflgn3 flag_n1 sel vss vss nmos_rvt l=20n nfin=1 ; 1 fin: one gate on sel beside the mux
+Nflgqp injecting flag_b vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: a logic input and its wire, level only
+Nflgqn injecting flag_b vss vss nmos_rvt l=20n nfin=1 ; as the pmos
 
 * self-close timer, runs while the window is open and LOUT is low
 * It closes a window that REFB has not closed about 230 ps after LOUT falls at tt, so a reference
@@ -232,7 +243,7 @@ Cina inject_a vss {0.15f*kc}
 Cinp1 inject_p1 vss {0.15f*kc}
 Cinp2 inject_p2 vss {0.15f*kc}
 Cinn1 inject_n1 vss {0.15f*kc}
-Cinjecting injecting vss {0.15f*kc}
+Carmed armed vss {0.15f*kc}
 Cdueb due_b vss {0.15f*kc}
 Cdun1 due_n1 vss {0.15f*kc}
 Cdun2 due_n2 vss {0.15f*kc}
@@ -250,6 +261,10 @@ Cwindow window vss {0.15f*kc}
 Cselbp1 selb_p1 vss {0.15f*kc}
 Cselb selb vss {0.15f*kc}
 Csel sel vss {0.15f*kc}
+Cflagb flag_b vss {0.15f*kc}
+Cflgn1 flag_n1 vss {0.15f*kc}
+Cflgp1 flag_p1 vss {0.15f*kc}
+Cinjecting injecting vss {0.15f*kc}
 Cramp ramp vss {0.15f*kc}
 Crmpn1 ramp_n1 vss {0.15f*kc}
 Crmpn2 ramp_n2 vss {0.15f*kc}

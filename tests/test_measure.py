@@ -298,3 +298,37 @@ def test_worst_rejects_empty_and_nan(pick):
         pick([])
     with pytest.raises(ValueError):
         pick([1.0, float("nan")])
+
+
+# injecting flag
+
+def flag_wave(rise, fall=None, stop=10.0):
+    time = [0.0, rise, rise + 0.1]
+    value = [0.0, 0.0, 1.0]
+    if fall is not None:
+        time += [fall, fall + 0.1]
+        value += [1.0, 0.0]
+    time.append(stop)
+    value.append(value[-1])
+    return np.array(time), np.array(value)
+
+
+def test_flag_delay_from_enable():
+    time, value = flag_wave(4.0)
+    assert measure.flag_delay(time, value, 0.5, 1.0, [0.5, 3.5, 7.0]) == pytest.approx(3.05)
+    assert measure.flag_delay(time, value, 0.5, 2.0, [3.9]) == pytest.approx(2.05)
+
+
+def test_flag_delay_rejects_early_late_and_dropped_flags():
+    time, value = flag_wave(4.0)
+    with pytest.raises(ValueError):
+        measure.flag_delay(time, value, 0.5, 1.0, [5.0])
+    with pytest.raises(ValueError):
+        measure.flag_delay(time, value, 0.5, 5.0, [6.0])
+    with pytest.raises(ValueError):
+        measure.flag_delay(time, value, 0.5, 1.0, [])
+    time, value = flag_wave(4.0, fall=6.0)
+    with pytest.raises(ValueError):
+        measure.flag_delay(time, value, 0.5, 1.0, [3.0])
+    with pytest.raises(ValueError):
+        measure.flag_delay(np.array([0.0, 1.0]), np.array([0.0, np.nan]), 0.5, 0.5, [0.7])
