@@ -116,14 +116,16 @@ class Tables:
 
 
 def uniform(stage_s, bands=16, corner="synthetic", band_step=0.0, fine_span=0.0, **figures):
-    """Tables whose six segments all take stage_s, slowed by band_step a band and fine_span over fine.
+    """Tables whose six segments all take stage_s, the stages slowed by band_step a band and fine_span over fine.
 
     Used by the tests and by benches that need a plant with known delays.
     """
     codes = [[0, FINE_TOP // 2, FINE_TOP] for _ in range(bands)]
     rows = [[stage_s * (1 + band_step * band + fine_span * code / FINE_TOP) for code in band_codes]
             for band, band_codes in enumerate(codes)]
-    delay = {segment: {edge: [list(row) for row in rows] for edge in EDGES} for segment in SEGMENTS}
+    fixed = [[stage_s] * len(band_codes) for band_codes in codes]
+    delay = {segment: {edge: [list(row) for row in (rows if segment.startswith("stage") else fixed)]
+                       for edge in EDGES} for segment in SEGMENTS}
     values = dict(mux_ref_rise_s=stage_s, window_open_s=stage_s, window_close_s=stage_s,
                   expire_s=4 * stage_s, expire_first_s=10 * stage_s, refb_high_load=0.0,
                   pd_offset_s=0.0, pd_decide_s=50e-12, count_delay_s=stage_s,

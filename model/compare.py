@@ -1,0 +1,97 @@
+"""The plant closed by a Python copy of the loop bench's accumulator, for the model comparison."""
+
+import numpy as np
+
+from .plant import Plant
+from .reference import Reference
+
+FINE_BITS = 10
+FRACTION = 7
+CODE_MAX = (1 << FINE_BITS) - 1
+
+
+class Accumulator:
+    """bb_acc at F = 10, clocked on REFB: rise() at each rising edge and fall() at each falling one.
+
+    Acquisition moves the code 1 LSB a decision, tracking 2^-K LSB with K below 4 taken as 4, and
+    tracking starts at the first change of sign with the fraction at one half. The decision of
+    the restart edge is dropped.
+    """
+
+    def __init__(self, preset):
+        self.half = 1 << (FRACTION - 1)
+        self.accumulator = (preset << FRACTION) | self.half
+        self.decision = 0
+        self.counts = False
+        self.enable_seen = False
+        self.acquire_seen = False
+        self.tracking = False
+        self.have_previous = False
+        self.previous = 0
+        self.fine = preset
+
+    def rise(self, enable, acquire, k, preset):
+        if not enable:
+            self.accumulator = (preset << FRACTION) | self.half
+            self.counts = self.enable_seen = self.acquire_seen = False
+            self.tracking = self.have_previous = False
+            return
+        sign_change = self.counts and self.have_previous and self.decision != self.previous
+        tracking_next = not acquire and (self.tracking or self.acquire_seen or sign_change)
+        if self.counts:
+            if self.tracking and not acquire:
+                step = 1 << (FRACTION - max(k, 4))
+                value = self.accumulator + (step if self.decision else -step)
+                self.accumulator = min(max(value, 0), (1 << (FINE_BITS + FRACTION)) - 1)
+            else:
+                code = self.accumulator >> FRACTION
+                code = min(code + 1, CODE_MAX) if self.decision else max(code - 1, 0)
+                self.accumulator = (code << FRACTION) | self.half
+            self.have_previous = True
+            self.previous = self.decision
+        self.counts = self.enable_seen
+        self.enable_seen = True
+        self.acquire_seen = acquire
+        self.tracking = tracking_next
+
+    def fall(self, early):
+        self.decision = early
+        self.fine = self.accumulator >> FRACTION
+
+
+def inside(time, windows):
+    return any(start <= time < end for start, end in windows)
+
+
+def run_schedule(tables, reference_rises_s, band, fine, enable_at_s, acquire_windows_s=(), k=4,
+                 noise=None, seed=1):
+    """Phase error at every reference rise, REFB rise less the nearest FB rise, in seconds.
+
+    As in the loop bench, injection follows enable at once and the accumulator's enable follows
+    it by one REFB rise, so the restart decision is dropped. Returns (rises, errors, plant).
+    """
+    rises = np.asarray(reference_rises_s, dtype=float)
+    plant = Plant(tables, Reference.from_rises(rises), noise=noise, seed=seed, band=band, fine=fine)
+    accumulator = Accumulator(fine)
+    state = {"accumulate": 0}
+    end = rises[-1]
+
+    plant.codes = []
+
+    def logic(plant, time, name, value):
+        if name != "refb":
+            return
+        enable = int(time >= enable_at_s)
+        if value:
+            plant.codes.append(plant.fine)
+            accumulator.rise(state["accumulate"], inside(time, acquire_windows_s), k, fine)
+            state["accumulate"] = enable
+        else:
+            accumulator.fall(plant.early)
+            plant.fine = accumulator.fine
+        plant.inj_en = enable
+
+    plant.run_until(end, logic)
+    found = dict(plant.compares)
+    errors = np.array([found.get(rise, np.nan) for rise in plant.refb_rises])
+    return np.array(plant.refb_rises), errors, plant
