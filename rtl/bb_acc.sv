@@ -4,7 +4,8 @@
 // edge after it, added on rising edge n+1 and copied to the fine output on the falling edge
 // after that, so the line holds the new code before rising edge n+2. While enable is low the
 // accumulator holds the preset, and the decision made at the restart edge (the first rising
-// edge with enable high) is dropped. The code saturates at both ends, where rail is asserted.
+// edge with enable high) is dropped. While hold is high with enable high, the accumulator and its
+// tracking state stay as they are. The code saturates at both ends, where rail is asserted.
 
 module bb_acc #(
     parameter int F = 9,
@@ -13,6 +14,7 @@ module bb_acc #(
     input  logic         clk,
     input  logic         rst_n,
     input  logic         enable,
+    input  logic         hold,
     input  logic         acquire,
     input  logic         early,
     input  logic [2:0]   k,
@@ -103,7 +105,7 @@ module bb_acc #(
             tracking <= 1'b0;
             have_previous <= 1'b0;
             previous_decision <= 1'b0;
-        end else begin
+        end else if (!hold) begin
             enable_seen <= 1'b1;
             decision_counts <= enable_seen;
             acquire_seen <= acquire;

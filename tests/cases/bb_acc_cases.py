@@ -29,6 +29,7 @@ class Harness:
         dut = self.dut
         dut.rst_n.value = 0
         dut.enable.value = 0
+        dut.hold.value = 0
         dut.acquire.value = 0
         dut.early.value = 0
         dut.k.value = k
@@ -88,6 +89,7 @@ def known(signal):
 async def reset_leaves_no_unknown_output(dut):
     dut.rst_n.value = 0
     dut.enable.value = 0
+    dut.hold.value = 0
     dut.acquire.value = 0
     dut.k.value = 4
     dut.preset.value = 300
@@ -115,6 +117,7 @@ async def reset_leaves_no_unknown_output(dut):
         await Timer(DECIDE_PS, unit="ps")
         dut.early.value = rng.randint(0, 1)
         dut.acquire.value = int(rng.random() < 0.1)
+        dut.hold.value = int(rng.random() < 0.1)
         await FallingEdge(dut.clk)
         await Timer(100, unit="ps")
         assert all(known(signal) for signal in outputs), "unknown output while enabled"
@@ -303,6 +306,51 @@ async def enable_low_holds_preset(dut):
     assert codes == [41, 41, 41, 42, 43], codes
 
 
+# Hold
+
+@cocotb.test()
+async def hold_keeps_code_and_tracking(dut):
+    harness = Harness(dut)
+    await harness.start(preset=220, k=4)
+    await harness.restart()
+
+    # Tracking from edge 4, then three rises that stay inside the fraction.
+    await harness.run([0, 1, 1, 0, 1, 1, 1])
+    assert (await harness.flags())[0] == 1
+
+    # Decisions made while hold is high must not reach the code or end tracking.
+    await harness.step(1, hold=1)
+    codes = await harness.run([1, 0, 1, 1, 1, 1, 1, 1, 0, 0])
+    assert len(set(codes[2:])) == 1, codes
+    held = codes[-1]
+    assert (await harness.flags())[0] == 1, "tracking was lost under hold"
+
+    # Released, the fraction carries on from three rises past one half, so the fourth and
+    # fifth counted rises cross the next code and no more than that.
+    await harness.step(1, hold=0)
+    codes = await harness.run([1] * 8)
+    assert codes[0] == held, codes
+    assert max(codes) == held + 1 and codes[-1] == held + 1, codes
+    assert (await harness.flags())[0] == 1
+
+
+@cocotb.test()
+async def hold_at_enable_drops_decisions(dut):
+    harness = Harness(dut)
+    await harness.start(preset=300, k=4)
+
+    # Enable with hold high, as before the injecting flag arrives, keeps the preset.
+    await harness.step(1, enable=1, hold=1)
+    codes = await harness.run([1] * 10)
+    assert codes == [300] * 10, codes
+    assert await harness.flags() == (0, 0)
+
+    # The first edge after hold falls is still the restart edge, so its decision is dropped.
+    await harness.step(1, hold=0)
+    codes = await harness.run([0, 1, 1, 1, 1])
+    assert codes == [300, 300, 300, 301, 302], codes
+
+
 # Random decisions against a cycle model
 
 class Model:
@@ -320,11 +368,13 @@ class Model:
         self.previous = 0
         self.fine = RESET_CODE
 
-    def rise(self, enable, acquire, k, preset):
+    def rise(self, enable, hold, acquire, k, preset):
         if not enable:
             self.accumulator = (preset << FRACTION) | self.half
             self.counts = self.enable_seen = self.acquire_seen = False
             self.tracking = self.have_previous = False
+            return
+        if hold:
             return
         sign_change = self.counts and self.have_previous and self.decision != self.previous
         tracking_next = not acquire and (self.tracking or self.acquire_seen or sign_change)
@@ -353,7 +403,7 @@ class Model:
 async def random_decisions_match_model(dut):
     rng = random.Random(2024)
     model = Model()
-    inputs = {"enable": 0, "acquire": 0, "k": 4, "preset": 256}
+    inputs = {"enable": 0, "hold": 0, "acquire": 0, "k": 4, "preset": 256}
     for name, value in inputs.items():
         getattr(dut, name).value = value
     dut.early.value = 0
@@ -376,6 +426,8 @@ async def random_decisions_match_model(dut):
             inputs["enable"] ^= 1
         if rng.random() < 0.01:
             inputs["acquire"] ^= 1
+        if rng.random() < 0.02:
+            inputs["hold"] ^= 1
         if rng.random() < 0.005:
             inputs["k"] = rng.randint(0, 7)
         if rng.random() < 0.005:

@@ -1,0 +1,205 @@
+// mdll_ctrl is the logic of the MDLL: start-up sequencer, band search, bang-bang accumulator,
+// lock detector, reference watchdog and registers. Everything runs on REFB except the band-search
+// counts and the watchdog, which run on DIV8 because DIV8 keeps going when the reference stops.
+// ref_lost clears inj_en and locked without a REFB edge and holds the accumulator, and the
+// accumulator counts decisions only while div8sel reports that its windows act.
+
+module mdll_ctrl #(
+    parameter bit AUTO_START = 1'b1,
+    parameter logic [3:0] RESET_BAND = 4'd8,
+    parameter logic [9:0] RESET_FINE = 10'd512
+) (
+    input  logic       rst_n,
+    input  logic       refb,
+    input  logic       div8,
+    input  logic [3:0] cnt,
+    input  logic       early,
+    input  logic       injecting,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    output logic [7:0] reg_rdata,
+    output logic [3:0] band,
+    output logic [9:0] fine,
+    output logic       inj_en,
+    output logic       locked,
+    output logic       band_fail,
+    output logic       ref_lost
+);
+
+    localparam int F = 10;
+
+    // Reset synchronisers
+    logic [1:0] refb_reset_chain;
+    logic [1:0] div8_reset_chain;
+    logic refb_rst_n;
+    logic div8_rst_n;
+
+    always_ff @(posedge refb or negedge rst_n) begin
+        if (!rst_n)
+            refb_reset_chain <= '0;
+        else
+            refb_reset_chain <= {refb_reset_chain[0], 1'b1};
+    end
+
+    always_ff @(posedge div8 or negedge rst_n) begin
+        if (!rst_n)
+            div8_reset_chain <= '0;
+        else
+            div8_reset_chain <= {div8_reset_chain[0], 1'b1};
+    end
+
+    assign refb_rst_n = refb_reset_chain[1];
+    assign div8_rst_n = div8_reset_chain[1];
+
+    // Watchdog
+    logic run_clear_n;
+
+    ref_watchdog watchdog (
+        .refb(refb),
+        .refb_rst_n(refb_rst_n),
+        .div8(div8),
+        .div8_rst_n(div8_rst_n),
+        .ref_lost(ref_lost)
+    );
+
+    assign run_clear_n = refb_rst_n && !ref_lost;
+
+    // Injecting flag
+    logic [1:0] injecting_chain;
+    logic injecting_seen;
+
+    always_ff @(posedge refb or negedge run_clear_n) begin
+        if (!run_clear_n)
+            injecting_chain <= '0;
+        else
+            injecting_chain <= {injecting_chain[0], injecting};
+    end
+
+    assign injecting_seen = injecting_chain[1];
+
+    // Registers
+    logic run, search_skip, acquire;
+    logic [2:0] k;
+    logic band_override_en, fine_override_en;
+    logic [3:0] band_override;
+    logic [F-1:0] fine_override;
+    logic [11:0] last_count;
+
+    regs #(
+        .F(F),
+        .AUTO_START(AUTO_START)
+    ) registers (
+        .refb(refb),
+        .refb_rst_n(refb_rst_n),
+        .reg_addr(reg_addr),
+        .reg_wdata(reg_wdata),
+        .reg_we(reg_we),
+        .reg_rdata(reg_rdata),
+        .run(run),
+        .search_skip(search_skip),
+        .acquire(acquire),
+        .k(k),
+        .band_override_en(band_override_en),
+        .band_override(band_override),
+        .fine_override_en(fine_override_en),
+        .fine_override(fine_override),
+        .locked(locked),
+        .band_fail(band_fail),
+        .ref_lost(ref_lost),
+        .inj_en(inj_en),
+        .band(band),
+        .fine(fine),
+        .last_count(last_count)
+    );
+
+    // Sequencer
+    logic search, search_done, search_fail;
+    logic accumulate;
+    logic lost, lost_at_rail;
+
+    seq sequencer (
+        .refb(refb),
+        .refb_rst_n(refb_rst_n),
+        .run_clear_n(run_clear_n),
+        .ref_lost(ref_lost),
+        .run(run),
+        .search_skip(search_skip),
+        .search_done(search_done),
+        .search_fail(search_fail),
+        .lost(lost),
+        .lost_at_rail(lost_at_rail),
+        .search(search),
+        .accumulate(accumulate),
+        .inj_en(inj_en),
+        .band_fail(band_fail)
+    );
+
+    // Band search
+    logic [F-1:0] start_fine;
+
+    band_search #(
+        .F(F),
+        .RESET_BAND(RESET_BAND),
+        .RESET_FINE(RESET_FINE)
+    ) search_unit (
+        .refb(refb),
+        .refb_rst_n(refb_rst_n),
+        .div8(div8),
+        .div8_rst_n(div8_rst_n),
+        .cnt(cnt),
+        .search(search),
+        .inj_en(inj_en),
+        .band_override_en(band_override_en),
+        .band_override(band_override),
+        .fine_override_en(fine_override_en),
+        .fine_override(fine_override),
+        .band(band),
+        .fine(start_fine),
+        .busy(),
+        .done(search_done),
+        .fail(search_fail),
+        .last_count(last_count)
+    );
+
+    // Accumulator
+    logic hold;
+    logic tracking;
+    logic rail;
+
+    assign hold = ref_lost || !injecting_seen;
+
+    bb_acc #(
+        .F(F),
+        .RESET_CODE(RESET_FINE)
+    ) accumulator (
+        .clk(refb),
+        .rst_n(refb_rst_n),
+        .enable(accumulate),
+        .hold(hold),
+        .acquire(acquire),
+        .early(early),
+        .k(k),
+        .preset(start_fine),
+        .fine(fine),
+        .tracking(tracking),
+        .rail(rail)
+    );
+
+    // Lock detector
+    lock_det #(
+        .F(F)
+    ) lock_detector (
+        .refb(refb),
+        .clear_n(run_clear_n),
+        .active(accumulate && !hold),
+        .early(early),
+        .fine(fine),
+        .rail(rail),
+        .k(k),
+        .locked(locked),
+        .lost(lost),
+        .lost_at_rail(lost_at_rail)
+    );
+
+endmodule
