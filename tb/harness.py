@@ -1,0 +1,91 @@
+"""cocotb glue between mdll_ctrl and the edge-by-edge plant."""
+
+import heapq
+
+import cocotb
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+INPUTS = ("refb", "div8", "cnt", "early", "injecting")
+
+
+class CodeError(Exception):
+    """mdll_ctrl drove an unknown value onto a code or onto inj_en."""
+
+
+def now_ps():
+    return int(get_sim_time("ps"))
+
+
+def copy_codes(dut, plant):
+    values = (dut.band.value, dut.fine.value, dut.inj_en.value)
+    if not all(value.is_resolvable for value in values):
+        raise CodeError(f"unknown code at {now_ps()} ps: band {values[0]} fine {values[1]} inj_en {values[2]}")
+    plant.band, plant.fine, plant.inj_en = (int(value) for value in values)
+
+
+async def run_plant(dut, plant, until_s, lags=None):
+    """Drive the plant's REFB, DIV8, cnt, early and injecting into dut until until_s.
+
+    Plant time 0 is the simulation time at the call. The plant reads band, fine and inj_en back
+    after every event. Two events inside the same picosecond are applied one picosecond apart,
+    because a written value cannot follow the read-only phase of its own time step. lags delays
+    named inputs, for example DIV8 behind cnt as the count flip-flops' clock-to-output would.
+    """
+    lags = lags or {}
+    origin_ps = now_ps()
+    until_ps = origin_ps + round(until_s * 1e12)
+    pending = []
+    order = 0
+    latest_ps = -1
+    await ReadOnly()
+    copy_codes(dut, plant)
+    while True:
+        # Fetch until no later plant event can come before the earliest one held
+        while not pending or pending[0][0] > latest_ps:
+            time_s, name, value = plant.next_event()
+            latest_ps = origin_ps + round(time_s * 1e12)
+            heapq.heappush(pending, (latest_ps + round(lags.get(name, 0.0) * 1e12), order, name, value))
+            order += 1
+
+        at_ps, _, name, value = heapq.heappop(pending)
+        at_ps = max(at_ps, now_ps() + 1)
+        if at_ps > until_ps:
+            return
+        await Timer(at_ps - now_ps(), unit="ps")
+        getattr(dut, name).value = value
+        await ReadOnly()
+        copy_codes(dut, plant)
+
+
+async def write_register(dut, address, data):
+    """One write on the register port, set up on REFB's falling edge and taken on the rise."""
+    await FallingEdge(dut.refb)
+    dut.reg_addr.value = address
+    dut.reg_wdata.value = data
+    dut.reg_we.value = 1
+    await RisingEdge(dut.refb)
+    await FallingEdge(dut.refb)
+    dut.reg_we.value = 0
+
+
+async def read_register(dut, address):
+    dut.reg_addr.value = address
+    await ReadOnly()
+    value = int(dut.reg_rdata.value)
+    await Timer(1, unit="ps")
+    return value
+
+
+def start_inputs(dut):
+    """Quiet levels on every input of mdll_ctrl, with reset asserted."""
+    dut.rst_n.value = 0
+    for name in INPUTS:
+        getattr(dut, name).value = 0
+    dut.reg_addr.value = 0
+    dut.reg_wdata.value = 0
+    dut.reg_we.value = 0
+
+
+def launch(dut, plant, until_s, lags=None):
+    return cocotb.start_soon(run_plant(dut, plant, until_s, lags))

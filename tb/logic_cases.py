@@ -1,0 +1,623 @@
+"""Cases of the logic bench: mdll_ctrl in Icarus with the edge-by-edge plant closing its loops."""
+
+import math
+
+import cocotb
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
+
+from harness import launch, now_ps, read_register, start_inputs, write_register
+from plants import (FINE_TOP, Reference, best_band, lock_code, make_plant, overlap_tables,
+                    ring_period, stand_in_tables)
+
+RESET_RELEASE_NS = 5
+LOCK_LIMIT_S = 2e-6
+CONTROL = 0
+BAND_OVERRIDE = 1
+FINE_LOW = 2
+FINE_HIGH = 3
+STATUS = 4
+OUTPUTS = ("band", "fine", "inj_en", "locked", "band_fail", "ref_lost", "reg_rdata")
+
+
+class Run:
+    """One plant run from reset, with its own time origin."""
+
+    def __init__(self, dut, tables, reference, band=8, fine=512, lags=None):
+        self.dut = dut
+        self.tables = tables
+        self.reference = reference
+        self.plant = make_plant(tables, reference, band=band, fine=fine)
+        self.lags = lags
+        self.task = None
+        self.origin_ps = 0
+
+    async def start(self, until_s):
+        dut = self.dut
+        await Timer(1, unit="ps")
+        start_inputs(dut)
+        await Timer(1, unit="ns")
+        self.origin_ps = now_ps()
+        self.task = launch(dut, self.plant, until_s, self.lags)
+        await Timer(RESET_RELEASE_NS, unit="ns")
+        dut.rst_n.value = 1
+
+    def time_s(self):
+        return (now_ps() - self.origin_ps) * 1e-12
+
+    def stop(self):
+        if self.task is not None and not self.task.done():
+            self.task.cancel()
+
+    async def wait_value(self, signal, value, until_s):
+        """Plant time at which signal reads value, or None if it does not by until_s."""
+        await Timer(1, unit="ps")
+        while True:
+            await ReadOnly()
+            if signal.value.is_resolvable and int(signal.value) == value:
+                return self.time_s()
+            left_ps = round(until_s * 1e12) - (now_ps() - self.origin_ps)
+            if left_ps <= 0:
+                return None
+            await First(signal.value_change, Timer(left_ps, unit="ps"))
+
+    async def wait_until(self, time_s):
+        left_ps = round(time_s * 1e12) - (now_ps() - self.origin_ps)
+        if left_ps > 0:
+            await Timer(left_ps, unit="ps")
+
+    async def skip_search(self, band, fine, k=4):
+        """Registers for a start from given codes: search skipped, both overrides enabled, run."""
+        dut = self.dut
+        for _ in range(3):
+            await RisingEdge(dut.refb)
+        await write_register(dut, CONTROL, (k << 3) | 0b010)
+        await write_register(dut, BAND_OVERRIDE, 0x80 | band)
+        await write_register(dut, FINE_LOW, fine & 0xFF)
+        await write_register(dut, FINE_HIGH, 0x80 | (fine >> 8))
+        await write_register(dut, CONTROL, (k << 3) | 0b011)
+
+
+class Monitor:
+    """Records every change of some outputs, in plant time."""
+
+    def __init__(self, run, names):
+        self.run = run
+        self.changes = {name: [] for name in names}
+        self.tasks = [cocotb.start_soon(self._watch(name)) for name in names]
+
+    async def _watch(self, name):
+        signal = getattr(self.run.dut, name)
+        while True:
+            await signal.value_change
+            await ReadOnly()
+            if signal.value.is_resolvable:
+                self.changes[name].append((self.run.time_s(), int(signal.value)))
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    def first(self, name, value, after_s=0.0):
+        for time, seen in self.changes[name]:
+            if time >= after_s and seen == value:
+                return time
+        return None
+
+    def value_at(self, name, time_s, initial):
+        value = initial
+        for time, seen in self.changes[name]:
+            if time > time_s:
+                break
+            value = seen
+        return value
+
+
+class Failures:
+    """Collects the misses of a case, so every sub-run is reported before the case fails."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.misses = []
+
+    def check(self, condition, text):
+        if not condition:
+            self.misses.append(text)
+            self.dut._log.error(text)
+
+    def finish(self):
+        assert not self.misses, f"{len(self.misses)} misses: " + "; ".join(self.misses)
+
+
+def period_for(tables, band, fine):
+    return 8 * ring_period(tables, band, fine)
+
+
+# Reset
+
+async def toggle(signal, half_ps, running):
+    while True:
+        await Timer(half_ps, unit="ps")
+        if running["on"]:
+            signal.value = 1 - int(signal.value)
+
+
+@cocotb.test()
+async def reset_leaves_no_unknown_output(dut):
+    """Reset asserted with REFB and DIV8 running, REFB stopped, DIV8 stopped and both stopped."""
+    failures = Failures(dut)
+    start_inputs(dut)
+    await Timer(1, unit="ps")
+    await ReadOnly()
+    unknown = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+    failures.check(not unknown, f"unknown in reset before any clock: {unknown}")
+    await Timer(1, unit="ns")
+
+    refb_on, div8_on = {"on": True}, {"on": True}
+    cocotb.start_soon(toggle(dut.refb, 1400, refb_on))
+    cocotb.start_soon(toggle(dut.div8, 1300, div8_on))
+
+    async def johnson():
+        state = 0
+        while True:
+            await Timer(330, unit="ps")
+            if div8_on["on"]:
+                bits = [(state >> index) & 1 for index in range(4)]
+                state = (1 - bits[3]) | (bits[0] << 1) | (bits[1] << 2) | (bits[2] << 3)
+                dut.cnt.value = state
+
+    cocotb.start_soon(johnson())
+
+    async def sample(text, duration_ns, step_ps=97):
+        for _ in range(duration_ns * 1000 // step_ps):
+            await Timer(step_ps, unit="ps")
+            await ReadOnly()
+            unknown = [name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable]
+            if unknown:
+                failures.check(False, f"{text}: unknown {unknown} at {now_ps()} ps")
+                return
+        await Timer(1, unit="ps")
+
+    for refb_running, div8_running in ((True, True), (False, True), (True, False), (False, False)):
+        text = f"REFB {'running' if refb_running else 'stopped'}, DIV8 {'running' if div8_running else 'stopped'}"
+        refb_on["on"], div8_on["on"] = True, True
+        dut.rst_n.value = 1
+        dut.early.value = 1
+        dut.injecting.value = 1
+        await sample(f"{text}, before reset", 60)
+
+        # Reset asserted with the chosen clocks stopped, then released and run again
+        refb_on["on"], div8_on["on"] = refb_running, div8_running
+        dut.rst_n.value = 0
+        await sample(f"{text}, in reset", 30, step_ps=13)
+        dut.rst_n.value = 1
+        await sample(f"{text}, released with the clocks as they were", 30)
+        refb_on["on"], div8_on["on"] = True, True
+        await sample(f"{text}, released with both clocks running", 60)
+
+    # The reset values, read back once every clock has run
+    dut.rst_n.value = 0
+    await Timer(3, unit="ns")
+    await ReadOnly()
+    failures.check(int(dut.band.value) == 8 and int(dut.fine.value) == 512,
+                   f"reset codes {int(dut.band.value)} {int(dut.fine.value)}, expected 8 and 512")
+    failures.check(int(dut.inj_en.value) == 0 and int(dut.locked.value) == 0, "inj_en or locked high in reset")
+    refb_on["on"], div8_on["on"] = False, False
+    failures.finish()
+
+
+# (a) ring phase at enable
+
+@cocotb.test()
+async def enable_phase_sweep(dut):
+    """300 MHz, codes 100 LSB slow, the ring phase at enable stepped over a ring period in 20 ps steps."""
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    period = 1 / 300e6
+    band, code = best_band(tables, period)
+    ring = period / 8
+    for step in range(math.ceil(ring / 20e-12)):
+        reference = Reference(period, start_s=1e-9 + step * 20e-12)
+        run = Run(dut, tables, reference, band=band, fine=code + 100)
+        await run.start(4e-6)
+        await run.skip_search(band, code + 100)
+        enabled = await run.wait_value(dut.inj_en, 1, 1e-6)
+        failures.check(enabled is not None, f"step {step}: inj_en did not rise")
+        if enabled is not None:
+            locked = await run.wait_value(dut.locked, 1, enabled + LOCK_LIMIT_S)
+            failures.check(locked is not None,
+                           f"step {step}: no lock within 2 us of enable (code {int(dut.fine.value)}, target {code})")
+            if locked is not None:
+                dut._log.info("step %d: lock %.3f us after enable", step, (locked - enabled) * 1e6)
+        run.stop()
+    failures.finish()
+
+
+# (b) reference stopped low and high
+
+async def locked_run(dut, tables, period, stops=(), until_s=6e-6):
+    band, code = best_band(tables, period)
+    reference = Reference(period)
+    for at_s, duration_s, level in stops:
+        reference.stop(at_s, duration_s, level)
+    run = Run(dut, tables, reference, band=band, fine=code + 20)
+    await run.start(until_s)
+    await run.skip_search(band, code + 20)
+    return run, code
+
+
+def stop_time(period, level, near_s):
+    """A stop instant at which REFB already sits at level, a quarter period into that level."""
+    start = 1e-9
+    cycles = math.floor((near_s - start) / period)
+    return start + cycles * period + (period / 4 if level else 3 * period / 4)
+
+
+@cocotb.test()
+async def reference_stop_clears_within_13_div8(dut):
+    """REFB stopped low and stopped high for 1 us; inj_en and locked fall within 13 DIV8 periods."""
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    period = 1 / 350e6
+    for level in (0, 1):
+        at_s = stop_time(period, level, 1.2e-6)
+        run, _ = await locked_run(dut, tables, period, [(at_s, 1e-6, level)], until_s=3.5e-6)
+        monitor = Monitor(run, ["inj_en", "locked", "div8", "ref_lost"])
+        locked = await run.wait_value(dut.locked, 1, at_s)
+        failures.check(locked is not None, f"level {level}: not locked before the stop")
+        await run.wait_until(at_s + 200e-9)
+        div8_rises = [time for time, value in monitor.changes["div8"] if value == 1 and time > at_s]
+        for name in ("inj_en", "locked"):
+            fell = monitor.first(name, 0, at_s)
+            if fell is None:
+                failures.check(False, f"level {level}: {name} did not fall")
+                continue
+            periods = sum(1 for time in div8_rises if time <= fell)
+            dut._log.info("level %d: %s fell %.1f ns after the stop, %d DIV8 rises", level, name,
+                          (fell - at_s) * 1e9, periods)
+            failures.check(periods <= 13, f"level {level}: {name} fell after {periods} DIV8 periods")
+
+        # Back from the stop, injection and lock return
+        relocked = await run.wait_value(dut.locked, 1, at_s + 1e-6 + 1e-6)
+        failures.check(relocked is not None, f"level {level}: no lock within 1 us of the return")
+        monitor.stop()
+        run.stop()
+    failures.finish()
+
+
+# (c) no reference after reset
+
+@cocotb.test()
+async def no_reference_after_reset(dut):
+    """No reference for 1 us after reset: nothing starts, then band search and lock."""
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    period = 1 / 350e6
+    reference = Reference(period)
+    reference.absent_until(1e-6, 0)
+    run = Run(dut, tables, reference)
+    await run.start(3.5e-6)
+    monitor = Monitor(run, ["inj_en", "band", "fine", "ref_lost"])
+    locked = await run.wait_value(dut.locked, 1, 1e-6 + LOCK_LIMIT_S)
+    failures.check(locked is not None, "no lock within 2 us of the reference's start")
+    failures.check(not [change for change in monitor.changes["inj_en"] if change[0] < 1e-6],
+                   "inj_en moved while the reference was absent")
+    failures.check(not [change for change in monitor.changes["band"] if change[0] < 1e-6],
+                   "band search ran while the reference was absent")
+    enabled = monitor.first("inj_en", 1)
+    trials = [time for time, _ in monitor.changes["band"] if time > 1e-6]
+    failures.check(enabled is not None and len(trials) >= 3 and trials[-1] < enabled,
+                   "injection was not preceded by a band search after the reference came")
+    failures.check(int(dut.ref_lost.value) == 0, "ref_lost still high")
+    monitor.stop()
+    run.stop()
+    failures.finish()
+
+
+# (d) reference stopped during the second band trial
+
+@cocotb.test()
+async def reference_stop_in_second_trial(dut):
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    period = 1 / 350e6
+
+    # A dry run finds when the second trial starts
+    run = Run(dut, tables, Reference(period))
+    await run.start(1e-6)
+    second = await run.wait_value(dut.search_unit.trial, 1, 1e-6)
+    run.stop()
+    failures.check(second is not None, "no second band trial in the dry run")
+    if second is None:
+        failures.finish()
+
+    at_s = stop_time(period, 0, second + 15 * period)
+    reference = Reference(period)
+    reference.stop(at_s, 1e-6, 0)
+    run = Run(dut, tables, reference)
+    await run.start(at_s + 3.5e-6)
+    monitor = Monitor(run, ["inj_en", "band", "fine", "locked"])
+    locked = await run.wait_value(dut.locked, 1, at_s + 1e-6 + LOCK_LIMIT_S)
+    failures.check(locked is not None, "no lock within 2 us of the return")
+    back = at_s + 1e-6
+    enabled = monitor.first("inj_en", 1)
+    failures.check(enabled is not None and enabled > back, "injection was enabled before the reference returned")
+
+    # The search starts again from trial 0 (band 8 at fine 0) after the return
+    restart = [time for time, value in monitor.changes["band"] if time > back and value == 8]
+    trials = [time for time, _ in monitor.changes["band"] if time > back]
+    failures.check(restart and enabled is not None and restart[0] < enabled and len(trials) >= 3,
+                   "band search did not start again before injection")
+    monitor.stop()
+    run.stop()
+    failures.finish()
+
+
+# (e) out-of-range reference
+
+@cocotb.test()
+async def out_of_range_reference(dut):
+    """100 and 800 MHz end in band_fail with injection off, also after a stop and restart."""
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    for frequency, stop_at in ((100e6, 4e-6), (800e6, 1e-6)):
+        period = 1 / frequency
+        at_s = stop_time(period, 0, stop_at)
+        reference = Reference(period)
+        reference.stop(at_s, 1e-6, 0)
+        run = Run(dut, tables, reference)
+        until = at_s + 1e-6 + 4.5e-6 if frequency < 200e6 else at_s + 2e-6
+        await run.start(until)
+        monitor = Monitor(run, ["inj_en", "band", "band_fail"])
+        failed = await run.wait_value(dut.band_fail, 1, at_s)
+        failures.check(failed is not None, f"{frequency / 1e6:.0f} MHz: no band_fail before the stop")
+        await run.wait_until(until - 10e-9)
+        failures.check(not monitor.changes["inj_en"], f"{frequency / 1e6:.0f} MHz: inj_en moved")
+        searched = [time for time, _ in monitor.changes["band"] if time > at_s + 1e-6]
+        failures.check(len(searched) >= 3, f"{frequency / 1e6:.0f} MHz: no new search after the return")
+        failures.check(int(dut.band_fail.value) == 1, f"{frequency / 1e6:.0f} MHz: band_fail low at the end")
+        dut._log.info("%.0f MHz: band_fail at %.2f us, search again after return: %d band changes",
+                      frequency / 1e6, (failed or 0) * 1e6, len(searched))
+        monitor.stop()
+        run.stop()
+    failures.finish()
+
+
+# (f) codes held through a loss
+
+@cocotb.test()
+async def code_held_through_loss(dut):
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    period = 1 / 330e6
+    at_s = stop_time(period, 0, 1.5e-6)
+    run, _ = await locked_run(dut, tables, period, [(at_s, 1e-6, 0)], until_s=3.5e-6)
+    monitor = Monitor(run, ["fine", "ref_lost", "inj_en", "band"])
+    locked = await run.wait_value(dut.locked, 1, at_s)
+    failures.check(locked is not None, "not locked before the loss")
+    await run.wait_value(dut.ref_lost, 1, at_s + 100e-9)
+    lost_at = run.time_s()
+    code = int(dut.fine.value)
+    enabled = await run.wait_value(dut.inj_en, 1, at_s + 1.5e-6)
+    failures.check(enabled is not None, "inj_en did not rise after the return")
+    if enabled is not None:
+        failures.check(int(dut.fine.value) == code, f"code {int(dut.fine.value)} at re-enable, {code} at loss")
+        await run.wait_until(enabled + 100e-9)
+        changes = [value for time, value in monitor.changes["fine"] if lost_at <= time]
+        first = changes[0] if changes else code
+        failures.check(abs(first - code) <= 1, f"first code after the return {first}, {code} at loss")
+        failures.check(not [1 for time, _ in monitor.changes["band"] if time > lost_at], "band moved")
+        dut._log.info("code at loss %d, first code after the return %d", code, first)
+    monitor.stop()
+    run.stop()
+    failures.finish()
+
+
+# (g) reference across a band step with 10% overlap
+
+@cocotb.test()
+async def band_step_sweep_ten_percent_overlap(dut):
+    failures = Failures(dut)
+    tables = overlap_tables(0.10)
+    edge = period_for(tables, 8, 0)
+    results = []
+    for step in range(-6, 7):
+        period = edge * (1 + 0.005 * step)
+        run = Run(dut, tables, Reference(period))
+        await run.start(LOCK_LIMIT_S + 0.2e-6)
+        locked = await run.wait_value(dut.locked, 1, LOCK_LIMIT_S)
+        failed = int(dut.band_fail.value)
+        outcome = "lock" if locked is not None else ("band_fail" if failed else "neither")
+        results.append(f"{1 / period / 1e6:.2f} MHz {outcome} band {int(dut.band.value)}")
+        failures.check(outcome != "neither", f"{1 / period / 1e6:.2f} MHz: neither lock nor band_fail in 2 us")
+        run.stop()
+    dut._log.info("band step sweep: %s", ", ".join(results))
+    failures.finish()
+
+
+# (h) lock point between two codes and a slow drift
+
+@cocotb.test()
+async def drift_keeps_lock(dut):
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    band, code = best_band(tables, 1 / 320e6)
+    period = 4 * (ring_period(tables, band, code) + ring_period(tables, band, code + 1))
+    reference = Reference(period)
+
+    # The period then grows by 0.01 ps every 10 ns, about one LSB of code every 300 ns
+    for index in range(300):
+        reference.period_change(1.5e-6 + index * 10e-9, period + (index + 1) * 0.01e-12)
+    run = Run(dut, tables, reference, band=band, fine=code + 20)
+    await run.start(5e-6)
+    await run.skip_search(band, code + 20)
+    locked = await run.wait_value(dut.locked, 1, 1.4e-6)
+    failures.check(locked is not None, "no lock before the drift")
+    monitor = Monitor(run, ["locked", "fine"])
+    start_code = int(dut.fine.value)
+    await run.wait_until(4.9e-6)
+    drops = [time for time, value in monitor.changes["locked"] if value == 0]
+    failures.check(not drops, f"lock dropped at {[f'{time * 1e6:.3f}' for time in drops]} us")
+    moved = int(dut.fine.value) - start_code
+    failures.check(moved >= 5, f"the code moved only {moved} LSB with the drift")
+    dut._log.info("code %d to %d through the drift, locked %d", start_code, int(dut.fine.value),
+                  int(dut.locked.value))
+    monitor.stop()
+    run.stop()
+    failures.finish()
+
+
+# (i) decisions before and at the restart edge
+
+@cocotb.test()
+async def restart_decision_discarded(dut):
+    """Every decision up to and including the restart edge's is forced early; none may count."""
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    period = 1 / 360e6
+    band, code = best_band(tables, period)
+    for offset in range(0, 420, 60):
+        reference = Reference(period, start_s=1e-9 + offset * 1e-12)
+        run = Run(dut, tables, reference, band=band, fine=code + 30)
+        plant = run.plant
+        events = plant.next_event
+        state = {"injecting_at": None, "forced": 0}
+
+        def forced_events():
+            time, name, value = events()
+            if name == "injecting" and value and state["injecting_at"] is None:
+                state["injecting_at"] = time
+            if name == "early":
+                rise = plant.decisions[-1][0]
+                start = state["injecting_at"]
+                earlier = [r for r in plant.refb_rises if start is not None and start < r < rise]
+                if start is None or rise < start or not earlier:
+                    value = 1
+                    state["forced"] += 1
+            return time, name, value
+
+        plant.next_event = forced_events
+        await run.start(2e-6)
+        await run.skip_search(band, code + 30)
+        monitor = Monitor(run, ["fine"])
+        enabled = await run.wait_value(dut.inj_en, 1, 1e-6)
+        await run.wait_until((enabled or 1e-6) + 150e-9)
+        codes = [value for _, value in monitor.changes["fine"]]
+        failures.check(state["forced"] > 0, f"offset {offset} ps: no decision was forced")
+        moves = [value for value in codes if value != code + 30]
+        failures.check(bool(moves) and moves[0] == code + 29 and max(codes) <= code + 30,
+                       f"offset {offset} ps: codes after enable {codes[:6]} from {code + 30}")
+        monitor.stop()
+        run.stop()
+    failures.finish()
+
+
+# (j) overrides while locked
+
+@cocotb.test()
+async def override_while_locked_does_not_act(dut):
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    period = 1 / 340e6
+    run, code = await locked_run(dut, tables, period, until_s=3e-6)
+    band = int(dut.band.value)
+    locked = await run.wait_value(dut.locked, 1, 1.5e-6)
+    failures.check(locked is not None, "not locked before the override")
+    monitor = Monitor(run, ["band", "fine", "locked"])
+    other = (band + 5) % 16
+    await write_register(dut, BAND_OVERRIDE, 0x80 | other)
+    await write_register(dut, FINE_LOW, 0x00)
+    await write_register(dut, FINE_HIGH, 0x80 | 0x3)
+    await run.wait_until(run.time_s() + 500e-9)
+    failures.check(not monitor.changes["band"], f"band moved under an override while locked: {monitor.changes['band']}")
+    codes = [value for _, value in monitor.changes["fine"]]
+    failures.check(all(abs(value - code) <= 3 for value in codes), f"fine left the lock code: {codes[:8]}")
+    failures.check(int(dut.locked.value) == 1, "lock dropped")
+    status = await read_register(dut, STATUS)
+    failures.check(status & 1 == 1 and (status >> 4) == band, f"status register {status:#x}")
+
+    # With run cleared injection stops, and then the overrides act
+    await write_register(dut, CONTROL, (4 << 3) | 0b010)
+    await run.wait_until(run.time_s() + 30e-9)
+    failures.check(int(dut.inj_en.value) == 0, "inj_en high with run cleared")
+    failures.check(int(dut.band.value) == other and int(dut.fine.value) == 0x300,
+                   f"overrides did not act with inj_en low: band {int(dut.band.value)} fine {int(dut.fine.value)}")
+    monitor.stop()
+    run.stop()
+    failures.finish()
+
+
+# (k) second reading, cases 2 and 3
+
+@cocotb.test()
+async def search_through_top_fine_bits(dut):
+    """The search result lies within a quarter of the fine span of the lock code."""
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    for frequency in (305e6, 333e6, 372e6, 398e6):
+        period = 1 / frequency
+        run = Run(dut, tables, Reference(period))
+        await run.start(1.2e-6)
+        enabled = await run.wait_value(dut.inj_en, 1, 1.1e-6)
+        await run.wait_until((enabled or 1.1e-6) + period)
+        band, fine = int(dut.band.value), int(dut.fine.value)
+        target = lock_code(tables, band, period)
+        failures.check(enabled is not None and target is not None and abs(fine - target) <= 128,
+                       f"{frequency / 1e6:.0f} MHz: start band {band} fine {fine}, lock code {target}")
+        dut._log.info("%.0f MHz: start band %d fine %d, lock code %s", frequency / 1e6, band, fine, target)
+        run.stop()
+    failures.finish()
+
+
+@cocotb.test()
+async def div8_rollover_as_refb_samples(dut):
+    """REFB walks 5 ps a cycle across the ring phase while the count flip-flops lag cnt by 40 ps.
+
+    Every REFB sample of the ring position must be 8 or 9 ring cycles after the one before.
+    """
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    ring = ring_period(tables, 8, 512)
+    period = 8 * ring + 5e-12
+    run = Run(dut, tables, Reference(period), lags={"div8": 40e-12})
+    await run.start(3.2e-6)
+    for _ in range(3):
+        await RisingEdge(dut.refb)
+    await write_register(dut, CONTROL, 4 << 3)
+    await run.wait_until(0.2e-6)
+    position_width = 12
+    previous = None
+    bad = []
+    samples = 0
+    while run.time_s() < 3e-6:
+        await RisingEdge(dut.refb)
+        await ReadOnly()
+        position = int(dut.search_unit.position.value)
+        if previous is not None:
+            step = (position - previous) % (1 << position_width)
+            samples += 1
+            if step not in (8, 9):
+                bad.append((round(run.time_s() * 1e9, 2), step))
+        previous = position
+    failures.check(samples > 500, f"only {samples} samples")
+    failures.check(not bad, f"{len(bad)} samples off, first {bad[:4]}")
+    run.stop()
+    failures.finish()
+
+
+# (l) cold lock over the range
+
+@cocotb.test()
+async def cold_lock_300_to_400_mhz(dut):
+    failures = Failures(dut)
+    tables = stand_in_tables()
+    times = []
+    for frequency in range(300, 401, 10):
+        period = 1 / (frequency * 1e6)
+        run = Run(dut, tables, Reference(period))
+        await run.start(LOCK_LIMIT_S + 0.1e-6)
+        locked = await run.wait_value(dut.locked, 1, LOCK_LIMIT_S)
+        failures.check(locked is not None, f"{frequency} MHz: no lock within 2 us")
+        times.append(f"{frequency} MHz {locked * 1e6:.2f} us" if locked is not None else f"{frequency} MHz none")
+        run.stop()
+    dut._log.info("cold lock: %s", ", ".join(times))
+    failures.finish()

@@ -1,0 +1,73 @@
+"""Plants for the logic bench: delay tables, references and the codes that lock them."""
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from model.plant import Plant  # noqa: E402
+from model.reference import Reference  # noqa: E402
+from model.tables import FINE_TOP, uniform  # noqa: E402
+
+# Stand-in tables until the model bench commits tables measured at tt. Every one of the twelve
+# segments of a ring period takes 18.5 ps at band 0 and fine 0, and the four stages slow by
+# BAND_STEP a band and FINE_SPAN over the fine code, which gives about 4.5 to 1.6 GHz and a fine
+# span 1.6 band steps wide (60% overlap, near the 61 to 69% that the dl bench measures).
+STAGE_S = 18.5e-12
+BAND_STEP = 0.164
+FINE_SPAN = 0.262
+TABLE_SOURCE = "uniform stand-in tables, stage 18.5 ps, band step 0.164, fine span 0.262"
+
+
+def stand_in_tables(band_step=BAND_STEP, fine_span=FINE_SPAN):
+    return uniform(STAGE_S, band_step=band_step, fine_span=fine_span, corner="tt",
+                   window_open_s=30e-12, window_close_s=30e-12, expire_s=120e-12,
+                   expire_first_s=250e-12, mux_ref_rise_s=STAGE_S, pd_decide_s=45e-12,
+                   count_delay_s=25e-12)
+
+
+def overlap_tables(overlap):
+    """Tables whose fine span is (1 + overlap) band steps, with the same total range."""
+    total = 15 * BAND_STEP + FINE_SPAN
+    band_step = total / (15 + 1 + overlap)
+    return stand_in_tables(band_step=band_step, fine_span=band_step * (1 + overlap))
+
+
+def ring_period(tables, band, fine):
+    return tables.period(band, fine)
+
+
+def lock_code(tables, band, reference_period_s):
+    """Fine code whose free-running period is an eighth of the reference, or None outside the band."""
+    target = reference_period_s / 8
+    if not ring_period(tables, band, 0) <= target <= ring_period(tables, band, FINE_TOP):
+        return None
+    low, high = 0, FINE_TOP
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ring_period(tables, band, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def best_band(tables, reference_period_s):
+    """The band whose lock code lies nearest the middle of its fine span."""
+    found = [(abs(code - FINE_TOP // 2), band, code)
+             for band in range(tables.bands)
+             if (code := lock_code(tables, band, reference_period_s)) is not None]
+    if not found:
+        return None, None
+    _, band, code = min(found)
+    return band, code
+
+
+def make_plant(tables, reference, band=8, fine=512, seed=1):
+    return Plant(tables, reference, seed=seed, band=band, fine=fine)
+
+
+__all__ = ["Plant", "Reference", "FINE_TOP", "TABLE_SOURCE", "stand_in_tables", "overlap_tables",
+           "lock_code", "best_band", "ring_period", "make_plant"]
