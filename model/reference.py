@@ -20,7 +20,7 @@ class Reference:
         self.edge_delay_s = edge_delay_s
         self.steps = []
         self.period_changes = []
-        self.modulation = (0.0, 0.0)
+        self.modulations = []
         self.holds = []
         self.rises = None
 
@@ -44,9 +44,12 @@ class Reference:
     def period_change(self, at_s: float, period_s: float):
         self.period_changes.append((at_s, period_s))
 
-    def modulate(self, amplitude_s: float, frequency_hz: float):
-        """Sinusoidal phase modulation, t_n += A sin(2 pi f t_n)."""
-        self.modulation = (amplitude_s, frequency_hz)
+    def modulate(self, amplitude_s: float, frequency_hz: float, at_s: float = 0.0):
+        """Sinusoidal phase modulation from at_s on, t_n += A sin(2 pi f (t_n - at_s)).
+
+        A later call takes over from its own at_s, so one run can sweep the frequency.
+        """
+        self.modulations.append((at_s, amplitude_s, frequency_hz))
 
     def absent_until(self, at_s: float, level: int = 0):
         self.holds.append((-math.inf, at_s, int(bool(level))))
@@ -62,16 +65,20 @@ class Reference:
             return
         changes = sorted(self.period_changes)
         steps = sorted(self.steps)
-        amplitude, frequency = self.modulation
+        modulations = sorted(self.modulations)
+        modulation = (0.0, 0.0, 0.0)
         nominal, period, offset = self.start_s, self.period_s, 0.0
         while True:
             while changes and changes[0][0] <= nominal:
                 period = changes.pop(0)[1]
             while steps and steps[0][0] <= nominal:
                 offset += steps.pop(0)[1]
+            while modulations and modulations[0][0] <= nominal:
+                modulation = modulations.pop(0)
             rise = nominal + offset + self.edge_delay_s
+            start, amplitude, frequency = modulation
             if amplitude:
-                rise += amplitude * math.sin(2 * math.pi * frequency * nominal)
+                rise += amplitude * math.sin(2 * math.pi * frequency * (nominal - start))
             yield rise, 1
             yield rise + period / 2, 0
             nominal += period

@@ -1,0 +1,453 @@
+"""Model bench: block measurements for the delay tables, the fit, and the RTL against the model."""
+
+import json
+import pathlib
+import sys
+
+import numpy
+
+import bbpd
+import measure
+import spicerun
+
+sys.path.insert(0, str(spicerun.ROOT))
+
+from model.tables import EDGES, FINE_TOP, SEGMENTS, Tables  # noqa: E402
+
+BANDS = 16
+SHAPE_BANDS = (0, 7, 15)
+SHAPE_CODES = (0, 341, 682, FINE_TOP)
+FINE_BITS = 10
+SETTLE_CYCLES = 1
+MEASURE_CYCLES = 1
+CODE_OHMS = 1000
+REF_OHMS = 50
+REF_RAMP = 50e-12
+EN_RAMP = 20e-12
+TARGET_HZ = 3.2e9
+MAXSTEPS = ("2p", "1.5p")
+
+# slowest period of a band at ss and 105 C, and the other corners as a share of it
+SLOW_PERIOD_NS = (0.35, 0.031)
+PROCESS_SHARE = {"ss": 1.0, "tt": 0.8, "ff": 0.7}
+
+# ring nodes in order round the loop, with the segment that drives each
+NODES = ("lin", "xline.n1", "xline.n2", "xline.n3", "lout", "fb")
+DRIVERS = ("stage1", "stage2", "stage3", "stage4", "tap", "mux")
+
+
+def div8sel(ck, ref, en, sel, selb, div8, cnt):
+    """The one instance line of div8sel, so a change of its ports touches only this line."""
+    return f"Xdiv {ck} {ref} {en} {sel} {selb} {div8} {' '.join(cnt)} vdd 0 div8sel"
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {value:.5g}" for time, value in points)
+
+
+def code_sources(name, width, values, starts, vdd):
+    """One PWL source a code bit through CODE_OHMS, stepping at each start."""
+    lines = []
+    for bit in range(width):
+        levels = [(value >> bit) & 1 for value in values]
+        points = [(0.0, levels[0] * vdd)]
+        for before, after, start in zip(levels, levels[1:], starts[1:]):
+            if before != after:
+                points += [(start, before * vdd), (start + 10e-12, after * vdd)]
+        lines.append(f"V{name}{bit} {name}{bit}_src 0 PWL({pwl(points)})")
+        lines.append(f"R{name}{bit} {name}{bit}_src {name}{bit} {CODE_OHMS}")
+    return lines
+
+
+def ring_circuit(corner, bands, fines, starts, refin_points, en_points):
+    """The whole ring with refbuf, div8sel, bbpd and the spine as its loads."""
+    fine_nets = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
+    lines = [
+        "Vdd vdd 0 {vdd}",
+        f"Vrefin refin_src 0 PWL({pwl(refin_points)})",
+        f"Rrefin refin_src refin {REF_OHMS}",
+        "Crefin refin 0 {0.15f*kc}",
+        "Xref refin refb vdd 0 refbuf",
+        "Xmux refb fb sel selb lin vdd 0 nandmux",
+        f"Xline lin lout fb band3 band2 band1 band0 {fine_nets} vdd 0 dline",
+        f"Ven en_src 0 PWL({pwl(en_points)})",
+        f"Ren en_src en {CODE_OHMS}",
+        "Cen en 0 {0.15f*kc}",
+        div8sel("lout", "refb", "en", "sel", "selb", "div8", ["cnt3", "cnt2", "cnt1", "cnt0"]),
+        "Xpd refb fb early vdd 0 bbpd",
+        "Xspine lout ckout vdd 0 spine",
+        # logic inputs on div8, the count and early
+        "Cdiv8 div8 0 0.3f",
+        "Ccnt3 cnt3 0 0.3f",
+        "Ccnt2 cnt2 0 0.3f",
+        "Ccnt1 cnt1 0 0.3f",
+        "Ccnt0 cnt0 0 0.3f",
+        "Cearly early 0 0.3f",
+    ]
+    lines += code_sources("band", 4, bands, starts, corner.vdd)
+    lines += code_sources("fine", FINE_BITS, fines, starts, corner.vdd)
+    # The detector's regeneration on each REFB rise stalls ngspice's step control at the default
+    # charge tolerance, so the tolerance is tightened as in the select bench.
+    lines += [".option rshunt=1e12 chgtol=1e-16", ".ic v(lin)=0"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ring(corner, name, circuit, stop, vectors):
+    def text(step):
+        control = spicerun.tran("1p", f"{stop:.6e}", vectors, maxstep=step, uic=True)
+        return spicerun.deck(corner, circuit, control, levels=("dline", "spine"), title=f"model {name}")
+
+    folder, _ = spicerun.run_steps(corner, name, text, stop, MAXSTEPS)
+    return measure.read_wrdata(folder / "wave.txt")
+
+
+class Edges:
+    """Crossings of the written nodes at mid-rail, looked up by node, direction and time."""
+
+    def __init__(self, wave, level):
+        self.time = wave["time"]
+        self.found = {}
+        for key, values in wave.items():
+            if key == "time":
+                continue
+            node = key[2:-1]
+            for edge in EDGES:
+                self.found[(node, edge)] = measure.crossings(self.time, values, level, edge)
+
+    def __call__(self, node, edge):
+        return self.found[(node, edge)]
+
+    def after(self, node, edge, time, within=2e-9):
+        times = self.found[(node, edge)]
+        later = times[(times > time) & (times < time + within)]
+        if later.size == 0:
+            raise spicerun.BenchError(f"no {node} {edge} within {within * 1e12:.0f} ps after {time * 1e9:.4f} ns")
+        return float(later[0])
+
+    def before(self, node, edge, time, within=2e-9):
+        times = self.found[(node, edge)]
+        earlier = times[(times <= time) & (times > time - within)]
+        if earlier.size == 0:
+            raise spicerun.BenchError(f"no {node} {edge} within {within * 1e12:.0f} ps before {time * 1e9:.4f} ns")
+        return float(earlier[-1])
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def cycle_delays(edges, lin_rise):
+    """Segment delays of one ring cycle that starts with a LIN rise, keyed by (segment, output edge)."""
+    found = {}
+    time, edge = lin_rise, "rise"
+    for node, driver in zip(NODES[1:] + NODES[:1], DRIVERS):
+        edge = other(edge) if driver != "mux" else edge
+        following = edges.after(node, edge, time)
+        found[(driver, edge)] = following - time
+        time = following
+    time, edge = edges.after("lin", "fall", lin_rise), "fall"
+    for node, driver in zip(NODES[1:] + NODES[:1], DRIVERS):
+        edge = other(edge) if driver != "mux" else edge
+        following = edges.after(node, edge, time)
+        found[(driver, edge)] = following - time
+        time = following
+    return found
+
+
+# delay tables from the stepped ring
+
+def slot_codes():
+    slots = []
+    for band in range(BANDS):
+        codes = SHAPE_CODES if band in SHAPE_BANDS else (0, FINE_TOP)
+        slots += [(band, code) for code in codes]
+    return slots
+
+
+def slot_length(band, process):
+    period = (SLOW_PERIOD_NS[0] + SLOW_PERIOD_NS[1] * band) * 1e-9 * PROCESS_SHARE.get(process, 1.0)
+    return 1.1 * (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) * period
+
+
+def measure_tables(corner):
+    slots = slot_codes()
+    starts, time = [], 0.3e-9
+    for band, _ in slots:
+        starts.append(time)
+        time += slot_length(band, corner.process)
+    stop = round(time * 1e12) * 1e-12
+    circuit = ring_circuit(corner, [band for band, _ in slots], [fine for _, fine in slots], starts,
+                           [(0.0, 0.0)], [(0.0, 0.0)])
+    vectors = [f"v({node})" for node in NODES] + ["v(ckout)", "v(div8)"]
+    wave = run_ring(corner, "ring", circuit, stop, vectors)
+    edges = Edges(wave, corner.vdd / 2)
+
+    delays = {}
+    spine, count = {"rise": [], "fall": []}, []
+    ends = starts[1:] + [stop]
+    for (band, fine), start, end in zip(slots, starts, ends):
+        rises = edges("lin", "rise")
+        rises = rises[(rises > start) & (rises < end)]
+        if rises.size < SETTLE_CYCLES + MEASURE_CYCLES + 1:
+            raise spicerun.BenchError(f"band {band} fine {fine}: {rises.size} LIN rises in its slot")
+        cycles = [cycle_delays(edges, rise) for rise in rises[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES]]
+        delays[(band, fine)] = {key: float(numpy.mean([cycle[key] for cycle in cycles])) for key in cycles[0]}
+
+        # spine and count delays from the LOUT edges of the slot
+        for rise in rises[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES]:
+            lout_rise = edges.after("lout", "rise", rise)
+            for lout_edge, from_rise in ((lout_rise, True), (edges.after("lout", "fall", lout_rise), False)):
+                following = [(edges.after("ckout", edge, lout_edge), edge) for edge in EDGES]
+                time, edge = min(following)
+                spine[edge].append((time - lout_edge, from_rise))
+        for edge in EDGES:
+            for time in edges("div8", edge)[(edges("div8", edge) > start) & (edges("div8", edge) < end)]:
+                count.append(time - edges.before("lout", "rise", time, 1e-9))
+
+    fine_codes = [list(SHAPE_CODES if band in SHAPE_BANDS else (0, FINE_TOP)) for band in range(BANDS)]
+    table = {segment: {edge: [[delays[(band, code)][(segment, edge)] for code in fine_codes[band]]
+                              for band in range(BANDS)] for edge in EDGES} for segment in SEGMENTS}
+    if not spine["rise"] or not spine["fall"] or not count:
+        raise spicerun.BenchError("no CKOUT or DIV8 edges to time")
+    rise_from_fall = [not from_rise for _, from_rise in spine["rise"]]
+    if 0 < numpy.mean(rise_from_fall) < 1:
+        raise spicerun.BenchError("CKOUT rises follow both LOUT edges")
+    spine_inverts = int(rise_from_fall[0])
+    figures = {
+        "spine_rise_s": float(numpy.mean([delay for delay, _ in spine["rise"]])),
+        "spine_fall_s": float(numpy.mean([delay for delay, _ in spine["fall"]])),
+        "spine_inverts": spine_inverts,
+        "count_delay_s": float(numpy.mean(count)),
+    }
+    return fine_codes, table, figures
+
+
+# window, reference path and REFB load, at a code near 3.2 GHz
+
+def target_code(tables):
+    """Slowest band whose fastest code reaches the target, and the fine code nearest to it."""
+    period = 1 / TARGET_HZ
+    bands = [band for band in range(BANDS) if tables.period(band, 0) <= period]
+    if not bands:
+        raise spicerun.BenchError(f"no band reaches {TARGET_HZ * 1e-9:.2f} GHz")
+    band = max(bands)
+    codes = numpy.arange(FINE_TOP + 1)
+    periods = numpy.array([tables.period(band, int(code)) for code in codes])
+    return band, int(codes[numpy.argmin(numpy.abs(periods - period))])
+
+
+def window_schedule(period):
+    """Reference and enable: REFB held high, injection, a disable, then a reload and a stop low."""
+    ref_period = 8 * period
+    high_from = 0.3e-9 + 7 * period
+    high_to = high_from + 7 * period
+    enable_on = high_to + 0.1e-9
+    first = high_to + 0.6e-9
+    injected = [first + n * ref_period for n in range(4)]
+    enable_off = injected[-1] + 2 * period
+    enable_again = injected[-1] + 0.6 * ref_period
+    reload = injected[-1] + ref_period
+    stop = reload + 2 * ref_period + 1.0e-9
+    refin = [(0.0, 0.0), (high_from, 0.0), (high_from + REF_RAMP, 1.0), (high_to, 1.0), (high_to + REF_RAMP, 0.0)]
+    for rise in injected + [reload]:
+        refin += [(rise - REF_RAMP / 2, 0.0), (rise + REF_RAMP / 2, 1.0),
+                  (rise + ref_period / 2 - REF_RAMP / 2, 1.0), (rise + ref_period / 2 + REF_RAMP / 2, 0.0)]
+    en = [(0.0, 0.0), (enable_on, 0.0), (enable_on + EN_RAMP, 1.0), (enable_off, 1.0),
+          (enable_off + EN_RAMP, 0.0), (enable_again, 0.0), (enable_again + EN_RAMP, 1.0)]
+    marks = {"low": (0.3e-9, high_from), "high": (high_from + 2 * period, high_to), "inject": (first, enable_off),
+             "reload": (reload, stop)}
+    return refin, en, stop, marks
+
+
+def mean_period(rises, start, end):
+    window = rises[(rises > start) & (rises < end)]
+    if window.size < 3:
+        raise spicerun.BenchError(f"{window.size} ring edges between {start * 1e9:.3f} and {end * 1e9:.3f} ns")
+    return float(numpy.polyfit(numpy.arange(window.size), window, 1)[0])
+
+
+def measure_window(corner, band, fine, period):
+    refin, en, stop, marks = window_schedule(period)
+    vdd = corner.vdd
+    circuit = ring_circuit(corner, [band], [fine], [0.0],
+                           [(time, level * vdd) for time, level in refin],
+                           [(time, level * vdd) for time, level in en])
+    vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)"]
+    wave = run_ring(corner, "window", circuit, round(stop * 1e12) * 1e-12, vectors)
+    edges = Edges(wave, vdd / 2)
+
+    lout_rises = edges("lout", "rise")
+    low = mean_period(lout_rises, *marks["low"])
+    high = mean_period(lout_rises, *marks["high"])
+
+    opens, closes, reference_paths, expiries = [], [], [], []
+    refb_rises = edges("refb", "rise")
+    sel_rises = edges("sel", "rise")
+    for sel_rise in sel_rises[sel_rises > marks["inject"][0]]:
+        opens.append(sel_rise - edges.before("lout", "rise", sel_rise, period))
+        sel_fall = edges.after("sel", "fall", sel_rise, 4 * period)
+        lout_fall = edges.before("lout", "fall", sel_fall, period)
+        inside = refb_rises[(refb_rises > sel_rise) & (refb_rises < sel_fall)]
+        if inside.size:
+            closes.append(sel_fall - max(lout_fall, inside[0]))
+            reference_paths.append(edges.after("lin", "rise", inside[0], period) - inside[0])
+        else:
+            expiries.append((sel_rise, edges.after("lin", "rise", lout_fall, 4 * period) - lout_fall))
+    injected = [path for path in reference_paths]
+    if len(injected) != 3 or len(expiries) != 2:
+        raise spicerun.BenchError(f"window deck: {len(injected)} injected and {len(expiries)} expired windows, "
+                                  f"3 and 2 expected")
+    if not marks["reload"][0] < expiries[0][0] < expiries[1][0]:
+        raise spicerun.BenchError("window deck: the expired windows came before the reload")
+    return {
+        "mux_ref_rise_s": float(numpy.mean(injected)),
+        "window_open_s": float(numpy.mean(opens)),
+        "window_close_s": float(numpy.mean(closes)),
+        "expire_first_s": float(expiries[0][1]),
+        "expire_s": float(expiries[1][1]),
+        "refb_high_load": high / low - 1,
+    }, low, high
+
+
+# detector, the short version of the phase-detector bench
+
+def measure_detector(corner):
+    offset, _, runs = bbpd.flip_point(corner, 0, 0.0, bbpd.NOMINAL_SPAN, "pd")
+    centre = bbpd.delay_for(runs, offset)
+    delays = [centre + bbpd.FAR, bbpd.delay_for(runs, -bbpd.DECIDE_SKEW), bbpd.delay_for(runs, bbpd.DECIDE_SKEW)]
+    cycles = bbpd.Cycles(corner, 0, delays, "pd_decide", high=bbpd.DECIDE_HIGH)
+    if list(cycles.early_decision) != [False, True, False]:
+        raise spicerun.BenchError(f"pd_decide: decisions {cycles.early_decision.astype(int)}, not 0 1 0")
+    decide = max(cycles.settle(1, corner.vdd), cycles.settle(2, corner.vdd))
+    return {"pd_offset_s": float(offset), "pd_decide_s": float(decide)}
+
+
+def fit(corner):
+    fine_codes, table, figures = measure_tables(corner)
+    figures.update(measure_detector(corner))
+    provisional = dict(mux_ref_rise_s=1e-12, window_open_s=1e-12, window_close_s=1e-12, expire_s=1e-12,
+                       expire_first_s=1e-12, refb_high_load=0.0)
+    tables = Tables(corner=corner.name, fine_codes=fine_codes, delay=table, **provisional, **figures)
+    band, fine = target_code(tables)
+    window, low, high = measure_window(corner, band, fine, tables.period(band, fine))
+    figures.update(window)
+    tables = Tables(corner=corner.name, fine_codes=fine_codes, delay=table, source=f"benches/model.py at {corner.name}",
+                    **figures)
+    tables.save(corner.dir / "tables.json")
+
+    print(f"window_band = {band}")
+    print(f"window_fine = {fine}")
+    print(f"ring_low_ps = {low * 1e12:.3f}")
+    print(f"ring_high_ps = {high * 1e12:.3f}")
+    print(f"table_period_ps = {tables.period(band, fine) * 1e12:.3f}")
+    for name, value in figures.items():
+        if name.endswith("_s"):
+            print(f"{name[:-2]}_ps = {value * 1e12:.3f}")
+    print(f"refb_high_load_pct = {tables.refb_high_load * 100:.4f}")
+    for band in range(BANDS):
+        print(f"band{band}_fast_ghz = {1e-9 / tables.period(band, 0):.4f}")
+        print(f"band{band}_slow_ghz = {1e-9 / tables.period(band, FINE_TOP):.4f}")
+    return tables
+
+
+# the RTL against the fitted model
+
+RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
+RTL_CASES = 4
+FIGURES = ("lock_us", "lock_err_ps", "relock_us", "relock_low_us", "relock_high_us", "relock_codes_held",
+           "lock_400mhz_us", "lock_400mhz_err_ps", "min_half_pct", "refloss_events", "refloss_unlocked",
+           "refloss_relock_max_us", "fail_100mhz", "fail_100mhz_us", "fail_800mhz", "fail_800mhz_us",
+           "bw_mhz", "bw_locked_us", "bw_noise")
+
+
+def run_rtl(corner, tables_path, noise_sources):
+    import shutil
+
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    if not shutil.which("iverilog"):
+        raise spicerun.BenchError("iverilog is not installed")
+    sources = [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
+    missing = [str(path) for path in sources if not path.is_file()]
+    harness = spicerun.ROOT / "tb" / "harness.py"
+    if missing or not harness.is_file():
+        raise spicerun.BenchError(f"missing {' '.join(missing + ([] if harness.is_file() else [str(harness)]))}")
+    sys.path.insert(0, str(spicerun.ROOT / "model"))
+    folder = corner.dir / "rtl"
+    results = folder / "results.json"
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="mdll_ctrl", build_args=["-g2012"], build_dir=folder / "build",
+                 timescale=("1ps", "1ps"))
+    environment = {"MODEL_TABLES": str(tables_path), "MODEL_RESULTS": str(results)}
+    if noise_sources is not None:
+        environment["MODEL_NOISE"] = json.dumps(noise_sources.as_dict())
+    xml = runner.test(test_module="rtl_cases", hdl_toplevel="mdll_ctrl", build_dir=folder / "build",
+                      test_dir=folder, seed=1, extra_env=environment)
+    tests, failures = get_results(pathlib.Path(xml))
+    found = json.loads(results.read_text()) if results.is_file() else {}
+    for name in FIGURES:
+        if found.get(name) is not None:
+            print(f"{name} = {found[name]:.4g}" if isinstance(found[name], float) else f"{name} = {found[name]}")
+    for index, gain in enumerate(found.get("bw_gains", [])):
+        print(f"bw_gain_{index} = {gain:.4f}")
+    if tests != RTL_CASES or failures:
+        raise spicerun.BenchError(f"{failures} of {tests} RTL cases failed ({RTL_CASES} expected), see {folder}")
+    # A figure that the cases could not form is left out, so its row fails as not measured.
+    absent = [name for name in ("lock_us", "relock_us", "min_half_pct", "bw_mhz") if found.get(name) is None]
+    if absent:
+        print(f"no figure for {' '.join(absent)}, see {folder}", file=sys.stderr)
+
+
+# random jitter, from the jitter estimate's noise sources
+
+JITTER_SPAN_S = 22e-6
+JITTER_SETTLE_S = 2e-6
+
+
+def noise_sources(corner):
+    """The jitter estimate's noise sources for the plant, or None where benches/noise.py is absent."""
+    try:
+        import noise
+    except ImportError:
+        noise = None
+    if noise is None or not hasattr(noise, "sources"):
+        print("benches/noise.py gives no noise sources: the RTL cases run without noise and rj_ps is "
+              "not given", file=sys.stderr)
+        return None, {}
+    return noise.sources(corner)
+
+
+def random_jitter(tables, sources):
+    from model import jitter
+    from model.compare import run_schedule
+
+    band, fine = target_code(tables)
+    period = 1 / (TARGET_HZ / 8)
+    rises = 1e-9 + period * numpy.arange(int(JITTER_SPAN_S / period))
+    found = {}
+    for name, noise_on in (("on", sources), ("off", None)):
+        _, _, plant = run_schedule(tables, rises, band, fine, 5e-9, (), 4, noise=noise_on, seed=11)
+        edges = numpy.array([time for time, level in plant.ckout_edges if level == 1 and time > JITTER_SETTLE_S])
+        found[name] = jitter.integrated_jitter_s(edges).rms_s
+    return found["on"], found["off"]
+
+
+def body(corner):
+    tables = fit(corner)
+    sources, noise_figures = noise_sources(corner)
+    for name, value in noise_figures.items():
+        print(f"{name} = {value:.4f}")
+    if sources is not None:
+        on, off = random_jitter(tables, sources)
+        from model import jitter
+        print(f"rj_on_ps = {on * 1e12:.4f}")
+        print(f"rj_dither_ps = {off * 1e12:.4f}")
+        print(f"rj_ps = {jitter.without_dither_s(on, off) * 1e12:.4f}")
+    run_rtl(corner, corner.dir / "tables.json", sources)
+
+
+if __name__ == "__main__":
+    spicerun.main(body)
