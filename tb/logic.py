@@ -54,6 +54,9 @@ def main():
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
     arguments = parser.parse_args()
     try:
+        sys.path[:0] = [str(TB), str(ROOT)]
+        from plants import bench_tables
+        print(f"plant tables: {bench_tables()[1]}")
         tests, failed = run(pathlib.Path(arguments.build) / "sim", arguments.case)
     except Exception as error:  # the bench itself could not run
         print(f"logic bench did not run: {error}", file=sys.stderr)

@@ -6,8 +6,8 @@ import cocotb
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
 from harness import launch, now_ps, read_register, start_inputs, write_register
-from plants import (FINE_TOP, Reference, best_band, lock_code, make_plant, overlap_tables,
-                    ring_period, stand_in_tables)
+from plants import (Reference, bench_tables, best_band, lock_code, make_plant, overlap_tables,
+                    ring_period)
 
 RESET_RELEASE_NS = 5
 LOCK_LIMIT_S = 2e-6
@@ -144,6 +144,7 @@ async def toggle(signal, half_ps, running):
 @cocotb.test()
 async def reset_leaves_no_unknown_output(dut):
     """Reset asserted with REFB and DIV8 running, REFB stopped, DIV8 stopped and both stopped."""
+    dut._log.info("plant tables: %s", bench_tables()[1])
     failures = Failures(dut)
     start_inputs(dut)
     await Timer(1, unit="ps")
@@ -211,7 +212,7 @@ async def reset_leaves_no_unknown_output(dut):
 async def enable_phase_sweep(dut):
     """300 MHz, codes 100 LSB slow, the ring phase at enable stepped over a ring period in 20 ps steps."""
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     period = 1 / 300e6
     band, code = best_band(tables, period)
     ring = period / 8
@@ -256,7 +257,7 @@ def stop_time(period, level, near_s):
 async def reference_stop_clears_within_13_div8(dut):
     """REFB stopped low and stopped high for 1 us; inj_en and locked fall within 13 DIV8 periods."""
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     period = 1 / 350e6
     for level in (0, 1):
         at_s = stop_time(period, level, 1.2e-6)
@@ -290,7 +291,7 @@ async def reference_stop_clears_within_13_div8(dut):
 async def no_reference_after_reset(dut):
     """No reference for 1 us after reset: nothing starts, then band search and lock."""
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     period = 1 / 350e6
     reference = Reference(period)
     reference.absent_until(1e-6, 0)
@@ -318,7 +319,7 @@ async def no_reference_after_reset(dut):
 @cocotb.test()
 async def reference_stop_in_second_trial(dut):
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     period = 1 / 350e6
 
     # A dry run finds when the second trial starts
@@ -358,7 +359,7 @@ async def reference_stop_in_second_trial(dut):
 async def out_of_range_reference(dut):
     """100 and 800 MHz end in band_fail with injection off, also after a stop and restart."""
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     for frequency, stop_at in ((100e6, 4e-6), (800e6, 1e-6)):
         period = 1 / frequency
         at_s = stop_time(period, 0, stop_at)
@@ -387,7 +388,7 @@ async def out_of_range_reference(dut):
 @cocotb.test()
 async def code_held_through_loss(dut):
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     period = 1 / 330e6
     at_s = stop_time(period, 0, 1.5e-6)
     run, _ = await locked_run(dut, tables, period, [(at_s, 1e-6, 0)], until_s=3.5e-6)
@@ -439,7 +440,7 @@ async def band_step_sweep_ten_percent_overlap(dut):
 @cocotb.test()
 async def drift_keeps_lock(dut):
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     band, code = best_band(tables, 1 / 320e6)
     period = 4 * (ring_period(tables, band, code) + ring_period(tables, band, code + 1))
     reference = Reference(period)
@@ -472,7 +473,7 @@ async def drift_keeps_lock(dut):
 async def restart_decision_discarded(dut):
     """Every decision up to and including the restart edge's is forced early; none may count."""
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     period = 1 / 360e6
     band, code = best_band(tables, period)
     for offset in range(0, 420, 60):
@@ -516,7 +517,7 @@ async def restart_decision_discarded(dut):
 @cocotb.test()
 async def override_while_locked_does_not_act(dut):
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     period = 1 / 340e6
     run, code = await locked_run(dut, tables, period, until_s=3e-6)
     band = int(dut.band.value)
@@ -552,7 +553,7 @@ async def override_while_locked_does_not_act(dut):
 async def search_through_top_fine_bits(dut):
     """The search result lies within a quarter of the fine span of the lock code."""
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     for frequency in (305e6, 333e6, 372e6, 398e6):
         period = 1 / frequency
         run = Run(dut, tables, Reference(period))
@@ -575,7 +576,7 @@ async def div8_rollover_as_refb_samples(dut):
     Every REFB sample of the ring position must be 8 or 9 ring cycles after the one before.
     """
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     ring = ring_period(tables, 8, 512)
     period = 8 * ring + 5e-12
     run = Run(dut, tables, Reference(period), lags={"div8": 40e-12})
@@ -609,7 +610,7 @@ async def div8_rollover_as_refb_samples(dut):
 @cocotb.test()
 async def cold_lock_300_to_400_mhz(dut):
     failures = Failures(dut)
-    tables = stand_in_tables()
+    tables, _ = bench_tables()
     times = []
     for frequency in range(300, 401, 10):
         period = 1 / (frequency * 1e6)

@@ -7,9 +7,14 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+import copy  # noqa: E402
+import dataclasses  # noqa: E402
+
 from model.plant import Plant  # noqa: E402
 from model.reference import Reference  # noqa: E402
-from model.tables import FINE_TOP, uniform  # noqa: E402
+from model.tables import FINE_TOP, Tables, uniform  # noqa: E402
+
+MEASURED = ROOT / "model" / "tables_tt.json"
 
 # Stand-in tables until the model bench commits tables measured at tt. Every one of the twelve
 # segments of a ring period takes 18.5 ps at band 0 and fine 0, and the four stages slow by
@@ -28,11 +33,34 @@ def stand_in_tables(band_step=BAND_STEP, fine_span=FINE_SPAN):
                    count_delay_s=25e-12)
 
 
-def overlap_tables(overlap):
-    """Tables whose fine span is (1 + overlap) band steps, with the same total range."""
-    total = 15 * BAND_STEP + FINE_SPAN
-    band_step = total / (15 + 1 + overlap)
-    return stand_in_tables(band_step=band_step, fine_span=band_step * (1 + overlap))
+_chosen = {}
+
+
+def bench_tables():
+    """The model bench's tables at tt once they are in the tree, else the stand-in, with a label."""
+    if "tables" not in _chosen:
+        if MEASURED.exists():
+            tables = Tables.load(MEASURED)
+            _chosen["tables"] = (tables, f"model/tables_tt.json, {tables.source or 'no source given'}")
+        else:
+            _chosen["tables"] = (stand_in_tables(), TABLE_SOURCE)
+    return _chosen["tables"]
+
+
+def overlap_tables(overlap, band=7):
+    """The bench tables with every fine span scaled so that band's span is (1 + overlap) band steps."""
+    tables, _ = bench_tables()
+    span = ring_period(tables, band, FINE_TOP) - ring_period(tables, band, 0)
+    step = ring_period(tables, band + 1, 0) - ring_period(tables, band, 0)
+    factor = (1 + overlap) * step / span
+    delay = copy.deepcopy(tables.delay)
+    for edges in delay.values():
+        for rows in edges.values():
+            for row in rows:
+                row[:] = [row[0] + factor * (value - row[0]) for value in row]
+    fields = {field.name: getattr(tables, field.name) for field in dataclasses.fields(tables)}
+    fields["delay"] = delay
+    return Tables(**fields)
 
 
 def ring_period(tables, band, fine):
@@ -69,5 +97,5 @@ def make_plant(tables, reference, band=8, fine=512, seed=1):
     return Plant(tables, reference, seed=seed, band=band, fine=fine)
 
 
-__all__ = ["Plant", "Reference", "FINE_TOP", "TABLE_SOURCE", "stand_in_tables", "overlap_tables",
+__all__ = ["Plant", "Reference", "FINE_TOP", "TABLE_SOURCE", "bench_tables", "stand_in_tables", "overlap_tables",
            "lock_code", "best_band", "ring_period", "make_plant"]

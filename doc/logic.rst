@@ -1,0 +1,261 @@
+Logic
+=====
+
+mdll_ctrl is the digital half of the MDLL. It picks the delay-line codes before injection, turns
+the detector's decisions into the fine code once injection runs, flags lock, and watches the
+reference. It is synthesisable SystemVerilog under ``rtl/``, one module a file: ``seq`` (the
+start-up sequencer), ``band_search``, ``bb_acc``, ``lock_det``, ``ref_watchdog`` and ``regs``.
+
+Everything runs on REFB except the band-search counts and the watchdog, which run on DIV8. DIV8
+keeps running when the reference stops, because the select window closes by itself, so it is the
+only clock that can notice a lost reference. Reset asserts asynchronously and is released by two
+flip-flops in each clock domain.
+
+Start-up
+--------
+
+After reset the ring runs free at band 8 and fine 512 with inj_en low. The sequencer first waits
+for the reference to qualify (the watchdog sees it and 4 more REFB rises pass), then runs band
+search, then raises inj_en and lets the accumulator count.
+
+Band search is a binary search over the 16 bands with every trial at fine 0, the fastest code. It
+keeps the slowest band whose fastest code still beats the target of 8 ring cycles a reference
+cycle, so the target always lies inside that band's fine span. The search then goes on through
+the top two fine bits, and injection starts from the middle of the chosen quarter (for example
+fine 384 when the quarter is 256 to 511). That is six trials in the normal case. A seventh runs
+only at the ends of the range: band 0 is tried when no other band reached the target, and band 15
+at fine 1023 when even that quarter was fast. If band 0 is too slow or band 15 at fine 1023 is too
+fast, band_fail is set, injection stays off and the search stops.
+
+Each trial sets its codes, waits two REFB cycles for the ring and five for the position pipeline,
+and then counts ring cycles over 32 reference cycles, so one trial takes 37 REFB cycles and one
+count is 0.4%. A trial reaches the target when it counts more than 256 cycles.
+
+Counting ring cycles
+--------------------
+
+The ring position is 8 times a DIV8 count plus the phase inside the DIV8 period, which is decoded
+from div8sel's Johnson state cnt (DIV8 is cnt[3], so it rises entering phase 4 and falls entering
+phase 0). The DIV8 count is kept twice. One counter increments on DIV8's rising edge, and a second
+register copies it on the falling edge. REFB samples both counts and cnt through two flip-flops.
+Phases 2 to 5 take the falling-edge copy, and phases 6, 7, 0 and 1 take the rising-edge count
+(less one in phases 6 and 7). The count that is read has then been stable for at least two ring
+cycles, so a DIV8 edge that races REFB cannot make the position wrong by eight. Because the
+falling-edge register copies the rising-edge count, both give the same position whatever DIV8 phase
+reset was released at.
+
+Injection and the accumulator
+-----------------------------
+
+inj_en goes to div8sel, which synchronises it into the ring domain, re-phases its count from the
+first REFB rise it samples, and returns ``injecting`` once its windows act. We bring injecting
+through two REFB flip-flops, and bb_acc is held until it is high, so decisions made before the
+first window, and the decision of the restart edge itself, never reach the code whatever ring
+phase the enable met.
+
+bb_acc steps the fine code 1 LSB a decision in acquisition and 2^-K LSB in tracking (K of 4 or
+more, a smaller K is taken as 4), with tracking starting at the first change of sign and the
+fraction at one half. ``early`` is captured on REFB's falling edge and the code reaches the line on
+the falling edge one cycle later, two reference cycles after the decision. While ``hold`` is high
+the accumulator, its fraction and its tracking state stay as they are.
+
+Lock
+----
+
+lock_det flags lock after 64 REFB cycles in which the fine code stays inside a 4-LSB window (at
+most 3 LSB between the lowest and highest code). Once locked, slow drift moves the code without
+dropping lock. Lock is lost after more than 2^(K+2) + 4 decisions of one sign (68 at K = 4), which
+tracking never needs for one LSB, and the code reaching a rail at any time is treated the same
+way. Either loss reruns band search. A rail that comes after one rail-caused rerun sets band_fail
+instead. With band search skipped, a loss only clears locked.
+
+Reference loss
+--------------
+
+The watchdog counts REFB rises in a 3-bit Gray code and brings it into DIV8 through two
+flip-flops. When the sampled count has not changed for 9 DIV8 periods it raises its flag, which
+is 12 to 13 DIV8 periods after the last REFB rise. A single toggle is not enough here. In band
+search DIV8 can run at half the reference rate, and a toggle sampled that way never changes.
+
+The flag sets ref_lost at once through two REFB flip-flops with an asynchronous set, and ref_lost
+clears inj_en and locked asynchronously, because a stopped REFB cannot clock them down. It also
+holds the accumulator. ref_lost falls two REFB rises after the watchdog has seen the reference
+again, and the sequencer then waits for 4 more rises. If the loss came while injection was on, it
+raises inj_en again with the codes held, so the first code after the return is the code at the
+loss. If the loss came before or during band search, or after band_fail, band search starts again,
+and injection stays off until a search succeeds. The watchdog flag leaves reset high, so a cold
+start is qualified exactly like a return.
+
+Registers
+---------
+
+The register port is synchronous to REFB. A write takes effect on the REFB rise with ``reg_we``
+high. ``reg_rdata`` is a plain multiplexer of ``reg_addr``, so reading has no side effect.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 64
+
+   * - Address
+     - Name
+     - Access
+     - Contents (reset value)
+   * - 0
+     - control
+     - read, write
+     - bit 0 run (1), bit 1 band search skip (0), bit 2 acquire force (0), bits 5 to 3 K (4)
+   * - 1
+     - band override
+     - read, write
+     - bits 3 to 0 band (8), bit 7 enable (0)
+   * - 2
+     - fine override low
+     - read, write
+     - fine bits 7 to 0 (0)
+   * - 3
+     - fine override high
+     - read, write
+     - bits 1 to 0 fine bits 9 and 8 (2), bit 7 enable (0)
+   * - 4
+     - status
+     - read
+     - bit 0 locked, bit 1 band_fail, bit 2 ref_lost, bit 3 inj_en, bits 7 to 4 band
+   * - 5
+     - count low
+     - read
+     - bits 7 to 0 of the last band-search count, in ring cycles over 32 reference cycles
+   * - 6
+     - count high
+     - read
+     - bits 3 to 0 hold bits 11 to 8 of the last count
+   * - 7
+     - code
+     - read
+     - fine bits 9 to 2
+
+An enabled override sets its code only while inj_en is low and band search is not running, so a
+write while locked waits until injection is off. With band search skipped, run starts injection
+from the override codes (or from the reset codes where no override is enabled). The reset value
+of run is the ``AUTO_START`` parameter, 1 by default, so the loop starts by itself after reset.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 8 68
+
+   * - Port
+     - Dir
+     - Width
+     - Meaning
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - refb
+     - in
+     - 1
+     - buffered reference, the main clock
+   * - div8
+     - in
+     - 1
+     - ring divided by 8, clock of the band-search counts and the watchdog
+   * - cnt
+     - in
+     - 4
+     - div8sel's Johnson state
+   * - early
+     - in
+     - 1
+     - detector decision, FB high at REFB's rising edge
+   * - injecting
+     - in
+     - 1
+     - div8sel's windows act
+   * - reg_addr, reg_wdata, reg_we
+     - in
+     - 3, 8, 1
+     - register write port
+   * - reg_rdata
+     - out
+     - 8
+     - register read data
+   * - band, fine
+     - out
+     - 4, 10
+     - delay-line codes
+   * - inj_en
+     - out
+     - 1
+     - injection enable to div8sel
+   * - locked, band_fail, ref_lost
+     - out
+     - 1 each
+     - status
+
+The parameters ``RESET_BAND`` and ``RESET_FINE`` set the codes in reset. ``benches/loop_top.sv``
+sets them, and ``AUTO_START`` to 0, for the transistor loop, then writes both overrides, band search
+skip and K after reset, and writes control on every REFB rise so that run follows the bench's
+enable and acquire force its acquire input. inj_en then rises about ten REFB cycles after reset at
+the earliest, because the reference is qualified first.
+
+Verification
+------------
+
+``python3 tb/logic.py`` (bench ``logic``) builds mdll_ctrl in Icarus and closes its loops around
+the edge-by-edge plant of ``model/``, one plant event per cocotb step. It prints ``failures`` and
+``tests``. ``tests/test_mdll_ctrl.py`` runs Yosys synth on mdll_ctrl and fails on a latch, a net
+with two drivers or an error, and runs the reset case alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - What must hold
+   * - reset_leaves_no_unknown_output
+     - no X or Z on any output, with reset asserted while REFB and DIV8 run, while either is
+       stopped and while both are, and after each release
+   * - enable_phase_sweep
+     - at 300 MHz with the codes 100 LSB slow and the ring phase at enable stepped over a ring
+       period in 20 ps steps, lock within 2 us of enable every time
+   * - reference_stop_clears_within_13_div8
+     - REFB stopped low and stopped high for 1 us, inj_en and locked fall within 13 DIV8
+       periods, and lock returns within 1 us of the return
+   * - no_reference_after_reset
+     - with no reference for 1 us after reset nothing starts, then band search runs before
+       injection and lock comes within 2 us
+   * - reference_stop_in_second_trial
+     - a stop during the second band trial restarts band search from its first trial before
+       injection
+   * - out_of_range_reference
+     - at 100 and 800 MHz band_fail is set with inj_en never high, also through a 1 us stop
+       and a new search after it
+   * - code_held_through_loss
+     - after a 1 us loss in lock the code at re-enable equals the code at the loss
+   * - band_step_sweep_ten_percent_overlap
+     - tables scaled to a 10% overlap and the reference stepped across a band step in 0.5%
+       steps, lock or band_fail within 2 us
+   * - drift_keeps_lock
+     - the lock point between two codes and then a slow drift of about 10 LSB, with no drop of
+       lock
+   * - restart_decision_discarded
+     - every decision up to and including the restart edge's forced to ``early``, and none of
+       them moves the code
+   * - override_while_locked_does_not_act
+     - overrides written while locked leave band, fine and lock alone, and act once run is
+       cleared
+   * - search_through_top_fine_bits
+     - the start code after band search lies within 128 LSB of the lock code
+   * - div8_rollover_as_refb_samples
+     - with DIV8 40 ps behind cnt and REFB walking 5 ps a cycle across the ring phase, every
+       sampled ring position is 8 or 9 cycles after the one before
+   * - cold_lock_300_to_400_mhz
+     - cold lock within 2 us from 300 to 400 MHz in 10 MHz steps
+
+The plant runs with uniform delay tables (``model.tables.uniform``) while the model bench's tables
+at tt are not in the tree. Their figures are in ``tb/plants.py``, which switches to
+``model/tables_tt.json`` once it exists, and the bench prints which tables it used. The 40 ps lag
+of DIV8 behind cnt stands for the count flip-flops' clock-to-output time. Without it the RTL
+counts update in zero time and a wrong choice of count would not show.
