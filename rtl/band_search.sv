@@ -1,9 +1,8 @@
 // band_search picks the delay-line codes before injection. It runs a binary search over the 16
-// bands at fine code 0, then over the top two fine bits, and each trial counts ring cycles over
-// 32 reference cycles against the target of 8 a cycle. The ring position is kept in the DIV8
-// domain as two counts, one on each DIV8 edge, and the cnt state sampled with them picks the
-// count that is not near its update. Outside a search the codes follow the enabled overrides
-// while inj_en is low.
+// bands at fine code 0 and then over the top two fine bits, each trial counting ring cycles over
+// 32 reference cycles against 8 a cycle. The ring position is kept in the DIV8 domain as two
+// counts, one on each DIV8 edge, and the sampled cnt picks the count away from its update.
+// Outside a search the codes follow the enabled overrides while inj_en is low.
 
 module band_search #(
     parameter int F = 10,

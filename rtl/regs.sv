@@ -1,5 +1,4 @@
-// regs holds the eight 8-bit registers of mdll_ctrl, written and read on REFB. Reading has no
-// side effect. Addresses 4 to 7 are read-only.
+// Registers of mdll_ctrl, written and read on REFB
 
 module regs #(
     parameter int F = 10,
