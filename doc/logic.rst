@@ -253,6 +253,12 @@ with two drivers or an error, and runs the reset case alone.
        sampled ring position is 8 or 9 cycles after the one before
    * - cold_lock_300_to_400_mhz
      - cold lock within 2 us from 300 to 400 MHz in 10 MHz steps
+   * - second_rail_sets_band_fail
+     - with the fine spans cut to 0.7 band steps and the reference in a gap between bands, the
+       first rail reruns band search and the second sets band_fail with injection off
+   * - frequency_step_drops_lock_and_searches_again
+     - a 3% reference step in lock drops lock through the run-length rule, band search runs
+       again and lock returns within 2 us of the step
 
 The plant runs with uniform delay tables (``model.tables.uniform``) while the model bench's tables
 at tt are not in the tree. Their figures are in ``tb/plants.py``, which switches to

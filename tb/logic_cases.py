@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
 from harness import launch, now_ps, read_register, start_inputs, write_register
-from plants import (Reference, bench_tables, best_band, lock_code, make_plant, overlap_tables,
+from plants import (FINE_TOP, Reference, bench_tables, best_band, lock_code, make_plant, overlap_tables,
                     ring_period)
 
 RESET_RELEASE_NS = 5
@@ -621,4 +621,59 @@ async def cold_lock_300_to_400_mhz(dut):
         times.append(f"{frequency} MHz {locked * 1e6:.2f} us" if locked is not None else f"{frequency} MHz none")
         run.stop()
     dut._log.info("cold lock: %s", ", ".join(times))
+    failures.finish()
+
+
+# Rails and long runs
+
+@cocotb.test()
+async def second_rail_sets_band_fail(dut):
+    """Bands with gaps between them: the first rail reruns band search, the second sets band_fail."""
+    failures = Failures(dut)
+    tables = overlap_tables(-0.3)
+    slow_end = period_for(tables, 7, FINE_TOP)
+    fast_end = period_for(tables, 8, 0)
+    period = (slow_end + fast_end) / 2
+    run = Run(dut, tables, Reference(period))
+    await run.start(4e-6)
+    monitor = Monitor(run, ["inj_en", "band_fail", "locked"])
+    failed = await run.wait_value(dut.band_fail, 1, 3.9e-6)
+    failures.check(failed is not None, "no band_fail after two rails")
+    if failed is not None:
+        enables = [time for time, value in monitor.changes["inj_en"] if value == 1]
+        failures.check(len(enables) == 2, f"inj_en rose {len(enables)} times, expected once a search")
+        await run.wait_until(failed + 100e-9)
+        failures.check(int(dut.inj_en.value) == 0, "inj_en high after band_fail")
+        dut._log.info("band_fail at %.2f us after %d enables", failed * 1e6, len(enables))
+    monitor.stop()
+    run.stop()
+    failures.finish()
+
+
+@cocotb.test()
+async def frequency_step_drops_lock_and_searches_again(dut):
+    """A 3% reference step in lock: more than 2^(K+2) + 4 decisions of one sign, then a new search and lock."""
+    failures = Failures(dut)
+    tables, _ = bench_tables()
+    period = 1 / 350e6
+    reference = Reference(period)
+    reference.period_change(1.6e-6, period * 1.03)
+    run = Run(dut, tables, reference)
+    await run.start(4.5e-6)
+    monitor = Monitor(run, ["locked", "band", "band_fail"])
+    locked = await run.wait_value(dut.locked, 1, 1.6e-6)
+    failures.check(locked is not None, "no lock before the step")
+    await run.wait_until(1.6e-6)
+    dropped = await run.wait_value(dut.locked, 0, 2.2e-6)
+    failures.check(dropped is not None, "lock held through a 3% step")
+    relocked = await run.wait_value(dut.locked, 1, 1.6e-6 + LOCK_LIMIT_S)
+    failures.check(relocked is not None, "no lock within 2 us of the step")
+    searched = [time for time, _ in monitor.changes["band"] if time > 1.6e-6]
+    failures.check(len(searched) >= 3, "band search did not run again")
+    failures.check(not monitor.changes["band_fail"], "band_fail moved")
+    if dropped is not None and relocked is not None:
+        dut._log.info("lock dropped %.0f ns after the step, back %.2f us after it",
+                      (dropped - 1.6e-6) * 1e9, (relocked - 1.6e-6) * 1e6)
+    monitor.stop()
+    run.stop()
     failures.finish()
