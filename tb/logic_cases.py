@@ -83,6 +83,7 @@ class Monitor:
     def __init__(self, run, names):
         self.run = run
         self.changes = {name: [] for name in names}
+        self.initial = {name: getattr(run.dut, name).value for name in names}
         self.tasks = [cocotb.start_soon(self._watch(name)) for name in names]
 
     async def _watch(self, name):
@@ -103,8 +104,9 @@ class Monitor:
                 return time
         return None
 
-    def value_at(self, name, time_s, initial):
-        value = initial
+    def value_at(self, name, time_s):
+        value = self.initial[name]
+        value = int(value) if value.is_resolvable else None
         for time, seen in self.changes[name]:
             if time > time_s:
                 break
@@ -308,6 +310,8 @@ async def no_reference_after_reset(dut):
     trials = [time for time, _ in monitor.changes["band"] if time > 1e-6]
     failures.check(enabled is not None and len(trials) >= 3 and trials[-1] < enabled,
                    "injection was not preceded by a band search after the reference came")
+    failures.check(monitor.value_at("ref_lost", 0.9e-6) == 1,
+                   "ref_lost low while the reference was absent")
     failures.check(int(dut.ref_lost.value) == 0, "ref_lost still high")
     monitor.stop()
     run.stop()
