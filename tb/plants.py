@@ -64,7 +64,8 @@ def overlap_tables(overlap, band=7):
 
 
 def ring_period(tables, band, fine):
-    return tables.period(band, fine)
+    """Free-running period averaged over REFB's two levels, which load the ring differently."""
+    return 0.5 * (tables.period(band, fine) + tables.period(band, fine, refb_high=True))
 
 
 def lock_code(tables, band, reference_period_s):
