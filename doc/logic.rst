@@ -29,7 +29,10 @@ fast, band_fail is set, injection stays off and the search stops.
 
 Each trial sets its codes, waits two REFB cycles for the ring and five for the position pipeline,
 and then counts ring cycles over 32 reference cycles, so one trial takes 37 REFB cycles and one
-count is 0.4%. A trial reaches the target when it counts more than 256 cycles.
+count is 0.4%. A trial reaches the target when it counts more than 257 cycles. The spare count
+keeps a band whose fastest code only just reaches the target from being chosen, because the
+one-count error of a trial could then start injection beyond the fast rail, and the rerun after
+that rail does not fit in the 2 us cold-lock budget.
 
 Counting ring cycles
 --------------------
@@ -252,7 +255,7 @@ with two drivers or an error, and runs the reset case alone.
      - with DIV8 40 ps behind cnt and REFB walking 5 ps a cycle across the ring phase, every
        sampled ring position is 8 or 9 cycles after the one before
    * - cold_lock_300_to_400_mhz
-     - cold lock within 2 us from 300 to 400 MHz in 10 MHz steps
+     - cold lock within 2 us from 300 to 400 MHz in 2.5 MHz steps
    * - second_rail_sets_band_fail
      - with the fine spans cut to 0.7 band steps and the reference in a gap between bands, the
        first rail reruns band search and the second sets band_fail with injection off
@@ -262,6 +265,7 @@ with two drivers or an error, and runs the reset case alone.
 
 The plant runs with uniform delay tables (``model.tables.uniform``) while the model bench's tables
 at tt are not in the tree. Their figures are in ``tb/plants.py``, which switches to
-``model/tables_tt.json`` once it exists, and the bench prints which tables it used. The 40 ps lag
+``model/tables_tt.json`` once it exists, or to the file that ``LOGIC_TABLES`` names, and the bench
+prints which tables it used. The 40 ps lag
 of DIV8 behind cnt stands for the count flip-flops' clock-to-output time. Without it the RTL
 counts update in zero time and a wrong choice of count would not show.

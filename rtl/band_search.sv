@@ -129,8 +129,10 @@ module band_search #(
     logic [1:0] next_top;
     logic [2:0] following;
 
+    // A trial reaches the target only with one count to spare. A band whose fastest code counts
+    // the target within the one-count error of a trial would start injection at its fast rail.
     assign count = position - start_position;
-    assign fast = count > TARGET;
+    assign fast = count > TARGET + 1'b1;
     assign busy = searching;
 
     always_comb begin

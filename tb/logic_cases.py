@@ -528,6 +528,7 @@ async def override_while_locked_does_not_act(dut):
     locked = await run.wait_value(dut.locked, 1, 1.5e-6)
     failures.check(locked is not None, "not locked before the override")
     monitor = Monitor(run, ["band", "fine", "locked"])
+    code = int(dut.fine.value)
     other = (band + 5) % 16
     await write_register(dut, BAND_OVERRIDE, 0x80 | other)
     await write_register(dut, FINE_LOW, 0x00)
@@ -616,15 +617,19 @@ async def cold_lock_300_to_400_mhz(dut):
     failures = Failures(dut)
     tables, _ = bench_tables()
     times = []
-    for frequency in range(300, 401, 10):
+    slowest = 0.0
+    for step in range(41):
+        frequency = 300 + 2.5 * step
         period = 1 / (frequency * 1e6)
         run = Run(dut, tables, Reference(period))
         await run.start(LOCK_LIMIT_S + 0.1e-6)
         locked = await run.wait_value(dut.locked, 1, LOCK_LIMIT_S)
         failures.check(locked is not None, f"{frequency} MHz: no lock within 2 us")
         times.append(f"{frequency} MHz {locked * 1e6:.2f} us" if locked is not None else f"{frequency} MHz none")
+        slowest = max(slowest, locked if locked is not None else math.inf)
         run.stop()
     dut._log.info("cold lock: %s", ", ".join(times))
+    dut._log.info("slowest cold lock %.2f us", slowest * 1e6)
     failures.finish()
 
 

@@ -1,5 +1,6 @@
 """Plants for the logic bench: delay tables, references and the codes that lock them."""
 
+import os
 import pathlib
 import sys
 
@@ -37,9 +38,14 @@ _chosen = {}
 
 
 def bench_tables():
-    """The model bench's tables at tt once they are in the tree, else the stand-in, with a label."""
+    """Tables named by LOGIC_TABLES, else the model bench's tables at tt once they are in the tree,
+    else the stand-in, with a label."""
     if "tables" not in _chosen:
-        if MEASURED.exists():
+        chosen = os.environ.get("LOGIC_TABLES")
+        if chosen:
+            tables = Tables.load(chosen)
+            _chosen["tables"] = (tables, f"{chosen}, {tables.source or 'no source given'}")
+        elif MEASURED.exists():
             tables = Tables.load(MEASURED)
             _chosen["tables"] = (tables, f"model/tables_tt.json, {tables.source or 'no source given'}")
         else:
