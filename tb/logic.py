@@ -43,7 +43,7 @@ def run(build_dir, cases=None, rtl=None):
     runner = get_runner("icarus")
     runner.build(sources=[rtl / name for name in SOURCES], hdl_toplevel="mdll_ctrl",
                  build_args=["-g2012"], build_dir=build_dir, timescale=("1ps", "1ps"), always=True)
-    runner.test(test_module=os.environ.get("LOGIC_MODULE", "logic_cases"), hdl_toplevel="mdll_ctrl", build_dir=build_dir,
+    runner.test(test_module="logic_cases", hdl_toplevel="mdll_ctrl", build_dir=build_dir,
                 test_dir=build_dir, results_xml=str(results), seed=1, testcase=cases)
     return count_results(results)
 
