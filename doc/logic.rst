@@ -263,9 +263,35 @@ with two drivers or an error, and runs the reset case alone.
      - a 3% reference step in lock drops lock through the run-length rule, band search runs
        again and lock returns within 2 us of the step
 
-The plant runs with uniform delay tables (``model.tables.uniform``) while the model bench's tables
-at tt are not in the tree. Their figures are in ``tb/plants.py``, which switches to
-``model/tables_tt.json`` once it exists, or to the file that ``LOGIC_TABLES`` names, and the bench
-prints which tables it used. The 40 ps lag
-of DIV8 behind cnt stands for the count flip-flops' clock-to-output time. Without it the RTL
-counts update in zero time and a wrong choice of count would not show.
+The plant reads the model bench's delay tables at tt (``model/tables_tt.json``). ``tb/plants.py``
+falls back on uniform stand-in tables when that file is absent, or takes the file that
+``LOGIC_TABLES`` names, and the bench prints which tables it used. The 40 ps lag of DIV8 behind cnt
+stands for the count flip-flops' clock-to-output time. Without it the RTL counts update in zero
+time and a wrong choice of count would not show.
+
+Results
+-------
+
+``signoff sim signoff/mdll.toml logic --corner tt`` on commit bd87b60, with the tt tables, passed
+all 16 cases in about 65 CPU seconds. These are model figures, from the RTL against the
+edge-by-edge plant.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - slowest cold lock, 300 to 400 MHz in 2.5 MHz steps
+     - 1.45 us
+   * - lock after enable, 300 MHz, codes 100 LSB slow, every enable phase
+     - 0.58 us
+   * - inj_en and locked falling after REFB stops low and high
+     - 34 to 35 ns, 12 DIV8 rises
+   * - code after a 1 us loss against the code at the loss
+     - 379 against 380 (first tracking step after the return)
+
+The stand-in tables gave the same 16 passes with a slowest cold lock of 1.57 us (same command on
+commit 4292ca3 before the tt tables were in the tree). The planted fault
+``tests/faults/watchdog_async_clear.patch``, applied to a copy of commit 4327b8b, failed
+reference_stop_clears_within_13_div8 and no other case.
