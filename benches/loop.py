@@ -1,8 +1,10 @@
 """Transistor loop bench: the whole core with the accumulator RTL through d_cosim."""
 
+import importlib.util
 import os
 import pathlib
 import subprocess
+import sys
 
 import numpy
 
@@ -26,7 +28,7 @@ PRE_MEASURE = 8
 
 # schedule in reference cycles
 ENABLE_AT = 3
-LOCK_CYCLES = 48
+LOCK_CYCLES = 56
 LOCKED_WINDOW = 32
 PHASE_STEP_PS = 25
 AFTER_PHASE_STEP = 8
@@ -134,27 +136,31 @@ def step_source(name, times_levels, vdd):
     return f"V{name} {name} 0 PWL({' '.join(points)})\n"
 
 
+RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
+
+
 def compile_control(folder, band, preset):
-    vvp = folder / "loop_ctrl.vvp"
+    vvp = folder / "loop_top.vvp"
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [spicerun.ROOT / "benches" / "loop_ctrl.sv", spicerun.ROOT / "rtl" / "bb_acc.sv"]
-    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(vvp),
-               f"-Ploop_ctrl.BAND={band}", f"-Ploop_ctrl.PRESET={preset}", f"-Ploop_ctrl.K={K}"]
+    sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
+    command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp),
+               f"-Ploop_top.BAND={band}", f"-Ploop_top.PRESET={preset}", f"-Ploop_top.K={K}"]
     result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
     if result.returncode != 0 or not vvp.is_file():
         raise spicerun.BenchError(f"iverilog failed: {result.stderr.strip()}")
     return vvp
 
 
-COSIM = """* the accumulator RTL through d_cosim
+COSIM = """* mdll_ctrl through d_cosim, with its registers written by loop_top
 * in_low equals in_high, because an undefined band between them makes REFB count two rising edges
-aadc [refb early rst_n enable acquire] [refb_d early_d rst_n_d enable_d acquire_d] to_logic
+aadc [{ins}] [{ins_d}] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-actrl [refb_d early_d rst_n_d enable_d acquire_d] [{outs_d}] loop_ctrl
-.model loop_ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
+actrl [{ins_d}] [{outs_d}] loop_top
+.model loop_top d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 adac [{outs_d}] [{outs}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=15p t_fall=15p
 """
+COSIM_INS = ["refb", "early", "rst_n", "div8", "injecting", "cnt3", "cnt2", "cnt1", "cnt0", "enable", "acquire"]
 
 
 def main_run(corner, band, preset):
@@ -162,7 +168,8 @@ def main_run(corner, band, preset):
     stop = round((edges[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
     folder = corner.dir / "loop"
     vvp = compile_control(folder, band, preset)
-    outs = [f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
+    outs = ([f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
+            + ["locked", "band_fail", "ref_lost"])
     enable_time = edges[ENABLE_AT] + 200e-12
     acquire_on = edges[frequency_step_at] - REF_PERIOD / 2
     acquire_off = edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2
@@ -174,9 +181,10 @@ def main_run(corner, band, preset):
     lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
     # ngspice lower-cases the model line, so an absolute path with capitals is not found; the run
     # folder is ngspice's working directory, and the file name is lower case
-    lines.append(COSIM.format(outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))
+    lines.append(COSIM.format(ins=" ".join(COSIM_INS), ins_d=" ".join(name + "_d" for name in COSIM_INS),
+                              outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
-    vectors = ["v(refb)", "v(xdut.fb)", "v(ckout)", "v(xdut.sel)", "v(early)", "i(vdd)"]
+    vectors = ["v(refb)", "v(xdut.fb)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)", "i(vdd)"]
     circuit = "\n".join(lines) + "\n"
 
     def text(step):
@@ -204,7 +212,19 @@ def phase_errors(time, refb, fb, half):
     return ref_rises, numpy.array(errors)
 
 
+def model_bench():
+    """The model bench's block measurements and fit, loaded under its own name."""
+    path = spicerun.ROOT / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def body(corner):
+    # The model is fitted on the block measurements alone, before the loop runs.
+    tables = model_bench().fit(corner)
+
     band = PRESET_BAND.get(corner.name)
     if band is None:
         raise spicerun.BenchError(f"no preset band for corner {corner.name}")
@@ -225,7 +245,10 @@ def body(corner):
     print(f"lock_code_estimate = {lock:.1f}")
     print(f"lsb_period_fs = {slope * 1e15:.2f}")
 
-    analyse(corner, *main_run(corner, band, preset))
+    wave, edges, phase_step_at, frequency_step_at, enable_time = main_run(corner, band, preset)
+    ref_rises, errors = analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time)
+    compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
+            enable_time)
 
 
 def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
@@ -280,6 +303,47 @@ def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"step_ps = {abs(step) * 1e12:.3f}")
     print(f"fstep_err_ps = {abs(frequency_error) * 1e12:.3f}")
+
+    # mdll_ctrl's lock flag needs 64 cycles in a 4-LSB window, so it may rise after the locked window
+    flag = numpy.interp(ref_rises, time, wave["v(locked)"]) > half
+    print(f"lock_flag_cycle = {int(numpy.argmax(flag)) if flag.any() else -1}")
+    return ref_rises, errors
+
+
+# the model against the transistors
+
+def step_error(transistor, model, start, stop):
+    """Largest gap between the two phase-error records over cycles start to stop, as a share of the
+    transistors' first error after the step."""
+    if stop - start < 8:
+        raise spicerun.BenchError(f"only {stop - start} cycles after a step")
+    first = transistor[start]
+    if abs(first) < 1e-12:
+        raise spicerun.BenchError("a step that put no phase error at the detector")
+    gap = numpy.abs(transistor[start:stop] - model[start:stop])
+    if not numpy.all(numpy.isfinite(gap)):
+        raise spicerun.BenchError("the model gave no phase error at some reference rise")
+    return float(numpy.max(gap) / abs(first) * 100)
+
+
+def compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
+            enable_time):
+    sys.path.insert(0, str(spicerun.ROOT))
+    from model.compare import run_schedule
+
+    acquire = [(edges[frequency_step_at] - REF_PERIOD / 2, edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2)]
+    # The plant stops before the last edge it is given, so it gets every edge of the schedule.
+    model_rises, model_errors, _ = run_schedule(tables, edges, band, preset, enable_time, acquire, K)
+    if len(model_rises) != len(ref_rises):
+        raise spicerun.BenchError(f"the model gave {len(model_rises)} reference rises for {len(ref_rises)}")
+    numpy.savetxt(corner.dir / "phase_error_model.txt", numpy.column_stack([model_rises, model_errors]),
+                  header="refb_rise_s phase_error_s")
+    phase = step_error(errors, model_errors, phase_step_at, frequency_step_at)
+    frequency = step_error(errors, model_errors, frequency_step_at + 1, len(errors))
+    print(f"model_final_err_ps = {numpy.sqrt(numpy.mean(model_errors[phase_step_at - 16:phase_step_at] ** 2)) * 1e12:.3f}")
+    print(f"step_err_phase_pct = {phase:.2f}")
+    print(f"step_err_frequency_pct = {frequency:.2f}")
+    print(f"step_err_pct = {max(phase, frequency):.2f}")
 
 
 if __name__ == "__main__":

@@ -38,7 +38,7 @@ DRIVERS = ("stage1", "stage2", "stage3", "stage4", "tap", "mux")
 
 def div8sel(ck, ref, en, sel, selb, div8, cnt):
     """The one instance line of div8sel, so a change of its ports touches only this line."""
-    return f"Xdiv {ck} {ref} {en} {sel} {selb} {div8} {' '.join(cnt)} vdd 0 div8sel"
+    return f"Xdiv {ck} {ref} {en} {sel} {selb} {div8} injecting {' '.join(cnt)} vdd 0 div8sel"
 
 
 def pwl(points):
