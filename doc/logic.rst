@@ -291,7 +291,7 @@ edge-by-edge plant.
    * - code after a 1 us loss against the code at the loss
      - 379 against 380 (first tracking step after the return)
 
-The stand-in tables gave the same 16 passes with a slowest cold lock of 1.57 us (same command on
-commit 4292ca3 before the tt tables were in the tree). The planted fault
+The stand-in tables gave the same 16 passes with a slowest cold lock of 1.57 us
+(``python3 tb/logic.py`` on a copy of commit 7445492 without ``model/tables_tt.json``). The planted fault
 ``tests/faults/watchdog_async_clear.patch``, applied to a copy of commit 4327b8b, failed
 reference_stop_clears_within_13_div8 and no other case.
