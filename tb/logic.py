@@ -16,7 +16,7 @@ SOURCES = ["mdll_ctrl.sv", "seq.sv", "band_search.sv", "bb_acc.sv", "lock_det.sv
 
 
 def count_results(path):
-    """Tests and failures in cocotb's results file; a missing or empty file is an error."""
+    """Tests and failures in cocotb's results file. A missing or empty file is an error."""
     root = ElementTree.parse(path).getroot()
     cases = list(root.iter("testcase"))
     if not cases:

@@ -257,7 +257,7 @@ def stop_time(period, level, near_s):
 
 @cocotb.test()
 async def reference_stop_clears_within_13_div8(dut):
-    """REFB stopped low and stopped high for 1 us; inj_en and locked fall within 13 DIV8 periods."""
+    """REFB stopped low and stopped high for 1 us. inj_en and locked fall within 13 DIV8 periods."""
     failures = Failures(dut)
     tables, _ = bench_tables()
     period = 1 / 350e6
@@ -475,7 +475,7 @@ async def drift_keeps_lock(dut):
 
 @cocotb.test()
 async def restart_decision_discarded(dut):
-    """Every decision up to and including the restart edge's is forced early; none may count."""
+    """Every decision up to and including the restart edge's is forced early, and none may count."""
     failures = Failures(dut)
     tables, _ = bench_tables()
     period = 1 / 360e6
