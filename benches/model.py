@@ -357,7 +357,7 @@ RTL_CASES = 4
 FIGURES = ("lock_us", "lock_err_ps", "relock_us", "relock_low_us", "relock_high_us", "relock_codes_held",
            "lock_400mhz_us", "lock_400mhz_err_ps", "min_half_pct", "refloss_events", "refloss_unlocked",
            "refloss_relock_max_us", "fail_100mhz", "fail_100mhz_us", "fail_800mhz", "fail_800mhz_us",
-           "bw_mhz", "bw_locked_us", "bw_noise")
+           "bw_mhz", "bw_locked_us", "bw_noise", "bw_period_amplitude_ps")
 
 
 def run_rtl(corner, tables_path, noise_sources):

@@ -31,7 +31,9 @@ LOSS_STOP_S = 100e-9
 LOSS_SLOT_S = 0.6e-6
 RETURN_STEP_S = 10e-12
 
-# bandwidth sweep, the reference period moved by PERIOD_AMPLITUDE_S at every frequency
+# Bandwidth sweep, the reference period moved by PERIOD_AMPLITUDE_S at every frequency. A bang-bang
+# loop slews at 2^-K LSB a decision, so a larger modulation reads a lower bandwidth. We keep it
+# below the ring's noise at the detector, where the noise linearises the loop.
 SWEEP_HZ = (0.25e6, 0.5e6, 1e6, 2e6, 4e6, 8e6, 16e6)
 SWEEP_SETTLE_S = 0.5e-6
 SWEEP_LEAST_S = 1e-6
@@ -291,4 +293,4 @@ async def loop_bandwidth(dut):
     record(bw_mhz=None if bandwidth is None else bandwidth * 1e-6,
            bw_gains=[float(gain) for gain in gains],
            bw_locked_us=None if locked is None else locked * 1e6,
-           bw_noise=int(plant.noise is not None))
+           bw_noise=int(plant.noise is not None), bw_period_amplitude_ps=PERIOD_AMPLITUDE_S * 1e12)
