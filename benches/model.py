@@ -293,14 +293,13 @@ def measure_window(corner, band, fine, period):
             reference_paths.append(edges.after("lin", "rise", inside[0], period) - inside[0])
         else:
             expiries.append((sel_rise, edges.after("lin", "rise", lout_fall, 4 * period) - lout_fall))
-    injected = [path for path in reference_paths]
-    if len(injected) != 3 or len(expiries) != 2:
-        raise spicerun.BenchError(f"window deck: {len(injected)} injected and {len(expiries)} expired windows, "
+    if len(reference_paths) != 3 or len(expiries) != 2:
+        raise spicerun.BenchError(f"window deck: {len(reference_paths)} injected and {len(expiries)} expired windows, "
                                   f"3 and 2 expected")
     if not marks["reload"][0] < expiries[0][0] < expiries[1][0]:
         raise spicerun.BenchError("window deck: the expired windows came before the reload")
     return {
-        "mux_ref_rise_s": float(numpy.mean(injected)),
+        "mux_ref_rise_s": float(numpy.mean(reference_paths)),
         "window_open_s": float(numpy.mean(opens)),
         "window_close_s": float(numpy.mean(closes)),
         "expire_first_s": float(expiries[0][1]),

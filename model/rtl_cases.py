@@ -109,12 +109,12 @@ def errors_between(plant, start_s, end_s):
     return [error for time, error in plant.compares if start_s <= time < end_s]
 
 
-def lock_time(watch, plant, after_s):
-    """Lock flag time, moved later if the phase error was outside the dither then."""
+def lock_time(watch, plant, period, after_s=0.0):
+    """Lock flag time, moved later if the phase error of the last eight compares was outside the dither."""
     flag = watch.first(0, 1, after_s)
     if flag is None:
         return None, None
-    before = errors_between(plant, flag - 8 * 3.4e-9, flag)
+    before = errors_between(plant, flag - 8 * period, flag)
     worst = max((abs(error) for error in before), default=math.inf)
     if worst <= DITHER_S:
         return flag, worst
@@ -122,10 +122,9 @@ def lock_time(watch, plant, after_s):
     return (late[0] if late else None), worst
 
 
-async def start(dut, reference, seed=1, with_noise=False):
+def start(dut, reference, seed=1, with_noise=False):
     start_inputs(dut)
-    plant = Plant(tables(), reference, noise=noise() if with_noise else None, seed=seed)
-    return plant
+    return Plant(tables(), reference, noise=noise() if with_noise else None, seed=seed)
 
 
 async def release(dut):
@@ -140,14 +139,14 @@ async def cold_lock_and_relock_300mhz(dut):
     stops = [(4.0e-6, 1.2e-6, 0), (8.0e-6, 1.2e-6, 1)]
     for at, duration, level in stops:
         reference.stop(at, duration, level)
-    plant = await start(dut, reference)
+    plant = start(dut, reference)
     task = launch(dut, plant, 12e-6)
     watch = Watch(dut, plant)
     await release(dut)
     await watch.until(12e-6)
     task.cancel()
 
-    locked, error = lock_time(watch, plant, 0.0)
+    locked, error = lock_time(watch, plant, period)
     relocks, held = [], []
     for at, duration, _ in stops:
         back = min(rise for rise in plant.refb_rises if rise >= at + duration)
@@ -182,14 +181,14 @@ async def cold_lock_400mhz_and_reference_loss(dut):
         reference.stop(at, duration, level)
         events.append((at, duration))
     end = first + count * LOSS_SLOT_S
-    plant = await start(dut, reference)
+    plant = start(dut, reference)
     task = launch(dut, plant, end)
     watch = Watch(dut, plant)
     await release(dut)
     await watch.until(end)
     task.cancel()
 
-    locked, error = lock_time(watch, plant, 0.0)
+    locked, error = lock_time(watch, plant, period)
     halves = np.array(plant.half_periods)
     shortest, slowest, missed = math.inf, 0.0, 0
     for at, duration in events:
@@ -211,7 +210,7 @@ async def cold_lock_400mhz_and_reference_loss(dut):
 
 async def out_of_range(dut, frequency):
     reference = Reference(1 / frequency, start_s=1e-9)
-    plant = await start(dut, reference)
+    plant = start(dut, reference)
     task = launch(dut, plant, 12e-6)
     watch = Watch(dut, plant)
     await release(dut)
@@ -253,7 +252,7 @@ async def loop_bandwidth(dut):
         reference.modulate(amplitude, frequency, at)
         segments.append((frequency, at + SWEEP_SETTLE_S, at + SWEEP_SETTLE_S + length))
         at += SWEEP_SETTLE_S + length
-    plant = await start(dut, reference, seed=7, with_noise=True)
+    plant = start(dut, reference, seed=7, with_noise=True)
     codes = []
 
     # the ring period that the code sets, sampled at every REFB rise

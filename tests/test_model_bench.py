@@ -1,0 +1,86 @@
+"""Known answers of the model bench's edge bookkeeping and of the bandwidth transfer."""
+
+import importlib.util
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+import spicerun  # noqa: E402
+
+VDD = 0.7
+STEP = 0.1e-12
+RAMP = 2e-12
+
+# output rise and fall delay of each segment round the ring, in ring order after LIN
+RISE = {"stage1": 30e-12, "stage2": 31e-12, "stage3": 32e-12, "stage4": 33e-12, "tap": 12e-12, "mux": 18e-12}
+FALL = {"stage1": 27e-12, "stage2": 28e-12, "stage3": 29e-12, "stage4": 26e-12, "tap": 10e-12, "mux": 16e-12}
+
+
+def square(time, rises, falls):
+    """A trapezoid wave with mid-rail crossings at the given times."""
+    level = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        level += np.clip((time - rise) / RAMP + 0.5, 0, 1) - np.clip((time - fall) / RAMP + 0.5, 0, 1)
+    return VDD * level
+
+
+def ring_wave(cycles=6, start=100e-12):
+    """Node waves of a ring whose segments take the delays above."""
+    drivers = bench.DRIVERS
+    edges = {node: {"rise": [], "fall": []} for node in bench.NODES}
+    time, edge = start, "rise"
+    edges["lin"]["rise"].append(time)
+    for _ in range(cycles):
+        for half in range(2):
+            for node, driver in zip(bench.NODES[1:] + bench.NODES[:1], drivers):
+                if driver != "mux":
+                    edge = "fall" if edge == "rise" else "rise"
+                time += (RISE if edge == "rise" else FALL)[driver]
+                edges[node][edge].append(time)
+    stop = time + 50e-12
+    grid = np.arange(0, stop, STEP)
+    wave = {"time": grid}
+    for node in bench.NODES:
+        rises, falls = edges[node]["rise"], edges[node]["fall"]
+        if falls and (not rises or falls[0] < rises[0]):
+            wave[f"v({node})"] = VDD - square(grid, falls, rises + [stop * 2])
+        else:
+            wave[f"v({node})"] = square(grid, rises, falls + [stop * 2])
+    return wave, edges
+
+
+def test_cycle_delays_give_each_segment_its_own_edge():
+    wave, edges = ring_wave()
+    found = bench.cycle_delays(bench.Edges(wave, VDD / 2), edges["lin"]["rise"][1])
+    for (driver, edge), value in found.items():
+        expected = (RISE if edge == "rise" else FALL)[driver]
+        assert value == pytest.approx(expected, abs=0.02e-12), (driver, edge)
+    assert len(found) == 12
+
+
+def test_missing_edge_fails():
+    wave, edges = ring_wave(cycles=2)
+    with pytest.raises(spicerun.BenchError):
+        bench.cycle_delays(bench.Edges(wave, VDD / 2), edges["lin"]["rise"][-1])
+
+
+def test_transfer_reads_a_known_gain():
+    sys.path.insert(0, str(ROOT / "model"))
+    import rtl_cases
+
+    times = np.arange(4000) * 2.5e-9
+    frequency = 1e6
+    reference = 2.5e-9 / 8 + 1e-15 * np.sin(2 * np.pi * frequency * times)
+    for gain in (0.5, 2.0):
+        ring = 2.5e-9 / 8 + gain * 1e-15 * np.sin(2 * np.pi * frequency * times - 0.3)
+        assert rtl_cases.transfer(times, reference, ring, frequency) == pytest.approx(gain, rel=1e-3)
