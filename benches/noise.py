@@ -1,9 +1,4 @@
-"""Random-jitter sources of the ring, the reference buffer and the spine, from ngspice runs at one corner.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so the sources are an
-estimate: device noise from .noise at bias points along the cycle, the ring's impulse sensitivity from
-small charge kicks in a transient, and the first-passage relation for the buffer and the spine.
-"""
+"""Random-jitter sources of the ring, the reference buffer and the spine, estimated from ngspice runs."""
 
 import json
 import math
@@ -314,14 +309,18 @@ def first_passage(noise, vdd, slew, input_v):
     return jitter.first_passage_variance(dv2, noise.load_f, current), flicker * (window / current) ** 2
 
 
-def chain_sigma(noises, crossings, vdd, weights):
+def chain_sigma(noises, crossings, vdd, weights, path):
     """Per-edge white sigma and flicker coefficient of a buffer chain, each node's edges averaged."""
-    variance, flicker = 0.0, 0.0
+    variance, flicker, nodes = 0.0, 0.0, {}
     for noise, weight in zip(noises, weights):
         table = crossings[noise.node]
         parts = [first_passage(noise, vdd, table[edge][1][0], table[edge][2][0]) for edge in ("rise", "fall")]
         variance += weight * np.mean([part[0] for part in parts])
         flicker += weight * np.mean([part[1] for part in parts])
+        nodes[noise.node] = {"load_f": noise.load_f, "weight": weight,
+                             "first_passage_sigma_fs": math.sqrt(np.mean([part[0] for part in parts])) * 1e15,
+                             "slew_v_per_ps": [float(table[edge][1][0]) * 1e-12 for edge in ("rise", "fall")]}
+    path.write_text(json.dumps(nodes, indent=1) + "\n")
     return math.sqrt(variance), flicker
 
 
@@ -497,7 +496,7 @@ def refbuf_sources(corner, figures):
                              stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, refbuf.SETTLE) for node, driver in REFBUF_NODES}
-    sigma, flicker = chain_sigma(noises, crossings, corner.vdd, [1] * len(noises))
+    sigma, flicker = chain_sigma(noises, crossings, corner.vdd, [1] * len(noises), corner.dir / "noise" / "refbuf.json")
     figures.update({"ref_sigma_fs": sigma * 1e15, "ref_flicker_fs2": flicker * 1e30})
     return sigma, flicker
 
@@ -519,7 +518,8 @@ def spine_sources(corner, figures):
     folder, _ = spicerun.run(corner, "spine_edges", text, stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, first / 2) for node, driver, _ in SPINE_NODES}
-    sigma, flicker = chain_sigma(noises, crossings, corner.vdd, [weight for _, _, weight in SPINE_NODES])
+    sigma, flicker = chain_sigma(noises, crossings, corner.vdd, [weight for _, _, weight in SPINE_NODES],
+                                 corner.dir / "noise" / "spine.json")
     figures.update({"spine_sigma_fs": sigma * 1e15, "spine_flicker_fs2": flicker * 1e30})
     return sigma, flicker
 
@@ -529,7 +529,10 @@ def spine_sources(corner, figures):
 def sources(corner, band=None, fine=None, seed=1):
     """NoiseSources for the plant at this corner, and the figures that made them.
 
-    The figures are an estimate from .noise and simulated sensitivities. The by-source jitter
+    ngspice has no periodic noise analysis and its devices are silent in transient, so the figures
+    are an estimate: device noise from .noise at bias points along the cycle, the ring's impulse
+    sensitivity from small charge kicks in a transient, and the first-passage relation for the
+    reference buffer and the spine. The by-source jitter
     (rj_ring_ps, rj_ref_ps, rj_spine_ps) is each source alone at CKOUT from 1 to 150 MHz, with the
     ring's error restarted at every injection and no loop.
     """

@@ -1,10 +1,4 @@
-"""Random jitter of the ring, the reference buffer and the spine, and the integrated jitter at CKOUT.
-
-ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
-made from these relations is an estimate from .noise and simulated sensitivities. The relations
-follow "Noise Induced Jitter Performance of Digitally Controlled CMOS Delay Lines" (section III.A,
-Table II, for one edge and section III.B, equation 3, for the shunt-capacitor stage).
-"""
+"""Jitter relations of the ring, the reference buffer and the spine, and the integrated jitter at CKOUT."""
 
 import math
 from typing import NamedTuple
@@ -43,7 +37,11 @@ def _not_negative(name, value):
 # single-edge relations
 
 def first_passage_variance(dv2_v2, load_f, current_a):
-    """dt^2 = dv^2 (C_L / I_L)^2, the timing variance of one threshold crossing."""
+    """dt^2 = dv^2 (C_L / I_L)^2, the timing variance of one threshold crossing.
+
+    This is the first-passage relation of "Noise Induced Jitter Performance of Digitally
+    Controlled CMOS Delay Lines", section III.A, equation 1.
+    """
     dv2 = _not_negative("dv^2", dv2_v2)
     slew_inverse = _positive("C_L", load_f) / _positive("I_L", current_a)
     return dv2 * slew_inverse ** 2
@@ -53,7 +51,8 @@ def shunt_capacitor_variance(sigma_w_s, sigma_flk_s, sigma_sw_s, load_ratio):
     """sigma^2 = sigma_w^2 + M^2 (sigma_flk^2 + sigma_sw^2) for a stage with M times the unit load.
 
     sigma_w is the thermal and shot part, sigma_flk the flicker part and sigma_sw the supply
-    switching part, each of the unit inverter.
+    switching part, each of the unit inverter ("Noise Induced Jitter Performance of Digitally
+    Controlled CMOS Delay Lines", section III.A, Table II, and section III.B, equation 3).
     """
     white = _not_negative("sigma_w", sigma_w_s)
     flicker = _not_negative("sigma_flk", sigma_flk_s)
@@ -135,7 +134,8 @@ class NoiseSources:
     draw() gives the delay perturbation of each ring edge (one traversal of mux, four stages and
     tap) as white jitter of edge_sigma_s plus flicker of PSD flicker_s2 / f. The reference buffer
     and the spine add white jitter of reference_sigma_s to every REFB edge and spine_sigma_s to
-    every CKOUT edge. The figures are estimates from .noise and simulated sensitivities.
+    every CKOUT edge. ngspice has no periodic noise analysis and its devices are silent in
+    transient, so these figures are an estimate from .noise and simulated sensitivities.
     """
 
     def __init__(self, edge_sigma_s, flicker_s2, edge_rate_hz, reference_sigma_s, spine_sigma_s,
