@@ -150,16 +150,20 @@ def fit_density(frequency, density):
     return max(white, 0.0), max(flicker, 0.0)
 
 
-def cut_netlist(corner, circuit, levels, node, driver_input):
-    """Flat nominal netlist in which every gate on the driver's input goes to the held node instead."""
+def cut_netlist(corner, circuit, levels, node, driver_input, successor=None):
+    """Flat nominal netlist in which every gate on the driver's input goes to the held node instead.
+
+    With a successor, the gates on it go to a node held low, so the chain after the node under
+    test ends one stage later.
+    """
     library = corner.netlist.read_text() + "\n" + "".join(spicerun.level(name).read_text() + "\n" for name in levels)
     flat = spicerun.flatten(library, spicerun.instances(circuit), 0)
     lines, cut = [], 0
     for line in flat.splitlines():
         words = line.split()
-        if words and words[0][0].lower() == "n" and words[2] == driver_input:
-            words[2] = "hold"
-            cut += 1
+        if words and words[0][0].lower() == "n" and words[2] in (driver_input, successor):
+            cut += words[2] == driver_input
+            words[2] = "hold" if words[2] == driver_input else "held_low"
             line = " ".join(words)
         lines.append(line)
     if not cut:
@@ -169,30 +173,33 @@ def cut_netlist(corner, circuit, levels, node, driver_input):
     # The operating point needs a firmer shunt than the transients, because the gate-capacitor
     # devices of the line leave internal nodes singular at the first iteration.
     rest = [line for line in circuit.splitlines() if line.strip() and line.strip()[0].lower() not in "x."]
-    rest.append(".option rshunt=1e9")
+    rest += [".option rshunt=1e9", "Vheld_low held_low 0 dc 0"]
     return spicerun.merge_parallel("\n".join(lines)) + "\n" + "\n".join(rest) + "\n"
 
 
-def node_noise(corner, tag, circuit, levels, node, driver_input):
+def node_noise(corner, tag, circuit, levels, node, driver_input, successor=None):
     """.noise of one node with its driver's input held at each bias level.
 
     The operating point at a level next to the trip point can fail in a high-gain chain. Such a
-    level is run again 3% of vdd higher, and the level used is kept.
+    level is run again 3% of vdd higher, then 3% lower, and the level used is kept.
     """
-    body = cut_netlist(corner, circuit, levels, node, driver_input)
+    body = cut_netlist(corner, circuit, levels, node, driver_input, successor)
     body += "Vhold hold 0 dc 0\nInoise 0 {0} dc 0 ac 1\n".format(node)
     name = f"noise_{tag}_{node.replace('.', '_')}"
     used = list(LEVELS)
     spectra = noise_levels(corner, name, body, node, used)
-    missing = [index for index, spectrum in enumerate(spectra) if spectrum is None]
+    for attempt, nudge in enumerate((NUDGE, -NUDGE)):
+        missing = [index for index, spectrum in enumerate(spectra) if spectrum is None]
+        if not missing:
+            break
+        tried = [LEVELS[index] + nudge for index in missing]
+        again = noise_levels(corner, f"{name}_again{attempt + 1}", body, node, tried)
+        for index, level, spectrum in zip(missing, tried, again):
+            if spectrum is not None:
+                used[index], spectra[index] = level, spectrum
+    missing = [LEVELS[index] for index, spectrum in enumerate(spectra) if spectrum is None]
     if missing:
-        for index in missing:
-            used[index] += NUDGE
-        again = noise_levels(corner, name + "_again", body, node, [used[index] for index in missing])
-        for index, spectrum in zip(missing, again):
-            if spectrum is None:
-                raise spicerun.BenchError(f"{name}: no operating point at {used[index] - NUDGE:.2f} vdd or {NUDGE:.2f} above")
-            spectra[index] = spectrum
+        raise spicerun.BenchError(f"{name}: no operating point at {missing} of vdd, nor {NUDGE} above or below")
     white, flicker, load = [], [], None
     for index, (frequency, current, voltage) in enumerate(spectra):
         if not np.all(current > 0):
@@ -216,8 +223,12 @@ def noise_levels(corner, name, body, node, levels):
                     "destroy all"]
     control += [f"echo noise_levels_done = {len(levels)}"]
     text = f"{name}\n.include {corner.header}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
-    folder, log = run_noise(corner, name, text)
+    folder, log, code = run_noise(corner, name, text)
     failed = len(re.findall(r"NOISE operating point failed", log))
+    # ngspice ends a deck whose every analysis failed with exit 1 and skips the closing echo
+    if ("noise_levels_done" not in log or code != 0) and not failed:
+        raise spicerun.BenchError(f"{name}: the noise analysis did not finish (exit {code}), "
+                                  f"see {folder / (name + '.out')}")
     spectra = [read_spectrum(folder / f"level{index}.txt") if (folder / f"level{index}.txt").is_file() else None
                for index in range(len(levels))]
     if failed != sum(spectrum is None for spectrum in spectra):
@@ -252,13 +263,11 @@ def run_noise(corner, name, text):
     corner.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = proc.stdout + proc.stderr
     (folder / f"{name}.out").write_text(log)
-    if proc.returncode != 0 or "noise_levels_done" not in log:
-        raise spicerun.BenchError(f"{name}: the noise analysis did not finish, see {folder / (name + '.out')}")
     for pattern in (r"Fatal error", r"could not find a valid modelname", r"Unable to open input file"):
         hit = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
         if hit:
             raise spicerun.BenchError(f"{name}: ngspice said '{hit.group(0).strip()}', see {folder / (name + '.out')}")
-    return folder, log
+    return folder, log, proc.returncode
 
 
 def read_spectrum(path):
@@ -414,8 +423,8 @@ def ring_sources(corner, band, fine, figures):
     circuit_noise = RING.format(initial="", ohms=CODE_OHMS, codes=spine.code_sources(band, fine), extra="")
     circuit_noise = "\n".join(line for line in circuit_noise.splitlines()
                               if not any(line.startswith(name + " ") for name in RING_ALONE))
-    noises = [node_noise(corner, "ring", circuit_noise, ("dline",), node, RING_NODES[index - 1])
-              for index, node in enumerate(RING_NODES)]
+    noises = [node_noise(corner, "ring", circuit_noise, ("dline",), node, RING_NODES[index - 1],
+                         RING_NODES[(index + 1) % len(RING_NODES)]) for index, node in enumerate(RING_NODES)]
 
     # short unkicked run for the period, the crossings and their slews
     stop = (SETTLE_CYCLES + UNKICKED_CYCLES + 1) / 2.4e9

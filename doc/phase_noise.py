@@ -1,8 +1,4 @@
-"""Makes doc/phase_noise.png from one run: `python3 doc/phase_noise.py RUN_FOLDER [--label TEXT]`.
-
-RUN_FOLDER is a signoff run or sim folder of the model bench, such as build/signoff/mdll.sim.model.
-The spectra are those that benches/noise.py saved in the tt corner's noise/phase_noise.json.
-"""
+"""Makes doc/phase_noise.png: `python3 doc/phase_noise.py RUN_FOLDER_OR_JSON [--label TEXT] [--corner tt]`."""
 
 import argparse
 import json
@@ -27,7 +23,7 @@ def main():
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args()
     run = pathlib.Path(arguments.run)
-    found = sorted(run.glob(f"spec/*/{arguments.corner}/noise/phase_noise.json"))
+    found = [run] if run.is_file() else sorted(run.glob(f"spec/*/{arguments.corner}/noise/phase_noise.json"))
     if len(found) != 1:
         raise SystemExit(f"expected one phase_noise.json for {arguments.corner} under {run}, found {len(found)}")
     record = json.loads(found[0].read_text())
