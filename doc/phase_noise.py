@@ -45,7 +45,8 @@ def main():
     axes.legend(fontsize=8)
     label = arguments.label or str(run)
     axes.set_title(f"Phase noise by source at {arguments.corner}, estimate from .noise and kicks\n"
-                   f"(rms over 1 to 150 MHz, shaded; run {label}; made by doc/phase_noise.py)", fontsize=9)
+                   f"each source alone, rms over 1 to 150 MHz (shaded)\n"
+                   f"run {label}, made by doc/phase_noise.py", fontsize=8)
     figure.tight_layout()
     figure.savefig(HERE / "phase_noise.png", dpi=90)
 
