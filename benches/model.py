@@ -313,7 +313,9 @@ def measure_window(corner, band, fine, period):
 def measure_detector(corner):
     offset, _, runs = bbpd.flip_point(corner, 0, 0.0, bbpd.NOMINAL_SPAN, "pd")
     centre = bbpd.delay_for(runs, offset)
-    delays = [centre + bbpd.FAR, bbpd.delay_for(runs, -bbpd.DECIDE_SKEW), bbpd.delay_for(runs, bbpd.DECIDE_SKEW)]
+    # The decision time is taken either side of the flip, where the model needs it.
+    delays = [centre + bbpd.FAR, bbpd.delay_for(runs, offset - bbpd.DECIDE_SKEW),
+              bbpd.delay_for(runs, offset + bbpd.DECIDE_SKEW)]
     cycles = bbpd.Cycles(corner, 0, delays, "pd_decide", high=bbpd.DECIDE_HIGH)
     if list(cycles.early_decision) != [False, True, False]:
         raise spicerun.BenchError(f"pd_decide: decisions {cycles.early_decision.astype(int)}, not 0 1 0")
