@@ -293,14 +293,13 @@ def measure_window(corner, band, fine, period):
             reference_paths.append(edges.after("lin", "rise", inside[0], period) - inside[0])
         else:
             expiries.append((sel_rise, edges.after("lin", "rise", lout_fall, 4 * period) - lout_fall))
-    injected = [path for path in reference_paths]
-    if len(injected) != 3 or len(expiries) != 2:
-        raise spicerun.BenchError(f"window deck: {len(injected)} injected and {len(expiries)} expired windows, "
+    if len(reference_paths) != 3 or len(expiries) != 2:
+        raise spicerun.BenchError(f"window deck: {len(reference_paths)} injected and {len(expiries)} expired windows, "
                                   f"3 and 2 expected")
     if not marks["reload"][0] < expiries[0][0] < expiries[1][0]:
         raise spicerun.BenchError("window deck: the expired windows came before the reload")
     return {
-        "mux_ref_rise_s": float(numpy.mean(injected)),
+        "mux_ref_rise_s": float(numpy.mean(reference_paths)),
         "window_open_s": float(numpy.mean(opens)),
         "window_close_s": float(numpy.mean(closes)),
         "expire_first_s": float(expiries[0][1]),
@@ -314,7 +313,9 @@ def measure_window(corner, band, fine, period):
 def measure_detector(corner):
     offset, _, runs = bbpd.flip_point(corner, 0, 0.0, bbpd.NOMINAL_SPAN, "pd")
     centre = bbpd.delay_for(runs, offset)
-    delays = [centre + bbpd.FAR, bbpd.delay_for(runs, -bbpd.DECIDE_SKEW), bbpd.delay_for(runs, bbpd.DECIDE_SKEW)]
+    # The decision time is taken either side of the flip, where the model needs it.
+    delays = [centre + bbpd.FAR, bbpd.delay_for(runs, offset - bbpd.DECIDE_SKEW),
+              bbpd.delay_for(runs, offset + bbpd.DECIDE_SKEW)]
     cycles = bbpd.Cycles(corner, 0, delays, "pd_decide", high=bbpd.DECIDE_HIGH)
     if list(cycles.early_decision) != [False, True, False]:
         raise spicerun.BenchError(f"pd_decide: decisions {cycles.early_decision.astype(int)}, not 0 1 0")
@@ -357,7 +358,7 @@ RTL_CASES = 4
 FIGURES = ("lock_us", "lock_err_ps", "relock_us", "relock_low_us", "relock_high_us", "relock_codes_held",
            "lock_400mhz_us", "lock_400mhz_err_ps", "min_half_pct", "refloss_events", "refloss_unlocked",
            "refloss_relock_max_us", "fail_100mhz", "fail_100mhz_us", "fail_800mhz", "fail_800mhz_us",
-           "bw_mhz", "bw_locked_us", "bw_noise")
+           "bw_mhz", "bw_locked_us", "bw_noise", "bw_period_amplitude_ps")
 
 
 def run_rtl(corner, tables_path, noise_sources):
