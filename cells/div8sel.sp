@@ -159,8 +159,8 @@ Nselbn2 selb window vss vss nmos_rvt l=20n nfin=2 ; as Nselbn1
 Nselp sel selb vdd vdd pmos_rvt l=20n nfin=3 ; 3 fins: sel rises soon after selb falls
 Nseln sel selb vss vss nmos_rvt l=20n nfin=2 ; 2 fins: the mux select input and its wire
 
-* injecting flag for the logic: set by the first window after the count is armed, cleared by en
-* It is a static latch on en and sel, so it needs no clock, and it drops at once when en falls.
+* injecting flag, set by the first window after arming and cleared by en
+* A static latch on en and sel, so it needs no clock and falls as soon as en does.
 Nflgp1 flag_b en vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: read by the logic through two flip-flops
 Nflgp2 flag_p1 injecting vdd vdd pmos_rvt l=20n nfin=1 ; 1 fin: as Nflgp1
 Nflgp3 flag_b sel flag_p1 vdd pmos_rvt l=20n nfin=1 ; 1 fin: as Nflgp1
