@@ -1,27 +1,45 @@
 """Spine bench: jitter added by rail noise, duty cycle over mismatch, delay and power, fed by the ring."""
 
+import sys
+
 import numpy as np
 from scipy import signal
 
 import measure
 import spicerun
 
-TARGET_HZ = 3.2e9
+# duty rows at both ends of the range; the jitter row at the top
+TARGETS = {"3g2": 3.2e9, "2g4": 2.4e9}
+JITTER_TARGET = "3g2"
 BANDS = 16
 FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
 START_BAND = 5
 CODE_OHMS = 1000
-# ASAP7 at ff can stall the ring's start at 4 ps steps, so a stalled run is retried once at 2 ps
+# ASAP7 at ff can stall the ring's start at 4 ps steps, so a stalled run is retried at the next step
 MAXSTEPS = ("3p", "2p")
+# Duty runs take 5 ps steps to keep the bench near 20 CPU minutes with both targets. In hand runs
+# of this bench (schematic, one mismatch seed each) 5 ps moved the duty cycle by 0.025% at tt,
+# band 9, fine 0 and by 0.010% at ss, band 0, fine 1023, and took 28 and 35% less CPU than 3 ps.
+DUTY_MAXSTEPS = ("5p", "3p", "2p")
 
-# the ring starts from uic, and the spine settles within a few cycles after it
-SETTLE_S = 1.0e-9
-DUTY_SETTLE_S = 0.5e-9
-PROBE_SETTLE_S = 0.5e-9
+# Every run is sized in ring periods from a frequency measured before it, and counts its own
+# settled cycles afterwards. The ring starts from uic and gives its first LOUT rise within one
+# period, and the spine follows from the next cycle on.
+START_CYCLES = 1
+SPARE_CYCLES = 1
+FREQUENCY_MARGIN = 0.03
+PROBE_SETTLE_CYCLES = 1
 PROBE_CYCLES = 6
-PROBE_SLOWEST_HZ = 2.4e9
+# a probe with nothing measured near it is sized for a ring this slow
+PROBE_SLOWEST_HZ = 1.9e9
+# The fine span slowed a band by 13 to 19% in hand probes at tt, ss and ff (schematic), so a
+# fine-top probe is sized for 25%.
+FINE_SPAN_SLOWEST = 0.75
+DUTY_SETTLE_CYCLES = 1
 DUTY_CYCLES = 20
+JITTER_SETTLE_CYCLES = 3
+QUIET_CYCLES = 24
 JITTER_EDGES = 500
 
 # rail noise
@@ -97,34 +115,70 @@ def noisy_rails(vdd, stop_s):
     return f"Bspine_dd vdd_s 0 V=pwl(time, {upper})\nBspine_ss vss_s 0 V=pwl(time, {lower})"
 
 
+def stop_time(frequency, cycles, settle_cycles):
+    """Stop time for a run that must hold cycles settled ring periods at the given frequency."""
+    if not frequency > 0 or cycles < 1 or settle_cycles < 0:
+        raise spicerun.BenchError(f"no run size for {cycles} cycles at {frequency} Hz")
+    periods = START_CYCLES + settle_cycles + cycles + SPARE_CYCLES
+    return periods / (frequency * (1 - FREQUENCY_MARGIN))
+
+
+def settle_time(rises, settle_cycles):
+    """Start of the settled record: the LOUT rise that ends the last settling cycle, less 1 ps."""
+    if rises.size <= settle_cycles:
+        return None
+    return rises[settle_cycles] - 1e-12
+
+
 class Run:
-    """One transient of the ring and spine at one code, with its LOUT and CKOUT edges."""
+    """One transient of the ring and spine at one code, with its LOUT and CKOUT edges.
+
+    The run is sized from the expected frequency. When it holds fewer settled cycles than asked,
+    it is taken once more, sized from its own measured frequency.
+    """
 
     retries = 0
+    resized = 0
 
-    def __init__(self, corner, name, band, fine, stop_s, seed=0, rails=None, vectors=(), settle=SETTLE_S):
-        circuit = RING.format(spine_rails=rails or CLEAN_RAILS.format(vdd=corner.vdd), ohms=CODE_OHMS,
-                              codes=code_sources(band, fine))
+    def __init__(self, corner, name, band, fine, frequency, cycles, settle_cycles, seed=0, rails=None,
+                 vectors=(), maxsteps=MAXSTEPS):
+        self.name = name
+        self.half = corner.vdd / 2
+        for attempt in range(2):
+            self.stop = stop_time(frequency, cycles, settle_cycles)
+            self.simulate(corner, band, fine, seed, rails, vectors, maxsteps)
+            rises = measure.crossings(self.time, self.wave["v(lout)"], self.half, "rise")
+            self.settle = settle_time(rises, settle_cycles)
+            if self.settle is None or rises.size - settle_cycles < 2:
+                raise spicerun.BenchError(f"{name}: the ring does not run ({rises.size} LOUT rises)")
+            self.lout_rise = rises[rises > self.settle]
+            if self.lout_rise.size >= cycles + 1:
+                return
+            if attempt == 0:
+                frequency = measure.mean_frequency(rises[settle_cycles:])
+                Run.resized += 1
+                print(f"{name}: {self.lout_rise.size - 1} settled cycles of {cycles}, rerun at "
+                      f"{frequency * 1e-9:.4f} GHz", file=sys.stderr)
+        raise spicerun.BenchError(f"{name}: {self.lout_rise.size - 1} settled cycles, {cycles} needed")
+
+    def simulate(self, corner, band, fine, seed, rails, vectors, maxsteps):
+        spine_rails = rails(self.stop) if rails else CLEAN_RAILS.format(vdd=corner.vdd)
+        circuit = RING.format(spine_rails=spine_rails, ohms=CODE_OHMS, codes=code_sources(band, fine))
         wanted = ["v(lout)", "v(ckout)"] + list(vectors)
-        for maxstep in MAXSTEPS:
-            control = spicerun.tran("1p", f"{stop_s:.6e}", wanted, maxstep=maxstep)
+        for maxstep in maxsteps:
+            control = spicerun.tran("1p", f"{self.stop:.6e}", wanted, maxstep=maxstep)
             control = control.replace(f" {maxstep}\n", f" {maxstep} uic\n", 1)
             text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed, merge=True,
-                                 title=f"spine bench {name}")
+                                 title=f"spine bench {self.name}")
             try:
-                folder, _ = spicerun.run(corner, name, text, stop_s)
+                folder, _ = spicerun.run(corner, self.name, text, self.stop)
                 break
             except spicerun.BenchError as error:
-                if "Timestep too small" not in str(error) or maxstep == MAXSTEPS[-1]:
+                if "Timestep too small" not in str(error) or maxstep == maxsteps[-1]:
                     raise
                 Run.retries += 1
         self.wave = measure.read_wrdata(folder / "wave.txt")
         self.time = self.wave["time"]
-        self.half = corner.vdd / 2
-        self.settle = settle
-        self.lout_rise = self.edges("v(lout)", "rise")
-        if self.lout_rise.size < 3:
-            raise spicerun.BenchError(f"{name}: the ring does not run ({self.lout_rise.size} LOUT edges)")
 
     def edges(self, vector, edge, after=None):
         times = measure.crossings(self.time, self.wave[vector], self.half, edge)
@@ -134,21 +188,31 @@ class Run:
         return measure.mean_frequency(self.lout_rise)
 
 
-def cycles_stop(frequency, cycles, settle=SETTLE_S):
-    return settle + (cycles + 1.5) / frequency
-
-
 class Codes:
-    """Short free-running probes, each code measured once, to place the ring near 3.2 GHz."""
+    """Short free-running probes, each code measured once, to place the ring near a target."""
 
     def __init__(self, corner):
         self.corner = corner
         self.measured = {}
 
+    def expected(self, band, fine):
+        """Frequency of an unmeasured code from the probes so far, on the slow side when in doubt."""
+        known = sorted((abs(other - band), other) for other, code in self.measured if code == fine)
+        step = self.band_step(fine)
+        if known and step and step > 0:
+            near = known[0][1]
+            period = 1 / self.measured[(near, fine)] + step * (band - near)
+            if period > 0:
+                return 1 / period
+        other_end = FINE_TOP - fine
+        if fine in (0, FINE_TOP) and (band, other_end) in self.measured:
+            return self.measured[(band, other_end)] * (FINE_SPAN_SLOWEST if fine == FINE_TOP else 1)
+        return PROBE_SLOWEST_HZ
+
     def frequency(self, band, fine):
         if (band, fine) not in self.measured:
-            stop = PROBE_SETTLE_S + (PROBE_CYCLES + 2) / PROBE_SLOWEST_HZ
-            run = Run(self.corner, f"probe_b{band}_f{fine}", band, fine, stop, settle=PROBE_SETTLE_S)
+            run = Run(self.corner, f"probe_b{band}_f{fine}", band, fine, self.expected(band, fine), PROBE_CYCLES,
+                      PROBE_SETTLE_CYCLES)
             self.measured[(band, fine)] = run.frequency()
             print(f"probe_b{band}_f{fine}_ghz = {self.measured[(band, fine)] * 1e-9:.4f}")
         return self.measured[(band, fine)]
@@ -162,9 +226,9 @@ class Codes:
                 return (1 / self.measured[(high, code)] - 1 / self.measured[(low, code)]) / (high - low)
         return None
 
-    def next_band(self, band, fine):
-        """Secant step on period over band towards 3.2 GHz, at least one band, within the range."""
-        error = 1 / TARGET_HZ - 1 / self.frequency(band, fine)
+    def next_band(self, band, fine, target):
+        """Secant step on period over band towards the target, at least one band, within the range."""
+        error = 1 / target - 1 / self.frequency(band, fine)
         direction = 1 if error > 0 else -1
         step = self.band_step(fine)
         jump = direction if not step or step <= 0 else round(error / step)
@@ -172,38 +236,43 @@ class Codes:
             jump = direction
         return min(max(band + jump, 0), BANDS - 1)
 
-    def bracket(self, fine, band):
-        """The slowest band still at or above 3.2 GHz, or None when band 0 is below (a larger band is slower)."""
+    def bracket(self, fine, band, target):
+        """The slowest band still at or above the target, or None when band 0 is below (a larger band is slower)."""
         for _ in range(2 * BANDS):
-            fast = self.frequency(band, fine) >= TARGET_HZ
+            fast = self.frequency(band, fine) >= target
             neighbour = band + 1 if fast else band - 1
             if neighbour < 0:
                 return None
             if neighbour == BANDS:
                 return band
-            if (neighbour, fine) in self.measured and (self.measured[(neighbour, fine)] >= TARGET_HZ) != fast:
+            if (neighbour, fine) in self.measured and (self.measured[(neighbour, fine)] >= target) != fast:
                 return band if fast else neighbour
-            band = self.next_band(band, fine)
-        raise spicerun.BenchError(f"fine {fine}: no band bracket after {2 * BANDS} probes")
+            band = self.next_band(band, fine, target)
+        raise spicerun.BenchError(f"fine {fine}: no band bracket for {target * 1e-9:.2f} GHz after {2 * BANDS} probes")
 
-    def nearest_band(self, fine, start):
-        fast = self.bracket(fine, start)
+    def nearest_band(self, fine, start, target):
+        fast = self.bracket(fine, start, target)
         if fast is None:
             return 0
         candidates = [fast] + ([fast + 1] if fast + 1 < BANDS else [])
-        return min(candidates, key=lambda band: abs(self.frequency(band, fine) - TARGET_HZ))
+        return min(candidates, key=lambda band: abs(self.frequency(band, fine) - target))
 
-    def trimmed(self, start):
-        """A band whose fine span holds 3.2 GHz, and the fine code that puts it there (period linear in code)."""
-        band = self.bracket(0, start)
+    def trimmed(self, start, target):
+        """A band whose fine span holds the target, and the fine code that puts it there (period linear in code)."""
+        band = self.bracket(0, start, target)
         if band is None:
             return 0, 0
         slow = self.frequency(band, FINE_TOP)
-        if slow > TARGET_HZ:
+        if slow > target:
             return band, FINE_TOP
         fast_period, slow_period = 1 / self.frequency(band, 0), 1 / slow
-        fine = round(FINE_TOP * (1 / TARGET_HZ - fast_period) / (slow_period - fast_period))
+        fine = round(FINE_TOP * (1 / target - fast_period) / (slow_period - fast_period))
         return band, int(min(max(fine, 0), FINE_TOP))
+
+    def estimate(self, band, fine):
+        """Frequency at a code between the fine ends of a measured band, period linear in code."""
+        fast_period, slow_period = 1 / self.frequency(band, 0), 1 / self.frequency(band, FINE_TOP)
+        return 1 / (fast_period + (slow_period - fast_period) * fine / FINE_TOP)
 
 
 def spine_delays(run):
@@ -256,20 +325,41 @@ def duty(run):
     return float(np.mean(cycles[:DUTY_CYCLES]))
 
 
+def duty_extremes(values):
+    """Lowest and highest duty cycle for each target and over all of them, by figure name."""
+    if not values:
+        raise measure.MeasureError("no duty cycles")
+    figures = {}
+    for label, numbers in values.items():
+        figures[f"duty_min_{label}_pct"] = measure.least(numbers)
+        figures[f"duty_max_{label}_pct"] = measure.most(numbers)
+    every = [number for numbers in values.values() for number in numbers]
+    figures["duty_min_pct"] = measure.least(every)
+    figures["duty_max_pct"] = measure.most(every)
+    return figures
+
+
 def body(corner):
     codes = Codes(corner)
 
-    # codes near 3.2 GHz
-    band, fine = codes.trimmed(START_BAND)
-    duty_codes = [(codes.nearest_band(0, band), 0), (codes.nearest_band(FINE_TOP, band), FINE_TOP)]
-    print(f"jitter_band = {band}")
-    print(f"jitter_fine = {fine}")
+    # codes for each target
+    trims, duty_codes = {}, {}
+    start = START_BAND
+    for label, target in TARGETS.items():
+        band, fine = codes.trimmed(start, target)
+        trims[label] = band, fine
+        duty_codes[label] = [(codes.nearest_band(0, band, target), 0),
+                             (codes.nearest_band(FINE_TOP, band, target), FINE_TOP)]
+        print(f"trim_{label}_band = {band}")
+        print(f"trim_{label}_fine = {fine}")
+        start = band
 
     # quiet and noisy runs at the trimmed code
-    stop = cycles_stop(TARGET_HZ, JITTER_EDGES // 2 + 1)
-    quiet = Run(corner, "quiet", band, fine, stop, vectors=["v(xspine.s4)", "i(vspine_dd)"])
-    noisy = Run(corner, "noisy", band, fine, stop, rails=noisy_rails(corner.vdd, stop),
-                vectors=["v(xspine.s4)", "v(vdd_s)", "v(vss_s)"])
+    band, fine = trims[JITTER_TARGET]
+    quiet = Run(corner, "quiet", band, fine, codes.estimate(band, fine), QUIET_CYCLES, JITTER_SETTLE_CYCLES,
+                vectors=["v(xspine.s4)", "i(vspine_dd)"])
+    noisy = Run(corner, "noisy", band, fine, quiet.frequency(), JITTER_EDGES // 2 + 3, JITTER_SETTLE_CYCLES,
+                rails=lambda stop: noisy_rails(corner.vdd, stop), vectors=["v(xspine.s4)", "v(vdd_s)", "v(vss_s)"])
     rail_difference = noisy.wave["v(vdd_s)"] - noisy.wave["v(vss_s)"] - corner.vdd
     mean_square = np.trapezoid(rail_difference ** 2, noisy.time) / (noisy.time[-1] - noisy.time[0])
     print(f"rail_difference_mv = {1e3 * np.sqrt(mean_square):.3f}")
@@ -279,7 +369,9 @@ def body(corner):
     if edges < JITTER_EDGES:
         raise spicerun.BenchError(f"{edges} spine edges in the noise run, {JITTER_EDGES} needed")
     delay = np.mean(np.concatenate(list(quiet_delays.values())))
-    print(f"jitter_freq_ghz = {quiet.frequency() * 1e-9:.4f}")
+    print(f"jitter_band = {band}")
+    print(f"jitter_fine = {fine}")
+    print(f"jitter_freq_ghz = {noisy.frequency() * 1e-9:.4f}")
     print(f"jitter_edges = {edges}")
     print(f"delay_rise_ps = {quiet_delays['rise'].mean() * 1e12:.2f}")
     print(f"delay_fall_ps = {quiet_delays['fall'].mean() * 1e12:.2f}")
@@ -288,19 +380,22 @@ def body(corner):
     print(f"added_jitter_quiet_ps = {quiet_jitter * 1e12:.4f}")
     print(f"added_jitter_ps = {noisy_jitter * 1e12:.4f}")
 
-    # duty cycle at both ends of the fine code over the mismatch seeds
-    values = []
-    for band, fine in duty_codes:
-        for seed in [0] + spicerun.MISMATCH_SEEDS:
-            run = Run(corner, f"duty_b{band}_f{fine}_s{seed}", band, fine,
-                      cycles_stop(codes.frequency(band, fine), DUTY_CYCLES + 1, DUTY_SETTLE_S), seed=seed,
-                      settle=DUTY_SETTLE_S)
-            value = duty(run)
-            values.append(value)
-            print(f"duty_b{band}_f{fine}_s{seed}_pct = {value:.3f}")
-    print(f"duty_min_pct = {measure.least(values):.3f}")
-    print(f"duty_max_pct = {measure.most(values):.3f}")
-    print(f"runs_retried_at_2ps = {Run.retries}")
+    # duty cycle at both ends of the fine code, for each target, over the mismatch seeds
+    values = {}
+    for label, targets in duty_codes.items():
+        values[label] = []
+        for band, fine in targets:
+            for seed in [0] + spicerun.MISMATCH_SEEDS:
+                name = f"duty_{label}_b{band}_f{fine}_s{seed}"
+                run = Run(corner, name, band, fine, codes.frequency(band, fine), DUTY_CYCLES + 1,
+                          DUTY_SETTLE_CYCLES, seed=seed, maxsteps=DUTY_MAXSTEPS)
+                value = duty(run)
+                values[label].append(value)
+                print(f"{name}_pct = {value:.3f}")
+    for name, value in duty_extremes(values).items():
+        print(f"{name} = {value:.3f}")
+    print(f"runs_retried_at_shorter_step = {Run.retries}")
+    print(f"runs_resized = {Run.resized}")
 
 
 def checked(corner):
