@@ -1,0 +1,102 @@
+import math
+
+import numpy as np
+import pytest
+
+import measure
+import spicerun
+import spine
+
+NS = 1e-9
+
+
+# run length from a measured frequency
+
+def test_stop_time_at_3g2():
+    # start, one settling cycle, 20 cycles and one spare, 3% slower than measured
+    stop = spine.stop_time(3.2e9, 20, 1)
+    assert stop == pytest.approx(23 / (3.2e9 * 0.97))
+    assert stop == pytest.approx(7.410 * NS, abs=0.001 * NS)
+
+
+def test_stop_time_scales_with_period():
+    assert spine.stop_time(2.4e9, 20, 1) == pytest.approx(spine.stop_time(3.2e9, 20, 1) * 3.2 / 2.4)
+    assert spine.stop_time(1.6e9, 253, 3) == pytest.approx(2 * spine.stop_time(3.2e9, 253, 3))
+
+
+def test_stop_time_holds_500_edges_when_slower():
+    # the ring 2.5% slower than measured must still give 253 settled cycles
+    frequency = 2.4e9
+    stop = spine.stop_time(frequency, 253, 3)
+    slower = frequency * 0.975
+    assert math.floor(stop * slower) - spine.START_CYCLES - 3 >= 253
+
+
+@pytest.mark.parametrize("frequency, cycles, settle", [(0.0, 20, 1), (-3.2e9, 20, 1), (float("nan"), 20, 1),
+                                                      (3.2e9, 0, 1), (3.2e9, 20, -1)])
+def test_stop_time_rejects_bad_input(frequency, cycles, settle):
+    with pytest.raises(spicerun.BenchError):
+        spine.stop_time(frequency, cycles, settle)
+
+
+# settled record
+
+def test_settle_after_given_rise():
+    rises = np.array([0.21, 0.54, 0.87, 1.21]) * NS
+    assert spine.settle_time(rises, 1) == pytest.approx(0.54 * NS - 1e-12)
+    assert spine.settle_time(rises, 3) == pytest.approx(1.21 * NS - 1e-12)
+    kept = rises[rises > spine.settle_time(rises, 1)]
+    assert kept.size == 3
+
+
+def test_settle_needs_enough_rises():
+    rises = np.array([0.21, 0.54]) * NS
+    assert spine.settle_time(rises, 2) is None
+    assert spine.settle_time(np.array([]), 0) is None
+
+
+# probe sizing
+
+def probes(measured):
+    codes = spine.Codes(None)
+    codes.measured = dict(measured)
+    return codes
+
+
+def test_expected_linear_in_period_over_band():
+    codes = probes({(4, 0): 3.2e9, (8, 0): 2.4e9})
+    period = 1 / 3.2e9 + (1 / 2.4e9 - 1 / 3.2e9) * 2 / 4
+    assert codes.expected(6, 0) == pytest.approx(1 / period)
+    assert codes.expected(2, 0) > 3.2e9
+
+
+def test_expected_fine_top_sized_slow_from_fine_zero():
+    codes = probes({(4, 0): 3.2e9})
+    assert codes.expected(4, spine.FINE_TOP) == pytest.approx(3.2e9 * spine.FINE_SPAN_SLOWEST)
+    assert probes({}).expected(4, 0) == spine.PROBE_SLOWEST_HZ
+
+
+# worst duty over the targets
+
+def test_duty_extremes_per_target_and_overall():
+    figures = spine.duty_extremes({"3g2": [49.0, 51.5, 50.2], "2g4": [47.5, 50.0]})
+    assert figures["duty_min_3g2_pct"] == 49.0
+    assert figures["duty_max_3g2_pct"] == 51.5
+    assert figures["duty_min_2g4_pct"] == 47.5
+    assert figures["duty_max_2g4_pct"] == 50.0
+    assert figures["duty_min_pct"] == 47.5
+    assert figures["duty_max_pct"] == 51.5
+
+
+def test_duty_extremes_in_both_orders():
+    figures = spine.duty_extremes({"2g4": [50.0, 52.6], "3g2": [48.1, 47.2]})
+    assert figures["duty_min_pct"] == 47.2
+    assert figures["duty_max_pct"] == 52.6
+    assert figures["duty_min_3g2_pct"] == 47.2
+    assert figures["duty_max_2g4_pct"] == 52.6
+
+
+@pytest.mark.parametrize("values", [{}, {"3g2": [50.0], "2g4": []}, {"3g2": [50.0, float("nan")]}])
+def test_duty_extremes_rejects_missing(values):
+    with pytest.raises(measure.MeasureError):
+        spine.duty_extremes(values)
