@@ -100,3 +100,55 @@ def test_duty_extremes_in_both_orders():
 def test_duty_extremes_rejects_missing(values):
     with pytest.raises(measure.MeasureError):
         spine.duty_extremes(values)
+
+
+# a run that comes out short is taken again from its own frequency
+
+class Rail:
+    vdd = 0.7
+
+
+def ring_wave(frequency, stop, step=1e-12):
+    # first LOUT rise at 0.65 period, as the ring gives from uic
+    time = np.arange(0.0, stop + step, step)
+    phase = (time * frequency + 0.35) % 1.0
+    lout = np.where(phase < 0.5, 0.7, 0.0)
+    return {"time": time, "v(lout)": lout, "v(ckout)": 0.7 - lout}
+
+
+def fake_runs(monkeypatch, frequency, stops):
+    def simulate(run, corner, band, fine, seed, rails, vectors, maxsteps):
+        stops.append(run.stop)
+        run.wave = ring_wave(frequency, run.stop)
+        run.time = run.wave["time"]
+    monkeypatch.setattr(spine.Run, "simulate", simulate)
+
+
+def test_run_sized_right_is_taken_once(monkeypatch):
+    stops = []
+    fake_runs(monkeypatch, 3.0e9, stops)
+    run = spine.Run(Rail(), "duty", 4, 0, 3.0e9, 21, 1)
+    assert len(stops) == 1
+    assert run.lout_rise.size >= 22
+    assert run.frequency() == pytest.approx(3.0e9, rel=1e-3)
+
+
+def test_slow_ring_is_rerun_from_its_own_frequency(monkeypatch):
+    # sized for 3.2 GHz, the ring runs at 2.4 GHz: the first record is short by a quarter
+    stops = []
+    fake_runs(monkeypatch, 2.4e9, stops)
+    before = spine.Run.resized
+    run = spine.Run(Rail(), "noisy", 4, 71, 3.2e9, 253, 3)
+    assert len(stops) == 2
+    assert stops[1] == pytest.approx(stops[0] * 3.2 / 2.4, rel=1e-3)
+    assert spine.Run.resized == before + 1
+    assert run.lout_rise.size >= 254
+
+
+def test_ring_that_does_not_run_fails(monkeypatch):
+    def simulate(run, corner, band, fine, seed, rails, vectors, maxsteps):
+        run.time = np.arange(0.0, run.stop, 1e-12)
+        run.wave = {"time": run.time, "v(lout)": np.zeros(run.time.size), "v(ckout)": np.zeros(run.time.size)}
+    monkeypatch.setattr(spine.Run, "simulate", simulate)
+    with pytest.raises(spicerun.BenchError, match="does not run"):
+        spine.Run(Rail(), "probe", 4, 0, 3.2e9, 6, 1)
