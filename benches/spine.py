@@ -1,4 +1,4 @@
-"""Spine bench: jitter added by rail noise, duty cycle over mismatch, delay and power, fed by the ring."""
+"""Spine bench: jitter added by rail noise, duty cycle over mismatch at 2.4 and 3.2 GHz, delay and power."""
 
 import sys
 
