@@ -48,7 +48,7 @@ Ren en_source en {ohms}
 
 Xmux ref fb sel selb lin vdd vss nandmux
 Xline lin lout fb band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss dline
-Xdiv lout ref en div_sel div_selb div8 cnt3 cnt2 cnt1 cnt0 vdd vss div8sel
+Xdiv lout ref en div_sel div_selb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd vss div8sel
 Xpd ref fb early vdd vss bbpd
 Xdrv lout drv vdd vss outdrv
 Xseg drv seg vdd vss spine_seg
