@@ -8,46 +8,56 @@ import spicerun
 
 # one transient per seed: the reference path first, then the feedback path
 RAMP = 10e-12
+REF_RAMP = 50e-12
 SETTLE = 70e-12
 REF_RISE = 100e-12
 REF_FALL = 250e-12
-SELB_RISE = 330e-12
-SEL_FALL = 350e-12
-FB_RISE = 450e-12
-FB_FALL = 600e-12
-STOP = 720e-12
+SELB_RISE = 400e-12
+SEL_FALL = 420e-12
+FB_RISE = 500e-12
+FB_FALL = 700e-12
+STOP = 950e-12
 SELECT_RAMP = 20e-12
-WINDOW = 100e-12
+WINDOW = 200e-12
 
-# ref and fb come from identical two-inverter drivers fed by 10 ps ramps, so each mux input sees
-# a transistor's output impedance and an edge of about 7 ps at tt. The drivers are top-level
-# devices and get no mismatch, so the seeds spread only the mux and its loads.
+# The mux sees the loop's own edges. REFB comes from refbuf through a 50 ohm source and also
+# drives the detector clock and the divider's reference gates (four fins, as one 2+2 inverter). FB
+# comes from fbtap behind two line stages, as LOUT does in the ring, and also drives the detector's
+# data input. LOUT carries the divider's clock inverter and the spine driver with its first segment.
+# Every stage sits at the loop's preset band for the corner and fine 0.
 CIRCUIT = """
 * The band nodes of the line stages float while their switches are off, and the operating point
 * fails on some seeds, so the transient starts from zero (uic) and settles before the first edge.
 .option rshunt=1e12
-.ic v(out)=0 v(out1)={{vdd}} v(out2)=0 v(sel)={{vdd}} v(selb)=0
+.ic v(out)=0 v(out1)={{vdd}} v(out2)=0 v(sel)={{vdd}} v(selb)=0 v(lout)={{vdd}} v(lout_mid)=0 v(fb_in)={{vdd}}
 
 Vsupply vdd 0 {{vdd}}
 Vground vss 0 0
+{bands}
 
-* ref driver
+* reference path
 Vref ref_source 0 PWL({ref})
-Nrefp1 ref_mid ref_source vdd vdd pmos_rvt l=20n nfin=1
-Nrefn1 ref_mid ref_source vss vss nmos_rvt l=20n nfin=1
-Nrefp2 ref ref_mid vdd vdd pmos_rvt l=20n nfin=2
-Nrefn2 ref ref_mid vss vss nmos_rvt l=20n nfin=2
-Crefmid ref_mid vss {{0.15f*kc}}
-Cref ref vss {{0.15f*kc}}
+Rref ref_source refin 50
+Crefin refin vss {{0.15f*kc}}
+Xrefbuf refin ref vdd vss refbuf
+Ndivrefp div_ref ref vdd vdd pmos_rvt l=20n nfin=2
+Ndivrefn div_ref ref vss vss nmos_rvt l=20n nfin=2
+Cdivref div_ref vss {{0.15f*kc}}
 
-* fb driver
+* feedback path, the last two line stages and the tap
 Vfb fb_source 0 PWL({fb})
-Nfbp1 fb_mid fb_source vdd vdd pmos_rvt l=20n nfin=1
-Nfbn1 fb_mid fb_source vss vss nmos_rvt l=20n nfin=1
-Nfbp2 fb fb_mid vdd vdd pmos_rvt l=20n nfin=2
-Nfbn2 fb fb_mid vss vss nmos_rvt l=20n nfin=2
-Cfbmid fb_mid vss {{0.15f*kc}}
-Cfb fb vss {{0.15f*kc}}
+Rfb fb_source fb_in 1k
+Xlout1 fb_in lout_mid band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xlout2 lout_mid lout band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xtap lout fb vdd vss fbtap
+Ndivckp div_ck lout vdd vdd pmos_rvt l=20n nfin=2
+Ndivckn div_ck lout vss vss nmos_rvt l=20n nfin=2
+Cdivck div_ck vss {{0.15f*kc}}
+Xoutdrv lout spine0 vdd vss outdrv
+Xseg spine0 spine1 vdd vss spine_seg
+
+* detector on both inputs
+Xpd ref fb early vdd vss bbpd
 
 * select drivers, inverting
 Vsel sel_source 0 PWL({sel})
@@ -61,21 +71,22 @@ Cselb selb vss {{0.15f*kc}}
 
 Xmux ref fb sel selb out vdd vss nandmux
 
-* first line stage and its own load, at band 0 and fine 0 (fine-load nets high)
-Vcode code_source 0 0
-Rcode1 code_source code1 1k
-Rcode2 code_source code2 1k
-Xstage1 out out1 code1 code1 code1 code1 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
-Xstage2 out1 out2 code2 code2 code2 code2 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+* first two line stages, fine-load nets high
+Xstage1 out out1 band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xstage2 out1 out2 band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
 """
+
+# preset band of the loop bench at each corner
+PRESET_BAND = {"tt": 3, "ss": 0, "ff": 7}
 
 
 def pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
-def pulse(vdd, rise, fall, ramp):
-    return pwl([(0.0, 0.0), (rise, 0.0), (rise + ramp, vdd), (fall, vdd), (fall + ramp, 0.0)])
+def pulse(vdd, rise, fall, ramp, inverted=False):
+    low, high = (vdd, 0.0) if inverted else (0.0, vdd)
+    return pwl([(0.0, low), (rise, low), (rise + ramp, high), (fall, high), (fall + ramp, low)])
 
 
 def step(vdd, start_level, time, ramp):
@@ -83,11 +94,20 @@ def step(vdd, start_level, time, ramp):
     return pwl([(0.0, start_level), (time, start_level), (time + ramp, end_level)])
 
 
-def circuit(vdd):
-    # sel is high until both inputs have settled low, then selb rises before sel falls
+def circuit(corner):
+    vdd = corner.vdd
+    band = PRESET_BAND.get(corner.name)
+    if band is None:
+        raise spicerun.BenchError(f"no preset band for corner {corner.name}")
+    bands = "\n".join(f"Vband{bit} band{bit}_source 0 {((band >> bit) & 1) * vdd:.4g}\n"
+                      f"Rband{bit} band{bit}_source band{bit} 1k" for bit in range(4))
+
+    # sel is high until both inputs have settled low, then selb rises before sel falls. Two line
+    # stages and the tap invert, so the feedback source pulses low.
     return CIRCUIT.format(
-        ref=pulse(vdd, REF_RISE, REF_FALL, RAMP),
-        fb=pulse(vdd, FB_RISE, FB_FALL, RAMP),
+        bands=bands,
+        ref=pulse(vdd, REF_RISE, REF_FALL, REF_RAMP),
+        fb=pulse(vdd, FB_RISE, FB_FALL, RAMP, inverted=True),
         sel=step(vdd, 0.0, SEL_FALL, SELECT_RAMP),
         selb=step(vdd, vdd, SELB_RISE, SELECT_RAMP))
 
@@ -106,7 +126,7 @@ def delays(corner, seed):
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"tran 0.2p {STOP:.6e} 0 0.5p uic\n"
                f"wrdata wave.txt {' '.join(vectors)}\n" + spicerun.END_REPORT)
-    text = spicerun.deck(corner, circuit(corner.vdd), control, seed=seed, title=f"mux {name}")
+    text = spicerun.deck(corner, circuit(corner), control, seed=seed, title=f"mux {name}")
     folder, _ = spicerun.run(corner, name, text, STOP)
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
