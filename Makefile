@@ -1,9 +1,9 @@
 # gom-mdll-spine: benches at one corner, tests and sign-off
 CORNER ?= tt
 CONFIG := signoff/mdll.toml
-BENCHES := refbuf mux dl div sel bbpd spine loop
+BENCHES := refbuf mux spur dl div sel bbpd spine loop
 
-.PHONY: test signoff $(BENCHES) plots
+.PHONY: test signoff $(BENCHES) plots loop300
 
 test:
 	python3 -m pytest -q tests
@@ -13,3 +13,7 @@ $(BENCHES):
 
 signoff:
 	signoff run $(CONFIG)
+
+# the transistor loop once at the bottom of the reference range (300 MHz), slow corner
+loop300:
+	LOOP_REF_MHZ=300 signoff sim $(CONFIG) loop --corner ss

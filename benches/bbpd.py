@@ -30,19 +30,19 @@ DECIDE_SKEW = 0.5e-12
 HIGH_MARGIN = 1.6
 HIGH_LEAST = 60e-12
 
-# ck comes from a 15 ps ramp through copies of refbuf's last two inverters (5 and 8 fins), so its
-# edge and drive move with the corner as REFB's do, which a fixed resistor would not give. Both
-# inputs also carry a gate like the mux input they drive (8 fins). d is FB from the real tap.
+# ck comes from a 15 ps ramp through copies of refbuf's last two inverters (10 and 24 fins), so
+# its edge and drive move with the corner as REFB's do, which a fixed resistor would not give. ck
+# also carries a gate like the mux input it drives (8 fins). d comes from the detector's own tap.
 # The copies carry no mismatch, so only the detector and the tap move with the seed.
 CIRCUIT = """
 Vsupply vdd 0 {{vdd}}
 Vground vss 0 0
 
 Vclock clock_source 0 PWL({clock})
-Nclockp1 clock_mid clock_source vdd vdd pmos_rvt l=20n nfin=5
-Nclockn1 clock_mid clock_source vss vss nmos_rvt l=20n nfin=5
-Nclockp2 ck clock_mid vdd vdd pmos_rvt l=20n nfin=8
-Nclockn2 ck clock_mid vss vss nmos_rvt l=20n nfin=8
+Nclockp1 clock_mid clock_source vdd vdd pmos_rvt l=20n nfin=10
+Nclockn1 clock_mid clock_source vss vss nmos_rvt l=20n nfin=10
+Nclockp2 ck clock_mid vdd vdd pmos_rvt l=20n nfin=24
+Nclockn2 ck clock_mid vss vss nmos_rvt l=20n nfin=24
 Cclockmid clock_mid vss {{0.15f*kc}}
 Cclock ck vss {{0.15f*kc}}
 Nrefloadp ref_load ck vdd vdd pmos_rvt l=20n nfin=4
@@ -51,9 +51,6 @@ Crefload ref_load vss {{0.15f*kc}}
 
 Vtap tap_in 0 PWL({tap})
 Xtap tap_in d vdd vss fbtap
-Nfbloadp fb_load d vdd vdd pmos_rvt l=20n nfin=4
-Nfbloadn fb_load d vss vss nmos_rvt l=20n nfin=4
-Cfbload fb_load vss {{0.15f*kc}}
 
 Xpd ck d early vdd vss bbpd
 

@@ -9,7 +9,9 @@ import numpy
 import measure
 import spicerun
 
-REF_HZ = 400e6
+# LOOP_REF_MHZ=300 runs the loop at the bottom of the reference range, with its own preset bands
+REF_MHZ = os.environ.get("LOOP_REF_MHZ", "400")
+REF_HZ = float(REF_MHZ) * 1e6
 REF_PERIOD = 1 / REF_HZ
 REF_EDGE = 50e-12
 REF_OHMS = 50
@@ -17,8 +19,9 @@ FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
 K = 4
 
-# preset band for each corner; the fine preset is found by the bench's own free-running pre-run
-PRESET_BAND = {"tt": 3, "ss": 0, "ff": 7}
+# preset band for each reference and corner; the fine preset is found by the bench's own
+# free-running pre-run
+PRESET_BANDS = {"400": {"tt": 3, "ss": 0, "ff": 7}, "300": {"ss": 3}}
 START_ERROR_PS = 17
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE = 1
@@ -99,7 +102,7 @@ def lock_code(periods):
     roots = numpy.roots(fit - numpy.array([0, 0, target]))
     inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= FINE_TOP]
     if len(inside) != 1:
-        raise spicerun.BenchError(f"3.2 GHz is not inside the preset band: periods {periods}")
+        raise spicerun.BenchError(f"{8 * REF_HZ * 1e-9:.1f} GHz is not inside the preset band: periods {periods}")
     slope = numpy.polyval(numpy.polyder(fit), inside[0])
     return inside[0], slope
 
@@ -205,9 +208,9 @@ def phase_errors(time, refb, fb, half):
 
 
 def body(corner):
-    band = PRESET_BAND.get(corner.name)
+    band = PRESET_BANDS.get(REF_MHZ, {}).get(corner.name)
     if band is None:
-        raise spicerun.BenchError(f"no preset band for corner {corner.name}")
+        raise spicerun.BenchError(f"no preset band for corner {corner.name} at {REF_MHZ} MHz")
     # coarse estimate over the whole fine code, then a line through two codes near it
     lock, slope = lock_code(pre_run(corner, band, PRE_CODES, "prerun"))
     near = [max(0, int(lock) - 40), min(FINE_TOP, int(lock) + 8)]
@@ -256,11 +259,11 @@ def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     t0, t1 = ref_rises[window_start], ref_rises[phase_step_at - 1]
     locked = out_rises[(out_rises >= t0) & (out_rises < t1)]
     fout = measure.mean_frequency(locked)
-    spur = measure.spur_dbc(locked, REF_HZ, fout)
+    lines = measure.spur_lines(locked, REF_HZ, f_out=fout)
 
     crossings = measure.crossings(time, out, half, "both")
     crossings = crossings[crossings > enable_time]
-    min_half = measure.least(numpy.diff(crossings)) / (1 / 3.2e9 / 2) * 100
+    min_half = measure.least(numpy.diff(crossings)) / (REF_PERIOD / 8 / 2) * 100
 
     in_window = (time >= t0) & (time <= t1)
     current = -wave["i(vdd)"][in_window]
@@ -275,7 +278,9 @@ def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     print(f"final_err_ps = {final_rms * 1e12:.3f}")
     print(f"final_err_mean_ps = {numpy.mean(final) * 1e12:.3f}")
     print(f"fout_ghz = {fout * 1e-9:.5f}")
-    print(f"spur_dbc = {spur:.2f}")
+    for k, line in enumerate(lines, start=1):
+        print(f"spur_k{k}_dbc = {line:.2f}")
+    print(f"spur_dbc = {numpy.max(lines):.2f}")
     print(f"min_half_pct = {min_half:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"step_ps = {abs(step) * 1e12:.3f}")

@@ -196,22 +196,30 @@ def period_jitter_rms(times):
 
 # reference spur
 
-def spur_dbc(edge_times, f_ref, f_out=None):
-    """Reference spur of a clock from its rising edge times, in dBc.
+SPUR_HARMONICS = 4
+
+
+def spur_lines(edge_times, f_ref, harmonics=SPUR_HARMONICS, f_out=None):
+    """Lines at k f_ref from the carrier for k = 1 to harmonics, in dBc, from rising edge times.
 
     We take the time interval error against a grid at the mean period over a whole number of
-    reference periods, and its sinusoid at f_ref of amplitude a is a phase modulation of
+    reference periods. Its sinusoid at k f_ref of amplitude a is a phase modulation of
     phi = 2 pi f_out a, which puts a line of phi/2 on each side of the carrier. The specification
-    takes the larger of the lines at plus and minus f_ref, and for small-angle modulation they are
-    equal. A train with no error at f_ref returns minus infinity.
+    takes the larger of the lines at plus and minus k f_ref, and for small-angle modulation they
+    are equal. The edges sample the error at f_out, so a line at exactly f_out/2 shows as an
+    error that alternates edge by edge, and its Fourier sum there is a, not a/2. A line with no
+    error returns minus infinity.
     """
     times = _edges(edge_times, 3)
     if not f_ref > 0:
         raise MeasureError("f_ref must be positive")
+    if int(harmonics) != harmonics or harmonics < 1:
+        raise MeasureError(f"harmonics must be a whole number from 1, not {harmonics}")
     rough_frequency = mean_frequency(times)
     ratio = rough_frequency / f_ref
-    if ratio < 2:
-        raise MeasureError(f"{ratio:.3g} edges per reference period, at least 2 needed")
+    if ratio < 2 * harmonics * 0.99:
+        raise MeasureError(f"{ratio:.3g} edges per reference period, at least {2 * harmonics} needed "
+                           f"for {harmonics} lines")
     whole = math.floor((times.size - 1) / ratio * (1 + 1e-9))
     if whole < 1:
         raise MeasureError("the edges span less than one reference period")
@@ -222,14 +230,23 @@ def spur_dbc(edge_times, f_ref, f_out=None):
     index = np.arange(count)
     error = times[:count] - times[0] - index * period
     error -= error.mean()
-    component = np.mean(error * np.exp(-2j * np.pi * f_ref * period * index))
-
     if f_out is None:
         f_out = 1.0 / period
-    line = 2 * np.pi * f_out * abs(component)
-    if line == 0:
-        return float("-inf")
-    return float(20 * np.log10(line))
+
+    lines = []
+    for k in range(1, int(harmonics) + 1):
+        cycles = k * f_ref * period
+        component = abs(np.mean(error * np.exp(-2j * np.pi * cycles * index)))
+        if abs(cycles - 0.5) < 0.005:
+            component /= 2
+        line = 2 * np.pi * f_out * component
+        lines.append(float(20 * np.log10(line)) if line > 0 else float("-inf"))
+    return np.array(lines)
+
+
+def spur_dbc(edge_times, f_ref, f_out=None, harmonics=SPUR_HARMONICS):
+    """Largest line at k f_ref from the carrier for k = 1 to harmonics, in dBc."""
+    return float(np.max(spur_lines(edge_times, f_ref, harmonics, f_out)))
 
 
 # worst over seeds and codes

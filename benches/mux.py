@@ -22,8 +22,8 @@ WINDOW = 200e-12
 
 # The mux sees the loop's own edges. REFB comes from refbuf through a 50 ohm source and also
 # drives the detector clock and the divider's reference gates (four fins, as one 2+2 inverter). FB
-# comes from fbtap behind two line stages, as LOUT does in the ring, and also drives the detector's
-# data input. LOUT carries the divider's clock inverter and the spine driver with its first segment.
+# comes from fbtap behind two line stages, as LOUT does in the ring. LOUT also carries the
+# detector's own tap, the divider's clock inverter and the spine driver with its first segment.
 # Every stage sits at the loop's preset band for the corner and fine 0.
 CIRCUIT = """
 * The band nodes of the line stages float while their switches are off, and the operating point
@@ -50,14 +50,14 @@ Rfb fb_source fb_in 1k
 Xlout1 fb_in lout_mid band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
 Xlout2 lout_mid lout band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
 Xtap lout fb vdd vss fbtap
+Xtappd lout fbpd vdd vss fbtap
 Ndivckp div_ck lout vdd vdd pmos_rvt l=20n nfin=2
 Ndivckn div_ck lout vss vss nmos_rvt l=20n nfin=2
 Cdivck div_ck vss {{0.15f*kc}}
 Xoutdrv lout spine0 vdd vss outdrv
 Xseg spine0 spine1 vdd vss spine_seg
 
-* detector on both inputs
-Xpd ref fb early vdd vss bbpd
+Xpd ref fbpd early vdd vss bbpd
 
 * select drivers, inverting
 Vsel sel_source 0 PWL({sel})
@@ -122,7 +122,7 @@ def first_after(times, start, name):
 def delays(corner, seed):
     """Path delays (ref rise, ref fall, fb rise, fb fall) of one transient, in seconds."""
     name = "nominal" if seed == 0 else f"seed{seed}"
-    vectors = ["v(ref)", "v(fb)", "v(out)"]
+    vectors = ["v(ref)", "v(fb)", "v(fbpd)", "v(out)"]
     control = ("set wr_singlescale\nset wr_vecnames\n"
                f"tran 0.2p {STOP:.6e} 0 0.5p uic\n"
                f"wrdata wave.txt {' '.join(vectors)}\n" + spicerun.END_REPORT)
@@ -141,6 +141,12 @@ def delays(corner, seed):
                 out = first_after(edges[("out", kind)], source, f"{name} out {kind}")
                 result.append(out - source)
         if seed == 0:
+            # FB at the detector against FB at the mux
+            for kind, start in (("rise", FB_RISE), ("fall", FB_FALL)):
+                at_mux = first_after(edges[("fb", kind)], start, f"{name} fb {kind}")
+                at_detector = first_after(measure.crossings(time, wave["v(fbpd)"], half, kind), start,
+                                          f"{name} fbpd {kind}")
+                print(f"tap_skew_{kind}_ps = {(at_detector - at_mux) * 1e12:.3f}")
             for kind in ("rise", "fall"):
                 settled = time > SETTLE
                 edge = measure.edge_10_90(time[settled], wave["v(out)"][settled], 0.0, corner.vdd, kind)

@@ -35,9 +35,9 @@ Xspine lout ckout vdd 0 spine
 
 # variant: (mux reference input, detector data input, extra lines)
 VARIANTS = {
-    "core": ("refb", "fb", ""),
-    "pd_apart": ("refb", "fb_pd", "Xtap2 lout fb_pd vdd 0 fbtap"),
-    "mux_ref_low": ("ref_mux", "fb", "Rmuxref ref_mux 0 1k"),
+    "core": ("refb", "fb_pd", "Xtappd lout fb_pd vdd 0 fbtap"),
+    "pd_on_fb": ("refb", "fb", ""),
+    "mux_ref_low": ("ref_mux", "fb_pd", "Xtappd lout fb_pd vdd 0 fbtap\nRmuxref ref_mux 0 1k"),
 }
 
 

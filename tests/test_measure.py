@@ -266,10 +266,14 @@ def test_spur_scales_with_offset_and_ignores_partial_period():
     assert large - small == pytest.approx(6.02, abs=0.05)
 
 
-def test_spur_at_wrong_frequency_is_low():
+def test_spur_at_half_the_reference_period_is_not_a_first_line():
     index = np.arange(8 * 32 + 1)
     rise = index / F_OUT + np.where(index % 4 == 0, OFFSET, 0.0)
-    assert measure.spur_dbc(rise, F_REF) < -100
+    lines = measure.spur_lines(rise, F_REF)
+    assert lines[0] < -100
+    assert lines[2] < -100
+    assert np.argmax(lines) == 1
+    assert measure.spur_dbc(rise, F_REF) == lines[1]
 
 
 def test_spur_rejects_short_record():
@@ -277,6 +281,70 @@ def test_spur_rejects_short_record():
         measure.spur_dbc(repeated_offset_train(1, extra=-2), F_REF)
     with pytest.raises(ValueError):
         measure.spur_dbc(repeated_offset_train(4), 2e9)
+
+
+# lines at k f_ref
+
+def phase_modulated(amplitudes, phases=(0.3, 1.1, 2.0, 0.0), periods=40):
+    """Rising edges with a sinusoidal time error of amplitudes[k - 1] at k f_ref."""
+    index = np.arange(8 * periods + 1)
+    ideal = index / F_OUT
+    error = sum(amplitude * np.cos(2 * np.pi * k * F_REF * ideal + phase)
+                for k, (amplitude, phase) in enumerate(zip(amplitudes, phases), start=1))
+    return ideal + error
+
+
+def expected_line(amplitude):
+    return 20 * math.log10(2 * math.pi * F_OUT * amplitude / 2)
+
+
+def test_spur_lines_known_answer_at_each_k():
+    amplitudes = [2 * PS, 1 * PS, 0.5 * PS, 0.25 * PS]
+    lines = measure.spur_lines(phase_modulated(amplitudes), F_REF)
+    assert lines.size == 4
+    for line, amplitude in zip(lines, amplitudes):
+        assert line == pytest.approx(expected_line(amplitude), abs=0.1)
+
+
+def test_spur_line_at_half_the_carrier_with_any_phase():
+    # at k = 4 the edges sample the error at exactly two points a cycle
+    for phase in (0.0, 0.5, 1.0):
+        rise = phase_modulated([0, 0, 0, 1 * PS], phases=(0, 0, 0, phase))
+        line = measure.spur_lines(rise, F_REF)[3]
+        assert line == pytest.approx(expected_line(1 * PS * abs(math.cos(phase))), abs=0.1)
+
+
+def test_spur_third_line_alone_is_the_largest():
+    rise = phase_modulated([0, 0, 1.5 * PS, 0])
+    lines = measure.spur_lines(rise, F_REF)
+    assert np.argmax(lines) == 2
+    assert all(line < -100 for k, line in enumerate(lines, start=1) if k != 3)
+    assert measure.spur_dbc(rise, F_REF) == pytest.approx(expected_line(1.5 * PS), abs=0.1)
+
+
+@pytest.mark.parametrize("first, third", [(2 * PS, 1 * PS), (1 * PS, 2 * PS)])
+def test_spur_picks_the_larger_line_in_both_orders(first, third):
+    spur = measure.spur_dbc(phase_modulated([first, 0, third, 0]), F_REF)
+    assert spur == pytest.approx(expected_line(max(first, third)), abs=0.1)
+
+
+def test_spur_lines_reject_garbled_and_short_input():
+    rise = phase_modulated([1 * PS, 0, 0, 0])
+    garbled = rise.copy()
+    garbled[17] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.spur_lines(garbled, F_REF)
+    swapped = rise.copy()
+    swapped[[20, 21]] = swapped[[21, 20]]
+    with pytest.raises(measure.MeasureError):
+        measure.spur_lines(swapped, F_REF)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_lines(rise[:6], F_REF)
+    # six edges a reference period cannot show a line at 4 f_ref
+    with pytest.raises(measure.MeasureError):
+        measure.spur_lines(np.arange(60) / (6 * F_REF), F_REF)
+    with pytest.raises(measure.MeasureError):
+        measure.spur_lines(rise, F_REF, harmonics=0)
 
 
 # worst over seeds
