@@ -33,6 +33,8 @@ Xspine lout ckout vdd 0 spine
 .ic v(lin)=0
 """
 
+# core is wired as mdll, pd_on_fb puts the detector back on FB as in the first cut, and
+# mux_ref_low holds the mux reference input low to show the mux share.
 # variant: (mux reference input, detector data input, extra lines)
 VARIANTS = {
     "core": ("refb", "fb_pd", "Xtappd lout fb_pd vdd 0 fbtap"),

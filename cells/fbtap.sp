@@ -6,7 +6,7 @@ Cm1 m1 vss {0.15f*kc*kw}
 Nn2 m2 m1 vss vss nmos_rvt l=20n nfin=4 ; 4 fins: taper of two
 Np2 m2 m1 vdd vdd pmos_rvt l=20n nfin=4 ; matches the nmos
 Cm2 m2 vss {0.15f*kc*kw}
-Nn3 out m2 vss vss nmos_rvt l=20n nfin=8 ; 8 fins: FB edge under 15 ps into the mux and the detector
+Nn3 out m2 vss vss nmos_rvt l=20n nfin=8 ; 8 fins: FB edge under 15 ps into the mux input or the detector input
 Np3 out m2 vdd vdd pmos_rvt l=20n nfin=8 ; matches the nmos for equal edges
 Cout out vss {0.15f*kc*kw}
 .ends fbtap
