@@ -30,7 +30,7 @@ DECIDE_SKEW = 0.5e-12
 HIGH_MARGIN = 1.6
 HIGH_LEAST = 60e-12
 
-# ck comes from a 15 ps ramp through copies of refbuf's last two inverters (10 and 24 fins), so
+# ck comes from a 15 ps ramp through copies of refbuf's last two inverters (12 and 32 fins), so
 # its edge and drive move with the corner as REFB's do, which a fixed resistor would not give. ck
 # also carries a gate like the mux input it drives (8 fins). d comes from the detector's own tap.
 # The copies carry no mismatch, so only the detector and the tap move with the seed.
@@ -39,10 +39,10 @@ Vsupply vdd 0 {{vdd}}
 Vground vss 0 0
 
 Vclock clock_source 0 PWL({clock})
-Nclockp1 clock_mid clock_source vdd vdd pmos_rvt l=20n nfin=10
-Nclockn1 clock_mid clock_source vss vss nmos_rvt l=20n nfin=10
-Nclockp2 ck clock_mid vdd vdd pmos_rvt l=20n nfin=24
-Nclockn2 ck clock_mid vss vss nmos_rvt l=20n nfin=24
+Nclockp1 clock_mid clock_source vdd vdd pmos_rvt l=20n nfin=12
+Nclockn1 clock_mid clock_source vss vss nmos_rvt l=20n nfin=12
+Nclockp2 ck clock_mid vdd vdd pmos_rvt l=20n nfin=32
+Nclockn2 ck clock_mid vss vss nmos_rvt l=20n nfin=32
 Cclockmid clock_mid vss {{0.15f*kc}}
 Cclock ck vss {{0.15f*kc}}
 Nrefloadp ref_load ck vdd vdd pmos_rvt l=20n nfin=4
