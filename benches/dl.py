@@ -70,7 +70,8 @@ def circuit(corner, slots):
         "Xdrv lout drv vdd 0 outdrv",
         "Xseg drv seg vdd 0 spine_seg",
         "Xdiv lout 0 0 dsel dselb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
-        "Xpd 0 fb early vdd 0 bbpd",
+        "Xtappd lout fbpd vdd 0 fbtap",
+        "Xpd 0 fbpd early vdd 0 bbpd",
         "* code steps",
     ]
     lines += bit_sources("band", 4, bands, slots, corner.vdd)
@@ -82,7 +83,7 @@ def circuit(corner, slots):
 def body(corner):
     slots, stop_ns = schedule(corner.process)
     stop_ns = round(stop_ns, 4)
-    nodes = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb)"]
+    nodes = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb)", "v(fbpd)"]
     circuit_text = circuit(corner, slots)
 
     def text(step):
@@ -91,7 +92,7 @@ def body(corner):
 
     folder, _ = spicerun.run_steps(corner, "dl", text, stop_ns * 1e-9, MAXSTEPS)
     wave = measure.read_wrdata(folder / "wave.txt")
-    time, fb = wave["time"], wave["v(fb)"]
+    time, fb = wave["time"], wave["v(fbpd)"]
     half = corner.vdd / 2
 
     # each code's period is the mean of line fits to the rising and the falling edges of six

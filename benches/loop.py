@@ -11,7 +11,9 @@ import numpy
 import measure
 import spicerun
 
-REF_HZ = 400e6
+# LOOP_REF_MHZ=300 runs the loop at the bottom of the reference range, with its own preset bands
+REF_MHZ = os.environ.get("LOOP_REF_MHZ", "400")
+REF_HZ = float(REF_MHZ) * 1e6
 REF_PERIOD = 1 / REF_HZ
 REF_EDGE = 50e-12
 REF_OHMS = 50
@@ -19,8 +21,9 @@ FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
 K = 4
 
-# preset band for each corner; the fine preset is found by the bench's own free-running pre-run
-PRESET_BAND = {"tt": 3, "ss": 0, "ff": 7}
+# preset band for each reference and corner; the fine preset is found by the bench's own
+# free-running pre-run
+PRESET_BANDS = {"400": {"tt": 3, "ss": 0, "ff": 7}, "300": {"ss": 3}}
 START_ERROR_PS = 17
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE = 1
@@ -101,7 +104,7 @@ def lock_code(periods):
     roots = numpy.roots(fit - numpy.array([0, 0, target]))
     inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= FINE_TOP]
     if len(inside) != 1:
-        raise spicerun.BenchError(f"3.2 GHz is not inside the preset band: periods {periods}")
+        raise spicerun.BenchError(f"{8 * REF_HZ * 1e-9:.1f} GHz is not inside the preset band: periods {periods}")
     slope = numpy.polyval(numpy.polyder(fit), inside[0])
     return inside[0], slope
 
@@ -184,7 +187,7 @@ def main_run(corner, band, preset):
     lines.append(COSIM.format(ins=" ".join(COSIM_INS), ins_d=" ".join(name + "_d" for name in COSIM_INS),
                               outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
-    vectors = ["v(refb)", "v(xdut.fb)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)", "i(vdd)"]
+    vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)", "i(vdd)"]
     circuit = "\n".join(lines) + "\n"
 
     def text(step):
@@ -225,9 +228,9 @@ def body(corner):
     # The model is fitted on the block measurements alone, before the loop runs.
     tables = model_bench().fit(corner)
 
-    band = PRESET_BAND.get(corner.name)
+    band = PRESET_BANDS.get(REF_MHZ, {}).get(corner.name)
     if band is None:
-        raise spicerun.BenchError(f"no preset band for corner {corner.name}")
+        raise spicerun.BenchError(f"no preset band for corner {corner.name} at {REF_MHZ} MHz")
     # coarse estimate over the whole fine code, then a line through two codes near it
     lock, slope = lock_code(pre_run(corner, band, PRE_CODES, "prerun"))
     near = [max(0, int(lock) - 40), min(FINE_TOP, int(lock) + 8)]
@@ -254,7 +257,7 @@ def body(corner):
 def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     time = wave["time"]
     half = corner.vdd / 2
-    ref_rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fb)"], half)
+    ref_rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fbpd)"], half)
     if len(ref_rises) != len(edges) - 1:
         raise spicerun.BenchError(f"{len(ref_rises)} REFB rises for {len(edges) - 1} reference edges")
     numpy.savetxt(corner.dir / "phase_error.txt", numpy.column_stack([ref_rises, errors]),
@@ -279,11 +282,11 @@ def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     t0, t1 = ref_rises[window_start], ref_rises[phase_step_at - 1]
     locked = out_rises[(out_rises >= t0) & (out_rises < t1)]
     fout = measure.mean_frequency(locked)
-    spur = measure.spur_dbc(locked, REF_HZ, fout)
+    lines = measure.spur_lines(locked, REF_HZ, f_out=fout)
 
     crossings = measure.crossings(time, out, half, "both")
     crossings = crossings[crossings > enable_time]
-    min_half = measure.least(numpy.diff(crossings)) / (1 / 3.2e9 / 2) * 100
+    min_half = measure.least(numpy.diff(crossings)) / (REF_PERIOD / 8 / 2) * 100
 
     in_window = (time >= t0) & (time <= t1)
     current = -wave["i(vdd)"][in_window]
@@ -298,7 +301,9 @@ def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     print(f"final_err_ps = {final_rms * 1e12:.3f}")
     print(f"final_err_mean_ps = {numpy.mean(final) * 1e12:.3f}")
     print(f"fout_ghz = {fout * 1e-9:.5f}")
-    print(f"spur_dbc = {spur:.2f}")
+    for k, line in enumerate(lines, start=1):
+        print(f"spur_k{k}_dbc = {line:.2f}")
+    print(f"spur_dbc = {numpy.max(lines):.2f}")
     print(f"min_half_pct = {min_half:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"step_ps = {abs(step) * 1e12:.3f}")

@@ -74,7 +74,8 @@ def ring_circuit(corner, bands, fines, starts, refin_points, en_points):
         f"Ren en_src en {CODE_OHMS}",
         "Cen en 0 {0.15f*kc}",
         div8sel("lout", "refb", "en", "sel", "selb", "div8", ["cnt3", "cnt2", "cnt1", "cnt0"]),
-        "Xpd refb fb early vdd 0 bbpd",
+        "Xtappd lout fbpd vdd 0 fbtap",
+        "Xpd refb fbpd early vdd 0 bbpd",
         "Xspine lout ckout vdd 0 spine",
         # logic inputs on div8, the count and early
         "Cdiv8 div8 0 0.3f",

@@ -49,7 +49,8 @@ Ren en_source en {ohms}
 Xmux ref fb sel selb lin vdd vss nandmux
 Xline lin lout fb band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd vss dline
 Xdiv lout ref en div_sel div_selb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd vss div8sel
-Xpd ref fb early vdd vss bbpd
+Xtappd lout fbpd vdd vss fbtap
+Xpd ref fbpd early vdd vss bbpd
 Xdrv lout drv vdd vss outdrv
 Xseg drv seg vdd vss spine_seg
 {extra}
@@ -57,7 +58,7 @@ Xseg drv seg vdd vss spine_seg
 
 # The .noise decks of the ring leave out the loads of LOUT and FB. Their operating points took most
 # of the bench's time, and the loads' own noise enters at nodes that are not the ring's.
-RING_ALONE = ["Xdiv", "Xpd", "Xdrv", "Xseg"]
+RING_ALONE = ["Xdiv", "Xtappd", "Xpd", "Xdrv", "Xseg"]
 
 # Reference buffer as in its own bench: 50 ohm source, mux on the reference path, one line stage
 # and the detector clock.

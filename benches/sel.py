@@ -58,7 +58,8 @@ def ring(corner, band, fine_points, refin_points, en_points):
         f"Ren en_src en {CODE_OHMS}",
         "Cen en 0 {0.15f*kc}",
         "Xdiv lout refb en sel selb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel",
-        "Xpd refb fb early vdd 0 bbpd",
+        "Xtappd lout fbpd vdd 0 fbtap",
+        "Xpd refb fbpd early vdd 0 bbpd",
         "Xdrv lout drv vdd 0 outdrv",
         # first spine section as the tap buffer's load
         "Rspine drv spine {40*kr*kw}",
