@@ -1,9 +1,9 @@
 # gom-mdll-spine: benches at one corner, tests and sign-off
 CORNER ?= tt
 CONFIG := signoff/mdll.toml
-BENCHES := refbuf mux dl div sel bbpd spine loop
+BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings $(BENCHES) plots
+.PHONY: test signoff crossings loop300 $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -17,3 +17,7 @@ signoff:
 # each block's shortest bench at the range crossings, outside CI; writes doc/crossings.rst
 crossings:
 	python3 tools/crossings.py
+
+# the transistor loop once at the bottom of the reference range (300 MHz), slow corner
+loop300:
+	LOOP_REF_MHZ=300 signoff sim $(CONFIG) loop --corner ss

@@ -1,15 +1,19 @@
 """Transistor loop bench: the whole core with the accumulator RTL through d_cosim."""
 
+import importlib.util
 import os
 import pathlib
 import subprocess
+import sys
 
 import numpy
 
 import measure
 import spicerun
 
-REF_HZ = 400e6
+# LOOP_REF_MHZ=300 runs the loop at the bottom of the reference range, with its own preset bands
+REF_MHZ = os.environ.get("LOOP_REF_MHZ", "400")
+REF_HZ = float(REF_MHZ) * 1e6
 REF_PERIOD = 1 / REF_HZ
 REF_EDGE = 50e-12
 REF_OHMS = 50
@@ -17,8 +21,9 @@ FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
 K = 4
 
-# preset band for each corner; the fine preset is found by the bench's own free-running pre-run
-PRESET_BAND = {"tt": 3, "ss": 0, "ff": 7}
+# preset band for each reference and corner; the fine preset is found by the bench's own
+# free-running pre-run
+PRESET_BANDS = {"400": {"tt": 3, "ss": 0, "ff": 7}, "300": {"ss": 3}}
 START_ERROR_PS = 17
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE = 1
@@ -26,7 +31,7 @@ PRE_MEASURE = 8
 
 # schedule in reference cycles
 ENABLE_AT = 3
-LOCK_CYCLES = 48
+LOCK_CYCLES = 56
 LOCKED_WINDOW = 32
 PHASE_STEP_PS = 25
 AFTER_PHASE_STEP = 8
@@ -69,7 +74,7 @@ def pre_run(corner, band, codes, name):
                     points.append(f"{start:.6g} {before * corner.vdd:.4g} {start + 10e-12:.6g} {level * corner.vdd:.4g}")
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} 1k")
-    lines.append(f"Xdut refin refb ckout early div8 cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
     stop = round((starts[-1] + slot) * 1e9, 4) * 1e-9
     circuit = "\n".join(lines) + "\n"
@@ -99,7 +104,7 @@ def lock_code(periods):
     roots = numpy.roots(fit - numpy.array([0, 0, target]))
     inside = [root.real for root in roots if abs(root.imag) < 1e-9 and 0 <= root.real <= FINE_TOP]
     if len(inside) != 1:
-        raise spicerun.BenchError(f"3.2 GHz is not inside the preset band: periods {periods}")
+        raise spicerun.BenchError(f"{8 * REF_HZ * 1e-9:.1f} GHz is not inside the preset band: periods {periods}")
     slope = numpy.polyval(numpy.polyder(fit), inside[0])
     return inside[0], slope
 
@@ -134,27 +139,31 @@ def step_source(name, times_levels, vdd):
     return f"V{name} {name} 0 PWL({' '.join(points)})\n"
 
 
+RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
+
+
 def compile_control(folder, band, preset):
-    vvp = folder / "loop_ctrl.vvp"
+    vvp = folder / "loop_top.vvp"
     folder.mkdir(parents=True, exist_ok=True)
-    sources = [spicerun.ROOT / "benches" / "loop_ctrl.sv", spicerun.ROOT / "rtl" / "bb_acc.sv"]
-    command = ["iverilog", "-g2012", "-s", "loop_ctrl", "-o", str(vvp),
-               f"-Ploop_ctrl.BAND={band}", f"-Ploop_ctrl.PRESET={preset}", f"-Ploop_ctrl.K={K}"]
+    sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
+    command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp),
+               f"-Ploop_top.BAND={band}", f"-Ploop_top.PRESET={preset}", f"-Ploop_top.K={K}"]
     result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
     if result.returncode != 0 or not vvp.is_file():
         raise spicerun.BenchError(f"iverilog failed: {result.stderr.strip()}")
     return vvp
 
 
-COSIM = """* the accumulator RTL through d_cosim
+COSIM = """* mdll_ctrl through d_cosim, with its registers written by loop_top
 * in_low equals in_high, because an undefined band between them makes REFB count two rising edges
-aadc [refb early rst_n enable acquire] [refb_d early_d rst_n_d enable_d acquire_d] to_logic
+aadc [{ins}] [{ins_d}] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-actrl [refb_d early_d rst_n_d enable_d acquire_d] [{outs_d}] loop_ctrl
-.model loop_ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
+actrl [{ins_d}] [{outs_d}] loop_top
+.model loop_top d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 adac [{outs_d}] [{outs}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=15p t_fall=15p
 """
+COSIM_INS = ["refb", "early", "rst_n", "div8", "injecting", "cnt3", "cnt2", "cnt1", "cnt0", "enable", "acquire"]
 
 
 def main_run(corner, band, preset):
@@ -162,7 +171,8 @@ def main_run(corner, band, preset):
     stop = round((edges[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
     folder = corner.dir / "loop"
     vvp = compile_control(folder, band, preset)
-    outs = [f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
+    outs = ([f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
+            + ["locked", "band_fail", "ref_lost"])
     enable_time = edges[ENABLE_AT] + 200e-12
     acquire_on = edges[frequency_step_at] - REF_PERIOD / 2
     acquire_off = edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2
@@ -171,12 +181,13 @@ def main_run(corner, band, preset):
     lines.append(step_source("enable", [(0, 0), (enable_time, 0), (enable_time + 20e-12, 1)], corner.vdd))
     lines.append(step_source("acquire", [(0, 0), (acquire_on, 0), (acquire_on + 20e-12, 1),
                                          (acquire_off, 1), (acquire_off + 20e-12, 0)], corner.vdd))
-    lines.append(f"Xdut refin refb ckout early div8 cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
     # ngspice lower-cases the model line, so an absolute path with capitals is not found; the run
     # folder is ngspice's working directory, and the file name is lower case
-    lines.append(COSIM.format(outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))
+    lines.append(COSIM.format(ins=" ".join(COSIM_INS), ins_d=" ".join(name + "_d" for name in COSIM_INS),
+                              outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))
     lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
-    vectors = ["v(refb)", "v(xdut.fb)", "v(ckout)", "v(xdut.sel)", "v(early)", "i(vdd)"]
+    vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)", "i(vdd)"]
     circuit = "\n".join(lines) + "\n"
 
     def text(step):
@@ -204,10 +215,22 @@ def phase_errors(time, refb, fb, half):
     return ref_rises, numpy.array(errors)
 
 
+def model_bench():
+    """The model bench's block measurements and fit, loaded under its own name."""
+    path = spicerun.ROOT / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def body(corner):
-    band = PRESET_BAND.get(corner.name)
+    # The model is fitted on the block measurements alone, before the loop runs.
+    tables = model_bench().fit(corner)
+
+    band = PRESET_BANDS.get(REF_MHZ, {}).get(corner.name)
     if band is None:
-        raise spicerun.BenchError(f"no preset band for corner {corner.name}")
+        raise spicerun.BenchError(f"no preset band for corner {corner.name} at {REF_MHZ} MHz")
     # coarse estimate over the whole fine code, then a line through two codes near it
     lock, slope = lock_code(pre_run(corner, band, PRE_CODES, "prerun"))
     near = [max(0, int(lock) - 40), min(FINE_TOP, int(lock) + 8)]
@@ -225,13 +248,16 @@ def body(corner):
     print(f"lock_code_estimate = {lock:.1f}")
     print(f"lsb_period_fs = {slope * 1e15:.2f}")
 
-    analyse(corner, *main_run(corner, band, preset))
+    wave, edges, phase_step_at, frequency_step_at, enable_time = main_run(corner, band, preset)
+    ref_rises, errors = analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time)
+    compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
+            enable_time)
 
 
 def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     time = wave["time"]
     half = corner.vdd / 2
-    ref_rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fb)"], half)
+    ref_rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fbpd)"], half)
     if len(ref_rises) != len(edges) - 1:
         raise spicerun.BenchError(f"{len(ref_rises)} REFB rises for {len(edges) - 1} reference edges")
     numpy.savetxt(corner.dir / "phase_error.txt", numpy.column_stack([ref_rises, errors]),
@@ -256,11 +282,11 @@ def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     t0, t1 = ref_rises[window_start], ref_rises[phase_step_at - 1]
     locked = out_rises[(out_rises >= t0) & (out_rises < t1)]
     fout = measure.mean_frequency(locked)
-    spur = measure.spur_dbc(locked, REF_HZ, fout)
+    lines = measure.spur_lines(locked, REF_HZ, f_out=fout)
 
     crossings = measure.crossings(time, out, half, "both")
     crossings = crossings[crossings > enable_time]
-    min_half = measure.least(numpy.diff(crossings)) / (1 / 3.2e9 / 2) * 100
+    min_half = measure.least(numpy.diff(crossings)) / (REF_PERIOD / 8 / 2) * 100
 
     in_window = (time >= t0) & (time <= t1)
     current = -wave["i(vdd)"][in_window]
@@ -275,11 +301,54 @@ def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
     print(f"final_err_ps = {final_rms * 1e12:.3f}")
     print(f"final_err_mean_ps = {numpy.mean(final) * 1e12:.3f}")
     print(f"fout_ghz = {fout * 1e-9:.5f}")
-    print(f"spur_dbc = {spur:.2f}")
+    for k, line in enumerate(lines, start=1):
+        print(f"spur_k{k}_dbc = {line:.2f}")
+    print(f"spur_dbc = {numpy.max(lines):.2f}")
     print(f"min_half_pct = {min_half:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"step_ps = {abs(step) * 1e12:.3f}")
     print(f"fstep_err_ps = {abs(frequency_error) * 1e12:.3f}")
+
+    # mdll_ctrl's lock flag needs 64 cycles in a 4-LSB window, so it may rise after the locked window
+    flag = numpy.interp(ref_rises, time, wave["v(locked)"]) > half
+    print(f"lock_flag_cycle = {int(numpy.argmax(flag)) if flag.any() else -1}")
+    return ref_rises, errors
+
+
+# the model against the transistors
+
+def step_error(transistor, model, start, stop):
+    """Largest gap between the two phase-error records over cycles start to stop, as a share of the
+    transistors' first error after the step."""
+    if stop - start < 8:
+        raise spicerun.BenchError(f"only {stop - start} cycles after a step")
+    first = transistor[start]
+    if abs(first) < 1e-12:
+        raise spicerun.BenchError("a step that put no phase error at the detector")
+    gap = numpy.abs(transistor[start:stop] - model[start:stop])
+    if not numpy.all(numpy.isfinite(gap)):
+        raise spicerun.BenchError("the model gave no phase error at some reference rise")
+    return float(numpy.max(gap) / abs(first) * 100)
+
+
+def compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
+            enable_time):
+    sys.path.insert(0, str(spicerun.ROOT))
+    from model.compare import run_schedule
+
+    acquire = [(edges[frequency_step_at] - REF_PERIOD / 2, edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2)]
+    # The plant stops before the last edge it is given, so it gets every edge of the schedule.
+    model_rises, model_errors, _ = run_schedule(tables, edges, band, preset, enable_time, acquire, K)
+    if len(model_rises) != len(ref_rises):
+        raise spicerun.BenchError(f"the model gave {len(model_rises)} reference rises for {len(ref_rises)}")
+    numpy.savetxt(corner.dir / "phase_error_model.txt", numpy.column_stack([model_rises, model_errors]),
+                  header="refb_rise_s phase_error_s")
+    phase = step_error(errors, model_errors, phase_step_at, frequency_step_at)
+    frequency = step_error(errors, model_errors, frequency_step_at + 1, len(errors))
+    print(f"model_final_err_ps = {numpy.sqrt(numpy.mean(model_errors[phase_step_at - 16:phase_step_at] ** 2)) * 1e12:.3f}")
+    print(f"step_err_phase_pct = {phase:.2f}")
+    print(f"step_err_frequency_pct = {frequency:.2f}")
+    print(f"step_err_pct = {max(phase, frequency):.2f}")
 
 
 if __name__ == "__main__":
