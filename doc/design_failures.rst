@@ -2,9 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while designing, with its cause and the fix that the design carries.
-Every figure here is schematic. Run E is the full sign-off run of commit 52a567b whose results
-the README gives. Figures without a run name come from runs of the named bench by hand, at the
-corner given, on the circuit before and after the fix, and were not repeated later.
+Figures are schematic unless marked model. Run E is the full sign-off run of commit 52a567b.
+Figures without a run name come from runs of the named bench by hand (``signoff sim`` at the
+corner given), on the circuit before and after the fix, and were not repeated later.
 
 Delay line
 ----------
@@ -49,6 +49,27 @@ Window open too early at ff
    of the half period at the upper bands at ff, or a self-close path that also runs while LOUT
    is high, so that a swallowed edge costs one ring period and not half a reference period.
 
+Select margin at ff, attempts at the window
+   Two attempts were made on div8sel, each with a shortened sel schedule at ff (the sel bench's own
+   circuit and measurement, with the enable and the offsets 0, -1/4, -1/4 and 0 only), and neither
+   is in the design. In both, the reference a quarter period early leaves a LIN low pulse of about
+   76 ps (49% of the half period) from FB's fall to REFB's rise, which does not depend on when the
+   window opens. Attempt 1 opened the window later (a gate load of 8 and then 30 fins on its set
+   node), which moved the opening from 0.39 to 0.30 of a ring period before the expected FB edge.
+   At 105 C the opening margin went from 29.9 to 9.9 ps while the FB pulse stayed at 17 ps and the
+   ring still stalled. Attempt 2 let the self-close timer run whenever the window is open. At
+   105 C it forced the window shut 213 ps after REFB rose, with FB low, for -93.5 ps of margin, and
+   the next early window was still refused because the lost ring edge left the count out of step.
+   The only time both mux inputs are high is the FB pulse, so 15 ps on each side needs an FB pulse
+   of about 45 to 50 ps, and no window timing can give that. The fix belongs in the line (stages
+   that carry a 49% pulse at the upper bands at ff), which has not been tried.
+
+Injecting flag for the logic
+   The logic counts decisions only once div8sel's windows act. div8sel's ``injecting`` output comes
+   from a small static latch on ``en`` and ``sel``, set by the first window after the enable and
+   cleared when ``en`` falls. It adds no load on LOUT. The div bench checks that it rises once,
+   after the first window, and prints the delay (5.40 to 5.42 ns at tt and ff).
+
 Divider bench stopped on its clock input
    In the full sign-off run of commit ba51000 the div bench stopped with "timestep too small" on
    its clock input at five of its six corner and temperature runs, so the divider rows had no
@@ -61,6 +82,14 @@ Divider bench stopped on its clock input
 
 Spine output
 ------------
+
+Spine noise run sized for 3.2 GHz
+   The noise run's stop time came from the 3.2 GHz target, so a ring running slower gave 499 spine
+   edges of the 500 needed and the bench failed. Fix: every run is sized in ring periods from a
+   frequency measured before it, with 3% and one cycle to spare, and a run that still comes out
+   short is taken again from its own measured frequency. The duty rows are now taken at 2.4 GHz
+   as well as 3.2 GHz. At 2.4 GHz the nominal CKOUT duty of hand runs was within a few tenths of a
+   percent of the 3.2 GHz figures, so no cell changed.
 
 Duty offset of the ring
    LOUT's low phase is about 2% longer than its high phase at 3.2 GHz, and CKOUT read 52.1% at tt
@@ -106,6 +135,21 @@ Two rising edges for one REFB edge in the logic
 Mux and reference buffer
 ------------------------
 
+Reference spur from the detector's load and REFB's edge
+   In lock at tt (loop bench, commit 42dc198) the CKOUT periods repeated every reference period as
+   +2.1, +0.3, +0.3, +0.3, -0.7, -0.8, -0.8 and -0.8 ps about the mean, for -38.1 dBc at tt and
+   -36.1 dBc at ss. There were two causes. The detector's input pair has its sources grounded
+   while REFB is high and following FB while it is low, so its gate load on FB moved with REFB's
+   level. In the spur bench (free-running ring, tt, band 3, fine 512) FB's period was 1.03 ps
+   longer with REFB high. And REFB's 9.8 ps edge against FB's 4.6 ps made the mux's reference path
+   2.15 ps slower than its feedback path, which the old mux bench did not see because it drove
+   both inputs from identical sources. Fix: the detector has its own fbtap on LOUT, and refbuf is
+   tapered 2, 5, 12 and 32 fins so that REFB's edge matches FB's. The REFB-level effect is now
+   0.2 ps, all of it from the mux's own reference gate, and the loop gave -53.4 dBc at tt and
+   -51.5 dBc at ss. The mux bench now feeds its inputs from refbuf and fbtap. A first attempt
+   with matched inverters inside bbpd on both inputs gave 0.99 ps of nominal detector offset and
+   was dropped.
+
 Mux skew over mismatch at ss
    The first mux used single 4-, 8- and 10-fin devices and gave 1.67 ps of skew at ss over 20
    seeds. The data devices of the first NANDs and the output pmos dominated. Fix: those devices
@@ -132,3 +176,34 @@ Tail left charged by the last FB pulse
    high. Fix: a reset stack gated by both inverted REFB and inverted FB, with no static path, and
    an 18-fin tail, which leaves about 0.08 ps of offset for each ps of FB edge rate. One fin of
    gate on one output (Ntrim) takes back the part due to FB's 6 ps edge.
+
+Logic
+-----
+
+False reference loss at 800 MHz
+   The watchdog sampled a single REFB toggle on DIV8. During band search at an 800 MHz reference
+   DIV8 ran at exactly half the reference rate, so the sampled toggle never changed and ref_lost
+   rose with the reference present (logic bench, model). Fix: DIV8 samples a 3-bit Gray count of
+   REFB rises.
+
+Cold lock past 2 us at 330 MHz
+   Band 7 at fine 0 counted 257 ring cycles against a target of 256, so band search took it.
+   Injection then drove the code into the fine-0 rail, and the band-search rerun took the lock
+   time to 2.1 us (logic bench, model). Fix: a trial counts as fast only above 257, one spare
+   count, so a band whose fastest code only just reaches the target is not chosen.
+
+Noise and model benches
+-----------------------
+
+No operating point for .noise on the line
+   With ``rshunt=1e12`` the gate-capacitor devices left internal nodes of the line singular, and
+   the DC operating point of the .noise decks failed. Fix: the noise decks use ``rshunt=1e9`` and
+   end the chain one stage after the node of interest. Bias points next to the trip point that
+   still fail are taken again at 3% of vdd either side, and the level used is kept.
+
+Decision time at a fixed skew
+   The model bench first took the detector's decision time at plus and minus 0.5 ps of absolute
+   input skew. With the planted detector fault the offset is 3.5 ps, the decisions all came out
+   equal and the bench stopped. It now takes the decision time either side of the measured flip
+   point. The bbpd bench still takes it at a fixed skew, which works while the offset stays under
+   0.5 ps.

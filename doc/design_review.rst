@@ -1,8 +1,8 @@
 Design review
 =============
 
-The faults below were found in the plan before design work, and a second reading of the plan
-added four cases later. Figures in the failing cases are estimates from the plan's budgets.
+The faults below were found in the plan before design work, a second reading of the plan
+added four cases later, and a review of the logic and model plan added five more. Figures in the failing cases are estimates from the plan's budgets.
 Figures in the fixes are schematic, from run E (the full sign-off run named in the README) or from
 the hand runs in the design failures. The table gives the fix that the design carries and the row, test or run that covers it. Where
 the covering part is not built yet, the item stands in ``signoff/pending``.
@@ -47,7 +47,7 @@ Plan review
      - high
      - F is 10. The fine span is checked against one band step plus twice the 1% search residual
        (``span_margin_pct`` in bench ``dl``). Band search by counting waits for the logic.
-     - row band_overlap; cold lock over 300 to 400 MHz waits for the logic bench (pending)
+     - row band_overlap; logic case ``cold_lock_300_to_400_mhz`` (bench ``logic``, model)
    * - 5
      - Injection enabled from the reference lands at a random ring phase and can cut a runt.
      - high
@@ -60,27 +60,28 @@ Plan review
      - high
      - A window opens only if REFB was low when last sampled, and closes by itself about one ring
        period after opening.
-     - rows select_free_run and select_half_period (bench ``sel``); reference-loss cases wait
-       for the logic bench
+     - rows select_free_run and select_half_period (bench ``sel``); logic cases
+       ``reference_stop_clears_within_13_div8`` and ``no_reference_after_reset``; row
+       half_period_refloss (bench ``model``)
    * - 7
      - Reference loss never cleared the lock flag, and the relock split missed lock qualification.
      - medium
      - The watchdog clears lock at once. Relock is budgeted at 0.33 us.
-     - waits for the logic and the model (pending)
+     - logic case ``reference_stop_clears_within_13_div8``; row relock (bench ``model``)
    * - 8
      - Tracking at 2^-K LSB needs 16 or more decisions of one sign per LSB, so a 16-decision
        loss-of-lock rule fires in ordinary tracking.
      - high
      - Lock is lost after more than 2^(K+2) + 4 decisions of one sign or at a rail. The tracking
        fraction starts at one half.
-     - bb_acc tests (tests/test_bb_acc.py); the lock detector waits for the logic
+     - bb_acc tests (tests/test_bb_acc.py); logic case ``drift_keeps_lock``
    * - 9
      - With a stop-and-restart enable the first reference edge has nothing to replace, so the
        start error was undefined.
      - medium
      - The first compare is the reference edge after the restart edge, whose decision bb_acc
        drops.
-     - row start_error (bench ``loop``), bb_acc tests
+     - row start_error (bench ``loop``), bb_acc tests, logic case ``restart_decision_discarded``
    * - 10
      - 10 mV per device on a slow FB edge gives a detector offset of 2.6 to 5.2 ps.
      - medium
@@ -110,8 +111,8 @@ Plan review
      - A reference phase step is realigned by the next injection, so it tests one cycle only.
      - medium
      - model_match also compares a frequency step; the bandwidth is taken on period modulation.
-     - rows phase_step and frequency_step (bench ``loop``); model_match and loop_bandwidth wait
-       for the model
+     - rows phase_step, frequency_step and model_match (bench ``loop``, the model fitted on the
+       block measurements of the same run), loop_bandwidth (bench ``model``)
    * - 15
      - The fastest code at ff runs near 5 GHz, beyond the divider's first range.
      - medium
@@ -123,7 +124,7 @@ Plan review
        was captured on the edge that races the logic's clock.
      - medium
      - Overrides act only while inj_en is low. bb_acc captures ``early`` on REFB's falling edge.
-     - bb_acc tests; the register case waits for the logic
+     - bb_acc tests; logic case ``override_while_locked_does_not_act``
 
 Second reading
 --------------
@@ -149,15 +150,16 @@ Second reading
    * - S2
      - After band search the ring can be too far off for the window to capture at ss.
      - high
-     - The search is to continue through the top two fine bits before injection is enabled.
-     - waits for the logic (pending, ``band_search_rules``)
+     - The search continues through the top two fine bits before injection is enabled, and
+       injection starts from the middle of the chosen quarter.
+     - logic case ``search_through_top_fine_bits``
    * - S3
      - The band-search count can be wrong by eight ring cycles when DIV8 rolls over as REFB
        samples it.
      - high
      - Two DIV8 counts, one on each edge, with the sampled cnt choosing the one away from its
        update.
-     - waits for the logic (pending, ``band_search_rules``)
+     - logic case ``div8_rollover_as_refb_samples``
    * - S4
      - nmos-type and pmos-type fine halves on neighbouring stages slow the same ring edge, so the
        fine code moves the duty cycle by about 2%.
@@ -166,3 +168,60 @@ Second reading
        fins on each of the four stages, so stages in opposite phase carry equal loads within
        one fin.
      - duty rows at fine 0 and fine 1023 (bench ``spine``)
+
+Logic and model plan
+--------------------
+
+The logic and the model were planned after the first loop landed, and that plan had the same
+review. Its findings continue the numbering of the first table. Figures in the failing cases are
+estimates from the plan. The logic cases named here run in bench ``logic`` against the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - div8sel re-phases its count only at the REFB edge after the enable, so in about 69% of
+       enables no window acts on the restart edge. Its decision is then a forced ``early`` that
+       counts as real, and about a third of cold starts miss 2 us.
+     - high
+     - div8sel returns ``injecting``. mdll_ctrl takes it through two REFB flip-flops and counts
+       decisions only while it is high.
+     - logic case ``enable_phase_sweep`` (300 MHz, codes 100 LSB slow, the ring phase at enable
+       stepped over a ring period in 20 ps steps, lock within 2 us each); the div bench checks
+       the flag
+   * - 18
+     - The watchdog's flag reaches the REFB domain through two flip-flops, so with REFB stopped
+       inj_en and locked never fall, and on return windows from the old phase cut half-periods
+       of 19 to 40%.
+     - high
+     - ref_lost clears inj_en and locked asynchronously. The release is synchronised to REFB.
+     - logic case ``reference_stop_clears_within_13_div8`` (REFB stopped low and high for 1 us);
+       row half_period_refloss (bench ``model``, the return stepped over a reference period in
+       10 ps steps); fault ``watchdog_async_clear``
+   * - 19
+     - A reference return always restarted with codes held, even after a loss in band search,
+       before it, or after band_fail.
+     - high
+     - The codes-held restart runs only after a loss in acquisition or lock. Otherwise band search
+       starts again, and injection stays off after band_fail until a search succeeds.
+     - logic cases ``no_reference_after_reset``, ``reference_stop_in_second_trial`` and
+       ``out_of_range_reference``
+   * - 20
+     - bb_acc had no hold, so a codes-held relock cost about 0.72 us of reacquisition at 300 MHz.
+     - medium
+     - A hold input driven by ref_lost keeps the accumulator and its tracking state. Each
+       override has its own enable bit.
+     - logic case ``code_held_through_loss``; bb_acc hold cases; row relock (bench ``model``)
+   * - 21
+     - Band search compared the count at the middle of the fine code, so at a 10% overlap about
+       40% of targets fell outside the chosen band's span.
+     - medium
+     - Every band trial runs at the fastest fine code. band_fail is set at a second rail after one
+       rerun. A trial counts as fast only above 257 cycles (see the design failures).
+     - logic case ``band_step_sweep_ten_percent_overlap``; ``second_rail_sets_band_fail``
