@@ -287,7 +287,9 @@ def measure_window(corner, band, fine, period):
     for sel_rise in sel_rises[sel_rises > marks["inject"][0]]:
         opens.append(sel_rise - edges.before("lout", "rise", sel_rise, period))
         sel_fall = edges.after("sel", "fall", sel_rise, 4 * period)
-        lout_fall = edges.before("lout", "fall", sel_fall, period)
+        # The ring waits for a late reference inside the window, so the last LOUT fall can be
+        # more than one period before the close.
+        lout_fall = edges.before("lout", "fall", sel_fall, 2 * period)
         inside = refb_rises[(refb_rises > sel_rise) & (refb_rises < sel_fall)]
         if inside.size:
             closes.append(sel_fall - max(lout_fall, inside[0]))

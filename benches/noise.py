@@ -102,7 +102,7 @@ LOUT_EDGE_S = 45e-12
 
 # bias levels of a stage's input for .noise, as a share of vdd
 LEVELS = [0.0, 0.3, 0.45, 0.6, 1.0]
-NOISE_SWEEP = "dec 3 1e3 1e12"
+NOISE_SWEEP = "dec 5 1e3 1e13"
 WHITE_FROM_HZ = 1e8
 NUDGE = 0.03
 

@@ -7,19 +7,23 @@ design on the ASAP7 predictive FinFET models for 0.665 to 0.735 V and 0 to 105 C
 hand-written SPICE, the logic is SystemVerilog and the benches and measurements are Python.
 
 ```
-REFIN --50 ohm--[refbuf]--REFB--+-------------------------------------------> bbpd.ck
+REFIN --50 ohm--[refbuf]--REFB--+----------------------------------------------------------> bbpd.ck
                                 v
-        SEL, SELB ------> [nandmux] --LIN--> [finedrv, sci_stage x 4] --LOUT--[fbtap]--FB --> nandmux.fb, bbpd.d
-            ^                                      ^ band, fine                |
-            |                                      |                           +--> div8sel.ck, outdrv --[spine_seg x 8]--> CKOUT
+        SEL, SELB ------> [nandmux] --LIN--> [finedrv, sci_stage x 4] --LOUT--+--[fbtap]--FB --> nandmux.fb
+            ^                                      ^ band, fine               +--[fbtap]--FBPD --> bbpd.d
+            |                                      |                          +--> div8sel.ck, outdrv --[spine_seg x 8]--> CKOUT
        [div8sel] <-- REFB, inj_en
-            +--> DIV8, cnt --> logic (bb_acc) <-- early, REFB ; --> band, fine, inj_en
+            +--> DIV8, cnt, injecting --> mdll_ctrl (RTL) <-- early, REFB ; --> band, fine, inj_en, locked
 ```
 
 Once every eight ring cycles the select window passes the rising reference edge into the line in
 place of the ring's own edge, so the ring's phase error is reset every reference period. The
-detector decides whether FB had already risen at REFB's rising edge, and the accumulator moves the
-fine code of the delay line by one LSB a decision in acquisition and by 2^-K LSB in tracking.
+detector decides whether the ring's edge had already risen at REFB's rising edge, and the
+accumulator in mdll_ctrl moves the fine code of the delay line by one LSB a decision in acquisition
+and by 2^-K LSB in tracking. Before that, mdll_ctrl picks the band by counting ring cycles against
+the reference, and afterwards it flags lock and watches for a lost reference. The detector has
+its own copy of the tap, so its input load, which changes with REFB's level, stays off the ring's
+own feedback node. doc/logic.rst describes the logic, its ports and its registers.
 
 ## Results
 
@@ -146,6 +150,9 @@ one driver a bit shared by the four stages.
 | div8sel ports | no reference input | `ref` added | the window rule and the enable re-phasing sample REFB |
 | bbpd | FB against a mid-rail bias | FB against REFB | the amplifier's opening time gave 5 to 40 ps of offset (hand runs of the bbpd bench, see the design failures) |
 | outdrv | balanced first stage | 14:12 fins, trip point below mid-rail | takes back the ring's own duty offset of about 2% at CKOUT (hand runs of the spine bench, see the design failures) |
+| detector input | bbpd.d on FB | bbpd.d on its own fbtap from LOUT | the detector's load on FB moved with REFB's level and made the four cycles with REFB high 1 ps longer (spur bench, see the design failures) |
+| refbuf | taper 2, 3, 5, 8 fins | taper 2, 5, 12, 32 fins | REFB's edge matched to FB's, so both mux paths have the same delay |
+| div8sel ports | `ck ref en sel selb div8 cnt` | `injecting` added after `div8` | the logic counts decisions only once the windows act |
 
 ## Run time
 
@@ -173,20 +180,26 @@ that everything that failed is on the pending list.
 
 ```
 python3 -m pip install numpy scipy matplotlib cocotb pytest
-make loop          # the whole transistor loop with the accumulator RTL, at typical
-make test          # tests of the measurement code and of the accumulator RTL
+make loop          # the whole transistor loop with mdll_ctrl through d_cosim, at typical
+make test          # tests of the measurement code, the model and the RTL
 ```
 
-`make BENCH CORNER=ss` runs one bench at one corner (`refbuf mux dl div sel bbpd spine loop`),
-`make signoff` runs the whole sign-off, and `.ci/run` is what CI runs.
+`make BENCH CORNER=ss` runs one bench at one corner (`refbuf mux spur dl div sel bbpd spine model
+loop logic`), `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. Two make
+targets run outside CI and their results are recorded in doc/: `make loop300` runs the transistor
+loop once at 300 MHz at ss, and `make crossings` runs each block's shortest bench at the range
+crossings and writes doc/crossings.rst.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | leaf cells, one subcircuit a file, and the levels dline, spine and mdll |
-| benches/ | the benches (`python3 benches/NAME.py`, run by signoff), the run helpers and the measurement code |
-| rtl/ | bb_acc, the bang-bang accumulator |
+| benches/ | the benches (`python3 benches/NAME.py`, run by signoff), the run helpers, the measurement code, the noise estimate and loop_top, the wrapper that runs mdll_ctrl in the transistor loop |
+| rtl/ | mdll_ctrl and its modules: seq, band_search, bb_acc, lock_det, ref_watchdog and regs |
+| model/ | the edge-by-edge model, its jitter relations and the typical tables for the logic bench |
+| tb/ | the logic bench, mdll_ctrl in Icarus through cocotb against the model |
+| tools/ | the crossings runner |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code and of bb_acc, planted faults, test inputs |
-| doc/ | design notes, the review table and plots |
+| tests/ | tests of the measurement code, the model, the noise estimate and the RTL, planted faults, test inputs |
+| doc/ | design notes, the logic, the review table, the crossings and plots |
