@@ -27,8 +27,54 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 
 ## Results
 
-Every figure below is schematic: ngspice on the hand-written netlists with estimated wire loads,
-with no layout and no model yet. Run F is `CI=true .ci/run` with an empty HOME on a fresh clone of
+Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
+it is marked model or estimate. There is no layout.
+
+### Run G, commit 231b1ed (partial)
+
+Run G is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 231b1ed, the first commit
+with mdll_ctrl, the model and the spur fixes. It had not finished when these figures were taken:
+the runs below had ended, and the rest were still running. Later commits change documents, the
+pending list and the crossings record only. On this machine every bench took about twice the CPU
+time of run F (the dl bench at tt and 0 C took 4531 s against 2300 s for the same simulated time),
+so the whole run is expected to take well over CI's 120 minutes (see `signoff/pending`).
+
+| figure | tt | ss | source |
+|---|---|---|---|
+| loop.final_err_ps (rms, at the detector's input) | 0.433 | 0.424 | schematic, loop bench with mdll_ctrl |
+| loop.start_err_ps | 16.03 | 15.73 | schematic |
+| loop.fout_ghz | 3.20003 | 3.19999 | schematic |
+| loop.spur_dbc (largest of k = 1 to 4) | -54.07 | -51.54 | schematic |
+| loop.min_half_pct | 99.07 | 97.69 | schematic |
+| loop.power_mw | 1.297 | 1.231 | schematic |
+| loop.step_ps, loop.fstep_err_ps | 25.06, 11.36 | 25.09, 11.53 | schematic |
+| loop.step_err_pct (phase step, frequency step) | 11.73 (2.26, 11.73) | 15.73 (3.30, 15.73) | model against schematic |
+| model.lock_us (300 MHz, band search included) | 1.32 | not finished | model |
+| model.relock_us | 0.254 | not finished | model |
+| model.min_half_pct (reference loss and return) | 90.14 | not finished | model |
+| model.bw_mhz | 0.845 | not finished | model |
+| model.rj_ps (dither 0.112 ps removed) | 0.559 | not finished | estimate from .noise and simulated sensitivities |
+
+The model bench at tt also gave a cold lock at 400 MHz in 0.86 us and band_fail with injection off
+for 100 MHz and 800 MHz references (model). The random jitter at tt splits into the ring 0.465, the
+reference buffer 0.110 and the spine 0.025 ps, each alone (estimate). The dl bench of run G gave the
+same range, overlap and dither as run F to within 0.5% of frequency and 0.06 ps of dither (tt 0 and
+105 C, ff 0 C), and
+an FB edge at the detector's own tap of 3.3 to 4.8 ps. mdll_ctrl's lock flag did not rise in the
+loop bench, because the schedule runs 32 locked cycles before the phase step and the flag needs 64
+(`lock_flag_cycle = -1`). The flag is checked in the logic bench, and the model bench's lock
+figures are taken at the flag.
+
+The logic bench (16 cases of mdll_ctrl against the model's typical tables) gave 0 failures in
+`signoff sim signoff/mdll.toml logic` on commit 46cd3e7, whose RTL, model and bench are those of
+231b1ed (model). The spine bench was not
+finished in run G. Hand runs of it (commit 647ce00, schematic) gave duty at 2.4 GHz of 48.56 to
+52.18% at tt and 47.38 to 51.47% at ss, within the duty rows.
+
+### Run F, commit 1340abf
+
+These are the figures of the design before mdll_ctrl, the detector's own tap and the new refbuf.
+Run F is `CI=true .ci/run` with an empty HOME on a fresh clone of
 commit 1340abf in a new temporary folder; `.ci/run` runs `signoff run signoff/mdll.toml` whole. It
 ended SIGNOFF OPEN with exit 0: every row that failed is on the pending list. Later commits change
 only documents and pending reasons. Run E is the same on commit 52a567b, which differs from 1340abf
@@ -156,20 +202,22 @@ one driver a bit shared by the four stages.
 
 ## Run time
 
-The loop bench runs the whole transistor deck (about 380 transistors once repeated devices are
-merged) with the accumulator RTL through d_cosim for 101 reference cycles at 400 MHz. In run F it
-took 18, 17.5 and 23.4 CPU minutes at tt, ss and ff, where both pre-runs collapsed at a 2 ps step
-and were taken again at 1.5 ps. That is under the 30 minutes a corner that the specification allows
-for the whole loop, so the whole loop runs at every corner, but the full sign-off run of an earlier
-commit (ba51000) took 37 minutes at tt. Should it pass 30 minutes again, the specification's two
-shorter runs take its place: the settling run uses the edge-by-edge model with behavioural
-oscillator and dividers fitted to the dl and div benches of the same corner, and ten reference
-cycles on transistors alone start in lock from the codes that the settling run ends on and show
-eight ring cycles per reference cycle and a code correction of the right sign.
+The loop bench first makes the model bench's block measurements and fit, then runs the whole
+transistor deck with mdll_ctrl through d_cosim for 127 reference cycles at 400 MHz, and then the
+model over the same schedule. In run G it took 2870 and 2712 CPU seconds at tt and ss. The block
+measurements take about 750 of those (the model bench's ngspice time at tt less its noise runs),
+so the transistor loop alone took about 33 to 35 CPU minutes a corner on this machine, over the
+specification's 30 minutes, and the ff run had to fall back to a 1 ps step. In run F, on a machine about twice as fast, the loop took 18 to 23 minutes.
+Should the loop stay over 30 minutes, the specification's two shorter runs take its place: the
+settling run uses the edge-by-edge model fitted at the same corner, which the loop bench already
+runs, and ten reference cycles on transistors alone start in lock from the codes that the settling
+run ends on.
 
-The whole of run F took 69 minutes on 8 cores, against the 30 minutes that CI aims at (listed in
-`signoff/pending`). The dl bench is the longest at 32 to 46 CPU minutes a run, because its 1 ps step
-is needed for the dither figure (see the design failures).
+The whole of run F took 69 minutes on 8 cores. Run G, with the model bench, its detector fault, the
+spur bench and the spine's 2.4 GHz duty runs added, and every bench taking about twice the CPU time
+on this machine, runs well past CI's 120 minutes. The dl bench is the longest at 67 to 76 CPU
+minutes a run in run G, because its 1 ps step is needed for the dither figure (see the design
+failures). Cutting CI time is the next piece of work (see `signoff/pending`).
 
 ## Getting started
 
