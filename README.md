@@ -39,24 +39,24 @@ pending list and the crossings record only. On this machine every bench took abo
 time of run F (the dl bench at tt and 0 C took 4531 s against 2300 s for the same simulated time),
 so the whole run is expected to take well over CI's 120 minutes (see `signoff/pending`).
 
-| figure | tt | ss | source |
-|---|---|---|---|
-| loop.final_err_ps (rms, at the detector's input) | 0.433 | 0.424 | schematic, loop bench with mdll_ctrl |
-| loop.start_err_ps | 16.03 | 15.73 | schematic |
-| loop.fout_ghz | 3.20003 | 3.19999 | schematic |
-| loop.spur_dbc (largest of k = 1 to 4) | -54.07 | -51.54 | schematic |
-| loop.min_half_pct | 99.07 | 97.69 | schematic |
-| loop.power_mw | 1.297 | 1.231 | schematic |
-| loop.step_ps, loop.fstep_err_ps | 25.06, 11.36 | 25.09, 11.53 | schematic |
-| loop.step_err_pct (phase step, frequency step) | 11.73 (2.26, 11.73) | 15.73 (3.30, 15.73) | model against schematic |
-| model.lock_us (300 MHz, band search included) | 1.32 | not finished | model |
-| model.relock_us | 0.254 | not finished | model |
-| model.min_half_pct (reference loss and return) | 90.14 | not finished | model |
-| model.bw_mhz | 0.845 | not finished | model |
-| model.rj_ps (dither 0.112 ps removed) | 0.559 | not finished | estimate from .noise and simulated sensitivities |
+| figure | tt | ss | ff | source |
+|---|---|---|---|---|
+| loop.final_err_ps (rms, at the detector's input) | 0.433 | 0.424 | not finished | schematic, loop bench with mdll_ctrl |
+| loop.start_err_ps | 16.03 | 15.73 | not finished | schematic |
+| loop.fout_ghz | 3.20003 | 3.19999 | not finished | schematic |
+| loop.spur_dbc (largest of k = 1 to 4) | -54.07 | -51.54 | not finished | schematic |
+| loop.min_half_pct | 99.07 | 97.69 | not finished | schematic |
+| loop.power_mw | 1.297 | 1.231 | not finished | schematic |
+| loop.step_ps, loop.fstep_err_ps | 25.06, 11.36 | 25.09, 11.53 | not finished | schematic |
+| loop.step_err_pct (phase step, frequency step) | 11.73 (2.26, 11.73) | 15.73 (3.30, 15.73) | not finished | model against schematic |
+| model.lock_us (300 MHz, band search included) | 1.32 | 1.205 | 1.375 | model |
+| model.relock_us | 0.254 | 0.259 | 0.254 | model |
+| model.min_half_pct (reference loss and return) | 90.14 | 79.81 | 98.36 | model |
+| model.bw_mhz | 0.845 | 1.245 | 1.162 | model |
+| model.rj_ps (bang-bang dither removed) | 0.559 | 0.716 | 0.485 | estimate from .noise and simulated sensitivities |
 
-The model bench at tt also gave a cold lock at 400 MHz in 0.86 us and band_fail with injection off
-for 100 MHz and 800 MHz references (model). The random jitter at tt splits into the ring 0.465, the
+The model bench at tt also gave a cold lock at 400 MHz in 0.86 us, and at every corner band_fail
+with injection off for 100 MHz and 800 MHz references (model). The random jitter at tt splits into the ring 0.465, the
 reference buffer 0.110 and the spine 0.025 ps, each alone (estimate). The dl bench of run G gave the
 same range, overlap and dither as run F to within 0.5% of frequency and 0.06 ps of dither (tt 0 and
 105 C, ff 0 C), and
