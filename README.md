@@ -65,6 +65,10 @@ loop bench, because the schedule runs 32 locked cycles before the phase step and
 (`lock_flag_cycle = -1`). The flag is checked in the logic bench, and the model bench's lock
 figures are taken at the flag.
 
+The mux bench, now fed from refbuf and fbtap, gave 0.951, 1.190 and 0.791 ps of skew at tt, ss
+and ff, and the detector bench 0.444, 0.468 and 0.305 ps of offset, with decisions in 46.6, 70.1
+and 33.0 ps (run G).
+
 The logic bench (16 cases of mdll_ctrl against the model's typical tables) gave 0 failures in
 `signoff sim signoff/mdll.toml logic` on commit 46cd3e7, whose RTL, model and bench are those of
 231b1ed (model). The spine bench was not
