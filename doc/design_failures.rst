@@ -124,6 +124,11 @@ Accumulator lost in a folder with capitals
    and the codes undriven. Fix: the model names the file relative to the run folder, and a run
    whose log shows a co-simulator that did not load now fails.
 
+Loop at ff stopped on the logic's output bridge
+   Still open. In run G (commit 231b1ed) the loop bench at ff stopped at 239.8 ns with "timestep too
+   small" on the dac_bridge output that drives the codes from mdll_ctrl (adac#branch_1_0), at 2,
+   1.5 and 1 ps alike. The same bench ran at tt and ss. The cause has not been looked into.
+
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv
    brought the line to about 100 and cut the simulation time by about 40%.

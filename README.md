@@ -41,14 +41,14 @@ so the whole run is expected to take well over CI's 120 minutes (see `signoff/pe
 
 | figure | tt | ss | ff | source |
 |---|---|---|---|---|
-| loop.final_err_ps (rms, at the detector's input) | 0.433 | 0.424 | not finished | schematic, loop bench with mdll_ctrl |
-| loop.start_err_ps | 16.03 | 15.73 | not finished | schematic |
-| loop.fout_ghz | 3.20003 | 3.19999 | not finished | schematic |
-| loop.spur_dbc (largest of k = 1 to 4) | -54.07 | -51.54 | not finished | schematic |
-| loop.min_half_pct | 99.07 | 97.69 | not finished | schematic |
-| loop.power_mw | 1.297 | 1.231 | not finished | schematic |
-| loop.step_ps, loop.fstep_err_ps | 25.06, 11.36 | 25.09, 11.53 | not finished | schematic |
-| loop.step_err_pct (phase step, frequency step) | 11.73 (2.26, 11.73) | 15.73 (3.30, 15.73) | not finished | model against schematic |
+| loop.final_err_ps (rms, at the detector's input) | 0.433 | 0.424 | stopped | schematic, loop bench with mdll_ctrl |
+| loop.start_err_ps | 16.03 | 15.73 | stopped | schematic |
+| loop.fout_ghz | 3.20003 | 3.19999 | stopped | schematic |
+| loop.spur_dbc (largest of k = 1 to 4) | -54.07 | -51.54 | stopped | schematic |
+| loop.min_half_pct | 99.07 | 97.69 | stopped | schematic |
+| loop.power_mw | 1.297 | 1.231 | stopped | schematic |
+| loop.step_ps, loop.fstep_err_ps | 25.06, 11.36 | 25.09, 11.53 | stopped | schematic |
+| loop.step_err_pct (phase step, frequency step) | 11.73 (2.26, 11.73) | 15.73 (3.30, 15.73) | stopped | model against schematic |
 | model.lock_us (300 MHz, band search included) | 1.32 | 1.205 | 1.375 | model |
 | model.relock_us | 0.254 | 0.259 | 0.254 | model |
 | model.min_half_pct (reference loss and return) | 90.14 | 79.81 | 98.36 | model |
@@ -60,7 +60,9 @@ with injection off for 100 MHz and 800 MHz references (model). The random jitter
 reference buffer 0.110 and the spine 0.025 ps, each alone (estimate). The dl bench of run G gave the
 same range, overlap and dither as run F to within 0.5% of frequency and 0.06 ps of dither (tt 0 and
 105 C, ff 0 C), and
-an FB edge at the detector's own tap of 3.3 to 4.8 ps. mdll_ctrl's lock flag did not rise in the
+an FB edge at the detector's own tap of 3.3 to 4.8 ps. The loop at ff stopped at 239.8 ns of its run with the time step collapsed on the d_cosim output
+bridge (adac#branch_1_0) at 2, 1.5 and 1 ps, so it has no figure (listed in `signoff/pending`).
+mdll_ctrl's lock flag did not rise in the
 loop bench, because the schedule runs 32 locked cycles before the phase step and the flag needs 64
 (`lock_flag_cycle = -1`). The flag is checked in the logic bench, and the model bench's lock
 figures are taken at the flag.
