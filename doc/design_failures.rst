@@ -206,6 +206,19 @@ No operating point for .noise on the line
    end the chain one stage after the node of interest. Bias points next to the trip point that
    still fail are taken again at 3% of vdd either side, and the level used is kept.
 
+Model bench stopped on a waiting window at ss
+   The model bench at ss stopped with "no lout fall within 313 ps" in its window deck (hand run on
+   commit 46cd3e7). With the reference stopped, the ring waits inside the window until the window
+   closes by itself, so the last LOUT fall came 378 ps before the close, more than the one ring
+   period that the lookup allowed. Fix: the lookup goes back two periods. Run G (commit 231b1ed)
+   passed the model bench at ss.
+
+Noise bench found no 1/f impedance at ff
+   At ff the .noise sweep of the reference buffer's output ended before the node impedance fell as
+   1/f (best slope -0.84, hand run of the model bench on commit 46cd3e7), because the retapered
+   refbuf's 32-fin output stage puts its pole high. Fix: the sweep runs to 10 THz at five points a
+   decade. Run G passed the model bench at ff.
+
 Decision time at a fixed skew
    The model bench first took the detector's decision time at plus and minus 0.5 ps of absolute
    input skew. With the planted detector fault the offset is 3.5 ps, the decisions all came out
