@@ -272,7 +272,10 @@ def tran(step, stop, vectors, data="wave.txt", maxstep=None, start=0, uic=False)
     limit = f" {maxstep}" if maxstep else ""
     first = f" {start}" if (start or maxstep) else ""
     initial = " uic" if uic else ""
+    # Only the written vectors are kept. A ring deck that kept every node held 3 to 4 GB by its
+    # end, and eight such runs side by side outgrow the machine.
     return ("set wr_singlescale\nset wr_vecnames\n"
+            f"save {' '.join(vectors)}\n"
             f"tran {step} {stop}{first}{limit}{initial}\n"
             f"wrdata {data} {' '.join(vectors)}\n" + END_REPORT)
 
