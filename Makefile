@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings loop300 $(BENCHES)
+.PHONY: test signoff crossings loop300 spur-split $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -21,3 +21,7 @@ crossings:
 # the transistor loop once at the bottom of the reference range (300 MHz), slow corner
 loop300:
 	LOOP_REF_MHZ=300 signoff sim $(CONFIG) loop --corner ss
+
+# the spur bench with the two variants that split REFB's load between the mux and the detector
+spur-split:
+	SPUR_VARIANTS=all signoff sim $(CONFIG) spur --corner $(CORNER)

@@ -1,5 +1,7 @@
 """Spur bench: ring period with REFB held high against held low, free-running, injection off."""
 
+import os
+
 import numpy as np
 
 import measure
@@ -25,7 +27,7 @@ Rref refsrc refin 50
 Xref refin refb vdd 0 refbuf
 Xmux {mux_ref} fb sel selb lin vdd 0 nandmux
 Xline lin lout fb band3 band2 band1 band0 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0 vdd 0 dline
-Xdiv lout refb 0 sel selb div8 cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel
+Xdiv lout refb 0 sel selb div8 injecting cnt3 cnt2 cnt1 cnt0 vdd 0 div8sel
 Xpd refb {pd_d} early vdd 0 bbpd
 Xspine lout ckout vdd 0 spine
 {extra}
@@ -98,7 +100,9 @@ def level_periods(corner, variant):
 
 
 def body(corner):
-    for variant in VARIANTS:
+    # CI runs the core as built; SPUR_VARIANTS=all adds the two that split the load by block
+    variants = list(VARIANTS) if os.environ.get("SPUR_VARIANTS") == "all" else ["core"]
+    for variant in variants:
         low, high = level_periods(corner, variant)
         print(f"{variant}_period_low_ps = {low * 1e12:.3f}")
         print(f"{variant}_period_high_ps = {high * 1e12:.3f}")

@@ -7,18 +7,19 @@ from .reference import Reference
 
 FINE_BITS = 10
 FRACTION = 7
-CODE_MAX = (1 << FINE_BITS) - 1
 
 
 class Accumulator:
-    """bb_acc at F = 10, clocked on REFB: rise() at each rising edge and fall() at each falling one.
+    """bb_acc clocked on REFB: rise() at each rising edge and fall() at each falling one.
 
     Acquisition moves the code 1 LSB a decision, tracking 2^-K LSB with K below 4 taken as 4, and
     tracking starts at the first change of sign with the fraction at one half. The decision of
-    the restart edge is dropped.
+    the restart edge is dropped, and hold freezes the accumulator and its history.
     """
 
-    def __init__(self, preset):
+    def __init__(self, preset, fine_bits=FINE_BITS):
+        self.code_max = (1 << fine_bits) - 1
+        self.top = (1 << (fine_bits + FRACTION)) - 1
         self.half = 1 << (FRACTION - 1)
         self.accumulator = (preset << FRACTION) | self.half
         self.decision = 0
@@ -30,11 +31,13 @@ class Accumulator:
         self.previous = 0
         self.fine = preset
 
-    def rise(self, enable, acquire, k, preset):
+    def rise(self, enable, acquire, k, preset, hold=False):
         if not enable:
             self.accumulator = (preset << FRACTION) | self.half
             self.counts = self.enable_seen = self.acquire_seen = False
             self.tracking = self.have_previous = False
+            return
+        if hold:
             return
         sign_change = self.counts and self.have_previous and self.decision != self.previous
         tracking_next = not acquire and (self.tracking or self.acquire_seen or sign_change)
@@ -42,10 +45,10 @@ class Accumulator:
             if self.tracking and not acquire:
                 step = 1 << (FRACTION - max(k, 4))
                 value = self.accumulator + (step if self.decision else -step)
-                self.accumulator = min(max(value, 0), (1 << (FINE_BITS + FRACTION)) - 1)
+                self.accumulator = min(max(value, 0), self.top)
             else:
                 code = self.accumulator >> FRACTION
-                code = min(code + 1, CODE_MAX) if self.decision else max(code - 1, 0)
+                code = min(code + 1, self.code_max) if self.decision else max(code - 1, 0)
                 self.accumulator = (code << FRACTION) | self.half
             self.have_previous = True
             self.previous = self.decision

@@ -17,6 +17,7 @@ def test_bb_acc(tmp_path, monkeypatch):
 
     # The simulator's Python takes its module path from ours.
     monkeypatch.syspath_prepend(str(CASES))
+    monkeypatch.syspath_prepend(str(ROOT))
     runner = get_runner("icarus")
     runner.build(
         sources=[SOURCE],

@@ -6,6 +6,8 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
+from model.compare import Accumulator
+
 PERIOD_PS = 2500
 DECIDE_PS = 300
 F = 9
@@ -351,58 +353,12 @@ async def hold_at_enable_drops_decisions(dut):
     assert codes == [300, 300, 300, 301, 302], codes
 
 
-# Random decisions against a cycle model
-
-class Model:
-    """Cycle model of the accumulator, stepped on the rising and on the falling edge."""
-
-    def __init__(self):
-        self.half = 1 << (FRACTION - 1)
-        self.accumulator = (RESET_CODE << FRACTION) | self.half
-        self.decision = 0
-        self.counts = False
-        self.enable_seen = False
-        self.acquire_seen = False
-        self.tracking = False
-        self.have_previous = False
-        self.previous = 0
-        self.fine = RESET_CODE
-
-    def rise(self, enable, hold, acquire, k, preset):
-        if not enable:
-            self.accumulator = (preset << FRACTION) | self.half
-            self.counts = self.enable_seen = self.acquire_seen = False
-            self.tracking = self.have_previous = False
-            return
-        if hold:
-            return
-        sign_change = self.counts and self.have_previous and self.decision != self.previous
-        tracking_next = not acquire and (self.tracking or self.acquire_seen or sign_change)
-        if self.counts:
-            if self.tracking and not acquire:
-                step = 1 << (FRACTION - max(k, 4))
-                value = self.accumulator + (step if self.decision else -step)
-                self.accumulator = min(max(value, 0), (1 << (F + FRACTION)) - 1)
-            else:
-                code = self.accumulator >> FRACTION
-                code = min(code + 1, CODE_MAX) if self.decision else max(code - 1, 0)
-                self.accumulator = (code << FRACTION) | self.half
-            self.have_previous = True
-            self.previous = self.decision
-        self.counts = self.enable_seen
-        self.enable_seen = True
-        self.acquire_seen = acquire
-        self.tracking = tracking_next
-
-    def fall(self, early):
-        self.decision = early
-        self.fine = self.accumulator >> FRACTION
-
+# Random decisions against the model's accumulator
 
 @cocotb.test()
 async def random_decisions_match_model(dut):
     rng = random.Random(2024)
-    model = Model()
+    model = Accumulator(RESET_CODE, fine_bits=F)
     inputs = {"enable": 0, "hold": 0, "acquire": 0, "k": 4, "preset": 256}
     for name, value in inputs.items():
         getattr(dut, name).value = value
