@@ -18,7 +18,10 @@ BANDS = 16
 SHAPE_BANDS = (0, 7, 15)
 SHAPE_CODES = (0, 341, 682, FINE_TOP)
 FINE_BITS = 10
-SETTLE_CYCLES = 1
+# A cycle that starts within 0.4 periods of a code step came out up to 15 ps off, and one that starts
+# 0.44 periods or more after it within 0.25 ps of the settled cycle (ring deck at tt with no settle,
+# against run G's tables at tt).
+SETTLE_PERIODS = 0.6
 MEASURE_CYCLES = 1
 CODE_OHMS = 1000
 REF_OHMS = 50
@@ -30,6 +33,10 @@ MAXSTEPS = ("2p", "1.5p")
 # slowest period of a band at ss and 105 C, and the other corners as a share of it
 SLOW_PERIOD_NS = (0.35, 0.031)
 PROCESS_SHARE = {"ss": 1.0, "tt": 0.8, "ff": 0.7}
+
+# Fine code 0 runs at 0.74 to 0.81 of the slowest period in band 0 and 0.88 to 0.91 in band 15
+# (run G's tables at tt, ss and ff), so its share is taken at the top of that spread.
+FAST_SHARE = (0.81, 0.0067)
 
 # ring nodes in order round the loop, with the segment that drives each
 NODES = ("lin", "xline.n1", "xline.n2", "xline.n3", "lout", "fb")
@@ -96,7 +103,7 @@ def ring_circuit(corner, bands, fines, starts, refin_points, en_points):
 def run_ring(corner, name, circuit, stop, vectors):
     def text(step):
         control = spicerun.tran("1p", f"{stop:.6e}", vectors, maxstep=step, uic=True)
-        return spicerun.deck(corner, circuit, control, levels=("dline", "spine"), title=f"model {name}")
+        return spicerun.deck(corner, circuit, control, levels=("dline", "spine"), merge=True, title=f"model {name}")
 
     folder, _ = spicerun.run_steps(corner, name, text, stop, MAXSTEPS)
     return measure.read_wrdata(folder / "wave.txt")
@@ -137,21 +144,17 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-def cycle_delays(edges, lin_rise):
-    """Segment delays of one ring cycle that starts with a LIN rise, keyed by (segment, output edge)."""
+def cycle_delays(edges, lin_start, first="rise"):
+    """Segment delays of one ring cycle that starts with a LIN edge, keyed by (segment, output edge)."""
     found = {}
-    time, edge = lin_rise, "rise"
-    for node, driver in zip(NODES[1:] + NODES[:1], DRIVERS):
-        edge = other(edge) if driver != "mux" else edge
-        following = edges.after(node, edge, time)
-        found[(driver, edge)] = following - time
-        time = following
-    time, edge = edges.after("lin", "fall", lin_rise), "fall"
-    for node, driver in zip(NODES[1:] + NODES[:1], DRIVERS):
-        edge = other(edge) if driver != "mux" else edge
-        following = edges.after(node, edge, time)
-        found[(driver, edge)] = following - time
-        time = following
+    time = lin_start
+    for start_edge in (first, other(first)):
+        edge = start_edge
+        for node, driver in zip(NODES[1:] + NODES[:1], DRIVERS):
+            edge = other(edge) if driver != "mux" else edge
+            following = edges.after(node, edge, time)
+            found[(driver, edge)] = following - time
+            time = following
     return found
 
 
@@ -165,17 +168,37 @@ def slot_codes():
     return slots
 
 
-def slot_length(band, process):
-    period = (SLOW_PERIOD_NS[0] + SLOW_PERIOD_NS[1] * band) * 1e-9 * PROCESS_SHARE.get(process, 1.0)
-    return 1.1 * (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) * period
+def slot_period(band, fine, process):
+    """Estimated ring period of a code, at or above the slowest seen at that corner."""
+    slow = (SLOW_PERIOD_NS[0] + SLOW_PERIOD_NS[1] * band) * 1e-9 * PROCESS_SHARE.get(process, 1.0)
+    fast = FAST_SHARE[0] + FAST_SHARE[1] * band
+    return slow * (fast + (1 - fast) * fine / FINE_TOP)
+
+
+def slot_length(band, fine, process):
+    """Settle, a wait of up to half a period for a LIN edge, the measured cycles and a margin."""
+    return 1.1 * (SETTLE_PERIODS + 0.5 + MEASURE_CYCLES + 0.2) * slot_period(band, fine, process)
+
+
+def first_lin_edge(edges, after, before):
+    """The first LIN edge of either direction inside a slot, and its direction."""
+    found = []
+    for edge in EDGES:
+        times = edges("lin", edge)
+        times = times[(times > after) & (times < before)]
+        if times.size:
+            found.append((float(times[0]), edge))
+    if not found:
+        raise spicerun.BenchError(f"no LIN edge between {after * 1e9:.4f} and {before * 1e9:.4f} ns")
+    return min(found)
 
 
 def measure_tables(corner):
     slots = slot_codes()
     starts, time = [], 0.3e-9
-    for band, _ in slots:
+    for band, fine in slots:
         starts.append(time)
-        time += slot_length(band, corner.process)
+        time += slot_length(band, fine, corner.process)
     stop = round(time * 1e12) * 1e-12
     circuit = ring_circuit(corner, [band for band, _ in slots], [fine for _, fine in slots], starts,
                            [(0.0, 0.0)], [(0.0, 0.0)])
@@ -187,20 +210,23 @@ def measure_tables(corner):
     spine, count = {"rise": [], "fall": []}, []
     ends = starts[1:] + [stop]
     for (band, fine), start, end in zip(slots, starts, ends):
-        rises = edges("lin", "rise")
-        rises = rises[(rises > start) & (rises < end)]
-        if rises.size < SETTLE_CYCLES + MEASURE_CYCLES + 1:
-            raise spicerun.BenchError(f"band {band} fine {fine}: {rises.size} LIN rises in its slot")
-        cycles = [cycle_delays(edges, rise) for rise in rises[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES]]
+        settled = start + SETTLE_PERIODS * slot_period(band, fine, corner.process)
+        cycles, time = [], settled
+        for _ in range(MEASURE_CYCLES):
+            lin_start, first = first_lin_edge(edges, time, end)
+            cycles.append(cycle_delays(edges, lin_start, first))
+            cycle_end = lin_start + sum(cycles[-1].values())
+            if cycle_end >= end:
+                raise spicerun.BenchError(f"band {band} fine {fine}: the measured cycle runs past its slot")
+            time = cycle_end - 1e-15
         delays[(band, fine)] = {key: float(numpy.mean([cycle[key] for cycle in cycles])) for key in cycles[0]}
 
-        # spine and count delays from the LOUT edges of the slot
-        for rise in rises[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES]:
-            lout_rise = edges.after("lout", "rise", rise)
-            for lout_edge, from_rise in ((lout_rise, True), (edges.after("lout", "fall", lout_rise), False)):
-                following = [(edges.after("ckout", edge, lout_edge), edge) for edge in EDGES]
-                time, edge = min(following)
-                spine[edge].append((time - lout_edge, from_rise))
+        # spine and count delays from the LOUT edges of the measured cycles
+        lout_rise = edges.after("lout", "rise", settled)
+        for lout_edge, from_rise in ((lout_rise, True), (edges.after("lout", "fall", lout_rise), False)):
+            following = [(edges.after("ckout", edge, lout_edge), edge) for edge in EDGES]
+            time, edge = min(following)
+            spine[edge].append((time - lout_edge, from_rise))
         for edge in EDGES:
             for time in edges("div8", edge)[(edges("div8", edge) > start) & (edges("div8", edge) < end)]:
                 count.append(time - edges.before("lout", "rise", time, 1e-9))
