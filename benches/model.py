@@ -28,7 +28,9 @@ REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
 TARGET_HZ = 3.2e9
-MAXSTEPS = ("2p", "1.5p")
+# At 3 ps the stepped ring's slot periods stayed within 0.15 ps of run G's at tt (2 ps, not merged)
+# for 12% less CPU than 2 ps. 4 and 5 ps saved little more and moved single segments by up to 0.7 ps.
+MAXSTEPS = ("3p", "2p", "1.5p")
 
 # slowest period of a band at ss and 105 C, and the other corners as a share of it
 SLOW_PERIOD_NS = (0.35, 0.031)
