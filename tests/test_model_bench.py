@@ -68,6 +68,42 @@ def test_cycle_delays_give_each_segment_its_own_edge():
     assert len(found) == 12
 
 
+def test_cycle_from_a_lin_fall_gives_the_same_delays():
+    wave, edges = ring_wave()
+    found = bench.cycle_delays(bench.Edges(wave, VDD / 2), edges["lin"]["fall"][1], "fall")
+    for (driver, edge), value in found.items():
+        expected = (RISE if edge == "rise" else FALL)[driver]
+        assert value == pytest.approx(expected, abs=0.02e-12), (driver, edge)
+    assert len(found) == 12
+
+
+def test_first_lin_edge_takes_the_earlier_direction():
+    wave, edges = ring_wave()
+    found = bench.Edges(wave, VDD / 2)
+    rise, fall = edges["lin"]["rise"][1], edges["lin"]["fall"][1]
+    assert rise < fall
+    time, edge = bench.first_lin_edge(found, rise - 1e-12, 1e-6)
+    assert edge == "rise" and time == pytest.approx(rise, abs=0.02e-12)
+    time, edge = bench.first_lin_edge(found, rise + 1e-12, 1e-6)
+    assert edge == "fall" and time == pytest.approx(fall, abs=0.02e-12)
+
+
+def test_first_lin_edge_in_an_empty_slot_fails():
+    wave, edges = ring_wave()
+    found = bench.Edges(wave, VDD / 2)
+    rise = edges["lin"]["rise"][1]
+    with pytest.raises(spicerun.BenchError):
+        bench.first_lin_edge(found, rise + 1e-12, rise + 2e-12)
+
+
+def test_slot_period_and_length():
+    assert bench.slot_period(0, bench.FINE_TOP, "tt") == pytest.approx(0.28e-9)
+    assert bench.slot_period(0, 0, "tt") == pytest.approx(0.81 * 0.28e-9)
+    assert bench.slot_period(15, bench.FINE_TOP, "ss") == pytest.approx(0.815e-9)
+    assert bench.slot_period(15, 0, "ff") < bench.slot_period(15, 511, "ff") < bench.slot_period(15, bench.FINE_TOP, "ff")
+    assert bench.slot_length(7, 341, "ss") == pytest.approx(1.1 * 2.3 * bench.slot_period(7, 341, "ss"))
+
+
 def test_missing_edge_fails():
     wave, edges = ring_wave(cycles=2)
     with pytest.raises(spicerun.BenchError):
