@@ -201,7 +201,8 @@ def measure_tables(corner):
     for band, fine in slots:
         starts.append(time)
         time += slot_length(band, fine, corner.process)
-    stop = round(time * 1e12) * 1e-12
+    # The spine's CKOUT edges of the last slot come up to a period after its cycle.
+    stop = round((time + slot_period(*slots[-1], corner.process)) * 1e12) * 1e-12
     circuit = ring_circuit(corner, [band for band, _ in slots], [fine for _, fine in slots], starts,
                            [(0.0, 0.0)], [(0.0, 0.0)])
     vectors = [f"v({node})" for node in NODES] + ["v(ckout)", "v(div8)"]
