@@ -19,8 +19,8 @@ SHAPE_BANDS = (0, 7, 15)
 SHAPE_CODES = (0, 341, 682, FINE_TOP)
 FINE_BITS = 10
 # A cycle that starts within 0.4 periods of a code step came out up to 15 ps off, and one that starts
-# 0.44 periods or more after it within 0.25 ps of the settled cycle (ring deck at tt with no settle,
-# against run G's tables at tt).
+# 0.44 periods or more after it within 0.25 ps of the settled cycle (ring deck at tt, merged, 4 ps
+# step and no settle, against run G's tables at tt).
 SETTLE_PERIODS = 0.6
 MEASURE_CYCLES = 1
 CODE_OHMS = 1000
@@ -224,7 +224,7 @@ def measure_tables(corner):
             time = cycle_end - 1e-15
         delays[(band, fine)] = {key: float(numpy.mean([cycle[key] for cycle in cycles])) for key in cycles[0]}
 
-        # spine and count delays from the LOUT edges of the measured cycles
+        # spine delays from the first LOUT rise and fall after the settle, count delays from the slot
         lout_rise = edges.after("lout", "rise", settled)
         for lout_edge, from_rise in ((lout_rise, True), (edges.after("lout", "fall", lout_rise), False)):
             following = [(edges.after("ckout", edge, lout_edge), edge) for edge in EDGES]
