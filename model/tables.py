@@ -9,6 +9,8 @@ import numpy as np
 SEGMENTS = ("mux", "stage1", "stage2", "stage3", "stage4", "tap")
 EDGES = ("rise", "fall")
 FINE_TOP = 1023
+# below this fine span a segment is interpolated on a straight line
+SHAPE_SPAN_MIN_S = 0.5e-12
 
 
 @dataclasses.dataclass
@@ -86,7 +88,13 @@ class Tables:
         else:
             shape = self.delay[segment][edge][shape_band]
             span = shape[-1] - shape[0]
-            share = fine / FINE_TOP if span == 0 else (np.interp(fine, self.fine_codes[shape_band], shape) - shape[0]) / span
+            # A segment that the fine code hardly moves (the mux) has a span of a few fs, so its
+            # shape is measurement noise, and dividing by the span blew 0.05 ps of noise up to
+            # 4 ps of period. Such a segment takes the straight line between its ends.
+            if abs(span) < SHAPE_SPAN_MIN_S:
+                share = fine / FINE_TOP
+            else:
+                share = (np.interp(fine, self.fine_codes[shape_band], shape) - shape[0]) / span
         return float(values[0] + (values[-1] - values[0]) * share)
 
     def half_cycle(self, band, fine):

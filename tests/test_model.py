@@ -214,3 +214,24 @@ def test_interpolation_uses_the_nearest_shape_band():
     tables._cache.clear()
     # the shape band is linear, so band 7 stays linear over fine at its own ends
     assert tables.segment_delay("stage1", "rise", 7, 512) == pytest.approx(1.1 * STAGE * (1 + 0.02 * 512 / 1023))
+
+
+def test_segment_with_a_tiny_span_ignores_its_noisy_shape():
+    tables = uniform(STAGE, fine_span=0.02)
+    shape_band = 7
+    rows = tables.delay["mux"]["rise"]
+    codes = tables.fine_codes[shape_band]
+    # the shape band's mux moves by 10 fs end to end, with 50 fs of noise inside
+    rows[shape_band] = [STAGE + (50e-15 if 0 < index < len(codes) - 1 else 10e-15 * index / (len(codes) - 1))
+                        for index in range(len(codes))]
+    for band in range(len(tables.fine_codes)):
+        if band != shape_band:
+            tables.fine_codes[band] = [0, 1023]
+            for segment in tables.delay.values():
+                for edge_rows in segment.values():
+                    edge_rows[band] = [edge_rows[band][0], edge_rows[band][-1]]
+    rows[3] = [STAGE, STAGE + 10e-15]
+    tables._cache.clear()
+    value = tables.segment_delay("mux", "rise", 3, 512)
+    assert STAGE <= value <= STAGE + 10e-15
+    assert value == pytest.approx(STAGE + 10e-15 * 512 / 1023)
