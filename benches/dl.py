@@ -1,4 +1,4 @@
-"""Delay-line bench: the free-running ring over bands and fine codes, in one stepped transient."""
+"""Delay-line bench: the free-running ring over bands and fine codes, in stepped transients."""
 
 import numpy
 
@@ -8,33 +8,79 @@ import spicerun
 BANDS = list(range(16))
 FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
-FINE_CODES = [0, 1, FINE_TOP // 2, FINE_TOP // 2 + 1, FINE_TOP - 1, FINE_TOP]
-SETTLE_CYCLES = 2
-MEASURE_CYCLES = 4
+CARRY = FINE_TOP // 2
+LSB_LOWS = (0, CARRY, FINE_TOP - 1)
+RANGE_CODES = (0, FINE_TOP)
+STEP_CODES = (0, 1, CARRY, CARRY + 1, FINE_TOP - 1, FINE_TOP)
+TARGET_GHZ = (2.4, 3.2)
 EDGE_PS = 10
 CODE_OHMS = 1000
 RESIDUAL = 0.01
-# A 1.5 ps step still left up to 0.06 ps of noise on single LSBs at ff, over half an LSB.
+NODES = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb)", "v(fbpd)"]
+
+# Every slot waits one period after its code step and then needs one more period than it measures,
+# because the code steps at any phase of the ring. One period is enough: after the widest steps
+# (band 1 fine 1023 to band 2 fine 0, band 2 to band 9, and the carry 511 to 512 in bands 2 and
+# 9) the second cycle was already within 0.013 ps of the settled period in all twelve edge series
+# (16-cycle slots, tt at 0 C, 1 ps step, schematic).
+SETTLE_CYCLES = 1
+
+# One cycle gives a band end to far better than 0.1%. Against run G's LSBs at tt, two cycles left
+# at most 0.012 ps of difference at 0 C and 0.005 ps at 105 C, three cycles 0.011 and 0.004, and
+# one cycle 0.013 and 0.005, where run G's own LSBs scatter by about 0.01 ps (schematic).
+RANGE_CYCLES = 1
+STEP_CYCLES = 2
+
+# A 1.5 ps step still left up to 0.06 ps of noise on single LSBs at ff, over half an LSB. A 2 ps
+# step moved the band ends by up to 0.19% and FB's edge from 4.00 to 4.69 ps at tt and 0 C, and
+# 4 ps made the step collapse at the mux, so every deck keeps 1 ps.
 MAXSTEPS = ["1p", "0.75p"]
 
+# The probe slots are sized from a fixed estimate, so they carry a wide margin. The range slots
+# are interpolated in band from the probe's periods, and the fine-step slots in fine code from
+# the range deck's, which both followed a straight line within 0.1% in run G (tt and ff).
+PROBE_MARGIN = 1.3
+RANGE_MARGIN = 1.03
+STEP_MARGIN = 1.02
+SERVE_MARGIN = 0.03
 
 # slowest period of a band at ss and 105 C, with the other corners as a share of it
 SLOW_PERIOD_NS = (0.35, 0.031)
 PROCESS_SHARE = {"ss": 1.0, "tt": 0.8, "ff": 0.7}
 
 
-def slot_ns(band, process):
-    period = (SLOW_PERIOD_NS[0] + SLOW_PERIOD_NS[1] * band) * PROCESS_SHARE.get(process, 1.0)
-    return 1.15 * (SETTLE_CYCLES + MEASURE_CYCLES + 1.5) * period
+def estimated_ns(band, process):
+    return (SLOW_PERIOD_NS[0] + SLOW_PERIOD_NS[1] * band) * PROCESS_SHARE.get(process, 1.0)
 
 
-def schedule(process):
-    slots, start = [], 0.5
+def range_codes(probe):
+    """Both fine ends of every band, each with its period in ns interpolated in band from the probe."""
+    first, last = BANDS[0], BANDS[-1]
+    codes = []
     for band in BANDS:
-        for fine in FINE_CODES:
-            slots.append((band, fine, start, start + slot_ns(band, process)))
-            start += slot_ns(band, process)
-    return slots, start
+        for fine in RANGE_CODES:
+            low, high = probe[(first, fine)], probe[(last, fine)]
+            codes.append((band, fine, RANGE_MARGIN * 1e9 * (low + (high - low) * (band - first) / (last - first))))
+    return codes
+
+
+def step_codes(ends, bands):
+    """Fine-step codes of the bands, each with its period in ns interpolated from the band ends."""
+    codes = []
+    for band in bands:
+        fast, slow = ends[(band, 0)], ends[(band, FINE_TOP)]
+        for fine in STEP_CODES:
+            codes.append((band, fine, STEP_MARGIN * 1e9 * (fast + (slow - fast) * fine / FINE_TOP)))
+    return codes
+
+
+def schedule(codes, cycles, start=0.5):
+    """Slots (band, fine, start, end) in ns, one after the other, for codes given with a period in ns."""
+    slots = []
+    for band, fine, period in codes:
+        slots.append((band, fine, start, start + cycles * period))
+        start += cycles * period
+    return slots, round(start, 4)
 
 
 def bit_sources(name, width, values, slots, vdd):
@@ -80,77 +126,128 @@ def circuit(corner, slots):
     return "\n".join(lines) + "\n"
 
 
-def body(corner):
-    slots, stop_ns = schedule(corner.process)
-    stop_ns = round(stop_ns, 4)
-    nodes = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb)", "v(fbpd)"]
+def run_slots(corner, name, slots, stop_ns, maxsteps):
+    """One stepped transient over the slots; its waveform."""
     circuit_text = circuit(corner, slots)
 
     def text(step):
-        control = spicerun.tran("1p", f"{stop_ns:.4f}n", nodes, maxstep=step, uic=True)
-        return spicerun.deck(corner, circuit_text, control, levels=("dline",), title="dl bench")
+        control = spicerun.tran("1p", f"{stop_ns:.4f}n", NODES, maxstep=step, uic=True)
+        return spicerun.deck(corner, circuit_text, control, levels=("dline",), title=f"dl bench, {name}", merge=True)
 
-    folder, _ = spicerun.run_steps(corner, "dl", text, stop_ns * 1e-9, MAXSTEPS)
-    wave = measure.read_wrdata(folder / "wave.txt")
-    time, fb = wave["time"], wave["v(fbpd)"]
-    half = corner.vdd / 2
+    folder, _ = spicerun.run_steps(corner, name, text, stop_ns * 1e-9, maxsteps)
+    return measure.read_wrdata(folder / "wave.txt")
 
-    # each code's period is the mean of line fits to the rising and the falling edges of six
-    # ring nodes, which averages the interpolation error of single crossings
-    series = [measure.crossings(time, wave[node], half, edge) for node in nodes for edge in ("rise", "fall")]
+
+def slot_periods(wave, slots, half, settle, count):
+    """Mean period of each slot over count cycles, from settle expected periods after its code step.
+
+    A slot is sized for settle + count + 1 periods. The settle time is counted in expected periods
+    rather than in edges, because a code step that meets a ring node at mid-swing can add a glitch
+    crossing. Each period is the mean of line fits to the rising and the falling edges of six ring
+    nodes, which averages the interpolation error of single crossings.
+    """
+    time = wave["time"]
+    series = [measure.crossings(time, wave[node], half, edge) for node in NODES for edge in ("rise", "fall")]
     period = {}
     for band, fine, start, end in slots:
+        first = start + settle * (end - start) / (settle + count + 1)
         estimates = []
         for edges in series:
-            window = edges[(edges > start * 1e-9) & (edges < end * 1e-9)]
-            if len(window) < SETTLE_CYCLES + MEASURE_CYCLES + 1:
-                raise spicerun.BenchError(f"band {band} fine {fine}: the ring does not toggle "
-                                          f"({len(window)} edges in its slot)")
-            used = window[SETTLE_CYCLES:SETTLE_CYCLES + MEASURE_CYCLES + 1]
+            window = edges[(edges > first * 1e-9) & (edges < end * 1e-9)]
+            if len(window) < count + 1:
+                raise spicerun.BenchError(f"band {band} fine {fine}: {len(window)} edges in its slot "
+                                          f"after settling, {count + 1} needed")
+            used = window[:count + 1]
             estimates.append(numpy.polyfit(numpy.arange(len(used)), used, 1)[0])
-        period[(band, fine)] = numpy.mean(estimates)
+        period[(band, fine)] = float(numpy.mean(estimates))
+    return period
 
-    # FB edge over every code
-    fb_rise = measure.edge_10_90(time, fb, 0.0, corner.vdd, "rise")
-    fb_fall = measure.edge_10_90(time, fb, 0.0, corner.vdd, "fall")
-    fb_edge = max(measure.most(fb_rise), measure.most(fb_fall)) * 1e12
 
-    # range and overlap
-    frequencies = [1 / value for value in period.values()]
+def fb_edges(wave, vdd):
+    rise = measure.edge_10_90(wave["time"], wave["v(fbpd)"], 0.0, vdd, "rise")
+    fall = measure.edge_10_90(wave["time"], wave["v(fbpd)"], 0.0, vdd, "fall")
+    return max(measure.most(rise), measure.most(fall))
+
+
+def serving_bands(ends_ghz, target=TARGET_GHZ, margin=SERVE_MARGIN):
+    """Bands whose fine span, from the slow to the fast end, meets the target widened by margin.
+
+    Band search never picks a band whose whole span lies outside the target, so its fine step
+    never reaches the output. ends_ghz maps each band to its (fast, slow) frequency in GHz.
+    """
+    if not ends_ghz:
+        raise ValueError("no band ends")
+    low, high = target[0] / (1 + margin), target[1] * (1 + margin)
+    bands = []
+    for band, ends in sorted(ends_ghz.items()):
+        fast, slow = (float(value) for value in ends)
+        if not (numpy.isfinite(fast) and numpy.isfinite(slow)) or slow <= 0 or fast <= slow:
+            raise ValueError(f"band {band}: fast end {fast} GHz is not above slow end {slow} GHz")
+        if slow <= high and fast >= low:
+            bands.append(band)
+    if not bands:
+        raise ValueError(f"no band meets {target[0]} to {target[1]} GHz")
+    return bands
+
+
+def body(corner):
+    # probe: the four corner codes of the line, to size the range slots
+    codes = [(band, fine, PROBE_MARGIN * estimated_ns(band, corner.process))
+             for band in (BANDS[0], BANDS[-1]) for fine in RANGE_CODES]
+    slots, stop_ns = schedule(codes, SETTLE_CYCLES + RANGE_CYCLES + 1)
+    wave = run_slots(corner, "probe", slots, stop_ns, MAXSTEPS)
+    probe = slot_periods(wave, slots, corner.vdd / 2, SETTLE_CYCLES, RANGE_CYCLES)
+    fb_edge = fb_edges(wave, corner.vdd)
+
+    # range deck: both fine ends of every band
+    slots, stop_ns = schedule(range_codes(probe), SETTLE_CYCLES + RANGE_CYCLES + 1)
+    wave = run_slots(corner, "range", slots, stop_ns, MAXSTEPS)
+    ends = slot_periods(wave, slots, corner.vdd / 2, SETTLE_CYCLES, RANGE_CYCLES)
+    fb_edge = max(fb_edge, fb_edges(wave, corner.vdd))
+
+    # fine-step deck: the LSB pairs of the serving bands only
+    served = serving_bands({band: (1e-9 / ends[(band, 0)], 1e-9 / ends[(band, FINE_TOP)]) for band in BANDS})
+    if served != list(range(served[0], served[-1] + 1)):
+        raise spicerun.BenchError(f"serving bands {served} are not adjacent, so the line is not monotonic")
+    slots, stop_ns = schedule(step_codes(ends, served), SETTLE_CYCLES + STEP_CYCLES + 1)
+    wave = run_slots(corner, "step", slots, stop_ns, MAXSTEPS)
+    period = slot_periods(wave, slots, corner.vdd / 2, SETTLE_CYCLES, STEP_CYCLES)
+    fb_edge = max(fb_edge, fb_edges(wave, corner.vdd))
+
+    # range and overlap from the range deck; the line is monotonic in band and fine code, so the
+    # lowest frequency is band 15 at the top fine code and the highest band 0 at fine 0
+    frequencies = [1 / value for value in ends.values()]
     overlaps, margins, steps = [], [], []
-    for band in BANDS:
-        slow, fast = period[(band, FINE_TOP)], period[(band, 0)]
-        if band + 1 in BANDS:
-            next_slow, next_fast = period[(band + 1, FINE_TOP)], period[(band + 1, 0)]
-            shared = 1 / next_fast - 1 / slow
-            narrower = min(1 / fast - 1 / slow, 1 / next_fast - 1 / next_slow)
-            overlaps.append(100 * shared / narrower)
-            step = next_fast - fast
-            steps.append(step)
-            margins.append(100 * ((slow - fast) / (step + 2 * RESIDUAL * next_fast) - 1))
+    for band in BANDS[:-1]:
+        slow, fast = ends[(band, FINE_TOP)], ends[(band, 0)]
+        next_slow, next_fast = ends[(band + 1, FINE_TOP)], ends[(band + 1, 0)]
+        shared = 1 / next_fast - 1 / slow
+        narrower = min(1 / fast - 1 / slow, 1 / next_fast - 1 / next_slow)
+        overlaps.append(100 * shared / narrower)
+        step = next_fast - fast
+        steps.append(step)
+        margins.append(100 * ((slow - fast) / (step + 2 * RESIDUAL * next_fast) - 1))
 
-    # dither at both ends and the major carry of every band
-    lsb = []
-    for band in BANDS:
-        for low in (0, FINE_TOP // 2, FINE_TOP - 1):
-            lsb.append(period[(band, low + 1)] - period[(band, low)])
-    dither = 8 * measure.worst_abs(lsb) * 1e12
-    for index, value in enumerate(lsb):
-        band, low = BANDS[index // 3], (0, FINE_TOP // 2, FINE_TOP - 1)[index % 3]
+    # dither at both ends and the major carry of every serving band
+    lsb = {(band, low): period[(band, low + 1)] - period[(band, low)] for band in served for low in LSB_LOWS}
+    dither = 8 * measure.worst_abs(lsb.values()) * 1e12
+    print(f"lsb_band_first = {served[0]}")
+    print(f"lsb_band_last = {served[-1]}")
+    for (band, low), value in lsb.items():
         print(f"lsb_band{band}_at{low}_ps = {value * 1e12:.4f}")
 
     for band in BANDS:
-        print(f"band{band}_fast_ghz = {1e-9 / period[(band, 0)]:.4f}")
-        print(f"band{band}_slow_ghz = {1e-9 / period[(band, FINE_TOP)]:.4f}")
+        print(f"band{band}_fast_ghz = {1e-9 / ends[(band, 0)]:.4f}")
+        print(f"band{band}_slow_ghz = {1e-9 / ends[(band, FINE_TOP)]:.4f}")
     print(f"f_lo_ghz = {measure.least(frequencies) * 1e-9:.4f}")
     print(f"f_hi_ghz = {measure.most(frequencies) * 1e-9:.4f}")
     print(f"overlap_pct = {measure.least(overlaps):.2f}")
     print(f"span_margin_pct = {measure.least(margins):.2f}")
     print(f"band_step_max_ps = {measure.most(steps) * 1e12:.3f}")
-    print(f"lsb_min_ps = {measure.least(lsb) * 1e12:.4f}")
-    print(f"lsb_max_ps = {measure.most(lsb) * 1e12:.4f}")
+    print(f"lsb_min_ps = {measure.least(lsb.values()) * 1e12:.4f}")
+    print(f"lsb_max_ps = {measure.most(lsb.values()) * 1e12:.4f}")
     print(f"dither_ps = {abs(dither):.4f}")
-    print(f"fb_edge_ps = {fb_edge:.3f}")
+    print(f"fb_edge_ps = {fb_edge * 1e12:.3f}")
 
 
 if __name__ == "__main__":
