@@ -36,9 +36,10 @@ STEP_CYCLES = 2
 # 4 ps made the step collapse at the mux, so every deck keeps 1 ps.
 MAXSTEPS = ["1p", "0.75p"]
 
-# The probe slots are sized from a fixed estimate, so they carry a wide margin. The range slots
-# are interpolated in band from the probe's periods, and the fine-step slots in fine code from
-# the range deck's, which both followed a straight line within 0.1% in run G (tt and ff).
+# The probe slots are sized from a fixed estimate, which fell 5.5% short of band 15's slow end at
+# tt and 105 C in run G, so they carry a wide margin. The range slots are interpolated in band
+# from the probe's periods and the fine-step slots in fine code from the range deck's. Both
+# followed a straight line within 0.1% in run G at tt and ff (schematic).
 PROBE_MARGIN = 1.3
 RANGE_MARGIN = 1.03
 STEP_MARGIN = 1.02
