@@ -1,5 +1,6 @@
 """Spine bench: jitter added by rail noise, duty cycle over mismatch at 2.4 and 3.2 GHz, delay and power."""
 
+import math
 import sys
 
 import numpy as np
@@ -29,8 +30,14 @@ DUTY_MAXSTEPS = ("5p", "3p", "2p")
 START_CYCLES = 1
 SPARE_CYCLES = 1
 FREQUENCY_MARGIN = 0.03
+# The noise run is sized from the quiet run at the same code, and the noise is on the spine's
+# rails only. In run G the two ring frequencies agreed within 0.008% at tt, ss and ff.
+NOISY_MARGIN = 0.005
 PROBE_SETTLE_CYCLES = 1
-PROBE_CYCLES = 6
+# A probe is kept to two cycles. Over the 21 records of run G's quiet and duty runs at tt, ss and
+# ff (schematic), two cycles after one settling cycle gave the frequency of the whole record
+# within 0.093%, and six cycles within 0.055%.
+PROBE_CYCLES = 2
 # a probe with nothing measured near it is sized for a ring this slow
 PROBE_SLOWEST_HZ = 1.9e9
 # The fine span slowed a band by 13 to 19% in hand probes at tt, ss and ff (schematic), so a
@@ -38,9 +45,16 @@ PROBE_SLOWEST_HZ = 1.9e9
 FINE_SPAN_SLOWEST = 0.75
 DUTY_SETTLE_CYCLES = 1
 DUTY_CYCLES = 20
-JITTER_SETTLE_CYCLES = 3
-QUIET_CYCLES = 24
+# After one settling cycle the spine delays of run G's quiet runs were within 0.08 ps of their mean,
+# and the quiet jitter read 0.030, 0.015 and 0.016 ps at tt, ss and ff (0.031, 0.015 and 0.008 ps
+# after three cycles).
+JITTER_SETTLE_CYCLES = 1
+# eight cycles, one whole count of div8sel, whose load on LOUT repeats with it
+QUIET_CYCLES = 8
 JITTER_EDGES = 500
+JITTER_STEPS_PER_CYCLE = 200
+# the quiet run's step is set before its frequency is measured
+JITTER_STEP_MARGIN = 0.03
 
 # rail noise
 NOISE_RMS_V = 5e-3
@@ -116,12 +130,20 @@ def noisy_rails(vdd, stop_s):
     return f"Bspine_dd vdd_s 0 V=pwl(time, {upper})\nBspine_ss vss_s 0 V=pwl(time, {lower})"
 
 
-def stop_time(frequency, cycles, settle_cycles):
+def stop_time(frequency, cycles, settle_cycles, margin=FREQUENCY_MARGIN):
     """Stop time for a run that must hold cycles settled ring periods at the given frequency."""
-    if not frequency > 0 or cycles < 1 or settle_cycles < 0:
+    if not frequency > 0 or cycles < 1 or settle_cycles < 0 or not 0 <= margin < 0.5:
         raise spicerun.BenchError(f"no run size for {cycles} cycles at {frequency} Hz")
     periods = START_CYCLES + settle_cycles + cycles + SPARE_CYCLES
-    return periods / (frequency * (1 - FREQUENCY_MARGIN))
+    return periods / (frequency * (1 - margin))
+
+
+def jitter_maxsteps(frequency):
+    """Maximum steps for the jitter runs, at least 200 a ring period, then two thirds of that."""
+    if not frequency > 0:
+        raise spicerun.BenchError(f"no jitter step for {frequency} Hz")
+    step_fs = math.floor(1e15 / (frequency * JITTER_STEPS_PER_CYCLE))
+    return f"{step_fs}f", f"{2 * step_fs // 3}f"
 
 
 def settle_time(rises, settle_cycles):
@@ -142,11 +164,11 @@ class Run:
     resized = 0
 
     def __init__(self, corner, name, band, fine, frequency, cycles, settle_cycles, seed=0, rails=None,
-                 vectors=(), maxsteps=MAXSTEPS):
+                 vectors=(), maxsteps=MAXSTEPS, margin=FREQUENCY_MARGIN):
         self.name = name
         self.half = corner.vdd / 2
         for attempt in range(2):
-            self.stop = stop_time(frequency, cycles, settle_cycles)
+            self.stop = stop_time(frequency, cycles, settle_cycles, margin)
             self.simulate(corner, band, fine, seed, rails, vectors, maxsteps)
             rises = measure.crossings(self.time, self.wave["v(lout)"], self.half, "rise")
             self.settle = settle_time(rises, settle_cycles)
@@ -167,8 +189,7 @@ class Run:
         circuit = RING.format(spine_rails=spine_rails, ohms=CODE_OHMS, codes=code_sources(band, fine))
         wanted = ["v(lout)", "v(ckout)"] + list(vectors)
         for maxstep in maxsteps:
-            control = spicerun.tran("1p", f"{self.stop:.6e}", wanted, maxstep=maxstep)
-            control = control.replace(f" {maxstep}\n", f" {maxstep} uic\n", 1)
+            control = spicerun.tran("1p", f"{self.stop:.6e}", wanted, maxstep=maxstep, uic=True)
             text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed, merge=True,
                                  title=f"spine bench {self.name}")
             try:
@@ -357,10 +378,13 @@ def body(corner):
 
     # quiet and noisy runs at the trimmed code
     band, fine = trims[JITTER_TARGET]
-    quiet = Run(corner, "quiet", band, fine, codes.estimate(band, fine), QUIET_CYCLES, JITTER_SETTLE_CYCLES,
-                vectors=["v(xspine.s4)", "i(vspine_dd)"])
+    expected = codes.estimate(band, fine)
+    quiet = Run(corner, "quiet", band, fine, expected, QUIET_CYCLES, JITTER_SETTLE_CYCLES,
+                vectors=["v(xspine.s4)", "i(vspine_dd)"],
+                maxsteps=jitter_maxsteps(expected * (1 + JITTER_STEP_MARGIN)))
     noisy = Run(corner, "noisy", band, fine, quiet.frequency(), JITTER_EDGES // 2 + 3, JITTER_SETTLE_CYCLES,
-                rails=lambda stop: noisy_rails(corner.vdd, stop), vectors=["v(xspine.s4)", "v(vdd_s)", "v(vss_s)"])
+                rails=lambda stop: noisy_rails(corner.vdd, stop), vectors=["v(xspine.s4)", "v(vdd_s)", "v(vss_s)"],
+                maxsteps=jitter_maxsteps(quiet.frequency()), margin=NOISY_MARGIN)
     rail_difference = noisy.wave["v(vdd_s)"] - noisy.wave["v(vss_s)"] - corner.vdd
     mean_square = np.trapezoid(rail_difference ** 2, noisy.time) / (noisy.time[-1] - noisy.time[0])
     print(f"rail_difference_mv = {1e3 * np.sqrt(mean_square):.3f}")
@@ -374,6 +398,7 @@ def body(corner):
     print(f"jitter_fine = {fine}")
     print(f"jitter_freq_ghz = {noisy.frequency() * 1e-9:.4f}")
     print(f"jitter_edges = {edges}")
+    print(f"jitter_steps_per_cycle = {noisy.time.size / ((noisy.time[-1] - noisy.time[0]) * noisy.frequency()):.1f}")
     print(f"delay_rise_ps = {quiet_delays['rise'].mean() * 1e12:.2f}")
     print(f"delay_fall_ps = {quiet_delays['fall'].mean() * 1e12:.2f}")
     print(f"delay_ps = {delay * 1e12:.2f}")

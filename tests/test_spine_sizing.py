@@ -152,3 +152,34 @@ def test_ring_that_does_not_run_fails(monkeypatch):
     monkeypatch.setattr(spine.Run, "simulate", simulate)
     with pytest.raises(spicerun.BenchError, match="does not run"):
         spine.Run(Rail(), "probe", 4, 0, 3.2e9, 6, 1)
+
+
+# jitter step
+
+def test_jitter_step_gives_200_a_period():
+    first, fallback = spine.jitter_maxsteps(3.2e9)
+    assert first == "1562f"
+    assert fallback == "1041f"
+    assert spine.jitter_maxsteps(1.6e9)[0] == "3125f"
+
+
+def test_jitter_step_never_below_200_a_period():
+    for frequency in (2.37e9, 3.2e9, 3.31e9, 4.1e9):
+        step = float(spine.jitter_maxsteps(frequency)[0][:-1]) * 1e-15
+        assert 1 / (frequency * step) >= 200
+        assert 1 / (frequency * step) < 201
+
+
+@pytest.mark.parametrize("frequency", [0.0, -3.2e9, float("nan")])
+def test_jitter_step_rejects_bad_frequency(frequency):
+    with pytest.raises(spicerun.BenchError):
+        spine.jitter_maxsteps(frequency)
+
+
+def test_noisy_margin_sizes_shorter_run():
+    # 253 cycles and one settling cycle from a measured 3.2 GHz, 0.5% to spare
+    stop = spine.stop_time(3.2e9, 253, 1, spine.NOISY_MARGIN)
+    assert stop == pytest.approx(256 / (3.2e9 * 0.995))
+    assert stop < spine.stop_time(3.2e9, 253, 1)
+    with pytest.raises(spicerun.BenchError):
+        spine.stop_time(3.2e9, 253, 1, -0.01)
