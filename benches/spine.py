@@ -19,9 +19,13 @@ START_BAND = 5
 CODE_OHMS = 1000
 # ASAP7 at ff can stall the ring's start at 4 ps steps, so a stalled run is retried at the next step
 MAXSTEPS = ("3p", "2p")
-# Duty runs take 5 ps steps to keep the bench near 20 CPU minutes with both targets. In hand runs
-# of this bench (schematic, one mismatch seed each) 5 ps moved the duty cycle by 0.025% at tt,
-# band 9, fine 0 and by 0.010% at ss, band 0, fine 1023, and took 28 and 35% less CPU than 3 ps.
+# Duty runs try 5 ps steps first. In hand runs of this bench (schematic, one mismatch seed each)
+# 5 ps moved the duty cycle by 0.025% at tt, band 9, fine 0 and by 0.010% at ss, band 0, fine 1023,
+# and took 28 and 35% less CPU than 3 ps. Note that at tt and ff most seeds collapse at 5 ps and
+# are taken again at 3 or 2 ps (every 3.2 GHz duty run of run G at tt). Steps of 10 and 20 ps
+# collapsed at tt (band 4, fine 0, seed 1) and ss (band 0, fine 1023, seed 1), half of them after a
+# singular matrix on an inner node of a gate-capacitor load. They still collapsed with the mux
+# inputs tied, with gear, with gmin at 1e-10 or with the step held at 2 ps for the first 1.5 ns.
 DUTY_MAXSTEPS = ("5p", "3p", "2p")
 
 # Every run is sized in ring periods from a frequency measured before it, and counts its own
@@ -49,11 +53,14 @@ DUTY_CYCLES = 20
 # and the quiet jitter read 0.030, 0.015 and 0.016 ps at tt, ss and ff (0.031, 0.015 and 0.008 ps
 # after three cycles).
 JITTER_SETTLE_CYCLES = 1
-# eight cycles, one whole count of div8sel, whose load on LOUT repeats with it
+# Eight cycles are one whole count of div8sel, whose load on LOUT repeats with it. The first eight
+# settled cycles of run G's quiet runs gave the delay and spine power of all 24 within 0.01 ps and
+# 0.01% at tt and ss.
 QUIET_CYCLES = 8
 JITTER_EDGES = 500
 JITTER_STEPS_PER_CYCLE = 200
-# the quiet run's step is set before its frequency is measured
+# The quiet run's step is set from the probes' estimate. At commit d07caf8 the trimmed code ran
+# 0.22% and 0.16% above 3.2 GHz at tt and ss.
 JITTER_STEP_MARGIN = 0.03
 
 # rail noise
