@@ -3,9 +3,9 @@
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+import threading
 
 import numpy as np
 
@@ -13,6 +13,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = ROOT / "cells"
 
 MISMATCH_SIGMA_V = 0.010
+_TALLY = threading.Lock()
 MISMATCH_SEEDS = list(range(1, 21))
 
 
@@ -220,13 +221,16 @@ def run(corner, name, text, stop_s):
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = proc.stdout + proc.stderr
-    (folder / f"{name}.out").write_text(log)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    corner.cpu_s += cpu
+    # The child is reaped here with wait4, so its own CPU time is counted even when other runs of
+    # the same bench go side by side.
+    log_path = folder / f"{name}.out"
+    with open(log_path, "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+    log = log_path.read_text(errors="replace")
+    with _TALLY:
+        corner.cpu_s += usage.ru_utime + usage.ru_stime
     collapsed = re.search(r"Timestep too small.*", log)
     if collapsed:
         raise BenchError(f"{name}: ngspice said '{collapsed.group(0).strip()}', see {folder / (name + '.out')}")
@@ -244,8 +248,9 @@ def run(corner, name, text, stop_s):
         raise BenchError(f"{name}: the run did not report its end, see {folder / (name + '.out')}")
     if float(end.group(1)) < stop_s * (1 - 1e-6):
         raise BenchError(f"{name}: stopped at {float(end.group(1)):.4g} s of {stop_s:.4g} s")
-    corner.sim_ns += stop_s * 1e9
-    corner.points += int(float(points.group(1)))
+    with _TALLY:
+        corner.sim_ns += stop_s * 1e9
+        corner.points += int(float(points.group(1)))
     return folder, log
 
 

@@ -2,6 +2,8 @@
 
 import math
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy import signal
@@ -48,6 +50,10 @@ PROBE_SLOWEST_HZ = 1.9e9
 # fine-top probe is sized for 25%.
 FINE_SPAN_SLOWEST = 0.75
 DUTY_SETTLE_CYCLES = 1
+# The 84 seeded duty runs are most of the bench's CPU, so four go side by side, each one ngspice
+# thread, to keep the bench's wall time near the others'.
+DUTY_WORKERS = 4
+COUNTS = threading.Lock()
 DUTY_CYCLES = 20
 # After one settling cycle the spine delays of run G's quiet runs were within 0.08 ps of their mean,
 # and the quiet jitter read 0.030, 0.015 and 0.016 ps at tt, ss and ff (0.031, 0.015 and 0.008 ps
@@ -186,7 +192,8 @@ class Run:
                 return
             if attempt == 0:
                 frequency = measure.mean_frequency(rises[settle_cycles:])
-                Run.resized += 1
+                with COUNTS:
+                    Run.resized += 1
                 print(f"{name}: {self.lout_rise.size - 1} settled cycles of {cycles}, rerun at "
                       f"{frequency * 1e-9:.4f} GHz", file=sys.stderr)
         raise spicerun.BenchError(f"{name}: {self.lout_rise.size - 1} settled cycles, {cycles} needed")
@@ -205,7 +212,8 @@ class Run:
             except spicerun.BenchError as error:
                 if "Timestep too small" not in str(error) or maxstep == maxsteps[-1]:
                     raise
-                Run.retries += 1
+                with COUNTS:
+                    Run.retries += 1
         self.wave = measure.read_wrdata(folder / "wave.txt")
         self.time = self.wave["time"]
 
@@ -414,17 +422,21 @@ def body(corner):
     print(f"added_jitter_ps = {noisy_jitter * 1e12:.4f}")
 
     # duty cycle at both ends of the fine code, for each target, over the mismatch seeds
-    values = {}
-    for label, targets in duty_codes.items():
-        values[label] = []
-        for band, fine in targets:
-            for seed in [0] + spicerun.MISMATCH_SEEDS:
-                name = f"duty_{label}_b{band}_f{fine}_s{seed}"
-                run = Run(corner, name, band, fine, codes.frequency(band, fine), DUTY_CYCLES + 1,
-                          DUTY_SETTLE_CYCLES, seed=seed, maxsteps=DUTY_MAXSTEPS)
-                value = duty(run)
-                values[label].append(value)
-                print(f"{name}_pct = {value:.3f}")
+    jobs = [(label, band, fine, seed) for label, targets in duty_codes.items() for band, fine in targets
+            for seed in [0] + spicerun.MISMATCH_SEEDS]
+
+    def duty_run(job):
+        label, band, fine, seed = job
+        name = f"duty_{label}_b{band}_f{fine}_s{seed}"
+        run = Run(corner, name, band, fine, codes.frequency(band, fine), DUTY_CYCLES + 1,
+                  DUTY_SETTLE_CYCLES, seed=seed, maxsteps=DUTY_MAXSTEPS)
+        return name, duty(run)
+
+    values = {label: [] for label in duty_codes}
+    with ThreadPoolExecutor(max_workers=DUTY_WORKERS) as pool:
+        for (label, *_), (name, value) in zip(jobs, pool.map(duty_run, jobs)):
+            values[label].append(value)
+            print(f"{name}_pct = {value:.3f}")
     for name, value in duty_extremes(values).items():
         print(f"{name} = {value:.3f}")
     print(f"runs_retried_at_shorter_step = {Run.retries}")
