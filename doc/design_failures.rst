@@ -33,6 +33,13 @@ Fine loads on two stages moved the duty cycle
    Fix: every fine load is nmos-type and each code bit of weight 4 or more puts a quarter of its
    fins on each stage, so stages in opposite phase carry the same fins within one.
 
+Glitch crossing after a code step
+   With the settle counted in ring edges, a code step that met a ring node at mid-swing added a
+   crossing, so the cycle of the step fell inside the measurement. A trial of the split dl bench
+   at tt and 105 C read LSBs of 0.28 and 0.30 ps for bands 5 and 6 (code 512 to 1022 before the
+   pair), against 0.066 ps. Fix: each slot's settle is timed in expected periods from its code
+   step, and a slot with too few edges after it fails the bench.
+
 Select window and divider
 -------------------------
 
@@ -91,6 +98,27 @@ Spine noise run sized for 3.2 GHz
    as well as 3.2 GHz. At 2.4 GHz the nominal CKOUT duty of hand runs was within a few tenths of a
    percent of the 3.2 GHz figures, so no cell changed.
 
+Jitter run below 200 steps a period
+   The noise run of the spine bench took a fixed 3 ps maximum step, which is 104 steps a cycle at
+   3.2 GHz, under the 200 that a jitter figure needs. Fix: the step is the measured period over
+   200, and the run prints its steps a cycle (200.1 at tt and ss by hand on commit d07caf8). The
+   added jitter moved by 0.006 ps at tt and 0.003 ps at ss.
+
+Duty runs collapse at long steps
+   Still open. Duty runs at 10 and 20 ps steps, and most at 5 ps at tt and ff, stop with
+   "timestep too small", about half of them on a singular matrix at an inner node of a
+   gate-capacitor load whose drain and source are tied (Nfix, Ncap, Nf, Ntrim, Nextc). Tied inputs,
+   a held reference, xmu 0.4, gear, gmin 1e-10 and 1e-9 and no rshunt did not help. The duty runs
+   take 5 ps and fall back to 3 and 2 ps, and they are the spine bench's largest cost.
+
+Duty at ss under 47%
+   Still open, with no attempt made. The lowest duty at the spine output at ss is 46.966%
+   (3.2 GHz, band 0, fine 1023, mismatch seed 15), in run G's partial spine run and again in a
+   hand run on commit d07caf8, against 47% for duty_low. The highest at tt is 52.49% against 53%,
+   so the window of 6% holds a spread of 5.5% and a shift of outdrv's trip point alone leaves
+   little room. The nominal and ff figures of the same seeds were not finished when this was
+   written.
+
 Duty offset of the ring
    LOUT's low phase is about 2% longer than its high phase at 3.2 GHz, and CKOUT read 52.1% at tt
    with an outdrv sized for a mid-rail trip point. Mismatch then took it to 53.3%, over the 53%
@@ -128,6 +156,23 @@ Loop at ff stopped on the logic's output bridge
    Still open. In run G (commit 231b1ed) the loop bench at ff stopped at 239.8 ns with "timestep too
    small" on the dac_bridge output that drives the codes from mdll_ctrl (adac#branch_1_0), at 2,
    1.5 and 1 ps alike. The same bench ran at tt and ss. The cause has not been looked into.
+
+Spur bench left on the old divider
+   When div8sel gained its injecting port, the spur bench kept the old port list and stopped at
+   once with "Xdiv: 12 nodes for 13 ports". Run G never reached it, so the miss showed only in a
+   hand run. Fix: the port is connected, and CI runs the core variant (0.206 ps between the ring
+   periods with REFB high and low at tt, 53 CPU s); ``make spur-split`` adds the two variants that
+   split that difference between the mux and the detector.
+
+Sign-off past CI's time limit
+   Run G took over 150 minutes on 8 cores against CI's 120, so the submission did not land. The
+   dl bench measured all six fine codes in all 16 bands at 1 ps (4531 CPU s a run), the spine
+   bench ran its 84 seeded duty runs one after the other, and every ring deck kept every node in
+   memory (3 to 4 GB a run). Fix: the dl bench measures both fine ends of every band in short
+   slots and the fine step only in the bands that can serve 2.4 to 3.2 GHz (about 1100 CPU s a
+   run), the model bench's ring decks are merged and take 3 ps steps, the loop and select benches
+   are shorter, the spine's duty runs go four at a time, and every transient keeps only the
+   vectors it writes.
 
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv
@@ -218,6 +263,29 @@ Noise bench found no 1/f impedance at ff
    1/f (best slope -0.84, hand run of the model bench on commit 46cd3e7), because the retapered
    refbuf's 32-fin output stage puts its pole high. Fix: the sweep runs to 10 THz at five points a
    decade. Run G passed the model bench at ff.
+
+Mux delay blown up by its own shape
+   The model interpolates a segment's delay over the fine code with the shape of the nearest band
+   measured at more codes, normalised by that band's fine span. The mux's span is about 0.01 ps,
+   so 0.05 ps of numerical noise in the shape band became up to 4.2 ps of period in the bands
+   measured at their two ends only (model, tables from the merged ring decks at tt). Fix: a
+   segment whose span is under 0.5 ps is interpolated on a straight line between its ends.
+
+Model figures move with table noise
+   Still open. Rerunning the model's cocotb cases on run G's tables with every delay scaled by
+   1e-4 to 6e-4 (about 0.1 ps a period) moved lock_us over 1.32 to 1.63 us and bw_mhz over 0.99
+   to 1.33 MHz at tt, and flipped relock's codes_held between 0 and 1 at every corner (model).
+   The bang-bang loop's history depends on single decisions, so one run per corner is a sample,
+   not a figure. Judging each figure over several seeds of the model's noise would settle it.
+
+Detector fault stopped the detector
+   The planted detector fault gives the trim device ten fins in place of one. Its header said the
+   loop would then lock with a 3.5 ps offset that the model bench finds outside the dither. In the
+   model bench at tt the detector gave no decision at all with the data edge 20 ps either side of
+   the clock, so the bench stops and cold_lock gets no figure. In the detector bench at tt two or
+   three fins gave a flip point (-0.69 ps with two) but no clean decision 0.25 ps either side of
+   it. The header now says what the fault does, and the detector's sensitivity to load on out_d
+   is noted as a risk for its layout.
 
 Decision time at a fixed skew
    The model bench first took the detector's decision time at plus and minus 0.5 ps of absolute
