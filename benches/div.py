@@ -12,14 +12,17 @@ TOP_GHZ = 5.8
 BOTTOM_GHZ = 0.9
 STEP_GHZ = 0.1
 STEP_CYCLES = 24
-SETTLE_CYCLES = 32
+# In run G (commit 231b1ed) the first DIV8 period of eight cycles with its one window was launched
+# at cycle 16 at every corner and temperature, so the steps start one DIV8 period after it.
+SETTLE_CYCLES = 24
+FIRST_REF_CYCLE = 14
 POINTS_PER_CYCLE = 30
 LONGEST_STEP = 8e-12
 REF_DELAY = 0.1
 
-# Each run starts at START_GHZ, where the counter works, and steps away from it, so a failure at
-# one end cannot upset the other.
-RUNS = [("up", START_GHZ, TOP_GHZ), ("down", START_GHZ, BOTTOM_GHZ)]
+# Each run starts next to START_GHZ, where the counter works, and steps away from it, so a failure
+# at one end cannot upset the other. Only the up run takes START_GHZ itself.
+RUNS = [("up", START_GHZ, TOP_GHZ), ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ)]
 
 # The clock comes from an inverter of a line stage's 12 fins with that stage's fixed 40-fin load,
 # fed by a PWL square wave, so ck has LOUT's source impedance and an edge like band 0. The
@@ -97,7 +100,7 @@ def stimulus(vdd, steps):
     # after the falling edge of clock cycle n presets the count at the rising edge n + 2, which
     # then launches every DIV8 rising edge; steps start on those edges.
     ref = [(0.0, 0.0)]
-    for index in range(SETTLE_CYCLES - 2 - 16, len(periods) - 5, 8):
+    for index in range(FIRST_REF_CYCLE, len(periods) - 5, 8):
         period = periods[index]
         rise = rises[index] + (0.5 + REF_DELAY) * period
         fall = rises[index + 4] + (0.5 + REF_DELAY) * periods[index + 4]
@@ -115,7 +118,7 @@ def run_steps(corner, name, steps):
     control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)", "v(injecting)"], maxstep=f"{maxstep:.3e}")
     control = control.replace(f" {maxstep:.3e}\n", f" {maxstep:.3e} uic\n", 1)
     circuit = CIRCUIT.format(clock=pwl(clock), ref=pwl(ref), en=pwl(en))
-    text = spicerun.deck(corner, circuit, control, title=f"div {name}")
+    text = spicerun.deck(corner, circuit, control, title=f"div {name}", merge=True)
     folder, _ = spicerun.run(corner, name, text, stop)
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
@@ -143,11 +146,10 @@ def run_steps(corner, name, steps):
 
 
 def body(corner):
-    results, delays = {}, []
+    results, delays = {}, {}
     for name, first, last in RUNS:
         steps = frequencies(first, last)
-        works, delay = run_steps(corner, name, steps)
-        delays.append(delay)
+        works, delays[first] = run_steps(corner, name, steps)
         for ghz, ok in zip(steps, works):
             results.setdefault(ghz, []).append(ok)
     works = {ghz: all(found) for ghz, found in results.items()}
@@ -175,7 +177,8 @@ def body(corner):
     print(f"steps_failed = {len(failed)}")
     print(f"fmax_ghz = {top:.2f}")
     print(f"fmin_ghz = {bottom:.2f}")
-    print(f"injecting_delay_ns = {max(delays) * 1e9:.3f}")
+    # the flag is checked in every run, and its delay is given at START_GHZ
+    print(f"injecting_delay_ns = {delays[START_GHZ] * 1e9:.3f}")
 
 
 if __name__ == "__main__":

@@ -18,8 +18,10 @@ CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
-# a run whose step collapses (at refin, at ff) is taken again with the shorter limit
-MAXSTEPS = ("2p", "1.5p")
+# A run whose step collapses (at refin, at ff) is taken again with the next, shorter limit. The
+# free-running periods of the prerun at tt and 0 C moved by at most 0.45 ps (0.15%) from a 2 ps to
+# a 4 ps limit, for 0.56 of the points, and 5 ps collapsed at xref.mid1.
+MAXSTEPS = ("4p", "2p", "1.5p")
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
 # The source stops at four phases of the reference period after its last rise, the first two
@@ -111,7 +113,7 @@ def free_periods(corner, band, codes, name):
     circuit = ring(corner, band, fine_levels(codes, starts, corner.vdd), [(0.0, 0.0)], [(0.0, 0.0)])
     folder, _ = spicerun.run_steps(
         corner, name, lambda step: spicerun.deck(corner, circuit, control(stop, ["v(lout)"], step),
-                                                 levels=("dline",), title=f"sel {name}"), stop, MAXSTEPS)
+                                                 levels=("dline",), title=f"sel {name}", merge=True), stop, MAXSTEPS)
     wave = measure.read_wrdata(folder / "wave.txt")
     rises = measure.crossings(wave["time"], wave["v(lout)"], corner.vdd / 2, "rise")
     periods = []
@@ -276,7 +278,7 @@ def body(corner):
     vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
     folder, _ = spicerun.run_steps(
         corner, "sel", lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
-                                                  title="sel bench"), stop, MAXSTEPS)
+                                                  title="sel bench", merge=True), stop, MAXSTEPS)
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]
