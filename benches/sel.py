@@ -18,10 +18,10 @@ CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
-# A run whose step collapses (at refin, at ff) is taken again with the next, shorter limit. The
-# free-running periods of the prerun at tt and 0 C moved by at most 0.45 ps (0.15%) from a 2 ps to
-# a 4 ps limit, for 0.56 of the points, and 5 ps collapsed at xref.mid1.
-MAXSTEPS = ("4p", "2p", "1.5p")
+# A run whose step collapses (at refin, at ff) is taken again with the shorter limit. A 4 ps limit
+# collapsed at xref.mid1 in three of the four main runs at tt and ss (0 and 105 C), so the limit
+# stays at 2 ps.
+MAXSTEPS = ("2p", "1.5p")
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
 # The source stops at four phases of the reference period after its last rise, the first two
