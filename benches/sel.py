@@ -19,8 +19,8 @@ REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
 # A run whose step collapses (at refin, at ff) is taken again with the shorter limit. A 4 ps limit
-# collapsed at xref.mid1 in three of the four main runs at tt and ss (0 and 105 C), so the limit
-# stays at 2 ps.
+# collapsed in three of the four main runs at tt and ss, 0 and 105 C (at tt and 0 C on xref.mid1 at
+# 82.7 ns), so the limit stays at 2 ps.
 MAXSTEPS = ("2p", "1.5p")
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
