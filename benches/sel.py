@@ -18,7 +18,9 @@ CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
-# a run whose step collapses (at refin, at ff) is taken again with the shorter limit
+# A run whose step collapses (at refin, at ff) is taken again with the shorter limit. A 4 ps limit
+# collapsed in three of the four main runs at tt and ss, 0 and 105 C (at tt and 0 C on xref.mid1 at
+# 82.7 ns), so the limit stays at 2 ps.
 MAXSTEPS = ("2p", "1.5p")
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
@@ -111,7 +113,7 @@ def free_periods(corner, band, codes, name):
     circuit = ring(corner, band, fine_levels(codes, starts, corner.vdd), [(0.0, 0.0)], [(0.0, 0.0)])
     folder, _ = spicerun.run_steps(
         corner, name, lambda step: spicerun.deck(corner, circuit, control(stop, ["v(lout)"], step),
-                                                 levels=("dline",), title=f"sel {name}"), stop, MAXSTEPS)
+                                                 levels=("dline",), title=f"sel {name}", merge=True), stop, MAXSTEPS)
     wave = measure.read_wrdata(folder / "wave.txt")
     rises = measure.crossings(wave["time"], wave["v(lout)"], corner.vdd / 2, "rise")
     periods = []
@@ -276,7 +278,7 @@ def body(corner):
     vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
     folder, _ = spicerun.run_steps(
         corner, "sel", lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
-                                                  title="sel bench"), stop, MAXSTEPS)
+                                                  title="sel bench", merge=True), stop, MAXSTEPS)
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]
