@@ -28,7 +28,10 @@ MAXSTEPS = ("3p", "2p")
 # collapsed at tt (band 4, fine 0, seed 1) and ss (band 0, fine 1023, seed 1), half of them after a
 # singular matrix on an inner node of a gate-capacitor load. They still collapsed with the mux
 # inputs tied, with gear, with gmin at 1e-10 or with the step held at 2 ps for the first 1.5 ns.
-DUTY_MAXSTEPS = ("5p", "3p", "2p")
+# At tt the 84 duty runs were taken again at a shorter step 83 times (hand run on commit 7d682f7),
+# so tt and ff start at 3 ps and only ss tries 5 ps.
+DUTY_MAXSTEPS = {"ss": ("5p", "3p", "2p")}
+DUTY_MAXSTEPS_OTHER = ("3p", "2p")
 
 # Every run is sized in ring periods from a frequency measured before it, and counts its own
 # settled cycles afterwards. The ring starts from uic and gives its first LOUT rise within one
@@ -429,7 +432,8 @@ def body(corner):
         label, band, fine, seed = job
         name = f"duty_{label}_b{band}_f{fine}_s{seed}"
         run = Run(corner, name, band, fine, codes.frequency(band, fine), DUTY_CYCLES + 1,
-                  DUTY_SETTLE_CYCLES, seed=seed, maxsteps=DUTY_MAXSTEPS)
+                  DUTY_SETTLE_CYCLES, seed=seed,
+                  maxsteps=DUTY_MAXSTEPS.get(corner.process, DUTY_MAXSTEPS_OTHER))
         return name, duty(run)
 
     values = {label: [] for label in duty_codes}
