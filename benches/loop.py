@@ -24,14 +24,22 @@ K = 4
 # preset band for each reference and corner; the fine preset is found by the bench's own
 # free-running pre-run
 PRESET_BANDS = {"400": {"tt": 3, "ss": 0, "ff": 7}, "300": {"ss": 3}}
-START_ERROR_PS = 17
+START_ERROR_PS = 12.5
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE = 1
 PRE_MEASURE = 8
+# A preset band spans at most 1.24 times the lock period at code 1023 (ss band 0 at 400 MHz in
+# run G's model fit, tt band 3 1.22 and ff band 7 1.20), so a slot sized for 1.35 times holds the
+# edges it needs at every code.
+BAND_SPAN = 1.35
 
 # schedule in reference cycles
+# With 12.5 ps asked for, the start error lands about 1 ps below at tt and ss (run G: 16.03 and
+# 15.73 ps for 17), and the walk of 0.47 to 0.54 ps a cycle starts four cycles after the restart
+# edge (12 to 14), so lock is expected by cycle 43. Run G's ff start error landed 4.8 ps above its
+# target, and LOCK_CYCLES leaves room for about half of that.
 ENABLE_AT = 3
-LOCK_CYCLES = 56
+LOCK_CYCLES = 50
 LOCKED_WINDOW = 32
 PHASE_STEP_PS = 25
 AFTER_PHASE_STEP = 8
@@ -41,6 +49,11 @@ AFTER_FREQUENCY_STEP = 4
 
 # the step falls back to the next one where the time step collapses
 MAXSTEPS = ["2p", "1.5p", "1p"]
+# ngspice's default charge tolerance of 10 fC is about a hundred times the charge on the small
+# nodes here, so the step control did not see them and the step collapsed on a REFB edge (run G's
+# ff pre-run at 2 and 1.5 ps, and run G's tt loop deck at 2.5, 3, 3.9 and 4 ps). With 1 fC the tt
+# deck ran at 4 ps, and took 11% more points than at 2 ps with the default.
+OPTIONS = ".option rshunt=1e12 chgtol=1e-15"
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
@@ -49,12 +62,11 @@ BAND_NETS = "band3 band2 band1 band0"
 # free-running pre-run
 
 def pre_run(corner, band, codes, name):
-    slot = (PRE_SETTLE + PRE_MEASURE + 1.5) * 1.15 * 0.8e-9 * {"ss": 1.0, "tt": 0.8, "ff": 0.7}.get(corner.process, 1.0)
-    slot *= 1 + 0.09 * band
+    slot = (PRE_SETTLE + PRE_MEASURE + 2) * BAND_SPAN * REF_PERIOD / 8
     # The reference runs, so the detector and the divider load FB and LOUT as they will in the
     # loop; their load depends on REFB and moved the free-running period by about 0.2%. Injection
     # is off and tied, as a gate on a resistor whose stack floats makes the time step collapse.
-    stop_estimate = 0.5e-9 + len(codes) * slot * (1 + 0.09 * band) + REF_PERIOD
+    stop_estimate = 0.5e-9 + len(codes) * slot + REF_PERIOD
     edges = 1e-9 + REF_PERIOD * numpy.arange(int(stop_estimate / REF_PERIOD) + 2)
     lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
     for bit in range(4):
@@ -75,7 +87,7 @@ def pre_run(corner, band, codes, name):
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} 1k")
     lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
-    lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
+    lines += [OPTIONS, ".ic v(xdut.lin)=0"]
     stop = round((starts[-1] + slot) * 1e9, 4) * 1e-9
     circuit = "\n".join(lines) + "\n"
 
@@ -164,6 +176,9 @@ adac [{outs_d}] [{outs}] to_analog
 .model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=15p t_fall=15p
 """
 COSIM_INS = ["refb", "early", "rst_n", "div8", "injecting", "cnt3", "cnt2", "cnt1", "cnt0", "enable", "acquire"]
+# Outputs of mdll_ctrl that drive the core go through 1k, the same drive as the pre-run's code
+# sources, so the ring that the pre-run measured is the ring that runs in the loop.
+DRIVE_OHMS = 1000
 
 
 def main_run(corner, band, preset):
@@ -171,8 +186,8 @@ def main_run(corner, band, preset):
     stop = round((edges[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
     folder = corner.dir / "loop"
     vvp = compile_control(folder, band, preset)
-    outs = ([f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
-            + ["locked", "band_fail", "ref_lost"])
+    driven = [f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
+    outs = [name + "_drive" for name in driven] + ["locked", "band_fail", "ref_lost"]
     enable_time = edges[ENABLE_AT] + 200e-12
     acquire_on = edges[frequency_step_at] - REF_PERIOD / 2
     acquire_off = edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2
@@ -185,8 +200,10 @@ def main_run(corner, band, preset):
     # ngspice lower-cases the model line, so an absolute path with capitals is not found; the run
     # folder is ngspice's working directory, and the file name is lower case
     lines.append(COSIM.format(ins=" ".join(COSIM_INS), ins_d=" ".join(name + "_d" for name in COSIM_INS),
-                              outs_d=" ".join(name + "_d" for name in outs), outs=" ".join(outs), vvp=vvp.name))
-    lines += [".option rshunt=1e12", ".ic v(xdut.lin)=0"]
+                              outs_d=" ".join(name + "_d" for name in driven + outs[len(driven):]),
+                              outs=" ".join(outs), vvp=vvp.name))
+    lines += [f"Rdrive_{name} {name}_drive {name} {DRIVE_OHMS}" for name in driven]
+    lines += [OPTIONS, ".ic v(xdut.lin)=0"]
     vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)", "i(vdd)"]
     circuit = "\n".join(lines) + "\n"
 
