@@ -34,10 +34,10 @@ PRE_MEASURE = 8
 BAND_SPAN = 1.35
 
 # schedule in reference cycles
-# With 12.5 ps asked for, the start error lands about 1 ps below at tt and ss (run G: 16.03 and
-# 15.73 ps for 17), and the walk of 0.47 to 0.54 ps a cycle starts four cycles after the restart
-# edge (12 to 14), so lock is expected by cycle 43. Run G's ff start error landed 4.8 ps above its
-# target, and LOCK_CYCLES leaves room for about half of that.
+# With 12.5 ps asked for and the codes driven through 1k, the start error landed at 14.51 ps at tt
+# and 12.84 ps at ss, and the error first changed sign at cycle 48 and 40 (pre-runs and main run at
+# fbf9916, schematic). The
+# locked window starts at cycle 53, five cycles after the later of the two.
 ENABLE_AT = 3
 LOCK_CYCLES = 50
 LOCKED_WINDOW = 32
@@ -49,11 +49,11 @@ AFTER_FREQUENCY_STEP = 4
 
 # the step falls back to the next one where the time step collapses
 MAXSTEPS = ["2p", "1.5p", "1p"]
-# ngspice's default charge tolerance of 10 fC is about a hundred times the charge on the small
-# nodes here, so the step control did not see them and the step collapsed on a REFB edge (run G's
-# ff pre-run at 2 and 1.5 ps, and run G's tt loop deck at 2.5, 3, 3.9 and 4 ps). With 1 fC the tt
-# deck ran at 4 ps, and took 11% more points than at 2 ps with the default.
-OPTIONS = ".option rshunt=1e12 chgtol=1e-15"
+# The step stays at 2 ps. At 2.5 to 4 ps run G's tt loop deck collapsed on the first REFB edges.
+# A charge tolerance of 1 fC (chgtol=1e-15) let it run at 4 ps, but at 2 ps this bench's tt main
+# run at fbf9916 took 28% more points a nanosecond than run G's, and its ff pre-runs still
+# collapsed at 2 ps, so the default tolerance is kept.
+OPTIONS = ".option rshunt=1e12"
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
