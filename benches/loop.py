@@ -36,8 +36,7 @@ BAND_SPAN = 1.35
 # schedule in reference cycles
 # With 12.5 ps asked for and the codes driven through 1k, the start error landed at 14.51 ps at tt
 # and 12.84 ps at ss, and the error first changed sign at cycle 48 and 40 (pre-runs and main run at
-# fbf9916, schematic). The
-# locked window starts at cycle 53, five cycles after the later of the two.
+# fbf9916, schematic). The locked window starts at cycle 53, five cycles after the later of the two.
 ENABLE_AT = 3
 LOCK_CYCLES = 50
 LOCKED_WINDOW = 32
