@@ -35,8 +35,9 @@ BAND_SPAN = 1.35
 
 # schedule in reference cycles
 # With 12.5 ps asked for and the codes driven through 1k, the start error landed at 14.51 ps at tt
-# and 12.84 ps at ss, and the error first changed sign at cycle 48 and 40 (pre-runs and main run at
-# fbf9916, schematic). The locked window starts at cycle 53, five cycles after the later of the two.
+# and 12.84 ps at ss and 12.04 ps at ff, and the error first changed sign at cycle 48, 40 and 47
+# (pre-runs and main run at fbf9916, schematic). The locked window starts at cycle 53, five cycles
+# after the latest.
 ENABLE_AT = 3
 LOCK_CYCLES = 50
 LOCKED_WINDOW = 32
@@ -48,11 +49,11 @@ AFTER_FREQUENCY_STEP = 4
 
 # the step falls back to the next one where the time step collapses
 MAXSTEPS = ["2p", "1.5p", "1p"]
-# The step stays at 2 ps. At 2.5 to 4 ps run G's tt loop deck collapsed on the first REFB edges.
-# A charge tolerance of 1 fC (chgtol=1e-15) let it run at 4 ps, but at 2 ps this bench's tt main
-# run at fbf9916 took 28% more points a nanosecond than run G's, and its ff pre-runs still
-# collapsed at 2 ps, so the default tolerance is kept.
-OPTIONS = ".option rshunt=1e12"
+# The charge tolerance is 1 fC (ngspice's default is 10 fC). With the default, run G's ff loop deck
+# with the codes through 1k collapsed at 2 ps on the first REFB edge, and with 1 fC this bench's ff
+# main run went through at 2 ps (fbf9916, 305 ns). The cost is points: 651 a nanosecond at tt
+# against 507 in run G. At 2.5 to 4 ps run G's tt loop deck collapsed on the first REFB edges.
+OPTIONS = ".option rshunt=1e12 chgtol=1e-15"
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
