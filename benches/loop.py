@@ -49,11 +49,13 @@ AFTER_FREQUENCY_STEP = 4
 
 # the step falls back to the next one where the time step collapses
 MAXSTEPS = ["2p", "1.5p", "1p"]
-# The charge tolerance is 1 fC (ngspice's default is 10 fC). With the default, run G's ff loop deck
-# with the codes through 1k collapsed at 2 ps on the first REFB edge, and with 1 fC this bench's ff
-# main run went through at 2 ps (fbf9916, 305 ns). The cost is points: 651 a nanosecond at tt
-# against 507 in run G. At 2.5 to 4 ps run G's tt loop deck collapsed on the first REFB edges.
-OPTIONS = ".option rshunt=1e12 chgtol=1e-15"
+# At ff the charge tolerance is 1 fC (ngspice's default is 10 fC). With the default, run G's ff
+# loop deck with the codes through 1k collapsed at 2 ps on the first REFB edge, and with 1 fC this
+# bench's ff main run went through at 2 ps (fbf9916, 305 ns). The cost is points, 651 a nanosecond
+# at tt against 507 with the default, so tt and ss keep it. At 2.5 to 4 ps run G's tt loop deck
+# collapsed on the first REFB edges.
+OPTIONS = {"ff": ".option rshunt=1e12 chgtol=1e-15"}
+OPTIONS_OTHER = ".option rshunt=1e12"
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
@@ -87,7 +89,7 @@ def pre_run(corner, band, codes, name):
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} 1k")
     lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
-    lines += [OPTIONS, ".ic v(xdut.lin)=0"]
+    lines += [OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
     stop = round((starts[-1] + slot) * 1e9, 4) * 1e-9
     circuit = "\n".join(lines) + "\n"
 
@@ -203,7 +205,7 @@ def main_run(corner, band, preset):
                               outs_d=" ".join(name + "_d" for name in driven + outs[len(driven):]),
                               outs=" ".join(outs), vvp=vvp.name))
     lines += [f"Rdrive_{name} {name}_drive {name} {DRIVE_OHMS}" for name in driven]
-    lines += [OPTIONS, ".ic v(xdut.lin)=0"]
+    lines += [OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
     vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)", "i(vdd)"]
     circuit = "\n".join(lines) + "\n"
 
