@@ -152,10 +152,27 @@ Accumulator lost in a folder with capitals
    and the codes undriven. Fix: the model names the file relative to the run folder, and a run
    whose log shows a co-simulator that did not load now fails.
 
-Loop at ff stopped on the logic's output bridge
-   Still open. In run G (commit 231b1ed) the loop bench at ff stopped at 239.8 ns with "timestep too
-   small" on the dac_bridge output that drives the codes from mdll_ctrl (adac#branch_1_0), at 2,
-   1.5 and 1 ps alike. The same bench ran at tt and ss. The cause has not been looked into.
+Loop at ff stopped on the REFB edge
+   In run G (commit 231b1ed) the loop bench at ff stopped at 239.8 ns with "timestep too small" on
+   the dac_bridge output that drives fine9 (adac#branch_1_0), at 2, 1.5 and 1 ps alike. The bridge
+   is not the cause: run G's ff pre-run deck, which has no bridge, collapses at 2 ps on
+   xdut.xref.mid1, and the tt loop deck collapses at 4 ps just as REFB passes half supply. After
+   a failed Newton solve the step is cut to about 1e-24 s and the run stops, so the node named is
+   only where it gave up. refbuf alone on the same 50 ohm source does not collapse, and itl4,
+   gmin, pivrel, KLU, gear, xmu and a capacitor on refin did not help. Workaround, not a mend:
+   at ff the loop decks take a 1 fC charge tolerance in place of ngspice's 10 fC, and the codes
+   and enable from mdll_ctrl reach the core through 1 kohm, as the pre-run's code sources do. By
+   hand on commit fbf9916 the ff main run then went through at 2 ps (final_err 0.305 ps, start
+   error 12.04 ps, step_err 4.36%), and the pre-runs fell back to 1.5 ps. The cause on the REFB
+   edge is still open.
+
+Larger steps cost more per point
+   The select and divider benches were tried at longer steps to save CPU. In sel a 4 ps step
+   collapsed in three of four main runs (tt 0 C at 82.7 ns on xref.mid1), and each collapse costs
+   the partial run and a full 2 ps rerun. In div a step of T/50 at 1.5 GHz (13.3 ps) cut the points
+   by 24% but the CPU by 13%, because each point needs more Newton iterations, and 22 ps collapsed
+   on the counter. Both keep their steps, and merging the repeated devices of nominal decks took
+   about 17% off.
 
 Spur bench left on the old divider
    When div8sel gained its injecting port, the spur bench kept the old port list and stopped at

@@ -40,7 +40,9 @@ Plan review
      - high
      - Fine loads keep their gates on ``out``. Source and drain sit on an active-low code net
        driven by finedrv. The LSB is one fin.
-     - row dither at both ends and the major carry of every band, at 0 and 105 C (bench ``dl``)
+     - row dither at both ends and the major carry of every band that can serve 2.4 to 3.2 GHz
+       at that corner (its fine span meets that range widened by 3%), at 0 and 105 C (bench
+       ``dl``)
    * - 4
      - Too few fine bits cannot give 10% band overlap, and a coarse band count leaves cold starts
        beyond a fine rail.
@@ -104,9 +106,13 @@ Plan review
    * - 13
      - The benches and the loop could overrun CI's time.
      - medium
-     - Every bench prints its simulated time, time points and CPU seconds. The line bench is one
-       transient per temperature with stepped codes.
-     - ``sim_ns``, ``points`` and ``cpu_s`` of every bench; CI wall time
+     - Every bench prints its simulated time, time points and CPU seconds. The line bench steps
+       its codes in three transients a temperature: a probe of the line's four corner codes, both
+       fine ends of every band in one-cycle slots, and the fine-step pairs of the serving bands
+       only. The spine bench runs its seeded duty runs four at a time, and every transient keeps
+       only the vectors it writes. The transistor loop still takes over 30 minutes a corner
+       (pending ``loop_time``).
+     - ``sim_ns``, ``points`` and ``cpu_s`` of every bench; CI wall time (pending ``ci_time``)
    * - 14
      - A reference phase step is realigned by the next injection, so it tests one cycle only.
      - medium
