@@ -55,8 +55,11 @@ def runtimes(run):
         text = log.read_text()
         cpu = re.search(r"^cpu_s = (\S+)", text, re.MULTILINE)
         sim = re.search(r"^sim_ns = (\S+)", text, re.MULTILINE)
+        # wall time from the run folder's file times: signoff writes the command first and the log last
+        start = log.with_name("command.log.cmd")
+        wall = f"{(log.stat().st_mtime - start.stat().st_mtime) / 60:.1f}" if start.is_file() else ""
         times.setdefault(bench, {})[where.replace("_temp_", " ").replace(".0", " C")] = (
-            cpu.group(1) if cpu else "failed", sim.group(1) if sim else "")
+            cpu.group(1) if cpu else "failed", sim.group(1) if sim else "", wall)
     return times
 
 
@@ -78,12 +81,12 @@ def main(run):
                 cells.append(", ".join(entries) if entries else "not measured")
         label = f"{name} (stretch)" if stretch else name
         print(f"| {label} | {figure} | {bound} {unit} | " + " | ".join(cells) + " |")
-    print("\nCPU seconds and simulated ns of each bench run, from the same run.\n")
-    print("| bench | where | CPU s | simulated ns |")
-    print("|---|---|---|---|")
+    print("\nCPU seconds of ngspice, simulated ns and wall minutes of each bench run, from the same run.\n")
+    print("| bench | where | CPU s | simulated ns | wall min |")
+    print("|---|---|---|---|---|")
     for bench, places in runtimes(run).items():
-        for where, (cpu, sim) in places.items():
-            print(f"| {bench} | {where} | {cpu} | {sim} |")
+        for where, (cpu, sim, wall) in places.items():
+            print(f"| {bench} | {where} | {cpu} | {sim} | {wall} |")
 
 
 if __name__ == "__main__":
