@@ -356,8 +356,10 @@ def measure_detector(corner):
 
 
 def fit(corner):
+    # the detector first, because it is the short run and a broken detector stops the fit
+    detector = measure_detector(corner)
     fine_codes, table, figures = measure_tables(corner)
-    figures.update(measure_detector(corner))
+    figures.update(detector)
     provisional = dict(mux_ref_rise_s=1e-12, window_open_s=1e-12, window_close_s=1e-12, expire_s=1e-12,
                        expire_first_s=1e-12, refb_high_load=0.0)
     tables = Tables(corner=corner.name, fine_codes=fine_codes, delay=table, **provisional, **figures)
