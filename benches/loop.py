@@ -5,6 +5,7 @@ import os
 import pathlib
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -49,6 +50,8 @@ AFTER_FREQUENCY_STEP = 4
 
 # the step falls back to the next one where the time step collapses
 MAXSTEPS = ["2p", "1.5p", "1p"]
+# At ff the pre-runs collapsed at 2 ps in run G and in every hand run since, so they start at 1.5.
+PRE_MAXSTEPS = {"ff": ["1.5p", "1p"]}
 # At ff the charge tolerance is 1 fC (ngspice's default is 10 fC). With the default, run G's ff
 # loop deck with the codes through 1k collapsed at 2 ps on the first REFB edge, and with 1 fC this
 # bench's ff main run went through at 2 ps (fbf9916, 305 ns). The cost is points, 651 a nanosecond
@@ -98,7 +101,7 @@ def pre_run(corner, band, codes, name):
         return spicerun.deck(corner, circuit, control, levels=("dline", "spine", "mdll"),
                              title="loop pre-run", merge=True)
 
-    folder, _ = spicerun.run_steps(corner, name, text, stop, MAXSTEPS)
+    folder, _ = spicerun.run_steps(corner, name, text, stop, PRE_MAXSTEPS.get(corner.process, MAXSTEPS))
     wave = measure.read_wrdata(folder / "wave.txt")
     rises = measure.crossings(wave["time"], wave["v(xdut.lout)"], corner.vdd / 2, "rise")
     periods = []
@@ -244,9 +247,26 @@ def model_bench():
 
 
 def body(corner):
-    # The model is fitted on the block measurements alone, before the loop runs.
-    tables = model_bench().fit(corner)
+    # The model is fitted on the block measurements alone, in a thread of its own beside the
+    # transistor runs, and nothing of the loop's runs reaches it. The loop's own lines are printed
+    # after the fit has printed its own, so that no two lines mix.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(model_bench().fit, corner)
+        band, preset, lock, slope = presets(corner)
+        wave, edges, phase_step_at, frequency_step_at, enable_time = main_run(corner, band, preset)
+        tables = fitting.result()
 
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {preset}")
+    print(f"lock_code_estimate = {lock:.1f}")
+    print(f"lsb_period_fs = {slope * 1e15:.2f}")
+    ref_rises, errors = analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time)
+    compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
+            enable_time)
+
+
+def presets(corner):
+    """The preset band and the fine code that starts START_ERROR_PS away from lock."""
     band = PRESET_BANDS.get(REF_MHZ, {}).get(corner.name)
     if band is None:
         raise spicerun.BenchError(f"no preset band for corner {corner.name} at {REF_MHZ} MHz")
@@ -262,15 +282,7 @@ def body(corner):
     preset = int(round(lock - offset))
     if not 0 <= preset <= FINE_TOP:
         raise spicerun.BenchError(f"preset {preset} outside the fine code")
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {preset}")
-    print(f"lock_code_estimate = {lock:.1f}")
-    print(f"lsb_period_fs = {slope * 1e15:.2f}")
-
-    wave, edges, phase_step_at, frequency_step_at, enable_time = main_run(corner, band, preset)
-    ref_rises, errors = analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time)
-    compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
-            enable_time)
+    return band, preset, lock, slope
 
 
 def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):

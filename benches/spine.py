@@ -53,9 +53,10 @@ PROBE_SLOWEST_HZ = 1.9e9
 # fine-top probe is sized for 25%.
 FINE_SPAN_SLOWEST = 0.75
 DUTY_SETTLE_CYCLES = 1
-# The 84 seeded duty runs are most of the bench's CPU, so four go side by side, each one ngspice
-# thread, to keep the bench's wall time near the others'.
-DUTY_WORKERS = 4
+# The 84 seeded duty runs are most of the bench's CPU, so two go side by side, each one ngspice
+# thread, to keep the bench's wall time near the others'. Four at a time in run H put 17 runs on
+# 8 cores while the spine ran, and every run's CPU time a point rose by about half.
+DUTY_WORKERS = 2
 COUNTS = threading.Lock()
 DUTY_CYCLES = 20
 # After one settling cycle the spine delays of run G's quiet runs were within 0.08 ps of their mean,
