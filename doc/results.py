@@ -59,7 +59,7 @@ def runtimes(run):
         start = log.with_name("command.log.cmd")
         wall = f"{(log.stat().st_mtime - start.stat().st_mtime) / 60:.1f}" if start.is_file() else ""
         times.setdefault(bench, {})[where.replace("_temp_", " ").replace(".0", " C")] = (
-            cpu.group(1) if cpu else "failed", sim.group(1) if sim else "", wall)
+            cpu.group(1) if cpu else ("failed" if "bench failed" in text else "no ngspice"), sim.group(1) if sim else "", wall)
     return times
 
 

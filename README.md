@@ -30,154 +30,113 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run G, commit 231b1ed (partial)
+### Run H, commit 16f38e0
 
-Run G is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 231b1ed, the first commit
-with mdll_ctrl, the model and the spur fixes. It had not finished when these figures were taken:
-the runs below had ended, and the rest were still running. Later commits change documents, the
-pending list and the crossings record only. On this machine every bench took about twice the CPU
-time of run F (the dl bench at tt and 0 C took 4531 s against 2300 s for the same simulated time),
-so the whole run is expected to take well over CI's 120 minutes (see `signoff/pending`).
-
-| figure | tt | ss | ff | source |
-|---|---|---|---|---|
-| loop.final_err_ps (rms, at the detector's input) | 0.433 | 0.424 | stopped | schematic, loop bench with mdll_ctrl |
-| loop.start_err_ps | 16.03 | 15.73 | stopped | schematic |
-| loop.fout_ghz | 3.20003 | 3.19999 | stopped | schematic |
-| loop.spur_dbc (largest of k = 1 to 4) | -54.07 | -51.54 | stopped | schematic |
-| loop.min_half_pct | 99.07 | 97.69 | stopped | schematic |
-| loop.power_mw | 1.297 | 1.231 | stopped | schematic |
-| loop.step_ps, loop.fstep_err_ps | 25.06, 11.36 | 25.09, 11.53 | stopped | schematic |
-| loop.step_err_pct (phase step, frequency step) | 11.73 (2.26, 11.73) | 15.73 (3.30, 15.73) | stopped | model against schematic |
-| model.lock_us (300 MHz, band search included) | 1.32 | 1.205 | 1.375 | model |
-| model.relock_us | 0.254 | 0.259 | 0.254 | model |
-| model.min_half_pct (reference loss and return) | 90.14 | 79.81 | 98.36 | model |
-| model.bw_mhz | 0.845 | 1.245 | 1.162 | model |
-| model.rj_ps (bang-bang dither removed) | 0.559 | 0.716 | 0.485 | estimate from .noise and simulated sensitivities |
-
-The model bench at tt also gave a cold lock at 400 MHz in 0.86 us, and at every corner band_fail
-with injection off for 100 MHz and 800 MHz references (model). The random jitter at tt splits into the ring 0.465, the
-reference buffer 0.110 and the spine 0.025 ps, each alone (estimate). The dl bench of run G gave the
-same range, overlap and dither as run F to within 0.5% of frequency and 0.06 ps of dither (tt 0 and
-105 C, ff 0 C), and
-an FB edge at the detector's own tap of 3.3 to 4.8 ps. The loop at ff stopped at 239.8 ns of its run with the time step collapsed on the d_cosim output
-bridge (adac#branch_1_0) at 2, 1.5 and 1 ps, so it has no figure (listed in `signoff/pending`).
-mdll_ctrl's lock flag did not rise in the
-loop bench, because the schedule runs 32 locked cycles before the phase step and the flag needs 64
-(`lock_flag_cycle = -1`). The flag is checked in the logic bench, and the model bench's lock
-figures are taken at the flag.
-
-The mux bench, now fed from refbuf and fbtap, gave 0.951, 1.190 and 0.791 ps of skew at tt, ss
-and ff, and the detector bench 0.444, 0.468 and 0.305 ps of offset, with decisions in 46.6, 70.1
-and 33.0 ps (run G).
-
-The logic bench (16 cases of mdll_ctrl against the model's typical tables) gave 0 failures in
-`signoff sim signoff/mdll.toml logic` on commit 46cd3e7, whose RTL, model and bench are those of
-231b1ed (model). The spine bench was not
-finished in run G. Hand runs of it (commit 647ce00, schematic) gave duty at 2.4 GHz of 48.56 to
-52.18% at tt and 47.38 to 51.47% at ss, within the duty rows.
-
-### Run F, commit 1340abf
-
-These are the figures of the design before mdll_ctrl, the detector's own tap and the new refbuf.
-Run F is `CI=true .ci/run` with an empty HOME on a fresh clone of
-commit 1340abf in a new temporary folder; `.ci/run` runs `signoff run signoff/mdll.toml` whole. It
-ended SIGNOFF OPEN with exit 0: every row that failed is on the pending list. Later commits change
-only documents and pending reasons. Run E is the same on commit 52a567b, which differs from 1340abf
-only in documents and in how the loop bench names the compiled RTL and checks that it loaded; its
-figures are the same as run F's to the digits shown except for CPU time. The tables were written by
-`python3 doc/results.py` from run F's folder. A row that signoff left unmeasured, because some of
-its runs gave no value, shows what the other runs printed. The dl, div and sel rows are taken at 0
-and 105 C at each corner.
+Run H is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 16f38e0 in a new temporary
+folder, on this machine (8 cores). It took 107 minutes and ended SIGNOFF FAIL, for two reasons that
+later commits put on the pending list without changing any bench's figures: the sel bench at ff
+and 0 C stopped with its time step collapsed on refbuf's inner node, so three select rows have no
+figure there, and the planted detector fault stopped the model bench rather than moving cold_lock,
+which signoff does not count as caught. duty_low at ss (46.966%) was already pending. The tables
+were written by `python3 doc/results.py` from run H's folder. A row that signoff left unmeasured,
+because some of its runs gave no value, shows what the other runs printed. The dl, div and sel rows
+are taken at 0 and 105 C at each corner. Every figure is schematic unless the row says model, and
+model.rj_ps is an estimate from .noise and simulated sensitivities.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical | loop.final_err_ps | <= 2 ps | 0.22 | not judged | not judged |
-| lock | loop.final_err_ps | <= 2 ps | 0.22 | 0.236 | 0.165 |
-| start_error | loop.start_err_ps | >= 10 ps | 13.487 | 12.447 | 15.959 |
-| loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.19998 | 3.19996 | 3.19998 |
-| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.6477 (0 C), 1.4498 (105 C) | 1.3676 (0 C), 1.2014 (105 C) | 1.9043 (0 C), 1.686 (105 C) |
-| range_high | dl.f_hi_ghz | >= 3.2 GHz | 4.736 (0 C), 4.3757 (105 C) | 3.6283 (0 C), 3.3788 (105 C) | 5.9926 (0 C), 5.5064 (105 C) |
-| band_overlap | dl.overlap_pct | >= 10 % | 65.49 (0 C), 61.48 (105 C) | 61.89 (0 C), 57.45 (105 C) | 69.32 (0 C), 65.89 (105 C) |
-| dither | dl.dither_ps | <= 1 ps | 0.5558 (0 C), 0.5698 (105 C) | 0.5595 (0 C), 0.6228 (105 C) | 0.5519 (0 C), 0.5569 (105 C) |
-| reference_spur | loop.spur_dbc | <= -35 dBc | -38.09 | -36.12 | -39.21 |
-| half_period_injection | loop.min_half_pct | >= 40 % | 98.88 | 97.72 | 96.89 |
-| power | loop.power_mw | <= 10 mW | 1.291 | not judged | not judged |
-| model_match | loop.step_err_pct | <= 20 % | not measured | not measured | not measured |
-| phase_step | loop.step_ps | >= 20 ps | 24.905 | 24.469 | 24.71 |
-| frequency_step | loop.fstep_err_ps | >= 10 ps | 10.277 | 10.392 | 10.962 |
-| cold_lock | model.lock_us | <= 2 us | not measured | not measured | not measured |
-| relock | model.relock_us | <= 0.5 us | not measured | not measured | not measured |
-| half_period_refloss | model.min_half_pct | >= 40 % | not measured | not measured | not measured |
-| random_jitter | model.rj_ps | <= 4 ps | not measured | not measured | not measured |
-| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | not measured | not measured | not measured |
-| loop_bandwidth | model.bw_mhz | <= 10 MHz | not measured | not measured | not measured |
-| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9186 | 1.5227 | 0.5402 |
-| duty_low | spine.duty_min_pct | >= 47 % | 47.881 | 47.285 | 48.436 |
-| duty_high | spine.duty_max_pct | <= 53 % | 52.055 | 51.144 | 52.329 |
-| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.881 | 47.285 | 48.436 |
-| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.055 | 51.144 | 52.329 |
-| mux_skew | mux.skew_ps | <= 1.5 ps | 0.661 | 0.95 | 0.481 |
-| pd_offset | bbpd.offset_ps | <= 1 ps | 0.125 | 0.161 | 0.227 |
-| pd_decision | bbpd.decide_ps | <= 500 ps | 44.38 | 66.57 | 32.35 |
+| lock_typical | loop.final_err_ps | <= 2 ps | 0.554 | not judged | not judged |
+| lock | loop.final_err_ps | <= 2 ps | 0.554 | 0.458 | 0.305 |
+| start_error | loop.start_err_ps | >= 10 ps | 11.525 | 12.755 | 12.044 |
+| loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.2 | 3.20001 | 3.20002 |
+| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.6503 (0 C), 1.452 (105 C) | 1.3698 (0 C), 1.2033 (105 C) | 1.9071 (0 C), 1.6884 (105 C) |
+| range_high | dl.f_hi_ghz | >= 3.2 GHz | 4.7552 (0 C), 4.394 (105 C) | 3.6428 (0 C), 3.3928 (105 C) | 6.0175 (0 C), 5.5294 (105 C) |
+| band_overlap | dl.overlap_pct | >= 10 % | 65.49 (0 C), 61.49 (105 C) | 61.89 (0 C), 57.46 (105 C) | 69.33 (0 C), 65.9 (105 C) |
+| dither | dl.dither_ps | <= 1 ps | 0.5169 (0 C), 0.569 (105 C) | 0.5413 (0 C), 0.589 (105 C) | 0.602 (0 C), 0.5701 (105 C) |
+| reference_spur | loop.spur_dbc | <= -35 dBc | -51.94 | -51.05 | -55.07 |
+| half_period_injection | loop.min_half_pct | >= 40 % | 99.35 | 97.75 | 97.71 |
+| power | loop.power_mw | <= 10 mW | 1.297 | not judged | not judged |
+| model_match | loop.step_err_pct | <= 20 % | 10.34 | 6.17 | 12.64 |
+| phase_step | loop.step_ps | >= 20 ps | 25.376 | 25.008 | 24.912 |
+| frequency_step | loop.fstep_err_ps | >= 10 ps | 11.819 | 11.661 | 11.159 |
+| cold_lock | model.lock_us | <= 2 us | 1.535 | 1.195 | 1.37 |
+| relock | model.relock_us | <= 0.5 us | 0.259 | 0.259 | 0.259 |
+| half_period_refloss | model.min_half_pct | >= 40 % | 92.34 | 76.11 | 98.42 |
+| random_jitter | model.rj_ps | <= 4 ps | 0.5566 | 0.7126 | 0.4858 |
+| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.5566 | 0.7126 | 0.4858 |
+| loop_bandwidth | model.bw_mhz | <= 10 MHz | 2.005 | 1.135 | 1.8 |
+| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9265 | 1.5255 | 0.5347 |
+| duty_low | spine.duty_min_pct | >= 47 % | 47.218 | 46.966 | 47.177 |
+| duty_high | spine.duty_max_pct | <= 53 % | 52.492 | 52.043 | 52.715 |
+| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.218 | 46.966 | 47.177 |
+| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.492 | 52.043 | 52.715 |
+| mux_skew | mux.skew_ps | <= 1.5 ps | 0.951 | 1.19 | 0.791 |
+| pd_offset | bbpd.offset_ps | <= 1 ps | 0.444 | 0.468 | 0.305 |
+| pd_decision | bbpd.decide_ps | <= 500 ps | 46.62 | 70.06 | 32.96 |
 | divider_fast | div.fmax_ghz | >= 5.5 GHz | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) |
 | divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
-| ref_edge | refbuf.edge_ps | <= 15 ps | 8.95 | 12.272 | 7.461 |
-| fb_edge | dl.fb_edge_ps | <= 15 ps | 4.689 (0 C), 5.841 (105 C) | 5.853 (0 C), 7.387 (105 C) | 3.896 (0 C), 4.697 (105 C) |
-| select_margin | sel.margin_ps | >= 15 ps | 26.39 (0 C), 24.45 (105 C) | 25.06 (0 C), 21.19 (105 C) | not measured |
-| select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.0 (0 C), 97.3 (105 C) | 99.3 (0 C), 99.0 (105 C) |
-| select_free_run | sel.max_half_pct | <= 400 % | 234.2 (0 C), 246.2 (105 C) | 266.5 (0 C), 278.8 (105 C) | 215.9 (0 C), 227.1 (105 C) |
-| logic_tests | logic.failures | <= 0  | not measured | not judged | not judged |
-| logic_cases | logic.tests | >= 8  | not measured | not judged | not judged |
+| ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.046 | 3.674 |
+| fb_edge | dl.fb_edge_ps | <= 15 ps | 4.111 (0 C), 4.986 (105 C) | 5.031 (0 C), 6.524 (105 C) | 3.462 (0 C), 4.099 (105 C) |
+| select_margin | sel.margin_ps | >= 15 ps | 24.18 (0 C), 26.92 (105 C) | 28.59 (0 C), 24.21 (105 C) | 18.20 (105 C) |
+| select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.1 (0 C), 97.4 (105 C) | 99.0 (105 C) |
+| select_free_run | sel.max_half_pct | <= 400 % | 234.7 (0 C), 246.7 (105 C) | 267.1 (0 C), 279.4 (105 C) | 227.5 (105 C) |
+| logic_tests | logic.failures | <= 0  | 0.0 | not judged | not judged |
+| logic_cases | logic.tests | >= 8  | 16.0 | not judged | not judged |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | not measured | not judged | not judged |
 | logic_hold | flow.hold_slack_ns | >= 0 ns | not measured | not judged | not judged |
 | logic_drc | flow.drc_violations | <= 0  | not measured | not judged | not judged |
 
-CPU seconds and simulated ns of each bench run, from the same run.
+CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from the same run.
 
-| bench | where | CPU s | simulated ns |
-|---|---|---|---|
-| bbpd | ff | 65.32 | 71.610 |
-| bbpd | ss | 76.57 | 93.888 |
-| bbpd | tt | 69.00 | 76.824 |
-| div | ff 0 | 427.11 | 495.716 |
-| div | ff 105 | 413.00 | 495.716 |
-| div | ss 0 | 333.40 | 495.716 |
-| div | ss 105 | 324.08 | 495.716 |
-| div | tt 0 | 357.32 | 495.716 |
-| div | tt 105 | 340.33 | 495.716 |
-| dl | ff 0 | 2086.60 | 338.117 |
-| dl | ff 105 | 1916.20 | 338.117 |
-| dl | ss 0 | 2786.95 | 482.810 |
-| dl | ss 105 | 2747.39 | 482.810 |
-| dl | tt 0 | 2299.93 | 386.348 |
-| dl | tt 105 | 2257.05 | 386.348 |
-| loop | ff | 1401.03 | 356.193 |
-| loop | ss | 1054.26 | 349.383 |
-| loop | tt | 1095.40 | 350.156 |
-| mux | ff | 34.98 | 15.120 |
-| mux | ss | 36.13 | 15.120 |
-| mux | tt | 36.24 | 15.120 |
-| refbuf | ff | 7.07 | 6.833 |
-| refbuf | ss | 7.09 | 6.833 |
-| refbuf | tt | 7.54 | 6.833 |
-| sel | ff 0 | 1109.60 | 177.464 |
-| sel | ff 105 | 574.09 | 177.443 |
-| sel | ss 0 | 600.96 | 177.449 |
-| sel | ss 105 | 577.11 | 177.465 |
-| sel | tt 0 | 617.68 | 177.460 |
-| sel | tt 105 | 597.74 | 177.455 |
-| spine | ff | 1174.41 | 496.664 |
-| spine | ss | 1126.48 | 527.830 |
-| spine | tt | 1175.57 | 488.232 |
+| bench | where | CPU s | simulated ns | wall min |
+|---|---|---|---|---|
+| bbpd | ff | 119.88 | 72.970 | 2.8 |
+| bbpd | ss | 156.39 | 96.258 | 3.8 |
+| bbpd | tt | 131.00 | 79.460 | 3.0 |
+| div | ff 0 | 532.95 | 482.658 | 12.6 |
+| div | ff 105 | 530.84 | 482.658 | 12.1 |
+| div | ss 0 | 575.22 | 482.658 | 18.7 |
+| div | ss 105 | 547.06 | 482.658 | 18.1 |
+| div | tt 0 | 648.25 | 482.658 | 20.4 |
+| div | tt 105 | 584.71 | 482.658 | 19.1 |
+| dl | ff 0 | 1265.68 | 130.995 | 21.2 |
+| dl | ff 105 | 1094.88 | 116.666 | 19.2 |
+| dl | ss 0 | 1125.77 | 125.975 | 18.8 |
+| dl | ss 105 | 1048.65 | 113.926 | 17.5 |
+| dl | tt 0 | 1080.64 | 119.945 | 18.1 |
+| dl | tt 105 | 1065.58 | 116.262 | 17.8 |
+| logic | tt | no ngspice |  | 1.4 |
+| loop | ff | 3792.66 | 396.536 | 84.2 |
+| loop | ss | 2035.76 | 412.453 | 34.3 |
+| loop | tt | 2273.34 | 401.840 | 39.9 |
+| model | ff | 601.52 | 99.444 | 13.6 |
+| model | ss | 462.02 | 114.697 | 10.8 |
+| model | tt | 525.72 | 103.085 | 12.5 |
+| mux | ff | 242.62 | 19.950 | 5.6 |
+| mux | ss | 232.93 | 19.950 | 5.3 |
+| mux | tt | 218.85 | 19.950 | 4.6 |
+| refbuf | ff | 12.50 | 6.833 | 0.4 |
+| refbuf | ss | 11.70 | 6.833 | 0.4 |
+| refbuf | tt | 11.16 | 6.833 | 0.4 |
+| sel | ff 0 | failed |  | 14.4 |
+| sel | ff 105 | 1425.74 | 177.449 | 26.2 |
+| sel | ss 0 | 887.63 | 177.465 | 20.6 |
+| sel | ss 105 | 852.75 | 177.474 | 19.2 |
+| sel | tt 0 | 929.45 | 177.445 | 21.3 |
+| sel | tt 105 | 901.52 | 177.463 | 20.4 |
+| spine | ff | 6015.50 | 866.076 | 53.9 |
+| spine | ss | 3176.09 | 897.302 | 34.1 |
+| spine | tt | 4672.64 | 869.944 | 40.8 |
 
-The divider rows are bounded by the sweep, which runs from 0.9 to 5.8 GHz, so the counter works
-over at least that range. select_margin has no figure at ff because one lock window at the
-earliest reference offset did not open (see the design failures and `signoff/pending`); the
-windows that did open there gave 22.05 ps or more. The stretch duty rows (48 to 52%) are missed at
-tt, ss and ff and gate nothing. `doc/lock.png` shows the phase error at the detector through
-enable, lock, the phase step and the frequency step, and `doc/tuning.png` the ring frequency of
-every band at both ends of the fine code, both from run F (made by `doc/plots.py`).
+The model bench also gave a cold lock at 400 MHz in 0.88, 1.185 and 0.815 us at tt, ss and ff, and
+band_fail with injection off for 100 MHz and 800 MHz references at every corner (model). The dl
+bench measures the fine step only in the bands that can serve 2.4 to 3.2 GHz at that corner (bands
+2 to 9 and 1 to 7 at tt, 0 to 6 and 0 to 4 at ss, 4 to 13 and 3 to 10 at ff, at 0 and 105 C). Its band ends agree with run G's full bench to four digits,
+and its LSBs within 0.016 ps at tt. The loop's lock flag still does not rise inside its schedule,
+because the flag needs 64 locked cycles and the schedule runs 32 before the phase step
+(`lock_flag_cycle = -1`). The flag is checked in the logic bench, and the model bench's lock
+figures are taken at the flag. `doc/lock.png` and `doc/tuning.png` are from run F (made by
+`doc/plots.py`) and have not been redrawn.
 
 ## The delay line
 
@@ -208,22 +167,27 @@ one driver a bit shared by the four stages.
 
 ## Run time
 
-The loop bench first makes the model bench's block measurements and fit, then runs the whole
-transistor deck with mdll_ctrl through d_cosim for 127 reference cycles at 400 MHz, and then the
-model over the same schedule. In run G it took 2870 and 2712 CPU seconds at tt and ss. The block
-measurements take about 750 of those (the model bench's ngspice time at tt less its noise runs),
-so the transistor loop alone took about 33 to 35 CPU minutes a corner on this machine, over the
-specification's 30 minutes, and the ff run had to fall back to a 1 ps step. In run F, on a machine about twice as fast, the loop took 18 to 23 minutes.
-Should the loop stay over 30 minutes, the specification's two shorter runs take its place: the
-settling run uses the edge-by-edge model fitted at the same corner, which the loop bench already
-runs, and ten reference cycles on transistors alone start in lock from the codes that the settling
-run ends on.
+The wall and CPU time of every bench run of run H are in the last table above. Run H took 107
+minutes on 8 cores, about 660 CPU minutes of ngspice. signoff starts the benches in the order in
+which their rows first appear in the limits (loop, dl, model, spine, mux, bbpd, div, refbuf, sel,
+logic) and then the faults, eight runs at a time. The spine bench is the largest share (230 CPU
+minutes, most of it the 84 seeded duty runs a corner), then the loop (135) and the dl bench (110).
+On this machine a ring deck's time point costs about 10 ms of CPU alone and up to about 15 ms with
+more runs than cores. Run F took 69 minutes on a faster machine, run G over 150 minutes here.
 
-The whole of run F took 69 minutes on 8 cores. Run G, with the model bench, its detector fault, the
-spur bench and the spine's 2.4 GHz duty runs added, and every bench taking about twice the CPU time
-on this machine, runs well past CI's 120 minutes. The dl bench is the longest at 67 to 76 CPU
-minutes a run in run G, because its 1 ps step is needed for the dither figure (see the design
-failures). Cutting CI time is the next piece of work (see `signoff/pending`).
+The commits after run H make the tail shorter without changing a figure. The loop bench fits the
+model in a thread of its own beside its transistor runs, where run H's ff loop took 84 minutes of
+wall time in series. The spine's duty runs go two at a time rather than four, because run H put 17
+runs on 8 cores while they ran. The model bench measures the detector before the ring, so the
+detector fault stops it in about a minute. These have not been through a whole run yet, so CI's
+time with them is an estimate (about 95 to 100 minutes on this machine), and it is still far over
+the specification's aim of 30 minutes (pending `ci_time`).
+
+The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 34 to 40 minutes at
+tt and ss and 84 at ff in run H, over the specification's 30 minutes (pending `loop_time`). The
+specification's two shorter runs would then take its place: the settling run on the edge-by-edge
+model fitted at the same corner, which the loop bench already runs, and ten reference cycles on
+transistors alone started in lock from the codes that the settling run ends on. They are not built.
 
 ## Getting started
 
@@ -242,7 +206,9 @@ make test          # tests of the measurement code, the model and the RTL
 loop logic`), `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. Two make
 targets run outside CI and their results are recorded in doc/: `make loop300` runs the transistor
 loop once at 300 MHz at ss, and `make crossings` runs each block's shortest bench at the range
-crossings and writes doc/crossings.rst.
+crossings and writes doc/crossings.rst. The spur bench has no row, so signoff does not run it:
+`make spur` gives the difference between the ring periods with REFB high and low, and `make
+spur-split` adds the two variants that split it between the mux and the detector.
 
 ## Layout of the repository
 
