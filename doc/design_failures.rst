@@ -71,6 +71,14 @@ Select margin at ff, attempts at the window
    of about 45 to 50 ps, and no window timing can give that. The fix belongs in the line (stages
    that carry a 49% pulse at the upper bands at ff), which has not been tried.
 
+Select bench at ff and 0 C stops on refbuf
+   Still open. In run H (commit 16f38e0) the sel bench at ff and 0 C stopped with "timestep too
+   small" at 2 ps and again at 1.5 ps, the last on refbuf's inner node xref.mid1 at 82.7 ns, so
+   the three select rows have no figure there. Without merged devices a hand run stopped at refin
+   at 20.5 ns. It is the same collapse on the REFB edge as the loop's at ff, and a 1 ps fallback
+   was started by hand but not finished. At ff and 105 C the same bench gave a margin of 18.20 ps,
+   where earlier runs refused a window.
+
 Injecting flag for the logic
    The logic counts decisions only once div8sel's windows act. div8sel's ``injecting`` output comes
    from a small static latch on ``en`` and ``sel``, set by the first window after the enable and
@@ -116,8 +124,8 @@ Duty at ss under 47%
    (3.2 GHz, band 0, fine 1023, mismatch seed 15), in run G's partial spine run and again in a
    hand run on commit d07caf8, against 47% for duty_low. The highest at tt is 52.49% against 53%,
    so the window of 6% holds a spread of 5.5% and a shift of outdrv's trip point alone leaves
-   little room. The nominal and ff figures of the same seeds were not finished when this was
-   written.
+   little room. Run H (commit 16f38e0) gave 46.966 to 52.043% at ss, 47.218 to 52.492% at tt and
+   47.177 to 52.715% at ff over both targets, both fine ends and the mismatch seeds.
 
 Duty offset of the ring
    LOUT's low phase is about 2% longer than its high phase at 3.2 GHz, and CKOUT read 52.1% at tt
@@ -302,7 +310,9 @@ Detector fault stopped the detector
    the clock, so the bench stops and cold_lock gets no figure. In the detector bench at tt two or
    three fins gave a flip point (-0.69 ps with two) but no clean decision 0.25 ps either side of
    it. The header now says what the fault does, and the detector's sensitivity to load on out_d
-   is noted as a risk for its layout.
+   is noted as a risk for its layout. In run H the fault stopped the model bench at every corner,
+   and signoff did not count it as caught, because cold_lock had no value rather than a failing
+   one. A circuit fault that moves a model figure past its limit is still to be built.
 
 Decision time at a fixed skew
    The model bench first took the detector's decision time at plus and minus 0.5 ps of absolute
