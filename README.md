@@ -130,13 +130,13 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 The model bench also gave a cold lock at 400 MHz in 0.88, 1.185 and 0.815 us at tt, ss and ff, and
 band_fail with injection off for 100 MHz and 800 MHz references at every corner (model). The dl
-bench measures the fine step only in the bands that can serve 2.4 to 3.2 GHz at that corner (bands
-2 to 9 and 1 to 7 at tt, 0 to 6 and 0 to 4 at ss, 4 to 13 and 3 to 10 at ff, at 0 and 105 C). Its band ends agree with run G's full bench to four digits,
-and its LSBs within 0.016 ps at tt. The loop's lock flag still does not rise inside its schedule,
-because the flag needs 64 locked cycles and the schedule runs 32 before the phase step
-(`lock_flag_cycle = -1`). The flag is checked in the logic bench, and the model bench's lock
-figures are taken at the flag. `doc/lock.png` and `doc/tuning.png` are from run F (made by
-`doc/plots.py`) and have not been redrawn.
+bench measures the fine step only in the bands that can serve 2.4 to 3.2 GHz at that corner (bands 2
+to 9 and 1 to 7 at tt, 0 to 6 and 0 to 4 at ss, 4 to 13 and 3 to 10 at ff, at 0 and 105 C). Its band
+ends agree with run G's full bench to four digits, and its LSBs within 0.016 ps at tt. The loop's
+lock flag still does not rise inside its schedule, because the flag needs 64 locked cycles and the
+schedule runs 32 before the phase step (`lock_flag_cycle = -1`). The flag is checked in the logic
+bench, and the model bench's lock figures are taken at the flag. `doc/lock.png` and `doc/tuning.png`
+are from run F (made by `doc/plots.py`) and have not been redrawn.
 
 ## The delay line
 
