@@ -75,9 +75,13 @@ Select bench at ff and 0 C stops on refbuf
    Still open. In run H (commit 16f38e0) the sel bench at ff and 0 C stopped with "timestep too
    small" at 2 ps and again at 1.5 ps, the last on refbuf's inner node xref.mid1 at 82.7 ns, so
    the three select rows have no figure there. Without merged devices a hand run stopped at refin
-   at 20.5 ns. It is the same collapse on the REFB edge as the loop's at ff, and a 1 ps fallback
-   was started by hand but not finished. At ff and 105 C the same bench gave a margin of 18.20 ps,
-   where earlier runs refused a window.
+   at 20.5 ns. It is the same collapse on the REFB edge as the loop's at ff. With 1 ps added as a
+   third step (by hand on a copy of commit c16274d, ``signoff sim ... sel --corner ff --at temp=0``)
+   the run went through and met all three rows: a margin of 20.06 ps, a shortest half period of
+   99.3% and a longest of 216.3%, with 1896 CPU s and 32 minutes of wall time. sel is the last bench
+   that CI starts, so the fallback is left out until CI's time allows it. At ff and 105 C run H gave
+   a margin of 18.20 ps, where earlier runs refused a window, so the select margin is met at every
+   corner where the run goes through.
 
 Injecting flag for the logic
    The logic counts decisions only once div8sel's windows act. div8sel's ``injecting`` output comes
