@@ -179,8 +179,10 @@ The commits after run H make the tail shorter without changing a figure. The loo
 model in a thread of its own beside its transistor runs, where run H's ff loop took 84 minutes of
 wall time in series. The spine's duty runs go two at a time rather than four, because run H put 17
 runs on 8 cores while they ran. The model bench measures the detector before the ring, so the
-detector fault stops it in about a minute. These have not been through a whole run yet, so CI's
-time with them is an estimate (about 95 to 100 minutes on this machine), and it is still far over
+detector fault stops it in about a minute. A hand run of the loop bench at tt on commit c16274d,
+with the fit beside the transistor runs, gave run H's figures to the digits shown in 26 minutes of
+wall time and 1906 CPU seconds, on a machine with two other runs. These changes have not been
+through a whole run yet, so CI's time with them is an estimate (about 95 to 100 minutes on this machine), and it is still far over
 the specification's aim of 30 minutes (pending `ci_time`).
 
 The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 34 to 40 minutes at
