@@ -22,6 +22,8 @@ EN_RAMP = 20e-12
 # collapsed in three of the four main runs at tt and ss, 0 and 105 C (at tt and 0 C on xref.mid1 at
 # 82.7 ns), so the limit stays at 2 ps.
 MAXSTEPS = ("2p", "1.5p")
+# The main run at ff collapsed at 2 ps at both temperatures in run H, so at ff it starts at 1.5.
+MAIN_MAXSTEPS = {"ff": ("1.5p",)}
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
 # The source stops at four phases of the reference period after its last rise, the first two
@@ -278,7 +280,8 @@ def body(corner):
     vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
     folder, _ = spicerun.run_steps(
         corner, "sel", lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
-                                                  title="sel bench", merge=True), stop, MAXSTEPS)
+                                                  title="sel bench", merge=True), stop,
+        MAIN_MAXSTEPS.get(corner.process, MAXSTEPS))
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]

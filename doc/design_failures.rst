@@ -79,7 +79,8 @@ Select bench at ff and 0 C stops on refbuf
    third step (by hand on a copy of commit c16274d, ``signoff sim ... sel --corner ff --at temp=0``)
    the run went through and met all three rows: a margin of 20.06 ps, a shortest half period of
    99.3% and a longest of 216.3%, with 1896 CPU s and 32 minutes of wall time. sel is the last bench
-   that CI starts, so the fallback is left out until CI's time allows it. At ff and 105 C run H gave
+   that CI starts, so the fallback is left out until CI's time allows it, and the main run at ff
+   now starts at 1.5 ps, the step that both ff runs of run H ended on. At ff and 105 C run H gave
    a margin of 18.20 ps, where earlier runs refused a window, so the select margin is met at every
    corner where the run goes through.
 
