@@ -179,7 +179,8 @@ The commits after run H make the tail shorter without changing a figure. The loo
 model in a thread of its own beside its transistor runs, where run H's ff loop took 84 minutes of
 wall time in series. The spine's duty runs go two at a time rather than four, because run H put 17
 runs on 8 cores while they ran. The model bench measures the detector before the ring, so the
-detector fault stops it in about a minute. A hand run of the loop bench at tt on commit c16274d,
+detector fault stops it in about a minute. The sel bench, which CI starts last, takes its main run
+at ff at 1.5 ps from the start, the step that both of run H's ff runs ended on. A hand run of the loop bench at tt on commit c16274d,
 with the fit beside the transistor runs, gave run H's figures to the digits shown in 26 minutes of
 wall time and 1906 CPU seconds, on a machine with two other runs. These changes have not been
 through a whole run yet, so CI's time with them is an estimate (about 95 to 100 minutes on this machine), and it is still far over
