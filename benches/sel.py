@@ -23,7 +23,9 @@ EN_RAMP = 20e-12
 # 82.7 ns), so the limit stays at 2 ps.
 MAXSTEPS = ("2p", "1.5p")
 # The main run at ff collapsed at 2 ps at both temperatures in run H, so at ff it starts at 1.5.
-MAIN_MAXSTEPS = {"ff": ("1.5p",)}
+# At ff and 0 C it collapsed at 1.5 ps as well (on xref.mid1 at 82.7 ns in run H) and went through
+# at 1 ps by hand (commit c16274d), so there it runs at 1 ps from the start.
+MAIN_MAXSTEPS = {("ff", False): ("1.5p",), ("ff", True): ("1p",)}
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
 # The source stops at four phases of the reference period after its last rise, the first two
@@ -281,7 +283,7 @@ def body(corner):
     folder, _ = spicerun.run_steps(
         corner, "sel", lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
                                                   title="sel bench", merge=True), stop,
-        MAIN_MAXSTEPS.get(corner.process, MAXSTEPS))
+        MAIN_MAXSTEPS.get((corner.process, corner.temp < 50), MAXSTEPS))
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]

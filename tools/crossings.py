@@ -29,7 +29,12 @@ BENCHES = [
     ("div8sel", "div"),
     ("sci_stage, finedrv, fbtap", "dl"),
     ("outdrv, spine_seg", "spine"),
+    ("div8sel's select window", "sel"),
+    ("the model, fitted at the crossing", "model"),
+    ("the whole loop on transistors", "loop"),
 ]
+# the longest first, so that the short ones fill the cores around them
+ORDER = ["loop", "spine", "sel", "dl", "model", "div", "mux", "bbpd", "refbuf"]
 
 
 def run_one(bench, crossing, corner, settings):
@@ -91,7 +96,7 @@ def main():
     if dirty:
         commit += " with uncommitted changes"
     if not args.doc_only:
-        jobs = [(bench, crossing, corner, settings) for _, bench in BENCHES
+        jobs = [(bench, crossing, corner, settings) for bench in ORDER
                 for crossing, corner, settings in CROSSINGS if not args.bench or bench in args.bench]
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             for bench, crossing, code in pool.map(lambda job: run_one(*job), jobs):
