@@ -141,8 +141,23 @@ class Cycles:
         return times[-1] - start
 
 
-def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH):
+def sense(decisions):
+    """From the decisions with d FAR before and FAR after ck: False for early high when d leads
+    (the detector as designed), True for the other way round. Anything else is no detector."""
+    decisions = [bool(decision) for decision in decisions]
+    if decisions == [True, False]:
+        return False
+    if decisions == [False, True]:
+        return True
+    raise spicerun.BenchError(f"d {FAR * 1e12:.0f} ps before and after ck gave early "
+                              f"{' '.join(str(int(decision)) for decision in decisions)}, not one of each")
+
+
+def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH, inverted=False):
     """Input skew at which the decision flips, bracketed to RESOLUTION, and the transients run.
+
+    inverted: the detector gives early high for d after ck, as sense() found; the search then
+    reads each decision the other way round.
 
     Near the flip the previous decision can move the next one by some tens of fs. Where the
     decisions alternate inside a band no wider than HYSTERESIS, the flip is the middle of the band.
@@ -158,12 +173,13 @@ def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH):
         cycles = Cycles(corner, seed, np.concatenate(([centre - FAR], delays, ends)), f"{tag}_{step}", high)
         test = slice(1, 1 + len(delays))
         runs.append(cycles)
+        decided = cycles.early_decision ^ inverted
         points = [(delay, skew, bool(decision)) for delay, skew, decision in
-                  zip(cycles.delays[test], cycles.skew[test], cycles.early_decision[test])]
+                  zip(cycles.delays[test], cycles.skew[test], decided[test])]
         points += [point for point in (below, above) if point is not None]
         points.sort()
         decision = np.array([point[2] for point in points])
-        far_ends = bool(cycles.early_decision[0] and not cycles.early_decision[-1])
+        far_ends = bool(decided[0] and not decided[-1])
         if decision.all() or not decision.any():
             if below is not None:
                 raise spicerun.BenchError(f"{tag}: the flip left its bracket")

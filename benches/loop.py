@@ -20,6 +20,7 @@ REF_EDGE = 50e-12
 REF_OHMS = 50
 FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
+BANDS = 16
 K = 4
 
 # preset band for each reference and corner; the fine preset is found by the bench's own
@@ -271,7 +272,16 @@ def presets(corner):
     if band is None:
         raise spicerun.BenchError(f"no preset band for corner {corner.name} at {REF_MHZ} MHz")
     # coarse estimate over the whole fine code, then a line through two codes near it
-    lock, slope = lock_code(pre_run(corner, band, PRE_CODES, "prerun"))
+    periods = pre_run(corner, band, PRE_CODES, "prerun")
+    # Off the locked corners (ff at 105 C and 0.665 V in make crossings, commit da2dbc0) 3.2 GHz can
+    # lie outside the preset band; the next band towards it is tried, as band search would.
+    for _ in range(1, BANDS):
+        step = 1 if periods[-1] < REF_PERIOD / 8 else -1 if periods[0] > REF_PERIOD / 8 else 0
+        if step == 0 or not 0 <= band + step < BANDS:
+            break
+        band += step
+        periods = pre_run(corner, band, PRE_CODES, f"prerun_band{band}")
+    lock, slope = lock_code(periods)
     near = [max(0, int(lock) - 40), min(FINE_TOP, int(lock) + 8)]
     periods = pre_run(corner, band, near, "prerun_near")
     slope = (periods[1] - periods[0]) / (near[1] - near[0])

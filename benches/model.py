@@ -343,16 +343,21 @@ def measure_window(corner, band, fine, period):
 # detector, the short version of the phase-detector bench
 
 def measure_detector(corner):
-    offset, _, runs = bbpd.flip_point(corner, 0, 0.0, bbpd.NOMINAL_SPAN, "pd")
+    # The sense of the decision is measured too, so that a detector wired the wrong way round
+    # turns the model's loop round as it would the circuit's.
+    probe = bbpd.Cycles(corner, 0, [-bbpd.FAR, bbpd.FAR], "pd_sense")
+    inverted = bbpd.sense(probe.early_decision)
+    offset, _, runs = bbpd.flip_point(corner, 0, 0.0, bbpd.NOMINAL_SPAN, "pd", inverted=inverted)
     centre = bbpd.delay_for(runs, offset)
     # The decision time is taken either side of the flip, where the model needs it.
     delays = [centre + bbpd.FAR, bbpd.delay_for(runs, offset - bbpd.DECIDE_SKEW),
               bbpd.delay_for(runs, offset + bbpd.DECIDE_SKEW)]
     cycles = bbpd.Cycles(corner, 0, delays, "pd_decide", high=bbpd.DECIDE_HIGH)
-    if list(cycles.early_decision) != [False, True, False]:
-        raise spicerun.BenchError(f"pd_decide: decisions {cycles.early_decision.astype(int)}, not 0 1 0")
+    if list(cycles.early_decision ^ inverted) != [False, True, False]:
+        raise spicerun.BenchError(f"pd_decide: decisions {cycles.early_decision.astype(int)}, "
+                                  f"not {'1 0 1' if inverted else '0 1 0'}")
     decide = max(cycles.settle(1, corner.vdd), cycles.settle(2, corner.vdd))
-    return {"pd_offset_s": float(offset), "pd_decide_s": float(decide)}
+    return {"pd_offset_s": float(offset), "pd_decide_s": float(decide), "pd_inverted": int(inverted)}
 
 
 def fit(corner):
@@ -379,6 +384,7 @@ def fit(corner):
         if name.endswith("_s"):
             print(f"{name[:-2]}_ps = {value * 1e12:.3f}")
     print(f"refb_high_load_pct = {tables.refb_high_load * 100:.4f}")
+    print(f"pd_inverted = {tables.pd_inverted}")
     for band in range(BANDS):
         print(f"band{band}_fast_ghz = {1e-9 / tables.period(band, 0):.4f}")
         print(f"band{band}_slow_ghz = {1e-9 / tables.period(band, FINE_TOP):.4f}")
@@ -389,8 +395,8 @@ def fit(corner):
 
 RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
 RTL_CASES = 4
-FIGURES = ("lock_us", "lock_err_ps", "relock_us", "relock_low_us", "relock_high_us", "relock_codes_held",
-           "lock_400mhz_us", "lock_400mhz_err_ps", "min_half_pct", "refloss_events", "refloss_unlocked",
+FIGURES = ("lock_us", "lock_seen", "lock_err_ps", "relock_us", "relock_seen", "relock_low_us", "relock_high_us", "relock_codes_held",
+           "lock_400mhz_us", "lock_400mhz_seen", "lock_400mhz_err_ps", "min_half_pct", "refloss_events", "refloss_unlocked",
            "refloss_relock_max_us", "fail_100mhz", "fail_100mhz_us", "fail_800mhz", "fail_800mhz_us",
            "bw_mhz", "bw_locked_us", "bw_noise", "bw_period_amplitude_ps")
 
@@ -430,6 +436,11 @@ def run_rtl(corner, tables_path, noise_sources):
         print(f"bw_gain_{index} = {gain:.4f}")
     if tests != RTL_CASES or failures:
         raise spicerun.BenchError(f"{failures} of {tests} RTL cases failed ({RTL_CASES} expected), see {folder}")
+    # A lock that never came is printed as the run's remaining length, a lower bound that fails its row.
+    for name in ("lock", "relock", "lock_400mhz"):
+        if found.get(f"{name}_seen") == 0:
+            print(f"no lock in the run: {name}_us = {found[f'{name}_us']:.4g} is the run's remaining length",
+                  file=sys.stderr)
     # A figure that the cases could not form is left out, so its row fails as not measured.
     absent = [name for name in ("lock_us", "relock_us", "min_half_pct", "bw_mhz") if found.get(name) is None]
     if absent:
@@ -480,7 +491,12 @@ def body(corner):
         from model import jitter
         print(f"rj_on_ps = {on * 1e12:.4f}")
         print(f"rj_dither_ps = {off * 1e12:.4f}")
-        print(f"rj_ps = {jitter.without_dither_s(on, off) * 1e12:.4f}")
+        try:
+            print(f"rj_ps = {jitter.without_dither_s(on, off) * 1e12:.4f}")
+        except jitter.JitterError as error:
+            # A loop that does not lock (a detector wired the wrong way round) leaves no random part
+            # to take; the row then fails as not measured and the RTL cases still run.
+            print(f"no figure for rj_ps: {error}", file=sys.stderr)
     run_rtl(corner, corner.dir / "tables.json", sources)
 
 

@@ -210,8 +210,9 @@ class Plant:
         self._push_refb()
 
     def _on_decide(self, time, rise):
-        """early = FB high at the REFB rise plus the detector's offset."""
-        self.early = self.fb_level(rise + self.tables.pd_offset_s)
+        """early = FB high at the REFB rise plus the detector's offset, the other way round
+        where the detector's decisions were measured inverted."""
+        self.early = self.fb_level(rise + self.tables.pd_offset_s) ^ self.tables.pd_inverted
         self.decisions.append((rise, self.early))
         self._push(time, "early", self.early)
 

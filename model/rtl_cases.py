@@ -122,6 +122,15 @@ def lock_time(watch, plant, period, after_s=0.0):
     return (late[0] if late else None), worst
 
 
+def until_lock_us(flag_s, since_s, end_s):
+    """Time from since_s to the lock flag, in us. Where no lock comes before the run ends at end_s,
+    the run's remaining length stands in: a lower bound, so the row fails rather than going
+    without a figure. The second value says whether the lock came."""
+    if flag_s is None:
+        return (end_s - since_s) * 1e6, 0
+    return (flag_s - since_s) * 1e6, 1
+
+
 def start(dut, reference, seed=1, with_noise=False):
     start_inputs(dut)
     return Plant(tables(), reference, noise=noise() if with_noise else None, seed=seed)
@@ -150,19 +159,19 @@ async def cold_lock_and_relock_300mhz(dut):
     relocks, held = [], []
     for at, duration, _ in stops:
         back = min(rise for rise in plant.refb_rises if rise >= at + duration)
-        flag = watch.first(0, 1, back)
-        relocks.append(None if flag is None else flag - back)
+        relocks.append((watch.first(0, 1, back), back))
         lost = watch.first(2, 1, at)
         enabled = watch.first(3, 1, back)
         if lost is None or enabled is None:
             held.append(False)
         else:
             held.append(watch.code_at(lost) == watch.code_at(enabled - POLL_S))
-    record(lock_us=None if locked is None else (locked - RESET_RELEASE_S) * 1e6,
+    lock_us, lock_seen = until_lock_us(locked, RESET_RELEASE_S, 12e-6)
+    relock = [until_lock_us(flag, back, 12e-6) for flag, back in relocks]
+    record(lock_us=lock_us, lock_seen=lock_seen,
            lock_err_ps=error * 1e12 if math.isfinite(error or math.inf) else None,
-           relock_us=None if None in relocks else max(relocks) * 1e6,
-           relock_low_us=None if relocks[0] is None else relocks[0] * 1e6,
-           relock_high_us=None if relocks[1] is None else relocks[1] * 1e6,
+           relock_us=max(value for value, _ in relock), relock_seen=min(seen for _, seen in relock),
+           relock_low_us=relock[0][0], relock_high_us=relock[1][0],
            relock_codes_held=int(all(held)))
 
 
@@ -201,7 +210,8 @@ async def cold_lock_400mhz_and_reference_loss(dut):
             slowest = max(slowest, flag - back)
         inside = halves[(halves[:, 0] >= at) & (halves[:, 0] < flag), 1]
         shortest = min(shortest, inside.min())
-    record(lock_400mhz_us=None if locked is None else (locked - RESET_RELEASE_S) * 1e6,
+    lock_400mhz_us, lock_400mhz_seen = until_lock_us(locked, RESET_RELEASE_S, first)
+    record(lock_400mhz_us=lock_400mhz_us, lock_400mhz_seen=lock_400mhz_seen,
            lock_400mhz_err_ps=error * 1e12 if math.isfinite(error or math.inf) else None,
            min_half_pct=100 * shortest / NOMINAL_HALF_S,
            refloss_events=len(events), refloss_unlocked=missed,

@@ -36,6 +36,8 @@ class Tables:
     spine_rise_s: float
     spine_fall_s: float
     spine_inverts: int = 1
+    # 1 where the detector bench found early high with the data edge after the clock edge
+    pd_inverted: int = 0
     source: str = ""
 
     def __post_init__(self):

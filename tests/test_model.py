@@ -86,6 +86,18 @@ def test_phase_error_at_lock_follows_the_detector_offset(offset):
     assert np.ptp(settled) < 0.2e-12
 
 
+def test_an_inverted_detector_walks_the_code_away_from_lock():
+    lock_code, start = 500, 420
+    for inverted, moves_towards_lock in ((0, True), (1, False)):
+        tables = uniform(STAGE, fine_span=0.02, pd_inverted=inverted)
+        rises = 1e-9 + 8 * tables.period(0, lock_code) * np.arange(240)
+        _, errors, plant = run_schedule(tables, rises, 0, start, 5e-9, (), 4)
+        if moves_towards_lock:
+            assert abs(plant.fine - lock_code) <= 2 and np.max(np.abs(errors[-64:])) < 0.2e-12
+        else:
+            assert plant.fine < start - 100 and np.min(np.abs(errors[-64:])) > 2e-12
+
+
 # window rules
 
 def test_window_refused_while_reference_is_high():

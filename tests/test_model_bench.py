@@ -120,3 +120,24 @@ def test_transfer_reads_a_known_gain():
     for gain in (0.5, 2.0):
         ring = 2.5e-9 / 8 + gain * 1e-15 * np.sin(2 * np.pi * frequency * times - 0.3)
         assert rtl_cases.transfer(times, reference, ring, frequency) == pytest.approx(gain, rel=1e-3)
+
+
+def test_a_lock_that_never_came_fails_its_row():
+    sys.path.insert(0, str(ROOT / "model"))
+    import rtl_cases
+
+    assert rtl_cases.until_lock_us(1.5e-6, 50e-9, 12e-6) == (pytest.approx(1.45), 1)
+    assert rtl_cases.until_lock_us(6e-6, 5.2e-6, 12e-6) == (pytest.approx(0.8), 1)
+    # no lock: the run's remaining length, which fails the 2 us cold-lock row, and not seen
+    value, seen = rtl_cases.until_lock_us(None, 50e-9, 12e-6)
+    assert value == pytest.approx(11.95) and seen == 0
+
+
+def test_detector_sense_from_the_far_decisions():
+    import bbpd
+
+    assert bbpd.sense([True, False]) is False
+    assert bbpd.sense(np.array([False, True])) is True
+    for broken in ([True, True], [False, False], [True]):
+        with pytest.raises(spicerun.BenchError):
+            bbpd.sense(broken)

@@ -37,15 +37,21 @@ BENCHES = [
 ORDER = ["loop", "spine", "sel", "dl", "model", "div", "mux", "bbpd", "refbuf"]
 
 
-def run_one(bench, crossing, corner, settings):
+def run_one(bench, crossing, corner, settings, commit):
     folder = OUT / f"{bench}-{crossing}"
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder / "signoff")]
     for setting in settings:
         command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "output.txt").write_text(result.stdout + result.stderr)
+    (folder / "output.txt").write_text(f"commit {commit}\n" + result.stdout + result.stderr)
     return bench, crossing, result.returncode
+
+
+def run_commit(text):
+    """The commit that an output was run on, from its first line."""
+    first = text.splitlines()[0] if text else ""
+    return first[len("commit "):] if first.startswith("commit ") else "not recorded"
 
 
 def rows(text):
@@ -60,7 +66,8 @@ def write_doc(commit):
         "",
         "Each block's shortest bench was run once outside CI at the crossings of the specification's",
         "ranges, with ``signoff sim`` and ``--at`` on a locked corner (``make crossings``, which runs",
-        f"``tools/crossings.py``). Every figure is schematic. Commit {commit}.",
+        f"``tools/crossings.py``). Every figure is schematic unless its row says model. Written at",
+        f"commit {commit}; each bench names the commit that it ran on.",
         "",
         "This file is written by ``tools/crossings.py`` from the outputs in build/crossings/.",
         "",
@@ -70,11 +77,10 @@ def write_doc(commit):
         lines += [title, "-" * len(title), ""]
         for block, bench in BENCHES:
             output = OUT / f"{bench}-{crossing}" / "output.txt"
-            lines.append(f"``{bench}`` ({block})")
-            lines.append("")
             if not output.is_file():
-                lines += ["   not run", ""]
+                lines += [f"``{bench}`` ({block})", "", "   not run", ""]
                 continue
+            lines += [f"``{bench}`` ({block}), commit {run_commit(output.read_text())}", ""]
             verdicts = rows(output.read_text())
             if not verdicts:
                 tail = output.read_text().strip().splitlines()[-3:]
@@ -87,6 +93,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--bench", action="append", help="only these benches")
+    parser.add_argument("--crossing", action="append", help="only these crossings")
     parser.add_argument("--doc-only", action="store_true")
     args = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -96,8 +103,9 @@ def main():
     if dirty:
         commit += " with uncommitted changes"
     if not args.doc_only:
-        jobs = [(bench, crossing, corner, settings) for bench in ORDER
-                for crossing, corner, settings in CROSSINGS if not args.bench or bench in args.bench]
+        jobs = [(bench, crossing, corner, settings, commit) for bench in ORDER
+                for crossing, corner, settings in CROSSINGS
+                if (not args.bench or bench in args.bench) and (not args.crossing or crossing in args.crossing)]
         with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
             for bench, crossing, code in pool.map(lambda job: run_one(*job), jobs):
                 print(f"{bench} {crossing}: exit {code}", flush=True)
