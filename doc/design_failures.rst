@@ -79,10 +79,12 @@ Select bench at ff and 0 C stops on refbuf
    third step (by hand on a copy of commit c16274d, ``signoff sim ... sel --corner ff --at temp=0``)
    the run went through and met all three rows: a margin of 20.06 ps, a shortest half period of
    99.3% and a longest of 216.3%, with 1896 CPU s and 32 minutes of wall time. sel is the last bench
-   that CI starts, so the fallback is left out until CI's time allows it, and the main run at ff
-   now starts at 1.5 ps, the step that both ff runs of run H ended on. At ff and 105 C run H gave
+   that CI starts, so the fallback was first left out until CI's time allowed it, and the main run
+   at ff started at 1.5 ps, the step that both ff runs of run H ended on. At ff and 105 C run H gave
    a margin of 18.20 ps, where earlier runs refused a window, so the select margin is met at every
-   corner where the run goes through.
+   corner where the run goes through. Since commit da2dbc0 the main run at ff and 0 C runs at 1 ps
+   from the start, which costs about as much as the 1.5 ps attempt that always collapsed there;
+   at ff and 105 C it stays at 1.5 ps. The cause on the REFB edge is still open.
 
 Injecting flag for the logic
    The logic counts decisions only once div8sel's windows act. div8sel's ``injecting`` output comes
@@ -178,6 +180,14 @@ Loop at ff stopped on the REFB edge
    hand on commit fbf9916 the ff main run then went through at 2 ps (final_err 0.305 ps, start
    error 12.04 ps, step_err 4.36%), and the pre-runs fell back to 1.5 ps. The cause on the REFB
    edge is still open.
+
+Loop bench off the locked corners: 3.2 GHz outside the preset band
+   In ``make crossings`` on commit da2dbc0 the loop bench at ff, 105 C and 0.665 V stopped before
+   its main run: the preset band of ff (band 7) ran at 2.23 to 2.63 GHz over the fine code, so its
+   pre-run held no code for 3.2 GHz. The preset band is a table by corner name, and this crossing
+   keeps ff's name with a slower ring. Fix: where the pre-run does not bracket 3.2 GHz the bench
+   tries the next band towards it, as band search would, at most fifteen times. At tt, ss and ff
+   the preset band already holds 3.2 GHz, so the locked corners run as before.
 
 Larger steps cost more per point
    The select and divider benches were tried at longer steps to save CPU. In sel a 4 ps step
@@ -317,7 +327,44 @@ Detector fault stopped the detector
    it. The header now says what the fault does, and the detector's sensitivity to load on out_d
    is noted as a risk for its layout. In run H the fault stopped the model bench at every corner,
    and signoff did not count it as caught, because cold_lock had no value rather than a failing
-   one. A circuit fault that moves a model figure past its limit is still to be built.
+   one. The fault stays in and stays listed as a miss. The circuit fault that moves a model row is
+   now ``bbpd_output_side`` (below).
+
+A lock that never came had no figure
+   The model bench's cold-lock case gave lock_us only when the lock flag rose with the phase error
+   inside the dither. A loop that never locked therefore left cold_lock unmeasured rather than
+   failed, and signoff does not count a planted fault caught on a row without a value. Fix: where
+   no lock comes before the case ends, lock_us (and relock_us and lock_400mhz_us) is the run's
+   remaining length after reset release or the reference's return, a lower bound that fails the
+   row, and lock_seen says 0 beside it.
+
+The model took the detector's sense for granted
+   The model bench measured the detector's offset and decision time but not which way round its
+   decision is, so a detector wired the wrong way round would have locked in the model while the
+   circuit ran away. Fix: a two-cycle deck with the data edge 20 ps before and after the clock
+   gives the sense, the flip-point search reads the decisions that way, and the plant inverts
+   ``early`` where the tables say ``pd_inverted = 1``. With the output taken from the late side of
+   the hold latch (``tests/faults/bbpd_output_side.patch``, model bench at tt on commit 07586d9 by
+   hand) the bench found pd_inverted = 1 and the same 0.353 ps offset, and its loop walked away
+   from lock.
+
+Random jitter of a loop that does not lock stopped the model bench
+   With the detector inverted, the random-jitter estimate's two runs of the model gave 354 ps with
+   noise and 429 ps without it, and the bench stopped on the guard that the noise-off figure must
+   not exceed the noise-on one, before the cocotb cases ran, so cold_lock again had no value.
+   Fix: rj_ps is then left out with its reason on stderr, so random_jitter fails as not measured,
+   and the cases still run.
+
+Circuit faults that the model's rows do not see
+   Two slips were tried as the fault that moves a model row, each on a copy with the model bench
+   at tt by hand, and neither moved one. A second fin on the last repeat of the detector's clock
+   input (seven fins against six) moved the offset from -0.353 to -0.479 ps. One fin, in place of
+   64, on the driver of the top fine bit shortened each band's fine span by about a tenth (band 3's
+   slow end 2.936 against 2.881 GHz), and the bands still overlap by far more than band search
+   needs. Rerunning the model's cases on run H's ss tables with the window's open delay at 0.3 and
+   2 times, the expiries at half and the mux's reference path at 3 times left cold_lock, relock
+   and min_half_pct inside their limits (model). The lock time is set by the logic's trial and
+   lock counts, so a circuit slip moves a model row past its limit only by stopping the lock.
 
 Decision time at a fixed skew
    The model bench first took the detector's decision time at plus and minus 0.5 ps of absolute
