@@ -11,6 +11,7 @@ import spicerun
 TARGET_HZ = 3.2e9
 FINE_BITS = 10
 FINE_TOP = 2 ** FINE_BITS - 1
+BANDS = 16
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE_NS = 0.5
 PRE_PERIODS = 5
@@ -273,6 +274,15 @@ def margins(time, refb, fb, selects, level, start, end):
 def body(corner):
     band = band_for(corner)
     periods = free_periods(corner, band, PRE_CODES, "prerun")
+    # Off the locked corners (ff at 105 C and 0.665 V in make crossings, commit da2dbc0, where band 5
+    # reached only 3.03 GHz) 3.2 GHz can lie outside the chosen band; the next band towards it is
+    # tried, as band search would.
+    for _ in range(1, BANDS):
+        step = 1 if periods[-1] < 1 / TARGET_HZ else -1 if periods[0] > 1 / TARGET_HZ else 0
+        if step == 0 or not 0 <= band + step < BANDS:
+            break
+        band += step
+        periods = free_periods(corner, band, PRE_CODES, f"prerun_band{band}")
     fine = pick_fine(PRE_CODES, periods)
     estimate = numpy.polyval(numpy.polyfit(PRE_CODES, periods, 2), fine)
 

@@ -165,6 +165,25 @@ one driver a bit shared by the four stages.
 | refbuf | taper 2, 3, 5, 8 fins | taper 2, 5, 12, 32 fins | REFB's edge matched to FB's, so both mux paths have the same delay |
 | div8sel ports | `ck ref en sel selb div8 cnt` | `injecting` added after `div8` | the logic counts decisions only once the windows act |
 
+## Planted faults
+
+Each fault is a patch in tests/faults/ that signoff applies to a copy; its first lines say that it
+is a deliberate test bug. signoff runs the named row's bench on the copy and counts the fault as
+caught when that row fails with a value.
+
+| fault | slip | row it must fail |
+|---|---|---|
+| nandmux_skew | the mux's feedback NAND loses one of its four repeated pull-downs | mux_skew |
+| watchdog_async_clear | the clear of inj_en and locked loses ref_lost and keeps only the reset | logic_tests |
+| bbpd_output_side | the detector's output taken from the late side of its hold latch | cold_lock (model) |
+| bbpd_trim_fins | ten fins on the detector's trim device where one was meant | cold_lock (model) |
+
+bbpd_trim_fins is a listed miss (signoff/pending): it stops the detector from resolving, so the
+model bench has no detector to fit and cold_lock has no value rather than a failing one. The model
+bench measures the detector's sense as well as its offset, so with bbpd_output_side its loop walks
+away from lock, and a lock that never comes is printed as the run's remaining length (11.95 us at
+tt by hand on commit 07586d9, against 2). The layout fault waits for the logic's routed layout.
+
 ## Run time
 
 The wall and CPU time of every bench run of run H are in the last table above. Run H took 107
