@@ -14,7 +14,7 @@ $(BENCHES):
 signoff:
 	signoff run $(CONFIG)
 
-# each block's shortest bench at the range crossings, outside CI; writes doc/crossings.rst
+# each block's shortest bench, the model bench and the loop at the range crossings, outside CI; writes doc/crossings.rst
 crossings:
 	python3 tools/crossings.py
 

@@ -482,8 +482,13 @@ def random_jitter(tables, sources):
 
 
 def body(corner):
-    tables = fit(corner)
-    sources, noise_figures = noise_sources(corner)
+    from concurrent.futures import ThreadPoolExecutor
+
+    # The noise estimate has its own decks and needs nothing from the fit, so it runs beside it.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        noise_run = pool.submit(noise_sources, corner)
+        tables = fit(corner)
+        sources, noise_figures = noise_run.result()
     for name, value in noise_figures.items():
         print(f"{name} = {value:.4f}")
     if sources is not None:

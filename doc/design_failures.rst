@@ -86,6 +86,20 @@ Select bench at ff and 0 C stops on refbuf
    from the start, which costs about as much as the 1.5 ps attempt that always collapsed there;
    at ff and 105 C it stays at 1.5 ps. The cause on the REFB edge is still open.
 
+Select bench off the locked corners: the ring below 3.2 GHz
+   In ``make crossings`` on commit da2dbc0 the sel bench at ff, 105 C and 0.665 V kept ff's hot
+   band (5), whose fastest code reached only 3.03 GHz there. Its earliest lock offset then gave a
+   select margin of 11.5 ps against 15. Fix: the bench walks to the band that holds 3.2 GHz, as the
+   loop bench does (commit cee26a3). At the locked corners the chosen band already holds it (fine
+   253 to 597 in run H), so they run as before.
+
+Select margin at ff with fast passives
+   Still open. In ``make crossings`` on commit da2dbc0 the sel bench at ff with kr = kc = 1.15 gave
+   a select margin of 14.94 ps at 105 C against 15 (21.42 ps at 0 C). It is the same cause as at
+   the locked ff corner, where run H gave 18.20 ps: the window's open delay is a fixed gate delay,
+   so at ff it opens early in the ring period, and slower wires take a little more of the margin.
+   No attempt was made at this crossing; it is listed in signoff/pending.
+
 Injecting flag for the logic
    The logic counts decisions only once div8sel's windows act. div8sel's ``injecting`` output comes
    from a small static latch on ``en`` and ``sel``, set by the first window after the enable and
@@ -133,6 +147,18 @@ Duty at ss under 47%
    so the window of 6% holds a spread of 5.5% and a shift of outdrv's trip point alone leaves
    little room. Run H (commit 16f38e0) gave 46.966 to 52.043% at ss, 47.218 to 52.492% at tt and
    47.177 to 52.715% at ff over both targets, both fine ends and the mismatch seeds.
+
+Duty over the crossings
+   Still open. In ``make crossings`` on commit da2dbc0 the spine bench gave a duty of 47.126 to
+   53.381% at ss and 0 C, 46.043 to 52.203% at ff, 105 C and 0.665 V, 46.922 to 51.929% at ss with
+   kr = kc = 0.85 and 47.577 to 52.836% at ff with kr = kc = 1.15, so duty_low or duty_high misses
+   at three of the four. In run H the spread at one corner is 5.1 to 5.5% of the 6% window. The
+   two fine-code ends that serve one frequency differ by 0.9 to 1.5% with no mismatch (at ss and
+   3.2 GHz, 48.32% at band 0 fine 1023 against 49.68% at band 1 fine 0), and the mismatch seeds
+   add -1.4 to +2.1%. The likely cause of the first part, not checked by a run, is that the slower
+   LOUT edges at fine 1023 meet outdrv's trip point below mid-rail. Supply and temperature then
+   move the centre. A mend has to make the duty correction independent of LOUT's edge rate or
+   narrow the mismatch; none has been tried.
 
 Duty offset of the ring
    LOUT's low phase is about 2% longer than its high phase at 3.2 GHz, and CKOUT read 52.1% at tt

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Runs each block's shortest bench at the range crossings and writes doc/crossings.rst."""
+"""Runs each block's shortest bench, the model bench and the loop at the range crossings; writes doc/crossings.rst."""
 
 import argparse
 import concurrent.futures
@@ -59,6 +59,14 @@ def rows(text):
     return [line.strip() for line in text.splitlines() if line.startswith("row ")]
 
 
+def verdicts_of(output):
+    verdicts = rows(output.read_text())
+    if not verdicts:
+        tail = output.read_text().strip().splitlines()[-3:]
+        verdicts = ["no row printed: " + " / ".join(tail)]
+    return verdicts
+
+
 def write_doc(commit):
     lines = [
         "Range crossings",
@@ -81,11 +89,11 @@ def write_doc(commit):
                 lines += [f"``{bench}`` ({block})", "", "   not run", ""]
                 continue
             lines += [f"``{bench}`` ({block}), commit {run_commit(output.read_text())}", ""]
-            verdicts = rows(output.read_text())
-            if not verdicts:
-                tail = output.read_text().strip().splitlines()[-3:]
-                verdicts = ["no row printed: " + " / ".join(tail)]
-            lines += ["   " + verdict for verdict in verdicts] + [""]
+            lines += ["   " + verdict for verdict in verdicts_of(output)] + [""]
+            # a run that a later commit mended is kept beside it as output-COMMIT.txt
+            for earlier in sorted(output.parent.glob("output-*.txt")):
+                lines += [f"   Earlier, on commit {run_commit(earlier.read_text())}:", ""]
+                lines += ["   " + verdict for verdict in verdicts_of(earlier)] + [""]
     DOC.write_text("\n".join(lines))
 
 
@@ -98,8 +106,9 @@ def main():
     args = parser.parse_args()
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
+    # the record that this tool writes itself does not make the code that ran any different
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            f":!{DOC.relative_to(ROOT)}"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     if dirty:
         commit += " with uncommitted changes"
     if not args.doc_only:

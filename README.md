@@ -227,7 +227,7 @@ make test          # tests of the measurement code, the model and the RTL
 `make BENCH CORNER=ss` runs one bench at one corner (`refbuf mux spur dl div sel bbpd spine model
 loop logic`), `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. Two make
 targets run outside CI and their results are recorded in doc/: `make loop300` runs the transistor
-loop once at 300 MHz at ss, and `make crossings` runs each block's shortest bench at the range
+loop once at 300 MHz at ss, and `make crossings` runs each block's shortest bench, the model bench and the loop at the range
 crossings and writes doc/crossings.rst. The spur bench has no row, so signoff does not run it:
 `make spur` gives the difference between the ring periods with REFB high and low, and `make
 spur-split` adds the two variants that split it between the mux and the detector.
