@@ -83,15 +83,17 @@ Select bench at ff and 0 C stops on refbuf
    at ff started at 1.5 ps, the step that both ff runs of run H ended on. At ff and 105 C run H gave
    a margin of 18.20 ps, where earlier runs refused a window, so the select margin is met at every
    corner where the run goes through. Since commit da2dbc0 the main run at ff and 0 C runs at 1 ps
-   from the start, which costs about as much as the 1.5 ps attempt that always collapsed there;
-   at ff and 105 C it stays at 1.5 ps. The cause on the REFB edge is still open.
+   from the start; at ff and 105 C it stays at 1.5 ps. In run I (commit cee26a3) it met all three
+   rows there (20.06 ps, 99.3%, 216.3%) with 1629 CPU s and 28.5 minutes of wall time, ending two
+   minutes after the spine bench at ff. The cause on the REFB edge is still open.
 
 Select bench off the locked corners: the ring below 3.2 GHz
    In ``make crossings`` on commit da2dbc0 the sel bench at ff, 105 C and 0.665 V kept ff's hot
    band (5), whose fastest code reached only 3.03 GHz there. Its earliest lock offset then gave a
    select margin of 11.5 ps against 15. Fix: the bench walks to the band that holds 3.2 GHz, as the
-   loop bench does (commit cee26a3). At the locked corners the chosen band already holds it (fine
-   253 to 597 in run H), so they run as before.
+   loop bench does (commit cee26a3). Rerun there, it took band 4 at 3.2014 GHz and met every row
+   (margin 24.35 ps). At the locked corners the chosen band already holds it (fine 253 to 597 in
+   run H), so they run as before.
 
 Select margin at ff with fast passives
    Still open. In ``make crossings`` on commit da2dbc0 the sel bench at ff with kr = kc = 1.15 gave
@@ -212,8 +214,10 @@ Loop bench off the locked corners: 3.2 GHz outside the preset band
    its main run: the preset band of ff (band 7) ran at 2.23 to 2.63 GHz over the fine code, so its
    pre-run held no code for 3.2 GHz. The preset band is a table by corner name, and this crossing
    keeps ff's name with a slower ring. Fix: where the pre-run does not bracket 3.2 GHz the bench
-   tries the next band towards it, as band search would, at most fifteen times. At tt, ss and ff
-   the preset band already holds 3.2 GHz, so the locked corners run as before.
+   tries the next band towards it, as band search would, at most fifteen times. Rerun there on
+   commit 07586d9, it walked to band 4 and met every loop row (final error 0.433 ps, spur
+   -51.32 dBc, model_match 12.03%). At tt, ss and ff the preset band already holds 3.2 GHz, so the
+   locked corners run as before.
 
 Larger steps cost more per point
    The select and divider benches were tried at longer steps to save CPU. In sel a 4 ps step

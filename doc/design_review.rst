@@ -25,9 +25,9 @@ Plan review
      - high
      - div8sel narrows the count window with the opposite ring edge to about half a ring period
        centred on the injected edge. SELB rises before SEL falls.
-     - rows select_margin (bench ``sel``; met at tt, ss and ff at 105 C in run H, and at ff and
-       0 C by hand at a 1 ps step on commit da2dbc0, 20.06 ps; see the design failures) and
-       reference_spur (bench ``loop``)
+     - rows select_margin (bench ``sel``; met at every corner in run I, least 18.20 ps at ff and
+       105 C, and 20.06 ps at ff and 0 C at a 1 ps step; 14.94 ps at ff with kr = kc = 1.15 in
+       ``make crossings``, listed; see the design failures) and reference_spur (bench ``loop``)
    * - 2
      - Mux plus four inverting stages is an even ring that cannot oscillate.
      - high

@@ -30,18 +30,17 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run H, commit 16f38e0
+### Run I, commit cee26a3
 
-Run H is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 16f38e0 in a new temporary
-folder, on this machine (8 cores). It took 107 minutes and ended SIGNOFF FAIL, for two reasons that
-later commits put on the pending list without changing any bench's figures: the sel bench at ff
-and 0 C stopped with its time step collapsed on refbuf's inner node, so three select rows have no
-figure there, and the planted detector fault stopped the model bench rather than moving cold_lock,
-which signoff does not count as caught. duty_low at ss (46.966%) was already pending. The tables
-were written by `python3 doc/results.py` from run H's folder. A row that signoff left unmeasured,
-because some of its runs gave no value, shows what the other runs printed. The dl, div and sel rows
-are taken at 0 and 105 C at each corner. Every figure is schematic unless the row says model, and
-model.rj_ps is an estimate from .noise and simulated sensitivities.
+Run I is `CI=true .ci/run` with an empty HOME on a fresh clone of commit cee26a3 in a new temporary
+folder, on this machine (8 cores). It ended SIGNOFF OPEN (exit 0): every failure is on the pending
+list. The spec group took 6452 s and the faults 1445 s, 132 minutes in all, while runs of `make crossings` and a hand run of the model bench
+ran beside it, at the lowest priority for its first 98 minutes and at normal priority for the
+last 34, so its wall times are longer than a run alone would give. Three of the four planted faults were caught; bbpd_trim_fins is the listed miss.
+The tables were written by `python3 doc/results.py` from run I's folder. A row that signoff left
+unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
+and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row says
+model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -77,9 +76,9 @@ model.rj_ps is an estimate from .noise and simulated sensitivities.
 | divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
 | ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.046 | 3.674 |
 | fb_edge | dl.fb_edge_ps | <= 15 ps | 4.111 (0 C), 4.986 (105 C) | 5.031 (0 C), 6.524 (105 C) | 3.462 (0 C), 4.099 (105 C) |
-| select_margin | sel.margin_ps | >= 15 ps | 24.18 (0 C), 26.92 (105 C) | 28.59 (0 C), 24.21 (105 C) | 18.20 (105 C) |
-| select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.1 (0 C), 97.4 (105 C) | 99.0 (105 C) |
-| select_free_run | sel.max_half_pct | <= 400 % | 234.7 (0 C), 246.7 (105 C) | 267.1 (0 C), 279.4 (105 C) | 227.5 (105 C) |
+| select_margin | sel.margin_ps | >= 15 ps | 24.18 (0 C), 26.92 (105 C) | 28.59 (0 C), 24.21 (105 C) | 20.06 (0 C), 18.2 (105 C) |
+| select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.1 (0 C), 97.4 (105 C) | 99.3 (0 C), 99.0 (105 C) |
+| select_free_run | sel.max_half_pct | <= 400 % | 234.7 (0 C), 246.7 (105 C) | 267.1 (0 C), 279.4 (105 C) | 216.3 (0 C), 227.5 (105 C) |
 | logic_tests | logic.failures | <= 0  | 0.0 | not judged | not judged |
 | logic_cases | logic.tests | >= 8  | 16.0 | not judged | not judged |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | not measured | not judged | not judged |
@@ -90,53 +89,43 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 | bench | where | CPU s | simulated ns | wall min |
 |---|---|---|---|---|
-| bbpd | ff | 119.88 | 72.970 | 2.8 |
-| bbpd | ss | 156.39 | 96.258 | 3.8 |
-| bbpd | tt | 131.00 | 79.460 | 3.0 |
-| div | ff 0 | 532.95 | 482.658 | 12.6 |
-| div | ff 105 | 530.84 | 482.658 | 12.1 |
-| div | ss 0 | 575.22 | 482.658 | 18.7 |
-| div | ss 105 | 547.06 | 482.658 | 18.1 |
-| div | tt 0 | 648.25 | 482.658 | 20.4 |
-| div | tt 105 | 584.71 | 482.658 | 19.1 |
-| dl | ff 0 | 1265.68 | 130.995 | 21.2 |
-| dl | ff 105 | 1094.88 | 116.666 | 19.2 |
-| dl | ss 0 | 1125.77 | 125.975 | 18.8 |
-| dl | ss 105 | 1048.65 | 113.926 | 17.5 |
-| dl | tt 0 | 1080.64 | 119.945 | 18.1 |
-| dl | tt 105 | 1065.58 | 116.262 | 17.8 |
-| logic | tt | no ngspice |  | 1.4 |
-| loop | ff | 3792.66 | 396.536 | 84.2 |
-| loop | ss | 2035.76 | 412.453 | 34.3 |
-| loop | tt | 2273.34 | 401.840 | 39.9 |
-| model | ff | 601.52 | 99.444 | 13.6 |
-| model | ss | 462.02 | 114.697 | 10.8 |
-| model | tt | 525.72 | 103.085 | 12.5 |
-| mux | ff | 242.62 | 19.950 | 5.6 |
-| mux | ss | 232.93 | 19.950 | 5.3 |
-| mux | tt | 218.85 | 19.950 | 4.6 |
-| refbuf | ff | 12.50 | 6.833 | 0.4 |
-| refbuf | ss | 11.70 | 6.833 | 0.4 |
-| refbuf | tt | 11.16 | 6.833 | 0.4 |
-| sel | ff 0 | failed |  | 14.4 |
-| sel | ff 105 | 1425.74 | 177.449 | 26.2 |
-| sel | ss 0 | 887.63 | 177.465 | 20.6 |
-| sel | ss 105 | 852.75 | 177.474 | 19.2 |
-| sel | tt 0 | 929.45 | 177.445 | 21.3 |
-| sel | tt 105 | 901.52 | 177.463 | 20.4 |
-| spine | ff | 6015.50 | 866.076 | 53.9 |
-| spine | ss | 3176.09 | 897.302 | 34.1 |
-| spine | tt | 4672.64 | 869.944 | 40.8 |
-
-The model bench also gave a cold lock at 400 MHz in 0.88, 1.185 and 0.815 us at tt, ss and ff, and
-band_fail with injection off for 100 MHz and 800 MHz references at every corner (model). The dl
-bench measures the fine step only in the bands that can serve 2.4 to 3.2 GHz at that corner (bands 2
-to 9 and 1 to 7 at tt, 0 to 6 and 0 to 4 at ss, 4 to 13 and 3 to 10 at ff, at 0 and 105 C). Its band
-ends agree with run G's full bench to four digits, and its LSBs within 0.016 ps at tt. The loop's
-lock flag still does not rise inside its schedule, because the flag needs 64 locked cycles and the
-schedule runs 32 before the phase step (`lock_flag_cycle = -1`). The flag is checked in the logic
-bench, and the model bench's lock figures are taken at the flag. `doc/lock.png` and `doc/tuning.png`
-are from run F (made by `doc/plots.py`) and have not been redrawn.
+| bbpd | ff | 131.02 | 72.970 | 3.3 |
+| bbpd | ss | 166.12 | 96.258 | 3.9 |
+| bbpd | tt | 141.59 | 79.460 | 3.2 |
+| div | ff 0 | 645.66 | 482.658 | 14.4 |
+| div | ff 105 | 653.76 | 482.658 | 14.9 |
+| div | ss 0 | 568.84 | 482.658 | 17.3 |
+| div | ss 105 | 539.38 | 482.658 | 16.2 |
+| div | tt 0 | 606.93 | 482.658 | 18.2 |
+| div | tt 105 | 568.71 | 482.658 | 17.3 |
+| dl | ff 0 | 1300.41 | 130.995 | 24.3 |
+| dl | ff 105 | 1234.89 | 116.666 | 22.4 |
+| dl | ss 0 | 1213.04 | 125.975 | 23.3 |
+| dl | ss 105 | 1108.24 | 113.926 | 21.4 |
+| dl | tt 0 | 1188.49 | 119.945 | 22.6 |
+| dl | tt 105 | 1117.95 | 116.262 | 21.4 |
+| logic | tt | no ngspice |  | 1.2 |
+| loop | ff | 3991.52 | 396.976 | 79.0 |
+| loop | ss | 2181.41 | 412.893 | 33.7 |
+| loop | tt | 2369.66 | 402.280 | 36.1 |
+| model | ff | 604.83 | 99.884 | 13.8 |
+| model | ss | 592.60 | 115.137 | 13.8 |
+| model | tt | 559.12 | 103.525 | 12.4 |
+| mux | ff | 237.98 | 19.950 | 4.6 |
+| mux | ss | 232.94 | 19.950 | 4.5 |
+| mux | tt | 229.49 | 19.950 | 4.4 |
+| refbuf | ff | 12.54 | 6.833 | 0.3 |
+| refbuf | ss | 14.15 | 6.833 | 0.3 |
+| refbuf | tt | 12.88 | 6.833 | 0.3 |
+| sel | ff 0 | 1628.50 | 177.463 | 28.5 |
+| sel | ff 105 | 1083.66 | 177.449 | 18.8 |
+| sel | ss 0 | 819.58 | 177.465 | 15.3 |
+| sel | ss 105 | 760.98 | 177.474 | 14.3 |
+| sel | tt 0 | 1000.12 | 177.445 | 22.2 |
+| sel | tt 105 | 970.22 | 177.463 | 21.0 |
+| spine | ff | 6063.96 | 866.076 | 73.0 |
+| spine | ss | 3198.18 | 897.302 | 46.8 |
+| spine | tt | 4456.18 | 869.944 | 57.4 |
 
 ## The delay line
 
@@ -186,30 +175,26 @@ tt by hand on commit 07586d9, against 2). The layout fault waits for the logic's
 
 ## Run time
 
-The wall and CPU time of every bench run of run H are in the last table above. Run H took 107
-minutes on 8 cores, about 660 CPU minutes of ngspice. signoff starts the benches in the order in
-which their rows first appear in the limits (loop, dl, model, spine, mux, bbpd, div, refbuf, sel,
-logic) and then the faults, eight runs at a time. The spine bench is the largest share (230 CPU
-minutes, most of it the 84 seeded duty runs a corner), then the loop (135) and the dl bench (110).
-On this machine a ring deck's time point costs about 10 ms of CPU alone and up to about 15 ms with
-more runs than cores. Run F took 69 minutes on a faster machine, run G over 150 minutes here.
+The wall and CPU time of every bench run of run I are in the last table above. signoff starts the
+benches in the order in which their rows first appear in the limits (loop, dl, model, spine, mux,
+bbpd, div, refbuf, sel, logic), eight runs at a time, and the faults after them. In run I the spine
+bench at ff (73 minutes of wall time, 6064 CPU s over 84 seeded duty runs) and the sel bench at ff
+and 0 C (28.5 minutes at a 1 ps step, started at minute 79) ended the benches at minutes 106 and
+108, and the faults then took 24 minutes, most of it the model bench at ff under the fault, which
+waited for a free slot. Run I had crossing runs beside it, so these are upper figures. The landing
+before this one (commit a86b96b) passed CI in 5860 s. Since run I, the model bench runs its noise
+estimate beside the fit (a hand run at tt on the tree that became commit 1537ba9 gave run I's figures in about
+12 minutes of wall time on a loaded machine), and the model fault is listed first among the faults;
+neither has been through a whole run. CI is still far over the specification's aim of 30 minutes
+(pending `ci_time`). On this machine a ring deck's time point costs about 10 ms of CPU alone and
+up to about 15 ms with more runs than cores.
 
-The commits after run H make the tail shorter without changing a figure. The loop bench fits the
-model in a thread of its own beside its transistor runs, where run H's ff loop took 84 minutes of
-wall time in series. The spine's duty runs go two at a time rather than four, because run H put 17
-runs on 8 cores while they ran. The model bench measures the detector before the ring, so the
-detector fault stops it in about a minute. The sel bench, which CI starts last, takes its main run
-at ff at 1.5 ps from the start, the step that both of run H's ff runs ended on. A hand run of the loop bench at tt on commit c16274d,
-with the fit beside the transistor runs, gave run H's figures to the digits shown in 26 minutes of
-wall time and 1906 CPU seconds, on a machine with two other runs. These changes have not been
-through a whole run yet, so CI's time with them is an estimate (about 95 to 100 minutes on this machine), and it is still far over
-the specification's aim of 30 minutes (pending `ci_time`).
-
-The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 34 to 40 minutes at
-tt and ss and 84 at ff in run H, over the specification's 30 minutes (pending `loop_time`). The
-specification's two shorter runs would then take its place: the settling run on the edge-by-edge
-model fitted at the same corner, which the loop bench already runs, and ten reference cycles on
-transistors alone started in lock from the codes that the settling run ends on. They are not built.
+The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 36, 34 and 79
+minutes of wall time at tt, ss and ff in run I, over the specification's 30 minutes (pending
+`loop_time`). The specification's two shorter runs would then take its place: the settling run on
+the edge-by-edge model fitted at the same corner, which the loop bench already runs, and ten
+reference cycles on transistors alone started in lock from the codes that the settling run ends on.
+They are not built.
 
 ## Getting started
 
