@@ -8,7 +8,7 @@ The model bench's rows (cold_lock, relock, half_period_refloss, random_jitter, l
 are model figures and random_jitter is an estimate from .noise and simulated sensitivities,
 although signoff's lines say schematic for every command bench.
 
-Written at commit 1537ba9 with uncommitted changes; each bench names the commit that it ran on. An earlier run kept
+Written at commit c8e1af5; each bench names the commit that it ran on. An earlier run kept
 beside a rerun is either a failure that a later commit mended or a run that timed out while it
 ran at low priority beside a whole sign-off run; its lines say which.
 
