@@ -374,20 +374,20 @@ The model took the detector's sense for granted
    circuit ran away. Fix: a two-cycle deck with the data edge 20 ps before and after the clock
    gives the sense, the flip-point search reads the decisions that way, and the plant inverts
    ``early`` where the tables say ``pd_inverted = 1``. With the output taken from the late side of
-   the hold latch (``tests/faults/bbpd_output_side.patch``, model bench at tt on commit 07586d9 by
-   hand) the bench found pd_inverted = 1 and the same 0.353 ps offset, and its loop walked away
+   the hold latch (``tests/faults/bbpd_output_side.patch``, model bench at tt by hand on a copy of
+   the tree committed as 07586d9) the bench found pd_inverted = 1 and the same 0.353 ps offset, and its loop walked away
    from lock.
 
 Random jitter of a loop that does not lock stopped the model bench
-   With the detector inverted, the random-jitter estimate's two runs of the model gave 354 ps with
+   With the detector inverted (the same hand run), the random-jitter estimate's two runs of the model gave 354 ps with
    noise and 429 ps without it, and the bench stopped on the guard that the noise-off figure must
    not exceed the noise-on one, before the cocotb cases ran, so cold_lock again had no value.
    Fix: rj_ps is then left out with its reason on stderr, so random_jitter fails as not measured,
    and the cases still run.
 
 Circuit faults that the model's rows do not see
-   Two slips were tried as the fault that moves a model row, each on a copy with the model bench
-   at tt by hand, and neither moved one. A second fin on the last repeat of the detector's clock
+   Two slips were tried as the fault that moves a model row, each on a copy of commit da2dbc0 with
+   the model bench at tt by hand (schematic blocks, model rows), and neither moved one. A second fin on the last repeat of the detector's clock
    input (seven fins against six) moved the offset from -0.353 to -0.479 ps. One fin, in place of
    64, on the driver of the top fine bit shortened each band's fine span by about a tenth (band 3's
    slow end 2.936 against 2.881 GHz), and the bands still overlap by far more than band search

@@ -170,8 +170,8 @@ caught when that row fails with a value.
 bbpd_trim_fins is a listed miss (signoff/pending): it stops the detector from resolving, so the
 model bench has no detector to fit and cold_lock has no value rather than a failing one. The model
 bench measures the detector's sense as well as its offset, so with bbpd_output_side its loop walks
-away from lock, and a lock that never comes is printed as the run's remaining length (11.95 us at
-tt by hand on commit 07586d9, against 2). The layout fault waits for the logic's routed layout.
+away from lock, and a lock that never comes is printed as the run's remaining length. In run I
+the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at ss, against 2 (model). The layout fault waits for the logic's routed layout.
 
 ## Run time
 
