@@ -325,11 +325,19 @@ def measure_window(corner, band, fine, period):
             reference_paths.append(edges.after("lin", "rise", inside[0], period) - inside[0])
         else:
             expiries.append((sel_rise, edges.after("lin", "rise", lout_fall, 4 * period) - lout_fall))
-    if len(reference_paths) != 3 or len(expiries) != 2:
-        raise spicerun.BenchError(f"window deck: {len(reference_paths)} injected and {len(expiries)} expired windows, "
-                                  f"3 and 2 expected")
-    if not marks["reload"][0] < expiries[0][0] < expiries[1][0]:
-        raise spicerun.BenchError("window deck: the expired windows came before the reload")
+    # The first window after the enable can expire just before its reference: div8sel re-phases
+    # on a REFB edge sampled by the ring, and where that edge falls next to a ring edge the window
+    # opens a whole ring period early (at tt on commit bd43e5f with the pmos-type fine loads, the
+    # window closed 1.3 ps before the reference). Only that window may expire before the reload.
+    early = [expiry for expiry in expiries if expiry[0] < marks["reload"][0]]
+    expiries = [expiry for expiry in expiries if expiry[0] >= marks["reload"][0]]
+    first_window = sel_rises[sel_rises > marks["inject"][0]][0]
+    if len(early) > 1 or (early and early[0][0] != first_window):
+        raise spicerun.BenchError(f"window deck: {len(early)} windows expired between the enable and the reload")
+    if len(reference_paths) != 3 - len(early) or len(expiries) != 2:
+        raise spicerun.BenchError(f"window deck: {len(reference_paths)} injected and {len(expiries)} expired windows "
+                                  f"after the reload, {3 - len(early)} and 2 expected")
+    print(f"window_first_expired = {len(early)}")
     return {
         "mux_ref_rise_s": float(numpy.mean(reference_paths)),
         "window_open_s": float(numpy.mean(opens)),

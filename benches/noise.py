@@ -77,7 +77,7 @@ Rfb fb vss 1k
 Xmux refb fb sel selb lin vdd vss nandmux
 Vcode code_source 0 0
 Rcode code_source code 1k
-Xstage lin lout code code code code vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xstage lin lout code code code code vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
 Rdata d vss 1k
 Xpd refb d early vdd vss bbpd
 {extra}
@@ -218,6 +218,10 @@ def noise_levels(corner, name, body, node, levels):
     control = ["set wr_singlescale", "set wr_vecnames"]
     for index, level in enumerate(levels):
         control += [f"alter vhold dc = {level * corner.vdd:.6f}",
+                    "op",
+                    f"echo operating_point_level{index}",
+                    f"print v({node})",
+                    "destroy all",
                     f"noise v({node}) inoise {NOISE_SWEEP}",
                     "setplot previous",
                     f"wrdata level{index}.txt inoise_spectrum onoise_spectrum",
@@ -235,7 +239,35 @@ def noise_levels(corner, name, body, node, levels):
     if failed != sum(spectrum is None for spectrum in spectra):
         raise spicerun.BenchError(f"{name}: {failed} failed operating points but "
                                   f"{sum(s is None for s in spectra)} missing spectra")
+    # An operating point can also converge outside the rails: with the pmos-type fine loads gated
+    # by the held node, the node after LOUT read 1.75e16 V at 45% of vdd (tt, commit bd43e5f), and
+    # its spectrum was flat. Such a level counts as failed, so the caller tries it nudged.
+    for index, spectrum in enumerate(spectra):
+        if spectrum is None:
+            continue
+        value = operating_point(log, index, node)
+        if value is None:
+            raise spicerun.BenchError(f"{name}: no operating point printed for level {index}")
+        if not -0.1 * corner.vdd <= value <= 1.1 * corner.vdd:
+            print(f"{name}: operating point of {value:.4g} V at level {index}, taken as failed", file=sys.stderr)
+            spectra[index] = None
     return spectra
+
+
+def operating_point(log, index, node):
+    """The node's operating-point voltage that the deck printed before level index's .noise."""
+    marker = re.search(rf"^operating_point_level{index}\s*$", log, re.MULTILINE)
+    if not marker:
+        return None
+    following = re.search(r"^operating_point_level\d+\s*$", log[marker.end():], re.MULTILINE)
+    part = log[marker.end():marker.end() + following.start()] if following else log[marker.end():]
+    hit = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", part, re.MULTILINE | re.IGNORECASE)
+    if not hit:
+        return None
+    try:
+        return float(hit.group(1))
+    except ValueError:
+        return None
 
 
 def node_capacitance(name, frequency, impedance):

@@ -65,3 +65,16 @@ def test_read_spectrum_rejects_garbled(tmp_path):
     short.write_text("frequency inoise_spectrum onoise_spectrum\n1 2 3\n")
     with pytest.raises(spicerun.BenchError):
         noise.read_spectrum(short)
+
+
+def test_operating_point_read_per_level():
+    log = ("operating_point_level0\nNote: gmin stepping\nv(xline.xtap.m1) = 6.7314624332e-01\n"
+           "Doing analysis\noperating_point_level1\nv(xline.xtap.m1) = 1.7516017724e+16\n"
+           "operating_point_level2\nError: no operating point\noperating_point_level3\n"
+           "v(xline.xtap.m1) = 3.1e-01\n")
+    assert noise.operating_point(log, 0, "xline.xtap.m1") == pytest.approx(0.67314624332)
+    assert noise.operating_point(log, 1, "xline.xtap.m1") == pytest.approx(1.7516017724e16)
+    # a level whose print is missing does not borrow the next level's value
+    assert noise.operating_point(log, 2, "xline.xtap.m1") is None
+    assert noise.operating_point(log, 4, "xline.xtap.m1") is None
+    assert noise.operating_point(log, 0, "lout") is None
