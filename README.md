@@ -37,7 +37,7 @@ folder, on this machine (8 cores). It ended SIGNOFF OPEN (exit 0): every failure
 list. The spec group took 6452 s and the faults 1445 s, 132 minutes in all, while runs of `make crossings` and a hand run of the model bench
 ran beside it, at the lowest priority for its first 98 minutes and at normal priority for the
 last 34, so its wall times are longer than a run alone would give. Three of the four planted faults were caught; bbpd_trim_fins is the listed miss.
-The tables were written by `python3 doc/results.py` from run I's folder. A row that signoff left
+Commit 9c51163 changed the line after run I (pmos-type fine loads on active-high code nets, stage drivers and spine devices split into repeated instances; see the design failures), so run I's figures are of the earlier circuit. The tables were written by `python3 doc/results.py` from run I's folder. A row that signoff left
 unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
 and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row says
 model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
