@@ -77,7 +77,7 @@ Rfb fb vss 1k
 Xmux refb fb sel selb lin vdd vss nandmux
 Vcode code_source 0 0
 Rcode code_source code 1k
-Xstage lin lout code code code code vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
+Xstage lin lout code code code code vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
 Rdata d vss 1k
 Xpd refb d early vdd vss bbpd
 {extra}
@@ -239,9 +239,9 @@ def noise_levels(corner, name, body, node, levels):
     if failed != sum(spectrum is None for spectrum in spectra):
         raise spicerun.BenchError(f"{name}: {failed} failed operating points but "
                                   f"{sum(s is None for s in spectra)} missing spectra")
-    # An operating point can also converge outside the rails: with the pmos-type fine loads gated
-    # by the held node, the node after LOUT read 1.75e16 V at 45% of vdd (tt, commit bd43e5f), and
-    # its spectrum was flat. Such a level counts as failed, so the caller tries it nudged.
+    # An operating point can also converge outside the rails: with the pmos-type fine loads of
+    # commit 9c51163 (since taken back) gated by the held node, the node after LOUT read 1.75e16 V
+    # at 45% of vdd at tt, and its spectrum was flat. Such a level counts as failed, so the caller tries it nudged.
     for index, spectrum in enumerate(spectra):
         if spectrum is None:
             continue

@@ -4,9 +4,8 @@
 * which CKOUT shows as 52% duty. The first stage takes that back with a trip point below mid-rail.
 * Nominal CKOUT duty in the spine bench with 12:15 fins was 52.1% at tt, 51.2% at ss and 52.4% at
 * ff, and with 14:12 fins 50.7, 49.8 and 51.0%. Over the mismatch seeds and both ends of the fine
-* code, 14:12 gives 47.3% (ss, fine 1023) to 52.3% (ff, fine 0). Those figures are run E's, on the
-* line with nmos-type fine loads; with pmos-type ones the spine bench at ss by hand gave 48.6 to
-* 51.3%. The devices are split so that the threshold offsets of the mismatch runs average.
+* code, 14:12 gives 47.3% (ss, fine 1023) to 52.3% (ff, fine 0). The devices are split so that the
+* threshold offsets of the mismatch runs average.
 .subckt outdrv in out vdd vss
 Nn1a mid in vss vss nmos_slvt l=20n nfin=2 ; 14 fins in seven devices: about 1.1 fF on LOUT with the pmos
 Nn1b mid in vss vss nmos_slvt l=20n nfin=2 ; as Nn1a

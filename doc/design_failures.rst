@@ -142,40 +142,53 @@ Duty runs collapse at long steps
    a held reference, xmu 0.4, gear, gmin 1e-10 and 1e-9 and no rshunt did not help. The duty runs
    take 5 ps and fall back to 3 and 2 ps, and they are the spine bench's largest cost.
 
-Duty at ss under 47%: the fine code and single-device drivers
-   The lowest duty at the spine output at ss was 46.966% (3.2 GHz target, band 0, fine 1023,
-   mismatch seed 15) in runs G, H and I, against 47% for duty_low. A hand run of that deck at ss
-   on commit bd43e5f, probing every ring node and the spine (schematic, 20 seeds and nominal),
-   found two causes, neither the one guessed before (LOUT's slower edges at fine 1023 against
-   outdrv's trip point):
+Duty at ss under 47%
+   Still open, with one recorded attempt. The lowest duty at the spine output at ss is 46.966%
+   (3.2 GHz target, band 0, fine 1023, mismatch seed 15) in runs G, H and I, against 47% for
+   duty_low. A hand run of that deck at ss on commit bd43e5f, probing every ring node and the
+   spine (schematic, 20 seeds and nominal), found two causes, neither the one guessed before
+   (LOUT's slower edges at fine 1023 against outdrv's trip point):
 
-   - The fine code moved the ring's own duty cycle. With no mismatch, LOUT's duty rose from
+   - The fine code moves the ring's own duty cycle. With no mismatch, LOUT's duty rose from
      49.43% at fine 0 to 50.84% at fine 1023 in band 0, while a band step moved it the other way
      (47.93% at band 6, fine 0). The nmos-type fine loads are large while a stage output is high,
      the fixed and band loads (pmos gate capacitors) while it is low, so the two bend the edges
      opposite ways and outdrv's trip point below mid-rail, which takes back the band's bend, adds
      to the fine code's: CKOUT read 49.50% at fine 0 and 48.32% at fine 1023.
-   - The four stage drivers were single 12-fin devices, each with one threshold offset. With
+   - The four stage drivers are single 12-fin devices, each with one threshold offset. With
      mismatch on the drivers alone, LOUT's duty moved by -1.3 to +1.2% over four seeds; on all
      the line's loads, by under 0.01%. The spine and its driver added -0.7 to +0.9% over 20 seeds.
 
-   Fix: every fine load is a pmos gate capacitor on an active-high code net (finedrv is two
-   inverters a bit), so every load of a stage bends the edges the same way. In the same hand
-   deck CKOUT then read 49.18% at fine 0, 49.66% at fine 512 and 49.75% at fine 1023 in band 0,
-   and 49.71 to 50.02% over bands 1 to 6 at fine 0. The stage drivers are four 3-fin devices each, the spine
-   repeaters four devices of 32 and 35 fins, and the receiver six and seven 2-fin devices. With
-   the drivers split, LOUT's duty moved by -0.5 to +1.0% over 20 seeds; with the spine split,
+   Attempt 1 (commit 9c51163, taken back by the commit after it): every fine load a pmos gate
+   capacitor on an active-high code net (finedrv two inverters a bit), the stage drivers four
+   3-fin devices each, the spine repeaters four devices of 32 and 35 fins, and the receiver six
+   and seven 2-fin devices. In the hand deck CKOUT read 49.18% at fine 0, 49.66% at fine 512 and
+   49.75% at fine 1023 in band 0, and 49.71 to 50.02% over bands 1 to 6 at fine 0. With the
+   drivers split, LOUT's duty moved by -0.5 to +1.0% over 20 seeds; with the spine split,
    mismatch on the segments alone moved CKOUT by -0.4 to +0.2%, on the receiver alone by -0.1 to
-   +0.1% and on outdrv alone by -0.3 to 0% (six seeds each). The spine bench at ss on the fixed
-   circuit (``signoff sim`` by hand) gave 48.622 to 51.281%. The LSB grew with the pmos fins: the dl bench at tt by hand gave a dither of 0.580 and 0.660 ps
-   (0.517 and 0.569 in run I) and an FB edge of 5.9 and 6.5 ps (4.1 and 5.0).
+   +0.1% and on outdrv alone by -0.3 to 0% (six seeds each). Run K (``CI=true .ci/run`` on a
+   fresh clone of 9c51163, stopped unfinished at about 80 minutes) gave a duty of 48.622 to
+   51.281% at ss over all 84 runs, 49.931 to 51.877% over the first 66 runs at tt and 50.364 to
+   52.138% over the first 33 at ff, so duty_low and duty_high were met where measured. The dl
+   bench met every row at tt, ss and ff (dither up to 0.737 ps at ss, FB edge up to 7.7 ps), and
+   the model bench every row at the three corners. It was taken back because it made CI too
+   long: the seeded duty decks grew from about 460 to 545 devices, about half the duty runs at ff
+   collapsed at 3 ps and were taken again at 2 ps, and in run K the spine bench at ff had done 33
+   of its 84 duty runs after 75 minutes, where run I finished it in 73. Landing it needs the
+   shorter CI of issue 7 first, or duty decks that cost less.
 
 Duty over the crossings
-   In ``make crossings`` on commit da2dbc0, before the fix above, the spine bench gave a duty of
-   47.126 to 53.381% at ss and 0 C, 46.043 to 52.203% at ff, 105 C and 0.665 V, 46.922 to 51.929%
-   at ss with kr = kc = 0.85 and 47.577 to 52.836% at ff with kr = kc = 1.15, so duty_low or
-   duty_high missed at three of the four. Both causes found at ss (above) were at work there; the
-   spine bench has not been run at the crossings on the fixed circuit.
+   Still open. In ``make crossings`` on commit da2dbc0 the spine bench gave a duty of 47.126 to
+   53.381% at ss and 0 C, 46.043 to 52.203% at ff, 105 C and 0.665 V, 46.922 to 51.929% at ss with
+   kr = kc = 0.85 and 47.577 to 52.836% at ff with kr = kc = 1.15, so duty_low or duty_high misses
+   at three of the four. In run H the spread at one corner is 5.1 to 5.5% of the 6% window. The
+   two fine-code ends that serve one frequency differ by 0.9 to 1.5% with no mismatch (at ss and
+   3.2 GHz, 48.32% at band 0 fine 1023 against 49.68% at band 1 fine 0), and the mismatch seeds
+   add -1.4 to +2.1%. The likely cause of the first part, not checked by a run, is that the slower
+   LOUT edges at fine 1023 meet outdrv's trip point below mid-rail. Supply and temperature then
+   move the centre. The hand runs of attempt 1 (see the entry before) found other causes: the fine
+   code moves LOUT's own duty, and the single-device stage drivers carry most of the mismatch.
+   Attempt 1 was not run at the crossings.
 
 Duty offset of the ring
    LOUT's low phase is about 2% longer than its high phase at 3.2 GHz, and CKOUT read 52.1% at tt
@@ -350,19 +363,20 @@ Noise bench found no 1/f impedance at ff
    decade. Run G passed the model bench at ff.
 
 Noise operating point outside the rails
-   With the pmos-type fine loads, the .noise deck of the node after LOUT (fbtap's first stage),
-   whose held input also carries the gates of the last stage's fine loads, converged at 45% of
-   vdd to an operating point of 1.75e16 V after gmin stepping (model bench at tt by hand on the
-   fixed line). Its spectrum was flat and the bench stopped on "node impedance never falls as 1/f".
+   With the pmos-type fine loads of attempt 1 at the duty cycle (commit 9c51163), the .noise deck
+   of the node after LOUT (fbtap's first stage), whose held input also carries the gates of the
+   last stage's fine loads, converged at 45% of vdd to an operating point of 1.75e16 V after gmin
+   stepping (model bench at tt by hand). Its spectrum was flat and the bench stopped on "node
+   impedance never falls as 1/f".
    Fix: each level prints the node's operating point first, and one outside the rails counts as
    a failed level, which is taken again 3% of vdd above or below. At 48% and 42% of vdd the same
    deck gave 0.62 and 0.69 V.
 
 First window after the enable expired in the model's window deck
-   With the pmos-type fine loads, the model bench at tt stopped with "2 injected and 3 expired
-   windows" (hand run on the fixed line). The window after the enable opened 1.24 ring periods
-   before its reference edge and closed by itself 1.3 ps before it: div8sel re-phases on a REFB
-   edge sampled by the ring, and where that edge falls next to a ring edge the window opens one
+   With the pmos-type fine loads of attempt 1 at the duty cycle, the model bench at tt stopped with
+   "2 injected and 3 expired windows" (hand run). The window after the enable opened 1.24 ring
+   periods before its reference edge and closed by itself 1.3 ps before it: div8sel re-phases on a
+   REFB edge sampled by the ring, and where that edge falls next to a ring edge the window opens one
    ring period early. The injection then starts one reference period later, which is what the
    logic expects. Fix: the deck lets that first window expire, prints window_first_expired, and
    takes the window timing from the others; any other expiry before the reload still stops it.

@@ -38,7 +38,7 @@ Plan review
      - A fine load switched onto ``out`` through a series switch brings its own 0.15 fF net, so
        the LSB is three times too large and every carry steps backwards.
      - high
-     - Fine loads keep their gates on ``out``. Source and drain sit on an active-high code net
+     - Fine loads keep their gates on ``out``. Source and drain sit on an active-low code net
        driven by finedrv. The LSB is one fin.
      - row dither at both ends and the major carry of every band that can serve 2.4 to 3.2 GHz
        at that corner (its fine span meets that range widened by 3%), at 0 and 105 C (bench
@@ -99,10 +99,9 @@ Plan review
    * - 12
      - The duty split left out the fine bank's rise and fall asymmetry.
      - medium
-     - Fine loads are all pmos-type, like the fixed and band loads, and spread evenly over stages
-       in opposite phase (see cases S4 and S5 below). outdrv's trip point sits below mid-rail to
-       take back the ring's own duty offset. The stage drivers and the spine's devices are split
-       into repeated instances so that their threshold offsets average.
+     - Fine loads are all of one type and spread evenly over stages in opposite phase (see case
+       S4 below). outdrv's trip point sits below mid-rail to take back the ring's own duty
+       offset.
      - duty rows at both ends of the fine code (bench ``spine``)
    * - 13
      - The benches and the loop could overrun CI's time.
@@ -171,20 +170,10 @@ Second reading
      - nmos-type and pmos-type fine halves on neighbouring stages slow the same ring edge, so the
        fine code moves the duty cycle by about 2%.
      - medium
-     - All fine loads are of one type, and each code bit of weight 4 or more has a quarter of its
+     - All fine loads are nmos-type, and each code bit of weight 4 or more has a quarter of its
        fins on each of the four stages, so stages in opposite phase carry equal loads within
-       one fin. The type is pmos (case S5).
+       one fin.
      - duty rows at fine 0 and fine 1023 (bench ``spine``)
-   * - S5
-     - nmos-type fine loads are large while the stage output is high, the fixed and band loads
-       (pmos) while it is low, so the fine code and the band bend the ring's edges opposite ways
-       and one trip point in outdrv cannot take back both: the full fine code moved CKOUT's duty
-       cycle by 1.2% at ss (schematic, hand runs on commit bd43e5f), against 1.0% in the budget.
-     - medium
-     - Every fine load is a pmos gate capacitor on an active-high code net, and finedrv is two
-       inverters a bit.
-     - duty rows at fine 0 and fine 1023 (bench ``spine``); LSB, dither and overlap rows
-       (bench ``dl``)
 
 Logic and model plan
 --------------------

@@ -37,7 +37,7 @@ folder, on this machine (8 cores). It ended SIGNOFF OPEN (exit 0): every failure
 list. The spec group took 6452 s and the faults 1445 s, 132 minutes in all, while runs of `make crossings` and a hand run of the model bench
 ran beside it, at the lowest priority for its first 98 minutes and at normal priority for the
 last 34, so its wall times are longer than a run alone would give. Three of the four planted faults were caught; bbpd_trim_fins is the listed miss.
-Commit 9c51163 changed the line after run I (pmos-type fine loads on active-high code nets, stage drivers and spine devices split into repeated instances; see the design failures), so run I's figures are of the earlier circuit. The tables were written by `python3 doc/results.py` from run I's folder. A row that signoff left
+The tables were written by `python3 doc/results.py` from run I's folder. A row that signoff left
 unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
 and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row says
 model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
@@ -131,23 +131,21 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 The line has four shunt-capacitor stages. Each stage is a 12-fin inverter loaded by a fixed 40-fin
 gate capacitor, four binary-weighted band units (a series nmos switch and a pmos gate capacitor,
-parked at vdd while off) and the fine loads. A fine load is a pmos fin with its gate on the stage
-output and its source and drain on an active-high code net, so nothing switched hangs on the output
+parked at vdd while off) and the fine loads. A fine load is an nmos fin with its gate on the stage
+output and its source and drain on an active-low code net, so nothing switched hangs on the output
 and the LSB is the difference between one fin with and without a channel. The fine code has 10
 bits. Bit 0 is one fin on the first stage, bit 1 one fin on each of the first two, and every other
 bit puts a quarter of its fins on each stage, so stages in opposite phase carry the same load
-within one fin. Every load of a stage (fixed, band and fine) is a pmos gate capacitor, large while
-the output is low, so the fine code bends the ring's edges as a band step does, and outdrv's trip
-point below mid-rail takes back the duty offset at every code. The code nets are driven by finedrv,
-two inverters a bit, shared by the four stages.
+within one fin and the fine loads slow both ring edges alike. The code nets are driven by finedrv,
+one driver a bit shared by the four stages.
 
 ## Changes from the plan
 
 | item | plan | design | reason |
 |---|---|---|---|
-| fine bits | about 9, nmos and pmos halves on two stages | 10, all pmos-type like the fixed and band loads, spread over four stages | duty cycle over the fine code (see the design failures); LSB below 0.125 ps of period at ss |
-| finedrv | none | one leaf cell of non-inverting code drivers | a weak driver in each stage made the major carry step backwards |
-| sci_stage ports | fine bits | fine9..fine0, the active-high fine-load nets from finedrv | the drivers are shared |
+| fine bits | about 9, nmos and pmos halves on two stages | 10, all nmos-type, spread over four stages | duty cycle over the fine code; LSB below 0.125 ps of period at ss (at most 0.078 ps in run E) |
+| finedrv | none | one leaf cell of code drivers | a weak driver in each stage made the major carry step backwards |
+| sci_stage ports | fine bits | fineb9..fineb0, the active-low fine-load nets | the drivers are shared |
 | fbtap | one inverter | three tapered inverters | FB edge at the upper bands |
 | div8sel ports | no reference input | `ref` added | the window rule and the enable re-phasing sample REFB |
 | bbpd | FB against a mid-rail bias | FB against REFB | the amplifier's opening time gave 5 to 40 ps of offset (hand runs of the bbpd bench, see the design failures) |
