@@ -328,7 +328,8 @@ def measure_window(corner, band, fine, period):
     # The first window after the enable can expire just before its reference: div8sel re-phases
     # on a REFB edge sampled by the ring, and where that edge falls next to a ring edge the window
     # opens a whole ring period early (at tt with the pmos-type fine loads of commit 9c51163, since
-    # taken back, the window closed 1.3 ps before the reference). Only that window may expire before the reload.
+    # taken back, the window closed 1.3 ps before the reference). Only that window may expire
+    # before the reload.
     early = [expiry for expiry in expiries if expiry[0] < marks["reload"][0]]
     expiries = [expiry for expiry in expiries if expiry[0] >= marks["reload"][0]]
     first_window = sel_rises[sel_rises > marks["inject"][0]][0]

@@ -241,7 +241,8 @@ def noise_levels(corner, name, body, node, levels):
                                   f"{sum(s is None for s in spectra)} missing spectra")
     # An operating point can also converge outside the rails: with the pmos-type fine loads of
     # commit 9c51163 (since taken back) gated by the held node, the node after LOUT read 1.75e16 V
-    # at 45% of vdd at tt, and its spectrum was flat. Such a level counts as failed, so the caller tries it nudged.
+    # at 45% of vdd at tt, and its spectrum was flat. Such a level counts as failed, so the caller
+    # tries it nudged.
     for index, spectrum in enumerate(spectra):
         if spectrum is None:
             continue
