@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings loop300 spur-split $(BENCHES)
+.PHONY: test signoff crossings loop300 spur-split duty-range wires $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -18,6 +18,10 @@ signoff:
 crossings:
 	python3 tools/crossings.py
 
+# every corner bench at tt, ss and ff with doubled wire loads (kw = 2), outside CI; writes doc/wires.rst
+wires:
+	python3 tools/wires.py
+
 # the transistor loop once at the bottom of the reference range (300 MHz), slow corner
 loop300:
 	LOOP_REF_MHZ=300 signoff sim $(CONFIG) loop --corner ss
@@ -25,3 +29,7 @@ loop300:
 # the spur bench with the two variants that split REFB's load between the mux and the detector
 spur-split:
 	SPUR_VARIANTS=all signoff sim $(CONFIG) spur --corner $(CORNER)
+
+# the spine bench with its seeded duty runs at 2.4 GHz as well as 3.2 GHz
+duty-range:
+	SPINE_DUTY_TARGETS=3g2,2g4 signoff sim $(CONFIG) spine --corner $(CORNER)

@@ -109,7 +109,8 @@ Plan review
      - Every bench prints its simulated time, time points and CPU seconds. The line bench steps
        its codes in three transients a temperature: a probe of the line's four corner codes, both
        fine ends of every band in one-cycle slots, and the fine-step pairs of the serving bands
-       only. The spine bench runs its seeded duty runs four at a time, and every transient keeps
+       only. The spine bench takes its seeded duty runs two at a time and at 3.2 GHz only, where
+       the duty rows are defined (``make duty-range`` adds 2.4 GHz), and every transient keeps
        only the vectors it writes. The transistor loop still takes over 30 minutes a corner
        (pending ``loop_time``).
      - ``sim_ns``, ``points`` and ``cpu_s`` of every bench; CI wall time (pending ``ci_time``)

@@ -30,3 +30,12 @@ controller, because mdll_ctrl went into the loop bench later. Every figure is sc
 
 Every loop row was met except loop_frequency, whose limit is set for 3.2 GHz, so ``make`` exits 1
 for this target. The loop has not been run at 300 MHz with mdll_ctrl.
+
+Duty cycle at 2.4 GHz
+---------------------
+
+The duty rows are defined on the line running near 3.2 GHz, so CI takes the spine bench's 42
+seeded duty runs a corner there, at the nearest band with fine 0 and with fine 1023. ``make
+duty-range CORNER=ss`` (``SPINE_DUTY_TARGETS=3g2,2g4``) takes the same 42 runs at 2.4 GHz as well
+and prints ``duty_min_2g4_pct`` and ``duty_max_2g4_pct`` beside the 3.2 GHz figures. Up to commit
+099da58 CI took both targets. It has not run since the split.

@@ -210,10 +210,13 @@ make test          # tests of the measurement code, the model and the RTL
 ```
 
 `make BENCH CORNER=ss` runs one bench at one corner (`refbuf mux spur dl div sel bbpd spine model
-loop logic`), `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. Two make
+loop logic`), `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. These make
 targets run outside CI and their results are recorded in doc/: `make loop300` runs the transistor
-loop once at 300 MHz at ss, and `make crossings` runs each block's shortest bench, the model bench and the loop at the range
-crossings and writes doc/crossings.rst. The spur bench has no row, so signoff does not run it:
+loop once at 300 MHz at ss, `make duty-range CORNER=ss` runs the spine bench with its seeded duty
+runs at 2.4 GHz as well as 3.2 GHz (doc/runs_outside_ci.rst), `make crossings` runs each block's
+shortest bench, the model bench and the loop at the range crossings and writes doc/crossings.rst,
+and `make wires` runs every corner bench at tt, ss and ff with doubled wire loads and writes
+doc/wires.rst. The spur bench has no row, so signoff does not run it:
 `make spur` gives the difference between the ring periods with REFB high and low, and `make
 spur-split` adds the two variants that split it between the mux and the detector.
 
@@ -226,7 +229,7 @@ spur-split` adds the two variants that split it between the mux and the detector
 | rtl/ | mdll_ctrl and its modules: seq, band_search, bb_acc, lock_det, ref_watchdog and regs |
 | model/ | the edge-by-edge model, its jitter relations and the typical tables for the logic bench |
 | tb/ | the logic bench, mdll_ctrl in Icarus through cocotb against the model |
-| tools/ | the crossings runner |
+| tools/ | the runners of the range crossings and of the doubled wire loads |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model, the noise estimate and the RTL, planted faults, test inputs |
 | doc/ | design notes, the logic, the review table, the crossings and plots |
