@@ -174,8 +174,12 @@ Duty at ss under 47%
    the model bench every row at the three corners. It was taken back because it made CI too
    long: the seeded duty decks grew from about 460 to 545 devices, about half the duty runs at ff
    collapsed at 3 ps and were taken again at 2 ps, and in run K the spine bench at ff had done 33
-   of its 84 duty runs after 75 minutes, where run I finished it in 73. Landing it needs the
-   shorter CI of issue 7 first, or duty decks that cost less.
+   of its 84 duty runs after 75 minutes, where run I finished it in 73. Later hand runs of
+   ``signoff sim`` on 9c51163 (one bench at one corner each) met every row of the mux, refbuf,
+   bbpd and div benches at tt, ss and ff and of the sel bench at tt and ss, but at ff one lock
+   window of the sel bench did not open at 0 C nor at 105 C (windows_missing = 1), so
+   select_margin had no value there. The attempt therefore also needs that window mended before
+   it can land.
 
 Duty over the crossings
    Still open. In ``make crossings`` on commit da2dbc0 the spine bench gave a duty of 47.126 to
@@ -272,6 +276,18 @@ Sign-off past CI's time limit
    are shorter, the spine's duty runs go four at a time, and every transient keeps only the
    vectors it writes.
 
+Sign-off past CI's time limit at commit 099da58
+   CI on commit 099da58 stopped at its limit of 7200 s: the spec group took 6489 s and the faults
+   did not finish. The spine bench was the largest share (13718 CPU s over tt, ss and ff in run I),
+   most of it 84 seeded duty runs a corner, 42 at 3.2 GHz and 42 at 2.4 GHz. Fix: the duty rows are
+   defined on the line running near 3.2 GHz, so CI takes the 42 runs there, and ``make
+   duty-range`` takes the 2.4 GHz runs outside CI (doc/runs_outside_ci.rst). Larger time steps
+   were tried again by hand and do not help: a duty deck at tt collapses at 5 and 10 ps with or
+   without a supply ramp, a 1 fC or 0.1 fC charge tolerance or an operating point in place of uic
+   (which does not converge), and KLU changed the CPU time of a ring deck by under the run-to-run
+   scatter. The loop deck at ff still collapses at 2 ps on the first REFB edge without its 1 fC
+   charge tolerance.
+
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv
    brought the line to about 100 and cut the simulation time by about 40%.
@@ -324,6 +340,13 @@ Tail left charged by the last FB pulse
    high. Fix: a reset stack gated by both inverted REFB and inverted FB, with no static path, and
    an 18-fin tail, which leaves about 0.08 ps of offset for each ps of FB edge rate. One fin of
    gate on one output (Ntrim) takes back the part due to FB's 6 ps edge.
+
+Detector bench with doubled wire loads
+   Still open. In ``make wires`` on commit 05d805f (doc/wires.rst) the bbpd bench stopped at tt
+   with no 10 fs bracket of the flip point after 8 transients, and at ss its decision check read
+   0 0 0 where 0 1 0 was due, so pd_offset and pd_decision had no value there; at ff it met both
+   rows. With kw = 2 the wire loads of the detector's own FB tap are doubled, which slows the
+   edge that the detector races against REFB. The cause has not been traced by a run.
 
 Logic
 -----
