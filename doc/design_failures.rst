@@ -282,9 +282,10 @@ Sign-off past CI's time limit at commit 099da58
    most of it 84 seeded duty runs a corner, 42 at 3.2 GHz and 42 at 2.4 GHz. Fix: the duty rows are
    defined on the line running near 3.2 GHz, so CI takes the 42 runs there, and ``make
    duty-range`` takes the 2.4 GHz runs outside CI (doc/runs_outside_ci.rst). Larger time steps
-   were tried again by hand and do not help: a duty deck at tt collapses at 5 and 10 ps with or
-   without a supply ramp, a 1 fC or 0.1 fC charge tolerance or an operating point in place of uic
-   (which does not converge), and KLU changed the CPU time of a ring deck by under the run-to-run
+   were tried again by hand and do not help: a duty deck at tt (band 3, fine 0, seed 1) collapses
+   at 5 and 10 ps as it is, with a supply ramp, with a ramp and a 0.1 fC charge tolerance, with
+   REFB's input held high or with rshunt at 1e9, and with an operating point in place of uic the
+   operating point does not converge. KLU changed the CPU time of a ring deck by under the run-to-run
    scatter. The loop deck at ff still collapses at 2 ps on the first REFB edge without its 1 fC
    charge tolerance.
 
