@@ -1,6 +1,7 @@
 """Divider bench: div8sel on a frequency-stepped clock, the range where it divides by 8 and opens one window."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -147,9 +148,13 @@ def run_steps(corner, name, steps):
 
 def body(corner):
     results, delays = {}, {}
-    for name, first, last in RUNS:
-        steps = frequencies(first, last)
-        works, delays[first] = run_steps(corner, name, steps)
+    # The two runs are independent decks, so they go side by side, each one ngspice thread; in run I
+    # they ran one after the other and took 14 to 18 minutes of wall time a corner.
+    sweeps = [(name, first, frequencies(first, last)) for name, first, last in RUNS]
+    with ThreadPoolExecutor(max_workers=len(sweeps)) as pool:
+        found = list(pool.map(lambda sweep: run_steps(corner, sweep[0], sweep[2]), sweeps))
+    for (name, first, steps), (works, delay) in zip(sweeps, found):
+        delays[first] = delay
         for ghz, ok in zip(steps, works):
             results.setdefault(ghz, []).append(ok)
     works = {ghz: all(found) for ghz, found in results.items()}

@@ -61,7 +61,10 @@ DUTY_SETTLE_CYCLES = 1
 # 8 cores while the spine ran, and every run's CPU time a point rose by about half.
 DUTY_WORKERS = 2
 COUNTS = threading.Lock()
-DUTY_CYCLES = 20
+# The duty cycle is the mean over one whole count of div8sel (eight cycles), whose load on LOUT
+# repeats with it. Until commit 815e6f0 it was the mean of 20 cycles, two and a half counts, which
+# made each run twice as long; the change was made for CI's time limit.
+DUTY_CYCLES = 8
 # After one settling cycle the spine delays of run G's quiet runs were within 0.08 ps of their mean,
 # and the quiet jitter read 0.030, 0.015 and 0.016 ps at tt, ss and ff (0.031, 0.015 and 0.008 ps
 # after three cycles).
@@ -166,11 +169,25 @@ def jitter_maxsteps(frequency):
     return f"{step_fs}f", f"{2 * step_fs // 3}f"
 
 
+# From uic the ring can give a start-up pulse at LOUT before its first whole period: in hand runs
+# at ff (band 4, fine 1023, commit 815e6f0) the first LOUT period was 74 to 167 ps against 303,
+# and three seeds carried a 23% CKOUT cycle into the record. A period under this share of the
+# run's median is a start-up pulse, not a cycle.
+STARTUP_SHARE = 0.7
+
+
 def settle_time(rises, settle_cycles):
-    """Start of the settled record: the LOUT rise that ends the last settling cycle, less 1 ps."""
-    if rises.size <= settle_cycles:
+    """Start of the settled record: the LOUT rise that ends the last settling cycle, less 1 ps.
+
+    The settling cycles are counted from the first LOUT rise that begins a whole period.
+    """
+    if rises.size < 2:
         return None
-    return rises[settle_cycles] - 1e-12
+    periods = np.diff(rises)
+    whole = np.flatnonzero(periods >= STARTUP_SHARE * np.median(periods))
+    if whole.size == 0 or whole[0] + settle_cycles >= rises.size:
+        return None
+    return rises[whole[0] + settle_cycles] - 1e-12
 
 
 class Run:

@@ -135,6 +135,24 @@ Jitter run below 200 steps a period
    200, and the run prints its steps a cycle (200.1 at tt and ss by hand on commit d07caf8). The
    added jitter moved by 0.006 ps at tt and 0.003 ps at ss.
 
+Start-up pulse counted as the settling cycle
+   From uic the ring can give a short pulse at LOUT before its first whole period. The spine
+   bench counted its settling cycle from the first LOUT rise, so where that rise was the pulse the
+   record began one cycle early. In hand runs of ``signoff sim signoff/mdll.toml spine --corner
+   ff`` on commit 815e6f0 with the duty taken over eight cycles (schematic), seven of the 42 duty
+   runs at ff (band 4, fine 1023) began with a LOUT period of 74 to 167 ps against 303 ps, and in
+   three of them (seeds 11, 13 and 20) the first CKOUT cycle of the record read 23 to 27% duty;
+   their means were 46.749, 45.281 and 45.788%, against 48.4 to 49.5% over the seven cycles after
+   it. Run I's ff duty_low of 47.177% over 20 cycles matches seed 13's figures with that one
+   cycle inside (23.16% and nineteen cycles near 48.45% give 47.18%); that run's waves are gone,
+   so this was not checked further. One run at tt (band 2, fine 1023, seed 7) had a 93.5 ps first
+   period with no effect on its duty. Fix: a LOUT period under 70% of the run's median is a
+   start-up pulse, and the settling cycles are counted from the first rise that begins a whole
+   period (a case in tests/test_spine_sizing.py). The same hand runs with the fix gave duty_low
+   47.801, 46.959 and 48.173% and duty_high 52.492, 51.722 and 52.715% at tt, ss and ff. The
+   other benches that time a free-running ring from uic (dl, sel, model, loop) were not searched
+   for the same pulse.
+
 Duty runs collapse at long steps
    Still open. Duty runs at 10 and 20 ps steps, and most at 5 ps at tt and ff, stop with
    "timestep too small", about half of them on a singular matrix at an inner node of a
@@ -145,9 +163,11 @@ Duty runs collapse at long steps
 Duty at ss under 47%
    Still open, with one recorded attempt. The lowest duty at the spine output at ss is 46.966%
    (3.2 GHz target, band 0, fine 1023, mismatch seed 15) in runs G, H and I, against 47% for
-   duty_low. A hand run of that deck at ss on commit bd43e5f, probing every ring node and the
-   spine (schematic, 20 seeds and nominal), found two causes, neither the one guessed before
-   (LOUT's slower edges at fine 1023 against outdrv's trip point):
+   duty_low, and 46.959% for the same deck with the duty taken over eight cycles (hand run on
+   commit 815e6f0 with the fix of "Start-up pulse counted as the settling cycle"). A hand run of
+   that deck at ss on commit bd43e5f, probing every ring node and the spine (schematic, 20 seeds
+   and nominal), found two causes, neither the one guessed before (LOUT's slower edges at fine
+   1023 against outdrv's trip point):
 
    - The fine code moves the ring's own duty cycle. With no mismatch, LOUT's duty rose from
      49.43% at fine 0 to 50.84% at fine 1023 in band 0, while a band step moved it the other way
@@ -288,6 +308,15 @@ Sign-off past CI's time limit at commit 099da58
    operating point does not converge. KLU changed the CPU time of a ring deck by under the run-to-run
    scatter. The loop deck at ff still collapses at 2 ps on the first REFB edge without its 1 fC
    charge tolerance.
+
+   Three more cuts followed on commit 815e6f0. The duty cycle of a run is the mean over one whole
+   count of div8sel (eight cycles), whose load on LOUT repeats with it, in place of 20 cycles,
+   which halves each duty run. The divider bench runs its up and down sweeps side by side, and
+   the two model faults are listed first among the faults. Hand runs on an otherwise idle machine
+   (``signoff sim``, schematic): the spine bench took 777, 624 and 930 CPU s at tt, ss and ff (run
+   I: 4456, 3198 and 6064 CPU s, with both duty targets and crossing runs beside it), and the
+   divider bench at ff gave the same figures as before in about 7 minutes of wall time for both
+   temperatures (336 and 344 CPU s).
 
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv

@@ -49,6 +49,13 @@ def test_settle_after_given_rise():
     assert kept.size == 3
 
 
+def test_settle_skips_a_startup_pulse():
+    # LOUT rises of a hand run at ff (band 4, fine 1023, seed 13): a 79 ps start-up pulse, then 303 ps
+    rises = np.array([0.0166, 0.0960, 0.3999, 0.7036, 1.0071, 1.3108]) * NS
+    assert spine.settle_time(rises, 1) == pytest.approx(0.3999 * NS - 1e-12)
+    assert spine.settle_time(rises[1:], 1) == pytest.approx(0.3999 * NS - 1e-12)
+
+
 def test_settle_needs_enough_rises():
     rises = np.array([0.21, 0.54]) * NS
     assert spine.settle_time(rises, 2) is None

@@ -181,13 +181,15 @@ bbpd, div, refbuf, sel, logic), eight runs at a time, and the faults after them.
 bench at ff (73 minutes of wall time, 6064 CPU s over 84 seeded duty runs) and the sel bench at ff
 and 0 C (28.5 minutes at a 1 ps step, started at minute 79) ended the benches at minutes 106 and
 108, and the faults then took 24 minutes, most of it the model bench at ff under the fault, which
-waited for a free slot. Run I had crossing runs beside it, so these are upper figures. The landing
-before this one (commit a86b96b) passed CI in 5860 s. Since run I, the model bench runs its noise
-estimate beside the fit (a hand run at tt on the tree that became commit 1537ba9 gave run I's figures in about
-12 minutes of wall time on a loaded machine), and the model fault is listed first among the faults;
-neither has been through a whole run. CI is still far over the specification's aim of 30 minutes
-(pending `ci_time`). On this machine a ring deck's time point costs about 10 ms of CPU alone and
-up to about 15 ms with more runs than cores.
+waited for a free slot. Run I had crossing runs beside it, so these are upper figures. CI on
+commit 099da58 stopped at its limit of 7200 s (spec group 6489 s, faults unfinished). Since then
+the spine bench takes its 42 seeded duty runs a corner at 3.2 GHz only, each over one count of
+eight cycles in place of 20 (777, 624 and 930 CPU s at tt, ss and ff in hand runs on an idle
+machine, schematic), the divider bench runs its two sweeps side by side, and the two model faults
+are listed first among the faults (doc/design_failures.rst, Sign-off past CI's time limit at
+commit 099da58). CI is still far over the specification's aim of 30 minutes (pending `ci_time`).
+On this machine a ring deck's time point costs about 10 ms of CPU alone and up to about 15 ms with
+more runs than cores.
 
 The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 36, 34 and 79
 minutes of wall time at tt, ss and ff in run I, over the specification's 30 minutes (pending
