@@ -2,6 +2,7 @@
 
 import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
@@ -210,12 +211,22 @@ class Schedule:
         return points
 
 
-def build(period):
-    """Initial enable, the enable sweep, lock offsets and reference stops, in one schedule."""
+def build(period, part):
+    """Initial enable, one part of the enable sweep, and that part's lock offsets and stops.
+
+    The schedule is cut in two parts that run side by side as two transients, each from its own
+    free-running start and first enable. Part 0 holds the two stops high between its first sweep
+    events and the first half of the sweep; part 1 the second half, the stops low and the
+    earliest offset. In run M (commit 9a08168) the one transient of both took 8 to 14 minutes a
+    corner and the sel bench at ff and 0 C ended the spec group.
+    """
     plan = Schedule(period)
     ref_period = plan.ref_period
     count = math.ceil(period / ENABLE_STEP)
-    phases = iter([index * period / count for index in range(count)])
+    every = [index * period / count for index in range(count)]
+    # part 1's stops low, their enables and the earliest offset take about four enables' time
+    half = (count + 1) // 2 + 2
+    phases = iter(every[:half] if part == 0 else every[half:])
 
     # first enable from the free-running ring, whose phase is not known
     plan.set_en(FREE_RUN, 1)
@@ -225,10 +236,15 @@ def build(period):
     plan.marks.append(("enable_extra", FREE_RUN, first + 1.5 * ref_period, 0.0))
     anchor = first + ref_period
 
-    # two stops high between the first sweep events, then the rest of the sweep
-    for offset, phase in zip(STOPS_HIGH, STOP_PHASES[:2]):
-        anchor = plan.enable(anchor, next(phases), "enable")
-        anchor = plan.stop(anchor, offset, phase)
+    if part == 0:
+        # two stops high between the first sweep events, then the rest of this half of the sweep
+        for offset, phase in zip(STOPS_HIGH, STOP_PHASES[:2]):
+            anchor = plan.enable(anchor, next(phases), "enable")
+            anchor = plan.stop(anchor, offset, phase)
+        for phase in phases:
+            anchor = plan.enable(anchor, phase, "enable")
+        return plan, anchor + 1.5 * ref_period, count
+
     for phase in phases:
         anchor = plan.enable(anchor, phase, "enable")
 
@@ -286,68 +302,29 @@ def body(corner):
     fine = pick_fine(PRE_CODES, periods)
     estimate = numpy.polyval(numpy.polyfit(PRE_CODES, periods, 2), fine)
 
-    plan, stop, count = build(estimate)
-    vdd = corner.vdd
-    circuit = ring(corner, band, fine_levels([fine], [0.0], vdd), plan.refin(vdd), plan.enable_levels(vdd))
-    vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
-    folder, _ = spicerun.run_steps(
-        corner, "sel", lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
-                                                  title="sel bench", merge=True), stop,
-        MAIN_MAXSTEPS.get((corner.process, corner.temp < 50), MAXSTEPS))
+    parts = [build(estimate, part) for part in (0, 1)]
+    count = parts[0][2]
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        found = list(pool.map(lambda part: measure_part(corner, band, fine, part, *parts[part][:2]), (0, 1)))
+
+    # Each part's half periods are shares of its own free-running half period.
+    periods = [part["period"] for part in found]
+    period = float(numpy.mean(periods))
+    shares = {kind: numpy.concatenate([100 * part[kind] / (part["period"] / 2) for part in found])
+              for kind in ("enabled", "stopped", "locked")}
+    margin_by_offset = {}
+    for part in found:
+        for offset, values in part["margins"].items():
+            margin_by_offset.setdefault(offset, []).extend(values)
+    missing = sum(part["missing"] for part in found)
     try:
-        wave = measure.read_wrdata(folder / "wave.txt")
-        time = wave["time"]
-        level = vdd / 2
-
-        # nominal from the free-running stretch before the first enable
-        rises = measure.crossings(time, wave["v(lout)"], level, "rise")
-        free = rises[(rises > PRE_SETTLE_NS * 1e-9) & (rises < FREE_RUN + 0.4 * plan.ref_period)]
-        if free.size < 4:
-            raise spicerun.BenchError(f"{free.size} ring edges before the first enable")
-        period = numpy.polyfit(numpy.arange(free.size), free, 1)[0]
-        nominal_half = period / 2
-
-        starts, lengths = halves(time, wave["v(lin)"], level)
-        selects = [measure.crossings(time, wave[name], level, edge)
-                   for name in ("v(sel)", "v(selb)") for edge in ("rise", "fall")]
-
-        # Every enable must lead to an injection, whatever phase the free-running count had.
-        silent = [start for kind, start, end, _ in plan.marks
-                  if kind in ("enable", "enable_extra") and not numpy.any((selects[0] > start) & (selects[0] < end))]
-        if silent:
-            raise spicerun.BenchError(f"{len(silent)} enables opened no select window, the first at "
-                                      f"{silent[0] * 1e9:.3f} ns")
-
-        margin_by_offset, missing = {}, 0
-        for kind, start, end, offset in plan.marks:
-            if kind != "offset":
-                continue
-            if not numpy.any((selects[0] > start) & (selects[0] < end)):
-                missing += 1
-                continue
-            found = margins(time, wave["v(refb)"], wave["v(fb)"], selects, level, start, end)
-            margin_by_offset.setdefault(offset, []).extend(found)
-
-        def inside(kinds):
-            keep = numpy.zeros(starts.size, dtype=bool)
-            for kind, start, end, _ in plan.marks:
-                if kind in kinds:
-                    keep |= (starts >= start) & (starts + lengths <= end)
-            return lengths[keep]
-
-        enabled = inside(("enable", "enable_extra"))
-        stopped = inside(("stopped",))
-        locked = inside(("offset",))
-        if stopped.size == 0 or enabled.size == 0 or locked.size == 0:
-            raise spicerun.BenchError("no LIN half-period inside the enable, stopped or lock stretches")
-        share = lambda value: 100 * value / nominal_half
         figures = [
-            ("min_half_pct", share(measure.least(numpy.concatenate([enabled, stopped]))), 1),
-            ("max_half_pct", share(measure.most(stopped)), 1),
-            ("enable_min_half_pct", share(measure.least(enabled)), 1),
-            ("enable_max_half_pct", share(measure.most(enabled)), 1),
-            ("stopped_min_half_pct", share(measure.least(stopped)), 1),
-            ("lock_min_half_pct", share(measure.least(locked)), 1),
+            ("min_half_pct", measure.least(numpy.concatenate([shares["enabled"], shares["stopped"]])), 1),
+            ("max_half_pct", measure.most(shares["stopped"]), 1),
+            ("enable_min_half_pct", measure.least(shares["enabled"]), 1),
+            ("enable_max_half_pct", measure.most(shares["enabled"]), 1),
+            ("stopped_min_half_pct", measure.least(shares["stopped"]), 1),
+            ("lock_min_half_pct", measure.least(shares["locked"]), 1),
         ]
         for offset in sorted(margin_by_offset):
             tag = f"{'m' if offset < 0 else 'p'}{abs(offset) * 1000:03.0f}"
@@ -370,6 +347,65 @@ def body(corner):
         print(f"margin_ps not measured: {missing} lock windows did not open", file=sys.stderr)
     for name, value, digits in figures:
         print(f"{name} = {value:.{digits}f}")
+
+
+def measure_part(corner, band, fine, part, plan, stop):
+    """One part's transient: its free-running period, half periods by stretch, margins and misses."""
+    vdd = corner.vdd
+    circuit = ring(corner, band, fine_levels([fine], [0.0], vdd), plan.refin(vdd), plan.enable_levels(vdd))
+    vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
+    name = f"sel_part{part}"
+    folder, _ = spicerun.run_steps(
+        corner, name, lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
+                                                 title=f"sel bench part {part}", merge=True), stop,
+        MAIN_MAXSTEPS.get((corner.process, corner.temp < 50), MAXSTEPS))
+    try:
+        wave = measure.read_wrdata(folder / "wave.txt")
+        time = wave["time"]
+        level = vdd / 2
+
+        # nominal from the free-running stretch before the first enable
+        rises = measure.crossings(time, wave["v(lout)"], level, "rise")
+        free = rises[(rises > PRE_SETTLE_NS * 1e-9) & (rises < FREE_RUN + 0.4 * plan.ref_period)]
+        if free.size < 4:
+            raise spicerun.BenchError(f"part {part}: {free.size} ring edges before the first enable")
+        period = numpy.polyfit(numpy.arange(free.size), free, 1)[0]
+
+        starts, lengths = halves(time, wave["v(lin)"], level)
+        selects = [measure.crossings(time, wave[name], level, edge)
+                   for name in ("v(sel)", "v(selb)") for edge in ("rise", "fall")]
+
+        # Every enable must lead to an injection, whatever phase the free-running count had.
+        silent = [start for kind, start, end, _ in plan.marks
+                  if kind in ("enable", "enable_extra") and not numpy.any((selects[0] > start) & (selects[0] < end))]
+        if silent:
+            raise spicerun.BenchError(f"part {part}: {len(silent)} enables opened no select window, the first at "
+                                      f"{silent[0] * 1e9:.3f} ns")
+
+        margin_by_offset, missing = {}, 0
+        for kind, start, end, offset in plan.marks:
+            if kind != "offset":
+                continue
+            if not numpy.any((selects[0] > start) & (selects[0] < end)):
+                missing += 1
+                continue
+            found = margins(time, wave["v(refb)"], wave["v(fb)"], selects, level, start, end)
+            margin_by_offset.setdefault(offset, []).extend(found)
+
+        def inside(kinds):
+            keep = numpy.zeros(starts.size, dtype=bool)
+            for kind, start, end, _ in plan.marks:
+                if kind in kinds:
+                    keep |= (starts >= start) & (starts + lengths <= end)
+            return lengths[keep]
+
+        stretches = {"enabled": inside(("enable", "enable_extra")), "stopped": inside(("stopped",)),
+                     "locked": inside(("offset",))}
+        if any(values.size == 0 for values in stretches.values()):
+            raise spicerun.BenchError(f"part {part}: no LIN half-period inside the enable, stopped or lock stretches")
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(f"part {part}: {error}") from None
+    return dict(stretches, period=period, margins=margin_by_offset, missing=missing)
 
 
 if __name__ == "__main__":

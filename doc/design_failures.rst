@@ -316,7 +316,15 @@ Sign-off past CI's time limit at commit 099da58
    (``signoff sim``, schematic): the spine bench took 777, 624 and 930 CPU s at tt, ss and ff (run
    I: 4456, 3198 and 6064 CPU s, with both duty targets and crossing runs beside it), and the
    divider bench at ff gave the same figures as before in about 7 minutes of wall time for both
-   temperatures (336 and 344 CPU s).
+   temperatures (336 and 344 CPU s). Run M (``CI=true .ci/run`` with an empty HOME on a fresh
+   clone of commit 9a08168, this machine otherwise idle) passed in 52 minutes: spec 2544 s, faults
+   557 s. The sel bench at ff and 0 C (started at minute 28, 14.4 minutes) ended the spec group 9
+   minutes after the loop at ff; signoff ran each fault's corners two at a time, so the order of
+   the faults made no difference. Fix on top: the sel bench cuts its schedule in two parts that
+   run side by side as two transients, each from its own free-running start and first enable. In
+   hand runs of all six sel corners on the commit after 9a08168 every row figure equalled run
+   M's or stayed within 0.17 ps of it (select_margin 18.37 against 18.2 ps at ff and 105 C), and
+   the run at ff and 0 C took 7.5 minutes of wall time.
 
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv

@@ -111,8 +111,8 @@ Plan review
        fine ends of every band in one-cycle slots, and the fine-step pairs of the serving bands
        only. The spine bench takes its seeded duty runs two at a time and at 3.2 GHz only, where
        the duty rows are defined (``make duty-range`` adds 2.4 GHz), each over one count of
-       div8sel (eight cycles). The divider bench runs its two sweeps side by side, and every
-       transient keeps only the vectors it writes. The transistor loop still takes over 30
+       div8sel (eight cycles). The divider bench runs its two sweeps, and the sel bench the two
+       parts of its schedule, side by side, and every transient keeps only the vectors it writes. The transistor loop still takes over 30
        minutes a corner (pending ``loop_time``).
      - ``sim_ns``, ``points`` and ``cpu_s`` of every bench; CI wall time (pending ``ci_time``)
    * - 14
