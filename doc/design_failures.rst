@@ -324,7 +324,10 @@ Sign-off past CI's time limit at commit 099da58
    run side by side as two transients, each from its own free-running start and first enable. In
    hand runs of all six sel corners on the commit after 9a08168 every row figure equalled run
    M's or stayed within 0.17 ps of it (select_margin 18.37 against 18.2 ps at ff and 105 C), and
-   the run at ff and 0 C took 7.5 minutes of wall time.
+   the run at ff and 0 C took 7.5 minutes of wall time. Run N (the same kind of run on commit
+   9c5b74f) passed in 47.7 minutes: spec 2311 s, ended by the sel bench at ff and 0 C (11.0
+   minutes from minute 27.5) after the loop at ff (34.9 minutes), and faults 540 s. CI's time
+   on its own machine is estimated at about 95 minutes (README, Run time).
 
 Code drivers slowed every run
    A code driver in each stage gave 164 transistors in the line. Sharing the drivers in finedrv

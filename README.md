@@ -30,14 +30,13 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run I, commit cee26a3
+### Run N, commit 9c5b74f
 
-Run I is `CI=true .ci/run` with an empty HOME on a fresh clone of commit cee26a3 in a new temporary
-folder, on this machine (8 cores). It ended SIGNOFF OPEN (exit 0): every failure is on the pending
-list. The spec group took 6452 s and the faults 1445 s, 132 minutes in all, while runs of `make crossings` and a hand run of the model bench
-ran beside it, at the lowest priority for its first 98 minutes and at normal priority for the
-last 34, so its wall times are longer than a run alone would give. Three of the four planted faults were caught; bbpd_trim_fins is the listed miss.
-The tables were written by `python3 doc/results.py` from run I's folder. A row that signoff left
+Run N is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 9c5b74f in a new temporary
+folder, on this machine (8 cores) with nothing else running. It ended SIGNOFF OPEN (exit 0): every
+failure is on the pending list. It took 47.7 minutes in all: the spec group 2311 s and the faults
+540 s. Three of the four planted faults were caught; bbpd_trim_fins is the listed miss. The
+tables were written by `python3 doc/results.py` from run N's folder. A row that signoff left
 unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
 and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row says
 model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
@@ -64,11 +63,11 @@ model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
 | random_jitter | model.rj_ps | <= 4 ps | 0.5566 | 0.7126 | 0.4858 |
 | random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.5566 | 0.7126 | 0.4858 |
 | loop_bandwidth | model.bw_mhz | <= 10 MHz | 2.005 | 1.135 | 1.8 |
-| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9265 | 1.5255 | 0.5347 |
-| duty_low | spine.duty_min_pct | >= 47 % | 47.218 | 46.966 | 47.177 |
-| duty_high | spine.duty_max_pct | <= 53 % | 52.492 | 52.043 | 52.715 |
-| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.218 | 46.966 | 47.177 |
-| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.492 | 52.043 | 52.715 |
+| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9265 | 1.5271 | 0.5347 |
+| duty_low | spine.duty_min_pct | >= 47 % | 47.801 | 46.959 | 48.173 |
+| duty_high | spine.duty_max_pct | <= 53 % | 52.492 | 51.722 | 52.715 |
+| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.801 | 46.959 | 48.173 |
+| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.492 | 51.722 | 52.715 |
 | mux_skew | mux.skew_ps | <= 1.5 ps | 0.951 | 1.19 | 0.791 |
 | pd_offset | bbpd.offset_ps | <= 1 ps | 0.444 | 0.468 | 0.305 |
 | pd_decision | bbpd.decide_ps | <= 500 ps | 46.62 | 70.06 | 32.96 |
@@ -76,7 +75,7 @@ model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
 | divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
 | ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.046 | 3.674 |
 | fb_edge | dl.fb_edge_ps | <= 15 ps | 4.111 (0 C), 4.986 (105 C) | 5.031 (0 C), 6.524 (105 C) | 3.462 (0 C), 4.099 (105 C) |
-| select_margin | sel.margin_ps | >= 15 ps | 24.18 (0 C), 26.92 (105 C) | 28.59 (0 C), 24.21 (105 C) | 20.06 (0 C), 18.2 (105 C) |
+| select_margin | sel.margin_ps | >= 15 ps | 24.18 (0 C), 26.92 (105 C) | 28.67 (0 C), 24.22 (105 C) | 20.06 (0 C), 18.37 (105 C) |
 | select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.1 (0 C), 97.4 (105 C) | 99.3 (0 C), 99.0 (105 C) |
 | select_free_run | sel.max_half_pct | <= 400 % | 234.7 (0 C), 246.7 (105 C) | 267.1 (0 C), 279.4 (105 C) | 216.3 (0 C), 227.5 (105 C) |
 | logic_tests | logic.failures | <= 0  | 0.0 | not judged | not judged |
@@ -89,43 +88,43 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 | bench | where | CPU s | simulated ns | wall min |
 |---|---|---|---|---|
-| bbpd | ff | 131.02 | 72.970 | 3.3 |
-| bbpd | ss | 166.12 | 96.258 | 3.9 |
-| bbpd | tt | 141.59 | 79.460 | 3.2 |
-| div | ff 0 | 645.66 | 482.658 | 14.4 |
-| div | ff 105 | 653.76 | 482.658 | 14.9 |
-| div | ss 0 | 568.84 | 482.658 | 17.3 |
-| div | ss 105 | 539.38 | 482.658 | 16.2 |
-| div | tt 0 | 606.93 | 482.658 | 18.2 |
-| div | tt 105 | 568.71 | 482.658 | 17.3 |
-| dl | ff 0 | 1300.41 | 130.995 | 24.3 |
-| dl | ff 105 | 1234.89 | 116.666 | 22.4 |
-| dl | ss 0 | 1213.04 | 125.975 | 23.3 |
-| dl | ss 105 | 1108.24 | 113.926 | 21.4 |
-| dl | tt 0 | 1188.49 | 119.945 | 22.6 |
-| dl | tt 105 | 1117.95 | 116.262 | 21.4 |
-| logic | tt | no ngspice |  | 1.2 |
-| loop | ff | 3991.52 | 396.976 | 79.0 |
-| loop | ss | 2181.41 | 412.893 | 33.7 |
-| loop | tt | 2369.66 | 402.280 | 36.1 |
-| model | ff | 604.83 | 99.884 | 13.8 |
-| model | ss | 592.60 | 115.137 | 13.8 |
-| model | tt | 559.12 | 103.525 | 12.4 |
-| mux | ff | 237.98 | 19.950 | 4.6 |
-| mux | ss | 232.94 | 19.950 | 4.5 |
-| mux | tt | 229.49 | 19.950 | 4.4 |
-| refbuf | ff | 12.54 | 6.833 | 0.3 |
-| refbuf | ss | 14.15 | 6.833 | 0.3 |
-| refbuf | tt | 12.88 | 6.833 | 0.3 |
-| sel | ff 0 | 1628.50 | 177.463 | 28.5 |
-| sel | ff 105 | 1083.66 | 177.449 | 18.8 |
-| sel | ss 0 | 819.58 | 177.465 | 15.3 |
-| sel | ss 105 | 760.98 | 177.474 | 14.3 |
-| sel | tt 0 | 1000.12 | 177.445 | 22.2 |
-| sel | tt 105 | 970.22 | 177.463 | 21.0 |
-| spine | ff | 6063.96 | 866.076 | 73.0 |
-| spine | ss | 3198.18 | 897.302 | 46.8 |
-| spine | tt | 4456.18 | 869.944 | 57.4 |
+| bbpd | ff | 64.72 | 72.970 | 1.5 |
+| bbpd | ss | 75.87 | 96.258 | 1.5 |
+| bbpd | tt | 67.37 | 79.460 | 1.3 |
+| div | ff 0 | 337.44 | 482.658 | 4.9 |
+| div | ff 105 | 361.91 | 482.658 | 5.7 |
+| div | ss 0 | 282.56 | 482.658 | 4.2 |
+| div | ss 105 | 270.55 | 482.658 | 4.3 |
+| div | tt 0 | 300.17 | 482.658 | 4.3 |
+| div | tt 105 | 288.39 | 482.658 | 4.3 |
+| dl | ff 0 | 622.24 | 130.995 | 12.4 |
+| dl | ff 105 | 559.27 | 116.666 | 10.3 |
+| dl | ss 0 | 564.70 | 125.975 | 10.3 |
+| dl | ss 105 | 511.16 | 113.926 | 9.6 |
+| dl | tt 0 | 545.40 | 119.945 | 10.7 |
+| dl | tt 105 | 529.15 | 116.262 | 10.3 |
+| logic | tt | no ngspice |  | 1.0 |
+| loop | ff | 1898.61 | 396.976 | 34.9 |
+| loop | ss | 1029.92 | 412.893 | 16.3 |
+| loop | tt | 1117.66 | 402.280 | 17.2 |
+| model | ff | 339.62 | 99.884 | 5.7 |
+| model | ss | 293.12 | 115.137 | 5.0 |
+| model | tt | 335.65 | 103.525 | 5.8 |
+| mux | ff | 105.09 | 19.950 | 1.9 |
+| mux | ss | 110.88 | 19.950 | 1.9 |
+| mux | tt | 111.56 | 19.950 | 1.9 |
+| refbuf | ff | 8.19 | 6.833 | 0.3 |
+| refbuf | ss | 8.22 | 6.833 | 0.2 |
+| refbuf | tt | 7.53 | 6.833 | 0.2 |
+| sel | ff 0 | 956.62 | 186.039 | 11.0 |
+| sel | ff 105 | 682.25 | 186.024 | 7.8 |
+| sel | ss 0 | 573.12 | 186.040 | 9.0 |
+| sel | ss 105 | 545.38 | 186.050 | 8.5 |
+| sel | tt 0 | 607.43 | 186.020 | 9.3 |
+| sel | tt 105 | 578.23 | 186.038 | 9.2 |
+| spine | ff | 944.50 | 256.032 | 16.3 |
+| spine | ss | 577.21 | 274.077 | 9.4 |
+| spine | tt | 713.80 | 258.415 | 10.2 |
 
 ## The delay line
 
@@ -170,29 +169,30 @@ caught when that row fails with a value.
 bbpd_trim_fins is a listed miss (signoff/pending): it stops the detector from resolving, so the
 model bench has no detector to fit and cold_lock has no value rather than a failing one. The model
 bench measures the detector's sense as well as its offset, so with bbpd_output_side its loop walks
-away from lock, and a lock that never comes is printed as the run's remaining length. In run I
-the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at ss, against 2 (model). The layout fault waits for the logic's routed layout.
+away from lock, and a lock that never comes is printed as the run's remaining length. In runs I
+and N the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at ss, against 2 (model). The layout fault waits for the logic's routed layout.
 
 ## Run time
 
-The wall and CPU time of every bench run of run I are in the last table above. signoff starts the
-benches in the order in which their rows first appear in the limits (loop, dl, model, spine, mux,
-bbpd, div, refbuf, sel, logic), eight runs at a time, and the faults after them. In run I the spine
-bench at ff (73 minutes of wall time, 6064 CPU s over 84 seeded duty runs) and the sel bench at ff
-and 0 C (28.5 minutes at a 1 ps step, started at minute 79) ended the benches at minutes 106 and
-108, and the faults then took 24 minutes, most of it the model bench at ff under the fault, which
-waited for a free slot. Run I had crossing runs beside it, so these are upper figures. CI on
-commit 099da58 stopped at its limit of 7200 s (spec group 6489 s, faults unfinished). Since then
-the spine bench takes its 42 seeded duty runs a corner at 3.2 GHz only, each over one count of
-eight cycles in place of 20 (777, 624 and 930 CPU s at tt, ss and ff in hand runs on an idle
-machine, schematic), the divider bench runs its two sweeps side by side, and the two model faults
-are listed first among the faults (doc/design_failures.rst, Sign-off past CI's time limit at
-commit 099da58). CI is still far over the specification's aim of 30 minutes (pending `ci_time`).
-On this machine a ring deck's time point costs about 10 ms of CPU alone and up to about 15 ms with
-more runs than cores.
+The wall and CPU time of every bench run of run N are in the last table above (16926 CPU s of
+ngspice in all). signoff starts the benches in the order in which their rows first appear in the
+limits (loop, dl, model, spine, mux, bbpd, div, refbuf, sel, logic), eight runs at a time, and
+runs the faults after them, side by side, each fault's three corners two at a time. In run N the
+loop at ff (34.9 minutes from the start) and the sel bench at ff and 0 C (started at minute 27.5,
+11.0 minutes) ended the spec group at minute 38.5, and the faults took two model runs under
+bbpd_output_side (246 and 293 s). The spine bench takes its 42 seeded duty runs a corner at
+3.2 GHz only, each over one count of eight cycles, two at a time; the divider bench runs its two
+sweeps and the sel bench the two parts of its schedule side by side. CI on commit 099da58 stopped
+at its limit of 7200 s (spec group 6489 s, faults unfinished), and run M on commit 9a08168, with
+the sel bench still one transient, took 52 minutes here (doc/design_failures.rst, Sign-off past
+CI's time limit at commit 099da58). Estimate, not a run: run I's bench runs took about twice run
+N's CPU seconds, and CI's machine took 099da58's spec group about as long as run I's, so run N's
+commit would take about 95 minutes there. CI is still far over the specification's aim of 30
+minutes (pending `ci_time`). In run N a time point of a ring deck (dl, sel, model, loop, spine)
+cost 4.5 to 7.8 ms of CPU, about half of what it cost in run I, which had crossing runs beside it.
 
-The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 36, 34 and 79
-minutes of wall time at tt, ss and ff in run I, over the specification's 30 minutes (pending
+The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 17.2, 16.3 and 34.9
+minutes of wall time at tt, ss and ff in run N, at ff over the specification's 30 minutes (pending
 `loop_time`). The specification's two shorter runs would then take its place: the settling run on
 the edge-by-edge model fitted at the same corner, which the loop bench already runs, and ten
 reference cycles on transistors alone started in lock from the codes that the settling run ends on.
