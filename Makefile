@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings loop300 spur-split duty-range wires $(BENCHES)
+.PHONY: test signoff crossings loop300 spur-split duty-range wires margins $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -21,6 +21,11 @@ crossings:
 # every corner bench at tt, ss and ff with doubled wire loads (kw = 2), outside CI; writes doc/wires.rst
 wires:
 	python3 tools/wires.py
+
+# each row's margin at kw = 1 (the report of run N, the CI run of commit 9c5b74f) and at kw = 2 (doc/wires.rst);
+# writes doc/margins.rst
+margins:
+	python3 tools/margins.py doc/run_n_values.csv "run N, commit 9c5b74f"
 
 # the transistor loop once at the bottom of the reference range (300 MHz), slow corner
 loop300:

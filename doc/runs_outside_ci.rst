@@ -38,4 +38,5 @@ The duty rows are defined on the line running near 3.2 GHz, so CI takes the spin
 seeded duty runs a corner there, at the nearest band with fine 0 and with fine 1023. ``make
 duty-range CORNER=ss`` (``SPINE_DUTY_TARGETS=3g2,2g4``) takes the same 42 runs at 2.4 GHz as well
 and prints ``duty_min_2g4_pct`` and ``duty_max_2g4_pct`` beside the 3.2 GHz figures. Up to commit
-099da58 CI took both targets. It has not run since the split.
+099da58 CI took both targets; runs M and N (commits 9a08168 and 9c5b74f) took 3.2 GHz only, each
+duty run over one count of eight cycles. ``make duty-range`` has not been run since the split.
