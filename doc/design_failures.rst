@@ -40,6 +40,14 @@ Glitch crossing after a code step
    pair), against 0.066 ps. Fix: each slot's settle is timed in expected periods from its code
    step, and a slot with too few edges after it fails the bench.
 
+Top band too slow with doubled wire loads
+   Still open. With kw = 2 at ss, band 0 at fine 0 ran at 3.174 GHz in a hand run of the loop
+   bench on commit 42dc198, so the loop's pre-run found 3.2 GHz outside its preset band. In
+   ``make wires`` on commit 9c5b74f range_high read 3.1928 GHz at ss and 105 C (3.4273 at 0 C)
+   against 3.2, and the loop stopped at ss for the same reason; range_high fell by about 0.2 GHz
+   at every corner (doc/margins.rst). The design aim is 3.4 GHz at ss and 105 C at fine 0 with
+   kw = 2; the line has not been made faster yet.
+
 Select window and divider
 -------------------------
 
@@ -222,6 +230,22 @@ Duty offset of the ring
    duty is 50.7% at tt, and the mismatch seeds at both ends of the fine code stay within 47.3 to
    52.3% over the corners.
 
+Spine edges paired wrongly at ff with doubled wire loads
+   Still open. In ``make wires`` on commit 9c5b74f the model bench and the transistor loop
+   stopped at ff with "CKOUT rises follow both LOUT edges". The model bench times the spine by
+   pairing each LOUT edge with the first CKOUT edge after it, which holds only while the spine's
+   delay is under half a ring period. Read from that run's ring deck: the ring's periods ran from
+   173 to 536 ps, and the first CKOUT rise after a LOUT rise came 1 to 389 ps later, so at the
+   fastest codes (half a period of 86 ps) the pairing takes an edge that the previous LOUT edge
+   caused. Fix, not made: time the spine at codes whose half period is longer than its delay, or
+   pair edges by count from a slow start.
+
+Duty and spine jitter with doubled wire loads
+   Still open. In ``make wires`` on commit 9c5b74f the spine bench gave duty_high 53.034% at tt
+   and 53.099% at ff against 53, duty_low 46.765% at ss against 47, and spine_jitter up to 2.676
+   ps at ss against 3 (doc/margins.rst). outdrv's trip point was tuned with kw = 1; the duty
+   rows at kw = 2 wait for the mending of the duty spread at kw = 1 (Duty at ss under 47%).
+
 Simulation
 ----------
 
@@ -387,7 +411,11 @@ Detector bench with doubled wire loads
    with no 10 fs bracket of the flip point after 8 transients, and at ss its decision check read
    0 0 0 where 0 1 0 was due, so pd_offset and pd_decision had no value there; at ff it met both
    rows. With kw = 2 the wire loads of the detector's own FB tap are doubled, which slows the
-   edge that the detector races against REFB. The cause has not been traced by a run.
+   edge that the detector races against REFB. The cause has not been traced by a run. ``make
+   wires`` on commit 9c5b74f gave the same: no bracket at tt, decisions 0 0 0 at ss, both rows met
+   at ff (0.365 and 32.97 ps). The model bench's detector fit stopped the same way at tt (no
+   10 fs bracket) and at ss (d 20 ps before and after ck both read early), and the transistor
+   loop, which runs the same fit first, stopped at tt.
 
 Logic
 -----

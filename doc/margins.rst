@@ -2,7 +2,7 @@ Margins with doubled wire loads
 ===============================
 
 This file is written by ``tools/margins.py`` from doc/run_n_values.csv (run N, commit 9c5b74f, kw = 1)
-and the row lines of doc/wires.rst (``make wires``, kw = 2, on commit 05d805f).
+and the row lines of doc/wires.rst (``make wires``, kw = 2, on commit 9c5b74f).
 A margin is the distance from the figure to the nearest bound, positive when the row is met,
 in the row's unit; the shift is the margin at kw = 2 less the margin at kw = 1. At each corner
 a row's figure is its worst over the temperatures it is taken at. The transistor benches'
@@ -25,7 +25,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2 ps
      - 0.554
      - 1.446
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - lock
@@ -33,7 +33,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2 ps
      - 0.554
      - 1.446
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - lock
@@ -41,7 +41,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2 ps
      - 0.458
      - 1.542
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - lock
@@ -49,7 +49,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2 ps
      - 0.305
      - 1.695
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - start_error
@@ -57,7 +57,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 10 ps
      - 11.525
      - 1.525
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - start_error
@@ -65,7 +65,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 10 ps
      - 12.755
      - 2.755
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - start_error
@@ -73,7 +73,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 10 ps
      - 12.044
      - 2.044
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - loop_frequency
@@ -81,7 +81,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 3.199 and <= 3.201 GHz
      - 3.2
      - 0.001
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - loop_frequency
@@ -89,7 +89,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 3.199 and <= 3.201 GHz
      - 3.20001
      - 0.00099
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - loop_frequency
@@ -97,7 +97,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 3.199 and <= 3.201 GHz
      - 3.20002
      - 0.00098
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - range_low
@@ -105,103 +105,103 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2.4 GHz
      - 1.6503
      - 0.7497
-     - not run
-     - none
-     - none
+     - 1.6023
+     - 0.7977
+     - 0.048
    * - range_low
      - ss
      - <= 2.4 GHz
      - 1.3698
      - 1.0302
-     - not run
-     - none
-     - none
+     - 1.3183
+     - 1.0817
+     - 0.0515
    * - range_low
      - ff
      - <= 2.4 GHz
      - 1.9071
      - 0.4929
-     - not run
-     - none
-     - none
+     - 1.8664
+     - 0.5336
+     - 0.0407
    * - range_high
      - tt
      - >= 3.2 GHz
      - 4.394
      - 1.194
-     - not run
-     - none
-     - none
+     - 4.1824
+     - 0.9824
+     - -0.2116
    * - range_high
      - ss
      - >= 3.2 GHz
      - 3.3928
      - 0.1928
-     - not run
-     - none
-     - none
+     - 3.1928
+     - -0.0072
+     - -0.2
    * - range_high
      - ff
      - >= 3.2 GHz
      - 5.5294
      - 2.3294
-     - not run
-     - none
-     - none
+     - 5.32
+     - 2.12
+     - -0.2094
    * - band_overlap
      - tt
      - >= 10 %
      - 61.49
      - 51.49
-     - not run
-     - none
-     - none
+     - 59.44
+     - 49.44
+     - -2.05
    * - band_overlap
      - ss
      - >= 10 %
      - 57.46
      - 47.46
-     - not run
-     - none
-     - none
+     - 54.59
+     - 44.59
+     - -2.87
    * - band_overlap
      - ff
      - >= 10 %
      - 65.9
      - 55.9
-     - not run
-     - none
-     - none
+     - 64.54
+     - 54.54
+     - -1.36
    * - dither
      - tt
      - <= 1 ps
      - 0.569
      - 0.431
-     - not run
-     - none
-     - none
+     - 0.5574
+     - 0.4426
+     - 0.0116
    * - dither
      - ss
      - <= 1 ps
      - 0.589
      - 0.411
-     - not run
-     - none
-     - none
+     - 0.5902
+     - 0.4098
+     - -0.0012
    * - dither
      - ff
      - <= 1 ps
      - 0.602
      - 0.398
-     - not run
-     - none
-     - none
+     - 0.5334
+     - 0.4666
+     - 0.0686
    * - reference_spur
      - tt
      - <= -35 dBc
      - -51.94
      - 16.94
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - reference_spur
@@ -209,7 +209,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= -35 dBc
      - -51.05
      - 16.05
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - reference_spur
@@ -217,7 +217,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= -35 dBc
      - -55.07
      - 20.07
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - half_period_injection
@@ -225,7 +225,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 40 %
      - 99.35
      - 59.35
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - half_period_injection
@@ -233,7 +233,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 40 %
      - 97.75
      - 57.75
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - half_period_injection
@@ -241,7 +241,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 40 %
      - 97.71
      - 57.71
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - power
@@ -249,7 +249,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 10 mW
      - 1.297
      - 8.703
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - model_match
@@ -257,7 +257,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 20 %
      - 10.34
      - 9.66
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - model_match
@@ -265,7 +265,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 20 %
      - 6.17
      - 13.83
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - model_match
@@ -273,7 +273,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 20 %
      - 12.64
      - 7.36
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - phase_step
@@ -281,7 +281,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 20 ps
      - 25.376
      - 5.376
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - phase_step
@@ -289,7 +289,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 20 ps
      - 25.008
      - 5.008
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - phase_step
@@ -297,7 +297,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 20 ps
      - 24.912
      - 4.912
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - frequency_step
@@ -305,7 +305,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 10 ps
      - 11.819
      - 1.819
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - frequency_step
@@ -313,7 +313,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 10 ps
      - 11.661
      - 1.661
-     - not run
+     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
      - none
      - none
    * - frequency_step
@@ -321,7 +321,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 10 ps
      - 11.159
      - 1.159
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - cold_lock
@@ -329,7 +329,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2 us
      - 1.535
      - 0.465
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - cold_lock
@@ -337,7 +337,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2 us
      - 1.195
      - 0.805
-     - not run
+     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
      - none
      - none
    * - cold_lock
@@ -345,7 +345,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 2 us
      - 1.37
      - 0.63
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - relock
@@ -353,7 +353,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 0.5 us
      - 0.259
      - 0.241
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - relock
@@ -361,7 +361,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 0.5 us
      - 0.259
      - 0.241
-     - not run
+     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
      - none
      - none
    * - relock
@@ -369,7 +369,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 0.5 us
      - 0.259
      - 0.241
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - half_period_refloss
@@ -377,7 +377,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 40 %
      - 92.34
      - 52.34
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - half_period_refloss
@@ -385,7 +385,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 40 %
      - 76.11
      - 36.11
-     - not run
+     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
      - none
      - none
    * - half_period_refloss
@@ -393,7 +393,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - >= 40 %
      - 98.42
      - 58.42
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - random_jitter
@@ -401,7 +401,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 4 ps
      - 0.5566
      - 3.4434
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - random_jitter
@@ -409,7 +409,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 4 ps
      - 0.7126
      - 3.2874
-     - not run
+     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
      - none
      - none
    * - random_jitter
@@ -417,7 +417,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 4 ps
      - 0.4858
      - 3.5142
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - random_jitter_stretch (stretch)
@@ -425,7 +425,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 3 ps
      - 0.5566
      - 2.4434
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - random_jitter_stretch (stretch)
@@ -433,7 +433,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 3 ps
      - 0.7126
      - 2.2874
-     - not run
+     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
      - none
      - none
    * - random_jitter_stretch (stretch)
@@ -441,7 +441,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 3 ps
      - 0.4858
      - 2.5142
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - loop_bandwidth
@@ -449,7 +449,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 10 MHz
      - 2.005
      - 7.995
-     - not run
+     - not measured (pd: no 10 fs bracket after 8 transients)
      - none
      - none
    * - loop_bandwidth
@@ -457,7 +457,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 10 MHz
      - 1.135
      - 8.865
-     - not run
+     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
      - none
      - none
    * - loop_bandwidth
@@ -465,7 +465,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 10 MHz
      - 1.8
      - 8.2
-     - not run
+     - not measured (CKOUT rises follow both LOUT edges)
      - none
      - none
    * - spine_jitter
@@ -473,121 +473,121 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 3 ps
      - 0.9265
      - 2.0735
-     - not run
-     - none
-     - none
+     - 1.6426
+     - 1.3574
+     - -0.7161
    * - spine_jitter
      - ss
      - <= 3 ps
      - 1.5271
      - 1.4729
-     - not run
-     - none
-     - none
+     - 2.6761
+     - 0.3239
+     - -1.149
    * - spine_jitter
      - ff
      - <= 3 ps
      - 0.5347
      - 2.4653
-     - not run
-     - none
-     - none
+     - 0.9435
+     - 2.0565
+     - -0.4088
    * - duty_low
      - tt
      - >= 47 %
      - 47.801
      - 0.801
-     - not run
-     - none
-     - none
+     - 47.75
+     - 0.75
+     - -0.051
    * - duty_low
      - ss
      - >= 47 %
      - 46.959
      - -0.041
-     - not run
-     - none
-     - none
+     - 46.765
+     - -0.235
+     - -0.194
    * - duty_low
      - ff
      - >= 47 %
      - 48.173
      - 1.173
-     - not run
-     - none
-     - none
+     - 48.473
+     - 1.473
+     - 0.3
    * - duty_high
      - tt
      - <= 53 %
      - 52.492
      - 0.508
-     - not run
-     - none
-     - none
+     - 53.034
+     - -0.034
+     - -0.542
    * - duty_high
      - ss
      - <= 53 %
      - 51.722
      - 1.278
-     - not run
-     - none
-     - none
+     - 52.047
+     - 0.953
+     - -0.325
    * - duty_high
      - ff
      - <= 53 %
      - 52.715
      - 0.285
-     - not run
-     - none
-     - none
+     - 53.099
+     - -0.099
+     - -0.384
    * - duty_low_stretch (stretch)
      - tt
      - >= 48 %
      - 47.801
      - -0.199
-     - not run
-     - none
-     - none
+     - 47.75
+     - -0.25
+     - -0.051
    * - duty_low_stretch (stretch)
      - ss
      - >= 48 %
      - 46.959
      - -1.041
-     - not run
-     - none
-     - none
+     - 46.765
+     - -1.235
+     - -0.194
    * - duty_low_stretch (stretch)
      - ff
      - >= 48 %
      - 48.173
      - 0.173
-     - not run
-     - none
-     - none
+     - 48.473
+     - 0.473
+     - 0.3
    * - duty_high_stretch (stretch)
      - tt
      - <= 52 %
      - 52.492
      - -0.492
-     - not run
-     - none
-     - none
+     - 53.034
+     - -1.034
+     - -0.542
    * - duty_high_stretch (stretch)
      - ss
      - <= 52 %
      - 51.722
      - 0.278
-     - not run
-     - none
-     - none
+     - 52.047
+     - -0.047
+     - -0.325
    * - duty_high_stretch (stretch)
      - ff
      - <= 52 %
      - 52.715
      - -0.715
-     - not run
-     - none
-     - none
+     - 53.099
+     - -1.099
+     - -0.384
    * - mux_skew
      - tt
      - <= 1.5 ps
@@ -617,7 +617,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 1 ps
      - 0.444
      - 0.556
-     - not measured
+     - not measured (nominal: no 10 fs bracket after 8 transients)
      - none
      - none
    * - pd_offset
@@ -625,7 +625,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 1 ps
      - 0.468
      - 0.532
-     - not measured
+     - not measured (decide: decisions [0 0 0], not 0 1 0)
      - none
      - none
    * - pd_offset
@@ -641,7 +641,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 500 ps
      - 46.62
      - 453.38
-     - not measured
+     - not measured (nominal: no 10 fs bracket after 8 transients)
      - none
      - none
    * - pd_decision
@@ -649,7 +649,7 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 500 ps
      - 70.06
      - 429.94
-     - not measured
+     - not measured (decide: decisions [0 0 0], not 0 1 0)
      - none
      - none
    * - pd_decision
@@ -737,94 +737,94 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 15 ps
      - 4.986
      - 10.014
-     - not run
-     - none
-     - none
+     - 5.681
+     - 9.319
+     - -0.695
    * - fb_edge
      - ss
      - <= 15 ps
      - 6.524
      - 8.476
-     - not run
-     - none
-     - none
+     - 7.289
+     - 7.711
+     - -0.765
    * - fb_edge
      - ff
      - <= 15 ps
      - 4.099
      - 10.901
-     - not run
-     - none
-     - none
+     - 4.406
+     - 10.594
+     - -0.307
    * - select_margin
      - tt
      - >= 15 ps
      - 24.18
      - 9.18
-     - not run
-     - none
-     - none
+     - 20.41
+     - 5.41
+     - -3.77
    * - select_margin
      - ss
      - >= 15 ps
      - 24.22
      - 9.22
-     - not run
-     - none
-     - none
+     - 28.63
+     - 13.63
+     - 4.41
    * - select_margin
      - ff
      - >= 15 ps
      - 18.37
      - 3.37
-     - not run
-     - none
-     - none
+     - 17.32
+     - 2.32
+     - -1.05
    * - select_half_period
      - tt
      - >= 40 %
      - 97.9
      - 57.9
-     - not run
-     - none
-     - none
+     - 98.1
+     - 58.1
+     - 0.2
    * - select_half_period
      - ss
      - >= 40 %
      - 97.1
      - 57.1
-     - not run
-     - none
-     - none
+     - 97.3
+     - 57.3
+     - 0.2
    * - select_half_period
      - ff
      - >= 40 %
      - 99
      - 59
-     - not run
-     - none
-     - none
+     - 99.1
+     - 59.1
+     - 0.1
    * - select_free_run
      - tt
      - <= 400 %
      - 246.7
      - 153.3
-     - not run
-     - none
-     - none
+     - 244.7
+     - 155.3
+     - 2
    * - select_free_run
      - ss
      - <= 400 %
      - 279.4
      - 120.6
-     - not run
-     - none
-     - none
+     - 275.9
+     - 124.1
+     - 3.5
    * - select_free_run
      - ff
      - <= 400 %
      - 227.5
      - 172.5
-     - not run
-     - none
-     - none
+     - 226.2
+     - 173.8
+     - 1.3

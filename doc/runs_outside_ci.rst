@@ -39,4 +39,27 @@ seeded duty runs a corner there, at the nearest band with fine 0 and with fine 1
 duty-range CORNER=ss`` (``SPINE_DUTY_TARGETS=3g2,2g4``) takes the same 42 runs at 2.4 GHz as well
 and prints ``duty_min_2g4_pct`` and ``duty_max_2g4_pct`` beside the 3.2 GHz figures. Up to commit
 099da58 CI took both targets; runs M and N (commits 9a08168 and 9c5b74f) took 3.2 GHz only, each
-duty run over one count of eight cycles. ``make duty-range`` has not been run since the split.
+duty run over one count of eight cycles.
+
+``make duty-range CORNER=ss`` ran on commit 6e24a30 (benches as in commit 9c5b74f, the machine
+shared with ``make wires``), schematic, 84 seeded duty runs, 901 CPU s:
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - band and fine of the trimmed code
+     - lowest duty (%)
+     - highest duty (%)
+   * - 3.2 GHz
+     - 0, 248
+     - 46.959
+     - 51.722
+   * - 2.4 GHz
+     - 4, 33
+     - 47.276
+     - 52.031
+
+At 2.4 GHz both duty rows are met at ss (47 to 53%); duty_low misses at 3.2 GHz as in CI (pending
+``mdll:spec:duty_low``), so ``make`` exits 1 for this target. The stretch rows (48 to 52%) miss at
+both targets. It has not been run at tt or ff.

@@ -21,5 +21,5 @@ def test_wires_rows_by_corner_with_values_reasons_and_commits():
     assert found[("divider_fast", "tt")] == (5.8, "", "05d805f")
     assert found[("divider_slow", "tt")] == (0.9, "", "05d805f")
     assert found[("pd_decision", "ss")] == (612.5, "", "05d805f")
-    assert found[("pd_offset", "ss")] == (None, "not measured", "05d805f")
+    assert found[("pd_offset", "ss")] == (None, "not measured (decide: decisions [0 0 0], not 0 1 0)", "05d805f")
     assert ("divider_fast", "ss") not in found

@@ -72,7 +72,11 @@ def kw2_figures(path=WIRES):
             if value:
                 found[(name, corner)] = (float(value.group(2)), "", commit)
             else:
-                found[(name, corner)] = (None, verdict.split(":")[0], commit)
+                failed = re.search(r"bench failed: (.*?)(?:; see |$)", verdict)
+                # a bench's message may hold numpy's reprs of its numbers
+                reason = re.sub(r"np\.float64\(([^)]*)\)", r"\1", failed.group(1)) if failed else ""
+                note = verdict.split(":")[0] + (f" ({reason})" if reason else "")
+                found[(name, corner)] = (None, note, commit)
     return found
 
 

@@ -198,6 +198,25 @@ the edge-by-edge model fitted at the same corner, which the loop bench already r
 reference cycles on transistors alone started in lock from the codes that the settling run ends on.
 They are not built.
 
+## Doubled wire loads
+
+No analog block is drawn on this kit, so doubled wire loads (kw = 2) stand in for the layout
+step; CI judges kw = 1 (pending `wire_loads_doubled`). `make wires` ran every corner bench at tt,
+ss and ff with kw = 2 on commit 9c5b74f (doc/wires.rst, schematic), and doc/margins.rst sets
+each row's margin there against run N's at kw = 1. Headline shifts:
+
+- The line is slower: range_high falls by about 0.2 GHz at every corner and misses at ss and
+  105 C (3.193 GHz against 3.2), band_overlap loses 1.4 to 2.9 points and fb_edge 0.3 to 0.8 ps;
+  dither moves by under 0.07 ps.
+- The spine: spine_jitter rises by 0.4 to 1.1 ps (2.676 ps at ss against 3), duty_high misses at
+  tt (53.034%) and ff (53.099%) and duty_low moves from 46.959 to 46.765% at ss.
+- select_margin moves by -3.8, +4.4 and -1.1 ps at tt, ss and ff (17.32 ps at ff against 15);
+  mux_skew, ref_edge and the divider rows move by under 0.2 ps or not at all.
+- The detector bench has no figure at tt and ss, and the model bench and the transistor loop have
+  none at any corner: the detector's flip point is not bracketed at tt and its decisions are
+  wrong at ss, the model bench's spine timing pairs the wrong edges at ff, and at ss 3.2 GHz lies
+  outside the loop's preset band (doc/design_failures.rst).
+
 ## Getting started
 
 The project needs ngspice 45 with the OSDI BSIM-CMG model, Icarus Verilog, Python 3.11 and the
@@ -217,8 +236,9 @@ targets run outside CI and their results are recorded in doc/: `make loop300` ru
 loop once at 300 MHz at ss, `make duty-range CORNER=ss` runs the spine bench with its seeded duty
 runs at 2.4 GHz as well as 3.2 GHz (doc/runs_outside_ci.rst), `make crossings` runs each block's
 shortest bench, the model bench and the loop at the range crossings and writes doc/crossings.rst,
-and `make wires` runs every corner bench at tt, ss and ff with doubled wire loads and writes
-doc/wires.rst. The spur bench has no row, so signoff does not run it:
+`make wires` runs every corner bench at tt, ss and ff with doubled wire loads and writes
+doc/wires.rst, and `make margins` writes each row's margin at both wire loads in doc/margins.rst.
+The spur bench has no row, so signoff does not run it:
 `make spur` gives the difference between the ring periods with REFB high and low, and `make
 spur-split` adds the two variants that split it between the mux and the detector.
 
@@ -231,7 +251,7 @@ spur-split` adds the two variants that split it between the mux and the detector
 | rtl/ | mdll_ctrl and its modules: seq, band_search, bb_acc, lock_det, ref_watchdog and regs |
 | model/ | the edge-by-edge model, its jitter relations and the typical tables for the logic bench |
 | tb/ | the logic bench, mdll_ctrl in Icarus through cocotb against the model |
-| tools/ | the runners of the range crossings and of the doubled wire loads |
+| tools/ | the runners of the range crossings and of the doubled wire loads, and the margin table |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model, the noise estimate and the RTL, planted faults, test inputs |
 | doc/ | design notes, the logic, the review table, the crossings and plots |
