@@ -187,8 +187,10 @@ at its limit of 7200 s (spec group 6489 s, faults unfinished), and run M on comm
 the sel bench still one transient, took 52 minutes here (doc/design_failures.rst, Sign-off past
 CI's time limit at commit 099da58). Estimate, not a run: run I's bench runs took about twice run
 N's CPU seconds, and CI's machine took 099da58's spec group about as long as run I's, so run N's
-commit would take about 95 minutes there. CI is still far over the specification's aim of 30
-minutes (pending `ci_time`). In run N a time point of a ring deck (dl, sel, model, loop, spine)
+commit would take about 95 minutes there. Run O, the same kind of run on commit f40bf39 (the
+doubled-wire records, the margin table and its test on top of 9c5b74f), passed in 50.3 minutes
+(spec 2484 s, faults 526 s). CI is still far over the specification's aim of 30 minutes
+(pending `ci_time`). In run N a time point of a ring deck (dl, sel, model, loop, spine)
 cost 4.5 to 7.8 ms of CPU, about half of what it cost in run I, which had crossing runs beside it.
 
 The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 17.2, 16.3 and 34.9
