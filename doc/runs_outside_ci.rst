@@ -42,24 +42,42 @@ and prints ``duty_min_2g4_pct`` and ``duty_max_2g4_pct`` beside the 3.2 GHz figu
 duty run over one count of eight cycles.
 
 ``make duty-range CORNER=ss`` ran on commit 6e24a30 (benches as in commit 9c5b74f, the machine
-shared with ``make wires``), schematic, 84 seeded duty runs, 901 CPU s:
+shared with ``make wires``); its command with ``--out`` for tt and ff ran side by side on commit
+d70816d (the same benches). Each is 84 seeded duty runs, schematic (901, 1227 and 1648 CPU s at
+ss, tt and ff):
 
 .. list-table::
    :header-rows: 1
 
-   * - target
+   * - corner and target
      - band and fine of the trimmed code
      - lowest duty (%)
      - highest duty (%)
-   * - 3.2 GHz
+   * - tt, 3.2 GHz
+     - 4, 86
+     - 47.801
+     - 52.492
+   * - tt, 2.4 GHz
+     - 8, 277
+     - 48.261
+     - 52.457
+   * - ss, 3.2 GHz
      - 0, 248
      - 46.959
      - 51.722
-   * - 2.4 GHz
+   * - ss, 2.4 GHz
      - 4, 33
      - 47.276
      - 52.031
+   * - ff, 3.2 GHz
+     - 7, 128
+     - 48.173
+     - 52.715
+   * - ff, 2.4 GHz
+     - 12, 218
+     - 48.359
+     - 52.472
 
-At 2.4 GHz both duty rows are met at ss (47 to 53%); duty_low misses at 3.2 GHz as in CI (pending
-``mdll:spec:duty_low``), so ``make`` exits 1 for this target. The stretch rows (48 to 52%) miss at
-both targets. It has not been run at tt or ff.
+At 2.4 GHz both duty rows (47 to 53%) are met at tt, ss and ff. At 3.2 GHz duty_low misses at ss,
+as in CI (pending ``mdll:spec:duty_low``), so ``make`` exits 1 there. The stretch rows (48 to 52%)
+miss at both targets at tt and ss, and at ff duty_high_stretch misses at both targets.
