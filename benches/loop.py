@@ -1,10 +1,12 @@
-"""Transistor loop bench: the whole core with the accumulator RTL through d_cosim."""
+"""Transistor loop bench: the whole core with mdll_ctrl through d_cosim, against the fitted model."""
 
 import importlib.util
+import json
 import os
 import pathlib
 import subprocess
 import sys
+import time as clock
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy
@@ -23,6 +25,9 @@ FINE_TOP = 2 ** FINE_BITS - 1
 BANDS = 16
 K = 4
 
+# LOOP_RUNS=full (make loop-full) runs the whole schedule as one transient, as before the split
+LOOP_RUNS = os.environ.get("LOOP_RUNS", "split")
+
 # preset band for each reference and corner; the fine preset is found by the bench's own
 # free-running pre-run
 PRESET_BANDS = {"400": {"tt": 3, "ss": 0, "ff": 7}, "300": {"ss": 3}}
@@ -35,19 +40,23 @@ PRE_MEASURE = 8
 # edges it needs at every code.
 BAND_SPAN = 1.35
 
-# schedule in reference cycles
-# With 12.5 ps asked for and the codes driven through 1k, the start error landed at 14.51 ps at tt
-# and 12.84 ps at ss and 12.04 ps at ff, and the error first changed sign at cycle 48, 40 and 47
-# (pre-runs and main run at fbf9916, schematic). The locked window starts at cycle 53, five cycles
-# after the latest.
+# the control register's acquisition step field: a first step of 16 LSB, or 1 LSB
+PRODUCT_STEP = 2
+SINGLE_STEP = 0
+
+# schedules in reference cycles
 ENABLE_AT = 3
-LOCK_CYCLES = 50
-LOCKED_WINDOW = 32
 PHASE_STEP_PS = 25
 AFTER_PHASE_STEP = 8
 FREQUENCY_STEP_PS = 11
-ACQUIRE_CYCLES = 24
-AFTER_FREQUENCY_STEP = 4
+# The locked window opens this many cycles after the accumulator's tracking flag rises, which it
+# does at the decisions' first change of sign at 1 LSB.
+WINDOW_DELAY = 2
+LOCKED_WINDOW = 32
+FINAL_CYCLES = 16
+# a frequency step counts as settled when the last cycles stay inside the lock rows' 2 ps
+SETTLED_PS = 2.0
+SETTLED_CYCLES = 4
 
 # the step falls back to the next one where the time step collapses
 MAXSTEPS = ["2p", "1.5p", "1p"]
@@ -63,6 +72,56 @@ OPTIONS_OTHER = ".option rshunt=1e12"
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
+
+
+class Schedule:
+    """One transistor run's reference and register inputs, counted in reference cycles.
+
+    Cycle n is the reference rise n. The phase step moves every rise from phase_step_at on, and the
+    frequency step lengthens every period from frequency_step_at on. Acquire force is high for
+    acquire_cycles from half a period before the frequency step.
+    """
+
+    def __init__(self, name, cycles, first_step, phase_step_at=None, frequency_step_at=None, acquire_cycles=0):
+        self.name = name
+        self.cycles = cycles
+        self.first_step = first_step
+        self.phase_step_at = phase_step_at
+        self.frequency_step_at = frequency_step_at
+        self.acquire_cycles = acquire_cycles
+
+    def edges(self):
+        edges, time = [], 1e-9
+        for cycle in range(self.cycles + 1):
+            phase = self.phase_step_at is not None and cycle >= self.phase_step_at
+            longer = self.frequency_step_at is not None and cycle >= self.frequency_step_at
+            edges.append(time + (PHASE_STEP_PS * 1e-12 if phase else 0.0))
+            time += REF_PERIOD + (FREQUENCY_STEP_PS * 1e-12 if longer else 0.0)
+        return numpy.array(edges)
+
+    def enable_time(self):
+        return self.edges()[ENABLE_AT] + 200e-12
+
+    def acquire_windows(self):
+        if self.frequency_step_at is None:
+            return []
+        edges = self.edges()
+        return [(edges[self.frequency_step_at] - REF_PERIOD / 2,
+                 edges[self.frequency_step_at + self.acquire_cycles] - REF_PERIOD / 2)]
+
+    def stop(self):
+        return round((self.edges()[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
+
+
+# The lock run starts 12.5 ps away with the product's 16 LSB first step and keeps a locked window
+# of at least 32 cycles; the step run starts at the lock code with 1 LSB steps, and acquire force
+# brings back the 16 LSB first step for the frequency step. The counts were sized from the model of
+# each corner run through the same schedules (tb/loop_cases.py), with a margin, and the bench
+# fails where the window or the settling does not fit.
+LOCK_RUN = Schedule("lock", 80, PRODUCT_STEP)
+STEP_RUN = Schedule("steps", 60, SINGLE_STEP, phase_step_at=30, frequency_step_at=38, acquire_cycles=18)
+# the single run of make loop-full: 50 cycles to lock, the locked window, both steps
+FULL_RUN = Schedule("loop", 121, PRODUCT_STEP, phase_step_at=85, frequency_step_at=93, acquire_cycles=24)
 
 
 # free-running pre-run
@@ -127,147 +186,8 @@ def lock_code(periods):
     return inside[0], slope
 
 
-# main run
-
-def reference_edges(corner):
-    """Rising edge times of the reference, with the phase step and the frequency step."""
-    phase_step_at = ENABLE_AT + LOCK_CYCLES + LOCKED_WINDOW
-    frequency_step_at = phase_step_at + AFTER_PHASE_STEP
-    total = frequency_step_at + ACQUIRE_CYCLES + AFTER_FREQUENCY_STEP
-    edges, time = [], 1e-9
-    for cycle in range(total + 1):
-        edges.append(time + (PHASE_STEP_PS * 1e-12 if cycle >= phase_step_at else 0.0))
-        time += REF_PERIOD + (FREQUENCY_STEP_PS * 1e-12 if cycle >= frequency_step_at else 0.0)
-    return numpy.array(edges), phase_step_at, frequency_step_at
-
-
-def reference_source(corner, edges):
-    points = ["0 0"]
-    for rise, fall in zip(edges[:-1], edges[1:]):
-        high = rise + (fall - rise) / 2
-        points.append(f"{rise:.6g} 0 {rise + REF_EDGE:.6g} {corner.vdd:.4g}")
-        points.append(f"{high:.6g} {corner.vdd:.4g} {high + REF_EDGE:.6g} 0")
-    return f"Vrefsrc refsrc 0 PWL({' '.join(points)})\nRref refsrc refin {REF_OHMS}\n"
-
-
-def step_source(name, times_levels, vdd):
-    points = []
-    for time, level in times_levels:
-        points.append(f"{time:.6g} {level * vdd:.4g}")
-    return f"V{name} {name} 0 PWL({' '.join(points)})\n"
-
-
-RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
-
-
-def compile_control(folder, band, preset):
-    vvp = folder / "loop_top.vvp"
-    folder.mkdir(parents=True, exist_ok=True)
-    sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
-    command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp),
-               f"-Ploop_top.BAND={band}", f"-Ploop_top.PRESET={preset}", f"-Ploop_top.K={K}"]
-    result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
-    if result.returncode != 0 or not vvp.is_file():
-        raise spicerun.BenchError(f"iverilog failed: {result.stderr.strip()}")
-    return vvp
-
-
-COSIM = """* mdll_ctrl through d_cosim, with its registers written by loop_top
-* in_low equals in_high, because an undefined band between them makes REFB count two rising edges
-aadc [{ins}] [{ins_d}] to_logic
-.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-actrl [{ins_d}] [{outs_d}] loop_top
-.model loop_top d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
-adac [{outs_d}] [{outs}] to_analog
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=15p t_fall=15p
-"""
-COSIM_INS = ["refb", "early", "rst_n", "div8", "injecting", "cnt3", "cnt2", "cnt1", "cnt0", "enable", "acquire"]
-# Outputs of mdll_ctrl that drive the core go through 1k, the same drive as the pre-run's code
-# sources, so the ring that the pre-run measured is the ring that runs in the loop.
-DRIVE_OHMS = 1000
-
-
-def main_run(corner, band, preset):
-    edges, phase_step_at, frequency_step_at = reference_edges(corner)
-    stop = round((edges[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
-    folder = corner.dir / "loop"
-    vvp = compile_control(folder, band, preset)
-    driven = [f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
-    outs = [name + "_drive" for name in driven] + ["locked", "band_fail", "ref_lost"]
-    enable_time = edges[ENABLE_AT] + 200e-12
-    acquire_on = edges[frequency_step_at] - REF_PERIOD / 2
-    acquire_off = edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2
-    lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
-    lines.append(step_source("rst_n", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], corner.vdd))
-    lines.append(step_source("enable", [(0, 0), (enable_time, 0), (enable_time + 20e-12, 1)], corner.vdd))
-    lines.append(step_source("acquire", [(0, 0), (acquire_on, 0), (acquire_on + 20e-12, 1),
-                                         (acquire_off, 1), (acquire_off + 20e-12, 0)], corner.vdd))
-    lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
-    # ngspice lower-cases the model line, so an absolute path with capitals is not found; the run
-    # folder is ngspice's working directory, and the file name is lower case
-    lines.append(COSIM.format(ins=" ".join(COSIM_INS), ins_d=" ".join(name + "_d" for name in COSIM_INS),
-                              outs_d=" ".join(name + "_d" for name in driven + outs[len(driven):]),
-                              outs=" ".join(outs), vvp=vvp.name))
-    lines += [f"Rdrive_{name} {name}_drive {name} {DRIVE_OHMS}" for name in driven]
-    lines += [OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
-    vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)", "i(vdd)"]
-    circuit = "\n".join(lines) + "\n"
-
-    def text(step):
-        control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", vectors, maxstep=step, uic=True)
-        return spicerun.deck(corner, circuit, control, levels=("dline", "spine", "mdll"),
-                             title="loop bench", merge=True)
-
-    folder, _ = spicerun.run_steps(corner, "loop", text, stop, MAXSTEPS)
-    return measure.read_wrdata(folder / "wave.txt"), edges, phase_step_at, frequency_step_at, enable_time
-
-
-# figures
-
-def phase_errors(time, refb, fb, half):
-    """Reference rise less the nearest FB rise, for every reference rise."""
-    ref_rises = measure.crossings(time, refb, half, "rise")
-    fb_rises = measure.crossings(time, fb, half, "rise")
-    if len(ref_rises) < 2 or len(fb_rises) < 2:
-        raise spicerun.BenchError("no clock edges at the detector")
-    nearest = numpy.searchsorted(fb_rises, ref_rises)
-    errors = []
-    for ref, index in zip(ref_rises, nearest):
-        candidates = [fb_rises[i] for i in (index - 1, index) if 0 <= i < len(fb_rises)]
-        errors.append(ref - min(candidates, key=lambda edge: abs(edge - ref)))
-    return ref_rises, numpy.array(errors)
-
-
-def model_bench():
-    """The model bench's block measurements and fit, loaded under its own name."""
-    path = spicerun.ROOT / "benches" / "model.py"
-    spec = importlib.util.spec_from_file_location("model_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def body(corner):
-    # The model is fitted on the block measurements alone, in a thread of its own beside the
-    # transistor runs, and nothing of the loop's runs reaches it. The loop's own lines are printed
-    # after the fit has printed its own, so that no two lines mix.
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        fitting = pool.submit(model_bench().fit, corner)
-        band, preset, lock, slope = presets(corner)
-        wave, edges, phase_step_at, frequency_step_at, enable_time = main_run(corner, band, preset)
-        tables = fitting.result()
-
-    print(f"preset_band = {band}")
-    print(f"preset_fine = {preset}")
-    print(f"lock_code_estimate = {lock:.1f}")
-    print(f"lsb_period_fs = {slope * 1e15:.2f}")
-    ref_rises, errors = analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time)
-    compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
-            enable_time)
-
-
 def presets(corner):
-    """The preset band and the fine code that starts START_ERROR_PS away from lock."""
+    """The preset band, the fine code that starts START_ERROR_PS away from lock, and the lock code."""
     band = PRESET_BANDS.get(REF_MHZ, {}).get(corner.name)
     if band is None:
         raise spicerun.BenchError(f"no preset band for corner {corner.name} at {REF_MHZ} MHz")
@@ -295,68 +215,312 @@ def presets(corner):
     return band, preset, lock, slope
 
 
-def analyse(corner, wave, edges, phase_step_at, frequency_step_at, enable_time):
-    time = wave["time"]
-    half = corner.vdd / 2
-    ref_rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fbpd)"], half)
-    if len(ref_rises) != len(edges) - 1:
-        raise spicerun.BenchError(f"{len(ref_rises)} REFB rises for {len(edges) - 1} reference edges")
-    numpy.savetxt(corner.dir / "phase_error.txt", numpy.column_stack([ref_rises, errors]),
-                  header="refb_rise_s phase_error_s")
+# transistor runs
 
-    # restart edge: the first reference rise inside a select window after enable
-    sel = wave["v(xdut.sel)"]
-    at_rise = numpy.interp(ref_rises, time, sel)
-    inside = [n for n, rise in enumerate(ref_rises) if rise > enable_time and at_rise[n] > half]
+def reference_source(corner, edges):
+    points = ["0 0"]
+    for rise, fall in zip(edges[:-1], edges[1:]):
+        high = rise + (fall - rise) / 2
+        points.append(f"{rise:.6g} 0 {rise + REF_EDGE:.6g} {corner.vdd:.4g}")
+        points.append(f"{high:.6g} {corner.vdd:.4g} {high + REF_EDGE:.6g} 0")
+    return f"Vrefsrc refsrc 0 PWL({' '.join(points)})\nRref refsrc refin {REF_OHMS}\n"
+
+
+def step_source(name, times_levels, vdd):
+    points = []
+    for time, level in times_levels:
+        points.append(f"{time:.6g} {level * vdd:.4g}")
+    return f"V{name} {name} 0 PWL({' '.join(points)})\n"
+
+
+RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
+RESET_RELEASE_S = 0.51e-9
+
+
+def parameters(band, preset, first_step):
+    return {"BAND": band, "PRESET": preset, "K": K, "FIRST_STEP": first_step}
+
+
+def compile_control(folder, band, preset, first_step):
+    vvp = folder / "loop_top.vvp"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
+    command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp)]
+    command += [f"-Ploop_top.{name}={value}" for name, value in parameters(band, preset, first_step).items()]
+    result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
+    if result.returncode != 0 or not vvp.is_file():
+        raise spicerun.BenchError(f"iverilog failed: {result.stderr.strip()}")
+    return vvp
+
+
+COSIM = """* mdll_ctrl through d_cosim, with its registers written by loop_top
+* in_low equals in_high, because an undefined band between them makes REFB count two rising edges
+aadc [{ins}] [{ins_d}] to_logic
+.model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+actrl [{ins_d}] [{outs_d}] loop_top
+.model loop_top d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
+adac [{outs_d}] [{outs}] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=15p t_fall=15p
+"""
+COSIM_INS = ["refb", "early", "rst_n", "div8", "injecting", "cnt3", "cnt2", "cnt1", "cnt0", "enable", "acquire"]
+# Outputs of mdll_ctrl that drive the core go through 1k, the same drive as the pre-run's code
+# sources, so the ring that the pre-run measured is the ring that runs in the loop.
+DRIVE_OHMS = 1000
+DRIVEN = [f"fine{bit}" for bit in reversed(range(FINE_BITS))] + ["band3", "band2", "band1", "band0", "en"]
+STATUS = ["locked", "band_fail", "ref_lost", "tracking"]
+CODE_VECTORS = [f"v(fine{bit}_drive)" for bit in reversed(range(FINE_BITS))]
+
+
+def transistor_run(corner, schedule, band, preset):
+    edges = schedule.edges()
+    stop = schedule.stop()
+    folder = corner.dir / schedule.name
+    vvp = compile_control(folder, band, preset, schedule.first_step)
+    outs = [name + "_drive" for name in DRIVEN] + STATUS
+    enable_time = schedule.enable_time()
+    lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
+    lines.append(step_source("rst_n", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], corner.vdd))
+    lines.append(step_source("enable", [(0, 0), (enable_time, 0), (enable_time + 20e-12, 1)], corner.vdd))
+    acquire = [(0, 0)]
+    for on, off in schedule.acquire_windows():
+        acquire += [(on, 0), (on + 20e-12, 1), (off, 1), (off + 20e-12, 0)]
+    lines.append(step_source("acquire", acquire, corner.vdd))
+    lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")
+    # ngspice lower-cases the model line, so an absolute path with capitals is not found; the run
+    # folder is ngspice's working directory, and the file name is lower case
+    lines.append(COSIM.format(ins=" ".join(COSIM_INS), ins_d=" ".join(name + "_d" for name in COSIM_INS),
+                              outs_d=" ".join(name + "_d" for name in DRIVEN + STATUS),
+                              outs=" ".join(outs), vvp=vvp.name))
+    lines += [f"Rdrive_{name} {name}_drive {name} {DRIVE_OHMS}" for name in DRIVEN]
+    lines += [OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
+    vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)",
+               "v(tracking)", "i(vdd)"] + CODE_VECTORS
+    circuit = "\n".join(lines) + "\n"
+
+    def text(step):
+        control = spicerun.tran("1p", f"{stop * 1e9:.4f}n", vectors, maxstep=step, uic=True)
+        return spicerun.deck(corner, circuit, control, levels=("dline", "spine", "mdll"),
+                             title=f"loop bench, {schedule.name} run", merge=True)
+
+    folder, _ = spicerun.run_steps(corner, schedule.name, text, stop, MAXSTEPS)
+    return measure.read_wrdata(folder / "wave.txt")
+
+
+# per-cycle records
+
+def phase_errors(time, refb, fb, half):
+    """Reference rise less the nearest FB rise, for every reference rise."""
+    ref_rises = measure.crossings(time, refb, half, "rise")
+    fb_rises = measure.crossings(time, fb, half, "rise")
+    if len(ref_rises) < 2 or len(fb_rises) < 2:
+        raise spicerun.BenchError("no clock edges at the detector")
+    nearest = numpy.searchsorted(fb_rises, ref_rises)
+    errors = []
+    for ref, index in zip(ref_rises, nearest):
+        candidates = [fb_rises[i] for i in (index - 1, index) if 0 <= i < len(fb_rises)]
+        errors.append(ref - min(candidates, key=lambda edge: abs(edge - ref)))
+    return ref_rises, numpy.array(errors)
+
+
+class Record:
+    """One loop's cycle by cycle record: REFB rises, phase errors, decisions, codes and tracking.
+
+    The decision of rise n is the detector's output at the REFB fall after it, where bb_acc takes
+    it, and the code and the tracking flag are read 100 ps after rise n.
+    """
+
+    def __init__(self, rises, errors, decisions, codes, tracking):
+        self.rises = numpy.asarray(rises, dtype=float)
+        self.errors = numpy.asarray(errors, dtype=float)
+        self.decisions = numpy.asarray(decisions, dtype=float)
+        self.codes = numpy.asarray(codes, dtype=float)
+        self.tracking = numpy.asarray(tracking, dtype=int)
+        sizes = {len(self.rises), len(self.errors), len(self.decisions), len(self.codes), len(self.tracking)}
+        if len(sizes) != 1:
+            raise spicerun.BenchError(f"a loop record with unequal lengths {sorted(sizes)}")
+
+    @classmethod
+    def from_wave(cls, corner, wave):
+        time = wave["time"]
+        half = corner.vdd / 2
+        rises, errors = phase_errors(time, wave["v(refb)"], wave["v(xdut.fbpd)"], half)
+        falls = measure.crossings(time, wave["v(refb)"], half, "fall")
+        falls = numpy.array([falls[falls > rise][0] if numpy.any(falls > rise) else numpy.nan for rise in rises])
+        if numpy.any(numpy.isnan(falls[:-1])):
+            raise spicerun.BenchError("a REFB rise with no fall after it")
+        try:
+            decisions = numpy.full(len(rises), numpy.nan)
+            known = ~numpy.isnan(falls)
+            decisions[known] = measure.levels_at(time, wave["v(early)"], falls[known], half)
+            read = rises + 100e-12
+            bits = [measure.levels_at(time, wave[vector], read, half) for vector in CODE_VECTORS]
+            codes = sum(bit << (FINE_BITS - 1 - index) for index, bit in enumerate(bits))
+            tracking = measure.levels_at(time, wave["v(tracking)"], read, half)
+        except measure.MeasureError as error:
+            raise spicerun.BenchError(str(error)) from None
+        return cls(rises, errors, decisions, codes, tracking)
+
+    def first(self, count):
+        if len(self.rises) < count:
+            raise spicerun.BenchError(f"a loop record of {len(self.rises)} cycles, {count} needed")
+        return Record(self.rises[:count], self.errors[:count], self.decisions[:count], self.codes[:count],
+                      self.tracking[:count])
+
+    def tracking_from(self, after):
+        """The first cycle from `after` on at which the tracking flag is high."""
+        found = numpy.flatnonzero(self.tracking[after:])
+        if found.size == 0:
+            raise spicerun.BenchError(f"the decisions never alternated at 1 LSB after cycle {after}")
+        return int(after + found[0])
+
+    def latency(self, start):
+        try:
+            return measure.code_latency(self.decisions, self.codes, start=start)
+        except measure.MeasureError as error:
+            raise spicerun.BenchError(f"decision-to-code latency: {error}") from None
+
+
+# figures of the transistor runs
+
+def restart_edge(wave, rises, enable_time, half):
+    """The first reference rise inside a select window after enable."""
+    at_rise = numpy.interp(rises, wave["time"], wave["v(xdut.sel)"])
+    inside = [n for n, rise in enumerate(rises) if rise > enable_time and at_rise[n] > half]
     if not inside:
         raise spicerun.BenchError("no select window opened after enable")
-    restart = inside[0]
-    start_error = abs(errors[restart + 1])
+    return inside[0]
 
-    # locked window and lock
-    window_start = ENABLE_AT + LOCK_CYCLES
-    final = errors[phase_step_at - 16:phase_step_at]
-    final_rms = numpy.sqrt(numpy.mean(final ** 2))
 
-    out = wave["v(ckout)"]
-    out_rises = measure.crossings(time, out, half, "rise")
-    t0, t1 = ref_rises[window_start], ref_rises[phase_step_at - 1]
+def min_half_period(wave, enable_time, half):
+    """Shortest CKOUT half-period from enable to the end of the run, as a share of the nominal."""
+    crossings = measure.crossings(wave["time"], wave["v(ckout)"], half, "both")
+    crossings = crossings[crossings > enable_time]
+    return measure.least(numpy.diff(crossings)) / (REF_PERIOD / 8 / 2) * 100
+
+
+def locked_figures(corner, wave, record, first, last):
+    """Frequency, spur lines and power over cycles first to last at the spine output."""
+    time = wave["time"]
+    half = corner.vdd / 2
+    t0, t1 = record.rises[first], record.rises[last]
+    out_rises = measure.crossings(time, wave["v(ckout)"], half, "rise")
     locked = out_rises[(out_rises >= t0) & (out_rises < t1)]
     fout = measure.mean_frequency(locked)
     lines = measure.spur_lines(locked, REF_HZ, f_out=fout)
-
-    crossings = measure.crossings(time, out, half, "both")
-    crossings = crossings[crossings > enable_time]
-    min_half = measure.least(numpy.diff(crossings)) / (REF_PERIOD / 8 / 2) * 100
-
     in_window = (time >= t0) & (time <= t1)
     current = -wave["i(vdd)"][in_window]
     power = numpy.trapezoid(current, time[in_window]) / (t1 - t0) * corner.vdd
+    return fout, lines, power
 
-    # steps
-    step = errors[phase_step_at] - errors[phase_step_at - 1]
-    frequency_error = errors[frequency_step_at + 1]
 
-    print(f"restart_edge = {restart}")
-    print(f"start_err_ps = {start_error * 1e12:.3f}")
-    print(f"final_err_ps = {final_rms * 1e12:.3f}")
-    print(f"final_err_mean_ps = {numpy.mean(final) * 1e12:.3f}")
-    print(f"fout_ghz = {fout * 1e-9:.5f}")
+def lock_run_figures(corner, schedule, wave, record):
+    half = corner.vdd / 2
+    enable_time = schedule.enable_time()
+    restart = restart_edge(wave, record.rises, enable_time, half)
+    start_error = abs(record.errors[restart + 1])
+    opened = record.tracking_from(restart) + WINDOW_DELAY
+    last = len(record.rises) - 1
+    if last - opened < LOCKED_WINDOW:
+        raise spicerun.BenchError(f"{schedule.name} run: the locked window from cycle {opened} holds "
+                                  f"{last - opened} cycles, {LOCKED_WINDOW} needed")
+    final = record.errors[last - FINAL_CYCLES:last]
+    fout, lines, power = locked_figures(corner, wave, record, opened, last)
+    figures = {
+        "restart_edge": restart,
+        "start_err_ps": start_error * 1e12,
+        "window_open_cycle": opened,
+        "window_cycles": last - opened,
+        "final_err_ps": numpy.sqrt(numpy.mean(final ** 2)) * 1e12,
+        "final_err_mean_ps": numpy.mean(final) * 1e12,
+        "fout_ghz": fout * 1e-9,
+        "power_mw": power * 1e3,
+        "min_half_pct": min_half_period(wave, enable_time, half),
+    }
     for k, line in enumerate(lines, start=1):
-        print(f"spur_k{k}_dbc = {line:.2f}")
-    print(f"spur_dbc = {numpy.max(lines):.2f}")
-    print(f"min_half_pct = {min_half:.2f}")
-    print(f"power_mw = {power * 1e3:.3f}")
-    print(f"step_ps = {abs(step) * 1e12:.3f}")
-    print(f"fstep_err_ps = {abs(frequency_error) * 1e12:.3f}")
-
-    # mdll_ctrl's lock flag needs 64 cycles in a 4-LSB window, so it may rise after the locked window
-    flag = numpy.interp(ref_rises, time, wave["v(locked)"]) > half
-    print(f"lock_flag_cycle = {int(numpy.argmax(flag)) if flag.any() else -1}")
-    return ref_rises, errors
+        figures[f"spur_k{k}_dbc"] = line
+    figures["spur_dbc"] = float(numpy.max(lines))
+    return figures
 
 
-# the model against the transistors
+def step_run_figures(corner, schedule, wave, record):
+    half = corner.vdd / 2
+    phase_at, frequency_at = schedule.phase_step_at, schedule.frequency_step_at
+    restart = restart_edge(wave, record.rises, schedule.enable_time(), half)
+    if not record.tracking[phase_at - 1]:
+        raise spicerun.BenchError(f"{schedule.name} run: not tracking before the phase step at cycle {phase_at}")
+    step = record.errors[phase_at] - record.errors[phase_at - 1]
+    tail = record.errors[-SETTLED_CYCLES:]
+    return {
+        "restart_edge": restart,
+        "tracking_cycle": record.tracking_from(restart),
+        "step_ps": abs(step) * 1e12,
+        "fstep_err_ps": abs(record.errors[frequency_at + 1]) * 1e12,
+        "settled_err_ps": float(numpy.max(numpy.abs(tail))) * 1e12,
+        "min_half_pct": min_half_period(wave, schedule.enable_time(), half),
+    }
+
+
+# the model through the same schedules
+
+def model_bench():
+    """The model bench's block measurements and fit, loaded under its own name."""
+    path = spicerun.ROOT / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def stimulus(schedule, band, preset):
+    """The model run's inputs, timed as the transistor run's sources cross mid-rail."""
+    return {
+        "rises_s": [float(edge) for edge in schedule.edges()],
+        "band": band,
+        "preset": preset,
+        "reset_release_s": RESET_RELEASE_S,
+        "enable_s": schedule.enable_time() + 10e-12,
+        "acquire_s": [[on + 10e-12, off + 10e-12] for on, off in schedule.acquire_windows()],
+        "stop_s": schedule.stop(),
+        "first_step": schedule.first_step,
+    }
+
+
+def model_run(folder, tables_path, inputs):
+    """loop_top in Icarus around the fitted plant, through the transistor run's own schedule."""
+    import shutil
+
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    if not shutil.which("iverilog"):
+        raise spicerun.BenchError("iverilog is not installed")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "schedule.json").write_text(json.dumps(inputs))
+    results = folder / "results.json"
+    if results.exists():
+        results.unlink()
+    sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel="loop_top", build_args=["-g2012"], build_dir=folder / "build",
+                 parameters=parameters(inputs["band"], inputs["preset"], inputs["first_step"]), timescale=("1ps", "1ps"))
+    # the runner hands its own sys.path to the simulator's Python
+    for path in (spicerun.ROOT, spicerun.ROOT / "tb"):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    environment = {"MODEL_TABLES": str(tables_path), "LOOP_SCHEDULE": str(folder / "schedule.json"),
+                   "LOOP_RESULTS": str(results)}
+    xml = runner.test(test_module="loop_cases", hdl_toplevel="loop_top", build_dir=folder / "build",
+                      test_dir=folder, seed=1, extra_env=environment)
+    tests, failures = get_results(pathlib.Path(xml))
+    if tests != 1 or failures or not results.is_file():
+        raise spicerun.BenchError(f"the model run in {folder} failed")
+    found = json.loads(results.read_text())
+    count = len(found["codes"])
+    errors = [numpy.nan if value is None else value for value in found["errors_s"][:count]]
+    decisions = [numpy.nan if value is None else value for value in found["decisions"][:count]]
+    return Record(found["refb_rises_s"][:count], errors, decisions, found["codes"], found["tracking"])
+
 
 def step_error(transistor, model, start, stop):
     """Largest gap between the two phase-error records over cycles start to stop, as a share of the
@@ -372,24 +536,135 @@ def step_error(transistor, model, start, stop):
     return float(numpy.max(gap) / abs(first) * 100)
 
 
-def compare(corner, tables, band, preset, edges, ref_rises, errors, phase_step_at, frequency_step_at,
-            enable_time):
-    sys.path.insert(0, str(spicerun.ROOT))
-    from model.compare import run_schedule
+def compare(schedule, transistor, model):
+    """The model against the transistors after each step, and their decision-to-code latencies."""
+    if len(model.errors) != len(transistor.errors):
+        raise spicerun.BenchError(f"the model gave {len(model.errors)} reference rises for {len(transistor.errors)}")
+    phase_at, frequency_at = schedule.phase_step_at, schedule.frequency_step_at
+    end = len(transistor.errors)
+    figures = {
+        "latency_cycles": transistor.latency(frequency_at),
+        "model_latency_cycles": model.latency(frequency_at),
+        "step_err_phase_pct": step_error(transistor.errors, model.errors, phase_at, frequency_at),
+        "step_err_frequency_pct": step_error(transistor.errors, model.errors, frequency_at + 1, end),
+        "model_code_at_phase_step": int(model.codes[phase_at]),
+        "code_at_phase_step": int(transistor.codes[phase_at]),
+    }
+    figures["step_err_pct"] = max(figures["step_err_phase_pct"], figures["step_err_frequency_pct"])
+    return figures
 
-    acquire = [(edges[frequency_step_at] - REF_PERIOD / 2, edges[frequency_step_at + ACQUIRE_CYCLES] - REF_PERIOD / 2)]
-    # The plant stops before the last edge it is given, so it gets every edge of the schedule.
-    model_rises, model_errors, _ = run_schedule(tables, edges, band, preset, enable_time, acquire, K)
-    if len(model_rises) != len(ref_rises):
-        raise spicerun.BenchError(f"the model gave {len(model_rises)} reference rises for {len(ref_rises)}")
-    numpy.savetxt(corner.dir / "phase_error_model.txt", numpy.column_stack([model_rises, model_errors]),
-                  header="refb_rise_s phase_error_s")
-    phase = step_error(errors, model_errors, phase_step_at, frequency_step_at)
-    frequency = step_error(errors, model_errors, frequency_step_at + 1, len(errors))
-    print(f"model_final_err_ps = {numpy.sqrt(numpy.mean(model_errors[phase_step_at - 16:phase_step_at] ** 2)) * 1e12:.3f}")
-    print(f"step_err_phase_pct = {phase:.2f}")
-    print(f"step_err_frequency_pct = {frequency:.2f}")
-    print(f"step_err_pct = {max(phase, frequency):.2f}")
+
+def save_record(path, record, header):
+    numpy.savetxt(path, numpy.column_stack([record.rises, record.errors, record.decisions, record.codes,
+                                            record.tracking]),
+                  header=header + "\nrefb_rise_s phase_error_s decision code tracking")
+
+
+# bench
+
+def timed_run(corner, schedule, band, preset):
+    started = clock.monotonic()
+    wave = transistor_run(corner, schedule, band, preset)
+    return wave, clock.monotonic() - started
+
+
+def body(corner):
+    schedules = [FULL_RUN] if LOOP_RUNS == "full" else [LOCK_RUN, STEP_RUN]
+    # The model is fitted on the block measurements alone, in a thread of its own beside the
+    # transistor runs, and nothing of the loop's runs reaches it. Each run's model goes through the
+    # run's own schedule as soon as the fit is done. The loop's lines are printed after the fit has
+    # printed its own, so that no two lines mix.
+    with ThreadPoolExecutor(max_workers=1 + len(schedules)) as pool:
+        fitting = pool.submit(model_bench().fit, corner)
+        band, preset, lock, slope = presets(corner)
+        starts = {LOCK_RUN.name: preset, STEP_RUN.name: int(round(lock)), FULL_RUN.name: preset}
+        running = {schedule.name: pool.submit(timed_run, corner, schedule, band, starts[schedule.name])
+                   for schedule in schedules}
+        tables = fitting.result()
+        tables_path = corner.dir / "tables.json"
+        # The plant's reference ends on a rise that the transistor runs' source does not make.
+        models = {schedule.name: model_run(corner.dir / f"model_{schedule.name}", tables_path,
+                                           stimulus(schedule, band, starts[schedule.name])).first(schedule.cycles)
+                  for schedule in schedules}
+        waves = {name: future.result() for name, future in running.items()}
+
+    print(f"preset_band = {band}")
+    print(f"preset_fine = {preset}")
+    print(f"lock_code_estimate = {lock:.1f}")
+    print(f"lsb_period_fs = {slope * 1e15:.2f}")
+    records = {}
+    for schedule in schedules:
+        wave, wall_s = waves[schedule.name]
+        run = corner.runs[schedule.name]
+        print(f"{schedule.name}_run_cycles = {schedule.cycles}")
+        print(f"{schedule.name}_run_sim_ns = {run['sim_ns']:.3f}")
+        print(f"{schedule.name}_run_cpu_s = {run['cpu_s']:.2f}")
+        print(f"{schedule.name}_run_wall_s = {wall_s:.1f}")
+        print(f"{schedule.name}_start_fine = {starts[schedule.name]}")
+        record = Record.from_wave(corner, wave)
+        if len(record.rises) != schedule.cycles:
+            raise spicerun.BenchError(f"{schedule.name} run: {len(record.rises)} REFB rises for {schedule.cycles} "
+                                      f"reference edges")
+        records[schedule.name] = record
+        save_record(corner.dir / f"phase_error_{schedule.name}.txt", record, f"transistors, {schedule.name} run")
+        save_record(corner.dir / f"phase_error_{schedule.name}_model.txt", models[schedule.name],
+                    f"model, {schedule.name} schedule")
+
+    figures = {}
+    halves = []
+    for schedule in schedules:
+        record = records[schedule.name]
+        wave = waves[schedule.name][0]
+        found = {}
+        if schedule.frequency_step_at is None or LOOP_RUNS == "full":
+            found.update(lock_run_figures(corner, schedule, wave, record) if schedule.frequency_step_at is None
+                         else full_run_figures(corner, schedule, wave, record))
+        if schedule.frequency_step_at is not None:
+            found.update(step_run_figures(corner, schedule, wave, record))
+            found.update(compare(schedule, record, models[schedule.name]))
+        for name, value in found.items():
+            print(f"{schedule.name}_{name} = {value:.3f}" if isinstance(value, float) else f"{schedule.name}_{name} = {value}")
+        halves.append(found.pop("min_half_pct"))
+        figures.update(found)
+
+    # the rows' figures, each from the run named in its printed prefix above
+    for name in ("start_err_ps", "final_err_ps", "fout_ghz", "spur_dbc", "power_mw", "step_ps", "fstep_err_ps",
+                 "step_err_phase_pct", "step_err_frequency_pct", "step_err_pct"):
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"min_half_pct = {min(halves):.2f}")
+    print(f"latency_cycles = {figures['latency_cycles']}")
+    print(f"model_latency_cycles = {figures['model_latency_cycles']}")
+    if figures["latency_cycles"] != figures["model_latency_cycles"]:
+        raise spicerun.BenchError(f"decision-to-code latency: {figures['latency_cycles']} cycles on transistors, "
+                                  f"{figures['model_latency_cycles']} in the model")
+    if figures["settled_err_ps"] > SETTLED_PS:
+        raise spicerun.BenchError(f"the frequency step had not settled: {figures['settled_err_ps']:.2f} ps in the "
+                                  f"last {SETTLED_CYCLES} cycles")
+
+
+def full_run_figures(corner, schedule, wave, record):
+    """The lock and locked-window figures of the single run, before its phase step."""
+    half = corner.vdd / 2
+    enable_time = schedule.enable_time()
+    restart = restart_edge(wave, record.rises, enable_time, half)
+    phase_at = schedule.phase_step_at
+    opened = record.tracking_from(restart) + WINDOW_DELAY
+    if phase_at - opened < LOCKED_WINDOW:
+        raise spicerun.BenchError(f"the locked window from cycle {opened} holds {phase_at - opened} cycles before "
+                                  f"the phase step, {LOCKED_WINDOW} needed")
+    final = record.errors[phase_at - FINAL_CYCLES:phase_at]
+    fout, lines, power = locked_figures(corner, wave, record, opened, phase_at - 1)
+    figures = {
+        "start_err_ps": abs(record.errors[restart + 1]) * 1e12,
+        "window_open_cycle": opened,
+        "final_err_ps": numpy.sqrt(numpy.mean(final ** 2)) * 1e12,
+        "fout_ghz": fout * 1e-9,
+        "power_mw": power * 1e3,
+    }
+    for k, line in enumerate(lines, start=1):
+        figures[f"spur_k{k}_dbc"] = line
+    figures["spur_dbc"] = float(numpy.max(lines))
+    return figures
 
 
 if __name__ == "__main__":

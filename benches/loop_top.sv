@@ -4,11 +4,13 @@
 module loop_top #(
     parameter int BAND = 8,
     parameter int PRESET = 512,
-    parameter int K = 4
+    parameter int K = 4,
+    parameter int FIRST_STEP = 2,
+    parameter int ACQUIRE_STEP = 2
 ) (
     // d_cosim takes one vector each way, first bit listed on the instance as the MSB
     input  wire [10:0] from_spice,
-    output wire [17:0] to_spice
+    output wire [18:0] to_spice
 );
 
     wire       refb      = from_spice[10];
@@ -22,7 +24,8 @@ module loop_top #(
 
     // Register writes
     // The overrides go in first, then control is written on every REFB rise, so run follows
-    // enable and the acquire-force bit follows acquire. Band search is always skipped here.
+    // enable and the acquire-force bit follows acquire. Band search is always skipped here. The
+    // acquisition step field holds FIRST_STEP, and ACQUIRE_STEP while acquire is high.
     reg [1:0] reset_chain;
     reg [1:0] step;
     reg       reg_we;
@@ -58,7 +61,7 @@ module loop_top #(
                 end
                 default: begin
                     reg_addr <= 3'd0;
-                    reg_wdata <= {2'b00, 3'(K), acquire, 1'b1, enable};
+                    reg_wdata <= {acquire ? 2'(ACQUIRE_STEP) : 2'(FIRST_STEP), 3'(K), acquire, 1'b1, enable};
                 end
             endcase
             if (step != 2'd3)
@@ -92,6 +95,8 @@ module loop_top #(
         .ref_lost(ref_lost)
     );
 
-    assign to_spice = {fine, band, inj_en, locked, band_fail, ref_lost};
+    // tracking is the accumulator's own flag, so the bench can open its locked window at the
+    // decisions' first change of sign at 1 LSB
+    assign to_spice = {fine, band, inj_en, locked, band_fail, ref_lost, control.accumulator.tracking};
 
 endmodule

@@ -297,3 +297,42 @@ def worst_abs(values):
     """The value with the largest magnitude, sign kept."""
     values = _values(values)
     return float(values[np.argmax(np.abs(values))])
+
+
+# logic levels and the decision-to-code latency
+
+def levels_at(t, v, times, level):
+    """Logic level (0 or 1) of v at each of times, against level, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if t.size < 2 or times.size == 0:
+        raise MeasureError("no samples or no times to read levels at")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise MeasureError("a time to read a level at lies outside the record")
+    return (np.interp(times, t, v) > level).astype(int)
+
+
+def code_latency(decisions, codes, start=0, longest=4, least_changes=3):
+    """Reference cycles from a decision to the code change that it makes.
+
+    decisions[n] is the detector's decision at reference rise n (1 moves the code up) and codes[n]
+    the code that the line holds at rise n. Every code change from rise start on must follow, by
+    the same number of cycles, a decision of its own sign; the smallest such lag from 1 to longest
+    is returned.
+    """
+    decisions = np.asarray(decisions, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if decisions.size != codes.size:
+        raise MeasureError(f"{decisions.size} decisions for {codes.size} codes")
+    steps = np.diff(codes)
+    changes = np.flatnonzero(steps) + 1
+    changes = changes[changes >= max(start, longest)]
+    if changes.size < least_changes:
+        raise MeasureError(f"{changes.size} code changes, at least {least_changes} needed")
+    for lag in range(1, longest + 1):
+        sources = changes - lag
+        if not np.all(np.isfinite(decisions[sources])):
+            continue
+        if np.all(np.sign(steps[changes - 1]) == 2 * decisions[sources] - 1):
+            return lag
+    raise MeasureError(f"no lag of 1 to {longest} cycles gives every code change the sign of its decision")

@@ -6,6 +6,7 @@ import re
 import subprocess
 import sys
 import threading
+import time
 
 import numpy as np
 
@@ -45,6 +46,7 @@ class Corner:
         self.cpu_s = 0.0
         self.sim_ns = 0.0
         self.points = 0
+        self.runs = {}
 
 
 def level(name):
@@ -224,13 +226,20 @@ def run(corner, name, text, stop_s):
     # The child is reaped here with wait4, so its own CPU time is counted even when other runs of
     # the same bench go side by side.
     log_path = folder / f"{name}.out"
+    started = time.monotonic()
     with open(log_path, "w") as out:
         proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(proc.pid, 0)
         proc.returncode = os.waitstatus_to_exitcode(status)
+    wall_s = time.monotonic() - started
     log = log_path.read_text(errors="replace")
+    cpu_s = usage.ru_utime + usage.ru_stime
+    # A run taken again at a shorter step keeps the cost of every attempt under its name.
     with _TALLY:
-        corner.cpu_s += usage.ru_utime + usage.ru_stime
+        corner.cpu_s += cpu_s
+        spent = corner.runs.setdefault(name, {"cpu_s": 0.0, "wall_s": 0.0, "sim_ns": 0.0, "points": 0})
+        spent["cpu_s"] += cpu_s
+        spent["wall_s"] += wall_s
     collapsed = re.search(r"Timestep too small.*", log)
     if collapsed:
         raise BenchError(f"{name}: ngspice said '{collapsed.group(0).strip()}', see {folder / (name + '.out')}")
@@ -251,6 +260,7 @@ def run(corner, name, text, stop_s):
     with _TALLY:
         corner.sim_ns += stop_s * 1e9
         corner.points += int(float(points.group(1)))
+        spent.update(sim_ns=stop_s * 1e9, points=int(float(points.group(1))))
     return folder, log
 
 

@@ -56,9 +56,13 @@ through two REFB flip-flops, and bb_acc is held until it is high, so decisions m
 first window, and the decision of the restart edge itself, never reach the code whatever ring
 phase the enable met.
 
-bb_acc steps the fine code 1 LSB a decision in acquisition and 2^-K LSB in tracking (K of 4 or
-more, a smaller K is taken as 4), with tracking starting at the first change of sign and the
-fraction at one half. ``early`` is captured on REFB's falling edge and the code reaches the line on
+bb_acc starts acquisition with steps of 16 LSB (the acquisition step field of the control
+register) and halves the step at each change of sign down to 1 LSB. The next change of sign at
+1 LSB starts tracking, which steps 2^-K LSB a decision (K of 4 or more, a smaller K is taken as 4)
+from the fraction at one half. A step that would reach a rail is cut to the largest power of two
+that stays off it, so only a 1 LSB step can reach a rail, and a lock code a few LSB from a rail is
+not taken for one beyond it. Raising acquire force restarts acquisition at the first step, and
+tracking restarts one edge after it falls. ``early`` is captured on REFB's falling edge and the code reaches the line on
 the falling edge one cycle later, two reference cycles after the decision. While ``hold`` is high
 the accumulator, its fraction and its tracking state stay as they are.
 
@@ -106,7 +110,8 @@ high. ``reg_rdata`` is a plain multiplexer of ``reg_addr``, so reading has no si
    * - 0
      - control
      - read, write
-     - bit 0 run (1), bit 1 band search skip (0), bit 2 acquire force (0), bits 5 to 3 K (4)
+     - bit 0 run (1), bit 1 band search skip (0), bit 2 acquire force (0), bits 5 to 3 K (4),
+       bits 7 to 6 acquisition step S, a first step of 4^S LSB (2)
    * - 1
      - band override
      - read, write
@@ -272,9 +277,9 @@ time and a wrong choice of count would not show.
 Results
 -------
 
-``signoff sim signoff/mdll.toml logic --corner tt`` on commit bd87b60, with the tt tables, passed
-all 16 cases in about 65 CPU seconds. These are model figures, from the RTL against the
-edge-by-edge plant.
+``signoff sim signoff/mdll.toml logic --corner tt`` on the commit that brought in the halving
+acquisition step, with the tt tables, passed all 16 cases in about 40 CPU seconds. These are model
+figures, from the RTL against the edge-by-edge plant.
 
 .. list-table::
    :header-rows: 1
@@ -283,15 +288,16 @@ edge-by-edge plant.
    * - Figure
      - Value
    * - slowest cold lock, 300 to 400 MHz in 2.5 MHz steps
-     - 1.45 us
+     - 1.16 us
    * - lock after enable, 300 MHz, codes 100 LSB slow, every enable phase
-     - 0.58 us
+     - 0.33 us
    * - inj_en and locked falling after REFB stops low and high
      - 34 to 35 ns, 12 DIV8 rises
    * - code after a 1 us loss against the code at the loss
-     - 379 against 380 (first tracking step after the return)
+     - 383 against 384 (first tracking step after the return)
 
-The stand-in tables gave the same 16 passes with a slowest cold lock of 1.57 us
+With 1 LSB acquisition steps (commit bd87b60) the same cases gave 1.45 us and 0.58 us for the
+first two figures. The stand-in tables gave the same 16 passes with a slowest cold lock of 1.57 us
 (``python3 tb/logic.py`` on a copy of commit 7445492 without ``model/tables_tt.json``). The planted fault
 ``tests/faults/watchdog_async_clear.patch``, applied to a copy of commit 4327b8b, failed
 reference_stop_clears_within_13_div8 and no other case.

@@ -12,9 +12,12 @@ FRACTION = 7
 class Accumulator:
     """bb_acc clocked on REFB: rise() at each rising edge and fall() at each falling one.
 
-    Acquisition moves the code 1 LSB a decision, tracking 2^-K LSB with K below 4 taken as 4, and
-    tracking starts at the first change of sign with the fraction at one half. The decision of
-    the restart edge is dropped, and hold freezes the accumulator and its history.
+    Acquisition starts with steps of 2^first_shift LSB and halves the step at each change of sign
+    down to 1 LSB, and a step that would reach a rail is cut to the largest power of two that
+    stays off it. Tracking moves 2^-K LSB, with K below 4 taken as 4, from the next change of
+    sign at 1 LSB with the fraction at one half. A rising acquire restarts acquisition at the first
+    step. The decision of the restart edge is dropped, and hold freezes the accumulator and its
+    history.
     """
 
     def __init__(self, preset, fine_bits=FINE_BITS):
@@ -29,26 +32,42 @@ class Accumulator:
         self.tracking = False
         self.have_previous = False
         self.previous = 0
+        self.shift = 0
         self.fine = preset
 
-    def rise(self, enable, acquire, k, preset, hold=False):
+    def rise(self, enable, acquire, k, preset, hold=False, first_shift=0):
         if not enable:
             self.accumulator = (preset << FRACTION) | self.half
             self.counts = self.enable_seen = self.acquire_seen = False
             self.tracking = self.have_previous = False
+            self.shift = first_shift
             return
         if hold:
             return
         sign_change = self.counts and self.have_previous and self.decision != self.previous
-        tracking_next = not acquire and (self.tracking or self.acquire_seen or sign_change)
+        acquire_rise = acquire and not self.acquire_seen
+        if acquire_rise:
+            shift = first_shift
+        else:
+            shift = self.shift - 1 if sign_change and self.shift else self.shift
+        code = self.accumulator >> FRACTION
+        distance = self.code_max - code if self.decision else code
+        room = max(distance - 1, 0)
+        shift = min(shift, max(room.bit_length() - 1, 0), 7)
+        tracking_next = not acquire and (self.tracking or self.acquire_seen or (sign_change and self.shift == 0))
+        tracking_gain = self.tracking and not acquire
+        if acquire_rise:
+            self.shift = first_shift
+        elif self.counts and not tracking_gain:
+            self.shift = shift
         if self.counts:
-            if self.tracking and not acquire:
+            if tracking_gain:
                 step = 1 << (FRACTION - max(k, 4))
                 value = self.accumulator + (step if self.decision else -step)
                 self.accumulator = min(max(value, 0), self.top)
             else:
-                code = self.accumulator >> FRACTION
-                code = min(code + 1, self.code_max) if self.decision else max(code - 1, 0)
+                if distance:
+                    code = code + (1 << shift) if self.decision else code - (1 << shift)
                 self.accumulator = (code << FRACTION) | self.half
             self.have_previous = True
             self.previous = self.decision
@@ -60,7 +79,6 @@ class Accumulator:
     def fall(self, early):
         self.decision = early
         self.fine = self.accumulator >> FRACTION
-
 
 def inside(time, windows):
     return any(start <= time < end for start, end in windows)

@@ -1,6 +1,6 @@
-// bb_acc integrates the detector's decisions into the fine code, 1 LSB per decision in
-// acquisition and 2^-K LSB per decision once tracking starts at the first change of sign, with
-// the fraction at one half. The decision made at REFB rising edge n is captured on the falling
+// bb_acc integrates the detector's decisions into the fine code. Acquisition starts with steps of
+// 2^first_shift LSB and halves the step at each change of sign down to 1 LSB, and tracking moves
+// 2^-K LSB per decision from the next change of sign at 1 LSB, with the fraction at one half. The decision made at REFB rising edge n is captured on the falling
 // edge after it, added on rising edge n+1 and copied to the fine output on the falling edge
 // after that, so the line holds the new code before rising edge n+2. While enable is low the
 // accumulator holds the preset, and the decision made at the restart edge (the first rising
@@ -16,6 +16,7 @@ module bb_acc #(
     input  logic         enable,
     input  logic         hold,
     input  logic         acquire,
+    input  logic [2:0]   first_shift,
     input  logic         early,
     input  logic [2:0]   k,
     input  logic [F-1:0] preset,
@@ -37,6 +38,7 @@ module bb_acc #(
     logic acquire_seen;
     logic have_previous;
     logic previous_decision;
+    logic [2:0] shift;
 
     assign code = accumulator[WIDTH-1:FRACTION];
 
@@ -66,26 +68,49 @@ module bb_acc #(
                               : (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0]);
 
     // Acquisition step
-    // The fraction sits at one half all through acquisition, so tracking starts from there.
-    logic [F-1:0] code_up;
-    logic [F-1:0] code_down;
+    // The fraction sits at one half all through acquisition, so tracking starts from there. The
+    // decision that changes sign already moves the halved step. A step that would reach a rail
+    // is cut to the largest power of two that stays off it, so only a 1 LSB step can set rail
+    // and a target near a rail is not mistaken for one beyond it.
+    logic sign_change;
+    logic acquire_rise;
+    logic [2:0] shift_used;
+    logic [F-1:0] distance;
+    logic [F-1:0] room;
+    logic [2:0] room_shift;
+    logic [2:0] step_shift;
+    logic [F-1:0] acquisition_step;
     logic [WIDTH-1:0] acquired;
 
-    assign code_up = (code == CODE_MAX) ? code : code + 1'b1;
-    assign code_down = (code == '0) ? code : code - 1'b1;
-    assign acquired = {decision ? code_up : code_down, HALF};
+    assign sign_change = decision_counts && have_previous && (decision != previous_decision);
+    assign acquire_rise = acquire && !acquire_seen;
+    assign shift_used = acquire_rise ? first_shift
+                      : (sign_change && shift != 3'd0) ? shift - 3'd1 : shift;
+
+    assign distance = decision ? CODE_MAX - code : code;
+    assign room = (distance == '0) ? '0 : distance - 1'b1;
+
+    always_comb begin
+        room_shift = 3'd0;
+        for (int bit_index = 1; bit_index < F; bit_index++)
+            if (room[bit_index])
+                room_shift = (bit_index > 7) ? 3'd7 : 3'(bit_index);
+    end
+
+    assign step_shift = (shift_used > room_shift) ? room_shift : shift_used;
+    assign acquisition_step = F'(1) << step_shift;
+    assign acquired = {(distance == '0) ? code
+                       : decision ? code + acquisition_step : code - acquisition_step, HALF};
 
     // Gain selection
-    // The decision that first changes sign still moves a whole LSB, and tracking takes over
-    // from the next one. Acquire forces the 1 LSB gain at once and restarts tracking one edge
-    // after it falls.
+    // The decision that changes sign at 1 LSB still moves a whole LSB, and tracking takes over
+    // from the next one. A rising acquire restarts acquisition at the first step, holds off
+    // tracking while high, and lets tracking restart one edge after it falls.
     logic tracking_gain;
-    logic sign_change;
     logic tracking_next;
 
     assign tracking_gain = tracking && !acquire;
-    assign sign_change = decision_counts && have_previous && (decision != previous_decision);
-    assign tracking_next = !acquire && (tracking || acquire_seen || sign_change);
+    assign tracking_next = !acquire && (tracking || acquire_seen || (sign_change && shift == 3'd0));
 
     // Accumulator
     always_ff @(posedge clk or negedge rst_n) begin
@@ -97,6 +122,7 @@ module bb_acc #(
             tracking <= 1'b0;
             have_previous <= 1'b0;
             previous_decision <= 1'b0;
+            shift <= 3'd0;
         end else if (!enable) begin
             accumulator <= {preset, HALF};
             decision_counts <= 1'b0;
@@ -105,11 +131,16 @@ module bb_acc #(
             tracking <= 1'b0;
             have_previous <= 1'b0;
             previous_decision <= 1'b0;
+            shift <= first_shift;
         end else if (!hold) begin
             enable_seen <= 1'b1;
             decision_counts <= enable_seen;
             acquire_seen <= acquire;
             tracking <= tracking_next;
+            if (acquire_rise)
+                shift <= first_shift;
+            else if (decision_counts && !tracking_gain)
+                shift <= step_shift;
             if (decision_counts) begin
                 accumulator <= tracking_gain ? tracked : acquired;
                 have_previous <= 1'b1;

@@ -81,6 +81,7 @@ module mdll_ctrl #(
     // Registers
     logic run, search_skip, acquire;
     logic [2:0] k;
+    logic [1:0] acquire_step;
     logic band_override_en, fine_override_en;
     logic [3:0] band_override;
     logic [F-1:0] fine_override;
@@ -100,6 +101,7 @@ module mdll_ctrl #(
         .search_skip(search_skip),
         .acquire(acquire),
         .k(k),
+        .acquire_step(acquire_step),
         .band_override_en(band_override_en),
         .band_override(band_override),
         .fine_override_en(fine_override_en),
@@ -178,6 +180,7 @@ module mdll_ctrl #(
         .enable(accumulate),
         .hold(hold),
         .acquire(acquire),
+        .first_shift({acquire_step, 1'b0}),
         .early(early),
         .k(k),
         .preset(start_fine),

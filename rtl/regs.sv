@@ -15,6 +15,7 @@ module regs #(
     output logic         search_skip,
     output logic         acquire,
     output logic [2:0]   k,
+    output logic [1:0]   acquire_step,
     output logic         band_override_en,
     output logic [3:0]   band_override,
     output logic         fine_override_en,
@@ -29,7 +30,7 @@ module regs #(
     input  logic [11:0]  last_count
 );
 
-    localparam logic [7:0] CONTROL_RESET = {2'b00, 3'd4, 1'b0, 1'b0, AUTO_START};
+    localparam logic [7:0] CONTROL_RESET = {2'd2, 3'd4, 1'b0, 1'b0, AUTO_START};
 
     logic [7:0] control;
     logic [7:0] band_register;
@@ -45,7 +46,7 @@ module regs #(
             fine_high <= 8'd2;
         end else if (reg_we) begin
             case (reg_addr)
-                3'd0: control <= {2'b00, reg_wdata[5:0]};
+                3'd0: control <= reg_wdata;
                 3'd1: band_register <= {reg_wdata[7], 3'b000, reg_wdata[3:0]};
                 3'd2: fine_low <= reg_wdata;
                 3'd3: fine_high <= {reg_wdata[7], 5'b00000, reg_wdata[1:0]};
@@ -58,6 +59,7 @@ module regs #(
     assign search_skip = control[1];
     assign acquire = control[2];
     assign k = control[5:3];
+    assign acquire_step = control[7:6];
     assign band_override_en = band_register[7];
     assign band_override = band_register[3:0];
     assign fine_override_en = fine_high[7];

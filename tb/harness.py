@@ -89,3 +89,30 @@ def start_inputs(dut):
 
 def launch(dut, plant, until_s, lags=None):
     return cocotb.start_soon(run_plant(dut, plant, until_s, lags))
+
+
+# loop_top, the transistor loop bench's wrapper, with its one input and one output vector
+
+class LoopInputs:
+    """loop_top's input vector, bit 10 (refb) down to bit 0 (acquire)."""
+
+    ORDER = (("refb", 10), ("early", 9), ("rst_n", 8), ("div8", 7), ("injecting", 6), ("cnt", 2),
+             ("enable", 1), ("acquire", 0))
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.bits = {name: 0 for name, _ in self.ORDER}
+
+    def set(self, **values):
+        self.bits.update(values)
+        self.dut.from_spice.value = sum(self.bits[name] << shift for name, shift in self.ORDER)
+
+
+def loop_outputs(dut):
+    """loop_top's output vector by name; an unknown bit is a CodeError."""
+    value = dut.to_spice.value
+    if not value.is_resolvable:
+        raise CodeError(f"unknown loop_top output at {now_ps()} ps: {value}")
+    word = int(value)
+    return {"fine": word >> 9, "band": (word >> 5) & 0xF, "inj_en": (word >> 4) & 1, "locked": (word >> 3) & 1,
+            "band_fail": (word >> 2) & 1, "ref_lost": (word >> 1) & 1, "tracking": word & 1}

@@ -12,6 +12,9 @@ from plants import (FINE_TOP, Reference, bench_tables, best_band, lock_code, mak
 RESET_RELEASE_NS = 5
 LOCK_LIMIT_S = 2e-6
 CONTROL = 0
+# the control register's acquisition step field at its reset value, a first step of 16 LSB
+ACQUISITION_STEP = 2 << 6
+FIRST_STEP_LSB = 4 ** (ACQUISITION_STEP >> 6)
 BAND_OVERRIDE = 1
 FINE_LOW = 2
 FINE_HIGH = 3
@@ -70,11 +73,11 @@ class Run:
         dut = self.dut
         for _ in range(3):
             await RisingEdge(dut.refb)
-        await write_register(dut, CONTROL, (k << 3) | 0b010)
+        await write_register(dut, CONTROL, ACQUISITION_STEP | (k << 3) | 0b010)
         await write_register(dut, BAND_OVERRIDE, 0x80 | band)
         await write_register(dut, FINE_LOW, fine & 0xFF)
         await write_register(dut, FINE_HIGH, 0x80 | (fine >> 8))
-        await write_register(dut, CONTROL, (k << 3) | 0b011)
+        await write_register(dut, CONTROL, ACQUISITION_STEP | (k << 3) | 0b011)
 
 
 class Monitor:
@@ -509,7 +512,7 @@ async def restart_decision_discarded(dut):
         codes = [value for _, value in monitor.changes["fine"]]
         failures.check(state["forced"] > 0, f"offset {offset} ps: no decision was forced")
         moves = [value for value in codes if value != code + 30]
-        failures.check(bool(moves) and moves[0] == code + 29 and max(codes) <= code + 30,
+        failures.check(bool(moves) and moves[0] == code + 30 - FIRST_STEP_LSB and max(codes) <= code + 30,
                        f"offset {offset} ps: codes after enable {codes[:6]} from {code + 30}")
         monitor.stop()
         run.stop()
@@ -542,7 +545,7 @@ async def override_while_locked_does_not_act(dut):
     failures.check(status & 1 == 1 and (status >> 4) == band, f"status register {status:#x}")
 
     # With run cleared injection stops, and then the overrides act
-    await write_register(dut, CONTROL, (4 << 3) | 0b010)
+    await write_register(dut, CONTROL, ACQUISITION_STEP | (4 << 3) | 0b010)
     await run.wait_until(run.time_s() + 30e-9)
     failures.check(int(dut.inj_en.value) == 0, "inj_en high with run cleared")
     failures.check(int(dut.band.value) == other and int(dut.fine.value) == 0x300,
@@ -588,7 +591,7 @@ async def div8_rollover_as_refb_samples(dut):
     await run.start(3.2e-6)
     for _ in range(3):
         await RisingEdge(dut.refb)
-    await write_register(dut, CONTROL, 4 << 3)
+    await write_register(dut, CONTROL, ACQUISITION_STEP | 4 << 3)
     await run.wait_until(0.2e-6)
     position_width = 12
     previous = None

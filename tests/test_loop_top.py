@@ -23,9 +23,10 @@ def test_loop_top_compiles(tmp_path):
 
 def test_loop_top_presets_and_enable(tmp_path, monkeypatch):
     monkeypatch.syspath_prepend(str(CASES))
+    monkeypatch.syspath_prepend(str(ROOT / "tb"))
     runner = get_runner("icarus")
     runner.build(sources=SOURCES, hdl_toplevel="loop_top", build_args=["-g2012"],
-                 parameters={"BAND": 6, "PRESET": 700, "K": 5},
+                 parameters={"BAND": 6, "PRESET": 700, "K": 5, "FIRST_STEP": 0},
                  build_dir=tmp_path / "build", timescale=("1ps", "1ps"))
     results = runner.test(test_module="loop_top_cases", hdl_toplevel="loop_top",
                           build_dir=tmp_path / "build", test_dir=tmp_path, seed=1)

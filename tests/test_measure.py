@@ -400,3 +400,50 @@ def test_flag_delay_rejects_early_late_and_dropped_flags():
         measure.flag_delay(time, value, 0.5, 1.0, [3.0])
     with pytest.raises(ValueError):
         measure.flag_delay(np.array([0.0, 1.0]), np.array([0.0, np.nan]), 0.5, 0.5, [0.7])
+
+
+# logic levels and the decision-to-code latency
+
+def test_levels_at_reads_a_square_wave():
+    time, value = square_train(100 * PS, 50 * PS, 4)
+    reads = np.array([40, 90, 140, 190]) * PS
+    assert list(measure.levels_at(time, value, reads, 0.35)) == [1, 0, 1, 0]
+    with pytest.raises(measure.MeasureError):
+        measure.levels_at(time, value, [time[-1] + PS], 0.35)
+    with pytest.raises(measure.MeasureError):
+        measure.levels_at(time[:1], value[:1], reads, 0.35)
+
+
+def bang_bang_record(lag, count=40, lock=20.3, step=1):
+    """Codes of a bang-bang loop whose decision at rise n reaches the code at rise n + lag."""
+    codes, decisions = [10] * lag, []
+    for n in range(count):
+        decisions.append(int(codes[n] < lock))
+        codes.append(codes[-1] + (step if decisions[-1] else -step))
+    return decisions, codes[:count]
+
+
+@pytest.mark.parametrize("lag", [1, 2, 3])
+def test_code_latency_finds_the_lag(lag):
+    decisions, codes = bang_bang_record(lag)
+    assert measure.code_latency(decisions, codes) == lag
+    # a start past the first changes reads the same lag
+    assert measure.code_latency(decisions, codes, start=15) == lag
+
+
+def test_code_latency_catches_a_swapped_sign():
+    decisions, codes = bang_bang_record(2)
+    with pytest.raises(measure.MeasureError):
+        measure.code_latency([1 - value for value in decisions], codes)
+
+
+def test_code_latency_rejects_unequal_flat_and_garbled_records():
+    decisions, codes = bang_bang_record(2)
+    with pytest.raises(measure.MeasureError):
+        measure.code_latency(decisions[:-1], codes)
+    with pytest.raises(measure.MeasureError):
+        measure.code_latency(decisions, [codes[0]] * len(codes))
+    garbled = list(decisions)
+    garbled[10:20] = [float("nan")] * 10
+    with pytest.raises(measure.MeasureError):
+        measure.code_latency(garbled, codes)

@@ -27,12 +27,13 @@ class Harness:
         self.dut = dut
         self.clock = None
 
-    async def start(self, preset=100, k=4):
+    async def start(self, preset=100, k=4, first_shift=0):
         dut = self.dut
         dut.rst_n.value = 0
         dut.enable.value = 0
         dut.hold.value = 0
         dut.acquire.value = 0
+        dut.first_shift.value = first_shift
         dut.early.value = 0
         dut.k.value = k
         dut.preset.value = preset
@@ -93,6 +94,7 @@ async def reset_leaves_no_unknown_output(dut):
     dut.enable.value = 0
     dut.hold.value = 0
     dut.acquire.value = 0
+    dut.first_shift.value = 4
     dut.k.value = 4
     dut.preset.value = 300
     await Timer(100, unit="ps")
@@ -164,6 +166,68 @@ async def acquisition_steps_one_lsb(dut):
     codes = await harness.run([0] + [1] * 12)
     assert codes == [200, 200] + list(range(200, 211)), codes
     assert await harness.flags() == (0, 0)
+
+
+@cocotb.test()
+async def acquisition_halves_at_each_sign_change(dut):
+    harness = Harness(dut)
+    await harness.start(preset=200, first_shift=4)
+    await harness.restart()
+
+    # Three rises of 16, then each change of sign halves the step, so 8, 4, 2 and 1 follow.
+    codes = await harness.run([0, 1, 1, 1, 0, 1, 0, 1])
+    assert await harness.flags() == (0, 0)
+
+    # The next change of sign comes at 1 LSB: it still moves a whole LSB, and tracking starts.
+    codes += await harness.run([0, 0, 0])
+    assert steps_between(codes[2:]) == [16, 16, 16, -8, 4, -2, 1, -1], codes
+    assert (await harness.flags())[0] == 1
+
+
+@cocotb.test()
+async def acquire_restarts_the_first_step(dut):
+    harness = Harness(dut)
+    await harness.start(preset=300, first_shift=2)
+    await harness.restart()
+
+    # Steps of 4, 2 and 1 to tracking, then a few tracking rises inside the fraction.
+    codes = await harness.run([0, 0, 1, 0, 1, 0, 1, 1])
+    assert steps_between(codes[2:]) == [-4, 2, -1, 1, 0], codes
+    assert (await harness.flags())[0] == 1
+
+    # Acquire raised after edge 8 moves the decision of edge 8 by the first step again, and the
+    # changes of sign under acquire halve it.
+    codes.append(await harness.step(1, acquire=1))
+    codes += await harness.run([1, 1, 0, 0, 1, 1, 1])
+    assert steps_between(codes[9:]) == [4, 4, 4, -2, -2, 1], codes
+    assert (await harness.flags())[0] == 0
+
+
+@cocotb.test()
+async def large_steps_stop_short_of_the_rails(dut):
+    harness = Harness(dut)
+    await harness.start(preset=20, first_shift=4)
+    await harness.restart()
+
+    # Each step is cut to stay off the rail, so only the last 1 LSB step reaches it.
+    codes = await harness.run([0] * 8)
+    assert codes == [20, 20, 20, 4, 2, 1, 0, 0], codes
+    assert await harness.flags() == (0, 1)
+
+    await harness.step(0, enable=0, preset=CODE_MAX - 20)
+    await harness.run([0, 0])
+    await harness.restart()
+    codes = await harness.run([0] + [1] * 7)
+    assert codes == [CODE_MAX - 20] * 3 + [CODE_MAX - 4, CODE_MAX - 2, CODE_MAX - 1, CODE_MAX, CODE_MAX], codes
+    assert await harness.flags() == (0, 1)
+
+    # A target a few LSB off the rail is reached without touching it.
+    await harness.step(0, enable=0, preset=40)
+    await harness.run([0, 0])
+    await harness.restart()
+    codes = await harness.run([0, 0, 0, 0, 1, 0, 1, 0, 1, 1, 1])
+    assert codes[3:6] == [24, 8, 4] and min(codes) == 4, codes
+    assert await harness.flags() == (1, 0)
 
 
 async def decisions_to_first_tracking_step(harness, k, direction):
@@ -359,7 +423,7 @@ async def hold_at_enable_drops_decisions(dut):
 async def random_decisions_match_model(dut):
     rng = random.Random(2024)
     model = Accumulator(RESET_CODE, fine_bits=F)
-    inputs = {"enable": 0, "hold": 0, "acquire": 0, "k": 4, "preset": 256}
+    inputs = {"enable": 0, "hold": 0, "acquire": 0, "k": 4, "preset": 256, "first_shift": 4}
     for name, value in inputs.items():
         getattr(dut, name).value = value
     dut.early.value = 0
@@ -386,6 +450,8 @@ async def random_decisions_match_model(dut):
             inputs["hold"] ^= 1
         if rng.random() < 0.005:
             inputs["k"] = rng.randint(0, 7)
+        if rng.random() < 0.005:
+            inputs["first_shift"] = rng.choice((0, 2, 4, 6))
         if rng.random() < 0.005:
             inputs["preset"] = rng.choice((0, 3, 256, 508, CODE_MAX))
         for name, value in inputs.items():

@@ -3,31 +3,12 @@
 import cocotb
 from cocotb.triggers import ReadOnly, Timer
 
-BAND, PRESET, K = 6, 700, 5
+from harness import LoopInputs as Inputs
+from harness import loop_outputs as outputs
+
+BAND, PRESET, K, FIRST_STEP = 6, 700, 5, 0
 REF_HALF_PS = 1250
 RING_PS = 312
-
-
-class Inputs:
-    """The bench's input vector, bit 10 (refb) down to bit 0 (acquire)."""
-
-    def __init__(self, dut):
-        self.dut = dut
-        self.bits = {"refb": 0, "early": 0, "rst_n": 0, "div8": 0, "injecting": 0, "cnt": 0,
-                     "enable": 0, "acquire": 0}
-
-    def set(self, **values):
-        self.bits.update(values)
-        bits = self.bits
-        word = (bits["refb"] << 10 | bits["early"] << 9 | bits["rst_n"] << 8 | bits["div8"] << 7
-                | bits["injecting"] << 6 | bits["cnt"] << 2 | bits["enable"] << 1 | bits["acquire"])
-        self.dut.from_spice.value = word
-
-
-def outputs(dut):
-    word = int(dut.to_spice.value)
-    return {"fine": word >> 8, "band": (word >> 4) & 0xF, "inj_en": (word >> 3) & 1,
-            "locked": (word >> 2) & 1, "band_fail": (word >> 1) & 1, "ref_lost": word & 1}
 
 
 @cocotb.test()
@@ -65,7 +46,7 @@ async def presets_then_enable(dut):
     assert seen["band"] == BAND and seen["fine"] == PRESET and seen["inj_en"] == 0, seen
     assert int(dut.control.registers.band_register.value) == 0x80 | BAND
     assert int(dut.control.registers.fine_high.value) == 0x80 | (PRESET >> 8)
-    assert int(dut.control.registers.control.value) == (K << 3) | 0b010
+    assert int(dut.control.registers.control.value) == (FIRST_STEP << 6) | (K << 3) | 0b010
 
     # Enable writes run, and inj_en follows within a few reference cycles
     await Timer(1, unit="ps")
@@ -77,5 +58,5 @@ async def presets_then_enable(dut):
     inputs.set(acquire=1)
     await Timer(10, unit="ns")
     await ReadOnly()
-    assert int(dut.control.registers.control.value) == (K << 3) | 0b111
+    assert int(dut.control.registers.control.value) == (2 << 6) | (K << 3) | 0b111
     assert outputs(dut)["band"] == BAND, outputs(dut)
