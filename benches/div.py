@@ -17,13 +17,16 @@ STEP_CYCLES = 24
 # at cycle 16 at every corner and temperature, so the steps start one DIV8 period after it.
 SETTLE_CYCLES = 24
 FIRST_REF_CYCLE = 14
-POINTS_PER_CYCLE = 30
-LONGEST_STEP = 8e-12
 REF_DELAY = 0.1
 
 # Each run starts next to START_GHZ, where the counter works, and steps away from it, so a failure
 # at one end cannot upset the other. Only the up run takes START_GHZ itself.
-RUNS = [("up", START_GHZ, TOP_GHZ), ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ)]
+# Each run has a longest time step and a shorter one to fall back on when ngspice stalls. The
+# shorter ones are those of run N (30 points a cycle at the top step, at most 8 ps). Against them
+# the longer ones moved no DIV8 or select edge after the settle by more than 1.3 ps at tt and 0 C;
+# 16 ps stalled at 0.9 GHz, and 12 ps did not.
+RUNS = [("up", START_GHZ, TOP_GHZ, [8e-12, 1e-9 / TOP_GHZ / 30]),
+        ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ, [12e-12, 8e-12])]
 
 # The clock comes from an inverter of a line stage's 12 fins with that stage's fixed 40-fin load,
 # fed by a PWL square wave, so ck has LOUT's source impedance and an edge like band 0. The
@@ -111,16 +114,17 @@ def stimulus(vdd, steps):
     return rises, starts, clock, ref, en
 
 
-def run_steps(corner, name, steps):
+def run_steps(corner, name, steps, max_steps):
     rises, starts, clock, ref, en = stimulus(corner.vdd, steps)
     stop = rises[-1]
-    # even so it stalled once at a reference edge with a 17 ps limit, so the limit stays at 8 ps
-    maxstep = min(min(1e-9 / ghz for ghz in steps) / POINTS_PER_CYCLE, LONGEST_STEP)
-    control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)", "v(injecting)"], maxstep=f"{maxstep:.3e}")
-    control = control.replace(f" {maxstep:.3e}\n", f" {maxstep:.3e} uic\n", 1)
     circuit = CIRCUIT.format(clock=pwl(clock), ref=pwl(ref), en=pwl(en))
-    text = spicerun.deck(corner, circuit, control, title=f"div {name}", merge=True)
-    folder, _ = spicerun.run(corner, name, text, stop)
+
+    def text(maxstep):
+        control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)", "v(injecting)"],
+                                maxstep=maxstep, uic=True)
+        return spicerun.deck(corner, circuit, control, title=f"div {name}", merge=True)
+
+    folder, _ = spicerun.run_steps(corner, name, text, stop, [f"{step:.3e}" for step in max_steps])
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time, level = wave["time"], corner.vdd / 2
@@ -150,10 +154,10 @@ def body(corner):
     results, delays = {}, {}
     # The two runs are independent decks, so they go side by side, each one ngspice thread; in run I
     # they ran one after the other and took 14 to 18 minutes of wall time a corner.
-    sweeps = [(name, first, frequencies(first, last)) for name, first, last in RUNS]
+    sweeps = [(name, first, frequencies(first, last), max_steps) for name, first, last, max_steps in RUNS]
     with ThreadPoolExecutor(max_workers=len(sweeps)) as pool:
-        found = list(pool.map(lambda sweep: run_steps(corner, sweep[0], sweep[2]), sweeps))
-    for (name, first, steps), (works, delay) in zip(sweeps, found):
+        found = list(pool.map(lambda sweep: run_steps(corner, sweep[0], sweep[2], sweep[3]), sweeps))
+    for (name, first, steps, _), (works, delay) in zip(sweeps, found):
         delays[first] = delay
         for ghz, ok in zip(steps, works):
             results.setdefault(ghz, []).append(ok)
