@@ -42,8 +42,7 @@ DUTY_MAXSTEPS_OTHER = ("3p", "2p")
 START_CYCLES = 1
 SPARE_CYCLES = 1
 FREQUENCY_MARGIN = 0.03
-# The noise run is sized from the quiet run at the same code, and the noise is on the spine's
-# rails only. In run G the two ring frequencies agreed within 0.008% at tt, ss and ff.
+# The noise run replays the quiet run's LOUT, so it runs at the quiet run's frequency.
 NOISY_MARGIN = 0.005
 PROBE_SETTLE_CYCLES = 1
 # A probe is kept to two cycles. Over the 21 records of run G's quiet and duty runs at tt, ss and
@@ -61,10 +60,9 @@ DUTY_SETTLE_CYCLES = 1
 # 8 cores while the spine ran, and every run's CPU time a point rose by about half.
 DUTY_WORKERS = 2
 COUNTS = threading.Lock()
-# The duty cycle is the mean over one whole count of div8sel (eight cycles), whose load on LOUT
-# repeats with it. Until commit 815e6f0 it was the mean of 20 cycles, two and a half counts, which
-# made each run twice as long; the change was made for CI's time limit.
-DUTY_CYCLES = 8
+# The duty cycle is the mean over three whole counts of div8sel (24 cycles), whose load on LOUT
+# repeats with each count, so the record holds at least the 20 settled cycles that the rows ask for.
+DUTY_CYCLES = 24
 # After one settling cycle the spine delays of run G's quiet runs were within 0.08 ps of their mean,
 # and the quiet jitter read 0.030, 0.015 and 0.016 ps at tt, ss and ff (0.031, 0.015 and 0.008 ps
 # after three cycles).
@@ -89,7 +87,7 @@ NOISE_WARMUP = 500
 
 # The ring runs free on clean rails: nandmux held on FB, the line, the tap, and the real loads on
 # LOUT and FB. The spine has rails of its own, vdd_s and vss_s, so its supply current is measured
-# apart and the noise run can move them against the ring's.
+# apart.
 RING = """
 .option rshunt=1e12
 .ic v(lin)=0
@@ -122,6 +120,21 @@ Xspine lout ckout vdd_s vss_s spine
 CLEAN_RAILS = """Vspine_dd vdd_s 0 {vdd}
 Vspine_ss vss_s 0 0"""
 
+# The noise run drives the spine with LOUT as the quiet run recorded it, one whole count of the
+# divider repeated, in place of the ring. The ring and its loads sit on clean rails, so LOUT is the
+# same waveform in both runs. The replay is placed so that its edges fall where the quiet run's do,
+# and the noise then meets the edges at the same times as it would with the ring in the deck.
+REPLAY = """
+.option rshunt=1e12
+
+{spine_rails}
+
+* LOUT replayed from the quiet run
+Blout lout 0 V=pwl(time - {start:.7e} - {period:.7e}*floor((time - {start:.7e})/{period:.7e}), {table})
+
+Xspine lout ckout vdd_s vss_s spine
+"""
+
 
 def code_sources(band, fine):
     lines = []
@@ -151,6 +164,19 @@ def noisy_rails(vdd, stop_s):
     upper = ", ".join(f"{t:.5e}, {vdd + n:.7f}" for t, n in zip(time, noise))
     lower = ", ".join(f"{t:.5e}, {-n:.7f}" for t, n in zip(time, noise))
     return f"Bspine_dd vdd_s 0 V=pwl(time, {upper})\nBspine_ss vss_s 0 V=pwl(time, {lower})"
+
+
+def replay_source(run, cycles=QUIET_CYCLES):
+    """LOUT of a settled run over whole cycles from one rise to another, for the REPLAY deck."""
+    rises = run.lout_rise
+    if rises.size < cycles + 1:
+        raise spicerun.BenchError(f"{run.name}: {rises.size - 1} settled cycles to replay, {cycles} needed")
+    start, end = rises[0], rises[cycles]
+    inside = (run.time > start) & (run.time < end)
+    time = np.concatenate([[0.0], run.time[inside] - start, [end - start]])
+    value = np.concatenate([[run.half], run.wave["v(lout)"][inside], [run.half]])
+    table = ", ".join(f"{t:.7e}, {v:.7f}" for t, v in zip(time, value))
+    return {"start": start, "period": end - start, "table": table}
 
 
 def stop_time(frequency, cycles, settle_cycles, margin=FREQUENCY_MARGIN):
@@ -201,9 +227,10 @@ class Run:
     resized = 0
 
     def __init__(self, corner, name, band, fine, frequency, cycles, settle_cycles, seed=0, rails=None,
-                 vectors=(), maxsteps=MAXSTEPS, margin=FREQUENCY_MARGIN):
+                 vectors=(), maxsteps=MAXSTEPS, margin=FREQUENCY_MARGIN, replay=None):
         self.name = name
         self.half = corner.vdd / 2
+        self.replay = replay
         for attempt in range(2):
             self.stop = stop_time(frequency, cycles, settle_cycles, margin)
             self.simulate(corner, band, fine, seed, rails, vectors, maxsteps)
@@ -224,11 +251,16 @@ class Run:
 
     def simulate(self, corner, band, fine, seed, rails, vectors, maxsteps):
         spine_rails = rails(self.stop) if rails else CLEAN_RAILS.format(vdd=corner.vdd)
-        circuit = RING.format(spine_rails=spine_rails, ohms=CODE_OHMS, codes=code_sources(band, fine))
+        if self.replay:
+            circuit = REPLAY.format(spine_rails=spine_rails, **self.replay)
+            levels = ("spine",)
+        else:
+            circuit = RING.format(spine_rails=spine_rails, ohms=CODE_OHMS, codes=code_sources(band, fine))
+            levels = ("dline", "spine")
         wanted = ["v(lout)", "v(ckout)"] + list(vectors)
         for maxstep in maxsteps:
             control = spicerun.tran("1p", f"{self.stop:.6e}", wanted, maxstep=maxstep, uic=True)
-            text = spicerun.deck(corner, circuit, control, levels=("dline", "spine"), seed=seed, merge=True,
+            text = spicerun.deck(corner, circuit, control, levels=levels, seed=seed, merge=True,
                                  title=f"spine bench {self.name}")
             try:
                 folder, _ = spicerun.run(corner, self.name, text, self.stop)
@@ -429,7 +461,7 @@ def body(corner):
                 maxsteps=jitter_maxsteps(expected * (1 + JITTER_STEP_MARGIN)))
     noisy = Run(corner, "noisy", band, fine, quiet.frequency(), JITTER_EDGES // 2 + 3, JITTER_SETTLE_CYCLES,
                 rails=lambda stop: noisy_rails(corner.vdd, stop), vectors=["v(xspine.s4)", "v(vdd_s)", "v(vss_s)"],
-                maxsteps=jitter_maxsteps(quiet.frequency()), margin=NOISY_MARGIN)
+                maxsteps=jitter_maxsteps(quiet.frequency()), margin=NOISY_MARGIN, replay=replay_source(quiet))
     rail_difference = noisy.wave["v(vdd_s)"] - noisy.wave["v(vss_s)"] - corner.vdd
     mean_square = np.trapezoid(rail_difference ** 2, noisy.time) / (noisy.time[-1] - noisy.time[0])
     print(f"rail_difference_mv = {1e3 * np.sqrt(mean_square):.3f}")

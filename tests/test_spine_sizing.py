@@ -190,3 +190,52 @@ def test_noisy_margin_sizes_shorter_run():
     assert stop < spine.stop_time(3.2e9, 253, 1)
     with pytest.raises(spicerun.BenchError):
         spine.stop_time(3.2e9, 253, 1, -0.01)
+
+
+# LOUT replayed into the spine for the noise run
+
+class Recorded:
+    name = "quiet"
+    half = 0.35
+
+    def __init__(self, frequency, stop):
+        self.wave = ring_wave(frequency, stop)
+        self.time = self.wave["time"]
+        rises = measure.crossings(self.time, self.wave["v(lout)"], self.half, "rise")
+        self.lout_rise = rises[rises > spine.settle_time(rises, 1)]
+
+
+def replayed(source, time):
+    """LOUT as the REPLAY deck's pwl gives it, with the table read back from its text."""
+    numbers = np.array([float(word) for word in source["table"].split(",")])
+    table_time, table_value = numbers[0::2], numbers[1::2]
+    local = time - source["start"] - source["period"] * np.floor((time - source["start"]) / source["period"])
+    return np.interp(local, table_time, table_value)
+
+
+def test_replay_covers_one_count_from_a_rise():
+    run = Recorded(3.2e9, 4 * NS)
+    source = spine.replay_source(run)
+    assert source["start"] == pytest.approx(run.lout_rise[0])
+    assert source["period"] == pytest.approx(8 / 3.2e9, rel=1e-3)
+    numbers = [float(word) for word in source["table"].split(",")]
+    assert numbers[0] == 0.0 and numbers[1] == pytest.approx(run.half)
+    assert numbers[-2] == pytest.approx(source["period"]) and numbers[-1] == pytest.approx(run.half)
+
+
+def test_replay_puts_edges_where_the_recorded_run_had_them():
+    run = Recorded(3.2e9, 4 * NS)
+    source = spine.replay_source(run)
+    time = np.arange(0.0, 40 * NS, 0.25e-12)
+    rises = measure.crossings(time, replayed(source, time), run.half, "rise")
+    # the recorded rises inside the count, and the same spacing before and after it
+    inside = run.lout_rise[:spine.QUIET_CYCLES + 1]
+    assert np.all(np.abs(rises[:, None] - inside[None, :]).min(axis=0) < 0.5e-12)
+    assert np.diff(rises) == pytest.approx(np.full(rises.size - 1, 1 / 3.2e9), rel=1e-3)
+    assert rises[-1] > 39 * NS
+
+
+def test_replay_needs_a_whole_count():
+    run = Recorded(3.2e9, 2 * NS)
+    with pytest.raises(spicerun.BenchError, match="settled cycles to replay"):
+        spine.replay_source(run)
