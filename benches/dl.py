@@ -1,5 +1,7 @@
 """Delay-line bench: the free-running ring over bands and fine codes, in stepped transients."""
 
+import sys
+
 import numpy
 
 import measure
@@ -18,18 +20,22 @@ CODE_OHMS = 1000
 RESIDUAL = 0.01
 NODES = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb)", "v(fbpd)"]
 
-# Every slot waits one period after its code step and then needs one more period than it measures,
-# because the code steps at any phase of the ring. One period is enough: after the widest steps
-# (band 1 fine 1023 to band 2 fine 0, band 2 to band 9, and the carry 511 to 512 in bands 2 and
-# 9) the second cycle was already within 0.013 ps of the settled period in all twelve edge series
-# (16-cycle slots, tt at 0 C, 1 ps step, schematic).
-SETTLE_CYCLES = 1
+# A band step parks or releases band units through one-fin devices, and the period came within
+# 0.01 ps of its final value only 0.8 to 1.0 of a period later at ff, so a slot after a band step
+# waits one expected period where its band's LSBs are taken, and 0.8 where only the band's ends
+# are. After a fine step the period settles with a tail that grows with the step, within 0.5 of a
+# period for half the fine code and within 0.2 for one LSB at tt, ss and ff.
+SETTLE_BAND = 1.0
+SETTLE_ENDS = 0.8
+SETTLE_FINE = 0.5
+SETTLE_LSB = 0.25
 
-# One cycle gives a band end to far better than 0.1%. Against run G's LSBs at tt, two cycles left
-# at most 0.012 ps of difference at 0 C and 0.005 ps at 105 C, three cycles 0.011 and 0.004, and
-# one cycle 0.013 and 0.005, where run G's own LSBs scatter by about 0.01 ps (schematic).
-RANGE_CYCLES = 1
-STEP_CYCLES = 2
+# Each slot measures one period of every ring node in a window of 1.5 expected periods, which
+# holds two rising or two falling edges of every node whatever the phase of the code step. One
+# period is enough, because two successive periods of one code gave LSBs that differed by 0.007
+# ps rms at tt, where an LSB is about 0.06 ps.
+WINDOW = 1.5
+LEAST_SERIES = 6
 
 # A 1.5 ps step still left up to 0.06 ps of noise on single LSBs at ff, over half an LSB. A 2 ps
 # step moved the band ends by up to 0.19% and FB's edge from 4.00 to 4.69 ps at tt and 0 C, and
@@ -37,50 +43,70 @@ STEP_CYCLES = 2
 MAXSTEPS = ["1p", "0.75p"]
 
 # The probe slots are sized from a fixed estimate, which fell 5.5% short of band 15's slow end at
-# tt and 105 C in run G, so they carry a wide margin. The range slots are interpolated in band
-# from the probe's periods and the fine-step slots in fine code from the range deck's. Both
-# followed a straight line within 0.1% in run G at tt and ff (schematic).
+# tt and 105 C in run G, so they carry a wide margin. At ff a share of 0.7 fell 23% short at 105 C
+# in run N, which left the probe's slot there within 0.3% of one period, so ff takes 0.8 of ss.
+# The line slots are interpolated from the probe's periods in band and then in fine code, which
+# came within 1.2% of the measured periods.
 PROBE_MARGIN = 1.3
-RANGE_MARGIN = 1.03
-STEP_MARGIN = 1.02
+LINE_MARGIN = 1.03
 SERVE_MARGIN = 0.03
 
 # slowest period of a band at ss and 105 C, with the other corners as a share of it
 SLOW_PERIOD_NS = (0.35, 0.031)
-PROCESS_SHARE = {"ss": 1.0, "tt": 0.8, "ff": 0.7}
+PROCESS_SHARE = {"ss": 1.0, "tt": 0.8, "ff": 0.8}
 
 
 def estimated_ns(band, process):
     return (SLOW_PERIOD_NS[0] + SLOW_PERIOD_NS[1] * band) * PROCESS_SHARE.get(process, 1.0)
 
 
-def range_codes(probe):
-    """Both fine ends of every band, each with its period in ns interpolated in band from the probe."""
+def probe_ends(probe):
+    """Both fine ends of every band in s, interpolated in band from the probe's four corner codes."""
     first, last = BANDS[0], BANDS[-1]
-    codes = []
+    ends = {}
     for band in BANDS:
         for fine in RANGE_CODES:
             low, high = probe[(first, fine)], probe[(last, fine)]
-            codes.append((band, fine, RANGE_MARGIN * 1e9 * (low + (high - low) * (band - first) / (last - first))))
+            ends[(band, fine)] = low + (high - low) * (band - first) / (last - first)
+    return ends
+
+
+def line_codes(ends, step_bands, margin=LINE_MARGIN):
+    """Codes of the line deck with their periods in ns: both fine ends of every band, and the
+    fine-step codes in the bands of step_bands, each period interpolated in fine code from ends."""
+    codes = []
+    for band in BANDS:
+        fast, slow = ends[(band, 0)], ends[(band, FINE_TOP)]
+        for fine in STEP_CODES if band in step_bands else RANGE_CODES:
+            codes.append((band, fine, margin * 1e9 * (fast + (slow - fast) * fine / FINE_TOP)))
     return codes
 
 
-def step_codes(ends, bands):
+def step_codes(ends, bands, margin=LINE_MARGIN):
     """Fine-step codes of the bands, each with its period in ns interpolated from the band ends."""
     codes = []
     for band in bands:
         fast, slow = ends[(band, 0)], ends[(band, FINE_TOP)]
         for fine in STEP_CODES:
-            codes.append((band, fine, STEP_MARGIN * 1e9 * (fast + (slow - fast) * fine / FINE_TOP)))
+            codes.append((band, fine, margin * 1e9 * (fast + (slow - fast) * fine / FINE_TOP)))
     return codes
 
 
-def schedule(codes, cycles, start=0.5):
-    """Slots (band, fine, start, end) in ns, one after the other, for codes given with a period in ns."""
-    slots = []
+def schedule(codes, lsb_bands=(), start=0.25):
+    """Slots (band, fine, start, first, end) in ns, one after the other, for codes given with a
+    period in ns. The window from first to end follows the settle after the code step."""
+    slots, before = [], None
     for band, fine, period in codes:
-        slots.append((band, fine, start, start + cycles * period))
-        start += cycles * period
+        if before is None or band != before[0]:
+            settle = SETTLE_BAND if band in lsb_bands else SETTLE_ENDS
+        elif abs(fine - before[1]) == 1:
+            settle = SETTLE_LSB
+        else:
+            settle = SETTLE_FINE
+        first = start + settle * period
+        end = first + WINDOW * period
+        slots.append((band, fine, start, first, end))
+        start, before = end, (band, fine)
     return slots, round(start, 4)
 
 
@@ -88,7 +114,8 @@ def bit_sources(name, width, values, slots, vdd):
     lines = []
     for bit in range(width):
         points, level = [(0.0, 0.0)], None
-        for value, (_, _, start, _) in zip(values, slots):
+        for value, slot in zip(values, slots):
+            start = slot[2]
             new = (value >> bit) & 1
             if level is None:
                 points = [(0.0, new * vdd)]
@@ -103,8 +130,8 @@ def bit_sources(name, width, values, slots, vdd):
 
 
 def circuit(corner, slots):
-    bands = [band for band, _, _, _ in slots]
-    fines = [fine for _, fine, _, _ in slots]
+    bands = [slot[0] for slot in slots]
+    fines = [slot[1] for slot in slots]
     fine_nets = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
     band_nets = " ".join(f"band{bit}" for bit in reversed(range(4)))
     lines = [
@@ -139,27 +166,26 @@ def run_slots(corner, name, slots, stop_ns, maxsteps):
     return measure.read_wrdata(folder / "wave.txt")
 
 
-def slot_periods(wave, slots, half, settle, count):
-    """Mean period of each slot over count cycles, from settle expected periods after its code step.
+def slot_periods(wave, slots, half, least=LEAST_SERIES):
+    """Mean period of each slot, from the crossings of the ring nodes in its window.
 
-    A slot is sized for settle + count + 1 periods. The settle time is counted in expected periods
-    rather than in edges, because a code step that meets a ring node at mid-swing can add a glitch
-    crossing. Each period is the mean of line fits to the rising and the falling edges of six ring
-    nodes, which averages the interpolation error of single crossings.
+    Every rising and every falling series whose window holds two crossings gives one period, and
+    the slot's period is their mean, which averages the interpolation error of single crossings.
+    The settle before the window is counted in expected periods rather than in edges, because a
+    code step that meets a ring node at mid-swing can add a glitch crossing.
     """
     time = wave["time"]
     series = [measure.crossings(time, wave[node], half, edge) for node in NODES for edge in ("rise", "fall")]
     period = {}
-    for band, fine, start, end in slots:
-        first = start + settle * (end - start) / (settle + count + 1)
+    for band, fine, _, first, end in slots:
         estimates = []
         for edges in series:
             window = edges[(edges > first * 1e-9) & (edges < end * 1e-9)]
-            if len(window) < count + 1:
-                raise spicerun.BenchError(f"band {band} fine {fine}: {len(window)} edges in its slot "
-                                          f"after settling, {count + 1} needed")
-            used = window[:count + 1]
-            estimates.append(numpy.polyfit(numpy.arange(len(used)), used, 1)[0])
+            if len(window) >= 2:
+                estimates.append(window[1] - window[0])
+        if len(estimates) < least:
+            raise spicerun.BenchError(f"band {band} fine {fine}: {len(estimates)} node periods in its window, "
+                                      f"{least} needed")
         period[(band, fine)] = float(numpy.mean(estimates))
     return period
 
@@ -192,30 +218,38 @@ def serving_bands(ends_ghz, target=TARGET_GHZ, margin=SERVE_MARGIN):
 
 
 def body(corner):
-    # probe: the four corner codes of the line, to size the range slots
+    # probe: the four corner codes of the line, to size the line deck
     codes = [(band, fine, PROBE_MARGIN * estimated_ns(band, corner.process))
              for band in (BANDS[0], BANDS[-1]) for fine in RANGE_CODES]
-    slots, stop_ns = schedule(codes, SETTLE_CYCLES + RANGE_CYCLES + 1)
+    slots, stop_ns = schedule(codes)
     wave = run_slots(corner, "probe", slots, stop_ns, MAXSTEPS)
-    probe = slot_periods(wave, slots, corner.vdd / 2, SETTLE_CYCLES, RANGE_CYCLES)
+    probe = slot_periods(wave, slots, corner.vdd / 2)
     fb_edge = fb_edges(wave, corner.vdd)
 
-    # range deck: both fine ends of every band
-    slots, stop_ns = schedule(range_codes(probe), SETTLE_CYCLES + RANGE_CYCLES + 1)
-    wave = run_slots(corner, "range", slots, stop_ns, MAXSTEPS)
-    ends = slot_periods(wave, slots, corner.vdd / 2, SETTLE_CYCLES, RANGE_CYCLES)
+    # line deck: both fine ends of every band, and the LSB pairs of the bands that the probe
+    # expects to serve
+    guess = probe_ends(probe)
+    expected = serving_bands({band: (1e-9 / guess[(band, 0)], 1e-9 / guess[(band, FINE_TOP)]) for band in BANDS})
+    slots, stop_ns = schedule(line_codes(guess, expected), expected)
+    wave = run_slots(corner, "line", slots, stop_ns, MAXSTEPS)
+    period = slot_periods(wave, slots, corner.vdd / 2)
     fb_edge = max(fb_edge, fb_edges(wave, corner.vdd))
+    ends = {(band, fine): period[(band, fine)] for band in BANDS for fine in RANGE_CODES}
 
-    # fine-step deck: the LSB pairs of the serving bands only
+    # serving bands from the measured ends; a serving band that the probe missed gets its LSB
+    # pairs in a deck of its own
     served = serving_bands({band: (1e-9 / ends[(band, 0)], 1e-9 / ends[(band, FINE_TOP)]) for band in BANDS})
     if served != list(range(served[0], served[-1] + 1)):
         raise spicerun.BenchError(f"serving bands {served} are not adjacent, so the line is not monotonic")
-    slots, stop_ns = schedule(step_codes(ends, served), SETTLE_CYCLES + STEP_CYCLES + 1)
-    wave = run_slots(corner, "step", slots, stop_ns, MAXSTEPS)
-    period = slot_periods(wave, slots, corner.vdd / 2, SETTLE_CYCLES, STEP_CYCLES)
-    fb_edge = max(fb_edge, fb_edges(wave, corner.vdd))
+    missed = [band for band in served if band not in expected]
+    if missed:
+        print(f"serving bands {missed} were not expected from the probe, so they get a step deck", file=sys.stderr)
+        slots, stop_ns = schedule(step_codes(ends, missed), missed)
+        wave = run_slots(corner, "step", slots, stop_ns, MAXSTEPS)
+        period.update(slot_periods(wave, slots, corner.vdd / 2))
+        fb_edge = max(fb_edge, fb_edges(wave, corner.vdd))
 
-    # range and overlap from the range deck; the line is monotonic in band and fine code, so the
+    # range and overlap from the line deck; the line is monotonic in band and fine code, so the
     # lowest frequency is band 15 at the top fine code and the highest band 0 at fine 0
     frequencies = [1 / value for value in ends.values()]
     overlaps, margins, steps = [], [], []

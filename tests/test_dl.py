@@ -1,4 +1,5 @@
 import math
+import types
 import pathlib
 
 import numpy
@@ -72,37 +73,120 @@ def synthetic_wave(periods_ps, cycles, rail=0.7):
 
 def test_slot_periods_known_answer():
     wave, _ = synthetic_wave([300.0, 250.0, 400.0], [6, 6, 6])
-    slots = [(3, 0, 0.0, 1.8), (3, 1, 1.8, 3.3), (4, 0, 3.3, 5.7)]
-    period = dl.slot_periods(wave, slots, 0.35, 1, 3)
+    slots = [(3, 0, 0.0, 0.3, 1.8), (3, 1, 1.8, 2.1, 3.3), (4, 0, 3.3, 3.7, 5.7)]
+    period = dl.slot_periods(wave, slots, 0.35)
     assert period[(3, 0)] == pytest.approx(300e-12, abs=1e-16)
     assert period[(3, 1)] == pytest.approx(250e-12, abs=1e-16)
     assert period[(4, 0)] == pytest.approx(400e-12, abs=1e-16)
 
 
-def test_slot_periods_fails_a_short_slot():
+def test_slot_periods_leave_out_the_code_step():
+    wave, _ = synthetic_wave([300.0, 200.0], [4, 6])
+    period = dl.slot_periods(wave, [(5, 1, 1.2, 1.4, 1.8)], 0.35)
+    assert period[(5, 1)] == pytest.approx(200e-12, abs=1e-16)
+    period = dl.slot_periods(wave, [(5, 1, 1.2, 1.0, 1.6)], 0.35)
+    assert period[(5, 1)] > 205e-12
+
+
+def test_window_holds_a_period_of_every_node_at_any_phase():
+    wave, _ = synthetic_wave([300.0], [40])
+    for offset in numpy.arange(0.5, 0.8, 0.01):
+        slots, _ = dl.schedule([(2, 0, 0.3 * dl.LINE_MARGIN)], start=offset)
+        period = dl.slot_periods(wave, slots, 0.35, least=len(dl.NODES))
+        assert period[(2, 0)] == pytest.approx(300e-12, abs=1e-16)
+
+
+def test_slot_periods_fails_a_short_window():
     wave, _ = synthetic_wave([300.0], [10])
     with pytest.raises(dl.spicerun.BenchError):
-        dl.slot_periods(wave, [(0, 0, 0.0, 0.9)], 0.35, 1, 3)
+        dl.slot_periods(wave, [(0, 0, 0.0, 0.3, 0.55)], 0.35)
 
 
 def test_slot_periods_needs_every_node():
     wave, _ = synthetic_wave([300.0], [10])
     del wave["v(fb)"]
     with pytest.raises(KeyError):
-        dl.slot_periods(wave, [(0, 0, 0.0, 3.0)], 0.35, 1, 3)
+        dl.slot_periods(wave, [(0, 0, 0.0, 0.3, 3.0)], 0.35)
 
 
-def test_step_and_range_codes_interpolate():
+def test_schedule_settles_by_the_kind_of_step():
+    codes = [(1, 0, 0.28), (1, dl.FINE_TOP, 0.34), (2, 0, 0.3), (2, 1, 0.3), (2, 511, 0.35), (2, 512, 0.35),
+             (3, 0, 0.32)]
+    slots, stop = dl.schedule(codes, lsb_bands=[2], start=0.5)
+    settles = [dl.SETTLE_ENDS, dl.SETTLE_FINE, dl.SETTLE_BAND, dl.SETTLE_LSB, dl.SETTLE_FINE, dl.SETTLE_LSB,
+               dl.SETTLE_ENDS]
+    start = 0.5
+    for (band, fine, period), slot, settle in zip(codes, slots, settles):
+        assert slot[:3] == (band, fine, pytest.approx(start))
+        assert slot[3] == pytest.approx(start + settle * period)
+        assert slot[4] == pytest.approx(slot[3] + dl.WINDOW * period)
+        start = slot[4]
+    assert stop == pytest.approx(start, abs=1e-4)
+    assert dl.SETTLE_LSB < dl.SETTLE_FINE < dl.SETTLE_ENDS < dl.SETTLE_BAND
+
+
+def test_line_and_step_codes_interpolate():
+    probe = {(0, 0): 200e-12, (0, dl.FINE_TOP): 260e-12, (15, 0): 500e-12, (15, dl.FINE_TOP): 600e-12}
+    ends = dl.probe_ends(probe)
+    assert len(ends) == 32
+    assert ends[(0, 0)] == pytest.approx(200e-12)
+    assert ends[(5, dl.FINE_TOP)] == pytest.approx(260e-12 + 340e-12 * 5 / 15)
+    assert ends[(15, 0)] == pytest.approx(500e-12)
+
+    codes = dl.line_codes(ends, [4, 5])
+    assert len(codes) == 14 * 2 + 2 * 6
+    assert [(band, fine) for band, fine, _ in codes[:4]] == [(0, 0), (0, dl.FINE_TOP), (1, 0), (1, dl.FINE_TOP)]
+    assert [fine for band, fine, _ in codes if band == 5] == list(dl.STEP_CODES)
+    period = {(band, fine): value for band, fine, value in codes}
+    assert period[(0, 0)] == pytest.approx(dl.LINE_MARGIN * 0.2)
+    assert period[(15, dl.FINE_TOP)] == pytest.approx(dl.LINE_MARGIN * 0.6)
+    fast, slow = ends[(5, 0)] * 1e9, ends[(5, dl.FINE_TOP)] * 1e9
+    assert period[(5, dl.CARRY)] == pytest.approx(dl.LINE_MARGIN * (fast + (slow - fast) * dl.CARRY / dl.FINE_TOP))
+
     ends = {(2, 0): 250e-12, (2, dl.FINE_TOP): 350e-12}
     codes = dl.step_codes(ends, [2])
     assert [fine for _, fine, _ in codes] == list(dl.STEP_CODES)
-    assert codes[0][2] == pytest.approx(dl.STEP_MARGIN * 0.25)
-    assert codes[-1][2] == pytest.approx(dl.STEP_MARGIN * 0.35)
-    assert codes[2][2] == pytest.approx(dl.STEP_MARGIN * (0.25 + 0.1 * dl.CARRY / dl.FINE_TOP))
+    assert codes[0][2] == pytest.approx(dl.LINE_MARGIN * 0.25)
+    assert codes[-1][2] == pytest.approx(dl.LINE_MARGIN * 0.35)
+    assert codes[2][2] == pytest.approx(dl.LINE_MARGIN * (0.25 + 0.1 * dl.CARRY / dl.FINE_TOP))
 
-    probe = {(0, 0): 200e-12, (0, dl.FINE_TOP): 260e-12, (15, 0): 500e-12, (15, dl.FINE_TOP): 600e-12}
-    codes = {(band, fine): period for band, fine, period in dl.range_codes(probe)}
-    assert len(codes) == 32
-    assert codes[(0, 0)] == pytest.approx(dl.RANGE_MARGIN * 0.2)
-    assert codes[(5, dl.FINE_TOP)] == pytest.approx(dl.RANGE_MARGIN * (0.26 + 0.34 * 5 / 15))
-    assert codes[(15, 0)] == pytest.approx(dl.RANGE_MARGIN * 0.5)
+
+def ring_wave(slots, period_ns, rail=0.7, step_ps=0.5):
+    """Ring nodes for a stepped run, each slot at period_ns[(band, fine)] from its own start."""
+    stop = slots[-1][-1]
+    time = numpy.arange(0.0, stop * 1e3, step_ps)
+    angle = numpy.zeros_like(time)
+    offset = 0.0
+    for band, fine, start, _, end in slots:
+        inside = (time >= start * 1e3) & (time < end * 1e3)
+        period = period_ns[(band, fine)] * 1e3
+        angle[inside] = offset + (time[inside] - start * 1e3) / period
+        offset += (end - start) * 1e3 / period
+    wave = {"time": time * 1e-12}
+    for index, node in enumerate(dl.NODES):
+        wave[node] = rail / 2 * (1 + numpy.sin(2 * numpy.pi * (angle + index / 7)))
+    return wave
+
+
+def test_a_serving_band_missed_by_the_probe_gets_a_step_deck(monkeypatch, capsys):
+    # band 8 runs 4% faster than a straight line through bands 0 and 15, so the probe's
+    # interpolation leaves it out of the target while its measured ends reach it
+    def period_ns(band, fine):
+        line = (0.21 + 0.028 * band) * (1 + 0.25 * fine / dl.FINE_TOP)
+        return line * (0.96 if band == 8 else 1.0)
+
+    decks = {}
+
+    def run_slots(corner, name, slots, stop_ns, maxsteps):
+        decks[name] = [(band, fine) for band, fine, _, _, _ in slots]
+        return ring_wave(slots, {(band, fine): period_ns(band, fine) for band, fine, _, _, _ in slots})
+
+    monkeypatch.setattr(dl, "run_slots", run_slots)
+    dl.body(types.SimpleNamespace(vdd=0.7, process="tt"))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert [fine for band, fine in decks["line"] if band == 8] == list(dl.RANGE_CODES)
+    assert decks["step"] == [(8, fine) for fine in dl.STEP_CODES]
+    assert int(printed["lsb_band_last"]) == 8
+    lsb = 1e3 * (period_ns(8, 1) - period_ns(8, 0))
+    assert float(printed["lsb_band8_at0_ps"]) == pytest.approx(lsb, abs=1e-3)
+    assert float(printed["f_hi_ghz"]) == pytest.approx(1 / period_ns(0, 0), abs=1e-4)
