@@ -23,12 +23,14 @@ NODES = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb
 # A band step parks or releases band units through one-fin devices, and the period came within
 # 0.01 ps of its final value only 0.8 to 1.0 of a period later at ff, so a slot after a band step
 # waits one expected period where its band's LSBs are taken, and 0.8 where only the band's ends
-# are. After a fine step the period settles with a tail that grows with the step, within 0.5 of a
-# period for half the fine code and within 0.2 for one LSB at tt, ss and ff.
+# are. A fine step that toggles several code bits leaves a tail on the period, 0.01 ps half a
+# period after the step at ff, so it waits 0.75 of a period before an LSB slot and 0.5 before a
+# band end. A step of one code bit had settled 0.2 of a period after it at tt, ss and ff.
 SETTLE_BAND = 1.0
 SETTLE_ENDS = 0.8
-SETTLE_FINE = 0.5
-SETTLE_LSB = 0.25
+SETTLE_FINE = 0.75
+SETTLE_FINE_ENDS = 0.5
+SETTLE_BIT = 0.25
 
 # Each slot measures one period of every ring node in a window of 1.5 expected periods, which
 # holds two rising or two falling edges of every node whatever the phase of the code step. One
@@ -99,10 +101,10 @@ def schedule(codes, lsb_bands=(), start=0.25):
     for band, fine, period in codes:
         if before is None or band != before[0]:
             settle = SETTLE_BAND if band in lsb_bands else SETTLE_ENDS
-        elif abs(fine - before[1]) == 1:
-            settle = SETTLE_LSB
+        elif bin(fine ^ before[1]).count("1") == 1:
+            settle = SETTLE_BIT
         else:
-            settle = SETTLE_FINE
+            settle = SETTLE_FINE if band in lsb_bands else SETTLE_FINE_ENDS
         first = start + settle * period
         end = first + WINDOW * period
         slots.append((band, fine, start, first, end))

@@ -111,10 +111,10 @@ def test_slot_periods_needs_every_node():
 
 def test_schedule_settles_by_the_kind_of_step():
     codes = [(1, 0, 0.28), (1, dl.FINE_TOP, 0.34), (2, 0, 0.3), (2, 1, 0.3), (2, 511, 0.35), (2, 512, 0.35),
-             (3, 0, 0.32)]
+             (2, 1022, 0.4), (2, 1023, 0.4), (3, 0, 0.32)]
     slots, stop = dl.schedule(codes, lsb_bands=[2], start=0.5)
-    settles = [dl.SETTLE_ENDS, dl.SETTLE_FINE, dl.SETTLE_BAND, dl.SETTLE_LSB, dl.SETTLE_FINE, dl.SETTLE_LSB,
-               dl.SETTLE_ENDS]
+    settles = [dl.SETTLE_ENDS, dl.SETTLE_FINE_ENDS, dl.SETTLE_BAND, dl.SETTLE_BIT, dl.SETTLE_FINE,
+               dl.SETTLE_FINE, dl.SETTLE_FINE, dl.SETTLE_BIT, dl.SETTLE_ENDS]
     start = 0.5
     for (band, fine, period), slot, settle in zip(codes, slots, settles):
         assert slot[:3] == (band, fine, pytest.approx(start))
@@ -122,7 +122,7 @@ def test_schedule_settles_by_the_kind_of_step():
         assert slot[4] == pytest.approx(slot[3] + dl.WINDOW * period)
         start = slot[4]
     assert stop == pytest.approx(start, abs=1e-4)
-    assert dl.SETTLE_LSB < dl.SETTLE_FINE < dl.SETTLE_ENDS < dl.SETTLE_BAND
+    assert dl.SETTLE_BIT < dl.SETTLE_FINE_ENDS < dl.SETTLE_FINE < dl.SETTLE_ENDS < dl.SETTLE_BAND
 
 
 def test_line_and_step_codes_interpolate():
