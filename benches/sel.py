@@ -22,11 +22,13 @@ REF_RAMP = 50e-12
 EN_RAMP = 20e-12
 # A run whose step collapses (at refin, at ff) is taken again with the shorter limit. A 4 ps limit
 # collapsed in three of the four main runs at tt and ss, 0 and 105 C (at tt and 0 C on xref.mid1 at
-# 82.7 ns), so the limit stays at 2 ps.
+# 82.7 ns), so the limit stays at 2 ps. At 3 ps part 1 at tt and 0 C collapsed at 6.4 ns, and part 0
+# went through with its free-running period 0.28 ps longer than at 2 ps.
 MAXSTEPS = ("2p", "1.5p")
 # The main run at ff collapsed at 2 ps at both temperatures in run H, so at ff it starts at 1.5.
 # At ff and 0 C it collapsed at 1.5 ps as well (on xref.mid1 at 82.7 ns in run H) and went through
-# at 1 ps by hand (commit c16274d), so there it runs at 1 ps from the start.
+# at 1 ps by hand (commit c16274d), so there it runs at 1 ps from the start. With the schedule in
+# two parts both collapsed at 1.5 ps again (part 0 at 82.7 ns, part 1 at 22.2 ns), so 1 ps stays.
 MAIN_MAXSTEPS = {("ff", False): ("1.5p",), ("ff", True): ("1p",)}
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
@@ -39,6 +41,7 @@ STOPS_LOW = [0.25, 0.0]
 EARLIEST = -0.25
 ENABLE_STEP = 10e-12
 FREE_RUN = 1.2e-9
+TAIL_PERIODS = 2
 
 
 def band_for(corner):
@@ -195,6 +198,10 @@ class Schedule:
         self.marks.append(("stopped", rise + phase * self.ref_period, rise + 1.35 * self.ref_period, offset))
         return rise + self.ref_period + 2 * self.period
 
+    def end(self):
+        # a short tail closes the last stretch's final half period and margin
+        return max(end for _, _, end, _ in self.marks) + TAIL_PERIODS * self.period
+
     def refin(self, vdd):
         points = [(0.0, 0.0)]
         for rise, fall in sorted(self.pulses):
@@ -243,7 +250,7 @@ def build(period, part):
             anchor = plan.stop(anchor, offset, phase)
         for phase in phases:
             anchor = plan.enable(anchor, phase, "enable")
-        return plan, anchor + 1.5 * ref_period, count
+        return plan, plan.end(), count
 
     for phase in phases:
         anchor = plan.enable(anchor, phase, "enable")
@@ -257,7 +264,7 @@ def build(period, part):
     # edge, and nothing after it depends on the ring's phase.
     for _ in range(2):
         anchor = plan.offset(anchor, EARLIEST)
-    return plan, anchor + 1.5 * ref_period, count
+    return plan, plan.end(), count
 
 
 # figures
