@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings loop300 spur-split duty-range wires margins $(BENCHES)
+.PHONY: test signoff crossings loop300 loop-full spur-split duty-range wires margins $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -30,6 +30,11 @@ margins:
 # the transistor loop once at the bottom of the reference range (300 MHz), slow corner
 loop300:
 	LOOP_REF_MHZ=300 signoff sim $(CONFIG) loop --corner ss
+
+# the whole loop as one transistor run of 121 reference cycles (lock, locked window, both steps), as
+# before the split; its figures are recorded in doc/loop_full.rst
+loop-full:
+	LOOP_RUNS=full signoff sim $(CONFIG) loop --corner $(CORNER)
 
 # the spur bench with the two variants that split REFB's load between the mux and the detector
 spur-split:

@@ -14,6 +14,11 @@ import numpy
 import measure
 import spicerun
 
+sys.path.insert(0, str(spicerun.ROOT))
+
+from model.plant import START_S  # noqa: E402
+from model.tables import Tables  # noqa: E402
+
 # LOOP_REF_MHZ=300 runs the loop at the bottom of the reference range, with its own preset bands
 REF_MHZ = os.environ.get("LOOP_REF_MHZ", "400")
 REF_HZ = float(REF_MHZ) * 1e6
@@ -31,7 +36,9 @@ LOOP_RUNS = os.environ.get("LOOP_RUNS", "split")
 # preset band for each reference and corner; the fine preset is found by the bench's own
 # free-running pre-run
 PRESET_BANDS = {"400": {"tt": 3, "ss": 0, "ff": 7}, "300": {"ss": 3}}
-START_ERROR_PS = 12.5
+# The first compare after the restart read 4.8 ps under the free-running error at ff and about 1 ps
+# under it at tt, so the preset aims well past the start_error row's 10 ps.
+START_ERROR_PS = 17
 PRE_CODES = [0, FINE_TOP // 2, FINE_TOP]
 PRE_SETTLE = 1
 PRE_MEASURE = 8
@@ -40,15 +47,16 @@ PRE_MEASURE = 8
 # edges it needs at every code.
 BAND_SPAN = 1.35
 
-# the control register's acquisition step field: a first step of 16 LSB, or 1 LSB
+# the control register's acquisition step field S: a first step of 4^S LSB (reset value 2)
 PRODUCT_STEP = 2
+FOUR_LSB_STEP = 1
 SINGLE_STEP = 0
 
 # schedules in reference cycles
 ENABLE_AT = 3
 PHASE_STEP_PS = 25
 AFTER_PHASE_STEP = 8
-FREQUENCY_STEP_PS = 11
+FREQUENCY_STEP_PS = 16
 # The locked window opens this many cycles after the accumulator's tracking flag rises, which it
 # does at the decisions' first change of sign at 1 LSB.
 WINDOW_DELAY = 2
@@ -82,10 +90,12 @@ class Schedule:
     acquire_cycles from half a period before the frequency step.
     """
 
-    def __init__(self, name, cycles, first_step, phase_step_at=None, frequency_step_at=None, acquire_cycles=0):
+    def __init__(self, name, cycles, first_step, acquire_step=None, phase_step_at=None, frequency_step_at=None,
+                 acquire_cycles=0):
         self.name = name
         self.cycles = cycles
         self.first_step = first_step
+        self.acquire_step = first_step if acquire_step is None else acquire_step
         self.phase_step_at = phase_step_at
         self.frequency_step_at = frequency_step_at
         self.acquire_cycles = acquire_cycles
@@ -113,16 +123,17 @@ class Schedule:
         return round((self.edges()[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
 
 
-# The lock run starts 12.5 ps away with the product's 16 LSB first step and keeps a locked window
-# of at least 32 cycles; the step run starts at the lock code with 1 LSB steps, and acquire force
-# brings back the 16 LSB first step for the frequency step. The counts were sized from the model of
-# each corner run through the same schedules (tb/loop_cases.py), with a margin, and the bench
-# fails where the window or the settling does not fit.
-LOCK_RUN = Schedule("lock", 80, PRODUCT_STEP)
-STEP_RUN = Schedule("steps", 60, SINGLE_STEP, phase_step_at=30, frequency_step_at=38, acquire_cycles=18)
-# the single run of make loop-full: 50 cycles to lock, the locked window, both steps
-FULL_RUN = Schedule("loop", 121, PRODUCT_STEP, phase_step_at=85, frequency_step_at=93, acquire_cycles=24)
-
+# The lock run starts about 17 ps away with a first step of 4 LSB and keeps a locked window of at least
+# 32 cycles. The step run starts at the lock code with 1 LSB steps, and acquire force holds the
+# 4 LSB first step from the frequency step to the end of the run. The counts were sized from the
+# model of each corner run through the same schedules (tb/loop_cases.py), with a margin, and the
+# bench fails where the window or the settling does not fit.
+LOCK_RUN = Schedule("lock", 80, FOUR_LSB_STEP)
+STEP_RUN = Schedule("steps", 58, SINGLE_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=24, frequency_step_at=32,
+                    acquire_cycles=26)
+# the single run of make loop-full: the product's first step to lock, the locked window, both steps
+FULL_RUN = Schedule("loop", 121, PRODUCT_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=85, frequency_step_at=93,
+                    acquire_cycles=28)
 
 # free-running pre-run
 
@@ -237,16 +248,17 @@ RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll
 RESET_RELEASE_S = 0.51e-9
 
 
-def parameters(band, preset, first_step):
-    return {"BAND": band, "PRESET": preset, "K": K, "FIRST_STEP": first_step}
+def parameters(band, preset, first_step, acquire_step):
+    return {"BAND": band, "PRESET": preset, "K": K, "FIRST_STEP": first_step, "ACQUIRE_STEP": acquire_step}
 
 
-def compile_control(folder, band, preset, first_step):
+def compile_control(folder, band, preset, schedule):
     vvp = folder / "loop_top.vvp"
     folder.mkdir(parents=True, exist_ok=True)
     sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
     command = ["iverilog", "-g2012", "-s", "loop_top", "-o", str(vvp)]
-    command += [f"-Ploop_top.{name}={value}" for name, value in parameters(band, preset, first_step).items()]
+    values = parameters(band, preset, schedule.first_step, schedule.acquire_step)
+    command += [f"-Ploop_top.{name}={value}" for name, value in values.items()]
     result = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
     if result.returncode != 0 or not vvp.is_file():
         raise spicerun.BenchError(f"iverilog failed: {result.stderr.strip()}")
@@ -255,12 +267,14 @@ def compile_control(folder, band, preset, first_step):
 
 COSIM = """* mdll_ctrl through d_cosim, with its registers written by loop_top
 * in_low equals in_high, because an undefined band between them makes REFB count two rising edges
+* With 15 ps output edges the lock and step runs at tt collapsed at 2 ps on a code change (63.6 and
+* 106.2 ns), and with 25 ps they went through; both are far shorter than a ring period.
 aadc [{ins}] [{ins_d}] to_logic
 .model to_logic adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
 actrl [{ins_d}] [{outs_d}] loop_top
 .model loop_top d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
 adac [{outs_d}] [{outs}] to_analog
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=15p t_fall=15p
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} input_load=1f t_rise=25p t_fall=25p
 """
 COSIM_INS = ["refb", "early", "rst_n", "div8", "injecting", "cnt3", "cnt2", "cnt1", "cnt0", "enable", "acquire"]
 # Outputs of mdll_ctrl that drive the core go through 1k, the same drive as the pre-run's code
@@ -275,7 +289,7 @@ def transistor_run(corner, schedule, band, preset):
     edges = schedule.edges()
     stop = schedule.stop()
     folder = corner.dir / schedule.name
-    vvp = compile_control(folder, band, preset, schedule.first_step)
+    vvp = compile_control(folder, band, preset, schedule)
     outs = [name + "_drive" for name in DRIVEN] + STATUS
     enable_time = schedule.enable_time()
     lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
@@ -471,9 +485,10 @@ def model_bench():
     return module
 
 
-def stimulus(schedule, band, preset):
+def stimulus(schedule, band, preset, ring_start_s=START_S):
     """The model run's inputs, timed as the transistor run's sources cross mid-rail."""
     return {
+        "ring_start_s": ring_start_s,
         "rises_s": [float(edge) for edge in schedule.edges()],
         "band": band,
         "preset": preset,
@@ -482,6 +497,7 @@ def stimulus(schedule, band, preset):
         "acquire_s": [[on + 10e-12, off + 10e-12] for on, off in schedule.acquire_windows()],
         "stop_s": schedule.stop(),
         "first_step": schedule.first_step,
+        "acquire_step": schedule.acquire_step,
     }
 
 
@@ -503,7 +519,8 @@ def model_run(folder, tables_path, inputs):
     sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel="loop_top", build_args=["-g2012"], build_dir=folder / "build",
-                 parameters=parameters(inputs["band"], inputs["preset"], inputs["first_step"]), timescale=("1ps", "1ps"))
+                 parameters=parameters(inputs["band"], inputs["preset"], inputs["first_step"],
+                                            inputs["acquire_step"]), timescale=("1ps", "1ps"))
     # the runner hands its own sys.path to the simulator's Python
     for path in (spicerun.ROOT, spicerun.ROOT / "tb"):
         if str(path) not in sys.path:
@@ -520,6 +537,28 @@ def model_run(folder, tables_path, inputs):
     errors = [numpy.nan if value is None else value for value in found["errors_s"][:count]]
     decisions = [numpy.nan if value is None else value for value in found["decisions"][:count]]
     return Record(found["refb_rises_s"][:count], errors, decisions, found["codes"], found["tracking"])
+
+
+# The model's free ring is moved onto the transistors' phase at the last reference rise before
+# enable, so that the enable meets the same ring phase and the restart falls in the same cycle.
+# Both rings start from an initial condition that says nothing about the loop, and before enable
+# nothing else of the transistor run reaches the model.
+RING_PHASE_PS = 2.0
+
+
+def aligned_model(folder, tables_path, schedule, band, preset, transistor):
+    """The model through the run's schedule, started on the transistors' ring phase at enable."""
+    inputs = stimulus(schedule, band, preset)
+    free = model_run(folder, tables_path, inputs).first(schedule.cycles)
+    period = Tables.load(tables_path).period(band, preset)
+    shift = (free.errors[ENABLE_AT] - transistor.errors[ENABLE_AT]) % period
+    inputs["ring_start_s"] = START_S + float(shift)
+    model = model_run(folder, tables_path, inputs).first(schedule.cycles)
+    gap = model.errors[ENABLE_AT] - transistor.errors[ENABLE_AT]
+    if not abs(gap) <= RING_PHASE_PS * 1e-12:
+        raise spicerun.BenchError(f"{schedule.name}: the model's ring phase at enable is {gap * 1e12:.2f} ps "
+                                  f"from the transistors' after the shift")
+    return model, gap
 
 
 def step_error(transistor, model, start, stop):
@@ -571,28 +610,22 @@ def timed_run(corner, schedule, band, preset):
 def body(corner):
     schedules = [FULL_RUN] if LOOP_RUNS == "full" else [LOCK_RUN, STEP_RUN]
     # The model is fitted on the block measurements alone, in a thread of its own beside the
-    # transistor runs, and nothing of the loop's runs reaches it. Each run's model goes through the
-    # run's own schedule as soon as the fit is done. The loop's lines are printed after the fit has
-    # printed its own, so that no two lines mix.
+    # transistor runs, and of the loop's runs only the ring phase before enable reaches it. The
+    # loop's lines are printed after the fit has printed its own, so that no two lines mix.
     with ThreadPoolExecutor(max_workers=1 + len(schedules)) as pool:
         fitting = pool.submit(model_bench().fit, corner)
         band, preset, lock, slope = presets(corner)
         starts = {LOCK_RUN.name: preset, STEP_RUN.name: int(round(lock)), FULL_RUN.name: preset}
         running = {schedule.name: pool.submit(timed_run, corner, schedule, band, starts[schedule.name])
                    for schedule in schedules}
-        tables = fitting.result()
-        tables_path = corner.dir / "tables.json"
-        # The plant's reference ends on a rise that the transistor runs' source does not make.
-        models = {schedule.name: model_run(corner.dir / f"model_{schedule.name}", tables_path,
-                                           stimulus(schedule, band, starts[schedule.name])).first(schedule.cycles)
-                  for schedule in schedules}
+        fitting.result()
         waves = {name: future.result() for name, future in running.items()}
 
     print(f"preset_band = {band}")
     print(f"preset_fine = {preset}")
     print(f"lock_code_estimate = {lock:.1f}")
     print(f"lsb_period_fs = {slope * 1e15:.2f}")
-    records = {}
+    records, models = {}, {}
     for schedule in schedules:
         wave, wall_s = waves[schedule.name]
         run = corner.runs[schedule.name]
@@ -606,8 +639,12 @@ def body(corner):
             raise spicerun.BenchError(f"{schedule.name} run: {len(record.rises)} REFB rises for {schedule.cycles} "
                                       f"reference edges")
         records[schedule.name] = record
+        model, gap = aligned_model(corner.dir / f"model_{schedule.name}", corner.dir / "tables.json", schedule,
+                                   band, starts[schedule.name], record)
+        models[schedule.name] = model
+        print(f"{schedule.name}_ring_phase_gap_ps = {gap * 1e12:.3f}")
         save_record(corner.dir / f"phase_error_{schedule.name}.txt", record, f"transistors, {schedule.name} run")
-        save_record(corner.dir / f"phase_error_{schedule.name}_model.txt", models[schedule.name],
+        save_record(corner.dir / f"phase_error_{schedule.name}_model.txt", model,
                     f"model, {schedule.name} schedule")
 
     figures = {}
@@ -622,6 +659,12 @@ def body(corner):
         if schedule.frequency_step_at is not None:
             found.update(step_run_figures(corner, schedule, wave, record))
             found.update(compare(schedule, record, models[schedule.name]))
+            case = {"cycles": schedule.cycles, "phase_step_at": schedule.phase_step_at,
+                    "frequency_step_at": schedule.frequency_step_at, "band": band,
+                    "start_fine": starts[schedule.name],
+                    "figures": {name: found[name] for name in ("step_err_phase_pct", "step_err_frequency_pct",
+                                                              "step_err_pct", "latency_cycles")}}
+            (corner.dir / f"{schedule.name}_case.json").write_text(json.dumps(case, indent=1) + "\n")
         for name, value in found.items():
             print(f"{schedule.name}_{name} = {value:.3f}" if isinstance(value, float) else f"{schedule.name}_{name} = {value}")
         halves.append(found.pop("min_half_pct"))

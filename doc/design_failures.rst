@@ -361,6 +361,38 @@ Two rising edges for one REFB edge in the logic
    With an undefined band between the adc_bridge thresholds, REFB went 0, X, 1, which the RTL
    took as two rising edges, and the code stepped by 2 LSB a cycle. Fix: both thresholds at vdd/2.
 
+Split loop runs collapsed at 2 ps
+   The first lock and step runs of the split loop at tt stopped with "timestep too small" at 63.6
+   and 106.2 ns, both a few tens of picoseconds after a fine-code change, and were taken again at
+   1.5 ps. The failed attempts and the shorter step gave 870 and 816 CPU s for the two runs.
+   The cause was not found. With 25 ps edges on the d_cosim bridge's outputs in place of 15 ps the
+   same lock deck ran through at 2 ps, and every split run at tt, ss and ff since has gone through
+   at 2 ps. The same deck with the RTL built by Verilator in place of Icarus still stopped at
+   63.6 ns, so the slower edges move where the events fall rather than remove the cause, and may
+   not hold for every run. The bench keeps its fallback to 1.5 and 1 ps, and a run that falls back
+   prints it.
+
+model_match missed with an 11 ps frequency step
+   The first split step run at tt gave 20.98% for the frequency step against 20 (schematic). The
+   transistors and the model ramped with 4 LSB steps (about 1.9 ps at the detector) and turned one
+   cycle apart, because the two stood 0.4 ps apart in their dither before the step. One such step
+   was 19% of the step's first error of 10.4 ps, so any shift of one cycle took the row to its
+   limit. The same run also had the acquisition window end before the step had settled, so the
+   last cycles sat on the tracking gain of 2^-K LSB a decision. Fix: a 16 ps step (first error
+   16.4 ps at tt), with acquire force held from the step to the end of the run. The row then read
+   8.5, 7.1 and 16.0% at tt, ss and ff, and a model with an LSB 25% too large gives 28% against
+   the same transistor record (tests/test_loop_model_match.py uses 50%, 46%).
+
+Start error under 10 ps at ff
+   The first split lock run at ff, preset 12.5 ps away from the free-running lock estimate, read
+   7.72 ps at the first compare after the restart against the start_error row's 10, while the
+   next three compares read 13.4 ps (schematic). The eight ring periods after the restart are
+   longer than the free ring's at ff, by about 0.7 ps each, and the model does not carry that
+   transient (12.7 ps). At tt the first compare was 1 ps under the free-running error, at ss
+   0.3 ps over it. Fix: the preset aims 17 ps away, and the lock run grew from 78 to 80 cycles
+   to keep its 32-cycle window with a margin. The reruns read 16.87, 17.09 and 17.47 ps at tt, ss
+   and ff, so the size of the transient also moves with the ring phase that the restart meets.
+
 Mux and reference buffer
 ------------------------
 
@@ -431,6 +463,14 @@ Cold lock past 2 us at 330 MHz
    Injection then drove the code into the fine-0 rail, and the band-search rerun took the lock
    time to 2.1 us (logic bench, model). Fix: a trial counts as fast only above 257, one spare
    count, so a band whose fastest code only just reaches the target is not chosen.
+
+Halving acquisition stepped onto a rail
+   The first cut of the halving acquisition took its 16 LSB steps all the way to the ends of the
+   fine code. In the logic bench's cold lock at 350 MHz the lock code lay a few LSB inside fine 0,
+   a 16 LSB step from above saturated at 0 and set rail, band search ran again and the second rail
+   set band_fail. Three more logic cases failed the same way (model). Fix: a step that would
+   reach a rail is cut to the largest power of two that stays off it, so only a 1 LSB step can
+   reach a rail. All 16 logic cases passed on commit fbae0ec.
 
 Noise and model benches
 -----------------------

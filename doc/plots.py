@@ -2,7 +2,8 @@
 
 RUN_FOLDER is a signoff run or sim folder such as build/signoff/mdll or build/signoff/mdll.sim.dl.
 The tuning curves come from the dl bench's printed band edges and the lock transient from the loop
-bench's phase_error.txt. Each plot names the run it came from, by its label or else its folder.
+bench's lock and step runs, with the model beside them. Each plot names the run it came from, by
+its label or else its folder.
 """
 
 import pathlib
@@ -58,20 +59,27 @@ def tuning(runs, label):
 
 
 def lock_transient(runs, label):
-    files = sorted(runs.glob("spec/loop/*/phase_error.txt"))
-    if not files:
+    folders = sorted(path.parent for path in runs.glob("spec/loop/*/phase_error_lock.txt"))
+    if not folders:
         return False
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for path in files:
-        data = numpy.loadtxt(path)
-        axes.plot(data[:, 0] * 1e9, data[:, 1] * 1e12, marker=".", markersize=3, label=path.parent.name)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("phase error at the detector (ps)")
-    # the free-running cycles before enable reach hundreds of ps and would hide the lock
-    axes.set_ylim(-30, 30)
-    axes.set_title("Lock, phase step and frequency step, schematic (loop bench)\n"
-                   "cycles before enable run off the scale", fontsize=9)
-    axes.legend(fontsize=7)
+    figure, panels = plt.subplots(1, 2, figsize=(9, 4), sharey=True)
+    for axes, name, title in zip(panels, ("lock", "steps"), ("lock run", "step run")):
+        for index, folder in enumerate(folders):
+            colour = f"C{index}"
+            for suffix, style, who in (("", "-", "transistors"), ("_model", "--", "model")):
+                path = folder / f"phase_error_{name}{suffix}.txt"
+                if path.is_file():
+                    data = numpy.loadtxt(path, ndmin=2)
+                    axes.plot(numpy.arange(len(data)), data[:, 1] * 1e12, style, color=colour, marker=".",
+                              markersize=2, linewidth=0.8, label=f"{folder.name} {who}")
+        axes.set_xlabel("reference cycle")
+        axes.set_title(title, fontsize=9)
+        # the free-running cycles before enable reach hundreds of ps and would hide the lock
+        axes.set_ylim(-30, 30)
+    panels[0].set_ylabel("phase error at the detector (ps)")
+    panels[1].legend(fontsize=6)
+    figure.suptitle("Loop bench, schematic, with the model through the same schedule; "
+                    "cycles before enable run off the scale", fontsize=9)
     figure.text(0.01, 0.01, f"run: {label or runs}", fontsize=6)
     figure.tight_layout()
     figure.savefig(HERE / "lock.png", dpi=110)

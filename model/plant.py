@@ -33,7 +33,8 @@ class Plant:
     the mux's reference path, or at the window's own expiry when REFB does not come.
     """
 
-    def __init__(self, tables, reference, noise=None, seed: int = 1, band: int = 8, fine: int = 512):
+    def __init__(self, tables, reference, noise=None, seed: int = 1, band: int = 8, fine: int = 512,
+                 start_s: float = START_S):
         self.tables = tables
         self.band = band
         self.fine = fine
@@ -70,7 +71,7 @@ class Plant:
         self.now = 0.0
         self._heap = []
         self._sequence = 0
-        self._push(START_S, "lin", 1)
+        self._push(start_s, "lin", 1)
         self._push_refb()
 
     # scheduling

@@ -35,7 +35,8 @@ async def loop_schedule(dut):
     schedule = json.loads(pathlib.Path(os.environ["LOOP_SCHEDULE"]).read_text())
     tables = Tables.load(os.environ["MODEL_TABLES"])
     rises = np.asarray(schedule["rises_s"], dtype=float)
-    plant = Plant(tables, Reference.from_rises(rises), band=schedule["band"], fine=schedule["preset"])
+    plant = Plant(tables, Reference.from_rises(rises), band=schedule["band"], fine=schedule["preset"],
+                  start_s=schedule["ring_start_s"])
     inputs = LoopInputs(dut)
     inputs.set()
 

@@ -228,15 +228,16 @@ that everything that failed is on the pending list.
 
 ```
 python3 -m pip install numpy scipy matplotlib cocotb pytest
-make loop          # the whole transistor loop with mdll_ctrl through d_cosim, at typical
+make loop          # the transistor loop with mdll_ctrl through d_cosim, at typical
 make test          # tests of the measurement code, the model and the RTL
 ```
 
 `make BENCH CORNER=ss` runs one bench at one corner (`refbuf mux spur dl div sel bbpd spine model
 loop logic`), `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. These make
-targets run outside CI and their results are recorded in doc/: `make loop300` runs the transistor
-loop once at 300 MHz at ss, `make duty-range CORNER=ss` runs the spine bench with its seeded duty
-runs at 2.4 GHz as well as 3.2 GHz (doc/runs_outside_ci.rst), `make crossings` runs each block's
+targets run outside CI and their results are recorded in doc/: `make loop-full CORNER=ff` runs the
+transistor loop as one run of 121 reference cycles, as it was before the split (doc/loop_full.rst),
+`make loop300` runs the transistor loop once at 300 MHz at ss, `make duty-range CORNER=ss` runs
+the spine bench with its seeded duty runs at 2.4 GHz as well as 3.2 GHz (doc/runs_outside_ci.rst), `make crossings` runs each block's
 shortest bench, the model bench and the loop at the range crossings and writes doc/crossings.rst,
 `make wires` runs every corner bench at tt, ss and ff with doubled wire loads and writes
 doc/wires.rst, and `make margins` writes each row's margin at both wire loads in doc/margins.rst.
