@@ -2,7 +2,9 @@ Design review
 =============
 
 The faults below were found in the plan before design work, a second reading of the plan
-added four cases later, and a review of the logic and model plan added five more. Figures in the failing cases are estimates from the plan's budgets.
+added four cases later, and a review of the logic and model plan added five more. A review of
+the design as built added the corners review at the end. Figures in the failing cases are
+estimates from the plan's budgets unless a run is named.
 Figures in the fixes are schematic, from run E (the full sign-off run named in the README) or from
 the hand runs in the design failures. The table gives the fix that the design carries and the row, test or run that covers it. Where
 the covering part is not built yet, the item stands in ``signoff/pending``.
@@ -233,3 +235,55 @@ estimates from the plan. The logic cases named here run in bench ``logic`` again
      - Every band trial runs at the fastest fine code. band_fail is set at a second rail after one
        rerun. A trial counts as fast only above 257 cycles (see the design failures).
      - logic case ``band_step_sweep_ten_percent_overlap``; ``second_rail_sets_band_fail``
+
+Corners review
+--------------
+
+The review of the logic, the model and every corner as built (commit 5c1958e, run N) continued the
+numbering with findings 22 to 35. The three below are fixed. Findings 22 to 29 and 32 to 34 have
+no fix in the design yet and are taken up with the logic, reference-loss and noise repairs that
+follow. Run P is the CI run named in the README. Its figures are schematic unless marked model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - In an MDLL the next injection carries a reference phase step, so the phase-step half of
+       model_match compares one cycle of dither and cannot see the loop's gain, latency or LSB.
+       The model also started from the preset, not from the transistors' codes at the step.
+     - high
+     - The step run starts the transistors and the model from the same code through the same
+       enable in the same reference cycle, with the model's free ring moved onto the
+       transistors' ring phase before the enable. The frequency step (16 ps a period, first
+       error about 16.4 ps) runs with acquire force held until it has settled. Both halves of
+       loop.step_err_pct are printed apart, and both loops print their decision-to-code latency,
+       which must agree.
+     - row model_match at tt, ss and ff in run P, with the two halves and the latencies printed;
+       ``tests/test_loop_model_match.py``, where against the committed tt step run the fitted
+       model gives 8.5% and a model whose LSB is 50% larger gives 46%
+   * - 31
+     - The transistor loop took 35 minutes at ff, CI took 48 minutes here and up to 108 of its
+       120 on CI's machine, and the one attempt that met duty_low was taken back for time.
+     - high
+     - The loop bench runs two transistor runs side by side: a lock run of 80 reference cycles
+       from a preset about 17 ps away to a locked window of at least 32 cycles, opened two cycles
+       after the decisions alternate, and a step run of 58 cycles from the lock code through the
+       phase step and the frequency step. The 121-cycle run stays as ``make loop-full``
+       (doc/loop_full.rst).
+     - every loop row at tt, ss and ff in run P; CI's wall and CPU time in run P (README, Run
+       time)
+   * - 35
+     - The cold-lock budget assumed a 9-bit fine code. With 10 bits the residual after band
+       search, about 256 LSB plus the count error, costs 1.05 us at one LSB a decision.
+     - high
+     - bb_acc starts acquisition at 4^S LSB (S = 2 at reset, so 16 LSB) and halves the step at
+       each change of sign. A step that would reach a rail is cut short of it.
+     - logic bench on commit fbae0ec, 16 cases, slowest cold lock 1.16 us from 300 to 400 MHz
+       (model). The cases with the lock code at the far end of the residual at every corner's
+       tables come with the logic repairs and are not built yet.

@@ -87,6 +87,27 @@ def main(run):
     for bench, places in runtimes(run).items():
         for where, (cpu, sim, wall) in places.items():
             print(f"| {bench} | {where} | {cpu} | {sim} | {wall} |")
+    runs = loop_runs(run)
+    if runs:
+        print("\nThe loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).\n")
+        print("| corner | run | reference cycles | simulated ns | CPU s | wall min |")
+        print("|---|---|---|---|---|---|")
+        for row in runs:
+            print("| " + " | ".join(row) + " |")
+
+
+def loop_runs(run):
+    """Each transistor run of the loop bench, as the bench printed it."""
+    found = []
+    for log in sorted(run.glob("spec/loop/*/command.log")):
+        text = log.read_text()
+        for name in ("lock", "steps", "loop"):
+            values = [re.search(rf"^{name}_run_{item} = (\S+)", text, re.MULTILINE)
+                      for item in ("cycles", "sim_ns", "cpu_s", "wall_s")]
+            if all(values):
+                cycles, sim, cpu, wall = (value.group(1) for value in values)
+                found.append((log.parent.name, name, cycles, sim, cpu, f"{float(wall) / 60:.1f}"))
+    return found
 
 
 if __name__ == "__main__":
