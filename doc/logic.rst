@@ -277,7 +277,7 @@ time and a wrong choice of count would not show.
 Results
 -------
 
-``signoff sim signoff/mdll.toml logic --corner tt`` on the commit that brought in the halving
+``signoff sim signoff/mdll.toml logic --corner tt`` on commit fbae0ec, which brought in the halving
 acquisition step, with the tt tables, passed all 16 cases in about 40 CPU seconds. These are model
 figures, from the RTL against the edge-by-edge plant.
 

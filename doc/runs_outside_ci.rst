@@ -2,7 +2,8 @@ Runs outside CI
 ===============
 
 These runs are make targets that CI does not run. Each is recorded here with the commit it ran on.
-The range crossings have their own record in doc/crossings.rst.
+The range crossings have their own record in doc/crossings.rst, and the whole loop as one run of
+121 reference cycles (``make loop-full``) in doc/loop_full.rst.
 
 Loop at 300 MHz
 ---------------

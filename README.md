@@ -19,8 +19,9 @@ REFIN --50 ohm--[refbuf]--REFB--+-----------------------------------------------
 Once every eight ring cycles the select window passes the rising reference edge into the line in
 place of the ring's own edge, so the ring's phase error is reset every reference period. The
 detector decides whether the ring's edge had already risen at REFB's rising edge, and the
-accumulator in mdll_ctrl moves the fine code of the delay line by one LSB a decision in acquisition
-and by 2^-K LSB in tracking. Before that, mdll_ctrl picks the band by counting ring cycles against
+accumulator in mdll_ctrl moves the fine code of the delay line in acquisition by a first step of
+16 LSB (a register field), halved at each change of sign down to one LSB, and then by 2^-K LSB a
+decision in tracking. Before that, mdll_ctrl picks the band by counting ring cycles against
 the reference, and afterwards it flags lock and watches for a lost reference. The detector has
 its own copy of the tap, so its input load, which changes with REFB's level, stays off the ring's
 own feedback node. doc/logic.rst describes the logic, its ports and its registers.
@@ -30,43 +31,49 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run N, commit 9c5b74f
+### Run P, commit 69f03cb
 
-Run N is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 9c5b74f in a new temporary
-folder, on this machine (8 cores) with nothing else running. It ended SIGNOFF OPEN (exit 0): every
-failure is on the pending list. It took 47.7 minutes in all: the spec group 2311 s and the faults
-540 s. Three of the four planted faults were caught; bbpd_trim_fins is the listed miss. The
-tables were written by `python3 doc/results.py` from run N's folder. A row that signoff left
-unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
-and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row says
-model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
+Run P is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 69f03cb in a new temporary
+folder, on this machine (8 cores) with nothing else running, timed by `/usr/bin/time`. It ended
+SIGNOFF OPEN (exit 0): every failure is on the pending list. It took 43.1 minutes in all: the spec
+group 2112 s and the faults 457 s. Three of the four planted faults were caught; bbpd_trim_fins is
+the listed miss. The tables were written by `python3 doc/results.py` from run P's folder. A row
+that signoff left unmeasured, because some of its runs gave no value, shows what the other runs
+printed. The dl, div and sel rows are taken at 0 and 105 C at each corner. Every figure is
+schematic unless the row says model, and model.rj_ps is an estimate from .noise and simulated
+sensitivities. The loop rows come from the loop bench's two transistor runs: lock, start_error,
+loop_frequency, reference_spur and power from the lock run, phase_step, frequency_step and
+model_match from the step run, and half_period_injection from both. The two halves of
+model_match were 4.456 and 8.529% at tt, 1.961 and 7.143% at ss and 5.459 and 15.993% at ff (phase
+step, frequency step), and both loops gave a decision-to-code latency of two reference cycles at
+every corner.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical | loop.final_err_ps | <= 2 ps | 0.554 | not judged | not judged |
-| lock | loop.final_err_ps | <= 2 ps | 0.554 | 0.458 | 0.305 |
-| start_error | loop.start_err_ps | >= 10 ps | 11.525 | 12.755 | 12.044 |
-| loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.2 | 3.20001 | 3.20002 |
-| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.6503 (0 C), 1.452 (105 C) | 1.3698 (0 C), 1.2033 (105 C) | 1.9071 (0 C), 1.6884 (105 C) |
-| range_high | dl.f_hi_ghz | >= 3.2 GHz | 4.7552 (0 C), 4.394 (105 C) | 3.6428 (0 C), 3.3928 (105 C) | 6.0175 (0 C), 5.5294 (105 C) |
-| band_overlap | dl.overlap_pct | >= 10 % | 65.49 (0 C), 61.49 (105 C) | 61.89 (0 C), 57.46 (105 C) | 69.33 (0 C), 65.9 (105 C) |
-| dither | dl.dither_ps | <= 1 ps | 0.5169 (0 C), 0.569 (105 C) | 0.5413 (0 C), 0.589 (105 C) | 0.602 (0 C), 0.5701 (105 C) |
-| reference_spur | loop.spur_dbc | <= -35 dBc | -51.94 | -51.05 | -55.07 |
-| half_period_injection | loop.min_half_pct | >= 40 % | 99.35 | 97.75 | 97.71 |
+| lock_typical | loop.final_err_ps | <= 2 ps | 0.528 | not judged | not judged |
+| lock | loop.final_err_ps | <= 2 ps | 0.528 | 0.458 | 0.305 |
+| start_error | loop.start_err_ps | >= 10 ps | 16.87 | 17.087 | 17.474 |
+| loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.2 | 3.2 | 3.2 |
+| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.6502 (0 C), 1.452 (105 C) | 1.3698 (0 C), 1.2033 (105 C) | 1.9071 (0 C), 1.6884 (105 C) |
+| range_high | dl.f_hi_ghz | >= 3.2 GHz | 4.7553 (0 C), 4.394 (105 C) | 3.6427 (0 C), 3.3928 (105 C) | 6.0171 (0 C), 5.5295 (105 C) |
+| band_overlap | dl.overlap_pct | >= 10 % | 65.49 (0 C), 61.48 (105 C) | 61.89 (0 C), 57.46 (105 C) | 69.33 (0 C), 65.89 (105 C) |
+| dither | dl.dither_ps | <= 1 ps | 0.5902 (0 C), 0.5602 (105 C) | 0.553 (0 C), 0.5898 (105 C) | 0.5826 (0 C), 0.5642 (105 C) |
+| reference_spur | loop.spur_dbc | <= -35 dBc | -53.443 | -51.947 | -55.558 |
+| half_period_injection | loop.min_half_pct | >= 40 % | 97.92 | 95.78 | 97.5 |
 | power | loop.power_mw | <= 10 mW | 1.297 | not judged | not judged |
-| model_match | loop.step_err_pct | <= 20 % | 10.34 | 6.17 | 12.64 |
-| phase_step | loop.step_ps | >= 20 ps | 25.376 | 25.008 | 24.912 |
-| frequency_step | loop.fstep_err_ps | >= 10 ps | 11.819 | 11.661 | 11.159 |
-| cold_lock | model.lock_us | <= 2 us | 1.535 | 1.195 | 1.37 |
+| model_match | loop.step_err_pct | <= 20 % | 8.529 | 7.143 | 15.993 |
+| phase_step | loop.step_ps | >= 20 ps | 24.937 | 25.075 | 24.924 |
+| frequency_step | loop.fstep_err_ps | >= 10 ps | 16.418 | 16.476 | 16.347 |
+| cold_lock | model.lock_us | <= 2 us | 1.145 | 1.145 | 1.13 |
 | relock | model.relock_us | <= 0.5 us | 0.259 | 0.259 | 0.259 |
-| half_period_refloss | model.min_half_pct | >= 40 % | 92.34 | 76.11 | 98.42 |
+| half_period_refloss | model.min_half_pct | >= 40 % | 92.34 | 76.14 | 98.42 |
 | random_jitter | model.rj_ps | <= 4 ps | 0.5566 | 0.7126 | 0.4858 |
 | random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.5566 | 0.7126 | 0.4858 |
 | loop_bandwidth | model.bw_mhz | <= 10 MHz | 2.005 | 1.135 | 1.8 |
-| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9265 | 1.5271 | 0.5347 |
-| duty_low | spine.duty_min_pct | >= 47 % | 47.801 | 46.959 | 48.173 |
+| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9292 | 1.531 | 0.5387 |
+| duty_low | spine.duty_min_pct | >= 47 % | 47.803 | 46.964 | 48.223 |
 | duty_high | spine.duty_max_pct | <= 53 % | 52.492 | 51.722 | 52.715 |
-| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.801 | 46.959 | 48.173 |
+| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.803 | 46.964 | 48.223 |
 | duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.492 | 51.722 | 52.715 |
 | mux_skew | mux.skew_ps | <= 1.5 ps | 0.951 | 1.19 | 0.791 |
 | pd_offset | bbpd.offset_ps | <= 1 ps | 0.444 | 0.468 | 0.305 |
@@ -74,7 +81,7 @@ model, and model.rj_ps is an estimate from .noise and simulated sensitivities.
 | divider_fast | div.fmax_ghz | >= 5.5 GHz | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) |
 | divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
 | ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.046 | 3.674 |
-| fb_edge | dl.fb_edge_ps | <= 15 ps | 4.111 (0 C), 4.986 (105 C) | 5.031 (0 C), 6.524 (105 C) | 3.462 (0 C), 4.099 (105 C) |
+| fb_edge | dl.fb_edge_ps | <= 15 ps | 4.277 (0 C), 4.938 (105 C) | 4.952 (0 C), 6.311 (105 C) | 3.309 (0 C), 4.049 (105 C) |
 | select_margin | sel.margin_ps | >= 15 ps | 24.18 (0 C), 26.92 (105 C) | 28.67 (0 C), 24.22 (105 C) | 20.06 (0 C), 18.37 (105 C) |
 | select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.1 (0 C), 97.4 (105 C) | 99.3 (0 C), 99.0 (105 C) |
 | select_free_run | sel.max_half_pct | <= 400 % | 234.7 (0 C), 246.7 (105 C) | 267.1 (0 C), 279.4 (105 C) | 216.3 (0 C), 227.5 (105 C) |
@@ -88,43 +95,54 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 | bench | where | CPU s | simulated ns | wall min |
 |---|---|---|---|---|
-| bbpd | ff | 64.72 | 72.970 | 1.5 |
-| bbpd | ss | 75.87 | 96.258 | 1.5 |
-| bbpd | tt | 67.37 | 79.460 | 1.3 |
-| div | ff 0 | 337.44 | 482.658 | 4.9 |
-| div | ff 105 | 361.91 | 482.658 | 5.7 |
-| div | ss 0 | 282.56 | 482.658 | 4.2 |
-| div | ss 105 | 270.55 | 482.658 | 4.3 |
-| div | tt 0 | 300.17 | 482.658 | 4.3 |
-| div | tt 105 | 288.39 | 482.658 | 4.3 |
-| dl | ff 0 | 622.24 | 130.995 | 12.4 |
-| dl | ff 105 | 559.27 | 116.666 | 10.3 |
-| dl | ss 0 | 564.70 | 125.975 | 10.3 |
-| dl | ss 105 | 511.16 | 113.926 | 9.6 |
-| dl | tt 0 | 545.40 | 119.945 | 10.7 |
-| dl | tt 105 | 529.15 | 116.262 | 10.3 |
-| logic | tt | no ngspice |  | 1.0 |
-| loop | ff | 1898.61 | 396.976 | 34.9 |
-| loop | ss | 1029.92 | 412.893 | 16.3 |
-| loop | tt | 1117.66 | 402.280 | 17.2 |
-| model | ff | 339.62 | 99.884 | 5.7 |
-| model | ss | 293.12 | 115.137 | 5.0 |
-| model | tt | 335.65 | 103.525 | 5.8 |
-| mux | ff | 105.09 | 19.950 | 1.9 |
-| mux | ss | 110.88 | 19.950 | 1.9 |
-| mux | tt | 111.56 | 19.950 | 1.9 |
-| refbuf | ff | 8.19 | 6.833 | 0.3 |
-| refbuf | ss | 8.22 | 6.833 | 0.2 |
-| refbuf | tt | 7.53 | 6.833 | 0.2 |
-| sel | ff 0 | 956.62 | 186.039 | 11.0 |
-| sel | ff 105 | 682.25 | 186.024 | 7.8 |
-| sel | ss 0 | 573.12 | 186.040 | 9.0 |
-| sel | ss 105 | 545.38 | 186.050 | 8.5 |
-| sel | tt 0 | 607.43 | 186.020 | 9.3 |
-| sel | tt 105 | 578.23 | 186.038 | 9.2 |
-| spine | ff | 944.50 | 256.032 | 16.3 |
-| spine | ss | 577.21 | 274.077 | 9.4 |
-| spine | tt | 713.80 | 258.415 | 10.2 |
+| bbpd | ff | 53.22 | 72.970 | 1.5 |
+| bbpd | ss | 64.07 | 96.258 | 1.8 |
+| bbpd | tt | 56.53 | 79.460 | 1.4 |
+| div | ff 0 | 286.68 | 482.658 | 4.6 |
+| div | ff 105 | 259.93 | 482.658 | 4.2 |
+| div | ss 0 | 292.09 | 482.658 | 5.1 |
+| div | ss 105 | 273.73 | 482.658 | 4.9 |
+| div | tt 0 | 296.73 | 482.658 | 5.3 |
+| div | tt 105 | 290.12 | 482.658 | 5.2 |
+| dl | ff 0 | 286.02 | 61.713 | 7.5 |
+| dl | ff 105 | 262.77 | 58.161 | 6.6 |
+| dl | ss 0 | 302.05 | 68.085 | 7.7 |
+| dl | ss 105 | 278.20 | 63.700 | 7.3 |
+| dl | tt 0 | 268.94 | 59.696 | 6.9 |
+| dl | tt 105 | 269.32 | 60.215 | 6.9 |
+| logic | tt | no ngspice |  | 0.5 |
+| loop | ff | 2127.68 | 441.834 | 32.4 |
+| loop | ss | 1171.99 | 457.751 | 16.0 |
+| loop | tt | 1255.14 | 447.138 | 17.0 |
+| model | ff | 323.92 | 99.884 | 6.8 |
+| model | ss | 270.55 | 115.137 | 6.1 |
+| model | tt | 301.50 | 103.525 | 6.8 |
+| mux | ff | 99.99 | 19.950 | 2.7 |
+| mux | ss | 98.98 | 19.950 | 2.4 |
+| mux | tt | 94.89 | 19.950 | 2.1 |
+| refbuf | ff | 6.70 | 6.833 | 0.2 |
+| refbuf | ss | 7.06 | 6.833 | 0.2 |
+| refbuf | tt | 6.35 | 6.833 | 0.2 |
+| sel | ff 0 | 769.69 | 182.288 | 8.9 |
+| sel | ff 105 | 560.61 | 182.274 | 6.9 |
+| sel | ss 0 | 456.12 | 182.290 | 7.4 |
+| sel | ss 105 | 434.27 | 182.299 | 7.1 |
+| sel | tt 0 | 480.48 | 182.270 | 7.7 |
+| sel | tt 105 | 458.55 | 182.288 | 7.2 |
+| spine | ff | 1361.34 | 467.076 | 19.7 |
+| spine | ss | 725.92 | 513.590 | 10.7 |
+| spine | tt | 994.07 | 476.947 | 14.0 |
+
+The loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).
+
+| corner | run | reference cycles | simulated ns | CPU s | wall min |
+|---|---|---|---|---|---|
+| ff | lock | 80 | 202.250 | 1047.92 | 30.1 |
+| ff | steps | 58 | 147.691 | 782.13 | 22.7 |
+| ss | lock | 80 | 202.250 | 540.32 | 14.5 |
+| ss | steps | 58 | 147.691 | 401.07 | 11.0 |
+| tt | lock | 80 | 202.250 | 572.70 | 15.5 |
+| tt | steps | 58 | 147.691 | 424.20 | 11.5 |
 
 ## The delay line
 
@@ -170,35 +188,65 @@ bbpd_trim_fins is a listed miss (signoff/pending): it stops the detector from re
 model bench has no detector to fit and cold_lock has no value rather than a failing one. The model
 bench measures the detector's sense as well as its offset, so with bbpd_output_side its loop walks
 away from lock, and a lock that never comes is printed as the run's remaining length. In runs I
-and N the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at ss, against 2 (model). The layout fault waits for the logic's routed layout.
+and N the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at ss, and in run P
+11.95 us at every corner (no lock), against 2 (model). The layout fault waits for the logic's routed layout.
 
 ## Run time
 
-The wall and CPU time of every bench run of run N are in the last table above (16926 CPU s of
-ngspice in all). signoff starts the benches in the order in which their rows first appear in the
-limits (loop, dl, model, spine, mux, bbpd, div, refbuf, sel, logic), eight runs at a time, and
-runs the faults after them, side by side, each fault's three corners two at a time. In run N the
-loop at ff (34.9 minutes from the start) and the sel bench at ff and 0 C (started at minute 27.5,
-11.0 minutes) ended the spec group at minute 38.5, and the faults took two model runs under
-bbpd_output_side (246 and 293 s). The spine bench takes its 42 seeded duty runs a corner at
-3.2 GHz only, each over one count of eight cycles, two at a time; the divider bench runs its two
-sweeps and the sel bench the two parts of its schedule side by side. CI on commit 099da58 stopped
-at its limit of 7200 s (spec group 6489 s, faults unfinished), and run M on commit 9a08168, with
-the sel bench still one transient, took 52 minutes here (doc/design_failures.rst, Sign-off past
-CI's time limit at commit 099da58). Estimate, not a run: run I's bench runs took about twice run
-N's CPU seconds, and CI's machine took 099da58's spec group about as long as run I's, so run N's
-commit would take about 95 minutes there. Run O, the same kind of run on commit f40bf39 (the
-doubled-wire records, the margin table and its test on top of 9c5b74f), passed in 50.3 minutes
-(spec 2484 s, faults 526 s). CI is still far over the specification's aim of 30 minutes
-(pending `ci_time`). In run N a time point of a ring deck (dl, sel, model, loop, spine)
-cost 4.5 to 7.8 ms of CPU, about half of what it cost in run I, which had crossing runs beside it.
+The CPU and wall time of every bench run of run P are in the tables above. signoff starts the
+benches in the order in which their rows first appear in the limits (loop, dl, model, spine, mux,
+bbpd, div, refbuf, sel, logic), eight runs at a time, and runs the faults after them, side by side,
+each fault's three corners two at a time. Run P took 43.1 minutes of wall time (spec group 2112 s,
+faults 457 s) and 17378 s of CPU (user and system time of `.ci/run` and everything it started,
+from `/usr/bin/time`), of which ngspice took 15546 s in the spec group and 1101 s in the faults.
+Both are over the specification's aims, 30 minutes here and 10800 s of CPU so that a machine with
+two cores stays inside CI's 120 minutes (pending `ci_time`). The CPU total sets the wall time: at
+eight cores it alone needs 36 minutes. The loop (4555 s), sel (3160 s) and spine (3081 s) benches
+take two thirds of the spec group's ngspice time. The loop at ff (started at minute 0, 32.4 minutes), the spine bench at ff
+(minute 13.5, 19.7 minutes) and the sel bench at ff and 0 C (minute 26.3, 8.9 minutes) ended the
+spec group at minute 35.2. In run N, on commit 9c5b74f with the loop as one run, CI took 47.7
+minutes and 16926 s of ngspice in the spec group alone. The CPU seconds of a run depend on what
+runs beside it: the ff lock run of the loop took 1048 CPU s in run P and 843 s in a hand run with
+two other loop benches beside it.
 
-The loop bench runs 121 reference cycles at 400 MHz on transistors, which took 17.2, 16.3 and 34.9
-minutes of wall time at tt, ss and ff in run N, at ff over the specification's 30 minutes (pending
-`loop_time`). The specification's two shorter runs would then take its place: the settling run on
-the edge-by-edge model fitted at the same corner, which the loop bench already runs, and ten
-reference cycles on transistors alone started in lock from the codes that the settling run ends on.
-They are not built.
+The loop bench runs two transistor runs side by side, each with mdll_ctrl through d_cosim and every
+analog block on transistors, and fits the model from its own block measurements in a third thread.
+The lock run starts from a preset about 17 ps from the free-running lock estimate, goes through the
+normal enable to lock and keeps a locked window of at least 32 reference cycles, opened two cycles
+after the decisions alternate (80 cycles in all). The step run starts at the lock code, takes the
+25 ps phase step after the decisions alternate, eight cycles later a frequency step of 16 ps a
+period with acquire force held, and runs until that step has settled (58 cycles). The model runs
+each schedule from the same code, enable and ring phase. In run P the lock runs took 15.5, 14.5
+and 30.1 minutes of wall time at tt, ss and ff and the step runs 11.5, 11.0 and 22.7. By hand,
+with the three corners side by side and nothing else running, the lock run took 8.2, 7.8 and 14.4
+minutes (doc/loop_full.rst), so at ff the design aim of 12 minutes a run is missed, and in CI the
+ff lock run took 30.1 minutes against the specification's 30 (pending `loop_time`). The specification's two
+shorter runs for a corner over 30 minutes are not built. The whole 121-cycle run stays as `make
+loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with every loop row
+met (doc/loop_full.rst).
+
+The architecture's budgets on one core are 5 minutes for the model's block measurements, 10 for
+each short loop run, 10 a temperature for the dl bench and 3 for any other block bench. The model
+bench (270 to 324 CPU s with its noise decks and the RTL against the model) and the dl bench (263
+to 302 CPU s a temperature, a probe and one line deck with a settle sized to each code step) are
+inside them. The loop's lock and step runs are inside 600 s at tt and ss, and at ff they took 1048
+and 782 s in run P (843 and 626 by hand). Three block benches are over 180 s, and each keeps the
+meaning of its rows at that cost:
+
+- sel (434 to 770 CPU s a run): the enable sweep places the enable at 32 points, at most 10 ps
+  apart, across one ring period, and each enable takes about 12.5 ring periods (the count from
+  the re-phasing to the first window, then the disarm and re-arm), so a run simulates 182 ns. A
+  simulated nanosecond costs about 2.3 CPU s at 2 ps, and longer steps collapsed on refbuf's
+  internal node or moved the ring period by 0.28 ps. At ff and 0 C it runs at 1 ps.
+- div (260 to 297 CPU s a run): the two sweeps from 0.9 to 5.8 GHz in 0.1 GHz steps of 24 ring
+  cycles are about 1250 clock cycles and 81000 to 96000 time points at steps of 8 ps going up and
+  12 ps going down. Steps of 16 and 24 ps stalled at a select edge in the 0.9 GHz step.
+- spine (726 to 1361 CPU s a run): 42 seeded duty runs a corner (20 seeds and the nominal circuit
+  at both ends of the fine code), each over three counts of eight cycles, where the specification
+  asks for at least 20 settled cycles, with about 3000 time points of the whole ring deck at 3 ps.
+  Longer steps raised the cycle-to-cycle scatter fivefold or collapsed. The noise run drives the
+  spine with LOUT replayed from the quiet run in place of the ring, which took it from about 246
+  to 11 CPU s and moved the added jitter by at most 0.004 ps.
 
 ## Doubled wire loads
 
