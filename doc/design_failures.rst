@@ -48,6 +48,15 @@ Top band too slow with doubled wire loads
    at every corner (doc/margins.rst). The design aim is 3.4 GHz at ss and 105 C at fine 0 with
    kw = 2; the line has not been made faster yet.
 
+Dither read high after the carry with one period a slot
+   The shorter dl bench of commit 2592c02 (one period a slot, a settle sized to the code step)
+   gave a quarter period of settle to every one-bit step, and the step from 511 to 512 was taken
+   as one. At ff and 0 C the dither read 0.702 ps against run N's 0.602, from band 4 at 511,
+   because the carry toggles all ten fine bits and the nodes measured first after it were still
+   up to 0.08 ps long. Fix (commit 6edb97f): the settle follows the number of bits that the step
+   toggles, and every multi-bit fine step in an LSB band waits 0.75 of a period. ff read 0.583 and
+   0.564 ps at 0 and 105 C.
+
 Select window and divider
 -------------------------
 
@@ -126,6 +135,23 @@ Divider bench stopped on its clock input
    tied low, with no detector.
    In run E it works from 0.9 to 5.8 GHz, the ends of its sweep, at every corner and temperature.
 
+Divider bench stalls at longer steps
+   Steps of 8 ps and more, or a charge tolerance looser than 0.1 fC, made ngspice stop with
+   "timestep too small" at the counter's node xdiv.xcount0.b, and 16 and 24 ps stopped at a select
+   fall in the 0.9 GHz step. The bench takes 8 ps going up and 12 ps going down and falls back to
+   the earlier 5.7 and 8 ps on a stall, which it did once (ff, 0 C, 8 ps). The deck starts from 0 V,
+   so the counter's nodes sit near mid-rail until the reference presets them, and DIV8's first
+   edges up to about 6 ns depend on the step. Judging starts one DIV8 period after the preset, so
+   no figure depends on them.
+
+Select bench over its CPU budget
+   The sel bench takes 434 to 770 CPU s a run in run P against 180. Its enable sweep needs 32
+   enables, each about 12.5 ring periods, so a run simulates 182 ns. Steps of 3 ps collapsed in one
+   part and moved the free-running period by 0.28 ps in the other, 4 to 8 ps collapsed on refbuf's
+   mid1 after trap ringing on refin and mid1, gear took more points, and ff at 0 C collapsed at
+   1.5 ps. The part ends two ring periods after its last stretch, which saves 2% of the points.
+   Still open (README, Run time).
+
 Spine output
 ------------
 
@@ -186,6 +212,9 @@ Duty at ss under 47%
    - The four stage drivers are single 12-fin devices, each with one threshold offset. With
      mismatch on the drivers alone, LOUT's duty moved by -1.3 to +1.2% over four seeds; on all
      the line's loads, by under 0.01%. The spine and its driver added -0.7 to +0.9% over 20 seeds.
+     A later hand run of the spine bench (commit fde0735, tt) that left the mismatch off every
+     device but those that set the duty moved the row's seed by 0.029%, so the line's loads count
+     for more than those four seeds showed.
 
    Attempt 1 (commit 9c51163, taken back by the commit after it): every fine load a pmos gate
    capacitor on an active-high code net (finedrv two inverters a bit), the stage drivers four
@@ -245,6 +274,21 @@ Duty and spine jitter with doubled wire loads
    and 53.099% at ff against 53, duty_low 46.765% at ss against 47, and spine_jitter up to 2.676
    ps at ss against 3 (doc/margins.rst). outdrv's trip point was tuned with kw = 1; the duty
    rows at kw = 2 wait for the mending of the duty spread at kw = 1 (Duty at ss under 47%).
+
+Spine bench over its CPU budget
+   The seeded duty runs covered one count of eight cycles against the specification's 20 settled
+   cycles. They now cover three counts, which made them about 2.3 times as long, and the spine
+   bench takes 726 to 1361 CPU s a run in run P against 180. The noise run drives the spine with
+   the quiet run's LOUT in place of the ring and saves about 235 s a corner. Mismatch only on the
+   devices that set the duty saved nothing measurable and moved the tt row's seed by 0.029%, a
+   4 ps step raised the cycle-to-cycle scatter fivefold, and 5 and 10 ps collapsed. Still open
+   (README, Run time).
+
+Duty at ff drifting at 3 ps
+   The ff duty run that sets duty_low (band 4, fine 1023, seed 15) drifted from 48.14 to 48.29%
+   over its three counts at 3 ps and then collapsed at 6.57 ns. At 2 ps its counts agree within
+   0.005% (48.223%). 22 of the 42 ff duty runs now fall back to 2 ps, so a 3 ps run at ff that does
+   not collapse may still be off by a few hundredths of a percent.
 
 Simulation
 ----------
