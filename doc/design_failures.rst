@@ -136,21 +136,21 @@ Divider bench stopped on its clock input
    In run E it works from 0.9 to 5.8 GHz, the ends of its sweep, at every corner and temperature.
 
 Divider bench stalls at longer steps
-   Steps of 8 ps and more, or a charge tolerance looser than 0.1 fC, made ngspice stop with
-   "timestep too small" at the counter's node xdiv.xcount0.b, and 16 and 24 ps stopped at a select
-   fall in the 0.9 GHz step. The bench takes 8 ps going up and 12 ps going down and falls back to
-   the earlier 5.7 and 8 ps on a stall, which it did once (ff, 0 C, 8 ps). The deck starts from 0 V,
-   so the counter's nodes sit near mid-rail until the reference presets them, and DIV8's first
-   edges up to about 6 ns depend on the step. Judging starts one DIV8 period after the preset, so
-   no figure depends on them.
+   In hand runs of the div bench (commit c909172, tt and ff at 0 C), steps of 8 ps and more, or a
+   charge tolerance looser than 0.1 fC, made ngspice stop with "timestep too small" at the counter's
+   node xdiv.xcount0.b, and 16 and 24 ps stopped at a select fall in the 0.9 GHz step. The bench
+   takes 8 ps going up and 12 ps going down and falls back to the earlier 5.7 and 8 ps on a stall,
+   which it did once (ff, 0 C, 8 ps). The deck starts from 0 V, so the counter's nodes sit near
+   mid-rail until the reference presets them, and DIV8's first edges up to about 6 ns depend on the
+   step. Judging starts one DIV8 period after the preset, so no figure depends on them.
 
 Select bench over its CPU budget
    The sel bench takes 434 to 770 CPU s a run in run P against 180. Its enable sweep needs 32
-   enables, each about 12.5 ring periods, so a run simulates 182 ns. Steps of 3 ps collapsed in one
-   part and moved the free-running period by 0.28 ps in the other, 4 to 8 ps collapsed on refbuf's
-   mid1 after trap ringing on refin and mid1, gear took more points, and ff at 0 C collapsed at
-   1.5 ps. The part ends two ring periods after its last stretch, which saves 2% of the points.
-   Still open (README, Run time).
+   enables, each about 12.5 ring periods, so a run simulates 182 ns. In hand runs at tt and 0 C and
+   at ff and 0 C (commit 7f1122a), steps of 3 ps collapsed in one part and moved the free-running
+   period by 0.28 ps in the other, 4 to 8 ps collapsed on refbuf's mid1 after trap ringing on refin
+   and mid1, gear took more points, and ff at 0 C collapsed at 1.5 ps. The part ends two ring
+   periods after its last stretch, which saves 2% of the points. Still open (README, Run time).
 
 Spine output
 ------------
@@ -277,18 +277,19 @@ Duty and spine jitter with doubled wire loads
 
 Spine bench over its CPU budget
    The seeded duty runs covered one count of eight cycles against the specification's 20 settled
-   cycles. They now cover three counts, which made them about 2.3 times as long, and the spine
-   bench takes 726 to 1361 CPU s a run in run P against 180. The noise run drives the spine with
-   the quiet run's LOUT in place of the ring and saves about 235 s a corner. Mismatch only on the
-   devices that set the duty saved nothing measurable and moved the tt row's seed by 0.029%, a
-   4 ps step raised the cycle-to-cycle scatter fivefold, and 5 and 10 ps collapsed. Still open
-   (README, Run time).
+   cycles. They now cover three counts, which made them about 2.3 times as long, and the spine bench
+   takes 726 to 1361 CPU s a run in run P against 180. The noise run drives the spine with the quiet
+   run's LOUT in place of the ring and saves about 235 s a corner. In hand runs of the spine bench
+   at tt (commit fde0735), mismatch only on the devices that set the duty saved nothing measurable
+   and moved the tt row's seed by 0.029%, a 4 ps step raised the cycle-to-cycle scatter fivefold,
+   and 5 and 10 ps collapsed. Still open (README, Run time).
 
 Duty at ff drifting at 3 ps
-   The ff duty run that sets duty_low (band 4, fine 1023, seed 15) drifted from 48.14 to 48.29%
-   over its three counts at 3 ps and then collapsed at 6.57 ns. At 2 ps its counts agree within
-   0.005% (48.223%). 22 of the 42 ff duty runs now fall back to 2 ps, so a 3 ps run at ff that does
-   not collapse may still be off by a few hundredths of a percent.
+   In a hand run of the spine bench at ff (commit fde0735), the duty run that sets duty_low (band 4,
+   fine 1023, seed 15) drifted from 48.14 to 48.29% over its three counts at 3 ps and then collapsed
+   at 6.57 ns. At 2 ps its counts agree within 0.005% (48.223%, also run P's figure). 22 of the 42
+   ff duty runs fell back to 2 ps in that run, so a 3 ps run at ff that does not collapse may still
+   be off by a few hundredths of a percent.
 
 Simulation
 ----------

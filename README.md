@@ -206,8 +206,8 @@ take two thirds of the spec group's ngspice time. The loop at ff (started at min
 (minute 13.5, 19.7 minutes) and the sel bench at ff and 0 C (minute 26.3, 8.9 minutes) ended the
 spec group at minute 35.2. In run N, on commit 9c5b74f with the loop as one run, CI took 47.7
 minutes and 16926 s of ngspice in the spec group alone. The CPU seconds of a run depend on what
-runs beside it: the ff lock run of the loop took 1048 CPU s in run P and 843 s in a hand run with
-two other loop benches beside it.
+runs beside it: the ff lock run of the loop took 1048 CPU s in run P and 843 s in a hand run of
+the loop bench of commit 87e1514 with the tt and ss loop benches beside it (schematic).
 
 The loop bench runs two transistor runs side by side, each with mdll_ctrl through d_cosim and every
 analog block on transistors, and fits the model from its own block measurements in a third thread.
@@ -219,7 +219,7 @@ period with acquire force held, and runs until that step has settled (58 cycles)
 each schedule from the same code, enable and ring phase. In run P the lock runs took 15.5, 14.5
 and 30.1 minutes of wall time at tt, ss and ff and the step runs 11.5, 11.0 and 22.7. By hand,
 with the three corners side by side and nothing else running, the lock run took 8.2, 7.8 and 14.4
-minutes (doc/loop_full.rst), so at ff the design aim of 12 minutes a run is missed, and in CI the
+minutes (hand runs of the loop bench of commit 87e1514, doc/loop_full.rst), so at ff the design aim of 12 minutes a run is missed, and in CI the
 ff lock run took 30.1 minutes against the specification's 30 (pending `loop_time`). The specification's two
 shorter runs for a corner over 30 minutes are not built. The whole 121-cycle run stays as `make
 loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with every loop row
@@ -231,7 +231,9 @@ bench (270 to 324 CPU s with its noise decks and the RTL against the model) and 
 to 302 CPU s a temperature, a probe and one line deck with a settle sized to each code step) are
 inside them. The loop's lock and step runs are inside 600 s at tt and ss, and at ff they took 1048
 and 782 s in run P (843 and 626 by hand). Three block benches are over 180 s, and each keeps the
-meaning of its rows at that cost:
+meaning of its rows at that cost. The CPU figures below are run P's, and the step trials are hand
+runs of each bench at tt, ss and ff on the commit that shortened it (sel 7f1122a, div c909172,
+spine fde0735), all schematic:
 
 - sel (434 to 770 CPU s a run): the enable sweep places the enable at 32 points, at most 10 ps
   apart, across one ring period, and each enable takes about 12.5 ring periods (the count from
