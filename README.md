@@ -46,7 +46,9 @@ loop_frequency, reference_spur and power from the lock run, phase_step, frequenc
 model_match from the step run, and half_period_injection from both. The two halves of
 model_match were 4.456 and 8.529% at tt, 1.961 and 7.143% at ss and 5.459 and 15.993% at ff (phase
 step, frequency step), and both loops gave a decision-to-code latency of two reference cycles at
-every corner.
+every corner. Run R, the same kind of run on commit a156f28 (run P's commit with the README, doc/
+and pending list of this section), gave every row the same figure and took 40.1 minutes (spec
+1978 s, faults 418 s) and 16322 s of CPU.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
