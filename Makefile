@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings loop300 loop-full spur-split duty-range wires margins $(BENCHES)
+.PHONY: test signoff crossings loop300 loop-full spur-split duty-range wires margins logic-5c1958e $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -43,3 +43,11 @@ spur-split:
 # the spine bench with its seeded duty runs at 2.4 GHz as well as 3.2 GHz
 duty-range:
 	SPINE_DUTY_TARGETS=3g2,2g4 signoff sim $(CONFIG) spine --corner $(CORNER)
+
+# the logic bench's cases on the RTL of commit 5c1958e, before the repairs of the corners review;
+# the outcomes are recorded in doc/design_review.rst
+OLD_RTL := build/rtl-5c1958e
+logic-5c1958e:
+	rm -rf $(OLD_RTL) && mkdir -p $(OLD_RTL)
+	git archive 5c1958e rtl | tar -x -C $(OLD_RTL) --strip-components=1
+	python3 tb/logic.py --rtl $(OLD_RTL) --build build/logic-5c1958e

@@ -2,7 +2,7 @@
 // bands at fine code 0 and then over the top two fine bits, each trial counting ring cycles over
 // 32 reference cycles against 8 a cycle. The ring position is kept in the DIV8 domain as two
 // counts, one on each DIV8 edge, and the sampled cnt picks the count away from its update.
-// Outside a search the codes follow the enabled overrides while inj_en is low.
+// Outside a search the codes take the enabled overrides only when seq asks for them with load.
 
 module band_search #(
     parameter int F = 10,
@@ -15,7 +15,7 @@ module band_search #(
     input  logic         div8_rst_n,
     input  logic [3:0]   cnt,
     input  logic         search,
-    input  logic         inj_en,
+    input  logic         load,
     input  logic         band_override_en,
     input  logic [3:0]   band_override,
     input  logic         fine_override_en,
@@ -202,9 +202,9 @@ module band_search #(
                 searching <= 1'b0;
                 done <= 1'b0;
                 fail <= 1'b0;
-                if (!inj_en && band_override_en)
+                if (load && band_override_en)
                     band <= band_override;
-                if (!inj_en && fine_override_en)
+                if (load && fine_override_en)
                     fine <= fine_override;
 
             end else if (!search_seen) begin

@@ -1,8 +1,9 @@
 // mdll_ctrl is the logic of the MDLL: start-up sequencer, band search, bang-bang accumulator,
 // lock detector, reference watchdog and registers. Everything runs on REFB except the band-search
 // counts and the watchdog, which run on DIV8 because DIV8 keeps going when the reference stops.
-// ref_lost clears inj_en and locked without a REFB edge and holds the accumulator, and the
-// accumulator counts decisions only while div8sel reports that its windows act.
+// ref_lost clears inj_en, the injecting flag and the lock detector without a REFB edge, and
+// reaches seq and the accumulator's hold only through two REFB flip-flops. The accumulator counts
+// decisions only while div8sel reports that its windows act.
 
 module mdll_ctrl #(
     parameter bit AUTO_START = 1'b1,
@@ -65,6 +66,21 @@ module mdll_ctrl #(
 
     assign run_clear_n = refb_rst_n && !ref_lost;
 
+    // ref_lost into REFB
+    // seq and the hold see the loss two REFB rises late, so a reference that returns as the
+    // watchdog fires meets a settled value. The asynchronous clears above act in the meantime.
+    logic [1:0] ref_lost_chain;
+    logic ref_lost_refb;
+
+    always_ff @(posedge refb or negedge refb_rst_n) begin
+        if (!refb_rst_n)
+            ref_lost_chain <= 2'b11;
+        else
+            ref_lost_chain <= {ref_lost_chain[0], ref_lost};
+    end
+
+    assign ref_lost_refb = ref_lost_chain[1];
+
     // Injecting flag
     logic [1:0] injecting_chain;
     logic injecting_seen;
@@ -116,7 +132,7 @@ module mdll_ctrl #(
     );
 
     // Sequencer
-    logic search, search_done, search_fail;
+    logic search, load, search_done, search_fail;
     logic accumulate;
     logic lost, lost_at_rail;
 
@@ -124,14 +140,16 @@ module mdll_ctrl #(
         .refb(refb),
         .refb_rst_n(refb_rst_n),
         .run_clear_n(run_clear_n),
-        .ref_lost(ref_lost),
+        .ref_lost(ref_lost_refb),
         .run(run),
+        .locked(locked),
         .search_skip(search_skip),
         .search_done(search_done),
         .search_fail(search_fail),
         .lost(lost),
         .lost_at_rail(lost_at_rail),
         .search(search),
+        .load(load),
         .accumulate(accumulate),
         .inj_en(inj_en),
         .band_fail(band_fail)
@@ -151,7 +169,7 @@ module mdll_ctrl #(
         .div8_rst_n(div8_rst_n),
         .cnt(cnt),
         .search(search),
-        .inj_en(inj_en),
+        .load(load),
         .band_override_en(band_override_en),
         .band_override(band_override),
         .fine_override_en(fine_override_en),
@@ -169,7 +187,13 @@ module mdll_ctrl #(
     logic tracking;
     logic rail;
 
-    assign hold = ref_lost || !injecting_seen;
+    assign hold = ref_lost_refb || !injecting_seen;
+
+    // The accumulator takes its preset on the enable's edge, the same edge that loads the overrides
+    // into band search, so the fine override goes to it directly.
+    logic [F-1:0] preset;
+
+    assign preset = (load && fine_override_en) ? fine_override : start_fine;
 
     bb_acc #(
         .F(F),
@@ -183,7 +207,7 @@ module mdll_ctrl #(
         .first_shift({acquire_step, 1'b0}),
         .early(early),
         .k(k),
-        .preset(start_fine),
+        .preset(preset),
         .fine(fine),
         .tracking(tracking),
         .rail(rail)

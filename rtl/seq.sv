@@ -1,7 +1,10 @@
 // seq is the start-up sequencer. After reset or a reference loss it waits for the reference to
 // be qualified, runs band search unless skipped, then enables injection and lets the accumulator
-// count. A loss of lock reruns band search, and a second rail after one rerun sets band_fail. A
-// reference loss while running resumes with the codes held, any other loss searches again.
+// count. With band search skipped, the start from IDLE loads the enabled overrides at the enable,
+// and no other start reads them. A loss of lock reruns band search, and a second rail
+// after one rerun sets band_fail, unless lock was qualified in between. With band search skipped
+// a loss of lock away from a rail restarts injection with the codes held. A reference loss while
+// running resumes with the codes held, any other loss starts again from IDLE or band search.
 
 module seq (
     input  logic refb,
@@ -9,12 +12,14 @@ module seq (
     input  logic run_clear_n,
     input  logic ref_lost,
     input  logic run,
+    input  logic locked,
     input  logic search_skip,
     input  logic search_done,
     input  logic search_fail,
     input  logic lost,
     input  logic lost_at_rail,
     output logic search,
+    output logic load,
     output logic accumulate,
     output logic inj_en,
     output logic band_fail
@@ -46,8 +51,10 @@ module seq (
                 if (!ref_lost && qualify == 3'(QUALIFY_EDGES)) begin
                     if (!run)
                         next_state = IDLE;
-                    else if (resume || search_skip)
+                    else if (resume)
                         next_state = RUN;
+                    else if (search_skip)
+                        next_state = IDLE;
                     else
                         next_state = SEARCH;
                 end
@@ -68,6 +75,13 @@ module seq (
                     else
                         next_state = SEARCH;
                     next_rail_rerun = rail_rerun || lost_at_rail;
+                end else if (lost && !lost_at_rail) begin
+                    // With band search skipped, a lost lock restarts injection with the codes held,
+                    // so div8sel re-phases its count on the reference as it found it.
+                    next_state = WAIT_REF;
+                    next_resume = 1'b1;
+                end else if (locked) begin
+                    next_rail_rerun = 1'b0;
                 end
             default: ;
         endcase
@@ -121,6 +135,7 @@ module seq (
     end
 
     assign search = (state == SEARCH);
+    assign load = (state == IDLE) && (next_state == RUN);
     assign accumulate = (state == RUN) || (state == WAIT_REF && resume);
 
 endmodule

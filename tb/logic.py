@@ -52,12 +52,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
     parser.add_argument("--case", action="append", help="run only this case (repeatable)")
+    parser.add_argument("--rtl", help="folder of the RTL to run, default rtl/")
     arguments = parser.parse_args()
     try:
         sys.path[:0] = [str(TB), str(ROOT)]
         from plants import bench_tables
         print(f"plant tables: {bench_tables()[1]}")
-        tests, failed = run(pathlib.Path(arguments.build) / "sim", arguments.case)
+        tests, failed = run(pathlib.Path(arguments.build) / "sim", arguments.case, arguments.rtl)
+        if arguments.rtl:
+            print(f"rtl: {arguments.rtl}")
     except Exception as error:  # the bench itself could not run
         print(f"logic bench did not run: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,8 @@ import cocotb
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
 from harness import launch, now_ps, read_register, start_inputs, write_register
-from plants import (FINE_TOP, Reference, bench_tables, best_band, lock_code, make_plant, overlap_tables,
-                    ring_period)
+from plants import (CORNERS, FINE_TOP, Reference, bench_tables, best_band, corner_tables, lock_code, make_plant,
+                    overlap_tables, ring_period, scaled_tables)
 
 RESET_RELEASE_NS = 5
 LOCK_LIMIT_S = 2e-6
@@ -422,21 +422,34 @@ async def code_held_through_loss(dut):
 
 # (g) reference across a band step with 10% overlap
 
+def in_range(tables, period):
+    return any(lock_code(tables, band, period) is not None for band in range(tables.bands))
+
+
 @cocotb.test()
 async def band_step_sweep_ten_percent_overlap(dut):
+    """Every in-range point locks within 2 us in a band whose fine span holds its lock code, and
+    band_fail is accepted only for a reference that no band can reach."""
     failures = Failures(dut)
     tables = overlap_tables(0.10)
     edge = period_for(tables, 8, 0)
     results = []
     for step in range(-6, 7):
         period = edge * (1 + 0.005 * step)
+        megahertz = 1 / period / 1e6
         run = Run(dut, tables, Reference(period))
         await run.start(LOCK_LIMIT_S + 0.2e-6)
         locked = await run.wait_value(dut.locked, 1, LOCK_LIMIT_S)
-        failed = int(dut.band_fail.value)
+        band, failed = int(dut.band.value), int(dut.band_fail.value)
+        target = lock_code(tables, band, period)
+        if in_range(tables, period):
+            failures.check(locked is not None, f"{megahertz:.2f} MHz: no lock within 2 us (band_fail {failed})")
+            failures.check(target is not None, f"{megahertz:.2f} MHz: band {band} cannot reach the reference")
+            failures.check(not failed, f"{megahertz:.2f} MHz: band_fail for a reference in range")
+        else:
+            failures.check(failed and locked is None, f"{megahertz:.2f} MHz: out of range without band_fail")
         outcome = "lock" if locked is not None else ("band_fail" if failed else "neither")
-        results.append(f"{1 / period / 1e6:.2f} MHz {outcome} band {int(dut.band.value)}")
-        failures.check(outcome != "neither", f"{1 / period / 1e6:.2f} MHz: neither lock nor band_fail in 2 us")
+        results.append(f"{megahertz:.2f} MHz {outcome} band {band} lock code {target}")
         run.stop()
     dut._log.info("band step sweep: %s", ", ".join(results))
     failures.finish()
@@ -519,39 +532,69 @@ async def restart_decision_discarded(dut):
     failures.finish()
 
 
-# (j) overrides while locked
+# (j) overrides while locked, then a loss
+
+async def write_overrides(dut, band, fine):
+    await write_register(dut, BAND_OVERRIDE, 0x80 | band)
+    await write_register(dut, FINE_LOW, fine & 0xFF)
+    await write_register(dut, FINE_HIGH, 0x80 | (fine >> 8))
+
 
 @cocotb.test()
-async def override_while_locked_does_not_act(dut):
+async def override_while_locked_then_loss(dut):
+    """Overrides written in lock, then REFB stopped for 1 us, with the skip bit clear and set: the
+    codes after the return equal those at the loss, and the overrides act only at the next start
+    from IDLE with band search skipped."""
     failures = Failures(dut)
     tables, _ = bench_tables()
-    period = 1 / 340e6
-    run, code = await locked_run(dut, tables, period, until_s=3e-6)
-    band = int(dut.band.value)
-    locked = await run.wait_value(dut.locked, 1, 1.5e-6)
-    failures.check(locked is not None, "not locked before the override")
-    monitor = Monitor(run, ["band", "fine", "locked"])
-    code = int(dut.fine.value)
-    other = (band + 5) % 16
-    await write_register(dut, BAND_OVERRIDE, 0x80 | other)
-    await write_register(dut, FINE_LOW, 0x00)
-    await write_register(dut, FINE_HIGH, 0x80 | 0x3)
-    await run.wait_until(run.time_s() + 500e-9)
-    failures.check(not monitor.changes["band"], f"band moved under an override while locked: {monitor.changes['band']}")
-    codes = [value for _, value in monitor.changes["fine"]]
-    failures.check(all(abs(value - code) <= 3 for value in codes), f"fine left the lock code: {codes[:8]}")
-    failures.check(int(dut.locked.value) == 1, "lock dropped")
-    status = await read_register(dut, STATUS)
-    failures.check(status & 1 == 1 and (status >> 4) == band, f"status register {status:#x}")
+    period = 1 / 330e6
+    stop_at = stop_time(period, 0, 2.4e-6)
+    for skip in (0, 1):
+        reference = Reference(period)
+        reference.stop(stop_at, 1e-6, 0)
+        if skip:
+            run, _ = await locked_run(dut, tables, period, [(stop_at, 1e-6, 0)], until_s=5e-6)
+        else:
+            run = Run(dut, tables, reference)
+            await run.start(5e-6)
+        locked = await run.wait_value(dut.locked, 1, 2e-6)
+        failures.check(locked is not None, f"skip {skip}: not locked before the overrides")
+        band = int(dut.band.value)
+        other, other_fine = (band + 5) % 16, 0x300
+        await write_overrides(dut, other, other_fine)
+        monitor = Monitor(run, ["band", "fine", "locked", "inj_en"])
+        await run.wait_until(stop_at - 10e-9)
+        failures.check(not monitor.changes["band"], f"skip {skip}: band moved under an override while locked")
+        failures.check(int(dut.locked.value) == 1, f"skip {skip}: lock dropped before the stop")
+        status = await read_register(dut, STATUS)
+        failures.check(status & 1 == 1 and (status >> 4) == band, f"skip {skip}: status register {status:#x}")
 
-    # With run cleared injection stops, and then the overrides act
-    await write_register(dut, CONTROL, ACQUISITION_STEP | (4 << 3) | 0b010)
-    await run.wait_until(run.time_s() + 30e-9)
-    failures.check(int(dut.inj_en.value) == 0, "inj_en high with run cleared")
-    failures.check(int(dut.band.value) == other and int(dut.fine.value) == 0x300,
-                   f"overrides did not act with inj_en low: band {int(dut.band.value)} fine {int(dut.fine.value)}")
-    monitor.stop()
-    run.stop()
+        # The return resumes with the codes of the loss
+        await run.wait_value(dut.ref_lost, 1, stop_at + 0.5e-6)
+        held = (int(dut.band.value), int(dut.fine.value))
+        enabled = await run.wait_value(dut.inj_en, 1, stop_at + 1.5e-6)
+        failures.check(enabled is not None and enabled > stop_at + 1e-6, f"skip {skip}: no enable after the return")
+        codes = (int(dut.band.value), int(dut.fine.value))
+        failures.check(codes == held, f"skip {skip}: codes {codes} at the return, {held} at the loss")
+        relocked = await run.wait_value(dut.locked, 1, stop_at + 2e-6)
+        failures.check(relocked is not None, f"skip {skip}: no lock within 1 us of the return")
+        failures.check(int(dut.band.value) == band, f"skip {skip}: band {int(dut.band.value)} after relock, {band} before")
+        dut._log.info("skip %d: codes %s at the loss, %s at the return", skip, held, codes)
+
+        # Run cleared and set again with search skipped: now the overrides load
+        await write_register(dut, CONTROL, ACQUISITION_STEP | (4 << 3) | 0b010)
+        await run.wait_until(run.time_s() + 30e-9)
+        failures.check(int(dut.inj_en.value) == 0, f"skip {skip}: inj_en high with run cleared")
+        failures.check(int(dut.band.value) == band, f"skip {skip}: an override acted in IDLE before run rose")
+        await write_register(dut, CONTROL, ACQUISITION_STEP | (4 << 3) | 0b011)
+        started = await run.wait_value(dut.inj_en, 1, run.time_s() + 50e-9)
+        await run.wait_until(run.time_s() + period)
+        failures.check(started is not None and int(dut.band.value) == other,
+                       f"skip {skip}: band {int(dut.band.value)} at the start from IDLE, override {other}")
+        failures.check(abs(int(dut.fine.value) - other_fine) <= FIRST_STEP_LSB,
+                       f"skip {skip}: fine {int(dut.fine.value)} at the start from IDLE, override {other_fine}")
+        monitor.stop()
+        run.stop()
     failures.finish()
 
 
@@ -686,6 +729,216 @@ async def frequency_step_drops_lock_and_searches_again(dut):
     if dropped is not None and relocked is not None:
         dut._log.info("lock dropped %.0f ns after the step, back %.2f us after it",
                       (dropped - 1.6e-6) * 1e9, (relocked - 1.6e-6) * 1e6)
+    monitor.stop()
+    run.stop()
+    failures.finish()
+
+
+# (m) cold lock with the lock code at the far ends of band search's residual
+
+FAR_SCALES = [1 + 0.005 * step for step in range(-7, 8)]
+
+
+async def search_start(dut, tables, period):
+    """Band and fine code at which band search starts injection, or None without an enable."""
+    run = Run(dut, tables, Reference(period))
+    await run.start(1.2e-6)
+    enabled = await run.wait_value(dut.inj_en, 1, 1.1e-6)
+
+    # The accumulator takes the search's code at the enable and shows it half a period later
+    await run.wait_until((enabled or 1.1e-6) + period)
+    codes = (int(dut.band.value), int(dut.fine.value))
+    run.stop()
+    return codes if enabled is not None else None
+
+
+def residual(tables, period, found):
+    band, fine = found
+    target = lock_code(tables, band, period)
+    return None if target is None else target - fine
+
+
+async def far_ends(dut, base, period):
+    """For each side (+1 above the start code, -1 below), the ring scale whose search start leaves the
+    lock code furthest from the start, from a sweep over FAR_SCALES refined to a fifth of its step
+    around the furthest point."""
+    async def try_scale(factor):
+        tables = scaled_tables(base, factor)
+        start = await search_start(dut, tables, period)
+        if start is None or (distance := residual(tables, period, start)) is None:
+            return None
+        return factor, distance, start
+
+    found = [result for factor in FAR_SCALES if (result := await try_scale(factor)) is not None]
+    step = FAR_SCALES[1] - FAR_SCALES[0]
+    chosen = {}
+    for pick in (1, -1):
+        if not found:
+            chosen[pick] = None
+            continue
+        best = max(found, key=lambda result: pick * result[1])
+        centre = best[0]
+        for fifth in range(1, 5):
+            for factor in (centre - fifth * step / 5, centre + fifth * step / 5):
+                result = await try_scale(factor)
+                if result is not None and pick * result[1] > pick * best[1]:
+                    best = result
+        chosen[pick] = best
+    return chosen
+
+
+@cocotb.test()
+async def cold_lock_far_ends_every_corner(dut):
+    """300 MHz, with the lock code at each far end of what band search leaves, at every corner's tables.
+
+    The ring's delays are scaled by up to 4% so that at 300 MHz the search lands with the lock code
+    as far from its start code as the top two fine bits and the count's error allow, on each side.
+    """
+    failures = Failures(dut)
+    period = 1 / 300e6
+    slowest = 0.0
+    for corner in CORNERS:
+        base = corner_tables(corner)
+        ends = await far_ends(dut, base, period)
+        for pick, side in ((1, "above"), (-1, "below")):
+            chosen = ends[pick]
+            failures.check(chosen is not None, f"{corner} {side}: no search start found")
+            if chosen is None:
+                continue
+            factor, distance, (band, fine) = chosen
+            failures.check(pick * distance >= 64,
+                           f"{corner} {side}: the furthest lock code found is only {distance} LSB from the start")
+            tables = scaled_tables(base, factor)
+            run = Run(dut, tables, Reference(period))
+            await run.start(LOCK_LIMIT_S + 0.1e-6)
+            enabled = await run.wait_value(dut.inj_en, 1, LOCK_LIMIT_S)
+            locked = await run.wait_value(dut.locked, 1, LOCK_LIMIT_S)
+            failures.check(locked is not None, f"{corner} {side}: no lock within 2 us (scale {factor:.4f}, "
+                                               f"band {band}, start {fine}, lock code {fine + distance})")
+            slowest = max(slowest, locked if locked is not None else math.inf)
+            dut._log.info("%s, lock code %+d LSB from the start (scale %.4f, band %d, start %d): enable %s us, "
+                          "lock %s us", corner, distance, factor, band, fine,
+                          "none" if enabled is None else f"{enabled * 1e6:.3f}",
+                          "none" if locked is None else f"{locked * 1e6:.3f}")
+            run.stop()
+    dut._log.info("slowest far-end cold lock %.3f us", slowest * 1e6)
+    failures.finish()
+
+
+# (n) a reference that returns across the watchdog's firing
+
+LEGAL_STATES = (0, 1, 2, 3, 4)
+QUIET_STOP_PERIODS = 9
+
+
+@cocotb.test()
+async def return_across_watchdog_firing(dut):
+    """REFB stopped low and high for 16 down to 6 DIV8 periods, so it returns after, as and before the
+    watchdog fires. seq stays in legal states, the code moves by at most one LSB from the stop to 16
+    reference periods after the return, and the loop is locked in RUN again within 1 us of the return.
+    A stop too short for the watchdog can leave div8sel's count off the reference, and the lost lock
+    then restarts injection with the codes held, which takes longer than a relock after a loss."""
+    failures = Failures(dut)
+    tables, _ = bench_tables()
+    period = 1 / 350e6
+    lengths = range(16, 5, -1)
+    for level in (0, 1):
+        stops, spacings, at = [], [], 1.5e-6
+        for length in lengths:
+            stops.append((stop_time(period, level, at), length * period, level))
+            spacings.append(1.2e-6 if length > QUIET_STOP_PERIODS else 1.5e-6)
+            at += spacings[-1]
+        run, _ = await locked_run(dut, tables, period, stops, until_s=at)
+        states = set()
+
+        async def watch_state():
+            while True:
+                await dut.sequencer.state.value_change
+                await ReadOnly()
+                value = dut.sequencer.state.value
+                states.add(int(value) if value.is_resolvable else -1)
+
+        watcher = cocotb.start_soon(watch_state())
+        monitor = Monitor(run, ["fine", "ref_lost", "locked"])
+        locked = await run.wait_value(dut.locked, 1, stops[0][0])
+        failures.check(locked is not None, f"level {level}: not locked before the first stop")
+        for (at, duration, _), length, spacing in zip(stops, lengths, spacings):
+            await run.wait_until(at)
+            code = int(dut.fine.value)
+            back = at + duration
+            await run.wait_until(back + 16 * period)
+            moved = [value for time, value in monitor.changes["fine"] if at <= time <= back + 16 * period]
+            worst = max((abs(value - code) for value in moved), default=0)
+            lost = monitor.first("ref_lost", 1, at)
+            fired = lost is not None and lost < back + 16 * period
+            await run.wait_until(at + spacing - 20e-9)
+            state = int(dut.sequencer.state.value)
+            dropped = monitor.first("locked", 0, at)
+            again = None if dropped is None else monitor.first("locked", 1, dropped)
+            relock = 0.0 if dropped is None or dropped > at + spacing else (
+                None if again is None else max(again - back, 0.0))
+            failures.check(worst <= 1, f"level {level}, {length} periods: code moved {worst} LSB through the loss")
+            failures.check(state == 3 and int(dut.locked.value) == 1,
+                           f"level {level}, {length} periods: state {state}, locked {int(dut.locked.value)} "
+                           f"{(spacing - duration) * 1e6:.1f} us after the return")
+            failures.check(relock is not None and relock <= 1e-6,
+                           f"level {level}, {length} periods: relock {relock} s after the return")
+            dut._log.info("level %d, stop of %d DIV8 periods: watchdog %s, code moved %d LSB, state %d, "
+                          "locked again %s us after the return", level, length, "fired" if fired else "quiet",
+                          worst, state, "none" if relock is None else f"{relock * 1e6:.2f}")
+        illegal = sorted(value for value in states if value not in LEGAL_STATES)
+        failures.check(not illegal, f"level {level}: seq took states {illegal}")
+        watcher.cancel()
+        monitor.stop()
+        run.stop()
+    failures.finish()
+
+
+# (o) a rail, a rerun, a long lock and a second rail
+
+@cocotb.test()
+async def rail_rerun_lock_drift_relock(dut):
+    """A slow drift takes the code to a rail, band search reruns and the loop locks in the next band.
+    The reference holds still for 4 us, then drifts back until the code reaches that band's other
+    rail. With lock qualified after the first rerun, band search runs again and the loop relocks
+    with no band_fail."""
+    failures = Failures(dut)
+    tables = overlap_tables(0.10)
+    start = period_for(tables, 8, 150)
+    fast_end = period_for(tables, 8, 0) * (1 - 0.003)
+    slow_end = period_for(tables, 7, FINE_TOP) * (1 + 0.003)
+    lsb = (period_for(tables, 8, FINE_TOP) - period_for(tables, 8, 0)) / FINE_TOP
+    step = 0.12 * lsb
+    reference = Reference(start)
+    at, period = 2e-6, start
+    while period > fast_end:
+        period -= step
+        reference.period_change(at, period)
+        at += 10e-9
+    turned = at + 4e-6
+    at = turned
+    while period < slow_end:
+        period += step
+        reference.period_change(at, period)
+        at += 10e-9
+    end = at + 3e-6
+    run = Run(dut, tables, reference)
+    await run.start(end)
+    monitor = Monitor(run, ["locked", "inj_en", "band", "band_fail"])
+    await run.wait_until(end - 10e-9)
+    locks = [time for time, value in monitor.changes["locked"] if value == 1]
+    drops = [time for time, value in monitor.changes["locked"] if value == 0]
+    enables = [time for time, value in monitor.changes["inj_en"] if value == 1]
+    failures.check(not monitor.changes["band_fail"], "band_fail moved")
+    failures.check(len(enables) == 3, f"inj_en rose {len(enables)} times, expected a start and two reruns")
+    failures.check(len(locks) == 3 and len(drops) == 2, f"lock came {len(locks)} times and dropped {len(drops)} times")
+    if len(locks) >= 2 and len(drops) >= 2:
+        failures.check(drops[1] - locks[1] >= 2e-6, f"lock held only {(drops[1] - locks[1]) * 1e6:.2f} us after the first rerun")
+    failures.check(int(dut.locked.value) == 1 and int(dut.band.value) == 8,
+                   f"locked {int(dut.locked.value)} in band {int(dut.band.value)} at the end, expected band 8")
+    bands = [monitor.value_at("band", time) for time in locks]
+    dut._log.info("locks at %s us in bands %s, drops at %s us", [f"{time * 1e6:.2f}" for time in locks], bands,
+                  [f"{time * 1e6:.2f}" for time in drops])
     monitor.stop()
     run.stop()
     failures.finish()

@@ -16,6 +16,7 @@ from model.reference import Reference  # noqa: E402
 from model.tables import FINE_TOP, Tables, uniform  # noqa: E402
 
 MEASURED = ROOT / "model" / "tables_tt.json"
+CORNERS = ("tt", "ss", "ff")
 
 # Stand-in tables until the model bench commits tables measured at tt. Every one of the twelve
 # segments of a ring period takes 18.5 ps at band 0 and fine 0, and the four stages slow by
@@ -51,6 +52,26 @@ def bench_tables():
         else:
             _chosen["tables"] = (stand_in_tables(), TABLE_SOURCE)
     return _chosen["tables"]
+
+
+def corner_tables(corner):
+    """The model bench's tables of one corner, as committed under model/."""
+    path = ROOT / "model" / f"tables_{corner}.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"no tables for corner {corner} at {path}")
+    return Tables.load(path)
+
+
+def scaled_tables(tables, factor):
+    """The tables with every delay of the ring (stages, tap and mux) scaled by factor."""
+    delay = copy.deepcopy(tables.delay)
+    for edges in delay.values():
+        for rows in edges.values():
+            for row in rows:
+                row[:] = [factor * value for value in row]
+    fields = {field.name: getattr(tables, field.name) for field in dataclasses.fields(tables)}
+    fields["delay"] = delay
+    return Tables(**fields)
 
 
 def overlap_tables(overlap, band=7):
@@ -104,5 +125,6 @@ def make_plant(tables, reference, band=8, fine=512, seed=1):
     return Plant(tables, reference, seed=seed, band=band, fine=fine)
 
 
-__all__ = ["Plant", "Reference", "FINE_TOP", "TABLE_SOURCE", "bench_tables", "stand_in_tables", "overlap_tables",
+__all__ = ["Plant", "Reference", "FINE_TOP", "TABLE_SOURCE", "CORNERS", "bench_tables", "corner_tables",
+           "scaled_tables", "stand_in_tables", "overlap_tables",
            "lock_code", "best_band", "ring_period", "make_plant"]
