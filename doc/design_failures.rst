@@ -426,7 +426,8 @@ model_match missed with an 11 ps frequency step
    last cycles sat on the tracking gain of 2^-K LSB a decision. Fix: a 16 ps step (first error
    16.4 ps at tt), with acquire force held from the step to the end of the run. The row then read
    8.5, 7.1 and 16.0% at tt, ss and ff, and a model with an LSB 25% too large gives 28% against
-   the same transistor record (tests/test_loop_model_match.py uses 50%, 46%).
+   the same transistor record (tests/test_loop_model_match.py uses 50%, 46%, and 43.6% on the
+   step run of commit ea872e7, which replaced that record).
 
 Start error under 10 ps at ff
    The first split lock run at ff, preset 12.5 ps away from the free-running lock estimate, read
@@ -626,3 +627,13 @@ Decision time at a fixed skew
    equal and the bench stopped. It now takes the decision time either side of the measured flip
    point. The bbpd bench still takes it at a fixed skew, which works while the offset stays under
    0.5 ps.
+
+A short reference stop left the loop hunting
+   The logic case that returns the reference across the watchdog's firing (commit ea872e7 before
+   its fix, model) stopped REFB low for 6 to 8 DIV8 periods at 350 MHz with band search skipped.
+   That is too short for the watchdog, so nothing restarted. div8sel's windows expired while REFB
+   was low and each stretched a ring cycle, so on return the count sat a few ring cycles off the
+   reference, no window injected, and lock_det dropped lock again and again for about 3 us. Fix:
+   with band search skipped, a lost lock away from a rail sends seq back to WAIT_REF with the
+   codes held, and the re-enable re-phases div8sel. Lock came back 0.51 and 0.57 us after the
+   7 and 6 period stops. With band search enabled the same loss already reran the search.

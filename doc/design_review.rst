@@ -240,9 +240,14 @@ Corners review
 --------------
 
 The review of the logic, the model and every corner as built (commit 5c1958e, run N) continued the
-numbering with findings 22 to 35. The three below are fixed. Findings 22 to 29 and 32 to 34 have
-no fix in the design yet and are taken up with the logic, reference-loss and noise repairs that
-follow. Run P is the CI run named in the README. Its figures are schematic unless marked model.
+numbering with findings 22 to 35. Those below are fixed. Findings 22 to 24 (the line's drive, the
+divider's sweep and the duty spread) have no fix in the design yet. Run P is the CI run named in
+the README. Its figures are schematic unless marked model.
+
+Each new logic case was also run on the RTL of commit 5c1958e (``make logic-5c1958e``, which runs
+the logic bench's cases on that RTL), and both outcomes are given. A case that the old RTL passes
+is kept and says so. The logic figures are model figures, from the RTL against the edge-by-edge
+plant, on the tables of run R.
 
 .. list-table::
    :header-rows: 1
@@ -253,6 +258,51 @@ follow. Run P is the CI run named in the README. Its figures are schematic unles
      - Severity
      - Fix
      - Covered by
+   * - 25
+     - The finding-21 case accepted band_fail for a reference in range, so a search that sets
+       band_fail at the first rail still passed it.
+     - high
+     - The case now asks every point that some band reaches to lock within 2 us in a band whose
+       fine span holds its lock code, with band_fail low, and accepts band_fail only where no band
+       reaches the reference.
+     - logic case ``band_step_sweep_ten_percent_overlap``: all 13 points lock in band 7 or 8 on
+       the mended RTL, and also on the RTL of commit 5c1958e, whose trials already ran at the
+       fastest fine code (the old RTL passes)
+   * - 26
+     - A band override written while locked acted during a reference loss, because overrides
+       acted whenever search and inj_en were low.
+     - medium
+     - Overrides load only at the enable from IDLE with band search skipped, into band search and
+       the accumulator's preset on the edge that raises inj_en. A restart with codes held never
+       reads them. A fresh start with band search skipped after a loss passes through IDLE.
+     - logic case ``override_while_locked_then_loss`` (330 MHz, overrides written in lock, REFB
+       stopped for 1 us, skip clear and set): codes (6, 409) at the loss and at the return on the
+       mended RTL; on the RTL of commit 5c1958e the band went from 6 to 11 with skip clear and
+       set, and the override acted in IDLE before run rose (fails)
+   * - 27
+     - ref_lost came from the DIV8 domain into seq's next-state logic and bb_acc's hold with no
+       synchroniser, so a reference returning as the watchdog fires could leave a wrong state or
+       a partial carry.
+     - medium
+     - seq and the hold take ref_lost through two REFB flip-flops. The asynchronous clear stays on
+       inj_en, the injecting flip-flops and lock_det, which hold the accumulator until the
+       synchronised copy arrives. The crossing is constrained in the logic's flow, which is not
+       built yet.
+     - logic case ``return_across_watchdog_firing`` (350 MHz, REFB stopped low and high for 16
+       down to 6 DIV8 periods): seq only in legal states, the code within 1 LSB through every
+       loss and lock again within 0.6 us of every return on the mended RTL. A zero-delay RTL run
+       cannot show the race itself, and on the RTL of commit 5c1958e the same checks pass except
+       one: after a stop of 7 DIV8 periods low, too short for the watchdog, the loop was still
+       unlocked 1.5 us after the return (see finding F1 below)
+   * - 28
+     - rail_rerun was cleared only in IDLE, so a rail reached after a long good lock set
+       band_fail and left injection off.
+     - medium
+     - The rerun credit returns once lock has been qualified after the rerun.
+     - logic case ``rail_rerun_lock_drift_relock`` (10% overlap, drift to a rail, rerun, 20 us in
+       lock, drift to the other rail): locks at 1.11, 15.51 and 36.42 us in bands 8, 7 and 8 with
+       band_fail low on the mended RTL; on the RTL of commit 5c1958e the second rail set
+       band_fail (fails)
    * - 30
      - In an MDLL the next injection carries a reference phase step, so the phase-step half of
        model_match compares one cycle of dither and cannot see the loop's gain, latency or LSB.
@@ -265,8 +315,8 @@ follow. Run P is the CI run named in the README. Its figures are schematic unles
        loop.step_err_pct are printed apart, and both loops print their decision-to-code latency,
        which must agree.
      - row model_match at tt, ss and ff in run P, with the two halves and the latencies printed;
-       ``tests/test_loop_model_match.py``, where against the committed tt step run the fitted
-       model gives 8.5% and a model whose LSB is 50% larger gives 46%
+       ``tests/test_loop_model_match.py``, where against the committed tt step run (commit
+       ea872e7) the fitted model gives 6.4% and a model whose LSB is 50% larger gives 43.6%
    * - 31
      - The transistor loop took 35 minutes at ff, CI took 48 minutes here and up to 108 of its
        120 on CI's machine, and the one attempt that met duty_low was taken back for time.
@@ -284,6 +334,19 @@ follow. Run P is the CI run named in the README. Its figures are schematic unles
      - high
      - bb_acc starts acquisition at 4^S LSB (S = 2 at reset, so 16 LSB) and halves the step at
        each change of sign. A step that would reach a rail is cut short of it.
-     - logic bench on commit fbae0ec, 16 cases, slowest cold lock 1.16 us from 300 to 400 MHz
-       (model). The cases with the lock code at the far end of the residual at every corner's
-       tables come with the logic repairs and are not built yet.
+     - logic case ``cold_lock_far_ends_every_corner`` (300 MHz, the tables of tt, ss and ff with
+       the ring scaled by at most 4% so that the lock code sits +150 to +176 and -91 to -100 LSB
+       from the search's start): slowest lock 1.171 us on the mended RTL, and 1.604 us with the
+       1 LSB steps of commit 5c1958e (the old RTL passes the 2 us limit, with 0.4 us less
+       margin); ``cold_lock_300_to_400_mhz``, slowest 1.15 us
+   * - F1
+     - Found while building the watchdog case: a reference stopped low for 6 to 8 DIV8 periods,
+       too short for the watchdog, lets div8sel's windows expire and stretch the ring, so on
+       return its count sits a few ring cycles off the reference and nothing re-phases it. With
+       band search skipped the loop lost lock again and again for about 3 us.
+     - medium
+     - With band search skipped, a loss of lock away from a rail restarts injection with the
+       codes held, and div8sel re-phases on the reference. With band search enabled the loss
+       already reruns band search.
+     - logic case ``return_across_watchdog_firing``: lock again 0.51 and 0.57 us after stops of
+       7 and 6 DIV8 periods low

@@ -74,7 +74,13 @@ most 3 LSB between the lowest and highest code). Once locked, slow drift moves t
 dropping lock. Lock is lost after more than 2^(K+2) + 4 decisions of one sign (68 at K = 4), which
 tracking never needs for one LSB, and the code reaching a rail at any time is treated the same
 way. Either loss reruns band search. A rail that comes after one rail-caused rerun sets band_fail
-instead. With band search skipped, a loss only clears locked.
+instead, unless lock has been qualified since that rerun: the credit for a rerun comes back with
+lock, so a rail reached by slow drift after a long good lock searches again. With band search
+skipped, a rail only clears locked, and a loss by the run-length rule restarts injection with the
+codes held (inj_en low for the 4-edge qualification), so div8sel re-phases its count on the
+reference. We added that restart because a reference stopped low for 6 to 8 DIV8 periods, too short
+for the watchdog, lets the windows expire and stretch the ring, and the count then sits a few ring
+cycles off the reference with nothing to re-phase it.
 
 Reference loss
 --------------
@@ -85,9 +91,14 @@ is 12 to 13 DIV8 periods after the last REFB rise. A single toggle is not enough
 search DIV8 can run at half the reference rate, and a toggle sampled that way never changes.
 
 The flag sets ref_lost at once through two REFB flip-flops with an asynchronous set, and ref_lost
-clears inj_en and locked asynchronously, because a stopped REFB cannot clock them down. It also
-holds the accumulator. ref_lost falls two REFB rises after the watchdog has seen the reference
-again, and the sequencer then waits for 4 more rises. If the loss came while injection was on, it
+clears inj_en, the injecting flip-flops and lock_det asynchronously, because a stopped REFB cannot
+clock them down. These are the only asynchronous clears it drives. The sequencer and the
+accumulator's hold take ref_lost through two more REFB flip-flops (reset high), so a reference
+that returns just as the watchdog fires meets a settled value there and cannot leave seq in a
+wrong state or the accumulator with a partial carry. Until those flip-flops see the loss, the
+cleared injecting flag holds the accumulator. ref_lost falls two REFB rises after the watchdog has
+seen the reference again, the synchronised copy two rises later, and the sequencer then waits for
+4 more rises. If the loss came while injection was on, it
 raises inj_en again with the codes held, so the first code after the return is the code at the
 loss. If the loss came before or during band search, or after band_fail, band search starts again,
 and injection stays off until a search succeeds. The watchdog flag leaves reset high, so a cold
@@ -141,10 +152,29 @@ high. ``reg_rdata`` is a plain multiplexer of ``reg_addr``, so reading has no si
      - read
      - fine bits 9 to 2
 
-An enabled override sets its code only while inj_en is low and band search is not running, so a
-write while locked waits until injection is off. With band search skipped, run starts injection
-from the override codes (or from the reset codes where no override is enabled). The reset value
-of run is the ``AUTO_START`` parameter, 1 by default, so the loop starts by itself after reset.
+The overrides act at one moment only, the enable from IDLE with band search skipped, which loads
+band search's codes and the accumulator's preset on the same REFB rise that raises inj_en.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Start
+     - Codes
+   * - run rising with band search skip set (IDLE to RUN)
+     - each enabled override, else the codes band search holds (the reset codes after reset)
+   * - run rising with band search skip clear
+     - band search's result; the overrides are not read
+   * - reference return after a loss while injecting, skip set or clear
+     - the codes at the loss; the overrides are not read
+   * - reference return after a loss before or during band search, or after band_fail
+     - band search again, or with skip set, IDLE and then the enable above
+   * - lost lock with skip set
+     - the codes at the loss; the overrides are not read
+
+A write while locked therefore changes nothing until run is cleared and set again. The reset
+value of run is the ``AUTO_START`` parameter, 1 by default, so the loop starts by itself after
+reset.
 
 Ports
 -----
@@ -244,16 +274,19 @@ with two drivers or an error, and runs the reset case alone.
      - after a 1 us loss in lock the code at re-enable equals the code at the loss
    * - band_step_sweep_ten_percent_overlap
      - tables scaled to a 10% overlap and the reference stepped across a band step in 0.5%
-       steps, lock or band_fail within 2 us
+       steps, every point that some band reaches locks within 2 us in a band whose fine span holds
+       its lock code, with band_fail low; band_fail is accepted only where no band reaches it
    * - drift_keeps_lock
      - the lock point between two codes and then a slow drift of about 10 LSB, with no drop of
        lock
    * - restart_decision_discarded
      - every decision up to and including the restart edge's forced to ``early``, and none of
        them moves the code
-   * - override_while_locked_does_not_act
-     - overrides written while locked leave band, fine and lock alone, and act once run is
-       cleared
+   * - override_while_locked_then_loss
+     - overrides written in lock (band search skip clear and set), then REFB stopped for 1 us:
+       band, fine and lock stay until the stop, the codes at the re-enable equal the codes at the
+       loss, the loop relocks in the same band, and the overrides load only when run is cleared
+       and set again with band search skipped
    * - search_through_top_fine_bits
      - the start code after band search lies within 128 LSB of the lock code
    * - div8_rollover_as_refb_samples
@@ -267,8 +300,22 @@ with two drivers or an error, and runs the reset case alone.
    * - frequency_step_drops_lock_and_searches_again
      - a 3% reference step in lock drops lock through the run-length rule, band search runs
        again and lock returns within 2 us of the step
+   * - cold_lock_far_ends_every_corner
+     - at 300 MHz with the tables of tt, ss and ff, the ring's delays scaled (by at most 4%) so
+       that band search leaves the lock code as far above and as far below its start code as it
+       can, lock within 2 us; the scale is found by a sweep in 0.5% steps refined to 0.1%
+   * - return_across_watchdog_firing
+     - REFB stopped low and high for 16 down to 6 DIV8 periods, so it returns after, as and
+       before the watchdog fires: seq only in its legal states, the code within 1 LSB of the code
+       at the stop until 16 periods after the return, and lock again within 1 us of the return
+   * - rail_rerun_lock_drift_relock
+     - with a 10% overlap, a slow drift takes the code to a rail, band search reruns and locks in
+       the next band, the reference holds for 4 us, then drifts back to that band's other rail:
+       band search runs again and the loop relocks in the first band, with band_fail low
 
-The plant reads the model bench's delay tables at tt (``model/tables_tt.json``). ``tb/plants.py``
+The plant reads the model bench's delay tables at tt (``model/tables_tt.json``), and the far-end
+case also those at ss and ff (``model/tables_ss.json``, ``model/tables_ff.json``), all three
+written by ``model/make_tables.py`` from the model bench runs of run R (CI on commit a156f28). ``tb/plants.py``
 falls back on uniform stand-in tables when that file is absent, or takes the file that
 ``LOGIC_TABLES`` names, and the bench prints which tables it used. The 40 ps lag of DIV8 behind cnt
 stands for the count flip-flops' clock-to-output time. Without it the RTL counts update in zero
