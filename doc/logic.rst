@@ -324,9 +324,10 @@ time and a wrong choice of count would not show.
 Results
 -------
 
-``signoff sim signoff/mdll.toml logic --corner tt`` on commit fbae0ec, which brought in the halving
-acquisition step, with the tt tables, passed all 16 cases in about 40 CPU seconds. These are model
-figures, from the RTL against the edge-by-edge plant.
+``signoff sim signoff/mdll.toml logic --corner tt`` on commit ea872e7, which brought in the repairs
+of the corners review (the override load, the ref_lost synchroniser, the rerun credit and the
+restart after a lost lock with band search skipped), passed all 19 cases in 54 CPU seconds. These
+are model figures, from the RTL against the edge-by-edge plant.
 
 .. list-table::
    :header-rows: 1
@@ -335,16 +336,23 @@ figures, from the RTL against the edge-by-edge plant.
    * - Figure
      - Value
    * - slowest cold lock, 300 to 400 MHz in 2.5 MHz steps
-     - 1.16 us
+     - 1.15 us
+   * - slowest cold lock at 300 MHz, lock code at a far end of band search's residual, tables of
+       tt, ss and ff
+     - 1.171 us (tt, 176 LSB above the start code), enable at 0.818 us
    * - lock after enable, 300 MHz, codes 100 LSB slow, every enable phase
      - 0.33 us
-   * - inj_en and locked falling after REFB stops low and high
-     - 34 to 35 ns, 12 DIV8 rises
-   * - code after a 1 us loss against the code at the loss
-     - 383 against 384 (first tracking step after the return)
+   * - relock after a stop of 10 to 16 DIV8 periods, 350 MHz
+     - 0.22 to 0.23 us
+   * - relock after a stop of 6 to 8 DIV8 periods low, 350 MHz
+     - up to 0.57 us
 
-With 1 LSB acquisition steps (commit bd87b60) the same cases gave 1.45 us and 0.58 us for the
-first two figures. The stand-in tables gave the same 16 passes with a slowest cold lock of 1.57 us
-(``python3 tb/logic.py`` on a copy of commit 7445492 without ``model/tables_tt.json``). The planted fault
-``tests/faults/watchdog_async_clear.patch``, applied to a copy of commit 4327b8b, failed
-reference_stop_clears_within_13_div8 and no other case.
+With 1 LSB acquisition steps (commit bd87b60) the first and third figures were 1.45 us and
+0.58 us. The planted fault ``tests/faults/watchdog_async_clear.patch``, applied to a copy of commit
+ea872e7, failed reference_stop_clears_within_13_div8 and override_while_locked_then_loss. The
+transistor loop ran the same RTL through d_cosim at tt, ss and ff on commit ea872e7 by hand
+(``signoff sim signoff/mdll.toml loop --corner tt``, ``ss`` and ``ff``), and every loop row was met
+(schematic): start_error 11.591, 17.082 and 18.098 ps and model_match 6.385, 3.623 and 7.017%.
+inj_en now rises three reference cycles later in that bench than before, two for the ref_lost
+synchroniser and one for the start through IDLE, so the first compare after the restart falls at
+another ring phase, which is why start_error at tt moved from 16.87 ps (run P).
