@@ -403,14 +403,23 @@ def fit(corner):
 # the RTL against the fitted model
 
 RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
-RTL_CASES = 4
-FIGURES = ("lock_us", "lock_seen", "lock_err_ps", "relock_us", "relock_seen", "relock_low_us", "relock_high_us", "relock_codes_held",
-           "lock_400mhz_us", "lock_400mhz_seen", "lock_400mhz_err_ps", "min_half_pct", "refloss_events", "refloss_unlocked",
-           "refloss_relock_max_us", "fail_100mhz", "fail_100mhz_us", "fail_800mhz", "fail_800mhz_us",
+RTL_CASES = 5
+FIGURES = ("lock_us", "lock_seen", "lock_err_ps", "lock_search_us", "lock_enable_us", "lock_acquire_us", "lock_qualify_us",
+           "lock_band", "lock_distance_lsb",
+           "relock_us", "relock_seen", "relock_low_us", "relock_high_us", "relock_codes_held",
+           "lock_400mhz_us", "lock_400mhz_seen", "lock_400mhz_err_ps",
+           "min_half_pct", "min_half_phase", "min_half_level", "min_half_return_ps", "min_half_at_us",
+           "min_half_from_return_ns", "min_half_after_return",
+           "refloss_events", "refloss_unlocked", "refloss_not_lost", "refloss_lost_max_ns", "refloss_relock_max_us",
+           "lock_far_band", "lock_far_boundary", "lock_far_count_lsb", "lock_far_placed",
+           "lock_far_low_us", "lock_far_low_seen", "lock_far_low_lsb", "lock_far_low_count", "lock_far_low_scale_pct",
+           "lock_far_high_us", "lock_far_high_seen", "lock_far_high_lsb", "lock_far_high_count", "lock_far_high_scale_pct",
+           "fail_100mhz", "fail_100mhz_us", "fail_800mhz", "fail_800mhz_us",
            "bw_mhz", "bw_locked_us", "bw_noise", "bw_period_amplitude_ps")
 
 
 def run_rtl(corner, tables_path, noise_sources):
+    import resource
     import shutil
 
     from cocotb_tools.check_results import get_results
@@ -434,8 +443,11 @@ def run_rtl(corner, tables_path, noise_sources):
     environment = {"MODEL_TABLES": str(tables_path), "MODEL_RESULTS": str(results)}
     if noise_sources is not None:
         environment["MODEL_NOISE"] = json.dumps(noise_sources.as_dict())
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
     xml = runner.test(test_module="rtl_cases", hdl_toplevel="mdll_ctrl", build_dir=folder / "build",
                       test_dir=folder, seed=1, extra_env=environment)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"rtl_cpu_s = {after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime:.2f}")
     tests, failures = get_results(pathlib.Path(xml))
     found = json.loads(results.read_text()) if results.is_file() else {}
     for name in FIGURES:
@@ -446,10 +458,12 @@ def run_rtl(corner, tables_path, noise_sources):
     if tests != RTL_CASES or failures:
         raise spicerun.BenchError(f"{failures} of {tests} RTL cases failed ({RTL_CASES} expected), see {folder}")
     # A lock that never came is printed as the run's remaining length, a lower bound that fails its row.
-    for name in ("lock", "relock", "lock_400mhz"):
+    for name in ("lock", "relock", "lock_400mhz", "lock_far_low", "lock_far_high"):
         if found.get(f"{name}_seen") == 0:
             print(f"no lock in the run: {name}_us = {found[f'{name}_us']:.4g} is the run's remaining length",
                   file=sys.stderr)
+    if found.get("lock_far_placed") != 1:
+        print("band search did not land on both sides of the far-end boundary, see the cases' log", file=sys.stderr)
     # A figure that the cases could not form is left out, so its row fails as not measured.
     absent = [name for name in ("lock_us", "relock_us", "min_half_pct", "bw_mhz") if found.get(name) is None]
     if absent:

@@ -9,7 +9,8 @@ class Reference:
 
     Rise n lies at t_n = start + sum of the periods before it + phase steps + A sin(2 pi f t_n),
     and its fall half the present period later. Stops and an absent start hold REFB at a level
-    over a stretch of time and take out the edges inside it.
+    over a stretch of time and take out the edges inside it, and the source keeps its phase. A
+    pause stops the source itself, which restarts at its own return.
     """
 
     def __init__(self, period_s: float, start_s: float = 1e-9, edge_delay_s: float = 0.0):
@@ -22,6 +23,7 @@ class Reference:
         self.period_changes = []
         self.modulations = []
         self.holds = []
+        self.pauses = []
         self.rises = None
 
     @classmethod
@@ -37,6 +39,26 @@ class Reference:
     def stop(self, at_s: float, duration_s: float, level: int):
         """REFB is held high (1) or low (0) from at_s for duration_s, then resumes."""
         self.holds.append((at_s, at_s + duration_s, int(bool(level))))
+
+    def pause(self, after_s: float, phase: float, duration_s: float):
+        """The source stops phase periods after its first rise at or after after_s, holding the
+        level it has there for duration_s. At the return it makes the opposite edge and runs on at
+        its period from that edge, so a stop inside the high half returns with a fall and one
+        inside the low half with a rise.
+        """
+        if not 0.0 < phase < 1.0 or phase == 0.5:
+            raise ValueError("a pause needs a phase inside the high or the low half")
+        if duration_s <= 0:
+            raise ValueError("a pause needs a positive duration")
+        self.pauses.append((after_s, phase, duration_s))
+
+    def paused(self, until_s: float):
+        """(stop, return, held level, anchoring rise) of every pause that starts before until_s."""
+        found = []
+        for time, _ in self._plain_edges(found):
+            if time > until_s:
+                break
+        return [pause for pause in found if pause[0] < until_s]
 
     def phase_step(self, at_s: float, step_s: float):
         self.steps.append((at_s, step_s))
@@ -56,8 +78,10 @@ class Reference:
 
     # edges
 
-    def _plain_edges(self):
-        """Edges of the running source, before any hold."""
+    def _plain_edges(self, paused=None):
+        """Edges of the running source with its pauses, before any hold."""
+        if self.pauses and (self.rises is not None or self.modulations):
+            raise ValueError("pauses need a plain periodic reference")
         if self.rises is not None:
             for rise, after in zip(self.rises, self.rises[1:]):
                 yield rise + self.edge_delay_s, 1
@@ -66,6 +90,7 @@ class Reference:
         changes = sorted(self.period_changes)
         steps = sorted(self.steps)
         modulations = sorted(self.modulations)
+        pauses = sorted(self.pauses)
         modulation = (0.0, 0.0, 0.0)
         nominal, period, offset = self.start_s, self.period_s, 0.0
         while True:
@@ -80,7 +105,25 @@ class Reference:
             if amplitude:
                 rise += amplitude * math.sin(2 * math.pi * frequency * (nominal - start))
             yield rise, 1
-            yield rise + period / 2, 0
+            if not pauses or rise < pauses[0][0]:
+                yield rise + period / 2, 0
+                nominal += period
+                continue
+
+            # pause, with the next rise moved to follow the return
+            _, phase, duration = pauses.pop(0)
+            stop = rise + phase * period
+            back = stop + duration
+            high = phase < 0.5
+            if paused is not None:
+                paused.append((stop, back, int(high), rise))
+            if high:
+                yield back, 0
+                following = back + period / 2
+            else:
+                yield rise + period / 2, 0
+                following = back
+            offset += following - (rise + period)
             nominal += period
 
     def edges(self):

@@ -1,5 +1,7 @@
 """cocotb cases of the model bench: mdll_ctrl in Icarus closed around the fitted plant."""
 
+import bisect
+import dataclasses
 import json
 import math
 import os
@@ -24,12 +26,27 @@ RESET_RELEASE_S = 50e-9
 NOMINAL_HALF_S = 1 / 3.2e9 / 2
 DITHER_S = 1e-12
 POLL_S = 5e-9
+STATUS = ("locked", "band_fail", "ref_lost", "inj_en")
+TRACKING = "accumulator.tracking"
+SPLIT = ("lock_search_us", "lock_enable_us", "lock_acquire_us", "lock_qualify_us")
 
-# reference loss: four phases of the period in the high half and four in the low half
+# Reference loss at 400 MHz: eight phases, four in each half, and at each phase 250 returns 10 ps
+# apart. The watchdog raises ref_lost within 13 DIV8 periods (about 35 ns) of the last rise, so
+# every 60 ns stop is a loss. The slot leaves room for a relock of up to 0.21 us after the return,
+# against 0.194 us at most in the sweep at tt on commit dca001e's RTL.
+LOSS_FIRST_S = 3e-6
 LOSS_PHASES = (0.05, 0.15, 0.3, 0.45, 0.55, 0.7, 0.85, 0.95)
-LOSS_STOP_S = 100e-9
-LOSS_SLOT_S = 0.6e-6
+LOSS_STOP_S = 60e-9
+LOSS_SLOT_S = 0.28e-6
 RETURN_STEP_S = 10e-12
+
+# A band-search trial counts ring cycles over 32 reference cycles and reads fast from 258 on, so a
+# count between 257 and 258 cycles reads either way with the ring's phase at the trial's start.
+SEARCH_CYCLES = 32
+FAST_COUNT = 258
+QUARTER = 256
+FAR_COUNTS = tuple(258.25 - 0.125 * step for step in range(13))
+FAR_RUN_S = 3e-6
 
 # Bandwidth sweep, the reference period moved by PERIOD_AMPLITUDE_S at every frequency. A bang-bang
 # loop slews at 2^-K LSB a decision, so a larger modulation reads a lower bandwidth. We keep it
@@ -67,42 +84,71 @@ def record(**figures):
     path.write_text(json.dumps(found, indent=1))
 
 
-class Watch:
-    """Polls the status outputs and keeps the times at which they change."""
+def handle(dut, name):
+    for part in name.split("."):
+        dut = getattr(dut, part)
+    return dut
 
-    def __init__(self, dut, plant):
-        self.dut = dut
-        self.plant = plant
+
+class Watch:
+    """Every change of the named dut signals, timed from the watch's own origin."""
+
+    def __init__(self, dut, names=STATUS):
         self.origin = now_ps()
-        self.changes = []
-        self.codes = []
-        self.last = None
+        self.times = {}
+        self.values = {}
+        self.tasks = []
+        for name in names:
+            signal = handle(dut, name)
+            self.times[name], self.values[name] = [], []
+            self._note(name, signal)
+            self.tasks.append(cocotb.start_soon(self._follow(name, signal)))
 
     def time_s(self):
         return (now_ps() - self.origin) * 1e-12
 
-    async def until(self, end_s, stop=None):
-        while self.time_s() < end_s:
-            await Timer(round(POLL_S * 1e12), unit="ps")
-            dut = self.dut
-            state = tuple(int(signal.value) for signal in (dut.locked, dut.band_fail, dut.ref_lost, dut.inj_en))
-            if state != self.last:
-                self.changes.append((self.time_s(), state))
-                self.last = state
-            self.codes.append((self.time_s(), int(dut.band.value), int(dut.fine.value)))
-            if stop is not None and stop(state):
-                return True
-        return False
+    def _note(self, name, signal):
+        value = signal.value
+        self.times[name].append(self.time_s())
+        self.values[name].append(int(value) if value.is_resolvable else -1)
 
-    def first(self, index, level, after_s=0.0):
-        for time, state in self.changes:
-            if time >= after_s and state[index] == level:
-                return time
+    async def _follow(self, name, signal):
+        while True:
+            await signal.value_change
+            self._note(name, signal)
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    async def until(self, end_s):
+        wait = round((end_s - self.time_s()) * 1e12)
+        if wait > 0:
+            await Timer(wait, unit="ps")
+
+    async def wait(self, name, value, end_s):
+        """Time at which name first takes value, or None if it has not by end_s."""
+        while True:
+            found = self.first(name, value)
+            if found is not None or self.time_s() >= end_s:
+                return found
+            await self.until(min(end_s, self.time_s() + POLL_S))
+
+    def first(self, name, value, after_s=0.0):
+        """Time of the first change to value at or after after_s. The value at the origin is not a
+        change, because it can be left over from the case before, ahead of the reset."""
+        times, values = self.times[name], self.values[name]
+        for index in range(max(1, bisect.bisect_left(times, after_s)), len(times)):
+            if values[index] == value:
+                return times[index]
         return None
 
+    def value_at(self, name, time_s):
+        index = bisect.bisect_right(self.times[name], time_s) - 1
+        return self.values[name][index] if index >= 0 else None
+
     def code_at(self, time_s):
-        before = [code for code in self.codes if code[0] <= time_s]
-        return before[-1][1:] if before else None
+        return self.value_at("band", time_s), self.value_at("fine", time_s)
 
 
 def errors_between(plant, start_s, end_s):
@@ -111,7 +157,7 @@ def errors_between(plant, start_s, end_s):
 
 def lock_time(watch, plant, period, after_s=0.0):
     """Lock flag time, moved later if the phase error of the last eight compares was outside the dither."""
-    flag = watch.first(0, 1, after_s)
+    flag = watch.first("locked", 1, after_s)
     if flag is None:
         return None, None
     before = errors_between(plant, flag - 8 * period, flag)
@@ -131,9 +177,33 @@ def until_lock_us(flag_s, since_s, end_s):
     return (flag_s - since_s) * 1e6, 1
 
 
-def start(dut, reference, seed=1, with_noise=False):
+def error_ps(error):
+    return error * 1e12 if math.isfinite(error or math.inf) else None
+
+
+def lock_split(watch, plant, locked_s):
+    """Marks of a cold lock: reset release, search done (inj_en rises, one REFB cycle after band
+    search's done), injecting seen (the second REFB rise after injecting rises), tracking and
+    the lock figure. Any that did not come is None."""
+    enabled = watch.first("inj_en", 1, RESET_RELEASE_S)
+    injecting = watch.first("injecting", 1, enabled) if enabled is not None else None
+    seen = None
+    if injecting is not None:
+        index = bisect.bisect_right(plant.refb_rises, injecting) + 1
+        seen = plant.refb_rises[index] if index < len(plant.refb_rises) else None
+    tracking = watch.first(TRACKING, 1, seen) if seen is not None else None
+    return [RESET_RELEASE_S, enabled, seen, tracking, locked_s]
+
+
+def split_figures(marks):
+    if any(mark is None for mark in marks):
+        return {}
+    return {name: (later - earlier) * 1e6 for name, earlier, later in zip(SPLIT, marks, marks[1:])}
+
+
+def start(dut, reference, seed=1, with_noise=False, table=None):
     start_inputs(dut)
-    return Plant(tables(), reference, noise=noise() if with_noise else None, seed=seed)
+    return Plant(table or tables(), reference, noise=noise() if with_noise else None, seed=seed)
 
 
 async def release(dut):
@@ -144,92 +214,245 @@ async def release(dut):
 @cocotb.test()
 async def cold_lock_and_relock_300mhz(dut):
     period = 1 / 300e6
+    end = 12e-6
     reference = Reference(period, start_s=1e-9)
-    stops = [(4.0e-6, 1.2e-6, 0), (8.0e-6, 1.2e-6, 1)]
-    for at, duration, level in stops:
-        reference.stop(at, duration, level)
+    reference.pause(4.0e-6, 0.75, 1.2e-6)
+    reference.pause(8.0e-6, 0.25, 1.2e-6)
+    pauses = reference.paused(end)
     plant = start(dut, reference)
-    task = launch(dut, plant, 12e-6)
-    watch = Watch(dut, plant)
+    task = launch(dut, plant, end)
+    watch = Watch(dut, STATUS + ("band", "fine", "injecting", TRACKING))
     await release(dut)
-    await watch.until(12e-6)
+    await watch.until(end)
     task.cancel()
+    watch.stop()
 
     locked, error = lock_time(watch, plant, period)
-    relocks, held = [], []
-    for at, duration, _ in stops:
-        back = min(rise for rise in plant.refb_rises if rise >= at + duration)
-        relocks.append((watch.first(0, 1, back), back))
-        lost = watch.first(2, 1, at)
-        enabled = watch.first(3, 1, back)
-        if lost is None or enabled is None:
-            held.append(False)
-        else:
-            held.append(watch.code_at(lost) == watch.code_at(enabled - POLL_S))
-    lock_us, lock_seen = until_lock_us(locked, RESET_RELEASE_S, 12e-6)
-    relock = [until_lock_us(flag, back, 12e-6) for flag, back in relocks]
-    record(lock_us=lock_us, lock_seen=lock_seen,
-           lock_err_ps=error * 1e12 if math.isfinite(error or math.inf) else None,
+    marks = lock_split(watch, plant, locked)
+    start_code, lock_code = watch.code_at(marks[2] or 0.0), watch.code_at(locked or 0.0)
+
+    # relock from the return, the first returning edge
+    relock, held = [], []
+    for stop, back, _, _ in pauses:
+        relock.append(until_lock_us(watch.first("locked", 1, back), back, end))
+        lost = watch.first("ref_lost", 1, stop)
+        enabled = watch.first("inj_en", 1, back)
+        held.append(lost is not None and enabled is not None
+                    and watch.code_at(lost) == watch.code_at(enabled - 1e-12))
+    lock_us, lock_seen = until_lock_us(locked, RESET_RELEASE_S, end)
+    record(lock_us=lock_us, lock_seen=lock_seen, lock_err_ps=error_ps(error), **split_figures(marks),
+           lock_band=lock_code[0], lock_distance_lsb=lock_code[1] - start_code[1] if None not in marks else None,
            relock_us=max(value for value, _ in relock), relock_seen=min(seen for _, seen in relock),
-           relock_low_us=relock[0][0], relock_high_us=relock[1][0],
-           relock_codes_held=int(all(held)))
+           relock_low_us=relock[0][0], relock_high_us=relock[1][0], relock_codes_held=int(all(held)))
+
+
+def loss_sweep(period):
+    """The reference of the loss sweep and, stop by stop, its phase and return offset."""
+    reference = Reference(period, start_s=1e-9)
+    returns = int(round(period / RETURN_STEP_S))
+    plan = []
+    for phase in LOSS_PHASES:
+        for step in range(returns):
+            reference.pause(LOSS_FIRST_S + len(plan) * LOSS_SLOT_S, phase, LOSS_STOP_S + step * RETURN_STEP_S)
+            plan.append((phase, step * RETURN_STEP_S))
+    return reference, plan
+
+
+def shortest_half(plant, start_s, end_s):
+    """Shortest CKOUT half-period that starts inside [start_s, end_s), as (start, length)."""
+    times = np.sort(np.fromiter((edge[0] for edge in plant.ckout_edges), float))
+    lengths = np.diff(times)
+    inside = np.flatnonzero((times[:-1] >= start_s) & (times[:-1] < end_s))
+    if inside.size == 0:
+        return None
+    index = inside[np.argmin(lengths[inside])]
+    return times[index], lengths[index]
+
+
+def drop_records(plant, before_s):
+    """Drop the plant's records that the sweep has finished with, so memory stays flat."""
+    edges = plant.ckout_edges
+    keep = next((index for index, edge in enumerate(edges) if edge[0] >= before_s), len(edges))
+    del edges[:keep]
+    for records in (plant.lout_edges, plant.fb_rises, plant.windows, plant.decisions):
+        records.clear()
 
 
 @cocotb.test()
 async def cold_lock_400mhz_and_reference_loss(dut):
     period = 1 / 400e6
-    reference = Reference(period, start_s=1e-9)
-    first = 3e-6
-    count = int(round(period / RETURN_STEP_S))
-    events = []
-    for index in range(count):
-        phase = LOSS_PHASES[index % len(LOSS_PHASES)]
-        at = first + index * LOSS_SLOT_S + phase * period
-        duration = LOSS_STOP_S + index * RETURN_STEP_S
-        level = 1 if phase < 0.5 else 0
-        reference.stop(at, duration, level)
-        events.append((at, duration))
-    end = first + count * LOSS_SLOT_S
+    reference, plan = loss_sweep(period)
+    end = LOSS_FIRST_S + len(plan) * LOSS_SLOT_S
+    pauses = reference.paused(end)
+    if len(pauses) != len(plan):
+        raise RuntimeError(f"{len(pauses)} of {len(plan)} stops fall inside the run")
     plant = start(dut, reference)
     task = launch(dut, plant, end)
-    watch = Watch(dut, plant)
+    watch = Watch(dut)
     await release(dut)
-    await watch.until(end)
-    task.cancel()
-
+    await watch.until(LOSS_FIRST_S)
     locked, error = lock_time(watch, plant, period)
-    halves = np.array(plant.half_periods)
-    shortest, slowest, missed = math.inf, 0.0, 0
-    for at, duration in events:
-        back = at + duration
-        flag = watch.first(0, 1, back)
-        if flag is None or flag > back + LOSS_SLOT_S - duration:
-            missed += 1
-            flag = back + LOSS_SLOT_S - duration
+    lock_400mhz_us, lock_400mhz_seen = until_lock_us(locked, RESET_RELEASE_S, LOSS_FIRST_S)
+    drop_records(plant, LOSS_FIRST_S - 1e-9)
+
+    # each stop from its own loss through the return to the lock flag
+    shortest, where = math.inf, {}
+    unlocked = not_lost = 0
+    slowest = latest_loss = 0.0
+    following = [stop for stop, _, _, _ in pauses[1:]] + [end]
+    for (phase, offset), (stop, back, level, _), next_stop in zip(plan, pauses, following):
+        await watch.until(next_stop)
+        flag = watch.first("locked", 1, back)
+        if flag is None or flag >= next_stop:
+            unlocked += 1
+            flag = next_stop
         else:
             slowest = max(slowest, flag - back)
-        inside = halves[(halves[:, 0] >= at) & (halves[:, 0] < flag), 1]
-        shortest = min(shortest, inside.min())
-    lock_400mhz_us, lock_400mhz_seen = until_lock_us(locked, RESET_RELEASE_S, first)
-    record(lock_400mhz_us=lock_400mhz_us, lock_400mhz_seen=lock_400mhz_seen,
-           lock_400mhz_err_ps=error * 1e12 if math.isfinite(error or math.inf) else None,
-           min_half_pct=100 * shortest / NOMINAL_HALF_S,
-           refloss_events=len(events), refloss_unlocked=missed,
-           refloss_relock_max_us=slowest * 1e6)
+        lost = watch.first("ref_lost", 1, stop)
+        if lost is None or lost > back:
+            not_lost += 1
+        else:
+            latest_loss = max(latest_loss, lost - stop)
+        half = shortest_half(plant, stop, flag)
+        if half is not None and half[1] < shortest:
+            shortest = half[1]
+            where = dict(min_half_phase=phase, min_half_level=level, min_half_return_ps=offset * 1e12,
+                         min_half_at_us=half[0] * 1e6, min_half_from_return_ns=(half[0] - back) * 1e9,
+                         min_half_after_return=int(half[0] >= back))
+        drop_records(plant, next_stop - 1e-9)
+    task.cancel()
+    watch.stop()
+
+    record(lock_400mhz_us=lock_400mhz_us, lock_400mhz_seen=lock_400mhz_seen, lock_400mhz_err_ps=error_ps(error),
+           min_half_pct=100 * shortest / NOMINAL_HALF_S if math.isfinite(shortest) else None, **where,
+           refloss_events=len(plan), refloss_unlocked=unlocked, refloss_not_lost=not_lost,
+           refloss_lost_max_ns=latest_loss * 1e9, refloss_relock_max_us=slowest * 1e6)
+
+
+# Cold lock with the lock code at the far ends of band search's residual
+
+def ring_count(table, frequency, band, fine):
+    """Ring cycles that a band-search trial counts at a code, with REFB high half the time."""
+    mean_period = table.period(band, fine) * (1 + table.refb_high_load / 2)
+    return SEARCH_CYCLES / (frequency * mean_period)
+
+
+def scaled(table, factor):
+    """The tables with every segment delay multiplied by factor."""
+    delay = {segment: {edge: [[value * factor for value in row] for row in rows] for edge, rows in edges.items()}
+             for segment, edges in table.delay.items()}
+    return dataclasses.replace(table, delay=delay)
+
+
+def far_boundary(table, frequency):
+    """(band, code, scale) of the top-fine-bit boundary that band search tests nearest the measured
+    ring: scaling every delay by scale puts that trial's count half way between 257 and 258, and
+    over the probes' counts the band trials and the other fine trial read the same either way."""
+    best = None
+    for band in range(1, table.bands - 1):
+        for code in (QUARTER, 2 * QUARTER, 3 * QUARTER):
+            counts = {fine: ring_count(table, frequency, band, fine) for fine in (0, QUARTER, 2 * QUARTER, 3 * QUARTER)}
+            above = ring_count(table, frequency, band + 1, 0)
+            steady = True
+            for count in (FAR_COUNTS[0], FAR_COUNTS[-1]):
+                scale = counts[code] / count
+                other = QUARTER if code == 2 * QUARTER else 2 * QUARTER
+                other_fast = other < code
+                for fine, fast in ((0, True), (other, other_fast)):
+                    steady &= counts[fine] / scale >= FAST_COUNT + 0.5 if fast else counts[fine] / scale <= FAST_COUNT - 1.5
+                if code == 2 * QUARTER:
+                    steady &= counts[3 * QUARTER] / scale <= FAST_COUNT - 1.5
+                steady &= above / scale <= FAST_COUNT - 1.5
+            scale = counts[code] / (FAST_COUNT - 0.5)
+            if steady and (best is None or abs(math.log(scale)) < abs(math.log(best[2]))):
+                best = (band, code, scale)
+    return best
+
+
+async def search_start(dut, table, period):
+    """Band and fine code that band search hands to injection, or None where it did not finish."""
+    await Timer(1, unit="ns")
+    plant = start(dut, Reference(period, start_s=1e-9), table=table)
+    task = launch(dut, plant, FAR_RUN_S)
+    watch = Watch(dut, ("inj_en",))
+    await release(dut)
+    enabled = await watch.wait("inj_en", 1, FAR_RUN_S - 2 * period)
+    code = None
+    if enabled is not None:
+        # the fine output takes the search's code on the REFB fall after the enable
+        await watch.until(enabled + period)
+        code = (int(dut.band.value), int(dut.fine.value))
+    task.cancel()
+    watch.stop()
+    return code
+
+
+async def far_lock(dut, table, period):
+    """Cold lock time in us, whether it came, and the start and lock codes."""
+    await Timer(1, unit="ns")
+    plant = start(dut, Reference(period, start_s=1e-9), table=table)
+    task = launch(dut, plant, FAR_RUN_S)
+    watch = Watch(dut, STATUS + ("band", "fine", "injecting", TRACKING))
+    await release(dut)
+    flag = await watch.wait("locked", 1, FAR_RUN_S - 20 * period)
+    await watch.until((flag or FAR_RUN_S) + 16 * period)
+    task.cancel()
+    watch.stop()
+    locked, _ = lock_time(watch, plant, period)
+    marks = lock_split(watch, plant, locked)
+    lock_us, seen = until_lock_us(locked, RESET_RELEASE_S, FAR_RUN_S)
+    return lock_us, seen, watch.code_at(marks[2] or 0.0), watch.code_at(locked or 0.0)
+
+
+@cocotb.test()
+async def cold_lock_far_ends_300mhz(dut):
+    frequency = 300e6
+    period = 1 / frequency
+    table = tables()
+    boundary = far_boundary(table, frequency)
+    if boundary is None:
+        raise RuntimeError("no band-search boundary near 300 MHz reads the same in its other trials")
+    band, code, _ = boundary
+    lsb_per_count = QUARTER / (ring_count(table, frequency, band, code - QUARTER // 2)
+                               - ring_count(table, frequency, band, code + QUARTER // 2))
+
+    # the probes' scales, from the count at the boundary well above 258 down to well below 257
+    landed = []
+    for count in FAR_COUNTS:
+        scale = ring_count(table, frequency, band, code) / count
+        landed.append((count, scale, await search_start(dut, scaled(table, scale), period)))
+    above = [(count, scale) for count, scale, found in landed if found == (band, code + QUARTER // 2)]
+    below = [(count, scale) for count, scale, found in landed if found == (band, code - QUARTER // 2)]
+    dut._log.info("boundary band %d code %d: %s", band, code,
+                  ", ".join(f"{count:.3f} counts {found}" for count, _, found in landed))
+
+    figures = dict(lock_far_band=band, lock_far_boundary=code, lock_far_count_lsb=lsb_per_count,
+                   lock_far_placed=int(bool(above and below)))
+    for name, choices in (("low", above[-1:]), ("high", below[:1])):
+        if not choices:
+            continue
+        count, scale = choices[0]
+        lock_us, seen, start_code, lock_code = await far_lock(dut, scaled(table, scale), period)
+        figures.update({f"lock_far_{name}_us": lock_us, f"lock_far_{name}_seen": seen,
+                        f"lock_far_{name}_count": count, f"lock_far_{name}_scale_pct": (scale - 1) * 100,
+                        f"lock_far_{name}_lsb": lock_code[1] - start_code[1] if start_code[1] is not None
+                        and lock_code[1] is not None and start_code[0] == lock_code[0] else None})
+    record(**figures)
 
 
 async def out_of_range(dut, frequency):
     reference = Reference(1 / frequency, start_s=1e-9)
     plant = start(dut, reference)
     task = launch(dut, plant, 12e-6)
-    watch = Watch(dut, plant)
+    watch = Watch(dut)
     await release(dut)
-    await watch.until(10e-6, stop=lambda state: state[1] == 1)
+    await watch.wait("band_fail", 1, 10e-6)
     await watch.until(watch.time_s() + 1e-6)
     task.cancel()
+    watch.stop()
     failed = int(dut.band_fail.value) == 1 and int(dut.inj_en.value) == 0
-    injected = any(state[3] for _, state in watch.changes)
-    return int(failed and not injected), watch.first(1, 1)
+    injected = watch.first("inj_en", 1) is not None
+    return int(failed and not injected), watch.first("band_fail", 1)
 
 
 @cocotb.test()
@@ -275,10 +498,11 @@ async def loop_bandwidth(dut):
 
     plant._on_refb = on_refb
     task = launch(dut, plant, at)
-    watch = Watch(dut, plant)
+    watch = Watch(dut)
     await release(dut)
     await watch.until(at)
     task.cancel()
+    watch.stop()
 
     table = plant.tables
     samples = np.array([(time, table.period(band, fine)) for time, band, fine in codes])
@@ -298,7 +522,7 @@ async def loop_bandwidth(dut):
             lower = upper - 1
             share = (math.log(gains[lower]) - math.log(1 / math.sqrt(2))) / (math.log(gains[lower]) - math.log(gains[upper]))
             bandwidth = math.exp(math.log(SWEEP_HZ[lower]) + share * (math.log(SWEEP_HZ[upper]) - math.log(SWEEP_HZ[lower])))
-    locked = watch.first(0, 1)
+    locked = watch.first("locked", 1)
     record(bw_mhz=None if bandwidth is None else bandwidth * 1e-6,
            bw_gains=[float(gain) for gain in gains],
            bw_locked_us=None if locked is None else locked * 1e6,
