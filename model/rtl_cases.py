@@ -231,14 +231,17 @@ async def cold_lock_and_relock_300mhz(dut):
     marks = lock_split(watch, plant, locked)
     start_code, lock_code = watch.code_at(marks[2] or 0.0), watch.code_at(locked or 0.0)
 
-    # relock from the return, the first returning edge
+    # Relock from the return, the first returning edge. The fine output takes the accumulator's
+    # code on REFB's falls, so after a stop held high the code of the last rise reaches the output
+    # only at the return. The code held is taken after the first fall that follows that rise.
     relock, held = [], []
-    for stop, back, _, _ in pauses:
+    for stop, back, level, rise in pauses:
         relock.append(until_lock_us(watch.first("locked", 1, back), back, end))
         lost = watch.first("ref_lost", 1, stop)
         enabled = watch.first("inj_en", 1, back)
+        settled = (back if level else rise + period / 2) + 1e-12
         held.append(lost is not None and enabled is not None
-                    and watch.code_at(lost) == watch.code_at(enabled - 1e-12))
+                    and watch.code_at(settled) == watch.code_at(enabled - 1e-12))
     lock_us, lock_seen = until_lock_us(locked, RESET_RELEASE_S, end)
     record(lock_us=lock_us, lock_seen=lock_seen, lock_err_ps=error_ps(error), **split_figures(marks),
            lock_band=lock_code[0], lock_distance_lsb=lock_code[1] - start_code[1] if None not in marks else None,
