@@ -49,6 +49,142 @@ Python copy of bb_acc). model_match is the largest gap between the two phase-err
 the phase step and after the frequency step, as a share of the step's first error. The model is
 never fitted on the loop run that it is compared with.
 
+Cold lock
+---------
+
+The model bench runs mdll_ctrl against the corner's tables from reset at 300 MHz, the slowest
+reference and so the longest lock in time. We split the time to the lock figure at four marks,
+read from the outputs, the ``injecting`` input and the accumulator's ``tracking`` flag:
+
+* band search, from reset release until inj_en rises, one reference cycle after band search is done;
+* enable, from there until ``injecting`` has passed its two REFB flip-flops;
+* acquisition, from there until tracking starts, one decision after the first change of sign at 1 LSB;
+* qualification, from tracking to the lock figure.
+
+The split on commit 3597f34 (model, us):
+
+====== =========== ====== =========== ============= =======
+corner band search enable acquisition qualification lock_us
+====== =========== ====== =========== ============= =======
+tt     0.804       0.007  0.123       0.207         1.141
+ss     0.808       0.010  0.110       0.213         1.141
+ff     0.801       0.007  0.113       0.207         1.128
+====== =========== ====== =========== ============= =======
+
+Band search sets the cold-lock figure at tt. Its six trials of 38 reference cycles, and the four
+edges that qualify the reference after reset, take 70% of the time, and the 64 cycles of lock
+qualification most of the rest. At tt band search left the code 149 LSB below the lock code, and
+the halving steps of acquisition closed that in 0.123 us.
+
+Band search leaves the lock code anywhere inside the chosen quarter of the fine code, plus up to
+two counts of its 32-cycle trials, because a trial reads fast only from 258 ring cycles on and a
+count between 257 and 258 reads either way with the ring's phase. So the lock code lies from about
+128 LSB less one count below the start code to 128 LSB plus two counts above it. A third case
+places it at both ends. At 300 MHz the measured tables put the lock code where they put it, and at
+tt the nearest references that reach a boundary are 299.25 MHz, outside the specification's range,
+and 316 MHz, which would shorten the whole lock by 5%. We scale every segment delay of the tables
+by a factor instead, found from the tables. That moves the ring against a 300 MHz reference as
+the reference moving by the same share would, and keeps the lock's time at 300 MHz. The case
+takes the boundary that band search tests nearest the unscaled ring, steps the factor so that the
+trial's count walks from 258.25 down to 256.75 cycles in eighths of a count, and runs band search
+alone at each step. The last factor that lands above the boundary gives the far low end, the
+first that lands below it the far high end, and each then runs to lock. The distance is the lock
+code less the start code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - boundary (band, fine)
+     - one count (LSB)
+     - low end scale
+     - low end distance (LSB)
+     - low end lock (us)
+     - high end scale
+     - high end distance (LSB)
+     - high end lock (us)
+   * - tt
+     - 8, 256
+     - 25.9
+     - -0.25%
+     - -91
+     - 1.148
+     - -0.20%
+     - +163
+     - 1.158
+   * - ss
+     - 3, 256
+     - 21.7
+     - +2.56%
+     - -104
+     - 1.144
+     - +2.31%
+     - +167
+     - 1.161
+   * - ff
+     - 12, 256
+     - 27.3
+     - -0.90%
+     - -93
+     - 1.134
+     - -0.86%
+     - +161
+     - 1.151
+
+At ss the nearest steady boundary needs the ring 2.4% slower, because at 300 MHz band 4's fastest
+code counts 257.35 cycles and band search could take either band there.
+
+The 400 MHz case sweeps reference loss after its own cold lock. Each stop pauses the reference
+phase periods after one of its own rises, at 0.05, 0.15, 0.3 and 0.45 of the period with REFB held
+high and at 0.55, 0.7, 0.85 and 0.95 held low, so a stop never makes an edge. The reference comes
+back with the opposite edge at the return and runs on at its period from there. The stop lasts
+60 ns plus a return offset, which at each phase steps over a whole reference period in 10 ps
+steps, 2000 stops in all, one every 0.28 us. min_half_pct is the shortest CKOUT half-period from
+each stop to the lock flag after its return. On commit 3597f34 (model) every stop raised ref_lost
+and every return relocked inside its slot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - min_half_pct
+     - phase
+     - held
+     - return offset
+     - from the return
+     - ref_lost by
+     - relock within
+   * - tt
+     - 83.37%
+     - 0.7
+     - low
+     - 130 ps
+     - 27.6 ns
+     - 31.7 ns
+     - 0.194 us
+   * - ss
+     - 75.78%
+     - 0.7
+     - low
+     - 1800 ps
+     - 27.7 ns
+     - 32.4 ns
+     - 0.194 us
+   * - ff
+     - 87.67%
+     - 0.7
+     - low
+     - 990 ps
+     - 27.6 ns
+     - 31.3 ns
+     - 0.194 us
+
+At every corner the shortest half came after a stop held low, in the first window after the
+return, when injection starts again at a ring phase that the return did not choose. The sweep
+before this one started its stops 0.6 of a period off the reference's edges, so six of its eight
+stops made an edge of their own and each phase's return moved in 80 ps steps. It gave 92.34, 76.14
+and 98.42% at tt, ss and ff (run P).
+
 Random jitter
 -------------
 
