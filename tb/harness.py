@@ -17,11 +17,20 @@ def now_ps():
     return int(get_sim_time("ps"))
 
 
+_code_handles = {}
+
+
 def copy_codes(dut, plant):
-    values = (dut.band.value, dut.fine.value, dut.inj_en.value)
-    if not all(value.is_resolvable for value in values):
-        raise CodeError(f"unknown code at {now_ps()} ps: band {values[0]} fine {values[1]} inj_en {values[2]}")
-    plant.band, plant.fine, plant.inj_en = (int(value) for value in values)
+    # The handles are looked up once, because this runs after every plant event.
+    handles = _code_handles.get(id(dut))
+    if handles is None:
+        handles = _code_handles[id(dut)] = (dut.band, dut.fine, dut.inj_en)
+    band, fine, inj_en = handles
+    try:
+        plant.band, plant.fine, plant.inj_en = int(band.value), int(fine.value), int(inj_en.value)
+    except ValueError:
+        raise CodeError(f"unknown code at {now_ps()} ps: band {band.value} fine {fine.value} "
+                        f"inj_en {inj_en.value}") from None
 
 
 async def run_plant(dut, plant, until_s, lags=None):
