@@ -303,6 +303,18 @@ plant, on the tables of run R.
        lock, drift to the other rail): locks at 1.11, 15.51 and 36.42 us in bands 8, 7 and 8 with
        band_fail low on the mended RTL; on the RTL of commit 5c1958e the second rail set
        band_fail (fails)
+   * - 29
+     - The reference-loss sweep started 0.6 of a period off the reference's edges, so six of its
+       eight stops changed REFB's level at the stop, and each phase's return moved in 80 ps.
+     - high
+     - Each stop pauses the reference on its own level (held high at 0.05, 0.15, 0.3 and 0.45 of
+       the period, low at 0.55, 0.7, 0.85 and 0.95), and at every phase the return, the opposite
+       edge, steps over a whole period in 10 ps steps (2000 stops). The bench prints the stop that
+       sets min_half_pct.
+     - row half_period_refloss (bench ``model``): 83.28% at tt on commit 847256d by hand, set by
+       a stop held high at phase 0.45 with the return 1020 ps late, 31 ns after the return
+       (model); 92.34, 76.14 and 98.42% at tt, ss and ff with the old sweep (run P);
+       ``tests/test_reference_loss.py`` shows that no stop adds or removes an edge
    * - 30
      - In an MDLL the next injection carries a reference phase step, so the phase-step half of
        model_match compares one cycle of dither and cannot see the loop's gain, latency or LSB.
