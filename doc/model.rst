@@ -73,12 +73,13 @@ ff     0.801       0.007  0.113       0.207         1.128
 
 Band search sets the cold-lock figure at tt. Its six trials of 38 reference cycles, and the four
 edges that qualify the reference after reset, take 70% of the time, and the 64 cycles of lock
-qualification most of the rest. At tt band search left the code 149 LSB below the lock code, and
-the halving steps of acquisition closed that in 0.123 us. The 1.535 us of run N (commit 5c1958e) came before the halving steps: band search took the same 0.8
-us, and acquisition at one LSB a decision over the same 149 LSB takes about 0.5 us at 300 MHz
-(estimate), so acquisition was the part that grew the figure, though band search was still its
-largest share. With the ref_lost synchroniser of commit ea872e7 the model bench at tt (commit
-847256d, by hand) gave 1.151 us (band search 0.811 us) and a relock of 0.265 us.
+qualification most of the rest. At tt band search left the code 149 LSB below the lock code, and the
+halving steps of acquisition closed that in 0.123 us. The 1.535 us of run N (commit 5c1958e) came
+before the halving steps: band search took the same 0.8 us, and acquisition at one LSB a decision
+over the same 149 LSB takes about 0.5 us at 300 MHz (estimate), so acquisition was the part that
+grew the figure, though band search was still its largest share. With the ref_lost synchroniser of
+commit ea872e7 the model bench at tt (commit 847256d, by hand) gave 1.151 us (band search 0.811 us)
+and a relock of 0.265 us.
 
 Band search leaves the lock code anywhere inside the chosen quarter of the fine code, plus up to
 two counts of its 32-cycle trials, because a trial reads fast only from 258 ring cycles on and a
