@@ -1,6 +1,7 @@
 """Model bench: block measurements for the delay tables, the fit, and the RTL against the model."""
 
 import json
+import math
 import pathlib
 import sys
 
@@ -462,20 +463,29 @@ JITTER_SPAN_S = 22e-6
 JITTER_SETTLE_S = 2e-6
 
 
-def noise_sources(corner):
-    """The jitter estimate's noise sources for the plant, or None where benches/noise.py is absent."""
+def noise_module():
+    """benches/noise.py, or a bench error: a run without its noise sources gives no figures."""
     try:
         import noise
-    except ImportError:
-        noise = None
-    if noise is None or not hasattr(noise, "sources"):
-        print("benches/noise.py gives no noise sources: the RTL cases run without noise and rj_ps is "
-              "not given", file=sys.stderr)
-        return None, {}
-    return noise.sources(corner)
+    except Exception as error:
+        raise spicerun.BenchError(f"benches/noise.py cannot be imported ({type(error).__name__}: {error}), "
+                                  "so the model has no noise sources") from None
+    if not callable(getattr(noise, "sources", None)):
+        raise spicerun.BenchError("benches/noise.py gives no noise sources")
+    return noise
+
+
+def noise_sources(corner, noise=None):
+    """The jitter estimate's noise sources for the plant, and the figures that made them."""
+    noise = noise_module() if noise is None else noise
+    sources, figures = noise.sources(corner)
+    if sources is None:
+        raise spicerun.BenchError("benches/noise.py returned no noise sources")
+    return sources, figures
 
 
 def random_jitter(tables, sources):
+    """CKOUT jitter from 1 to 150 MHz with every source on, with the white sources alone, and with none."""
     from model import jitter
     from model.compare import run_schedule
 
@@ -483,34 +493,50 @@ def random_jitter(tables, sources):
     period = 1 / (TARGET_HZ / 8)
     rises = 1e-9 + period * numpy.arange(int(JITTER_SPAN_S / period))
     found = {}
-    for name, noise_on in (("on", sources), ("off", None)):
+    for name, noise_on in (("on", sources), ("white", sources.without_flicker()), ("off", None)):
         _, _, plant = run_schedule(tables, rises, band, fine, 5e-9, (), 4, noise=noise_on, seed=11)
         edges = numpy.array([time for time, level in plant.ckout_edges if level == 1 and time > JITTER_SETTLE_S])
         found[name] = jitter.integrated_jitter_s(edges).rms_s
-    return found["on"], found["off"]
+    return found["on"], found["white"], found["off"]
 
 
 def body(corner):
+    import contextlib
+    import io
     from concurrent.futures import ThreadPoolExecutor
 
     # The noise estimate has its own decks and needs nothing from the fit, so it runs beside it.
+    # The fit's lines are held back until the noise sources are in, so a failed noise run prints
+    # no figure at all.
+    noise = noise_module()
+    held = io.StringIO()
     with ThreadPoolExecutor(max_workers=1) as pool:
-        noise_run = pool.submit(noise_sources, corner)
-        tables = fit(corner)
+        noise_run = pool.submit(noise_sources, corner, noise)
+        with contextlib.redirect_stdout(held):
+            tables = fit(corner)
         sources, noise_figures = noise_run.result()
+    sys.stdout.write(held.getvalue())
     for name, value in noise_figures.items():
         print(f"{name} = {value:.4f}")
-    if sources is not None:
-        on, off = random_jitter(tables, sources)
-        from model import jitter
-        print(f"rj_on_ps = {on * 1e12:.4f}")
-        print(f"rj_dither_ps = {off * 1e12:.4f}")
-        try:
-            print(f"rj_ps = {jitter.without_dither_s(on, off) * 1e12:.4f}")
-        except jitter.JitterError as error:
-            # A loop that does not lock (a detector wired the wrong way round) leaves no random part
-            # to take; the row then fails as not measured and the RTL cases still run.
-            print(f"no figure for rj_ps: {error}", file=sys.stderr)
+    on, white, off = random_jitter(tables, sources)
+    from model import jitter
+    print(f"rj_on_ps = {on * 1e12:.4f}")
+    print(f"rj_dither_ps = {off * 1e12:.4f}")
+    try:
+        random = jitter.without_dither_s(on, off)
+        print(f"rj_ps = {random * 1e12:.4f}")
+        # Shares in power. The flicker part is what the flicker adds to the white sources' figure,
+        # so the two runs' loops must follow the same path for it to be exact.
+        thermal = jitter.without_dither_s(min(white, on), off)
+        flicker = math.sqrt(max(random ** 2 - thermal ** 2, 0.0))
+        print(f"rj_thermal_ps = {thermal * 1e12:.4f}")
+        print(f"rj_flicker_ps = {flicker * 1e12:.4f}")
+        print(f"rj_thermal_share_pct = {100 * thermal ** 2 / random ** 2:.2f}")
+        print(f"rj_flicker_share_pct = {100 * flicker ** 2 / random ** 2:.2f}")
+    except (jitter.JitterError, ZeroDivisionError) as error:
+        # A loop that does not lock (a detector wired the wrong way round) leaves no random part
+        # to take; the row then fails as not measured and the RTL cases still run.
+        print(f"no figure for rj_ps: {error}", file=sys.stderr)
     run_rtl(corner, corner.dir / "tables.json", sources)
 
 

@@ -2,10 +2,11 @@
 
 import json
 import math
+import os
 import re
-import resource
 import subprocess
 import sys
+import time
 
 import numpy as np
 
@@ -100,11 +101,10 @@ SPINE_NODES = [("xspine.xdrv.mid", "lout", 1), ("xspine.s0", "xspine.xdrv.mid", 
                ("xspine.xseg1.a", "xspine.s0", 8), ("ckout", "xspine.s8", 1)]
 LOUT_EDGE_S = 45e-12
 
-# bias levels of a stage's input for .noise, as a share of vdd
-LEVELS = [0.0, 0.3, 0.45, 0.6, 1.0]
+# .noise at held (input, output) pairs
 NOISE_SWEEP = "dec 5 1e3 1e13"
 WHITE_FROM_HZ = 1e8
-NUDGE = 0.03
+LOAD_HZ = 1e8
 
 # kicks
 SETTLE_CYCLES = 3
@@ -121,20 +121,29 @@ RING_MAXSTEP = "2p"
 OUTPUT_HZ = 3.2e9
 RUN_CYCLES = 64000
 
+# shunt-capacitor nodes of the line, whose flicker grows with the band's load
+SHUNT_NODES = ("xline.n1", "xline.n2", "xline.n3", "lout")
+BANDS = 16
+LOAD_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
+# Supply switching noise is not a random source of this row, so sigma_sw of the relation is zero.
+SWITCHING_SIGMA_S = 0.0
+NOISE_RUNS = ("stage_loads", "refbuf_edges", "spine_edges")
+
 
 class Noise:
-    """Node noise from .noise at a stage's bias points, as white and 1/f current densities."""
+    """Noise current of a node held at bias points, each a (driver input, node) voltage pair.
 
-    def __init__(self, node, vdd, levels, white, flicker, load_f):
+    white is in A^2/Hz and flicker in A^2 (S = white + flicker / f), current_a is the DC current
+    into the holding source and load_f the node capacitance, all one entry a point.
+    """
+
+    def __init__(self, node, points, white, flicker, current, load):
         self.node = node
-        self.levels = np.asarray(levels) * vdd
-        self.white = np.asarray(white)
-        self.flicker = np.asarray(flicker)
-        self.load_f = load_f
-
-    def at(self, input_v):
-        """White density (A^2/Hz) and flicker coefficient (A^2) at a driver input voltage."""
-        return (np.interp(input_v, self.levels, self.white), np.interp(input_v, self.levels, self.flicker))
+        self.points = [tuple(point) for point in points]
+        self.white = np.asarray(white, dtype=float)
+        self.flicker = np.asarray(flicker, dtype=float)
+        self.current_a = np.asarray(current, dtype=float)
+        self.load_f = np.asarray(load, dtype=float)
 
 
 def fit_density(frequency, density):
@@ -178,146 +187,123 @@ def cut_netlist(corner, circuit, levels, node, driver_input, successor=None):
     return spicerun.merge_parallel("\n".join(lines)) + "\n" + "\n".join(rest) + "\n"
 
 
-def node_noise(corner, tag, circuit, levels, node, driver_input, successor=None):
-    """.noise of one node with its driver's input held at each bias level.
+def node_noise(corner, tag, circuit, levels, node, driver_input, points, successor=None):
+    """.noise of one node at each (driver input, node) pair of the transient.
 
-    The operating point at a level next to the trip point can fail in a high-gain chain. Such a
-    level is run again 3% of vdd higher, then 3% lower, and the level used is kept.
+    The driver's input is held at the pair's input voltage and the node at its own by a source,
+    so a driver past its trip point still carries the current it had in the transient, with its
+    flicker. The noise is the current in that source, read through a 1 ohm transresistance.
     """
     body = cut_netlist(corner, circuit, levels, node, driver_input, successor)
-    body += "Vhold hold 0 dc 0\nInoise 0 {0} dc 0 ac 1\n".format(node)
+    body += f"Vhold hold 0 dc 0\nVnode {node} 0 dc 0 ac 1\nHsense sense 0 Vnode 1\n"
     name = f"noise_{tag}_{node.replace('.', '_')}"
-    used = list(LEVELS)
-    spectra = noise_levels(corner, name, body, node, used)
-    for attempt, nudge in enumerate((NUDGE, -NUDGE)):
-        missing = [index for index, spectrum in enumerate(spectra) if spectrum is None]
-        if not missing:
-            break
-        tried = [LEVELS[index] + nudge for index in missing]
-        again = noise_levels(corner, f"{name}_again{attempt + 1}", body, node, tried)
-        for index, level, spectrum in zip(missing, tried, again):
-            if spectrum is not None:
-                used[index], spectra[index] = level, spectrum
-    missing = [LEVELS[index] for index, spectrum in enumerate(spectra) if spectrum is None]
-    if missing:
-        raise spicerun.BenchError(f"{name}: no operating point at {missing} of vdd, nor {NUDGE} above or below")
-    white, flicker, load = [], [], None
-    for index, (frequency, current, voltage) in enumerate(spectra):
-        if not np.all(current > 0):
-            raise spicerun.BenchError(f"{name}: level {index} gave no usable noise spectrum")
-        a, b = fit_density(frequency, current ** 2)
+    spectra, currents, loads = noise_points(corner, name, body, points)
+    white, flicker = [], []
+    for index, (frequency, density) in enumerate(spectra):
+        if not np.all(density > 0):
+            raise spicerun.BenchError(f"{name}: point {index} gave no usable noise spectrum")
+        a, b = fit_density(frequency, density)
         white.append(a)
         flicker.append(b)
-        if index == len(LEVELS) // 2:
-            load = node_capacitance(name, frequency, voltage / current)
-    return Noise(node, corner.vdd, used, white, flicker, load)
+    return Noise(node, points, white, flicker, currents, loads)
 
 
-def noise_levels(corner, name, body, node, levels):
-    """One deck that runs .noise at each level, and the spectra of those that found an operating point."""
+def noise_points(corner, name, body, points):
+    """One deck with .op, a one-point .ac for the node capacitance and .noise at every held pair."""
     control = ["set wr_singlescale", "set wr_vecnames"]
-    for index, level in enumerate(levels):
-        control += [f"alter vhold dc = {level * corner.vdd:.6f}",
+    for index, (input_v, node_v) in enumerate(points):
+        control += [f"alter vhold dc = {input_v:.6f}",
+                    f"alter vnode dc = {node_v:.6f}",
                     "op",
-                    f"echo operating_point_level{index}",
-                    f"print v({node})",
+                    f"echo held_point{index}",
+                    "print i(vnode)",
                     "destroy all",
-                    f"noise v({node}) inoise {NOISE_SWEEP}",
+                    f"ac lin 1 {LOAD_HZ:.6g} {LOAD_HZ:.6g}",
+                    "print imag(v(sense))",
+                    "destroy all",
+                    f"noise v(sense) vnode {NOISE_SWEEP}",
                     "setplot previous",
-                    f"wrdata level{index}.txt inoise_spectrum onoise_spectrum",
+                    f"wrdata point{index}.txt onoise_spectrum",
                     "destroy all"]
-    control += [f"echo noise_levels_done = {len(levels)}"]
+    control += [f"echo noise_points_done = {len(points)}"]
     text = f"{name}\n.include {corner.header}\n{body}\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
     folder, log, code = run_noise(corner, name, text)
-    failed = len(re.findall(r"NOISE operating point failed", log))
-    # ngspice ends a deck whose every analysis failed with exit 1 and skips the closing echo
-    if ("noise_levels_done" not in log or code != 0) and not failed:
+    if "noise_points_done" not in log or code != 0:
         raise spicerun.BenchError(f"{name}: the noise analysis did not finish (exit {code}), "
                                   f"see {folder / (name + '.out')}")
-    spectra = [read_spectrum(folder / f"level{index}.txt") if (folder / f"level{index}.txt").is_file() else None
-               for index in range(len(levels))]
-    if failed != sum(spectrum is None for spectrum in spectra):
-        raise spicerun.BenchError(f"{name}: {failed} failed operating points but "
-                                  f"{sum(s is None for s in spectra)} missing spectra")
-    # An operating point can also converge outside the rails: with the pmos-type fine loads of
-    # commit 9c51163 (since taken back) gated by the held node, the node after LOUT read 1.75e16 V
-    # at 45% of vdd at tt, and its spectrum was flat. Such a level counts as failed, so the caller
-    # tries it nudged.
-    for index, spectrum in enumerate(spectra):
-        if spectrum is None:
-            continue
-        value = operating_point(log, index, node)
-        if value is None:
-            raise spicerun.BenchError(f"{name}: no operating point printed for level {index}")
-        if not -0.1 * corner.vdd <= value <= 1.1 * corner.vdd:
-            print(f"{name}: operating point of {value:.4g} V at level {index}, taken as failed", file=sys.stderr)
-            spectra[index] = None
-    return spectra
+    if re.search(r"operating point failed|no convergence", log, re.IGNORECASE):
+        raise spicerun.BenchError(f"{name}: an operating point failed, see {folder / (name + '.out')}")
+    spectra, currents, loads = [], [], []
+    for index in range(len(points)):
+        part = point_log(log, index)
+        currents.append(printed(part, r"i\(vnode\)", name, index))
+        loads.append(abs(printed(part, r"imag\(v\(sense\)\)", name, index)) / (2 * math.pi * LOAD_HZ))
+        spectra.append(read_spectrum(folder / f"point{index}.txt"))
+    return spectra, currents, loads
 
 
-def operating_point(log, index, node):
-    """The node's operating-point voltage that the deck printed before level index's .noise."""
-    marker = re.search(rf"^operating_point_level{index}\s*$", log, re.MULTILINE)
+def point_log(log, index):
+    """The part of the log that belongs to held point index."""
+    marker = re.search(rf"^held_point{index}\s*$", log, re.MULTILINE)
     if not marker:
-        return None
-    following = re.search(r"^operating_point_level\d+\s*$", log[marker.end():], re.MULTILINE)
-    part = log[marker.end():marker.end() + following.start()] if following else log[marker.end():]
-    hit = re.search(rf"^v\({re.escape(node)}\)\s*=\s*(\S+)\s*$", part, re.MULTILINE | re.IGNORECASE)
-    if not hit:
-        return None
+        return ""
+    following = re.search(r"^held_point\d+\s*$", log[marker.end():], re.MULTILINE)
+    return log[marker.end():marker.end() + following.start()] if following else log[marker.end():]
+
+
+def printed(part, pattern, name, index):
+    hit = re.search(rf"^{pattern}\s*=\s*(\S+)\s*$", part, re.MULTILINE | re.IGNORECASE)
     try:
-        return float(hit.group(1))
+        value = float(hit.group(1)) if hit else float("nan")
     except ValueError:
-        return None
-
-
-def node_capacitance(name, frequency, impedance):
-    """Node capacitance where the impedance falls closest to 1/f, at the middle bias level."""
-    slope = np.diff(np.log(impedance)) / np.diff(np.log(frequency))
-    upper = frequency[1:] >= 1e8
-    if not np.any(upper):
-        raise spicerun.BenchError(f"{name}: no impedance points above 100 MHz")
-    index = np.flatnonzero(upper)[np.argmin(np.abs(slope[upper] + 1))]
-    if not -1.15 < slope[index] < -0.85:
-        raise spicerun.BenchError(f"{name}: node impedance never falls as 1/f (best slope {slope[index]:.2f})")
-    return 1 / (2 * math.pi * frequency[index + 1] * impedance[index + 1])
+        value = float("nan")
+    if not math.isfinite(value):
+        raise spicerun.BenchError(f"{name}: no value of {pattern} printed for point {index}")
+    return value
 
 
 def run_noise(corner, name, text):
     """A .noise deck has no transient, so its completion shows in the echo at its end."""
     folder = corner.dir / "noise" / name
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("level*.txt"):
+    for stale in folder.glob("point*.txt"):
         stale.unlink()
     spicerun._spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    log = proc.stdout + proc.stderr
-    (folder / f"{name}.out").write_text(log)
-    for pattern in (r"Fatal error", r"could not find a valid modelname", r"Unable to open input file"):
+    # reaped with wait4, so the model bench's fit running beside it is not counted here
+    started = time.monotonic()
+    with open(folder / f"{name}.out", "w") as out:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+    cpu_s = usage.ru_utime + usage.ru_stime
+    with spicerun._TALLY:
+        corner.cpu_s += cpu_s
+        spent = corner.runs.setdefault(name, {"cpu_s": 0.0, "wall_s": 0.0, "sim_ns": 0.0, "points": 0})
+        spent["cpu_s"] += cpu_s
+        spent["wall_s"] += time.monotonic() - started
+    log = (folder / f"{name}.out").read_text(errors="replace")
+    for pattern in (r"Fatal error", r"could not find a valid modelname", r"Unable to open input file",
+                    r"^\s*Error"):
         hit = re.search(pattern, log, re.MULTILINE | re.IGNORECASE)
         if hit:
             raise spicerun.BenchError(f"{name}: ngspice said '{hit.group(0).strip()}', see {folder / (name + '.out')}")
-    return folder, log, proc.returncode
+    return folder, log, os.waitstatus_to_exitcode(status)
 
 
 def read_spectrum(path):
-    """Frequency, input-referred current and output voltage densities from one noise wrdata file."""
+    """Frequency and output noise density (V/rtHz at the sense node, so A/rtHz) from one wrdata file."""
     if not path.is_file():
         raise spicerun.BenchError(f"{path}: no such file")
     lines = path.read_text().splitlines()
-    if not lines or lines[0].split() != ["frequency", "inoise_spectrum", "onoise_spectrum"]:
-        raise spicerun.BenchError(f"{path}: header is not frequency, inoise_spectrum, onoise_spectrum")
+    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
+        raise spicerun.BenchError(f"{path}: header is not frequency, onoise_spectrum")
     try:
         data = np.loadtxt(lines[1:], ndmin=2)
     except ValueError as error:
         raise spicerun.BenchError(f"{path}: {error}") from None
-    if data.shape[1] != 3 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
-        raise spicerun.BenchError(f"{path}: not three finite columns")
-    return data[:, 0], data[:, 1], data[:, 2]
+    if data.shape[1] != 2 or data.shape[0] < 8 or not np.all(np.isfinite(data)):
+        raise spicerun.BenchError(f"{path}: not two finite columns")
+    return data[:, 0], data[:, 1] ** 2
 
 
 # transients
@@ -339,28 +325,40 @@ def crossing_table(wave, node, driver, vdd, after):
     return table
 
 
-def first_passage(noise, vdd, slew, input_v):
-    """Timing variance of one crossing and its flicker coefficient, from the node's .noise.
+def first_passage(white, flicker, current, vdd, slew):
+    """Timing variance of one crossing and its flicker coefficient, from the node's noise at the crossing.
 
     White current noise integrates on C_L over the time the node takes from its rail to mid-rail,
-    which gives dv^2, and the first-passage relation turns that into time.
+    which gives dv^2, and the first-passage relation turns that into time. I_L is the held
+    source's current at the crossing, the driver's own, and C_L follows from it and the slew.
     """
-    white, flicker = noise.at(input_v)
     window = vdd / 2 / slew
-    current = noise.load_f * slew
-    dv2 = white / 2 * window / noise.load_f ** 2
-    return jitter.first_passage_variance(dv2, noise.load_f, current), flicker * (window / current) ** 2
+    current = abs(current)
+    load = current / slew
+    dv2 = white / 2 * window / load ** 2
+    return jitter.first_passage_variance(dv2, load, current), flicker * (window / current) ** 2
+
+
+def crossing_points(table, vdd):
+    """The (driver input, node) pair at the node's first rising and first falling crossing."""
+    return [(float(table[edge][2][0]), vdd / 2) for edge in ("rise", "fall")]
 
 
 def chain_sigma(noises, crossings, vdd, weights, path):
-    """Per-edge white sigma and flicker coefficient of a buffer chain, each node's edges averaged."""
+    """Per-edge white sigma and flicker coefficient of a buffer chain, each node's edges averaged.
+
+    Each node's noise is held at its rising crossing (point 0) and its falling one (point 1).
+    """
     variance, flicker, nodes = 0.0, 0.0, {}
     for noise, weight in zip(noises, weights):
         table = crossings[noise.node]
-        parts = [first_passage(noise, vdd, table[edge][1][0], table[edge][2][0]) for edge in ("rise", "fall")]
+        parts = [first_passage(noise.white[index], noise.flicker[index], noise.current_a[index], vdd, table[edge][1][0])
+                 for index, edge in enumerate(("rise", "fall"))]
         variance += weight * np.mean([part[0] for part in parts])
         flicker += weight * np.mean([part[1] for part in parts])
-        nodes[noise.node] = {"load_f": noise.load_f, "weight": weight,
+        nodes[noise.node] = {"weight": weight, "points_v": noise.points, "load_f": list(noise.load_f),
+                             "current_a": list(noise.current_a), "white_a2_hz": list(noise.white),
+                             "flicker_a2": list(noise.flicker),
                              "first_passage_sigma_fs": math.sqrt(np.mean([part[0] for part in parts])) * 1e15,
                              "slew_v_per_ps": [float(table[edge][1][0]) * 1e-12 for edge in ("rise", "fall")]}
     path.write_text(json.dumps(nodes, indent=1) + "\n")
@@ -385,32 +383,31 @@ def fb_edges(wave, vdd):
     return np.sort(np.concatenate([rises, falls]))
 
 
-def kick_schedule(noises, crossings, period, start, vdd):
-    """Kick times and charges, each near one node's rising or falling crossing of the unkicked ring.
+def kick_schedule(crossings, period, start, vdd):
+    """Kick times near each node's rising and falling crossing of the unkicked ring, one kick a slot.
 
     The unkicked crossings repeat every period, so they are carried forward from the short run.
     """
     kicks, last = [], start - period
-    for noise in noises:
-        charge = float(np.clip(KICK_VOLTS * noise.load_f, *KICK_CHARGE_LIMITS_C))
+    for node in RING_NODES:
         for edge in ("rise", "fall"):
-            first = crossings[noise.node][edge][0][-1]
-            transition = vdd / crossings[noise.node][edge][1][-1]
+            first = crossings[node][edge][0][-1]
+            transition = vdd / crossings[node][edge][1][-1]
             for offset in KICK_OFFSETS:
                 cycles = math.ceil((last + KICK_SPACING_CYCLES * period - first - offset * transition) / period)
-                time = first + cycles * period + offset * transition
-                kicks.append({"node": noise.node, "edge": edge, "offset": offset, "charge": charge,
-                              "time": time, "transition": transition})
-                last = time
+                time_s = first + cycles * period + offset * transition
+                kicks.append({"node": node, "edge": edge, "offset": offset, "time": time_s, "transition": transition})
+                last = time_s
     return kicks
 
 
-def kick_sources(kicks):
+def kick_sources(kicks, sign):
+    """One PWL current source a kicked node. A sign of 0 gives the unkicked twin with the same time points."""
     lines = []
     for node in dict.fromkeys(kick["node"] for kick in kicks):
         points = ["0 0"]
         for kick in (k for k in kicks if k["node"] == node):
-            peak = 2 * kick["charge"] / KICK_WIDTH_S
+            peak = sign * 2 * kick["charge"] / KICK_WIDTH_S
             begin = kick["time"] - KICK_WIDTH_S / 2
             points += [f"{begin:.6e} 0", f"{begin + KICK_WIDTH_S / 2:.6e} {peak:.6e}",
                        f"{begin + KICK_WIDTH_S:.6e} 0"]
@@ -418,21 +415,11 @@ def kick_sources(kicks):
     return "\n".join(lines)
 
 
-def carried_edges(rises, falls, period, stop):
-    """FB edges of the unkicked ring carried forward by whole periods to a stop time."""
-    edges = []
-    for times in (rises, falls):
-        count = int((stop - times[-1]) / period) + 1
-        edges.append(np.concatenate([times, times[-1] + period * np.arange(1, count + 1)]))
-    edges = np.sort(np.concatenate(edges))
-    return edges[edges < stop]
-
-
 def kick_shifts(base, kicked, kicks, period):
-    """Shift of the later FB edges that each kick causes, against the unkicked edges.
+    """Shift of the later FB edges that each kick causes, against the unkicked twin's edges.
 
     Each kick's shift is the step in the mean shift between the settled edges before it and
-    after it, so a slow drift between the runs cancels.
+    after it, so what is left of a drift between the runs cancels.
     """
     base, kicked = np.asarray(base), np.asarray(kicked)
     count = min(base.size, kicked.size)
@@ -453,82 +440,169 @@ def kick_shifts(base, kicked, kicks, period):
     return np.diff(levels)
 
 
-def ring_sources(corner, band, fine, figures):
-    circuit_noise = RING.format(initial="", ohms=CODE_OHMS, codes=spine.code_sources(band, fine), extra="")
-    circuit_noise = "\n".join(line for line in circuit_noise.splitlines()
-                              if not any(line.startswith(name + " ") for name in RING_ALONE))
-    noises = [node_noise(corner, "ring", circuit_noise, ("dline",), node, RING_NODES[index - 1],
-                         RING_NODES[(index + 1) % len(RING_NODES)]) for index, node in enumerate(RING_NODES)]
+def sensitivities(plus, minus, charges):
+    """Impulse sensitivity (s/C) of each kick from the shifts of kicks of both signs against the twin.
 
-    # short unkicked run for the period, the crossings and their slews
+    Half the difference keeps the linear part, so a shift common to both runs and the even-order
+    part of the response cancel.
+    """
+    plus, minus, charges = (np.asarray(values, dtype=float) for values in (plus, minus, charges))
+    if not (plus.shape == minus.shape == charges.shape) or np.any(charges <= 0):
+        raise spicerun.BenchError("kick shifts and charges do not pair")
+    return (plus - minus) / (2 * charges)
+
+
+def edge_noise(kicks, window):
+    """Per-edge white variance and flicker coefficients from each kick's sensitivity and held noise.
+
+    A kick stands for a slot `window` transition times wide. White current of one-sided density S
+    in a slot of width w with sensitivity g adds S / 2 g^2 w to the variance of its cycle, and the
+    cycle has two ring edges. Flicker is slow against a transition, so within one node's edge the
+    slots add in amplitude, and the node edges add in power. A cycle holds two ring edges, so the
+    per-edge coefficient is a quarter of the cycle's. Returns the white variance per edge and the
+    flicker coefficients of the shunt-capacitor nodes and of the rest.
+    """
+    white_cycle, parts = 0.0, {}
+    for kick in kicks:
+        width = window * kick["transition"]
+        sensitivity = kick["sensitivity_s_per_c"]
+        white_cycle += kick["white_a2_hz"] / 2 * sensitivity ** 2 * width
+        key = (kick["node"], kick["edge"])
+        parts[key] = parts.get(key, 0.0) + sensitivity * math.sqrt(kick["flicker_a2"]) * width
+    shunt = sum(part ** 2 for (node, _), part in parts.items() if node in SHUNT_NODES) / 4
+    other = sum(part ** 2 for (node, _), part in parts.items() if node not in SHUNT_NODES) / 4
+    return white_cycle / 2, shunt, other
+
+
+def ring_sources(corner, band, fine, figures):
+    vdd = corner.vdd
+
+    # short unkicked run for the period, the crossings, their slews and the bias pairs
     stop = (SETTLE_CYCLES + UNKICKED_CYCLES + 1) / 2.4e9
     base = ring_run(corner, "ring_unkicked", ring_circuit(corner, band, fine), stop)
-    rises = measure.crossings(base["time"], base["v(fb)"], corner.vdd / 2, "rise")
-    falls = measure.crossings(base["time"], base["v(fb)"], corner.vdd / 2, "fall")
+    rises = measure.crossings(base["time"], base["v(fb)"], vdd / 2, "rise")
     if rises.size < SETTLE_CYCLES + 4:
         raise spicerun.BenchError(f"the ring does not run ({rises.size} FB rises)")
     period = float(np.mean(np.diff(rises[SETTLE_CYCLES:])))
     settle = rises[SETTLE_CYCLES - 1]
-    crossings = {noise.node: crossing_table(base, noise.node, RING_NODES[index - 1], corner.vdd, settle)
-                 for index, noise in enumerate(noises)}
-    kicks = kick_schedule(noises, crossings, period, settle + 1.5 * period, corner.vdd)
-
-    # the kicked run, identical up to the first kick
-    stop = kicks[-1]["time"] + 2 * period
-    kicked = ring_run(corner, "ring_kicked", ring_circuit(corner, band, fine, kick_sources(kicks)), stop)
-    unkicked = carried_edges(rises[rises > settle], falls[falls > settle], period, stop)
-    edges = fb_edges(kicked, corner.vdd)
-    shifts = kick_shifts(unkicked, edges[edges > settle], kicks, period)
-
-    # white and flicker per ring edge from the sensitivity and the noise at each kick
-    by_node = {noise.node: noise for noise in noises}
     drivers = {node: RING_NODES[index - 1] for index, node in enumerate(RING_NODES)}
-    white_cycle, flicker_parts, white_nodes = 0.0, {}, {}
-    window = KICK_WINDOW / len(KICK_OFFSETS)
-    for kick, shift in zip(kicks, shifts):
-        sensitivity = shift / kick["charge"]
-        level = np.interp(kick["time"] - period * math.ceil((kick["time"] - base["time"][-1]) / period),
-                          base["time"], base[f"v({drivers[kick['node']]})"])
-        white, flicker = by_node[kick["node"]].at(level)
-        width = window * kick["transition"]
-        white_cycle += white / 2 * sensitivity ** 2 * width
-        white_nodes[kick["node"]] = white_nodes.get(kick["node"], 0.0) + white / 4 * sensitivity ** 2 * width
-        kick.update(shift_fs=shift * 1e15, sensitivity_s_per_c=sensitivity, input_v=float(level))
-        key = (kick["node"], kick["edge"])
-        flicker_parts[key] = flicker_parts.get(key, 0.0) + sensitivity * math.sqrt(flicker) * width
-    edge_sigma = math.sqrt(white_cycle / 2)
-    flicker_s2 = sum(part ** 2 for part in flicker_parts.values()) / 4
+    crossings = {node: crossing_table(base, node, drivers[node], vdd, settle) for node in RING_NODES}
+    kicks = kick_schedule(crossings, period, settle + 1.5 * period, vdd)
+    last = base["time"][-1]
+    for kick in kicks:
+        moved = kick["time"] - period * math.ceil((kick["time"] - last) / period)
+        kick["input_v"] = float(np.interp(moved, base["time"], base[f"v({drivers[kick['node']]})"]))
+        kick["node_v"] = float(np.interp(moved, base["time"], base[f"v({kick['node']})"]))
 
-    # the first-passage relation on the same nodes, as a check on the kicks
-    passage_nodes = {noise.node: float(np.mean([first_passage(noise, corner.vdd, crossings[noise.node][edge][1][0],
-                                                              crossings[noise.node][edge][2][0])[0]
-                                                for edge in ("rise", "fall")])) for noise in noises}
-    passage = sum(passage_nodes.values())
-    record = {"period_s": period, "kicks": kicks,
-              "nodes": {noise.node: {"load_f": noise.load_f, "levels_v": list(noise.levels),
-                                     "white_a2_hz": list(noise.white), "flicker_a2": list(noise.flicker),
-                                     "kick_sigma_fs": math.sqrt(white_nodes.get(noise.node, 0.0)) * 1e15,
-                                     "first_passage_sigma_fs": math.sqrt(passage_nodes[noise.node]) * 1e15}
-                        for noise in noises}}
+    # .noise at each kick's own pair, the driver's input and the node both held
+    circuit_noise = RING.format(initial="", ohms=CODE_OHMS, codes=spine.code_sources(band, fine), extra="")
+    circuit_noise = "\n".join(line for line in circuit_noise.splitlines()
+                              if not any(line.startswith(name + " ") for name in RING_ALONE))
+    noises = {}
+    for node in RING_NODES:
+        own = [kick for kick in kicks if kick["node"] == node]
+        successor = RING_NODES[(RING_NODES.index(node) + 1) % len(RING_NODES)]
+        noise = node_noise(corner, "ring", circuit_noise, ("dline",), node, drivers[node],
+                           [(kick["input_v"], kick["node_v"]) for kick in own], successor)
+        noises[node] = noise
+        for kick, white, flicker, current, load in zip(own, noise.white, noise.flicker, noise.current_a, noise.load_f):
+            kick.update(white_a2_hz=float(white), flicker_a2=float(flicker), current_a=float(current),
+                        load_f=float(load))
+        crossing_load = np.mean([kick["load_f"] for kick in own if kick["offset"] == 0.0])
+        for kick in own:
+            kick["charge"] = float(np.clip(KICK_VOLTS * crossing_load, *KICK_CHARGE_LIMITS_C))
+
+    # the unkicked twin and the kicks of both signs, equal in length and in PWL time points
+    stop = kicks[-1]["time"] + 2 * period
+    edges = {}
+    for name, sign in (("ring_twin", 0), ("ring_kicked_plus", 1), ("ring_kicked_minus", -1)):
+        wave = ring_run(corner, name, ring_circuit(corner, band, fine, kick_sources(kicks, sign)), stop)
+        found = fb_edges(wave, vdd)
+        edges[sign] = found[found > settle]
+    plus = kick_shifts(edges[0], edges[1], kicks, period)
+    minus = kick_shifts(edges[0], edges[-1], kicks, period)
+    gains = sensitivities(plus, minus, [kick["charge"] for kick in kicks])
+    for kick, shift_plus, shift_minus, gain in zip(kicks, plus, minus, gains):
+        kick.update(shift_plus_fs=shift_plus * 1e15, shift_minus_fs=shift_minus * 1e15, sensitivity_s_per_c=gain)
+    white_variance, flicker_shunt, flicker_other = edge_noise(kicks, KICK_WINDOW / len(KICK_OFFSETS))
+
+    # the first-passage relation at the crossings, as a check on the kicks
+    passage = {}
+    for node in RING_NODES:
+        parts = [first_passage(kick["white_a2_hz"], kick["flicker_a2"], kick["current_a"], vdd,
+                               crossings[node][kick["edge"]][1][0])[0]
+                 for kick in kicks if kick["node"] == node and kick["offset"] == 0.0]
+        passage[node] = float(np.mean(parts))
+    record = {"period_s": period, "band": band, "fine": fine, "kicks": kicks,
+              "first_passage_sigma_fs": {node: math.sqrt(value) * 1e15 for node, value in passage.items()}}
     (corner.dir / "noise" / "ring.json").write_text(json.dumps(record, indent=1) + "\n")
 
+    crossing_currents = [abs(kick["current_a"]) for kick in kicks if kick["offset"] == 0.0]
+    asymmetry = np.sqrt(np.mean((plus + minus) ** 2) / np.mean((plus - minus) ** 2))
     figures.update({
         "ring_band": band, "ring_fine": fine, "ring_ghz": 1e-9 / period, "kicks": len(kicks),
         "kick_charge_min_fc": min(kick["charge"] for kick in kicks) * 1e15,
         "kick_charge_max_fc": max(kick["charge"] for kick in kicks) * 1e15,
-        "kick_shift_max_fs": float(np.max(np.abs(shifts))) * 1e15,
-        "ring_edge_sigma_fs": edge_sigma * 1e15,
-        "ring_edge_sigma_fp_fs": math.sqrt(passage) * 1e15,
-        "ring_flicker_fs2": flicker_s2 * 1e30,
-        "ring_node_cap_min_ff": min(noise.load_f for noise in noises) * 1e15,
-        "ring_node_cap_max_ff": max(noise.load_f for noise in noises) * 1e15,
+        "kick_shift_max_fs": float(np.max(np.abs(np.concatenate([plus, minus])))) * 1e15,
+        "kick_asymmetry_pct": float(asymmetry) * 100,
+        "ring_edge_sigma_fs": math.sqrt(white_variance) * 1e15,
+        "ring_edge_sigma_fp_fs": math.sqrt(sum(passage.values())) * 1e15,
+        "ring_flicker_fs2": (flicker_shunt + flicker_other) * 1e30,
+        "ring_flicker_line_fs2": flicker_shunt * 1e30,
+        "ring_crossing_current_min_ua": min(crossing_currents) * 1e6,
+        "ring_node_cap_min_ff": min(kick["load_f"] for kick in kicks) * 1e15,
+        "ring_node_cap_max_ff": max(kick["load_f"] for kick in kicks) * 1e15,
     })
-    return edge_sigma, flicker_s2, 2 / period
+    return math.sqrt(white_variance), flicker_shunt, flicker_other, 2 / period
+
+
+# band loads of one line stage, for the shunt-capacitor relation
+
+STAGE_LOADS = """
+Vsupply vdd 0 {{vdd}}
+Vground vss 0 0
+Vin in 0 dc 0
+{fine}
+{stages}
+"""
+
+
+def stage_loads(corner, fine):
+    """Capacitance of a line stage's output in every band, averaged over the output swing.
+
+    Each band has its own stage, driving the next stage as in the line, with the output held by
+    a source that reads the current of a one-point .ac. The input sits at vdd less the output, as
+    it roughly does through an edge.
+    """
+    fine_lines = [f"Vfineb{bit} fineb{bit} 0 {'0' if (fine >> bit) & 1 else '{vdd}'}" for bit in range(spine.FINE_BITS)]
+    fine_nets = " ".join(f"fineb{bit}" for bit in reversed(range(spine.FINE_BITS)))
+    stages = []
+    for band in range(BANDS):
+        bits = " ".join("vdd" if (band >> bit) & 1 else "vss" for bit in reversed(range(4)))
+        stages += [f"Xload{band} in out{band} {bits} {fine_nets} vdd vss sci_stage",
+                   f"Xnext{band} out{band} next{band} {bits} {fine_nets} vdd vss sci_stage",
+                   f"Vout{band} out{band} 0 dc 0 ac 1"]
+    body = STAGE_LOADS.format(fine="\n".join(fine_lines), stages="\n".join(stages))
+    control = []
+    for index, level in enumerate(LOAD_LEVELS):
+        control += [f"alter vin dc = {(1 - level) * corner.vdd:.6f}"]
+        control += [f"alter vout{band} dc = {level * corner.vdd:.6f}" for band in range(BANDS)]
+        control += [f"ac lin 1 {LOAD_HZ:.6g} {LOAD_HZ:.6g}", f"echo held_point{index}"]
+        control += [f"print imag(i(vout{band}))" for band in range(BANDS)]
+        control += ["destroy all"]
+    control += [f"echo noise_points_done = {len(LOAD_LEVELS)}"]
+    name = "stage_loads"
+    text = (f"{name}\n.include {corner.header}\n.include {corner.netlist}\n.option rshunt=1e9\n{body}\n"
+            ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    folder, log, code = run_noise(corner, name, text)
+    if "noise_points_done" not in log or code != 0:
+        raise spicerun.BenchError(f"{name}: the .ac runs did not finish (exit {code}), see {folder / (name + '.out')}")
+    loads = np.array([[abs(printed(point_log(log, index), rf"imag\(i\(vout{band}\)\)", name, index))
+                       for band in range(BANDS)] for index in range(len(LOAD_LEVELS))]) / (2 * math.pi * LOAD_HZ)
+    return np.trapezoid(loads, LOAD_LEVELS, axis=0) / (LOAD_LEVELS[-1] - LOAD_LEVELS[0])
 
 
 def refbuf_sources(corner, figures):
-    circuit_noise = REFBUF.format(initial="", source="dc 0", extra="")
-    noises = [node_noise(corner, "refbuf", circuit_noise, (), node, driver) for node, driver in REFBUF_NODES]
     frequency = max(refbuf.FREQUENCIES)
     stop = refbuf.FIRST_EDGE + 1 / frequency + refbuf.TAIL
     circuit = REFBUF.format(initial=".ic v(refb)=0 v(lin)=0 v(lout)={vdd} v(sel)={vdd} v(selb)=0",
@@ -539,20 +613,23 @@ def refbuf_sources(corner, figures):
                              stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, refbuf.SETTLE) for node, driver in REFBUF_NODES}
+    # The gates on each held node go to a node held low, because the detector clocked from REFB has
+    # no operating point with REFB held at mid-rail. The first-passage relation needs the driver's
+    # current only, so the capacitance they leave out is not used.
+    circuit_noise = REFBUF.format(initial="", source="dc 0", extra="")
+    noises = [node_noise(corner, "refbuf", circuit_noise, (), node, driver, crossing_points(crossings[node], corner.vdd),
+                         node) for node, driver in REFBUF_NODES]
     sigma, flicker = chain_sigma(noises, crossings, corner.vdd, [1] * len(noises), corner.dir / "noise" / "refbuf.json")
     figures.update({"ref_sigma_fs": sigma * 1e15, "ref_flicker_fs2": flicker * 1e30})
     return sigma, flicker
 
 
 def spine_sources(corner, figures):
-    circuit_noise = SPINE.format(initial="", source="dc 0", extra="")
-    noises = [node_noise(corner, "spine", circuit_noise, ("spine",), node, driver)
-              for node, driver, _ in SPINE_NODES]
     half = 0.5 / OUTPUT_HZ
     first = 300e-12
     points = [(0.0, 0.0), (first, 0.0), (first + LOUT_EDGE_S, corner.vdd), (first + half, corner.vdd),
               (first + half + LOUT_EDGE_S, 0.0)]
-    source = "PWL(" + " ".join(f"{time:.6e} {value:.6g}" for time, value in points) + ")"
+    source = "PWL(" + " ".join(f"{time_s:.6e} {value:.6g}" for time_s, value in points) + ")"
     stop = first + half + 400e-12
     circuit = SPINE.format(initial="", source=source, extra="")
     vectors = sorted({f"v({name})" for node, driver, _ in SPINE_NODES for name in (node, driver)})
@@ -561,6 +638,11 @@ def spine_sources(corner, figures):
     folder, _ = spicerun.run(corner, "spine_edges", text, stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, first / 2) for node, driver, _ in SPINE_NODES}
+    # gates on the held node cut as in the reference buffer
+    circuit_noise = SPINE.format(initial="", source="dc 0", extra="")
+    noises = [node_noise(corner, "spine", circuit_noise, ("spine",), node, driver,
+                         crossing_points(crossings[node], corner.vdd), node)
+              for node, driver, _ in SPINE_NODES]
     sigma, flicker = chain_sigma(noises, crossings, corner.vdd, [weight for _, _, weight in SPINE_NODES],
                                  corner.dir / "noise" / "spine.json")
     figures.update({"spine_sigma_fs": sigma * 1e15, "spine_flicker_fs2": flicker * 1e30})
@@ -573,34 +655,46 @@ def sources(corner, band=None, fine=None, seed=1):
     """NoiseSources for the plant at this corner, and the figures that made them.
 
     ngspice has no periodic noise analysis and its devices are silent in transient, so the figures
-    are an estimate: device noise from .noise at bias points along the cycle, the ring's impulse
-    sensitivity from small charge kicks in a transient, and the first-passage relation for the
-    reference buffer and the spine. The by-source jitter
-    (rj_ring_ps, rj_ref_ps, rj_spine_ps) is each source alone at CKOUT from 1 to 150 MHz, with the
-    ring's error restarted at every injection and no loop.
+    are an estimate: device noise from .noise at the transient's own bias pairs, the ring's
+    impulse sensitivity from small charge kicks in a transient, each band's figures from the
+    shunt-capacitor relation with its stage load, and the first-passage relation for the
+    reference buffer and the spine. The by-source jitter (rj_ring_ps, rj_ref_ps, rj_spine_ps) is
+    each source alone at CKOUT from 1 to 150 MHz at the measured band, with the ring's error
+    restarted at every injection and no loop.
     """
     band = PRESET_BAND.get(corner.process) if band is None else band
     if band is None:
         raise spicerun.BenchError(f"no preset band for process {corner.process}")
     fine = MID_FINE if fine is None else fine
     figures = {}
+    (corner.dir / "noise").mkdir(parents=True, exist_ok=True)
     try:
-        edge_sigma, flicker_s2, edge_rate = ring_sources(corner, band, fine, figures)
+        white_sigma, flicker_shunt, flicker_other, edge_rate = ring_sources(corner, band, fine, figures)
+        loads = stage_loads(corner, fine)
         reference_sigma, _ = refbuf_sources(corner, figures)
         spine_sigma, _ = spine_sources(corner, figures)
     except measure.MeasureError as error:
         raise spicerun.BenchError(f"noise: {error}") from None
-    noise = jitter.NoiseSources(edge_sigma, flicker_s2, edge_rate, reference_sigma, spine_sigma)
-    spectra = jitter.by_source(noise, np.random.default_rng(seed), 1 / OUTPUT_HZ, RUN_CYCLES)
+    ratios = loads / loads[band]
+    band_white, band_flicker = jitter.band_noise(white_sigma, flicker_other, flicker_shunt, SWITCHING_SIGMA_S, ratios)
+    noise = jitter.NoiseSources(white_sigma, flicker_shunt + flicker_other, edge_rate, reference_sigma, spine_sigma,
+                                band_white_s=band_white, band_flicker_s2=band_flicker)
+    figures.update({"stage_load_min_ff": float(loads.min()) * 1e15, "stage_load_max_ff": float(loads.max()) * 1e15,
+                    "band_m_min": float(ratios.min()), "band_m_max": float(ratios.max()),
+                    "band_flicker_min_fs2": min(band_flicker) * 1e30, "band_flicker_max_fs2": max(band_flicker) * 1e30})
+    spectra = jitter.by_source(noise, np.random.default_rng(seed), 1 / OUTPUT_HZ, RUN_CYCLES, band=band)
     for name, key in (("ring", "rj_ring_ps"), ("reference", "rj_ref_ps"), ("spine", "rj_spine_ps")):
         figures[key] = spectra[name].rms_s * 1e12
     figures["rj_sources_ps"] = jitter.combined_s(*(result.rms_s for result in spectra.values())) * 1e12
     for name, result in spectra.items():
         save_spectrum(corner, name, result)
     jitter_sources = noise.as_dict()
-    jitter_sources.update(corner=corner.name, estimate="from .noise and simulated sensitivities")
+    jitter_sources.update(corner=corner.name, band=band, fine=fine, stage_load_f=[float(value) for value in loads],
+                          estimate="from .noise and simulated sensitivities")
     (corner.dir / "noise" / "sources.json").write_text(json.dumps(jitter_sources, indent=1) + "\n")
-    return jitter.NoiseSources(edge_sigma, flicker_s2, edge_rate, reference_sigma, spine_sigma), figures
+    figures["noise_cpu_s"] = sum(spent["cpu_s"] for name, spent in corner.runs.items() if name in NOISE_RUNS
+                                 or name.startswith(("noise_", "ring_")))
+    return noise, figures
 
 
 SPECTRUM_POINTS = 160

@@ -14,6 +14,7 @@ BAND_HIGH_HZ = 150e6
 # Welch segments must hold this many periods of the lowest frequency in the band
 SEGMENT_PERIODS = 4
 FLICKER_SECTIONS_PER_DECADE = 3
+EDGE_BLOCK = 4096
 
 
 class JitterError(ValueError):
@@ -128,33 +129,102 @@ class FlickerGenerator:
         return out
 
 
+def band_noise(sigma_w_s, flicker_other_s2, flicker_shunt_s2, sigma_sw_s, load_ratios):
+    """Per-edge white sigma and flicker coefficient of each band from the shunt-capacitor relation.
+
+    The white part sigma_w does not grow with the load, the switching part sigma_sw does by M,
+    and so does the flicker of the shunt-capacitor nodes. A flicker coefficient is a variance per
+    unit log frequency, so it scales by M^2 as sigma_flk^2 does. The flicker of the nodes outside
+    the line (mux, tap, FB) keeps its measured value.
+    """
+    other = _not_negative("flicker coefficient outside the line", flicker_other_s2)
+    shunt = _not_negative("flicker coefficient of the line", flicker_shunt_s2)
+    white, flicker = [], []
+    for ratio in load_ratios:
+        white.append(math.sqrt(shunt_capacitor_variance(sigma_w_s, 0.0, sigma_sw_s, ratio)))
+        flicker.append(other + _positive("M", ratio) ** 2 * shunt)
+    return white, flicker
+
+
 class NoiseSources:
     """Random timing noise for the model's Plant.
 
     draw() gives the delay perturbation of each ring edge (one traversal of mux, four stages and
-    tap) as white jitter of edge_sigma_s plus flicker of PSD flicker_s2 / f. The reference buffer
-    and the spine add white jitter of reference_sigma_s to every REFB edge and spine_sigma_s to
-    every CKOUT edge. ngspice has no periodic noise analysis and its devices are silent in
-    transient, so these figures are an estimate from .noise and simulated sensitivities.
+    tap) as white jitter of edge_sigma_s plus flicker of PSD flicker_s2 / f, or of the band's own
+    figures where band_white_s and band_flicker_s2 are given. The flicker comes from one
+    generator of unit coefficient scaled to the band, so a band change keeps it continuous.
+    The reference buffer and the spine add white jitter of reference_sigma_s to every REFB edge
+    and spine_sigma_s to every CKOUT edge. ngspice has no periodic noise analysis and its devices
+    are silent in transient, so these figures are an estimate from .noise and simulated
+    sensitivities.
     """
 
     def __init__(self, edge_sigma_s, flicker_s2, edge_rate_hz, reference_sigma_s, spine_sigma_s,
-                 flicker_low_hz=1e4):
+                 flicker_low_hz=1e4, band_white_s=None, band_flicker_s2=None):
         self.edge_sigma_s = _not_negative("edge sigma", edge_sigma_s)
         self.flicker_s2 = _not_negative("flicker coefficient", flicker_s2)
         self.edge_rate_hz = _positive("edge rate", edge_rate_hz)
         self.reference_sigma_s = _not_negative("reference sigma", reference_sigma_s)
         self.spine_sigma_s = _not_negative("spine sigma", spine_sigma_s)
-        self.flicker = FlickerGenerator(self.flicker_s2, self.edge_rate_hz, flicker_low_hz)
+        self.flicker_low_hz = _positive("lowest flicker corner", flicker_low_hz)
+        if (band_white_s is None) != (band_flicker_s2 is None):
+            raise JitterError("band figures need both the white sigma and the flicker coefficient")
+        self.band_white_s = None if band_white_s is None else [_not_negative("band sigma", value) for value in band_white_s]
+        self.band_flicker_s2 = None if band_flicker_s2 is None else [
+            _not_negative("band flicker coefficient", value) for value in band_flicker_s2]
+        if self.band_white_s is not None and len(self.band_white_s) != len(self.band_flicker_s2):
+            raise JitterError("band figures differ in length")
+        self.flicker = FlickerGenerator(1.0, self.edge_rate_hz, flicker_low_hz)
+        self._block, self._block_rng, self._used = np.zeros((2, 0)), None, 0
 
-    def draw(self, rng, count):
+    def figures(self, band=None):
+        """White sigma and flicker coefficient of a band, or the measured ones with no band."""
+        if band is None or self.band_white_s is None:
+            return self.edge_sigma_s, self.flicker_s2
+        if not 0 <= band < len(self.band_white_s):
+            raise JitterError(f"no noise figures for band {band}")
+        return self.band_white_s[band], self.band_flicker_s2[band]
+
+    def band_sigma_s(self, band=None):
+        """Rms of one edge's perturbation, the flicker taken over the generator's corners."""
+        white, flicker = self.figures(band)
+        span = self.flicker.variance * self.flicker.corners.size
+        return math.sqrt(white ** 2 + flicker * span)
+
+    def unit_draws(self, rng, count):
+        """Standard normal white samples over unit-coefficient flicker samples, two rows."""
         flicker = self.flicker.draw(rng, count)
-        return rng.normal(0.0, self.edge_sigma_s, int(count)) + flicker
+        return np.vstack([rng.standard_normal(int(count)), flicker])
+
+    def scaled(self, band, white, flicker):
+        sigma, coefficient = self.figures(band)
+        return white * sigma + flicker * math.sqrt(coefficient)
+
+    def edge(self, rng, band=None):
+        """One ring edge's perturbation in a band, from blocks of unit draws kept for this generator."""
+        if self._block_rng is not rng or self._used >= self._block.shape[1]:
+            self._block = self.unit_draws(rng, EDGE_BLOCK)
+            self._block_rng, self._used = rng, 0
+        self._used += 1
+        return float(self.scaled(band, *self._block[:, self._used - 1]))
+
+    def draw(self, rng, count, band=None):
+        white, flicker = self.unit_draws(rng, count)
+        return self.scaled(band, white, flicker)
 
     def as_dict(self):
-        return {"edge_sigma_s": self.edge_sigma_s, "flicker_s2": self.flicker_s2,
-                "edge_rate_hz": self.edge_rate_hz, "reference_sigma_s": self.reference_sigma_s,
-                "spine_sigma_s": self.spine_sigma_s}
+        found = {"edge_sigma_s": self.edge_sigma_s, "flicker_s2": self.flicker_s2,
+                 "edge_rate_hz": self.edge_rate_hz, "reference_sigma_s": self.reference_sigma_s,
+                 "spine_sigma_s": self.spine_sigma_s, "flicker_low_hz": self.flicker_low_hz}
+        if self.band_white_s is not None:
+            found.update(band_white_s=list(self.band_white_s), band_flicker_s2=list(self.band_flicker_s2))
+        return found
+
+    def without_flicker(self):
+        """The same sources with every flicker coefficient set to zero."""
+        bands = None if self.band_white_s is None else [0.0] * len(self.band_white_s)
+        return NoiseSources(self.edge_sigma_s, 0.0, self.edge_rate_hz, self.reference_sigma_s, self.spine_sigma_s,
+                            self.flicker_low_hz, self.band_white_s, bands)
 
 
 # integrated jitter
@@ -234,7 +304,7 @@ def injected_time_error_s(edge_perturbations_s, multiply=MULTIPLY, edges_per_cyc
 
 
 def by_source(sources, rng, output_period_s, cycles, multiply=MULTIPLY, f_low_hz=BAND_LOW_HZ,
-              f_high_hz=BAND_HIGH_HZ):
+              f_high_hz=BAND_HIGH_HZ, band=None):
     """Integrated jitter of each source alone at CKOUT, with the ring's error restarted each injection.
 
     The loop is left out, so slow ring noise that the fine code would follow counts in full.
@@ -245,7 +315,7 @@ def by_source(sources, rng, output_period_s, cycles, multiply=MULTIPLY, f_low_hz
         raise JitterError("need at least two reference periods")
     count = periods * multiply
     ideal = np.arange(count) * period
-    ring = injected_time_error_s(sources.draw(rng, count * EDGES_PER_CYCLE), multiply)
+    ring = injected_time_error_s(sources.draw(rng, count * EDGES_PER_CYCLE, band), multiply)
     reference = np.repeat(rng.normal(0.0, sources.reference_sigma_s, periods), multiply)
     spine = rng.normal(0.0, sources.spine_sigma_s, count)
     errors = {"ring": ring, "reference": reference, "spine": spine}

@@ -89,6 +89,9 @@ class Plant:
     def _edge_noise(self):
         if self.noise is None:
             return 0.0
+        # sources with figures for each band give the draw of the band the ring runs in
+        if hasattr(self.noise, "edge"):
+            return self.noise.edge(self.rng, self.band)
         if self._used >= len(self._draws):
             self._draws = np.asarray(self.noise.draw(self.rng, NOISE_BLOCK), dtype=float)
             self._used = 0

@@ -173,3 +173,58 @@ def test_dither_removed_in_power():
     assert jitter.without_dither_s(5 * PS, 3 * PS) == pytest.approx(4 * PS)
     with pytest.raises(jitter.JitterError):
         jitter.without_dither_s(3 * PS, 5 * PS)
+
+
+# each band from the shunt-capacitor relation
+
+def test_band_sigma_known_answer():
+    # sigma_w 0.2 ps, sigma_flk 0.1 ps, sigma_sw 0.05 ps and M = 2:
+    # sigma^2 = 0.04 + 4 (0.01 + 0.0025) = 0.09 ps^2, so 0.3 ps
+    unit = jitter.NoiseSources(0.0, 0.0, 6.4e9, 0.0, 0.0)
+    span = unit.flicker.variance * unit.flicker.corners.size
+    white, flicker = jitter.band_noise(0.2 * PS, 0.0, (0.1 * PS) ** 2 / span, 0.05 * PS, [1.0, 2.0])
+    sources = jitter.NoiseSources(white[0], flicker[0], 6.4e9, 0.0, 0.0, band_white_s=white, band_flicker_s2=flicker)
+    assert sources.band_sigma_s(1) == pytest.approx(0.3 * PS, rel=1e-9)
+    assert sources.band_sigma_s(0) == pytest.approx(math.sqrt(0.04 + 0.01 + 0.0025) * PS, rel=1e-9)
+    # M multiplies the switching part but never the white one
+    assert white[1] == pytest.approx(math.sqrt(0.04 + 4 * 0.0025) * PS)
+    assert jitter.band_noise(0.2 * PS, 0.0, 0.0, 0.0, [3.0])[0][0] == pytest.approx(0.2 * PS)
+    # flicker outside the line keeps its value
+    assert jitter.band_noise(0.0, 1e-30, 2e-30, 0.0, [3.0])[1][0] == pytest.approx(1e-30 + 9 * 2e-30)
+
+
+def test_band_draws_follow_the_band():
+    white = [0.1 * PS, 0.3 * PS]
+    sources = jitter.NoiseSources(0.1 * PS, 0.0, 6.4e9, 0.0, 0.0, band_white_s=white, band_flicker_s2=[0.0, 0.0])
+    rng = np.random.default_rng(4)
+    for band, sigma in enumerate(white):
+        draws = np.array([sources.edge(rng, band) for _ in range(20000)])
+        assert np.std(draws) == pytest.approx(sigma, rel=0.03)
+    with pytest.raises(jitter.JitterError):
+        sources.edge(rng, 2)
+    # the figures round-trip through the plant's environment
+    again = jitter.NoiseSources(**sources.as_dict())
+    assert again.band_white_s == white and again.figures(1) == (0.3 * PS, 0.0)
+
+
+def test_band_flicker_is_one_process_scaled():
+    # the same unit draws scaled to two bands differ only by the square root of the coefficients
+    sources = jitter.NoiseSources(0.0, 1e-30, 6.4e9, 0.0, 0.0, band_white_s=[0.0, 0.0], band_flicker_s2=[1e-30, 4e-30])
+    white, flicker = sources.unit_draws(np.random.default_rng(6), 1000)
+    assert sources.scaled(1, white, flicker) == pytest.approx(2 * sources.scaled(0, white, flicker))
+    quiet = sources.without_flicker()
+    assert quiet.figures(1) == (0.0, 0.0) and quiet.band_flicker_s2 == [0.0, 0.0]
+
+
+def test_plant_takes_the_sigma_of_its_band():
+    from model.plant import Plant
+    from model.reference import Reference
+    from model.tables import uniform
+
+    white = [0.05 * PS, 0.2 * PS]
+    sources = jitter.NoiseSources(0.05 * PS, 0.0, 6.4e9, 0.0, 0.0, band_white_s=white, band_flicker_s2=[0.0, 0.0])
+    for band, sigma in enumerate(white):
+        plant = Plant(uniform(26 * PS), Reference(10e-9, start_s=1.0), noise=sources, seed=3, band=band, fine=0)
+        plant.run_until(2e-6)
+        edges = np.array([time for time, _ in plant.lout_edges])
+        assert np.std(np.diff(edges)) == pytest.approx(sigma * math.sqrt(2), rel=0.1), band

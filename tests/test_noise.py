@@ -16,22 +16,14 @@ def test_fit_density_known_answer():
     assert flicker == pytest.approx(1e-17, rel=0.01)
 
 
-def test_node_capacitance_known_answer():
-    frequency = np.geomspace(1e3, 1e11, 25)
-    resistance, capacitance = 40e3, 15e-15
-    impedance = resistance / np.abs(1 + 2j * math.pi * frequency * resistance * capacitance)
-    assert noise.node_capacitance("case", frequency, impedance) == pytest.approx(capacitance, rel=0.02)
-    with pytest.raises(spicerun.BenchError):
-        noise.node_capacitance("flat", frequency, np.full_like(frequency, 1e3))
-
-
 def test_first_passage_of_a_node():
-    # 1e-23 A^2/Hz on 10 fF slewing at 20 mV/ps from 0.7 V: window 17.5 ps, I = 0.2 mA
-    node = noise.Noise("n", 0.7, [0.0, 1.0], [1e-23, 1e-23], [0.0, 0.0], 10e-15)
-    variance, flicker = noise.first_passage(node, 0.7, 20e-3 / PS, 0.35)
+    # 1e-23 A^2/Hz at a crossing slewing at 20 mV/ps from 0.7 V with 0.2 mA held: window 17.5 ps
+    variance, flicker = noise.first_passage(1e-23, 0.0, -0.2e-3, 0.7, 20e-3 / PS)
     expected = 1e-23 / 2 * 17.5 * PS / (0.2e-3) ** 2
     assert variance == pytest.approx(expected, rel=1e-6)
     assert flicker == 0.0
+    _, flicker = noise.first_passage(0.0, 1e-16, 0.2e-3, 0.7, 20e-3 / PS)
+    assert flicker == pytest.approx(1e-16 * (17.5 * PS / 0.2e-3) ** 2, rel=1e-6)
 
 
 def test_kick_shifts_known_answer():
@@ -47,34 +39,33 @@ def test_kick_shifts_known_answer():
         noise.kick_shifts(edges, moved[:20], kicks, period)
 
 
-def test_carried_edges():
-    period = 300 * PS
-    rises, falls = np.array([0.0, period]), np.array([0.5 * period, 1.5 * period])
-    carried = noise.carried_edges(rises, falls, period, 4.2 * period)
-    assert carried / period == pytest.approx([0, 0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4])
-
-
 def test_read_spectrum_rejects_garbled(tmp_path):
     bad = tmp_path / "bad.txt"
-    bad.write_text("frequency onoise_spectrum\n1 2\n")
+    bad.write_text("frequency inoise_spectrum onoise_spectrum\n1 2 3\n")
     with pytest.raises(spicerun.BenchError):
         noise.read_spectrum(bad)
     with pytest.raises(spicerun.BenchError):
         noise.read_spectrum(tmp_path / "missing.txt")
     short = tmp_path / "short.txt"
-    short.write_text("frequency inoise_spectrum onoise_spectrum\n1 2 3\n")
+    short.write_text("frequency onoise_spectrum\n1 2\n")
     with pytest.raises(spicerun.BenchError):
         noise.read_spectrum(short)
+    good = tmp_path / "good.txt"
+    good.write_text("frequency onoise_spectrum\n" + "".join(f"{10 ** k} 2e-12\n" for k in range(3, 13)))
+    frequency, density = noise.read_spectrum(good)
+    assert frequency[0] == 1e3 and density == pytest.approx(4e-24)
 
 
-def test_operating_point_read_per_level():
-    log = ("operating_point_level0\nNote: gmin stepping\nv(xline.xtap.m1) = 6.7314624332e-01\n"
-           "Doing analysis\noperating_point_level1\nv(xline.xtap.m1) = 1.7516017724e+16\n"
-           "operating_point_level2\nError: no operating point\noperating_point_level3\n"
-           "v(xline.xtap.m1) = 3.1e-01\n")
-    assert noise.operating_point(log, 0, "xline.xtap.m1") == pytest.approx(0.67314624332)
-    assert noise.operating_point(log, 1, "xline.xtap.m1") == pytest.approx(1.7516017724e16)
-    # a level whose print is missing does not borrow the next level's value
-    assert noise.operating_point(log, 2, "xline.xtap.m1") is None
-    assert noise.operating_point(log, 4, "xline.xtap.m1") is None
-    assert noise.operating_point(log, 0, "lout") is None
+def test_held_point_values_read_per_point():
+    log = ("held_point0\ni(vnode) = 2.4084065529e-05\nimag(v(sense)) = -2.72e-05\n"
+           "held_point1\nError: no such vector\n"
+           "held_point2\ni(vnode) = -5.2e-04\nimag(v(sense)) = nan\n")
+    part = noise.point_log(log, 0)
+    assert noise.printed(part, r"i\(vnode\)", "case", 0) == pytest.approx(2.4084065529e-05)
+    assert noise.printed(part, r"imag\(v\(sense\)\)", "case", 0) == pytest.approx(-2.72e-05)
+    # a point whose print is missing does not borrow the next point's value
+    with pytest.raises(spicerun.BenchError):
+        noise.printed(noise.point_log(log, 1), r"i\(vnode\)", "case", 1)
+    with pytest.raises(spicerun.BenchError):
+        noise.printed(noise.point_log(log, 2), r"imag\(v\(sense\)\)", "case", 2)
+    assert noise.point_log(log, 3) == ""
