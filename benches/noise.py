@@ -686,6 +686,9 @@ def sources(corner, band=None, fine=None, seed=1):
     for name, key in (("ring", "rj_ring_ps"), ("reference", "rj_ref_ps"), ("spine", "rj_spine_ps")):
         figures[key] = spectra[name].rms_s * 1e12
     figures["rj_sources_ps"] = jitter.combined_s(*(result.rms_s for result in spectra.values())) * 1e12
+    # the ring's flicker alone, free of the loop's path, which the closed-loop shares are not
+    alone = jitter.by_source(noise.flicker_only(), np.random.default_rng(seed), 1 / OUTPUT_HZ, RUN_CYCLES, band=band)
+    figures["rj_ring_flicker_ps"] = alone["ring"].rms_s * 1e12
     for name, result in spectra.items():
         save_spectrum(corner, name, result)
     jitter_sources = noise.as_dict()

@@ -53,23 +53,62 @@ Random jitter
 -------------
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random
-jitter is an estimate from simulated sensitivities and device noise (``benches/noise.py``):
+jitter is an estimate from simulated sensitivities and device noise (``benches/noise.py``). The
+model bench builds it beside the fit, at the preset band of the corner (3 at tt, 0 at ss, 7 at ff)
+and fine code 512.
 
-* the impulse sensitivity of each ring node from 36 small charge kicks in one transient, each
-  compared with an unkicked run;
-* the device noise from .noise at five bias levels of each node through the cycle, thermal and
-  flicker, without KLU;
-* the first-passage relation dt^2 = dv^2 (C_L / I_L)^2 for the reference buffer and the spine, with
-  C_L / I_L taken from the node's own slew.
+We first run the ring for ten cycles without kicks. It gives the period, the slew at each of the
+nine ring nodes (FB, the mux's inner node, LIN, the three line nodes, LOUT and the tap's two
+nodes) and the time of 36 kicks, one before and one at each node's rising and falling crossing.
+At each kick time we read the node's voltage and its driver's input from this run. Each pair is a
+bias point for .noise: the driver's input is held at v_in and the node is held at v_out by a
+voltage source, and the noise is the current in that source. A driver past its trip point then
+carries the current it had in the transient, with its flicker. The same deck gives the node's
+capacitance from a one-point .ac, which only sizes the kick (20 mV of charge).
 
-The ring's per-edge sigma follows the shunt-capacitor result sigma^2 = sigma_w^2 +
-M^2 (sigma_flk^2 + sigma_sw^2) of "Noise Induced Jitter Performance of Digitally Controlled CMOS
-Delay Lines", sections III.A and III.B. The model then runs for 22 us at 3.2 GHz with every source
-on, and once with them off. The CKOUT phase noise is integrated from 1 to 150 MHz, and the
-noise-off figure (the bang-bang dither) is taken out in power. The dither is printed beside the
-random jitter and never counted in it.
+The impulse sensitivity comes from three ring runs of equal length with the same PWL time points:
+an unkicked twin, the kicks with a positive charge and the kicks with a negative one. Each kick's
+shift is the step in FB's edge times against the twin, and its sensitivity is half the difference
+of the two signs over the charge, so a drift common to the runs and the even-order response
+cancel. ``kick_asymmetry_pct`` prints how far the two signs differ.
 
-The impulse sensitivity is coarse, with two kicks a transition, and the ring's .noise decks leave
-out its loads, so the node capacitance at LOUT and FB is low there. That only affects the kick size
-and the first-passage cross-check of the ring. Flicker adds little, because injection restarts the
-ring's error every reference period.
+For a node's edge, white current of density S in a slot of width w with sensitivity g adds
+S g^2 w / 2 to the timing variance. Flicker is slow against a transition, so the slots of one
+edge add in amplitude and the edges add in power. That gives a white sigma and a flicker
+coefficient for each ring edge. The reference buffer and the spine use the first-passage relation
+dt^2 = dv^2 (C_L / I_L)^2 at their rising and falling crossings, with I_L the held source's current
+there.
+
+Each band gets its own figures from the shunt-capacitor relation sigma^2 = sigma_w^2 +
+M^2 (sigma_flk^2 + sigma_sw^2) ("Noise Induced Jitter Performance of Digitally Controlled CMOS
+Delay Lines", sections III.A and III.B). M is the band's line-stage load over the load of the band
+that was measured. The load is the capacitance of a stage output with its fixed, band and fine
+loads and the next stage, averaged over the swing from a .ac deck with one stage for each band.
+The white part does not grow with M, and the flicker of the four line nodes grows as M^2, while
+the flicker of the mux, the tap and FB keeps its measured value. The plant draws each ring edge's
+noise with the figures of the band it runs in, from one white and one flicker sequence, so a band
+change does not restart the flicker.
+
+The model then runs for 22 us at 3.2 GHz three times: with every source on, with the flicker off,
+and with every source off. The CKOUT phase noise is integrated from 1 to 150 MHz, and the
+noise-off figure (the bang-bang dither) is taken out in power to give ``rj_ps``. The dither is
+printed beside it and never counted in it. ``rj_thermal_ps`` is the figure with the flicker off
+(the thermal and shot noise of the ring, the reference buffer and the spine), and
+``rj_flicker_ps`` is what the flicker adds in power. Both shares are printed in percent of the
+power of ``rj_ps``. The flicker share is a difference of two runs whose loops dither along
+slightly different paths, so below about 1% it is within their scatter. ``rj_ring_flicker_ps``
+gives the ring's flicker alone at CKOUT without the loop, with the error restarted at every
+injection, as a figure free of that scatter.
+
+The estimate leaves out the following:
+
+* supply and substrate noise (sigma_sw is zero here, and the spine's supply noise has its own row);
+* the noise of the loads of LOUT and FB (divider, detector tap, output driver, spine), which the
+  ring's .noise decks do not hold;
+* any noise at the fine codes other than 512, since M follows the band only;
+* the shape of the sensitivity within an edge, which is sampled twice, each kick standing for
+  0.75 of a transition time, and taken as zero outside that window;
+* correlation between the flicker of different node edges, which are added in power.
+
+A failed import or run of ``benches/noise.py`` is a bench error. The fit's figures are held back
+until the noise sources are in, so such a run prints no figure.

@@ -220,6 +220,12 @@ class NoiseSources:
             found.update(band_white_s=list(self.band_white_s), band_flicker_s2=list(self.band_flicker_s2))
         return found
 
+    def flicker_only(self):
+        """The same ring flicker with every white source set to zero."""
+        bands = None if self.band_white_s is None else [0.0] * len(self.band_white_s)
+        return NoiseSources(0.0, self.flicker_s2, self.edge_rate_hz, 0.0, 0.0, self.flicker_low_hz, bands,
+                            self.band_flicker_s2)
+
     def without_flicker(self):
         """The same sources with every flicker coefficient set to zero."""
         bands = None if self.band_white_s is None else [0.0] * len(self.band_white_s)

@@ -228,3 +228,10 @@ def test_plant_takes_the_sigma_of_its_band():
         plant.run_until(2e-6)
         edges = np.array([time for time, _ in plant.lout_edges])
         assert np.std(np.diff(edges)) == pytest.approx(sigma * math.sqrt(2), rel=0.1), band
+
+
+def test_flicker_only_keeps_the_band_flicker():
+    sources = jitter.NoiseSources(0.1 * PS, 1e-30, 6.4e9, 0.05 * PS, 0.07 * PS, band_white_s=[0.1 * PS, 0.2 * PS],
+                                  band_flicker_s2=[1e-30, 3e-30])
+    alone = sources.flicker_only()
+    assert alone.figures(1) == (0.0, 3e-30) and alone.reference_sigma_s == 0.0 and alone.spine_sigma_s == 0.0
