@@ -637,3 +637,14 @@ A short reference stop left the loop hunting
    with band search skipped, a lost lock away from a rail sends seq back to WAIT_REF with the
    codes held, and the re-enable re-phases div8sel. Lock came back 0.51 and 0.57 us after the
    7 and 6 period stops. With band search enabled the same loss already reran the search.
+
+The held-node noise deck had no AC input
+   The first .noise deck that held a ring node at its transient voltage stopped with "Noise input
+   source vhold has no AC value", and with an AC value on another source its operating point
+   failed. Fix: the holding source itself is the noise input (benches/noise.py, commit 3bb4864,
+   model bench at tt by hand).
+
+The reference buffer's noise deck found no operating point
+   With REFB held at mid-rail for a bias point, the detector's latch sat balanced and ngspice found
+   no operating point. Fix: the gates on the held node are tied to a node held low, the same cut
+   the ring decks make one stage later (commit 3bb4864, model bench at tt by hand).

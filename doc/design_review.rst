@@ -340,6 +340,37 @@ plant, on the tables of run R.
        (doc/loop_full.rst).
      - every loop row at tt, ss and ff in run P; CI's wall and CPU time in run P (README, Run
        time)
+   * - 32
+     - The .noise decks held the driver's input while its output settled to a rail, so past the
+       trip point the driver sat in triode with no current and the flicker term was zero. The
+       per-edge sigma was one figure at one code, and the shunt-capacitor relation was not used.
+     - medium
+     - Each bias point is a (v_in, v_out) pair from the ring's own unkicked transient, with the
+       node held at v_out by a source whose current is the noise. Each band's sigma follows
+       sigma^2 = sigma_w^2 + M^2 (sigma_flk^2 + sigma_sw^2), with M from a .ac deck of that band's
+       stage loads, and the plant draws each edge with the figures of the band it runs in.
+     - row random_jitter with its shares printed (bench ``model``, commit 95af265 by hand, estimate):
+       rj_ps 0.437, 0.638 and 0.366 ps at tt, ss and ff (0.557, 0.713 and 0.486 before), flicker
+       1.58, 0.01 and 0% of its power, the ring's flicker alone 0.046, 0.054 and 0.045 ps;
+       known-answer tests of the relation and of the per-band draws in ``tests/test_jitter.py``
+   * - 33
+     - The kick sensitivities were read against an unsettled unkicked run about 13 periods long,
+       so they carried a drift of about 150 fs.
+     - low
+     - An unkicked twin of equal length with the same PWL time points, and kicks of both signs,
+       the sensitivity being half the difference of the two over the charge.
+     - ``tests/test_noise_kicks.py`` (the sensitivity-to-sigma step, the cancelling of both signs
+       and the twin's time points); kick_asymmetry_pct 14.6, 5.0 and 13.1% at tt, ss and ff
+       (commit 95af265, estimate)
+   * - 34
+     - When benches/noise.py could not be imported, the model bench ran the logic without noise
+       and printed a bandwidth judged met.
+     - medium
+     - A failed import or noise run is a bench error, and the fit's figures are held back until the
+       noise sources are in, so no figure comes from a run without them.
+     - ``tests/test_noise_import.py``, which removes benches/noise.py from a copy of the project
+       (and breaks its import in another) and expects the model bench to fail before any ngspice
+       run
    * - 35
      - The cold-lock budget assumed a 9-bit fine code. With 10 bits the residual after band
        search, about 256 LSB plus the count error, costs 1.05 us at one LSB a decision.
