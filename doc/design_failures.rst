@@ -648,3 +648,14 @@ The reference buffer's noise deck found no operating point
    With REFB held at mid-rail for a bias point, the detector's latch sat balanced and ngspice found
    no operating point. Fix: the gates on the held node are tied to a node held low, the same cut
    the ring decks make one stage later (commit 3bb4864, model bench at tt by hand).
+
+The model bench did not finish under the planted detector fault
+   Run S (CI=true .ci/run with an empty HOME on a fresh clone of commit 3398250) ended SIGNOFF FAIL
+   after 94.7 minutes. The spec group was OPEN with the same four misses as run P, but the fault
+   bbpd_output_side hit signoff's 60-minute limit: its model bench at ss ran the RTL case
+   cold_lock_far_ends_300mhz for over an hour of CPU, where the same case takes about 15 s without
+   the fault. A run of that case alone on the fault's ss tables (by hand, on commit 3398250) shows
+   the first far-end lock run's plant stopping at 1.224 us with no further event, and the case
+   then slowing down in the second run, which had not finished after 300 s. The cause is not found
+   yet. The case needs a bound by count on the plant's events and on its own waits, so that a loop
+   that never locks gives its lower-bound figure instead of running on. Not fixed in this change.

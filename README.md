@@ -31,6 +31,18 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
+### Run S, commit 3398250 (not green)
+
+Run S is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 3398250, the commit that
+brought in the repairs of the logic, the reference-loss sweep and the noise estimate. Its spec
+group ended OPEN after 2069 s with the same four misses as run P (duty_low at ss and the three flow
+rows), so every loop, model and logic row was met. Its faults did not finish: bbpd_output_side hit
+signoff's 60-minute limit in the model bench's far-end cold-lock case, and the run ended SIGNOFF
+FAIL after 94.7 minutes (doc/design_failures.rst, The model bench did not finish under the planted
+detector fault). Until that is mended the tables below stay those of run P, on commit 69f03cb.
+Hand runs of the changed benches on this change are recorded in doc/logic.rst, doc/model.rst and
+doc/design_review.rst.
+
 ### Run P, commit 69f03cb
 
 Run P is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 69f03cb in a new temporary
