@@ -655,7 +655,7 @@ The model bench did not finish under the planted detector fault
    bbpd_output_side hit signoff's 60-minute limit: its model bench at ss ran the RTL case
    cold_lock_far_ends_300mhz for over an hour of CPU, where the same case takes about 15 s without
    the fault. A run of that case alone on the fault's ss tables (by hand, on commit 3398250) shows
-   the first far-end lock run's plant stopping at 1.224 us with no further event, and the case
-   then slowing down in the second run, which had not finished after 300 s. The cause is not found
-   yet. The case needs a bound by count on the plant's events and on its own waits, so that a loop
+   the first far-end lock run's plant task ending at 1.224 us (its next event lay past the run's
+   end), and the second run then advancing at about 22 CPU s a simulated microsecond, against about
+   0.2 in the logic bench, so it had not finished after 300 s. The cause is not found yet. The case needs a bound by count on the plant's events and on its own waits, so that a loop
    that never locks gives its lower-bound figure instead of running on. Not fixed in this change.
