@@ -655,7 +655,14 @@ The model bench did not finish under the planted detector fault
    bbpd_output_side hit signoff's 60-minute limit: its model bench at ss ran the RTL case
    cold_lock_far_ends_300mhz for over an hour of CPU, where the same case takes about 15 s without
    the fault. A run of that case alone on the fault's ss tables (by hand, on commit 3398250) shows
-   the first far-end lock run's plant task ending at 1.224 us (its next event lay past the run's
-   end), and the second run then advancing at about 22 CPU s a simulated microsecond, against about
-   0.2 in the logic bench, so it had not finished after 300 s. The cause is not found yet. The case needs a bound by count on the plant's events and on its own waits, so that a loop
-   that never locks gives its lower-bound figure instead of running on. Not fixed in this change.
+   the case running on with no end; the figure of about 22 CPU s a simulated microsecond read
+   from that run's debug prints was wrong, as the cause below shows. Cause: the case's
+   ``Watch.wait`` polled in steps of 5 ns up to the run's end less 20 reference periods, and
+   ``Watch.until`` rounded the time left to whole picoseconds. That end, 3 us less 20 periods of
+   300 MHz, is not a whole picosecond, so a third of a picosecond before it the time left rounded
+   to zero, no timer was set, and the poll loop ran on in Python with simulation time stopped.
+   Without the fault the loop locks long before that end, so no other run met it. Fix: the watch
+   rounds each end up to whole picoseconds, so every poll moves simulation time, and it counts its
+   polls, so more polls than the wait's length allows is a bench error. The same case alone on the
+   fault's ss tables then finished in under 4 s of CPU, with no far-end lock seen and 2.95 us, the run's
+   lower bound, as both far-end lock times (by hand, model).

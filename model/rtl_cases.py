@@ -121,18 +121,26 @@ class Watch:
         for task in self.tasks:
             task.cancel()
 
+    def _end_ps(self, end_s):
+        # whole picoseconds, rounded up, so that a wait always moves simulation time
+        return self.origin + math.ceil(round(end_s * 1e12, 3))
+
     async def until(self, end_s):
-        wait = round((end_s - self.time_s()) * 1e12)
+        wait = self._end_ps(end_s) - now_ps()
         if wait > 0:
             await Timer(wait, unit="ps")
 
     async def wait(self, name, value, end_s):
-        """Time at which name first takes value, or None if it has not by end_s."""
-        while True:
+        """Time at which name first takes value, or None if it has not by end_s. Each poll moves
+        time by POLL_S or to end_s, so the polls are counted; more than that many is a bench error."""
+        end_ps = self._end_ps(end_s)
+        polls = math.ceil((end_ps - now_ps()) * 1e-12 / POLL_S) + 1
+        for _ in range(max(polls, 0) + 1):
             found = self.first(name, value)
-            if found is not None or self.time_s() >= end_s:
+            if found is not None or now_ps() >= end_ps:
                 return found
             await self.until(min(end_s, self.time_s() + POLL_S))
+        raise RuntimeError(f"waiting for {name} = {value} took more than {polls} polls")
 
     def first(self, name, value, after_s=0.0):
         """Time of the first change to value at or after after_s. The value at the origin is not a

@@ -39,7 +39,10 @@ group ended OPEN after 2069 s with the same four misses as run P (duty_low at ss
 rows), so every loop, model and logic row was met. Its faults did not finish: bbpd_output_side hit
 signoff's 60-minute limit in the model bench's far-end cold-lock case, and the run ended SIGNOFF
 FAIL after 94.7 minutes (doc/design_failures.rst, The model bench did not finish under the planted
-detector fault). Until that is mended the tables below stay those of run P, on commit 69f03cb.
+detector fault): a wait in that case set no timer a third of a picosecond before its end and
+looped with simulation time stopped. The wait now rounds its end up to whole picoseconds and
+counts its polls. Until a CI run on the mended commit, the tables below stay those of run P, on
+commit 69f03cb.
 Hand runs of the changed benches on this change are recorded in doc/logic.rst, doc/model.rst and
 doc/design_review.rst.
 
