@@ -24,6 +24,15 @@ HYSTERESIS = 50e-15
 RESOLUTION = 10e-15
 MAX_TRANSIENTS = 8
 DECIDE_SKEW = 0.5e-12
+ENTRY_SKEW = 2e-12
+
+# time-point grid
+# At its 1 ps step ngspice puts one or two points on each input edge, and the crossings read
+# between them moved by 20 to 40 fs from one transient to the next, so the 10 fs bracket never
+# closed (tt, doubled wire loads). A breakpoint every 0.25 ps for 3 ps either side of ck's crossing
+# puts the crossings and the flip within 0.5 fs of where a 0.1 ps grid puts them.
+GRID_STEP = 0.25e-12
+GRID_SPAN = 3e-12
 
 # Near the flip a decision resolves slowly, and one still open when ck falls would leave the last
 # one standing. The seeds keep ck high for this margin over the corner's decision time.
@@ -65,12 +74,24 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.6g}" for time, value in points)
 
 
+def grid(count, high, lag):
+    """A source on its own resistor whose corners force time points round each ck crossing."""
+    points = [(0.0, 0.0)]
+    for cycle in range(count):
+        crossing = FIRST_EDGE + cycle * (high + LOW) + lag
+        steps = int(round(2 * GRID_SPAN / GRID_STEP))
+        points += [(crossing - GRID_SPAN + step * GRID_STEP, 0.0) for step in range(steps + 1)]
+    return f"Vgrid grid 0 PWL({pwl(points)})\nRgrid grid 0 1k\n"
+
+
 def stimulus(vdd, delays, high):
     """Clock and tap-input ramps for one cycle a delay; the tap inverts, so its input falls."""
     clock = [(0.0, 0.0)]
     tap = [(0.0, vdd)]
     edge = FIRST_EDGE
     for delay in delays:
+        if edge + delay <= tap[-1][0]:
+            raise spicerun.BenchError(f"a tap delay of {delay * 1e12:.1f} ps runs into the cycle before")
         clock += [(edge, 0.0), (edge + CLOCK_RAMP, vdd), (edge + high, vdd), (edge + high + CLOCK_RAMP, 0.0)]
         tap += [(edge + delay, vdd), (edge + delay + TAP_RAMP, 0.0), (edge + high, 0.0), (edge + high + TAP_RAMP, vdd)]
         edge += high + LOW
@@ -80,12 +101,17 @@ def stimulus(vdd, delays, high):
 class Cycles:
     """One transient of the detector, one decision per clock cycle."""
 
-    def __init__(self, corner, seed, delays, name, high=HIGH):
+    def __init__(self, corner, seed, delays, name, high=HIGH, lag=None):
+        """lag: ck's crossing after each clock edge, from an earlier transient; None runs without
+        the time-point grid, which is good only for placing the inputs."""
         self.delays = np.asarray(delays, dtype=float)
         self.high = high
         vdd = corner.vdd
         clock, tap, stop = stimulus(vdd, self.delays, high)
-        text = spicerun.deck(corner, CIRCUIT.format(clock=clock, tap=tap),
+        circuit = CIRCUIT.format(clock=clock, tap=tap)
+        if lag is not None:
+            circuit += grid(len(self.delays), high, lag)
+        text = spicerun.deck(corner, circuit,
                              spicerun.tran(MAX_STEP, f"{stop:.9e}", ["v(ck)", "v(d)", "v(early)"]),
                              seed=seed, title=f"bbpd {name}")
         folder, _ = spicerun.run(corner, name, text, stop)
@@ -107,6 +133,7 @@ class Cycles:
             raise spicerun.BenchError(f"{name}: {ck_rise.size} ck and {d_rise.size} d edges for {count} cycles")
         self.ck_rise = ck_rise
         self.skew = d_rise - ck_rise
+        self.lag = float(np.median(ck_rise - (FIRST_EDGE + np.arange(count) * (high + LOW))))
         self.ck_edge = measure.edge_10_90(time, ck, 0.0, vdd, "rise")
         self.d_edge = measure.edge_10_90(time, d, 0.0, vdd, "rise")
 
@@ -153,10 +180,17 @@ def sense(decisions):
                               f"{' '.join(str(int(decision)) for decision in decisions)}, not one of each")
 
 
-def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH, inverted=False):
+def calibrate(corner, seed, name):
+    """Tap delay that puts d's crossing on ck's, and ck's lag after its clock edge, from one cycle."""
+    cycles = Cycles(corner, seed, [0.0], name)
+    return -float(cycles.skew[0]), cycles.lag
+
+
+def flip_point(corner, seed, centre, span, tag, lag, target=0.0, high=HIGH, inverted=False):
     """Input skew at which the decision flips, bracketed to RESOLUTION, and the transients run.
 
-    inverted: the detector gives early high for d after ck, as sense() found; the search then
+    lag: ck's crossing after its clock edge, as calibrate() gives it, which places the time-point
+    grid. inverted: the detector gives early high for d after ck, as sense() found; the search then
     reads each decision the other way round.
 
     Near the flip the previous decision can move the next one by some tens of fs. Where the
@@ -170,7 +204,7 @@ def flip_point(corner, seed, centre, span, tag, target=0.0, high=HIGH, inverted=
         # every transient starts with a far-early cycle, so each test cycle has a settled history;
         # until the flip is bracketed, a far-late cycle closes it
         ends = [centre + FAR] if coarse else []
-        cycles = Cycles(corner, seed, np.concatenate(([centre - FAR], delays, ends)), f"{tag}_{step}", high)
+        cycles = Cycles(corner, seed, np.concatenate(([centre - FAR], delays, ends)), f"{tag}_{step}", high, lag)
         test = slice(1, 1 + len(delays))
         runs.append(cycles)
         decided = cycles.early_decision ^ inverted
@@ -221,34 +255,61 @@ def delay_for(runs, skew):
     return float(np.interp(skew, skews[order], delays[order]))
 
 
+def decision_times(corner, runs, flip, skews, lag, name, inverted=False):
+    """Skew, decision and decision time of each input, entered from the other decision.
+
+    An input on the far side of the flip from its sign is decided the other way round, and its
+    time is that of the decision it gets. An early entry after the first cycle sits ENTRY_SKEW
+    ahead of the flip, because a far one would run into the cycle before.
+    """
+    centre = delay_for(runs, flip)
+    delays, tests, last = [], [], None
+    for skew in skews:
+        early = skew < flip
+        if last is None:
+            delays.append(centre + (FAR if early else -FAR))
+        elif last == early:
+            delays.append(centre + FAR if early else delay_for(runs, flip - ENTRY_SKEW))
+        tests.append(len(delays))
+        delays.append(delay_for(runs, skew))
+        last = early
+    cycles = Cycles(corner, 0, delays, name, high=DECIDE_HIGH, lag=lag)
+    decided = cycles.early_decision ^ inverted
+    for index in tests:
+        if decided[index] == decided[index - 1]:
+            listing = " ".join(f"{skew * 1e12:.3f}:{int(early)}" for skew, early in zip(cycles.skew, decided))
+            raise spicerun.BenchError(f"{name}: the input at {cycles.skew[index] * 1e12:.3f} ps kept the decision "
+                                      f"before it (ps:early) {listing}")
+    times = [cycles.settle(index, corner.vdd) for index in tests]
+    return [(float(cycles.skew[index]), bool(decided[index]), time) for index, time in zip(tests, times)]
+
+
 def body(corner):
-    nominal, band, runs = flip_point(corner, 0, 0.0, NOMINAL_SPAN, "nominal")
+    centre, lag = calibrate(corner, 0, "calibrate")
+    nominal, band, runs = flip_point(corner, 0, centre, NOMINAL_SPAN, "nominal", lag)
     bands = [band]
     every_run = list(runs)
     print(f"offset_nominal_ps = {nominal * 1e12:.3f}")
     print(f"ck_edge_ps = {np.mean(runs[0].ck_edge) * 1e12:.2f}")
     print(f"d_edge_ps = {np.mean(runs[0].d_edge) * 1e12:.2f}")
+    print(f"ck_lag_ps = {lag * 1e12:.2f}")
 
-    # decision time, each order entered from the other decision
+    # decision time for d 0.5 ps ahead of and behind ck
     # The 600 ps high time lets the figure run past the 500 ps limit, so a miss is measured.
-    centre = delay_for(runs, nominal)
-    delays = [centre + FAR, delay_for(runs, -DECIDE_SKEW), delay_for(runs, DECIDE_SKEW)]
-    cycles = Cycles(corner, 0, delays, "decide", high=DECIDE_HIGH)
-    if list(cycles.early_decision) != [False, True, False]:
-        raise spicerun.BenchError(f"decide: decisions {cycles.early_decision.astype(int)}, not 0 1 0")
-    early, late = cycles.settle(1, corner.vdd), cycles.settle(2, corner.vdd)
-    decide = max(early, late)
-    print(f"decide_early_skew_ps = {cycles.skew[1] * 1e12:.3f}")
-    print(f"decide_late_skew_ps = {cycles.skew[2] * 1e12:.3f}")
-    print(f"decide_early_ps = {early * 1e12:.2f}")
-    print(f"decide_late_ps = {late * 1e12:.2f}")
+    timed = decision_times(corner, runs, nominal, (-DECIDE_SKEW, DECIDE_SKEW), lag, "decide")
+    for (skew, early, time), order in zip(timed, ("early", "late")):
+        print(f"decide_{order}_skew_ps = {skew * 1e12:.3f}")
+        print(f"decide_{order}_decision = {int(early)}")
+        print(f"decide_{order}_ps = {time * 1e12:.2f}")
+    decide = max(time for _, _, time in timed)
     print(f"decide_ps = {decide * 1e12:.2f}")
 
     # mismatch seeds
     high = round(max(HIGH_LEAST, HIGH_MARGIN * decide), 12)
+    centre = delay_for(runs, nominal)
     offsets = [nominal]
     for seed in spicerun.MISMATCH_SEEDS:
-        offset, band, seed_runs = flip_point(corner, seed, centre, SEED_SPAN, f"seed{seed}", nominal, high)
+        offset, band, seed_runs = flip_point(corner, seed, centre, SEED_SPAN, f"seed{seed}", lag, nominal, high)
         print(f"offset_seed{seed}_ps = {offset * 1e12:.3f}")
         offsets.append(offset)
         bands.append(band)

@@ -45,6 +45,10 @@ FAST_SHARE = (0.81, 0.0067)
 NODES = ("lin", "xline.n1", "xline.n2", "xline.n3", "lout", "fb")
 DRIVERS = ("stage1", "stage2", "stage3", "stage4", "tap", "mux")
 
+# spine nodes from LOUT out, each a stage or segment apart
+SPINE_NODES = ("xspine.s0", "xspine.s1", "xspine.s2", "xspine.s3", "xspine.s4", "xspine.s5", "xspine.s6",
+               "xspine.s7", "xspine.s8", "ckout")
+
 
 def div8sel(ck, ref, en, sel, selb, div8, cnt):
     """The one instance line of div8sel, so a change of its ports touches only this line."""
@@ -147,6 +151,25 @@ def other(edge):
     return "fall" if edge == "rise" else "rise"
 
 
+def spine_edge(edges, time):
+    """The CKOUT edge that a LOUT edge at time makes, and its direction.
+
+    The spine's delay can be longer than half a ring period (ff, doubled wire loads), so the first
+    CKOUT edge after a LOUT edge may be the last one's. The edge is followed node by node instead.
+    """
+    for node in SPINE_NODES:
+        following = []
+        for edge in EDGES:
+            times = edges(node, edge)
+            later = times[times > time]
+            if later.size:
+                following.append((float(later[0]), edge))
+        if not following:
+            raise spicerun.BenchError(f"no {node} edge after {time * 1e9:.4f} ns")
+        time, edge = min(following)
+    return time, edge
+
+
 def cycle_delays(edges, lin_start, first="rise"):
     """Segment delays of one ring cycle that starts with a LIN edge, keyed by (segment, output edge)."""
     found = {}
@@ -206,7 +229,7 @@ def measure_tables(corner):
     stop = round((time + slot_period(*slots[-1], corner.process)) * 1e12) * 1e-12
     circuit = ring_circuit(corner, [band for band, _ in slots], [fine for _, fine in slots], starts,
                            [(0.0, 0.0)], [(0.0, 0.0)])
-    vectors = [f"v({node})" for node in NODES] + ["v(ckout)", "v(div8)"]
+    vectors = [f"v({node})" for node in NODES + SPINE_NODES] + ["v(div8)"]
     wave = run_ring(corner, "ring", circuit, stop, vectors)
     edges = Edges(wave, corner.vdd / 2)
 
@@ -228,8 +251,7 @@ def measure_tables(corner):
         # spine delays from the first LOUT rise and fall after the settle, count delays from the slot
         lout_rise = edges.after("lout", "rise", settled)
         for lout_edge, from_rise in ((lout_rise, True), (edges.after("lout", "fall", lout_rise), False)):
-            following = [(edges.after("ckout", edge, lout_edge), edge) for edge in EDGES]
-            time, edge = min(following)
+            time, edge = spine_edge(edges, lout_edge)
             spine[edge].append((time - lout_edge, from_rise))
         for edge in EDGES:
             for time in edges("div8", edge)[(edges("div8", edge) > start) & (edges("div8", edge) < end)]:
@@ -354,19 +376,17 @@ def measure_window(corner, band, fine, period):
 
 def measure_detector(corner):
     # The sense of the decision is measured too, so that a detector wired the wrong way round
-    # turns the model's loop round as it would the circuit's.
-    probe = bbpd.Cycles(corner, 0, [-bbpd.FAR, bbpd.FAR], "pd_sense")
+    # turns the model's loop round as it would the circuit's. The probe places d by its skew at the
+    # pins, because the tap's own delay is 15 to 22 ps: placed 20 ps either side of ck by the tap's
+    # input, d came after ck both times at ss with doubled wire loads.
+    centre, lag = bbpd.calibrate(corner, 0, "pd_calibrate")
+    probe = bbpd.Cycles(corner, 0, [centre - bbpd.FAR, centre + bbpd.FAR], "pd_sense", lag=lag)
     inverted = bbpd.sense(probe.early_decision)
-    offset, _, runs = bbpd.flip_point(corner, 0, 0.0, bbpd.NOMINAL_SPAN, "pd", inverted=inverted)
-    centre = bbpd.delay_for(runs, offset)
+    offset, _, runs = bbpd.flip_point(corner, 0, centre, bbpd.NOMINAL_SPAN, "pd", lag, inverted=inverted)
     # The decision time is taken either side of the flip, where the model needs it.
-    delays = [centre + bbpd.FAR, bbpd.delay_for(runs, offset - bbpd.DECIDE_SKEW),
-              bbpd.delay_for(runs, offset + bbpd.DECIDE_SKEW)]
-    cycles = bbpd.Cycles(corner, 0, delays, "pd_decide", high=bbpd.DECIDE_HIGH)
-    if list(cycles.early_decision ^ inverted) != [False, True, False]:
-        raise spicerun.BenchError(f"pd_decide: decisions {cycles.early_decision.astype(int)}, "
-                                  f"not {'1 0 1' if inverted else '0 1 0'}")
-    decide = max(cycles.settle(1, corner.vdd), cycles.settle(2, corner.vdd))
+    timed = bbpd.decision_times(corner, runs, offset, (offset - bbpd.DECIDE_SKEW, offset + bbpd.DECIDE_SKEW), lag,
+                                "pd_decide", inverted)
+    decide = max(time for _, _, time in timed)
     return {"pd_offset_s": float(offset), "pd_decide_s": float(decide), "pd_inverted": int(inverted)}
 
 

@@ -96,6 +96,45 @@ def test_first_lin_edge_in_an_empty_slot_fails():
         bench.first_lin_edge(found, rise + 1e-12, rise + 2e-12)
 
 
+def spine_wave(half=80e-12, cycles=8, start=100e-12):
+    """LOUT and spine node waves for a spine whose delay is almost two LOUT half-periods."""
+    delays = [20e-12] + [15e-12] * 8 + [9e-12]
+    inverts = [False] + [True] * 9
+    lout = [start + index * half for index in range(2 * cycles)]
+    nodes = {"lout": (lout, "rise")}
+    times, first = lout, "rise"
+    for node, delay, invert in zip(bench.SPINE_NODES, delays, inverts):
+        times = [time + delay for time in times]
+        first = ("fall" if first == "rise" else "rise") if invert else first
+        nodes[node] = (times, first)
+    stop = max(times) + 50e-12
+    grid = np.arange(0, stop, STEP)
+    wave = {"time": grid}
+    for node, (edges, first) in nodes.items():
+        high = square(grid, edges[0::2], edges[1::2] + [stop * 2])
+        wave[f"v({node})"] = high if first == "rise" else VDD - high
+    return wave, lout, sum(delays)
+
+
+def test_spine_edge_follows_a_delay_past_half_a_period():
+    wave, lout, delay = spine_wave()
+    found = bench.Edges(wave, VDD / 2)
+    assert delay > 80e-12
+    for index in (4, 5):
+        time, edge = bench.spine_edge(found, lout[index])
+        assert time - lout[index] == pytest.approx(delay, abs=0.02e-12)
+        assert edge == ("fall" if index % 2 == 0 else "rise")
+    # the first CKOUT edge after a LOUT edge belongs to the LOUT edge before
+    ckout = np.sort(np.concatenate([found("ckout", "rise"), found("ckout", "fall")]))
+    assert ckout[ckout > lout[4]][0] - lout[4] == pytest.approx(delay - 80e-12, abs=0.02e-12)
+
+
+def test_spine_edge_without_a_following_edge_fails():
+    wave, lout, _ = spine_wave(cycles=2)
+    with pytest.raises(spicerun.BenchError):
+        bench.spine_edge(bench.Edges(wave, VDD / 2), lout[-1] + 60e-12)
+
+
 def test_slot_period_and_length():
     assert bench.slot_period(0, bench.FINE_TOP, "tt") == pytest.approx(0.28e-9)
     assert bench.slot_period(0, 0, "tt") == pytest.approx(0.81 * 0.28e-9)
@@ -141,3 +180,28 @@ def test_detector_sense_from_the_far_decisions():
     for broken in ([True, True], [False, False], [True]):
         with pytest.raises(spicerun.BenchError):
             bbpd.sense(broken)
+
+
+def test_detector_grid_brackets_each_clock_crossing():
+    import bbpd
+
+    text = bbpd.grid(2, 110e-12, 20e-12)
+    points = np.array(text.split("PWL(")[1].split(")")[0].split(), dtype=float).reshape(-1, 2)
+    times = points[1:, 0]
+    per_cycle = int(round(2 * bbpd.GRID_SPAN / bbpd.GRID_STEP)) + 1
+    assert times.size == 2 * per_cycle and np.all(points[:, 1] == 0)
+    for cycle in range(2):
+        crossing = bbpd.FIRST_EDGE + cycle * (110e-12 + bbpd.LOW) + 20e-12
+        chunk = times[cycle * per_cycle:(cycle + 1) * per_cycle]
+        assert chunk[0] == pytest.approx(crossing - bbpd.GRID_SPAN)
+        assert chunk[-1] == pytest.approx(crossing + bbpd.GRID_SPAN)
+        assert np.diff(chunk) == pytest.approx(bbpd.GRID_STEP)
+    assert np.all(np.diff(times) > 0)
+
+
+def test_detector_tap_delay_into_the_cycle_before_fails():
+    import bbpd
+
+    bbpd.stimulus(VDD, [-40e-12, -25e-12], 110e-12)
+    with pytest.raises(spicerun.BenchError):
+        bbpd.stimulus(VDD, [-40e-12, -31e-12], 110e-12)
