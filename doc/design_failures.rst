@@ -485,15 +485,24 @@ Tail left charged by the last FB pulse
    gate on one output (Ntrim) takes back the part due to FB's 6 ps edge.
 
 Detector bench with doubled wire loads
-   Still open. In ``make wires`` on commit 05d805f (doc/wires.rst) the bbpd bench stopped at tt
+   In ``make wires`` on commits 05d805f and 9c5b74f (doc/wires.rst) the bbpd bench stopped at tt
    with no 10 fs bracket of the flip point after 8 transients, and at ss its decision check read
-   0 0 0 where 0 1 0 was due, so pd_offset and pd_decision had no value there; at ff it met both
-   rows. With kw = 2 the wire loads of the detector's own FB tap are doubled, which slows the
-   edge that the detector races against REFB. The cause has not been traced by a run. ``make
-   wires`` on commit 9c5b74f gave the same: no bracket at tt, decisions 0 0 0 at ss, both rows met
-   at ff (0.365 and 32.97 ps). The model bench's detector fit stopped the same way at tt (no
-   10 fs bracket) and at ss (d 20 ps before and after ck both read early), and the transistor
-   loop, which runs the same fit first, stopped at tt.
+   0 0 0 where 0 1 0 was due. The model bench's detector fit stopped the same way at tt and at ss
+   (d 20 ps before and after ck both read early), and at ff its spine timing paired CKOUT with the
+   wrong LOUT edges. Hand runs on commit d88abcf (schematic) found three causes. First, the input
+   crossings were read between ngspice's 1 ps time points, so near the flip the skew moved by 20 to
+   40 fs from one transient to the next and the bracket never closed. Breakpoints every 0.25 ps for
+   3 ps either side of ck's crossing now put the crossings within 0.5 fs of a 0.1 ps grid. Second,
+   at ss the doubled tap load slows d's edge from 6.2 to 7.3 ps and moves the flip to -0.537 ps, so
+   d 0.5 ps ahead of ck is rightly decided late. Each 0.5 ps input is now entered from the other
+   decision and timed to the decision it gets (57.77 ps at ss). Third, the model bench's sense
+   probe placed d by the tap's input edge, but the tap's own delay is 15 to 22 ps, so a
+   calibration cycle now lines d up with ck first. At ff the spine's 121 ps delay is longer than
+   LOUT's half period at the fast codes, so the first CKOUT edge after a LOUT edge belonged to the
+   one before (7, 10 and 14 of 38 code slots at ff, tt and ss with kw = 2). The edge is now followed
+   node by node down the spine. On commit 8aacdb2 both detector rows were met at tt, ss and ff with
+   kw = 2 (offset 0.507, 0.652 and 0.405 ps), and the model bench's rows at tt and ff (hand runs).
+   The bbpd bench takes 35 to 45% more CPU a run for the grid (73 to 93 s).
 
 Logic
 -----
