@@ -31,62 +31,49 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run S, commit 3398250 (not green)
+### Run T, commit d88abcf
 
-Run S is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 3398250, the commit that
-brought in the repairs of the logic, the reference-loss sweep and the noise estimate. Its spec
-group ended OPEN after 2069 s with the same four misses as run P (duty_low at ss and the three flow
-rows), so every loop, model and logic row was met. Its faults did not finish: bbpd_output_side hit
-signoff's 60-minute limit in the model bench's far-end cold-lock case, and the run ended SIGNOFF
-FAIL after 94.7 minutes (doc/design_failures.rst, The model bench did not finish under the planted
-detector fault): a wait in that case set no timer a third of a picosecond before its end and
-looped with simulation time stopped. The wait now rounds its end up to whole picoseconds and
-counts its polls. Until a CI run on the mended commit, the tables below stay those of run P, on
-commit 69f03cb.
-Hand runs of the changed benches on this change are recorded in doc/logic.rst, doc/model.rst and
-doc/design_review.rst.
+Run T is `CI=true .ci/run` with an empty HOME on a fresh clone of commit d88abcf in a new
+temporary folder, timed by `/usr/bin/time`. It ended SIGNOFF OPEN (exit 0): every failure is on
+the pending list. Three of the four planted faults were caught, and bbpd_trim_fins is the listed
+miss. Other work ran on the machine beside it (hand runs of the dl, spine, div, bbpd and model
+benches), so its 86.4 minutes (spec group 4287 s, faults 885 s) and the wall minutes below are not
+a measure of CI's time. Its 19048 s of CPU are CI's own. Run P, on commit 69f03cb with nothing else
+running, took 43.1 minutes (spec 2112 s, faults 457 s) and 17378 s of CPU. Run S, on commit
+3398250, did not finish, because a wait in the model bench's far-end cold-lock case set no timer a
+third of a picosecond before its end under the planted detector fault (doc/design_failures.rst,
+The model bench did not finish under the planted detector fault).
 
-### Run P, commit 69f03cb
-
-Run P is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 69f03cb in a new temporary
-folder, on this machine (8 cores) with nothing else running, timed by `/usr/bin/time`. It ended
-SIGNOFF OPEN (exit 0): every failure is on the pending list. It took 43.1 minutes in all: the spec
-group 2112 s and the faults 457 s. Three of the four planted faults were caught; bbpd_trim_fins is
-the listed miss. The tables were written by `python3 doc/results.py` from run P's folder. A row
-that signoff left unmeasured, because some of its runs gave no value, shows what the other runs
-printed. The dl, div and sel rows are taken at 0 and 105 C at each corner. Every figure is
-schematic unless the row says model, and model.rj_ps is an estimate from .noise and simulated
-sensitivities. The loop rows come from the loop bench's two transistor runs: lock, start_error,
-loop_frequency, reference_spur and power from the lock run, phase_step, frequency_step and
-model_match from the step run, and half_period_injection from both. The two halves of
-model_match were 4.456 and 8.529% at tt, 1.961 and 7.143% at ss and 5.459 and 15.993% at ff (phase
-step, frequency step), and both loops gave a decision-to-code latency of two reference cycles at
-every corner. Run R, the same kind of run on commit a156f28 (run P's commit with the README, doc/
-and pending list of this section), gave every row the same figure and took 40.1 minutes (spec
-1978 s, faults 418 s) and 16322 s of CPU.
+The tables were written by `python3 doc/results.py` from run T's folder. A row that signoff left
+unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
+and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row
+says model, and model.rj_ps is an estimate from .noise and simulated sensitivities. The loop rows
+come from the loop bench's two transistor runs: lock, start_error, loop_frequency, reference_spur
+and power from the lock run, phase_step, frequency_step and model_match from the step run, and
+half_period_injection from both.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical | loop.final_err_ps | <= 2 ps | 0.528 | not judged | not judged |
-| lock | loop.final_err_ps | <= 2 ps | 0.528 | 0.458 | 0.305 |
-| start_error | loop.start_err_ps | >= 10 ps | 16.87 | 17.087 | 17.474 |
+| lock_typical | loop.final_err_ps | <= 2 ps | 0.422 | not judged | not judged |
+| lock | loop.final_err_ps | <= 2 ps | 0.422 | 0.363 | 0.305 |
+| start_error | loop.start_err_ps | >= 10 ps | 11.591 | 17.082 | 18.098 |
 | loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.2 | 3.2 | 3.2 |
 | range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.6502 (0 C), 1.452 (105 C) | 1.3698 (0 C), 1.2033 (105 C) | 1.9071 (0 C), 1.6884 (105 C) |
 | range_high | dl.f_hi_ghz | >= 3.2 GHz | 4.7553 (0 C), 4.394 (105 C) | 3.6427 (0 C), 3.3928 (105 C) | 6.0171 (0 C), 5.5295 (105 C) |
 | band_overlap | dl.overlap_pct | >= 10 % | 65.49 (0 C), 61.48 (105 C) | 61.89 (0 C), 57.46 (105 C) | 69.33 (0 C), 65.89 (105 C) |
 | dither | dl.dither_ps | <= 1 ps | 0.5902 (0 C), 0.5602 (105 C) | 0.553 (0 C), 0.5898 (105 C) | 0.5826 (0 C), 0.5642 (105 C) |
-| reference_spur | loop.spur_dbc | <= -35 dBc | -53.443 | -51.947 | -55.558 |
+| reference_spur | loop.spur_dbc | <= -35 dBc | -53.77 | -52.248 | -55.666 |
 | half_period_injection | loop.min_half_pct | >= 40 % | 97.92 | 95.78 | 97.5 |
 | power | loop.power_mw | <= 10 mW | 1.297 | not judged | not judged |
-| model_match | loop.step_err_pct | <= 20 % | 8.529 | 7.143 | 15.993 |
-| phase_step | loop.step_ps | >= 20 ps | 24.937 | 25.075 | 24.924 |
-| frequency_step | loop.fstep_err_ps | >= 10 ps | 16.418 | 16.476 | 16.347 |
-| cold_lock | model.lock_us | <= 2 us | 1.145 | 1.145 | 1.13 |
-| relock | model.relock_us | <= 0.5 us | 0.259 | 0.259 | 0.259 |
-| half_period_refloss | model.min_half_pct | >= 40 % | 92.34 | 76.14 | 98.42 |
-| random_jitter | model.rj_ps | <= 4 ps | 0.5566 | 0.7126 | 0.4858 |
-| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.5566 | 0.7126 | 0.4858 |
-| loop_bandwidth | model.bw_mhz | <= 10 MHz | 2.005 | 1.135 | 1.8 |
+| model_match | loop.step_err_pct | <= 20 % | 6.385 | 3.623 | 7.017 |
+| phase_step | loop.step_ps | >= 20 ps | 24.603 | 24.888 | 25.041 |
+| frequency_step | loop.fstep_err_ps | >= 10 ps | 16.273 | 16.207 | 15.845 |
+| cold_lock | model.lock_us | <= 2 us | 1.151 | 1.144 | 1.138 |
+| relock | model.relock_us | <= 0.5 us | 0.265 | 0.2633 | 0.2633 |
+| half_period_refloss | model.min_half_pct | >= 40 % | 83.28 | 75.78 | 87.81 |
+| random_jitter | model.rj_ps | <= 4 ps | 0.4373 | 0.6382 | 0.3658 |
+| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.4373 | 0.6382 | 0.3658 |
+| loop_bandwidth | model.bw_mhz | <= 10 MHz | 3.392 | 1.186 | 1.365 |
 | spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9292 | 1.531 | 0.5387 |
 | duty_low | spine.duty_min_pct | >= 47 % | 47.803 | 46.964 | 48.223 |
 | duty_high | spine.duty_max_pct | <= 53 % | 52.492 | 51.722 | 52.715 |
@@ -103,7 +90,7 @@ and pending list of this section), gave every row the same figure and took 40.1 
 | select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.1 (0 C), 97.4 (105 C) | 99.3 (0 C), 99.0 (105 C) |
 | select_free_run | sel.max_half_pct | <= 400 % | 234.7 (0 C), 246.7 (105 C) | 267.1 (0 C), 279.4 (105 C) | 216.3 (0 C), 227.5 (105 C) |
 | logic_tests | logic.failures | <= 0  | 0.0 | not judged | not judged |
-| logic_cases | logic.tests | >= 8  | 16.0 | not judged | not judged |
+| logic_cases | logic.tests | >= 8  | 19.0 | not judged | not judged |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | not measured | not judged | not judged |
 | logic_hold | flow.hold_slack_ns | >= 0 ns | not measured | not judged | not judged |
 | logic_drc | flow.drc_violations | <= 0  | not measured | not judged | not judged |
@@ -112,54 +99,54 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 | bench | where | CPU s | simulated ns | wall min |
 |---|---|---|---|---|
-| bbpd | ff | 53.22 | 72.970 | 1.5 |
-| bbpd | ss | 64.07 | 96.258 | 1.8 |
-| bbpd | tt | 56.53 | 79.460 | 1.4 |
-| div | ff 0 | 286.68 | 482.658 | 4.6 |
-| div | ff 105 | 259.93 | 482.658 | 4.2 |
-| div | ss 0 | 292.09 | 482.658 | 5.1 |
-| div | ss 105 | 273.73 | 482.658 | 4.9 |
-| div | tt 0 | 296.73 | 482.658 | 5.3 |
-| div | tt 105 | 290.12 | 482.658 | 5.2 |
-| dl | ff 0 | 286.02 | 61.713 | 7.5 |
-| dl | ff 105 | 262.77 | 58.161 | 6.6 |
-| dl | ss 0 | 302.05 | 68.085 | 7.7 |
-| dl | ss 105 | 278.20 | 63.700 | 7.3 |
-| dl | tt 0 | 268.94 | 59.696 | 6.9 |
-| dl | tt 105 | 269.32 | 60.215 | 6.9 |
-| logic | tt | no ngspice |  | 0.5 |
-| loop | ff | 2127.68 | 441.834 | 32.4 |
-| loop | ss | 1171.99 | 457.751 | 16.0 |
-| loop | tt | 1255.14 | 447.138 | 17.0 |
-| model | ff | 323.92 | 99.884 | 6.8 |
-| model | ss | 270.55 | 115.137 | 6.1 |
-| model | tt | 301.50 | 103.525 | 6.8 |
-| mux | ff | 99.99 | 19.950 | 2.7 |
-| mux | ss | 98.98 | 19.950 | 2.4 |
-| mux | tt | 94.89 | 19.950 | 2.1 |
-| refbuf | ff | 6.70 | 6.833 | 0.2 |
-| refbuf | ss | 7.06 | 6.833 | 0.2 |
-| refbuf | tt | 6.35 | 6.833 | 0.2 |
-| sel | ff 0 | 769.69 | 182.288 | 8.9 |
-| sel | ff 105 | 560.61 | 182.274 | 6.9 |
-| sel | ss 0 | 456.12 | 182.290 | 7.4 |
-| sel | ss 105 | 434.27 | 182.299 | 7.1 |
-| sel | tt 0 | 480.48 | 182.270 | 7.7 |
-| sel | tt 105 | 458.55 | 182.288 | 7.2 |
-| spine | ff | 1361.34 | 467.076 | 19.7 |
-| spine | ss | 725.92 | 513.590 | 10.7 |
-| spine | tt | 994.07 | 476.947 | 14.0 |
+| bbpd | ff | 50.29 | 72.970 | 2.4 |
+| bbpd | ss | 58.31 | 96.258 | 2.6 |
+| bbpd | tt | 51.13 | 79.460 | 2.4 |
+| div | ff 0 | 297.33 | 482.658 | 10.5 |
+| div | ff 105 | 269.43 | 482.658 | 8.3 |
+| div | ss 0 | 275.52 | 482.658 | 9.4 |
+| div | ss 105 | 256.26 | 482.658 | 8.9 |
+| div | tt 0 | 277.93 | 482.658 | 8.7 |
+| div | tt 105 | 273.55 | 482.658 | 8.6 |
+| dl | ff 0 | 288.55 | 61.713 | 15.3 |
+| dl | ff 105 | 271.90 | 58.161 | 16.4 |
+| dl | ss 0 | 306.87 | 68.085 | 16.4 |
+| dl | ss 105 | 288.10 | 63.700 | 15.5 |
+| dl | tt 0 | 274.37 | 59.696 | 14.9 |
+| dl | tt 105 | 277.36 | 60.215 | 14.9 |
+| logic | tt | no ngspice |  | 3.7 |
+| loop | ff | 2185.12 | 441.834 | 62.3 |
+| loop | ss | 1218.15 | 457.751 | 33.0 |
+| loop | tt | 1303.68 | 447.138 | 34.5 |
+| model | ff | 467.92 | 148.225 | 20.2 |
+| model | ss | 372.06 | 162.151 | 18.4 |
+| model | tt | 396.96 | 148.541 | 18.4 |
+| mux | ff | 93.42 | 19.950 | 4.4 |
+| mux | ss | 91.78 | 19.950 | 3.7 |
+| mux | tt | 93.98 | 19.950 | 3.5 |
+| refbuf | ff | 5.91 | 6.833 | 0.6 |
+| refbuf | ss | 6.13 | 6.833 | 0.7 |
+| refbuf | tt | 6.50 | 6.833 | 0.8 |
+| sel | ff 0 | 800.53 | 182.288 | 17.4 |
+| sel | ff 105 | 593.18 | 182.274 | 15.1 |
+| sel | ss 0 | 484.35 | 182.290 | 16.7 |
+| sel | ss 105 | 457.58 | 182.299 | 15.5 |
+| sel | tt 0 | 510.39 | 182.270 | 17.7 |
+| sel | tt 105 | 483.20 | 182.288 | 17.0 |
+| spine | ff | 1383.32 | 467.076 | 37.2 |
+| spine | ss | 706.88 | 513.590 | 19.0 |
+| spine | tt | 1006.78 | 476.947 | 27.1 |
 
 The loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).
 
 | corner | run | reference cycles | simulated ns | CPU s | wall min |
 |---|---|---|---|---|---|
-| ff | lock | 80 | 202.250 | 1047.92 | 30.1 |
-| ff | steps | 58 | 147.691 | 782.13 | 22.7 |
-| ss | lock | 80 | 202.250 | 540.32 | 14.5 |
-| ss | steps | 58 | 147.691 | 401.07 | 11.0 |
-| tt | lock | 80 | 202.250 | 572.70 | 15.5 |
-| tt | steps | 58 | 147.691 | 424.20 | 11.5 |
+| ff | lock | 80 | 202.250 | 1080.15 | 59.3 |
+| ff | steps | 58 | 147.691 | 800.34 | 42.9 |
+| ss | lock | 80 | 202.250 | 569.27 | 31.3 |
+| ss | steps | 58 | 147.691 | 409.68 | 24.9 |
+| tt | lock | 80 | 202.250 | 602.70 | 32.5 |
+| tt | steps | 58 | 147.691 | 429.72 | 25.8 |
 
 ## The delay line
 
@@ -210,7 +197,11 @@ and N the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at s
 
 ## Run time
 
-The CPU and wall time of every bench run of run P are in the tables above. signoff starts the
+The CPU time of every bench run of run T is in the tables above. Its wall times are not
+comparable, because other work shared the machine, so the wall figures below are run P's, the
+last run with nothing else running. Run T's bench CPU times are within 10% of run P's, except the
+model bench (372 to 468 s against 271 to 324 s), which gained the reference-loss sweep and the
+noise estimate's twin and both-sign kick runs in the corners-review repairs. signoff starts the
 benches in the order in which their rows first appear in the limits (loop, dl, model, spine, mux,
 bbpd, div, refbuf, sel, logic), eight runs at a time, and runs the faults after them, side by side,
 each fault's three corners two at a time. Run P took 43.1 minutes of wall time (spec group 2112 s,
