@@ -675,5 +675,5 @@ The model bench did not finish under the planted detector fault
    polls, so more polls than the wait's length allows is a bench error. The same case alone on the
    fault's ss tables then finished in under 4 s of CPU, with no far-end lock seen and 2.95 us, the run's
    lower bound, as both far-end lock times (by hand, model). Run T (CI on a fresh clone of
-   commit d88abcf) then ended SIGNOFF OPEN, with bbpd_output_side caught in 885 s for all four
-   faults.
+   commit d88abcf) then ended SIGNOFF OPEN with bbpd_output_side caught, and the four faults took
+   885 s.
