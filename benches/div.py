@@ -1,5 +1,6 @@
 """Divider bench: div8sel on a frequency-stepped clock, the range where it divides by 8 and opens one window."""
 
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -9,15 +10,20 @@ import measure
 import spicerun
 
 START_GHZ = 3.0
-TOP_GHZ = 5.8
 BOTTOM_GHZ = 0.9
 STEP_GHZ = 0.1
+# The ring's fastest code (band 0, fine 0) runs at 6.0 GHz at ff and 0 C, and at about 6.5 GHz
+# with 14-fin line drivers. The up sweep takes a fixed count of steps well past that, and fmax is
+# only a lower bound when no step fails.
+UP_STEPS = 46
+TOP_GHZ = round(START_GHZ + (UP_STEPS - 1) * STEP_GHZ, 3)
 STEP_CYCLES = 24
 # In run G (commit 231b1ed) the first DIV8 period of eight cycles with its one window was launched
 # at cycle 16 at every corner and temperature, so the steps start one DIV8 period after it.
 SETTLE_CYCLES = 24
 FIRST_REF_CYCLE = 14
 REF_DELAY = 0.1
+DELAY_CYCLES = 12
 
 # Each run starts next to START_GHZ, where the counter works, and steps away from it, so a failure
 # at one end cannot upset the other. Only the up run takes START_GHZ itself.
@@ -28,21 +34,41 @@ REF_DELAY = 0.1
 RUNS = [("up", START_GHZ, TOP_GHZ, [8e-12, 1e-9 / TOP_GHZ / 30]),
         ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ, [12e-12, 8e-12])]
 
-# The clock comes from an inverter of a line stage's 12 fins with that stage's fixed 40-fin load,
-# fed by a PWL square wave, so ck has LOUT's source impedance and an edge like band 0. The
-# reference is a copy of refbuf's last two stages. The mux loads sel and selb with its data
+# ck is LOUT at the ring's fastest code: the line's own stage at band 0 and fine 0, fed through an
+# inverter like the stage before it. Beside div8sel it drives the first stages of both FB taps
+# (as one inverter of twice the fins) and of the spine's tap buffer, each into the gates of its
+# second stage. With these loads as bare gate capacitors ngspice stalled on ck at 8 ps steps.
+# The reference is a copy of refbuf's last two stages. The mux loads sel and selb with its data
 # inputs held low, which leaves its select inputs as they are in the ring and keeps it quiet; the
 # detector is left out, since it loads only REFB and FB.
 CIRCUIT = """
 * The supply ramps up over the first 300 ps and the charge tolerance is tightened, because with
-* steps over 2 ps ngspice's step control stalls on this kit otherwise (timestep too small).
-Vdd vdd 0 PWL(0 0 300p {{vdd}})
-Vclock clock_src 0 PWL({clock})
-Nckp ck clock_src vdd vdd pmos_rvt l=20n nfin=12
-Nckn ck clock_src 0 0 nmos_rvt l=20n nfin=12
-Nckload vdd ck vdd vdd pmos_rvt l=20n nfin=40
-Cck ck 0 {{0.15f*kc}}
+* steps over 2 ps ngspice's step control stalls on this kit otherwise (timestep too small). The
+* ramp has a corner every 10 ps, since in longer steps the stage's parked band units left a
+* singular matrix there.
+Vdd vdd 0 PWL({supply})
 
+* clock
+Vclock clock_src 0 PWL({clock})
+Nckp stage_in clock_src vdd vdd pmos_rvt l=20n nfin=12
+Nckn stage_in clock_src 0 0 nmos_rvt l=20n nfin=12
+Nckload vdd stage_in vdd vdd pmos_rvt l=20n nfin=40
+Cstagein stage_in 0 {{0.15f*kc}}
+Xstage stage_in ck 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 sci_stage
+
+* LOUT's other loads: both FB taps' first inverters and the spine driver's first stage
+Ntapn taps ck 0 0 nmos_rvt l=20n nfin=4
+Ntapp taps ck vdd vdd pmos_rvt l=20n nfin=4
+Ntapgn 0 taps 0 0 nmos_rvt l=20n nfin=8
+Ntapgp vdd taps vdd vdd pmos_rvt l=20n nfin=8
+Ctaps taps 0 {{0.3f*kc*kw}}
+Nspinen spine_mid ck 0 0 nmos_slvt l=20n nfin=14
+Nspinep spine_mid ck vdd vdd pmos_slvt l=20n nfin=12
+Nspinegn 0 spine_mid 0 0 nmos_slvt l=20n nfin=32
+Nspinegp vdd spine_mid vdd vdd pmos_slvt l=20n nfin=36
+Cspine spine_mid 0 {{0.15f*kc*kw}}
+
+* reference
 Vref ref_src 0 PWL({ref})
 Nref1p ref_mid ref_src vdd vdd pmos_rvt l=20n nfin=5
 Nref1n ref_mid ref_src 0 0 nmos_rvt l=20n nfin=5
@@ -81,8 +107,32 @@ def frequencies(first, last):
     return [round(first + sign * index * STEP_GHZ, 3) for index in range(count)]
 
 
-def stimulus(vdd, steps):
-    """Clock rising edges, the matching reference and enable, and where each step starts."""
+def supply_points(vdd):
+    return [(index * 10e-12, vdd * index / 30) for index in range(31)]
+
+
+def clock_points(vdd, rises, periods):
+    """The clock source, held low while the supply ramps, so the stage input follows the supply."""
+    clock = [(0.0, 0.0)]
+    for rise, period in zip(rises, periods):
+        ramp = min(20e-12, period / 8)
+        clock += [(rise - ramp / 2, 0.0), (rise + ramp / 2, vdd),
+                  (rise + period / 2 - ramp / 2, vdd), (rise + period / 2 + ramp / 2, 0.0)]
+    return clock
+
+
+def pulse_points(vdd, edges):
+    points = [(0.0, 0.0)]
+    for rise, fall in edges:
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0)]
+    return points
+
+
+def stimulus(vdd, steps, shift):
+    """Clock rising edges, the matching reference and enable, and where each step starts.
+
+    shift is the delay from the clock source to ck less that from the reference source to refb.
+    """
     periods = [1e-9 / steps[0]] * SETTLE_CYCLES
     starts = []
     for ghz in steps:
@@ -90,41 +140,84 @@ def stimulus(vdd, steps):
         periods += [1e-9 / ghz] * STEP_CYCLES
     periods += [1e-9 / steps[-1]] * 2
     rises = 0.5e-9 + numpy.concatenate(([0.0], numpy.cumsum(periods)))
+    clock = clock_points(vdd, rises[:-1], periods)
 
-    # ck is the inverse of the driver input, which ramps up with the supply
-    clock = [(0.0, 0.0), (300e-12, vdd)]
-    for index, rise in enumerate(rises[:-1]):
-        period = periods[index]
-        ramp = min(20e-12, period / 8)
-        clock += [(rise - ramp / 2, vdd), (rise + ramp / 2, 0.0),
-                  (rise + period / 2 - ramp / 2, 0.0), (rise + period / 2 + ramp / 2, vdd)]
-
-    # The reference rises a tenth of a period after every eighth falling edge, where FB would
-    # rise in the ring, and is inverted twice on its way to refb. The reference edge detected
-    # after the falling edge of clock cycle n presets the count at the rising edge n + 2, which
-    # then launches every DIV8 rising edge; steps start on those edges.
-    ref = [(0.0, 0.0)]
+    # The reference reaches refb a tenth of a period after every eighth falling edge of ck, where
+    # FB would rise in the ring. The reference edge detected after the falling edge of clock cycle
+    # n presets the count at the rising edge n + 2, which then launches every DIV8 rising edge;
+    # steps start on those edges.
+    edges = []
     for index in range(FIRST_REF_CYCLE, len(periods) - 5, 8):
-        period = periods[index]
-        rise = rises[index] + (0.5 + REF_DELAY) * period
-        fall = rises[index + 4] + (0.5 + REF_DELAY) * periods[index + 4]
-        ref += [(rise - 10e-12, 0.0), (rise + 10e-12, vdd), (fall - 10e-12, vdd), (fall + 10e-12, 0.0)]
-    en_on = rises[6]
+        rise = rises[index] + (0.5 + REF_DELAY) * periods[index] + shift
+        fall = rises[index + 4] + (0.5 + REF_DELAY) * periods[index + 4] + shift
+        edges.append((rise, fall))
+    ref = pulse_points(vdd, edges)
+
+    # en rises with a falling clock edge, half a cycle from the edge that samples it
+    en_on = rises[6] + periods[6] / 2
     en = [(0.0, 0.0), (en_on, 0.0), (en_on + 20e-12, vdd)]
     return rises, starts, clock, ref, en
 
 
-def run_steps(corner, name, steps, max_steps):
-    rises, starts, clock, ref, en = stimulus(corner.vdd, steps)
-    stop = rises[-1]
-    circuit = CIRCUIT.format(clock=pwl(clock), ref=pwl(ref), en=pwl(en))
+def circuit(vdd, clock, ref, en):
+    return CIRCUIT.format(supply=pwl(supply_points(vdd)), clock=pwl(clock), ref=pwl(ref), en=pwl(en))
 
-    def text(maxstep):
+
+def stage_levels(corner):
+    """sci_stage from the bench's cells where signoff hands it over, and else from its schematic."""
+    if re.search(r"(?im)^\s*\.subckt\s+sci_stage\s", corner.netlist.read_text()):
+        return ()
+    print("sci_stage is not among the bench's cells, so it is read from its schematic", file=sys.stderr)
+    return ("sci_stage",)
+
+
+def path_delays(corner, levels):
+    """Delays from the clock source to ck and from the reference source to refb, at START_GHZ."""
+    period = 1e-9 / START_GHZ
+    rises = 0.5e-9 + period * numpy.arange(DELAY_CYCLES + 1)
+    clock = clock_points(corner.vdd, rises[:-1], [period] * DELAY_CYCLES)
+    ref_rise = rises[4] + 0.75 * period
+    ref = pulse_points(corner.vdd, [(ref_rise, rises[8] + 0.75 * period)])
+    en = [(0.0, 0.0), (rises[-1], 0.0)]
+    text = circuit(corner.vdd, clock, ref, en)
+    stop = rises[-1]
+
+    def deck(maxstep):
+        control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(refb)"], maxstep=maxstep, uic=True)
+        return spicerun.deck(corner, text, control, levels=levels, title="div delays", merge=True)
+
+    folder, _ = spicerun.run_steps(corner, "delays", deck, stop, ["8e-12", f"{period / 60:.3e}"])
+    try:
+        wave = measure.read_wrdata(folder / "wave.txt")
+        time, level = wave["time"], corner.vdd / 2
+        ck = measure.crossings(time, wave["v(ck)"], level, "fall")
+        refb = measure.crossings(time, wave["v(refb)"], level, "rise")
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(f"delays: {error}") from None
+
+    # skip the first cycles, while the supply and the stage settle
+    falls = rises[2:-1] + period / 2
+    after = numpy.searchsorted(ck, falls)
+    if numpy.any(after >= ck.size) or numpy.any(ck[numpy.minimum(after, ck.size - 1)] - falls > period / 2):
+        raise spicerun.BenchError("delays: ck does not fall within half a period of every source fall")
+    clock_delay = float(numpy.median(ck[after] - falls))
+    late = refb[refb > ref_rise]
+    if late.size != 1 or late[0] - ref_rise > period / 2:
+        raise spicerun.BenchError(f"delays: refb rises {late.size} times after its source, not once and promptly")
+    return clock_delay, float(late[0] - ref_rise)
+
+
+def run_steps(corner, levels, name, steps, max_steps, shift):
+    rises, starts, clock, ref, en = stimulus(corner.vdd, steps, shift)
+    stop = rises[-1]
+    text = circuit(corner.vdd, clock, ref, en)
+
+    def deck(maxstep):
         control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)", "v(injecting)"],
                                 maxstep=maxstep, uic=True)
-        return spicerun.deck(corner, circuit, control, title=f"div {name}", merge=True)
+        return spicerun.deck(corner, text, control, levels=levels, title=f"div {name}", merge=True)
 
-    folder, _ = spicerun.run_steps(corner, name, text, stop, [f"{step:.3e}" for step in max_steps])
+    folder, _ = spicerun.run_steps(corner, name, deck, stop, [f"{step:.3e}" for step in max_steps])
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time, level = wave["time"], corner.vdd / 2
@@ -137,6 +230,10 @@ def run_steps(corner, name, steps, max_steps):
         raise spicerun.BenchError(f"{name}: {error}") from None
     if div8.size < 2:
         raise spicerun.BenchError(f"{name}: DIV8 does not toggle")
+
+    # Steps are found by counting ck rises, so every source rise must give exactly one.
+    if ck.size != len(rises) - 1 or ck[0] < rises[0] or numpy.any(ck - rises[:-1] > numpy.diff(rises) / 2):
+        raise spicerun.BenchError(f"{name}: {ck.size} ck rises for {len(rises) - 1} clock cycles")
 
     # each DIV8 period, from the clock edge that launched its rising edge to the one that ends it
     launch = numpy.searchsorted(ck, div8, side="left") - 1
@@ -151,12 +248,18 @@ def run_steps(corner, name, steps, max_steps):
 
 
 def body(corner):
+    levels = stage_levels(corner)
+    clock_delay, ref_delay = path_delays(corner, levels)
+    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
+    print(f"ref_delay_ps = {ref_delay * 1e12:.2f}")
+
     results, delays = {}, {}
     # The two runs are independent decks, so they go side by side, each one ngspice thread; in run I
     # they ran one after the other and took 14 to 18 minutes of wall time a corner.
     sweeps = [(name, first, frequencies(first, last), max_steps) for name, first, last, max_steps in RUNS]
     with ThreadPoolExecutor(max_workers=len(sweeps)) as pool:
-        found = list(pool.map(lambda sweep: run_steps(corner, sweep[0], sweep[2], sweep[3]), sweeps))
+        found = list(pool.map(lambda sweep: run_steps(corner, levels, sweep[0], sweep[2], sweep[3],
+                                                       clock_delay - ref_delay), sweeps))
     for (name, first, steps, _), (works, delay) in zip(sweeps, found):
         delays[first] = delay
         for ghz, ok in zip(steps, works):
@@ -168,7 +271,8 @@ def body(corner):
     if failed:
         print("steps that fail (GHz): " + " ".join(f"{ghz:.1f}" for ghz in failed), file=sys.stderr)
 
-    # the range reaches out from START_GHZ to the first failing step; an end of the sweep bounds it
+    # The range reaches out from START_GHZ to the last step before the first that fails. Where no
+    # step fails up to an end of the sweep, that end is only a bound, and the bench says so.
     ordered = sorted(works)
     top = START_GHZ
     for ghz in ordered:
@@ -185,9 +289,13 @@ def body(corner):
     print(f"steps = {len(works)}")
     print(f"steps_failed = {len(failed)}")
     print(f"fmax_ghz = {top:.2f}")
+    print(f"fmax_bound = {int(top == TOP_GHZ)}")
     print(f"fmin_ghz = {bottom:.2f}")
+    print(f"fmin_bound = {int(bottom == BOTTOM_GHZ)}")
     # the flag is checked in every run, and its delay is given at START_GHZ
     print(f"injecting_delay_ns = {delays[START_GHZ] * 1e9:.3f}")
+    for name, spent in corner.runs.items():
+        print(f"{name}_cpu_s = {spent['cpu_s']:.2f}")
 
 
 if __name__ == "__main__":
