@@ -164,11 +164,10 @@ def circuit(vdd, clock, ref, en):
 
 
 def stage_levels(corner):
-    """sci_stage from the bench's cells where signoff hands it over, and else from its schematic."""
+    """No extra cells: the clock's line stage must come with the bench's own cells."""
     if re.search(r"(?im)^\s*\.subckt\s+sci_stage\s", corner.netlist.read_text()):
         return ()
-    print("sci_stage is not among the bench's cells, so it is read from its schematic", file=sys.stderr)
-    return ("sci_stage",)
+    raise spicerun.BenchError("sci_stage is not among the bench's cells (signoff/mdll.toml)")
 
 
 def path_delays(corner, levels):
