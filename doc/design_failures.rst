@@ -135,6 +135,25 @@ Divider bench stopped on its clock input
    tied low, with no detector.
    In run E it works from 0.9 to 5.8 GHz, the ends of its sweep, at every corner and temperature.
 
+Divider shown only to the top of its sweep
+   The div bench swept up to 5.8 GHz and gave the top of its sweep as fmax, but band trials run
+   at the fastest fine code, where the ring reaches 6.0 GHz at ff and 0 C, and about 6.5 GHz
+   with 14-fin stage drivers. Fix (commit 5ce7a05): the up sweep goes to 7.5 GHz, fmax is the
+   last good step before the first failure, and a sweep with no failure prints fmax_bound = 1,
+   so its fmax is a lower bound. The clock now comes from the line's own stage (sci_stage at
+   band 0, fine 0) with LOUT's other loads, both FB taps' first stages and the spine's tap
+   buffer. The divider passed every step at every corner; a hand sweep at ff and 0 C passed
+   every step up to 12 GHz. The bench takes about 60% more CPU, 315 to 422 s a run against 195
+   to 266 s (hand runs at tt, ss and ff, machine shared), a third of it for the added cycles and
+   the rest for the stage as clock source.
+
+Divider bench on the line's stage stalled on its clock
+   With ck from sci_stage, the 12 ps down run stopped with "timestep too small" at 0.26 ns, in
+   the supply ramp, with singular-matrix warnings on the stage's parked band-unit nodes (hand
+   run, ff, 0 C). Fix: a supply ramp with a corner every 10 ps. The taps and spine loads as bare
+   gate capacitors stalled at 12 and 8 ps, and a smooth clock source at 8 ps, so they stay
+   inverters into their second stages, fed by a PWL clock.
+
 Divider bench stalls at longer steps
    In hand runs of the div bench (commit c909172, tt and ff at 0 C), steps of 8 ps and more, or a
    charge tolerance looser than 0.1 fC, made ngspice stop with "timestep too small" at the counter's
