@@ -192,9 +192,16 @@ def slot_periods(wave, slots, half, least=LEAST_SERIES):
     return period
 
 
-def fb_edges(wave, vdd):
-    rise = measure.edge_10_90(wave["time"], wave["v(fbpd)"], 0.0, vdd, "rise")
-    fall = measure.edge_10_90(wave["time"], wave["v(fbpd)"], 0.0, vdd, "fall")
+def fb_edges(wave, vdd, slots):
+    """Slower 10-90% edge of FB from the first slot's window on.
+
+    The ring's first edges from uic are left out: with 14-fin stage drivers the first FB rise at
+    ss, 105 C and kw = 2 took 10.9 ps against 7.2 ps for every edge at a code.
+    """
+    after = wave["time"] >= slots[0][3] * 1e-9
+    time, fb = wave["time"][after], wave["v(fbpd)"][after]
+    rise = measure.edge_10_90(time, fb, 0.0, vdd, "rise")
+    fall = measure.edge_10_90(time, fb, 0.0, vdd, "fall")
     return max(measure.most(rise), measure.most(fall))
 
 
@@ -226,7 +233,7 @@ def body(corner):
     slots, stop_ns = schedule(codes)
     wave = run_slots(corner, "probe", slots, stop_ns, MAXSTEPS)
     probe = slot_periods(wave, slots, corner.vdd / 2)
-    fb_edge = fb_edges(wave, corner.vdd)
+    fb_edge = fb_edges(wave, corner.vdd, slots)
 
     # line deck: both fine ends of every band, and the LSB pairs of the bands that the probe
     # expects to serve
@@ -235,7 +242,7 @@ def body(corner):
     slots, stop_ns = schedule(line_codes(guess, expected), expected)
     wave = run_slots(corner, "line", slots, stop_ns, MAXSTEPS)
     period = slot_periods(wave, slots, corner.vdd / 2)
-    fb_edge = max(fb_edge, fb_edges(wave, corner.vdd))
+    fb_edge = max(fb_edge, fb_edges(wave, corner.vdd, slots))
     ends = {(band, fine): period[(band, fine)] for band in BANDS for fine in RANGE_CODES}
 
     # serving bands from the measured ends; a serving band that the probe missed gets its LSB
@@ -249,7 +256,7 @@ def body(corner):
         slots, stop_ns = schedule(step_codes(ends, missed), missed)
         wave = run_slots(corner, "step", slots, stop_ns, MAXSTEPS)
         period.update(slot_periods(wave, slots, corner.vdd / 2))
-        fb_edge = max(fb_edge, fb_edges(wave, corner.vdd))
+        fb_edge = max(fb_edge, fb_edges(wave, corner.vdd, slots))
 
     # range and overlap from the line deck; the line is monotonic in band and fine code, so the
     # lowest frequency is band 15 at the top fine code and the highest band 0 at fine 0
