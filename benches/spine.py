@@ -33,6 +33,9 @@ MAXSTEPS = ("3p", "2p")
 # inputs tied, with gear, with gmin at 1e-10 or with the step held at 2 ps for the first 1.5 ns.
 # At tt the 84 duty runs were taken again at a shorter step 83 times (hand run on commit 7d682f7),
 # so tt and ff start at 3 ps and only ss tries 5 ps.
+# With the mux's inputs tied, 9 of the 42 ff duty runs still fell back to 2 ps, against 25 of 42
+# on commit d88abcf with the inputs through 1 kohm (hand runs of this bench), and 5 ps still
+# collapsed at tt on three of three seeds.
 DUTY_MAXSTEPS = {"ss": ("5p", "3p", "2p")}
 DUTY_MAXSTEPS_OTHER = ("3p", "2p")
 
@@ -96,15 +99,12 @@ Vsupply vdd 0 {{vdd}}
 Vground vss 0 0
 {spine_rails}
 
-* mux held on the feedback path
-Vsel sel_source 0 0
-Rsel sel_source sel {ohms}
-Vselb selb_source 0 {{vdd}}
-Rselb selb_source selb {ohms}
-Vref ref_source 0 0
-Rref ref_source ref {ohms}
-Ven en_source 0 0
-Ren en_source en {ohms}
+* mux held on the feedback path; its static inputs are tied, because through 1 kohm they made
+* the time step collapse at xmux.n_ref in about half the duty runs at ff and 3 ps
+Vsel sel 0 0
+Vselb selb 0 {{vdd}}
+Vref ref 0 0
+Ven en 0 0
 
 * codes as static register levels
 {codes}
@@ -255,7 +255,7 @@ class Run:
             circuit = REPLAY.format(spine_rails=spine_rails, **self.replay)
             levels = ("spine",)
         else:
-            circuit = RING.format(spine_rails=spine_rails, ohms=CODE_OHMS, codes=code_sources(band, fine))
+            circuit = RING.format(spine_rails=spine_rails, codes=code_sources(band, fine))
             levels = ("dline", "spine")
         wanted = ["v(lout)", "v(ckout)"] + list(vectors)
         for maxstep in maxsteps:
