@@ -34,10 +34,10 @@ DELAY_CYCLES = 12
 RUNS = [("up", START_GHZ, TOP_GHZ, [8e-12, 1e-9 / TOP_GHZ / 30]),
         ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ, [12e-12, 8e-12])]
 
-# ck is LOUT at the ring's fastest code: the line's own stage at band 0 and fine 0, fed through an
-# inverter like the stage before it. Beside div8sel it drives the first stages of both FB taps
-# (as one inverter of twice the fins) and of the spine's tap buffer, each into the gates of its
-# second stage. With these loads as bare gate capacitors ngspice stalled on ck at 8 ps steps.
+# ck is LOUT at the ring's fastest code: the line's own stage at band 0 and fine 0 (its pmos-type
+# fine loads are off with their code nets low), fed through an inverter like the stage before it.
+# Beside div8sel it drives the first stages of both FB taps (as one inverter of twice the fins)
+# and of the spine's tap buffer, each into the gates of its second stage. With these loads as bare gate capacitors ngspice stalled on ck at 8 ps steps.
 # The reference is a copy of refbuf's last two stages. The mux loads sel and selb with its data
 # inputs held low, which leaves its select inputs as they are in the ring and keeps it quiet; the
 # detector is left out, since it loads only REFB and FB.
@@ -50,11 +50,11 @@ Vdd vdd 0 PWL({supply})
 
 * clock
 Vclock clock_src 0 PWL({clock})
-Nckp stage_in clock_src vdd vdd pmos_rvt l=20n nfin=12
-Nckn stage_in clock_src 0 0 nmos_rvt l=20n nfin=12
+Nckp stage_in clock_src vdd vdd pmos_rvt l=20n nfin=14
+Nckn stage_in clock_src 0 0 nmos_rvt l=20n nfin=14
 Nckload vdd stage_in vdd vdd pmos_rvt l=20n nfin=40
 Cstagein stage_in 0 {{0.15f*kc}}
-Xstage stage_in ck 0 0 0 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd 0 sci_stage
+Xstage stage_in ck 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd 0 sci_stage
 
 * LOUT's other loads: both FB taps' first inverters and the spine driver's first stage
 Ntapn taps ck 0 0 nmos_rvt l=20n nfin=4

@@ -47,8 +47,8 @@ Cdivref div_ref vss {{0.15f*kc}}
 * feedback path, the last two line stages and the tap
 Vfb fb_source 0 PWL({fb})
 Rfb fb_source fb_in 1k
-Xlout1 fb_in lout_mid band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
-Xlout2 lout_mid lout band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xlout1 fb_in lout_mid band3 band2 band1 band0 vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
+Xlout2 lout_mid lout band3 band2 band1 band0 vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
 Xtap lout fb vdd vss fbtap
 Xtappd lout fbpd vdd vss fbtap
 Ndivckp div_ck lout vdd vdd pmos_rvt l=20n nfin=2
@@ -72,8 +72,8 @@ Cselb selb vss {{0.15f*kc}}
 Xmux ref fb sel selb out vdd vss nandmux
 
 * first two line stages, fine-load nets high
-Xstage1 out out1 band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
-Xstage2 out1 out2 band3 band2 band1 band0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xstage1 out out1 band3 band2 band1 band0 vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
+Xstage2 out1 out2 band3 band2 band1 band0 vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
 """
 
 # preset band of the loop bench at each corner

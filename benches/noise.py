@@ -78,7 +78,7 @@ Rfb fb vss 1k
 Xmux refb fb sel selb lin vdd vss nandmux
 Vcode code_source 0 0
 Rcode code_source code 1k
-Xstage lin lout code code code code vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xstage lin lout code code code code vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
 Rdata d vss 1k
 Xpd refb d early vdd vss bbpd
 {extra}
@@ -574,8 +574,8 @@ def stage_loads(corner, fine):
     a source that reads the current of a one-point .ac. The input sits at vdd less the output, as
     it roughly does through an edge.
     """
-    fine_lines = [f"Vfineb{bit} fineb{bit} 0 {'0' if (fine >> bit) & 1 else '{vdd}'}" for bit in range(spine.FINE_BITS)]
-    fine_nets = " ".join(f"fineb{bit}" for bit in reversed(range(spine.FINE_BITS)))
+    fine_lines = [f"Vfine{bit} fine{bit} 0 {'{vdd}' if (fine >> bit) & 1 else '0'}" for bit in range(spine.FINE_BITS)]
+    fine_nets = " ".join(f"fine{bit}" for bit in reversed(range(spine.FINE_BITS)))
     stages = []
     for band in range(BANDS):
         bits = " ".join("vdd" if (band >> bit) & 1 else "vss" for bit in reversed(range(4)))

@@ -35,7 +35,7 @@ Xmux refb fb sel selb lin vdd vss nandmux
 
 Vcode code_source 0 0
 Rcode code_source code 1k
-Xstage lin lout code code code code vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vss sci_stage
+Xstage lin lout code code code code vss vss vss vss vss vss vss vss vss vss vdd vss sci_stage
 
 * detector with its data input held low
 Rdata d vss 1k
