@@ -30,8 +30,9 @@ Slow FB edge at the upper bands
 
 Fine loads on two stages moved the duty cycle
    The plan's nmos-type and pmos-type fine halves on neighbouring stages slow the same ring edge.
-   Fix: every fine load is nmos-type and each code bit of weight 4 or more puts a quarter of its
-   fins on each stage, so stages in opposite phase carry the same fins within one.
+   Fix: every fine load is of one type and each code bit of weight 4 or more puts a quarter of its
+   fins on each stage, so stages in opposite phase carry the same fins within one. The type was
+   nmos until commit 7c7e980 and is now pmos (Duty at ss under 47%).
 
 Glitch crossing after a code step
    With the settle counted in ring edges, a code step that met a ring node at mid-swing added a
@@ -41,12 +42,19 @@ Glitch crossing after a code step
    step, and a slot with too few edges after it fails the bench.
 
 Top band too slow with doubled wire loads
-   Still open. With kw = 2 at ss, band 0 at fine 0 ran at 3.174 GHz in a hand run of the loop
-   bench on commit 42dc198, so the loop's pre-run found 3.2 GHz outside its preset band. In
-   ``make wires`` on commit 9c5b74f range_high read 3.1928 GHz at ss and 105 C (3.4273 at 0 C)
-   against 3.2, and the loop stopped at ss for the same reason; range_high fell by about 0.2 GHz
-   at every corner (doc/margins.rst). The design aim is 3.4 GHz at ss and 105 C at fine 0 with
-   kw = 2; the line has not been made faster yet.
+   With kw = 2 at ss, band 0 at fine 0 ran at 3.174 GHz in a hand run of the loop bench on commit
+   42dc198, and in ``make wires`` on commit 9c5b74f range_high read 3.1928 GHz at ss and 105 C
+   against 3.2. The 12-fin stage drivers carried about 500 fins of band, fine and fixed load.
+   Fix (commit 7c7e980): 14-fin drivers, each type seven 2-fin devices. In dl bench runs by hand
+   on commit 06caf74, band 0 at fine 0 reads 3.4726 GHz at ss, 105 C and kw = 2, and band 15 at
+   fine 1023 reads 2.1682 GHz at ff, 0 C and kw = 1, with every dl row met at tt, ss and ff at
+   both kw (commit 7c7e980). The smallest LSB at the major carry is about half an LSB at 0 C
+   (0.0317 ps at tt, band 11), and the code stays monotonic.
+
+FB edge read off the start-up rise
+   With the 14-fin drivers the first FB rise from the deck's initial condition read 10.881 ps at
+   ss, 105 C and kw = 2, against at most 7.18 ps for every edge at a code. That rise belongs to no
+   code. Fix (commit 7c7e980): the dl bench times FB edges from the first slot's window on.
 
 Dither read high after the carry with one period a slot
    The shorter dl bench of commit 2592c02 (one period a slot, a settle sized to the code step)
@@ -214,7 +222,7 @@ Duty runs collapse at long steps
    take 5 ps and fall back to 3 and 2 ps, and they are the spine bench's largest cost.
 
 Duty at ss under 47%
-   Still open, with one recorded attempt. The lowest duty at the spine output at ss is 46.966%
+   Mended by attempt 2 (below), after one recorded attempt. The lowest duty at the spine output at ss is 46.966%
    (3.2 GHz target, band 0, fine 1023, mismatch seed 15) in runs G, H and I, against 47% for
    duty_low, and 46.959% for the same deck with the duty taken over eight cycles (hand run on
    commit 815e6f0 with the fix of "Start-up pulse counted as the settling cycle"). A hand run of
@@ -256,6 +264,34 @@ Duty at ss under 47%
    window of the sel bench did not open at 0 C nor at 105 C (windows_missing = 1), so
    select_margin had no value there. The attempt therefore also needs that window mended before
    it can land.
+
+   Attempt 2 (commits 7c7e980 and 06caf74): attempt 1's pmos-type fine loads with the 0.15 fF net
+   on each inner finedrv net, the 14-fin stage drivers as seven 2-fin devices a type, attempt 1's
+   split spine, and outdrv's first stage at 16:12 fins (eight and six 2-fin devices) in place of
+   14:12, which moved nominal CKOUT at fine 1023 from 49.9 to 49.4% at ss and from 51.2 to 50.7%
+   at ff. With every line load a pmos gate capacitor, the two fine ends at ss differ by 0.08
+   points of nominal duty. The spine bench by hand on 06caf74 gave duty_low and duty_high of
+   49.537 and 51.360% at tt, 48.487 and 50.562% at ss and 49.229 and 51.469% at ff with kw = 1,
+   and 49.627 and 51.871%, 48.369 and 51.051%, 49.439 and 51.909% with kw = 2, so the stretch
+   rows are met too. At 2.4 GHz with kw = 1 a script driving the bench's own code with the same
+   seeds (not ``make duty-range``) gave 48.653 to 50.650% at ss and 49.512 to 51.128% at ff.
+
+Duty runs collapsing at ff
+   About half the seeded duty runs at ff collapsed at a 3 ps step at ``xmux.n_ref`` and were taken
+   again at 2 ps (25 of 42 on commit d88abcf). The held mux inputs went through 1 kohm. Fix
+   (commit 06caf74): they are tied to their sources, which left the duty within 0.03% on two ff
+   decks and cut the retries to 9 of 42 at kw = 1 and none at kw = 2. The rest collapse on a
+   singular matrix at the inner nodes of the gate-capacitor loads with tied drain and source. A
+   1 fC charge tolerance cures that at 3 ps for about 13% more points, so it was left out, and
+   5 ps steps still collapse at tt and ff.
+
+Spine bench CPU grew with the split devices
+   Still open. A seeded duty deck grew from 459 to 571 transistors and the CPU per time point by
+   the same share (4.45 to 5.61 ms at tt), so the spine bench took 1044.90, 757.06 and 1318.84
+   CPU s at tt, ss and ff with kw = 1 on commit 06caf74 (hand runs on a shared machine), against
+   825.90 s at tt and 1189.73 s at ff on d88abcf. Tying the held inputs paid back part of it at ff.
+   The lever left is what makes ``xmux.n_ref`` fail at 5 ps steps, about 30% of the bench's CPU
+   at tt and ff.
 
 Duty over the crossings
    Still open. In ``make crossings`` on commit da2dbc0 the spine bench gave a duty of 47.126 to
