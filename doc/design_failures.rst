@@ -133,6 +133,19 @@ Injecting flag for the logic
    cleared when ``en`` falls. It adds no load on LOUT. The div bench checks that it rises once,
    after the first window, and prints the delay (5.40 to 5.42 ns at tt and ff).
 
+Window lost at ff after a quarter-early edge
+   Still open. With the line of the duty repair (pmos-type fine loads, 14-fin drivers) the sel
+   bench at ff on commit 814f320 lost the second lock window at the earliest offset, a reference a
+   quarter ring period early, at 0 and 105 C (windows_missing = 1), so select_margin has no figure
+   there. Attempt 1 of the duty repair lost the same window. In the wave at ff and 0 C (band 7,
+   fine 773) the early REFB edge leaves a LIN low pulse of 77 ps, 50% of the half period. The line
+   narrows it to 27 ps at LOUT (the pulse's rise comes out 82 ps after LIN's against about 125 ps
+   for a full edge, so the inner stages do not swing fully), the FB tap's 2-fin first stage
+   swallows it, and with SEL high LIN follows REFB, so the ring holds until REFB falls 1.2 ns
+   later. The count is then off its phase and the next window is not armed. Every other window
+   gave at least 20.21 ps. The fix must let the ring carry such a pulse at the upper bands at ff,
+   or end the window when the ring stalls; neither is tried yet.
+
 Divider bench stopped on its clock input
    In the full sign-off run of commit ba51000 the div bench stopped with "timestep too small" on
    its clock input at five of its six corner and temperature runs, so the divider rows had no

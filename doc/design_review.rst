@@ -240,9 +240,10 @@ Corners review
 --------------
 
 The review of the logic, the model and every corner as built (commit 5c1958e, run N) continued the
-numbering with findings 22 to 35. Those below are fixed. Findings 22 to 24 (the line's drive, the
-divider's sweep and the duty spread) have no fix in the design yet. Run P is the CI run named in
-the README. Its figures are schematic unless marked model.
+numbering with findings 22 to 35. Those below are fixed. Run P is the CI run named in the README
+for findings 25 to 35. Findings 22 to 24 were fixed later and their runs are hand runs of one
+bench at one corner, on a machine shared with other runs. Figures are schematic unless marked
+model.
 
 Each new logic case was also run on the RTL of commit 5c1958e (``make logic-5c1958e``, which runs
 the logic bench's cases on that RTL), and both outcomes are given. A case that the old RTL passes
@@ -258,6 +259,38 @@ plant, on the tables of run R.
      - Severity
      - Fix
      - Covered by
+   * - 22
+     - With doubled wire loads at ss and 105 C the top band reached 3.19 GHz at fine 0, so
+       range_high missed. The 12-fin stage drivers carried about 500 fins of load.
+     - high
+     - 14-fin stage drivers, each type seven 2-fin devices (commit 7c7e980).
+     - dl bench at tt, ss and ff with kw = 1 and kw = 2 (commits 7c7e980 and 06caf74): band 0 at
+       fine 0 reads 3.4726 GHz at ss, 105 C, kw = 2, and band 15 at fine 1023 reads 2.1682 GHz at
+       ff, 0 C, kw = 1, with range, overlap, dither and FB edge met at both kw. ``make wires`` on
+       this line is not run yet. The power row was not rerun by hand (the loop at tt with kw = 2
+       on the old line gave 2.129 mW).
+   * - 23
+     - The divider bench swept only to 5.8 GHz and gave that as fmax, below the ring's fastest
+       code (6.0 GHz at ff and 0 C, 6.55 GHz with the 14-fin drivers).
+     - medium
+     - The up sweep goes to 7.5 GHz, fmax is the last good step before the first failure, and a
+       sweep without one prints fmax_bound = 1. The clock comes from the line's own stage at
+       band 0, fine 0 (commit 5ce7a05, with the stage tied to fine 0 for the pmos-type loads in
+       commit 814f320).
+     - div bench at tt, ss and ff, 0 and 105 C (commit 5ce7a05; at tt again on 814f320): every
+       step passes, so 7.5 GHz is a lower bound. A hand sweep at ff and 0 C passed every step to
+       12 GHz.
+   * - 24
+     - duty_low missed at ss (46.96%). The nmos-type fine loads bent the ring's edges against the
+       band and fixed loads, and each stage driver was one device.
+     - high
+     - pmos-type fine loads on active-high code nets, split stage drivers, the spine split and
+       outdrv's first stage at 16:12 fins (commits 7c7e980 and 06caf74). The sel window at ff is
+       not mended (below).
+     - spine bench at tt, ss and ff with kw = 1 and kw = 2 (commit 06caf74): duty 48.487 to
+       51.469% at kw = 1 and 48.369 to 51.909% at kw = 2. The sel bench at ff on commit 814f320
+       lost the second window at the earliest offset at 0 and 105 C, so select_margin has no
+       figure at ff (pending).
    * - 25
      - The finding-21 case accepted band_fail for a reference in range, so a search that sets
        band_fail at the first rail still passed it.
