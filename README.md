@@ -150,27 +150,33 @@ The loop bench's transistor runs, as it printed them (CPU s of that run's ngspic
 
 ## The delay line
 
-The line has four shunt-capacitor stages. Each stage is a 12-fin inverter loaded by a fixed 40-fin
-gate capacitor, four binary-weighted band units (a series nmos switch and a pmos gate capacitor,
-parked at vdd while off) and the fine loads. A fine load is an nmos fin with its gate on the stage
-output and its source and drain on an active-low code net, so nothing switched hangs on the output
-and the LSB is the difference between one fin with and without a channel. The fine code has 10
-bits. Bit 0 is one fin on the first stage, bit 1 one fin on each of the first two, and every other
-bit puts a quarter of its fins on each stage, so stages in opposite phase carry the same load
-within one fin and the fine loads slow both ring edges alike. The code nets are driven by finedrv,
-one driver a bit shared by the four stages.
+The line has four shunt-capacitor stages. Each stage is a 14-fin inverter, written as seven 2-fin
+devices a type so that their threshold offsets average, loaded by a fixed 40-fin gate capacitor,
+four binary-weighted band units (a series nmos switch and a pmos gate capacitor, parked at vdd while
+off) and the fine loads. A fine load is a pmos fin with its gate on the stage output and its source
+and drain on an active-high code net, so nothing switched hangs on the output and the LSB is the
+difference between one fin with and without a channel. Every load is then a pmos gate capacitor,
+large while the output is low, so the fine code bends both ring edges as the band does and outdrv's
+trip point takes the duty offset back at every code. The fine code has 10 bits. Bit 0 is one fin
+on the first stage, bit 1 one fin on each of the first two, and every other bit puts a quarter of
+its fins on each stage, so stages in opposite phase carry the same load within one fin. The code
+nets are driven by finedrv, two inverters a bit shared by the four stages.
+
+The 14-fin drivers keep band 0 at fine 0 above 3.4 GHz at ss and 105 C with doubled wire loads
+(3.4726 GHz, dl bench by hand on commit 06caf74), while band 15 at fine 1023 stays at 2.1682 GHz at
+ff and 0 C. With the 12-fin drivers the top band fell to 3.19 GHz there (make wires on commit 9c5b74f).
 
 ## Changes from the plan
 
 | item | plan | design | reason |
 |---|---|---|---|
-| fine bits | about 9, nmos and pmos halves on two stages | 10, all nmos-type, spread over four stages | duty cycle over the fine code; LSB below 0.125 ps of period at ss (at most 0.078 ps in run E) |
+| fine bits | about 9, nmos and pmos halves on two stages | 10, all pmos-type like the band and fixed loads, spread over four stages | duty cycle over the fine code; LSB below 0.125 ps of period at ss (at most 0.078 ps in run E) |
 | finedrv | none | one leaf cell of code drivers | a weak driver in each stage made the major carry step backwards |
-| sci_stage ports | fine bits | fineb9..fineb0, the active-low fine-load nets | the drivers are shared |
+| sci_stage ports | fine bits | fine9..fine0, the active-high fine-load nets from finedrv | the drivers are shared |
 | fbtap | one inverter | three tapered inverters | FB edge at the upper bands |
 | div8sel ports | no reference input | `ref` added | the window rule and the enable re-phasing sample REFB |
 | bbpd | FB against a mid-rail bias | FB against REFB | the amplifier's opening time gave 5 to 40 ps of offset (hand runs of the bbpd bench, see the design failures) |
-| outdrv | balanced first stage | 14:12 fins, trip point below mid-rail | takes back the ring's own duty offset of about 2% at CKOUT (hand runs of the spine bench, see the design failures) |
+| outdrv | balanced first stage | 16:12 fins, trip point below mid-rail | takes back the ring's own duty offset of about 2% at CKOUT (hand runs of the spine bench, see the design failures) |
 | detector input | bbpd.d on FB | bbpd.d on its own fbtap from LOUT | the detector's load on FB moved with REFB's level and made the four cycles with REFB high 1 ps longer (spur bench, see the design failures) |
 | refbuf | taper 2, 3, 5, 8 fins | taper 2, 5, 12, 32 fins | REFB's edge matched to FB's, so both mux paths have the same delay |
 | div8sel ports | `ck ref en sel selb div8 cnt` | `injecting` added after `div8` | the logic counts decisions only once the windows act |
