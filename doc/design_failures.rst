@@ -146,6 +146,25 @@ Window lost at ff after a quarter-early edge
    gave at least 20.21 ps. The fix must let the ring carry such a pulse at the upper bands at ff,
    or end the window when the ring stalls; neither is tried yet.
 
+Loop and divider benches in run U
+   Still open. Run U (``CI=true .ci/run`` on a fresh clone of commit ed4586c, the 14-fin line with
+   the duty repair) ended SIGNOFF ERROR after 53.4 minutes and 21288 s of CPU. Every dl, spine,
+   mux, bbpd and model row and the loop at ss were met, but three bench runs stopped:
+
+   - The loop's step run at tt was not tracking one cycle before the phase step at cycle 24. It
+     started at fine 929, the rounded lock-code estimate of the pre-run fit (928.8), four LSB
+     from the code it settled at (933), and tracking began one cycle late, at the cycle of the
+     step. At ff the lock run's locked window held 31 cycles where 32 are needed, for the same
+     reason: acquisition took one cycle more than the schedule leaves. The transistors locked
+     (0.289 ps at tt), so the schedule, or the estimate it starts from, must follow the new line.
+   - The divider bench's down run at ff and 0 C stopped with "timestep too small" on ck at
+     234.9 ns, at its 12 ps step and again at the 8 ps fallback, with the clock from the line's
+     stage at band 0, fine 0.
+
+   Because these could not be mended and rerun inside the time left, the line, duty and divider
+   commits stay on a branch and were not landed. The sel bench at ff lost one window there too
+   (Window lost at ff after a quarter-early edge).
+
 Divider bench stopped on its clock input
    In the full sign-off run of commit ba51000 the div bench stopped with "timestep too small" on
    its clock input at five of its six corner and temperature runs, so the divider rows had no
