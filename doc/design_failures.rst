@@ -125,6 +125,20 @@ Injecting flag for the logic
    cleared when ``en`` falls. It adds no load on LOUT. The div bench checks that it rises once,
    after the first window, and prints the delay (5.40 to 5.42 ns at tt and ff).
 
+Line, duty and divider repair not landed
+   Still open. Findings 22 to 24 of the corners review were built on branch i15-wip (last commit
+   56f97c9): 14-fin stage drivers as seven 2-fin devices a type, pmos-type fine loads on
+   active-high code nets, the spine split, outdrv's first stage at 16:12 fins, and a divider bench
+   that sweeps to 7.5 GHz with its clock from the line's own stage. Hand runs there met every dl
+   row at tt, ss and ff with kw = 1 and kw = 2 (band 0 at fine 0 at 3.4726 GHz at ss, 105 C,
+   kw = 2) and every duty row at both kw (48.369 to 51.909%). Run U (``CI=true .ci/run`` on a
+   fresh clone of that branch's commit ed4586c) ended SIGNOFF ERROR after 53.4 minutes. The
+   loop's schedule left one cycle too few for acquisition at tt and ff, because the step run
+   started four LSB from the settled code, the divider's down run at ff and 0 C stopped with
+   "timestep too small" on its clock, and the sel bench at ff lost the second window at the
+   earliest offset, where the line narrows a 77 ps LIN pulse to 27 ps and the FB tap swallows it.
+   There was no time left to mend and rerun them, so the design here keeps the 12-fin line.
+
 Divider bench stopped on its clock input
    In the full sign-off run of commit ba51000 the div bench stopped with "timestep too small" on
    its clock input at five of its six corner and temperature runs, so the divider rows had no
