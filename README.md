@@ -31,20 +31,21 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run T, commit d88abcf
+### Run V, commit 2450b5f
 
-Run T is `CI=true .ci/run` with an empty HOME on a fresh clone of commit d88abcf in a new
-temporary folder, timed by `/usr/bin/time`. It ended SIGNOFF OPEN (exit 0): every failure is on
-the pending list. Three of the four planted faults were caught, and bbpd_trim_fins is the listed
-miss. Other work ran on the machine beside it (hand runs of the dl, spine, div, bbpd and model
-benches), so its 86.4 minutes (spec group 4287 s, faults 885 s) and the wall minutes below are not
-a measure of CI's time. Its 19048 s of CPU are CI's own. Run P, on commit 69f03cb with nothing else
-running, took 43.1 minutes (spec 2112 s, faults 457 s) and 17378 s of CPU. Run S, on commit
-3398250, did not finish, because a wait in the model bench's far-end cold-lock case set no timer a
-third of a picosecond before its end under the planted detector fault (doc/design_failures.rst,
-The model bench did not finish under the planted detector fault).
+Run V is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 2450b5f in a new
+temporary folder, on this machine (8 cores) with nothing else running, timed by `/usr/bin/time`.
+It ended SIGNOFF OPEN (exit 0): every failure is on the pending list. It took 43.0 minutes in all
+(spec group 1991 s, faults 571 s) and 17385 s of CPU. Three of the four planted faults were
+caught, and bbpd_trim_fins is the listed miss. Against run T (commit d88abcf, which shared the
+machine with other work) only the detector and model benches changed, in their fits with doubled
+wire loads (doc/design_failures.rst, Detector bench with doubled wire loads), so pd_offset,
+pd_decision and the model rows moved slightly. Run S, on commit 3398250, did not finish, because a
+wait in the model bench's far-end cold-lock case set no timer a third of a picosecond before its
+end under the planted detector fault (doc/design_failures.rst, The model bench did not finish
+under the planted detector fault).
 
-The tables were written by `python3 doc/results.py` from run T's folder. A row that signoff left
+The tables were written by `python3 doc/results.py` from run V's folder. A row that signoff left
 unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
 and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row
 says model, and model.rj_ps is an estimate from .noise and simulated sensitivities. The loop rows
@@ -71,17 +72,17 @@ half_period_injection from both.
 | cold_lock | model.lock_us | <= 2 us | 1.151 | 1.144 | 1.138 |
 | relock | model.relock_us | <= 0.5 us | 0.265 | 0.2633 | 0.2633 |
 | half_period_refloss | model.min_half_pct | >= 40 % | 83.28 | 75.78 | 87.81 |
-| random_jitter | model.rj_ps | <= 4 ps | 0.4373 | 0.6382 | 0.3658 |
-| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.4373 | 0.6382 | 0.3658 |
-| loop_bandwidth | model.bw_mhz | <= 10 MHz | 3.392 | 1.186 | 1.365 |
+| random_jitter | model.rj_ps | <= 4 ps | 0.4371 | 0.6402 | 0.3683 |
+| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.4371 | 0.6402 | 0.3683 |
+| loop_bandwidth | model.bw_mhz | <= 10 MHz | 4.918 | 1.063 | 1.519 |
 | spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9292 | 1.531 | 0.5387 |
 | duty_low | spine.duty_min_pct | >= 47 % | 47.803 | 46.964 | 48.223 |
 | duty_high | spine.duty_max_pct | <= 53 % | 52.492 | 51.722 | 52.715 |
 | duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.803 | 46.964 | 48.223 |
 | duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.492 | 51.722 | 52.715 |
 | mux_skew | mux.skew_ps | <= 1.5 ps | 0.951 | 1.19 | 0.791 |
-| pd_offset | bbpd.offset_ps | <= 1 ps | 0.444 | 0.468 | 0.305 |
-| pd_decision | bbpd.decide_ps | <= 500 ps | 46.62 | 70.06 | 32.96 |
+| pd_offset | bbpd.offset_ps | <= 1 ps | 0.418 | 0.504 | 0.355 |
+| pd_decision | bbpd.decide_ps | <= 500 ps | 46.19 | 71.08 | 33.22 |
 | divider_fast | div.fmax_ghz | >= 5.5 GHz | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) |
 | divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
 | ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.046 | 3.674 |
@@ -99,54 +100,54 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 | bench | where | CPU s | simulated ns | wall min |
 |---|---|---|---|---|
-| bbpd | ff | 50.29 | 72.970 | 2.4 |
-| bbpd | ss | 58.31 | 96.258 | 2.6 |
-| bbpd | tt | 51.13 | 79.460 | 2.4 |
-| div | ff 0 | 297.33 | 482.658 | 10.5 |
-| div | ff 105 | 269.43 | 482.658 | 8.3 |
-| div | ss 0 | 275.52 | 482.658 | 9.4 |
-| div | ss 105 | 256.26 | 482.658 | 8.9 |
-| div | tt 0 | 277.93 | 482.658 | 8.7 |
-| div | tt 105 | 273.55 | 482.658 | 8.6 |
-| dl | ff 0 | 288.55 | 61.713 | 15.3 |
-| dl | ff 105 | 271.90 | 58.161 | 16.4 |
-| dl | ss 0 | 306.87 | 68.085 | 16.4 |
-| dl | ss 105 | 288.10 | 63.700 | 15.5 |
-| dl | tt 0 | 274.37 | 59.696 | 14.9 |
-| dl | tt 105 | 277.36 | 60.215 | 14.9 |
-| logic | tt | no ngspice |  | 3.7 |
-| loop | ff | 2185.12 | 441.834 | 62.3 |
-| loop | ss | 1218.15 | 457.751 | 33.0 |
-| loop | tt | 1303.68 | 447.138 | 34.5 |
-| model | ff | 467.92 | 148.225 | 20.2 |
-| model | ss | 372.06 | 162.151 | 18.4 |
-| model | tt | 396.96 | 148.541 | 18.4 |
-| mux | ff | 93.42 | 19.950 | 4.4 |
-| mux | ss | 91.78 | 19.950 | 3.7 |
-| mux | tt | 93.98 | 19.950 | 3.5 |
-| refbuf | ff | 5.91 | 6.833 | 0.6 |
-| refbuf | ss | 6.13 | 6.833 | 0.7 |
-| refbuf | tt | 6.50 | 6.833 | 0.8 |
-| sel | ff 0 | 800.53 | 182.288 | 17.4 |
-| sel | ff 105 | 593.18 | 182.274 | 15.1 |
-| sel | ss 0 | 484.35 | 182.290 | 16.7 |
-| sel | ss 105 | 457.58 | 182.299 | 15.5 |
-| sel | tt 0 | 510.39 | 182.270 | 17.7 |
-| sel | tt 105 | 483.20 | 182.288 | 17.0 |
-| spine | ff | 1383.32 | 467.076 | 37.2 |
-| spine | ss | 706.88 | 513.590 | 19.0 |
-| spine | tt | 1006.78 | 476.947 | 27.1 |
+| bbpd | ff | 74.16 | 70.590 | 2.2 |
+| bbpd | ss | 87.18 | 96.186 | 2.5 |
+| bbpd | tt | 77.69 | 77.226 | 1.9 |
+| div | ff 0 | 281.62 | 482.658 | 4.7 |
+| div | ff 105 | 252.65 | 482.658 | 3.6 |
+| div | ss 0 | 243.14 | 482.658 | 3.9 |
+| div | ss 105 | 229.64 | 482.658 | 3.4 |
+| div | tt 0 | 251.63 | 482.658 | 4.0 |
+| div | tt 105 | 246.81 | 482.658 | 3.8 |
+| dl | ff 0 | 263.83 | 61.713 | 7.0 |
+| dl | ff 105 | 247.16 | 58.161 | 7.2 |
+| dl | ss 0 | 277.95 | 68.085 | 7.1 |
+| dl | ss 105 | 259.68 | 63.700 | 6.8 |
+| dl | tt 0 | 245.73 | 59.696 | 6.5 |
+| dl | tt 105 | 248.12 | 60.215 | 6.4 |
+| logic | tt | no ngspice |  | 0.8 |
+| loop | ff | 1929.27 | 440.814 | 29.6 |
+| loop | ss | 1094.18 | 456.731 | 15.4 |
+| loop | tt | 1156.26 | 446.118 | 15.7 |
+| model | ff | 431.55 | 147.205 | 8.8 |
+| model | ss | 361.90 | 161.131 | 8.2 |
+| model | tt | 395.54 | 147.521 | 8.4 |
+| mux | ff | 90.98 | 19.950 | 2.2 |
+| mux | ss | 86.78 | 19.950 | 2.0 |
+| mux | tt | 84.41 | 19.950 | 2.0 |
+| refbuf | ff | 5.79 | 6.833 | 0.1 |
+| refbuf | ss | 5.72 | 6.833 | 0.1 |
+| refbuf | tt | 6.16 | 6.833 | 0.2 |
+| sel | ff 0 | 742.77 | 182.288 | 8.9 |
+| sel | ff 105 | 549.98 | 182.274 | 7.0 |
+| sel | ss 0 | 465.86 | 182.290 | 7.7 |
+| sel | ss 105 | 451.92 | 182.299 | 7.2 |
+| sel | tt 0 | 491.93 | 182.270 | 7.8 |
+| sel | tt 105 | 473.85 | 182.288 | 7.5 |
+| spine | ff | 1244.03 | 467.076 | 17.2 |
+| spine | ss | 596.61 | 513.590 | 8.2 |
+| spine | tt | 840.99 | 476.947 | 11.5 |
 
 The loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).
 
 | corner | run | reference cycles | simulated ns | CPU s | wall min |
 |---|---|---|---|---|---|
-| ff | lock | 80 | 202.250 | 1080.15 | 59.3 |
-| ff | steps | 58 | 147.691 | 800.34 | 42.9 |
-| ss | lock | 80 | 202.250 | 569.27 | 31.3 |
-| ss | steps | 58 | 147.691 | 409.68 | 24.9 |
-| tt | lock | 80 | 202.250 | 602.70 | 32.5 |
-| tt | steps | 58 | 147.691 | 429.72 | 25.8 |
+| ff | lock | 80 | 202.250 | 962.18 | 27.8 |
+| ff | steps | 58 | 147.691 | 694.20 | 19.7 |
+| ss | lock | 80 | 202.250 | 497.98 | 13.8 |
+| ss | steps | 58 | 147.691 | 381.89 | 11.0 |
+| tt | lock | 80 | 202.250 | 522.16 | 14.3 |
+| tt | steps | 58 | 147.691 | 392.79 | 11.2 |
 
 ## The delay line
 
@@ -197,11 +198,10 @@ and N the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at s
 
 ## Run time
 
-The CPU time of every bench run of run T is in the tables above. Its wall times are not
-comparable, because other work shared the machine, so the wall figures below are run P's, the
-last run with nothing else running. Run T's bench CPU times are within 10% of run P's, except the
-model bench (372 to 468 s against 271 to 324 s), which gained the reference-loss sweep and the
-noise estimate's twin and both-sign kick runs in the corners-review repairs. signoff starts the
+The CPU and wall time of every bench run of run V are in the tables above. Run V's bench CPU
+times lie between 18% below and 4% above run P's, except the model bench, which gained the reference-loss sweep
+and the noise estimate's twin and both-sign kick runs in the corners-review repairs, and the
+bbpd bench, whose time-point grid costs 35 to 45% more a run. signoff starts the
 benches in the order in which their rows first appear in the limits (loop, dl, model, spine, mux,
 bbpd, div, refbuf, sel, logic), eight runs at a time, and runs the faults after them, side by side,
 each fault's three corners two at a time. Run P took 43.1 minutes of wall time (spec group 2112 s,
