@@ -33,9 +33,11 @@ K = 4
 # LOOP_RUNS=full (make loop-full) runs the whole schedule as one transient, as before the split
 LOOP_RUNS = os.environ.get("LOOP_RUNS", "split")
 
-# preset band for each reference and corner; the fine preset is found by the bench's own
-# free-running pre-run
-PRESET_BANDS = {"400": {"tt": 3, "ss": 0, "ff": 7}, "300": {"ss": 3}}
+# Preset band for each reference and corner, the band that band search picks there: the slowest
+# band whose fine code 0 reaches the target (model fits of run U, commit ed4586c, 14-fin line). The
+# fine preset is found by the bench's own free-running pre-run, and search_band is printed from this
+# run's own fit, so a table that no longer follows the line shows in the log.
+PRESET_BANDS = {"400": {"tt": 5, "ss": 1, "ff": 9}, "300": {"ss": 5}}
 # The first compare after the restart read 4.8 ps under the free-running error at ff and about 1 ps
 # under it at tt, so the preset aims well past the start_error row's 10 ps.
 START_ERROR_PS = 17
@@ -620,8 +622,11 @@ def body(corner):
                    for schedule in schedules}
         fitting.result()
         waves = {name: future.result() for name, future in running.items()}
+    fitted = Tables.load(corner.dir / "tables.json")
+    reaching = [trial for trial in range(BANDS) if fitted.period(trial, 0) <= REF_PERIOD / 8]
 
     print(f"preset_band = {band}")
+    print(f"search_band = {max(reaching) if reaching else -1}")
     print(f"preset_fine = {preset}")
     print(f"lock_code_estimate = {lock:.1f}")
     print(f"lsb_period_fs = {slope * 1e15:.2f}")

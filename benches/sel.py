@@ -44,9 +44,15 @@ FREE_RUN = 1.2e-9
 TAIL_PERIODS = 2
 
 
+# The band that band search picks at each process and temperature, the slowest whose fine code 0
+# reaches 3.2 GHz (dl bench of run U, commit ed4586c, 14-fin line), so the windows are timed
+# where the loop puts the ring when injection starts.
+SEARCH_BANDS = {"tt": (6, 4), "ss": (2, 1), "ff": (9, 7)}
+
+
 def band_for(corner):
-    hot = corner.temp > 50
-    return {"tt": 2 if hot else 3, "ss": 0, "ff": 5 if hot else 6}.get(corner.process, 3)
+    cold, hot = SEARCH_BANDS.get(corner.process, (5, 5))
+    return hot if corner.temp > 50 else cold
 
 
 def pwl(points):
