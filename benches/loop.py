@@ -130,8 +130,11 @@ class Schedule:
 # 4 LSB first step from the frequency step to the end of the run. The counts were sized from the
 # model of each corner run through the same schedules (tb/loop_cases.py), with a margin, and the
 # bench fails where the window or the settling does not fit.
-LOCK_RUN = Schedule("lock", 80, FOUR_LSB_STEP)
-STEP_RUN = Schedule("steps", 58, SINGLE_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=24, frequency_step_at=32,
+# The free-running estimate sits 3 to 4 LSB under the code that the injected loop settles at (ff
+# in runs V and U and by hand on the 14-fin line, tt in run U). That cost the step run its tracking
+# before the phase step at tt and ff, so the step run waits three more cycles and the lock run two.
+LOCK_RUN = Schedule("lock", 82, FOUR_LSB_STEP)
+STEP_RUN = Schedule("steps", 61, SINGLE_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=27, frequency_step_at=35,
                     acquire_cycles=26)
 # the single run of make loop-full: the product's first step to lock, the locked window, both steps
 FULL_RUN = Schedule("loop", 121, PRODUCT_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=85, frequency_step_at=93,

@@ -134,17 +134,28 @@ Injecting flag for the logic
    after the first window, and prints the delay (5.40 to 5.42 ns at tt and ff).
 
 Window lost at ff after a quarter-early edge
-   Still open. With the line of the duty repair (pmos-type fine loads, 14-fin drivers) the sel
-   bench at ff on commit 814f320 lost the second lock window at the earliest offset, a reference a
-   quarter ring period early, at 0 and 105 C (windows_missing = 1), so select_margin has no figure
-   there. Attempt 1 of the duty repair lost the same window. In the wave at ff and 0 C (band 7,
-   fine 773) the early REFB edge leaves a LIN low pulse of 77 ps, 50% of the half period. The line
-   narrows it to 27 ps at LOUT (the pulse's rise comes out 82 ps after LIN's against about 125 ps
-   for a full edge, so the inner stages do not swing fully), the FB tap's 2-fin first stage
-   swallows it, and with SEL high LIN follows REFB, so the ring holds until REFB falls 1.2 ns
-   later. The count is then off its phase and the next window is not armed. Every other window
-   gave at least 20.21 ps. The fix must let the ring carry such a pulse at the upper bands at ff,
-   or end the window when the ring stalls; neither is tried yet.
+   Still open. With the 14-fin line and its pmos-type fine loads the sel bench at ff loses the
+   second lock window at the earliest offset, a reference a quarter ring period early, at 0 and
+   105 C (windows_missing = 1), so select_margin has no figure there. Attempt 1 of the duty repair
+   (commit 9c51163) and attempt 2 (commit 814f320, band 7, fine 773 at 0 C) lost it, and so did
+   the bench at the bands that band search picks (commit 46ea333: band 9,
+   fine 140 at 0 C and band 7, fine 156 at 105 C). The early REFB edge cuts LIN's low half period
+   to 78 ps, half its nominal length. The line narrows that pulse to nothing at LOUT, no ring edge
+   closes the window, LIN follows REFB for 1.2 ns and the count slips a cycle.
+
+   A hand deck of the line alone at ff and 0 C (nandmux driving dline with its tap, the
+   detector's tap, div8sel and the spine as loads, band 9, fine 140, a low pulse on LIN after
+   eight cycles at 3.2 GHz) shows the limit. A LIN pulse of 80 ps reaches LOUT as 61 ps and one of
+   76 ps as 15 ps, below FB's threshold. The 12-fin line of commit 2450b5f at its own code for
+   3.2 GHz (band 6, fine 479) carries 76 ps as 41 ps and loses 70 ps. Stages 1 and 3 narrow the
+   pulse more than stages 2 and 4 widen it, because every load on a stage (fixed, band and now
+   fine) is a pmos gate that acts while the output is low. The 12-fin line held the window with
+   about 4 ps to spare, and the new line misses it by about 2 ps.
+
+   Both lines lose a LIN half period of under about 47% of nominal at ff, where
+   select_half_period allows 40%, so the stage itself must carry shorter pulses. That needs loads
+   that act on both levels or more, lighter stages, which changes every line figure and is left
+   for a later repair.
 
 Loop and divider benches in run U
    Still open. Run U (``CI=true .ci/run`` on a fresh clone of commit ed4586c, the 14-fin line with
