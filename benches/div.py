@@ -31,8 +31,12 @@ DELAY_CYCLES = 12
 # shorter ones are those of run N (30 points a cycle at the top step, at most 8 ps). Against them
 # the longer ones moved no DIV8 or select edge after the settle by more than 1.3 ps at tt and 0 C;
 # 16 ps stalled at 0.9 GHz, and 12 ps did not.
-RUNS = [("up", START_GHZ, TOP_GHZ, [8e-12, 1e-9 / TOP_GHZ / 30]),
-        ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ, [12e-12, 8e-12])]
+# At ff and 0 C the down run stalled at both of its steps on the first ck edge of the 1.1 GHz step,
+# where Newton failed at any step size and with 60 iterations a point. Gear ran through it at 8 ps
+# with ck, DIV8 and select edges within 0.5 ps of the trapezoidal run, so it is the last resort.
+# Gear costs about 40% more points than trap, so it is not the first choice.
+RUNS = [("up", START_GHZ, TOP_GHZ, [(8e-12, "trap"), (1e-9 / TOP_GHZ / 30, "trap")]),
+        ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ, [(12e-12, "trap"), (8e-12, "trap"), (8e-12, "gear")])]
 
 # ck is LOUT at the ring's fastest code: the line's own stage at band 0 and fine 0 (its pmos-type
 # fine loads are off with their code nets low), fed through an inverter like the stage before it.
@@ -211,12 +215,15 @@ def run_steps(corner, levels, name, steps, max_steps, shift):
     stop = rises[-1]
     text = circuit(corner.vdd, clock, ref, en)
 
-    def deck(maxstep):
+    def deck(attempt):
+        maxstep, method = attempt.split()
         control = spicerun.tran("1p", f"{stop:.6e}", ["v(ck)", "v(div8)", "v(sel)", "v(injecting)"],
                                 maxstep=maxstep, uic=True)
-        return spicerun.deck(corner, text, control, levels=levels, title=f"div {name}", merge=True)
+        return spicerun.deck(corner, text + f".option method={method}\n", control, levels=levels,
+                             title=f"div {name}", merge=True)
 
-    folder, _ = spicerun.run_steps(corner, name, deck, stop, [f"{step:.3e}" for step in max_steps])
+    attempts = [f"{step:.3e} {method}" for step, method in max_steps]
+    folder, _ = spicerun.run_steps(corner, name, deck, stop, attempts)
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time, level = wave["time"], corner.vdd / 2
