@@ -157,24 +157,38 @@ Window lost at ff after a quarter-early edge
    that act on both levels or more, lighter stages, which changes every line figure and is left
    for a later repair.
 
+Model against the transistors at ss with doubled wire loads
+   Still open. In ``make wires`` on commit b02160d the loop at ss with kw = 2 met every row but
+   model_match (23.585% against 20). The transistors settled at fine 311 to 312, where the
+   free-running estimate put them (310.7), but the model settled at 305 with 1.2 ps of static
+   error, and after the frequency step the transistors swung to -5.4 ps where the model swung to
+   -2.7 ps. At tt and ff with kw = 2 the same comparison gave 2.512 and 7.42%. The model's static
+   offset and its acquisition slope at this corner must be traced to the fitted tables before the
+   locked corners can carry kw = 2.
+
 Loop and divider benches in run U
-   Still open. Run U (``CI=true .ci/run`` on a fresh clone of commit ed4586c, the 14-fin line with
-   the duty repair) ended SIGNOFF ERROR after 53.4 minutes and 21288 s of CPU. Every dl, spine,
-   mux, bbpd and model row and the loop at ss were met, but three bench runs stopped:
+   Run U (``CI=true .ci/run`` on a fresh clone of commit ed4586c, the 14-fin line with the duty
+   repair) ended SIGNOFF ERROR after 53.4 minutes and 21288 s of CPU. Every dl, spine, mux, bbpd
+   and model row and the loop at ss were met, but three bench runs stopped. The sel window at ff
+   is the note above. The other two are mended.
 
-   - The loop's step run at tt was not tracking one cycle before the phase step at cycle 24. It
-     started at fine 929, the rounded lock-code estimate of the pre-run fit (928.8), four LSB
-     from the code it settled at (933), and tracking began one cycle late, at the cycle of the
-     step. At ff the lock run's locked window held 31 cycles where 32 are needed, for the same
-     reason: acquisition took one cycle more than the schedule leaves. The transistors locked
-     (0.289 ps at tt), so the schedule, or the estimate it starts from, must follow the new line.
+   - The loop's step run at tt was not tracking one cycle before the phase step at cycle 24, and
+     at ff the lock run's locked window held 31 cycles where 32 are needed. The preset bands were
+     still those of the 12-fin line, so at tt the loop locked at fine 933 of 1023. The bench now
+     presets the band that band search picks (band 5 at tt, 1 at ss, 9 at ff, and band 5 at ss for
+     300 MHz) and prints band search's band from its own fit as search_band. The step run still
+     started 3 to 4 LSB under the settled code (ff by hand on commit 46ea333: estimate 141.0,
+     settled 144 to 145, tracking at cycle 25), as it did at ff in run V with one cycle to spare.
+     The step run now waits three more cycles before its phase step (61 in all) and the lock run
+     two (82) (commit 4a5fa2f).
    - The divider bench's down run at ff and 0 C stopped with "timestep too small" on ck at
-     234.9 ns, at its 12 ps step and again at the 8 ps fallback, with the clock from the line's
-     stage at band 0, fine 0.
-
-   Because these could not be mended and rerun inside the time left, the line, duty and divider
-   commits stay on a branch and were not landed. The sel bench at ff lost one window there too
-   (Window lost at ff after a quarter-early edge).
+     234.86 ns, the first ck edge of the 1.1 GHz step, at 12 ps and again at 8 ps. In a hand run
+     of the same deck Newton failed there at every step size and with 60 iterations a point. Gear
+     ran through, with every edge within 0.5 ps of the trapezoidal run, so the stall is numerical.
+     A damped trapezoidal rule (xmu = 0.45) only moved the stalls. The cause was not found. The
+     down run now falls back to gear at 8 ps after both trapezoidal steps (commit 0b25590). At ff
+     and 0 C that gave 0.9 to 7.5 GHz (both bounds) for 770.82 CPU s, with three down attempts
+     taking 509.25 s (hand run, machine shared).
 
 Divider bench stopped on its clock input
    In the full sign-off run of commit ba51000 the div bench stopped with "timestep too small" on

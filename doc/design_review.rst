@@ -241,9 +241,8 @@ Corners review
 
 The review of the logic, the model and every corner as built (commit 5c1958e, run N) continued the
 numbering with findings 22 to 35. Those below are fixed. Run P is the CI run named in the README
-for findings 25 to 35. Findings 22 to 24 were fixed later and their runs are hand runs of one
-bench at one corner, on a machine shared with other runs. Figures are schematic unless marked
-model.
+for findings 25 to 35. Findings 22 to 24 were fixed later, and their runs are the CI run and
+``make wires`` of commit b02160d. Figures are schematic unless marked model.
 
 Each new logic case was also run on the RTL of commit 5c1958e (``make logic-5c1958e``, which runs
 the logic bench's cases on that RTL), and both outcomes are given. A case that the old RTL passes
@@ -263,12 +262,13 @@ plant, on the tables of run R.
      - With doubled wire loads at ss and 105 C the top band reached 3.19 GHz at fine 0, so
        range_high missed. The 12-fin stage drivers carried about 500 fins of load.
      - high
-     - 14-fin stage drivers, each type seven 2-fin devices (commit 7c7e980).
-     - dl bench at tt, ss and ff with kw = 1 and kw = 2 (commits 7c7e980 and 06caf74): band 0 at
-       fine 0 reads 3.4726 GHz at ss, 105 C, kw = 2, and band 15 at fine 1023 reads 2.1682 GHz at
-       ff, 0 C, kw = 1, with range, overlap, dither and FB edge met at both kw. ``make wires`` on
-       this line is not run yet. The power row was not rerun by hand (the loop at tt with kw = 2
-       on the old line gave 2.129 mW).
+     - 14-fin stage drivers, each type seven 2-fin devices (commit 7c7e980). The loop and sel
+       benches preset the band that band search picks on this line (commit 46ea333), and the
+       loop's schedules leave room for a start 3 to 4 LSB from the settled code (commit 4a5fa2f).
+     - ``make wires`` on commit b02160d (doc/wires.rst): range_high 3.4726 GHz at ss, 105 C with
+       kw = 2, and range, overlap, dither and FB edge met at tt, ss and ff. The loop with kw = 2
+       locked at tt, ss and ff (power 2.150, 2.121 and 2.265 mW). The CI run of the same commit
+       gives kw = 1 (README).
    * - 23
      - The divider bench swept only to 5.8 GHz and gave that as fmax, below the ring's fastest
        code (6.0 GHz at ff and 0 C, 6.55 GHz with the 14-fin drivers).
@@ -276,21 +276,21 @@ plant, on the tables of run R.
      - The up sweep goes to 7.5 GHz, fmax is the last good step before the first failure, and a
        sweep without one prints fmax_bound = 1. The clock comes from the line's own stage at
        band 0, fine 0 (commit 5ce7a05, with the stage tied to fine 0 for the pmos-type loads in
-       commit 814f320).
-     - div bench at tt, ss and ff, 0 and 105 C (commit 5ce7a05; at tt again on 814f320): every
-       step passes, so 7.5 GHz is a lower bound. A hand sweep at ff and 0 C passed every step to
-       12 GHz.
+       commit 814f320). The down run falls back to gear where both trapezoidal steps stall
+       (commit 0b25590).
+     - div bench in the CI run of commit b02160d and in ``make wires`` on it: every step passes,
+       so 7.5 GHz is a lower bound. A hand sweep at ff and 0 C passed every step to 12 GHz.
    * - 24
      - duty_low missed at ss (46.96%). The nmos-type fine loads bent the ring's edges against the
        band and fixed loads, and each stage driver was one device.
      - high
      - pmos-type fine loads on active-high code nets, split stage drivers, the spine split and
-       outdrv's first stage at 16:12 fins (commits 7c7e980 and 06caf74). The sel window at ff is
-       not mended (below).
-     - spine bench at tt, ss and ff with kw = 1 and kw = 2 (commit 06caf74): duty 48.487 to
-       51.469% at kw = 1 and 48.369 to 51.909% at kw = 2. The sel bench at ff on commit 814f320
-       lost the second window at the earliest offset at 0 and 105 C, so select_margin has no
-       figure at ff (pending).
+       outdrv's first stage at 16:12 fins (commits 7c7e980 and 06caf74).
+     - spine bench in the CI run of commit b02160d (kw = 1) and ``make wires`` on it: duty
+       48.369 to 51.909% with kw = 2. With these loads the line loses a LIN pulse under about
+       78 ps at ff, so the sel bench's quarter-early window at ff does not open and
+       select_margin has no figure there (pending, doc/design_failures.rst, Window lost at ff
+       after a quarter-early edge).
    * - 25
      - The finding-21 case accepted band_fail for a reference in range, so a search that sets
        band_fail at the first rail still passed it.

@@ -227,9 +227,10 @@ The loop bench runs two transistor runs side by side, each with mdll_ctrl throug
 analog block on transistors, and fits the model from its own block measurements in a third thread.
 The lock run starts from a preset about 17 ps from the free-running lock estimate, goes through the
 normal enable to lock and keeps a locked window of at least 32 reference cycles, opened two cycles
-after the decisions alternate (80 cycles in all). The step run starts at the lock code, takes the
+after the decisions alternate (82 cycles in all). The step run starts at the lock code, takes the
 25 ps phase step after the decisions alternate, eight cycles later a frequency step of 16 ps a
-period with acquire force held, and runs until that step has settled (58 cycles). The model runs
+period with acquire force held, and runs until that step has settled (61 cycles). Both preset
+the band that band search picks at their corner. The model runs
 each schedule from the same code, enable and ring phase. In run P the lock runs took 15.5, 14.5
 and 30.1 minutes of wall time at tt, ss and ff and the step runs 11.5, 11.0 and 22.7. By hand,
 with the three corners side by side and nothing else running, the lock run took 8.2, 7.8 and 14.4
@@ -254,9 +255,10 @@ spine fde0735), all schematic:
   the re-phasing to the first window, then the disarm and re-arm), so a run simulates 182 ns. A
   simulated nanosecond costs about 2.3 CPU s at 2 ps, and longer steps collapsed on refbuf's
   internal node or moved the ring period by 0.28 ps. At ff and 0 C it runs at 1 ps.
-- div (260 to 297 CPU s a run): the two sweeps from 0.9 to 5.8 GHz in 0.1 GHz steps of 24 ring
-  cycles are about 1250 clock cycles and 81000 to 96000 time points at steps of 8 ps going up and
-  12 ps going down. Steps of 16 and 24 ps stalled at a select edge in the 0.9 GHz step.
+- div: the two sweeps from 0.9 to 7.5 GHz in 0.1 GHz steps of 24 ring cycles, clocked from the
+  line's own stage, at steps of 8 ps going up and 12 ps going down. Steps of 16 and 24 ps stalled
+  at a select edge in the 0.9 GHz step. Where both trapezoidal steps of the down run stall (ff and
+  0 C) it falls back to gear at 8 ps.
 - spine (726 to 1361 CPU s a run): 42 seeded duty runs a corner (20 seeds and the nominal circuit
   at both ends of the fine code), each over three counts of eight cycles, where the specification
   asks for at least 20 settled cycles, with about 3000 time points of the whole ring deck at 3 ps.
