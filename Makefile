@@ -22,10 +22,10 @@ crossings:
 wires:
 	python3 tools/wires.py
 
-# each row's margin at kw = 1 (the report of run N, the CI run of commit 9c5b74f) and at kw = 2 (doc/wires.rst);
+# each row's margin at kw = 1 (the values of run W, the CI run of commit 97d063a) and at kw = 2 (doc/wires.rst);
 # writes doc/margins.rst
 margins:
-	python3 tools/margins.py doc/run_n_values.csv "run N, commit 9c5b74f"
+	python3 tools/margins.py doc/run_w_values.csv "run W, commit 97d063a"
 
 # the transistor loop once at the bottom of the reference range (300 MHz), slow corner
 loop300:

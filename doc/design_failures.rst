@@ -141,7 +141,10 @@ Window lost at ff after a quarter-early edge
    the bench at the bands that band search picks (commit 46ea333: band 9,
    fine 140 at 0 C and band 7, fine 156 at 105 C). The early REFB edge cuts LIN's low half period
    to 78 ps, half its nominal length. The line narrows that pulse to nothing at LOUT, no ring edge
-   closes the window, LIN follows REFB for 1.2 ns and the count slips a cycle.
+   closes the window, LIN follows REFB for 1.2 ns and the count slips a cycle. In ``make
+   crossings`` on commit b02160d the window was lost the same way at ff with kr = kc = 1.15. In
+   ``make wires`` on that commit every window at ff opened (band 8, fine 311 at 0 C and band 7,
+   fine 4 at 105 C), and the earliest offset gave 14.61 ps at 105 C against 15.
 
    A hand deck of the line alone at ff and 0 C (nandmux driving dline with its tap, the
    detector's tap, div8sel and the spine as loads, band 9, fine 140, a low pulse on LIN after

@@ -241,8 +241,9 @@ Corners review
 
 The review of the logic, the model and every corner as built (commit 5c1958e, run N) continued the
 numbering with findings 22 to 35. Those below are fixed. Run P is the CI run named in the README
-for findings 25 to 35. Findings 22 to 24 were fixed later, and their runs are the CI run and
-``make wires`` of commit b02160d. Figures are schematic unless marked model.
+for findings 25 to 35. Findings 22 to 24 were fixed later, and their runs are run W (CI on
+commit 97d063a, which adds only documents to commit b02160d) and ``make wires`` on b02160d.
+Figures are schematic unless marked model.
 
 Each new logic case was also run on the RTL of commit 5c1958e (``make logic-5c1958e``, which runs
 the logic bench's cases on that RTL), and both outcomes are given. A case that the old RTL passes
@@ -267,8 +268,8 @@ plant, on the tables of run R.
        loop's schedules leave room for a start 3 to 4 LSB from the settled code (commit 4a5fa2f).
      - ``make wires`` on commit b02160d (doc/wires.rst): range_high 3.4726 GHz at ss, 105 C with
        kw = 2, and range, overlap, dither and FB edge met at tt, ss and ff. The loop with kw = 2
-       locked at tt, ss and ff (power 2.150, 2.121 and 2.265 mW). The CI run of the same commit
-       gives kw = 1 (README).
+       locked at tt, ss and ff (power 2.150, 2.121 and 2.265 mW). Run W gives kw = 1 (README):
+       range_high 3.7006 GHz at ss, 105 C and power 1.318 mW at tt.
    * - 23
      - The divider bench swept only to 5.8 GHz and gave that as fmax, below the ring's fastest
        code (6.0 GHz at ff and 0 C, 6.55 GHz with the 14-fin drivers).
@@ -278,7 +279,7 @@ plant, on the tables of run R.
        band 0, fine 0 (commit 5ce7a05, with the stage tied to fine 0 for the pmos-type loads in
        commit 814f320). The down run falls back to gear where both trapezoidal steps stall
        (commit 0b25590).
-     - div bench in the CI run of commit b02160d and in ``make wires`` on it: every step passes,
+     - div bench in run W and in ``make wires`` on commit b02160d: every step passes,
        so 7.5 GHz is a lower bound. A hand sweep at ff and 0 C passed every step to 12 GHz.
    * - 24
      - duty_low missed at ss (46.96%). The nmos-type fine loads bent the ring's edges against the
@@ -286,8 +287,8 @@ plant, on the tables of run R.
      - high
      - pmos-type fine loads on active-high code nets, split stage drivers, the spine split and
        outdrv's first stage at 16:12 fins (commits 7c7e980 and 06caf74).
-     - spine bench in the CI run of commit b02160d (kw = 1) and ``make wires`` on it: duty
-       48.369 to 51.909% with kw = 2. With these loads the line loses a LIN pulse under about
+     - spine bench in run W (kw = 1, duty 48.487 to 51.469%) and ``make wires`` on commit
+       b02160d (kw = 2, duty 48.369 to 51.909%). With these loads the line loses a LIN pulse under about
        78 ps at ff, so the sel bench's quarter-early window at ff does not open and
        select_margin has no figure there (pending, doc/design_failures.rst, Window lost at ff
        after a quarter-early edge).

@@ -1,8 +1,8 @@
 Margins with doubled wire loads
 ===============================
 
-This file is written by ``tools/margins.py`` from doc/run_n_values.csv (run N, commit 9c5b74f, kw = 1)
-and the row lines of doc/wires.rst (``make wires``, kw = 2, on commit 9c5b74f).
+This file is written by ``tools/margins.py`` from doc/run_w_values.csv (run W, commit 97d063a, kw = 1)
+and the row lines of doc/wires.rst (``make wires``, kw = 2, on commit b02160d).
 A margin is the distance from the figure to the nearest bound, positive when the row is met,
 in the row's unit; the shift is the margin at kw = 2 less the margin at kw = 1. At each corner
 a row's figure is its worst over the temperatures it is taken at. The transistor benches'
@@ -23,666 +23,666 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
    * - lock_typical
      - tt
      - <= 2 ps
-     - 0.554
-     - 1.446
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 0.335
+     - 1.665
+     - 0.564
+     - 1.436
+     - -0.229
    * - lock
      - tt
      - <= 2 ps
-     - 0.554
-     - 1.446
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 0.335
+     - 1.665
+     - 0.564
+     - 1.436
+     - -0.229
    * - lock
      - ss
      - <= 2 ps
-     - 0.458
-     - 1.542
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - 0.579
+     - 1.421
+     - 0.481
+     - 1.519
+     - 0.098
    * - lock
      - ff
      - <= 2 ps
-     - 0.305
-     - 1.695
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 0.29
+     - 1.71
+     - 0.299
+     - 1.701
+     - -0.009
    * - start_error
      - tt
      - >= 10 ps
-     - 11.525
-     - 1.525
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 17.985
+     - 7.985
+     - 16.538
+     - 6.538
+     - -1.447
    * - start_error
      - ss
      - >= 10 ps
-     - 12.755
-     - 2.755
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - 16.606
+     - 6.606
+     - 17.349
+     - 7.349
+     - 0.743
    * - start_error
      - ff
      - >= 10 ps
-     - 12.044
-     - 2.044
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 16.252
+     - 6.252
+     - 16.146
+     - 6.146
+     - -0.106
    * - loop_frequency
      - tt
      - >= 3.199 and <= 3.201 GHz
      - 3.2
      - 0.001
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 3.2
+     - 0.001
+     - 0
    * - loop_frequency
      - ss
      - >= 3.199 and <= 3.201 GHz
-     - 3.20001
-     - 0.00099
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - 3.2
+     - 0.001
+     - 3.2
+     - 0.001
+     - 0
    * - loop_frequency
      - ff
      - >= 3.199 and <= 3.201 GHz
-     - 3.20002
-     - 0.00098
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 3.2
+     - 0.001
+     - 3.2
+     - 0.001
+     - 0
    * - range_low
      - tt
      - <= 2.4 GHz
-     - 1.6503
-     - 0.7497
-     - 1.6023
-     - 0.7977
-     - 0.048
+     - 1.8702
+     - 0.5298
+     - 1.814
+     - 0.586
+     - 0.0562
    * - range_low
      - ss
      - <= 2.4 GHz
-     - 1.3698
-     - 1.0302
-     - 1.3183
-     - 1.0817
-     - 0.0515
+     - 1.5479
+     - 0.8521
+     - 1.4879
+     - 0.9121
+     - 0.06
    * - range_low
      - ff
      - <= 2.4 GHz
-     - 1.9071
-     - 0.4929
-     - 1.8664
-     - 0.5336
-     - 0.0407
+     - 2.1682
+     - 0.2318
+     - 2.1199
+     - 0.2801
+     - 0.0483
    * - range_high
      - tt
      - >= 3.2 GHz
-     - 4.394
-     - 1.194
-     - 4.1824
-     - 0.9824
-     - -0.2116
+     - 4.7871
+     - 1.5871
+     - 4.5464
+     - 1.3464
+     - -0.2407
    * - range_high
      - ss
      - >= 3.2 GHz
-     - 3.3928
-     - 0.1928
-     - 3.1928
-     - -0.0072
-     - -0.2
+     - 3.7006
+     - 0.5006
+     - 3.4726
+     - 0.2726
+     - -0.228
    * - range_high
      - ff
      - >= 3.2 GHz
-     - 5.5294
-     - 2.3294
-     - 5.32
-     - 2.12
-     - -0.2094
+     - 6.0126
+     - 2.8126
+     - 5.7752
+     - 2.5752
+     - -0.2374
    * - band_overlap
      - tt
      - >= 10 %
-     - 61.49
-     - 51.49
-     - 59.44
-     - 49.44
-     - -2.05
+     - 68.04
+     - 58.04
+     - 66.3
+     - 56.3
+     - -1.74
    * - band_overlap
      - ss
      - >= 10 %
-     - 57.46
-     - 47.46
-     - 54.59
-     - 44.59
-     - -2.87
+     - 65.62
+     - 55.62
+     - 63.18
+     - 53.18
+     - -2.44
    * - band_overlap
      - ff
      - >= 10 %
-     - 65.9
-     - 55.9
-     - 64.54
-     - 54.54
-     - -1.36
+     - 70.83
+     - 60.83
+     - 69.6
+     - 59.6
+     - -1.23
    * - dither
      - tt
      - <= 1 ps
-     - 0.569
-     - 0.431
-     - 0.5574
-     - 0.4426
-     - 0.0116
+     - 0.5815
+     - 0.4185
+     - 0.603
+     - 0.397
+     - -0.0215
    * - dither
      - ss
      - <= 1 ps
-     - 0.589
-     - 0.411
-     - 0.5902
-     - 0.4098
-     - -0.0012
+     - 0.6287
+     - 0.3713
+     - 0.6423
+     - 0.3577
+     - -0.0136
    * - dither
      - ff
      - <= 1 ps
-     - 0.602
-     - 0.398
-     - 0.5334
-     - 0.4666
-     - 0.0686
+     - 0.5678
+     - 0.4322
+     - 0.5756
+     - 0.4244
+     - -0.0078
    * - reference_spur
      - tt
      - <= -35 dBc
-     - -51.94
-     - 16.94
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - -53.737
+     - 18.737
+     - -53.319
+     - 18.319
+     - -0.418
    * - reference_spur
      - ss
      - <= -35 dBc
-     - -51.05
-     - 16.05
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - -50.74
+     - 15.74
+     - -52.022
+     - 17.022
+     - 1.282
    * - reference_spur
      - ff
      - <= -35 dBc
-     - -55.07
-     - 20.07
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - -54.214
+     - 19.214
+     - -55.735
+     - 20.735
+     - 1.521
    * - half_period_injection
      - tt
      - >= 40 %
-     - 99.35
-     - 59.35
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 98.31
+     - 58.31
+     - 97.98
+     - 57.98
+     - -0.33
    * - half_period_injection
      - ss
      - >= 40 %
-     - 97.75
-     - 57.75
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - 95.99
+     - 55.99
+     - 96.11
+     - 56.11
+     - 0.12
    * - half_period_injection
      - ff
      - >= 40 %
-     - 97.71
-     - 57.71
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 98.88
+     - 58.88
+     - 98.49
+     - 58.49
+     - -0.39
    * - power
      - tt
      - <= 10 mW
-     - 1.297
-     - 8.703
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 1.318
+     - 8.682
+     - 2.15
+     - 7.85
+     - -0.832
    * - model_match
      - tt
      - <= 20 %
-     - 10.34
-     - 9.66
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 4.727
+     - 15.273
+     - 2.512
+     - 17.488
+     - 2.215
    * - model_match
      - ss
      - <= 20 %
-     - 6.17
-     - 13.83
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - 19.866
+     - 0.134
+     - 23.585
+     - -3.585
+     - -3.719
    * - model_match
      - ff
      - <= 20 %
-     - 12.64
-     - 7.36
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 14.904
+     - 5.096
+     - 7.42
+     - 12.58
+     - 7.484
    * - phase_step
      - tt
      - >= 20 ps
-     - 25.376
-     - 5.376
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 24.974
+     - 4.974
+     - 25.183
+     - 5.183
+     - 0.209
    * - phase_step
      - ss
      - >= 20 ps
-     - 25.008
-     - 5.008
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - 24.989
+     - 4.989
+     - 25.046
+     - 5.046
+     - 0.057
    * - phase_step
      - ff
      - >= 20 ps
-     - 24.912
-     - 4.912
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 24.887
+     - 4.887
+     - 24.868
+     - 4.868
+     - -0.019
    * - frequency_step
      - tt
      - >= 10 ps
-     - 11.819
-     - 1.819
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 16.464
+     - 6.464
+     - 16.418
+     - 6.418
+     - -0.046
    * - frequency_step
      - ss
      - >= 10 ps
-     - 11.661
-     - 1.661
-     - not measured (3.2 GHz is not inside the preset band: periods [3.1361724946904853e-10, 3.4913001430699406e-10, 3.842911004963672e-10])
-     - none
-     - none
+     - 16.974
+     - 6.974
+     - 16.62
+     - 6.62
+     - -0.354
    * - frequency_step
      - ff
      - >= 10 ps
-     - 11.159
-     - 1.159
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 16.241
+     - 6.241
+     - 16.136
+     - 6.136
+     - -0.105
    * - cold_lock
      - tt
      - <= 2 us
-     - 1.535
-     - 0.465
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 1.134
+     - 0.866
+     - 1.118
+     - 0.882
+     - 0.016
    * - cold_lock
      - ss
      - <= 2 us
-     - 1.195
-     - 0.805
-     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
-     - none
-     - none
+     - 1.151
+     - 0.849
+     - 1.144
+     - 0.856
+     - 0.007
    * - cold_lock
      - ff
      - <= 2 us
-     - 1.37
-     - 0.63
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 1.141
+     - 0.859
+     - 1.134
+     - 0.866
+     - 0.007
    * - relock
      - tt
      - <= 0.5 us
-     - 0.259
-     - 0.241
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 0.2617
+     - 0.2383
+     - 0.2633
+     - 0.2367
+     - -0.0016
    * - relock
      - ss
      - <= 0.5 us
-     - 0.259
-     - 0.241
-     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
-     - none
-     - none
+     - 0.2617
+     - 0.2383
+     - 0.2617
+     - 0.2383
+     - 0
    * - relock
      - ff
      - <= 0.5 us
-     - 0.259
-     - 0.241
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 0.265
+     - 0.235
+     - 0.265
+     - 0.235
+     - 0
    * - half_period_refloss
      - tt
      - >= 40 %
-     - 92.34
-     - 52.34
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 83.22
+     - 43.22
+     - 81.19
+     - 41.19
+     - -2.03
    * - half_period_refloss
      - ss
      - >= 40 %
-     - 76.11
-     - 36.11
-     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
-     - none
-     - none
+     - 75.91
+     - 35.91
+     - 72.28
+     - 32.28
+     - -3.63
    * - half_period_refloss
      - ff
      - >= 40 %
-     - 98.42
-     - 58.42
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 86.77
+     - 46.77
+     - 85.79
+     - 45.79
+     - -0.98
    * - random_jitter
      - tt
      - <= 4 ps
-     - 0.5566
-     - 3.4434
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 0.3858
+     - 3.6142
+     - 0.406
+     - 3.594
+     - -0.0202
    * - random_jitter
      - ss
      - <= 4 ps
-     - 0.7126
-     - 3.2874
-     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
-     - none
-     - none
+     - 0.5746
+     - 3.4254
+     - 0.594
+     - 3.406
+     - -0.0194
    * - random_jitter
      - ff
      - <= 4 ps
-     - 0.4858
-     - 3.5142
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 0.3374
+     - 3.6626
+     - 0.3294
+     - 3.6706
+     - 0.008
    * - random_jitter_stretch (stretch)
      - tt
      - <= 3 ps
-     - 0.5566
-     - 2.4434
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 0.3858
+     - 2.6142
+     - 0.406
+     - 2.594
+     - -0.0202
    * - random_jitter_stretch (stretch)
      - ss
      - <= 3 ps
-     - 0.7126
-     - 2.2874
-     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
-     - none
-     - none
+     - 0.5746
+     - 2.4254
+     - 0.594
+     - 2.406
+     - -0.0194
    * - random_jitter_stretch (stretch)
      - ff
      - <= 3 ps
-     - 0.4858
-     - 2.5142
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 0.3374
+     - 2.6626
+     - 0.3294
+     - 2.6706
+     - 0.008
    * - loop_bandwidth
      - tt
      - <= 10 MHz
-     - 2.005
-     - 7.995
-     - not measured (pd: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 0.8135
+     - 9.1865
+     - 5.281
+     - 4.719
+     - -4.4675
    * - loop_bandwidth
      - ss
      - <= 10 MHz
-     - 1.135
-     - 8.865
-     - not measured (d 20 ps before and after ck gave early 0 0, not one of each)
-     - none
-     - none
+     - 1.05
+     - 8.95
+     - 1.1
+     - 8.9
+     - -0.05
    * - loop_bandwidth
      - ff
      - <= 10 MHz
-     - 1.8
-     - 8.2
-     - not measured (CKOUT rises follow both LOUT edges)
-     - none
-     - none
+     - 2.95
+     - 7.05
+     - 1.644
+     - 8.356
+     - 1.306
    * - spine_jitter
      - tt
      - <= 3 ps
-     - 0.9265
-     - 2.0735
-     - 1.6426
-     - 1.3574
-     - -0.7161
+     - 0.9249
+     - 2.0751
+     - 1.6403
+     - 1.3597
+     - -0.7154
    * - spine_jitter
      - ss
      - <= 3 ps
-     - 1.5271
-     - 1.4729
-     - 2.6761
-     - 0.3239
-     - -1.149
+     - 1.5278
+     - 1.4722
+     - 2.6742
+     - 0.3258
+     - -1.1464
    * - spine_jitter
      - ff
      - <= 3 ps
-     - 0.5347
-     - 2.4653
-     - 0.9435
-     - 2.0565
-     - -0.4088
+     - 0.5343
+     - 2.4657
+     - 0.9422
+     - 2.0578
+     - -0.4079
    * - duty_low
      - tt
      - >= 47 %
-     - 47.801
-     - 0.801
-     - 47.75
-     - 0.75
-     - -0.051
+     - 49.537
+     - 2.537
+     - 49.627
+     - 2.627
+     - 0.09
    * - duty_low
      - ss
      - >= 47 %
-     - 46.959
-     - -0.041
-     - 46.765
-     - -0.235
-     - -0.194
+     - 48.487
+     - 1.487
+     - 48.369
+     - 1.369
+     - -0.118
    * - duty_low
      - ff
      - >= 47 %
-     - 48.173
-     - 1.173
-     - 48.473
-     - 1.473
-     - 0.3
+     - 49.229
+     - 2.229
+     - 49.439
+     - 2.439
+     - 0.21
    * - duty_high
      - tt
      - <= 53 %
-     - 52.492
-     - 0.508
-     - 53.034
-     - -0.034
-     - -0.542
+     - 51.36
+     - 1.64
+     - 51.871
+     - 1.129
+     - -0.511
    * - duty_high
      - ss
      - <= 53 %
-     - 51.722
-     - 1.278
-     - 52.047
-     - 0.953
-     - -0.325
+     - 50.562
+     - 2.438
+     - 51.051
+     - 1.949
+     - -0.489
    * - duty_high
      - ff
      - <= 53 %
-     - 52.715
-     - 0.285
-     - 53.099
-     - -0.099
-     - -0.384
+     - 51.469
+     - 1.531
+     - 51.909
+     - 1.091
+     - -0.44
    * - duty_low_stretch (stretch)
      - tt
      - >= 48 %
-     - 47.801
-     - -0.199
-     - 47.75
-     - -0.25
-     - -0.051
+     - 49.537
+     - 1.537
+     - 49.627
+     - 1.627
+     - 0.09
    * - duty_low_stretch (stretch)
      - ss
      - >= 48 %
-     - 46.959
-     - -1.041
-     - 46.765
-     - -1.235
-     - -0.194
+     - 48.487
+     - 0.487
+     - 48.369
+     - 0.369
+     - -0.118
    * - duty_low_stretch (stretch)
      - ff
      - >= 48 %
-     - 48.173
-     - 0.173
-     - 48.473
-     - 0.473
-     - 0.3
+     - 49.229
+     - 1.229
+     - 49.439
+     - 1.439
+     - 0.21
    * - duty_high_stretch (stretch)
      - tt
      - <= 52 %
-     - 52.492
-     - -0.492
-     - 53.034
-     - -1.034
-     - -0.542
+     - 51.36
+     - 0.64
+     - 51.871
+     - 0.129
+     - -0.511
    * - duty_high_stretch (stretch)
      - ss
      - <= 52 %
-     - 51.722
-     - 0.278
-     - 52.047
-     - -0.047
-     - -0.325
+     - 50.562
+     - 1.438
+     - 51.051
+     - 0.949
+     - -0.489
    * - duty_high_stretch (stretch)
      - ff
      - <= 52 %
-     - 52.715
-     - -0.715
-     - 53.099
-     - -1.099
-     - -0.384
+     - 51.469
+     - 0.531
+     - 51.909
+     - 0.091
+     - -0.44
    * - mux_skew
      - tt
      - <= 1.5 ps
-     - 0.951
-     - 0.549
-     - 0.855
+     - 0.904
+     - 0.596
+     - 0.773
+     - 0.727
+     - 0.131
+   * - mux_skew
+     - ss
+     - <= 1.5 ps
+     - 1.155
+     - 0.345
+     - 0.918
+     - 0.582
+     - 0.237
+   * - mux_skew
+     - ff
+     - <= 1.5 ps
+     - 0.746
+     - 0.754
+     - 0.671
+     - 0.829
+     - 0.075
+   * - pd_offset
+     - tt
+     - <= 1 ps
+     - 0.418
+     - 0.582
+     - 0.507
+     - 0.493
+     - -0.089
+   * - pd_offset
+     - ss
+     - <= 1 ps
+     - 0.504
+     - 0.496
+     - 0.652
+     - 0.348
+     - -0.148
+   * - pd_offset
+     - ff
+     - <= 1 ps
+     - 0.355
      - 0.645
-     - 0.096
-   * - mux_skew
-     - ss
-     - <= 1.5 ps
-     - 1.19
-     - 0.31
-     - 1.006
-     - 0.494
-     - 0.184
-   * - mux_skew
-     - ff
-     - <= 1.5 ps
-     - 0.791
-     - 0.709
-     - 0.737
-     - 0.763
-     - 0.054
-   * - pd_offset
-     - tt
-     - <= 1 ps
-     - 0.444
-     - 0.556
-     - not measured (nominal: no 10 fs bracket after 8 transients)
-     - none
-     - none
-   * - pd_offset
-     - ss
-     - <= 1 ps
-     - 0.468
-     - 0.532
-     - not measured (decide: decisions [0 0 0], not 0 1 0)
-     - none
-     - none
-   * - pd_offset
-     - ff
-     - <= 1 ps
-     - 0.305
-     - 0.695
-     - 0.365
-     - 0.635
-     - -0.06
+     - 0.405
+     - 0.595
+     - -0.05
    * - pd_decision
      - tt
      - <= 500 ps
-     - 46.62
-     - 453.38
-     - not measured (nominal: no 10 fs bracket after 8 transients)
-     - none
-     - none
+     - 46.19
+     - 453.81
+     - 47.83
+     - 452.17
+     - -1.64
    * - pd_decision
      - ss
      - <= 500 ps
-     - 70.06
-     - 429.94
-     - not measured (decide: decisions [0 0 0], not 0 1 0)
-     - none
-     - none
+     - 71.08
+     - 428.92
+     - 57.77
+     - 442.23
+     - 13.31
    * - pd_decision
      - ff
      - <= 500 ps
-     - 32.96
-     - 467.04
-     - 32.97
-     - 467.03
-     - -0.01
+     - 33.22
+     - 466.78
+     - 33.62
+     - 466.38
+     - -0.4
    * - divider_fast
      - tt
      - >= 5.5 GHz
-     - 5.8
-     - 0.3
-     - 5.8
-     - 0.3
+     - 7.5
+     - 2
+     - 7.5
+     - 2
      - 0
    * - divider_fast
      - ss
      - >= 5.5 GHz
-     - 5.8
-     - 0.3
-     - 5.8
-     - 0.3
+     - 7.5
+     - 2
+     - 7.5
+     - 2
      - 0
    * - divider_fast
      - ff
      - >= 5.5 GHz
-     - 5.8
-     - 0.3
-     - 5.8
-     - 0.3
+     - 7.5
+     - 2
+     - 7.5
+     - 2
      - 0
    * - divider_slow
      - tt
@@ -713,17 +713,17 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
      - <= 15 ps
      - 4.398
      - 10.602
-     - 4.397
-     - 10.603
-     - 0.001
+     - 4.396
+     - 10.604
+     - 0.002
    * - ref_edge
      - ss
      - <= 15 ps
-     - 6.046
-     - 8.954
+     - 6.045
+     - 8.955
      - 6.042
      - 8.958
-     - 0.004
+     - 0.003
    * - ref_edge
      - ff
      - <= 15 ps
@@ -735,96 +735,96 @@ estimate. A row with no figure at kw = 2 gives signoff's reason.
    * - fb_edge
      - tt
      - <= 15 ps
-     - 4.986
-     - 10.014
-     - 5.681
-     - 9.319
-     - -0.695
+     - 5.785
+     - 9.215
+     - 5.725
+     - 9.275
+     - 0.06
    * - fb_edge
      - ss
      - <= 15 ps
-     - 6.524
-     - 8.476
-     - 7.289
-     - 7.711
-     - -0.765
+     - 6.2
+     - 8.8
+     - 7.172
+     - 7.828
+     - -0.972
    * - fb_edge
      - ff
      - <= 15 ps
-     - 4.099
-     - 10.901
-     - 4.406
-     - 10.594
-     - -0.307
+     - 3.911
+     - 11.089
+     - 4.365
+     - 10.635
+     - -0.454
    * - select_margin
      - tt
      - >= 15 ps
-     - 24.18
-     - 9.18
-     - 20.41
-     - 5.41
-     - -3.77
+     - no value
+     - none
+     - 20.39
+     - 5.39
+     - none
    * - select_margin
      - ss
      - >= 15 ps
-     - 24.22
-     - 9.22
-     - 28.63
-     - 13.63
-     - 4.41
+     - no value
+     - none
+     - 28.94
+     - 13.94
+     - none
    * - select_margin
      - ff
      - >= 15 ps
-     - 18.37
-     - 3.37
-     - 17.32
-     - 2.32
-     - -1.05
+     - no value
+     - none
+     - 14.61
+     - -0.39
+     - none
    * - select_half_period
      - tt
      - >= 40 %
-     - 97.9
-     - 57.9
-     - 98.1
-     - 58.1
-     - 0.2
-   * - select_half_period
-     - ss
-     - >= 40 %
-     - 97.1
-     - 57.1
-     - 97.3
-     - 57.3
-     - 0.2
-   * - select_half_period
-     - ff
-     - >= 40 %
-     - 99
-     - 59
      - 99.1
      - 59.1
-     - 0.1
+     - 98.7
+     - 58.7
+     - -0.4
+   * - select_half_period
+     - ss
+     - >= 40 %
+     - 98.2
+     - 58.2
+     - 97.7
+     - 57.7
+     - -0.5
+   * - select_half_period
+     - ff
+     - >= 40 %
+     - 99.7
+     - 59.7
+     - 99.4
+     - 59.4
+     - -0.3
    * - select_free_run
      - tt
      - <= 400 %
-     - 246.7
-     - 153.3
-     - 244.7
-     - 155.3
-     - 2
+     - 246.1
+     - 153.9
+     - 244.3
+     - 155.7
+     - 1.8
    * - select_free_run
      - ss
      - <= 400 %
-     - 279.4
-     - 120.6
-     - 275.9
-     - 124.1
-     - 3.5
+     - 278.9
+     - 121.1
+     - 276.3
+     - 123.7
+     - 2.6
    * - select_free_run
      - ff
      - <= 400 %
-     - 227.5
-     - 172.5
-     - 226.2
-     - 173.8
-     - 1.3
+     - 226.9
+     - 173.1
+     - 225.8
+     - 174.2
+     - 1.1

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes doc/margins.rst: each row's margin at kw = 1 (a CI run's report) and kw = 2 (doc/wires.rst), and the shift.
 
-    python3 tools/margins.py doc/run_n_values.csv "run N, commit 9c5b74f"
+    python3 tools/margins.py doc/run_w_values.csv "run W, commit 97d063a"
 
 The kw = 1 figures are the values.csv of a whole `signoff run` (build/signoff/mdll/spec/values.csv,
 copied into doc/ with the run's name); the kw = 2 figures are the row lines that `make wires` wrote

@@ -31,21 +31,23 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run V, commit 2450b5f
+### Run W, commit 97d063a
 
-Run V is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 2450b5f in a new
+Run W is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 97d063a in a new
 temporary folder, on this machine (8 cores) with nothing else running, timed by `/usr/bin/time`.
-It ended SIGNOFF OPEN (exit 0): every failure is on the pending list. It took 43.0 minutes in all
-(spec group 1991 s, faults 571 s) and 17385 s of CPU. Three of the four planted faults were
-caught, and bbpd_trim_fins is the listed miss. Against run T (commit d88abcf, which shared the
-machine with other work) only the detector and model benches changed, in their fits with doubled
-wire loads (doc/design_failures.rst, Detector bench with doubled wire loads), so pd_offset,
-pd_decision and the model rows moved slightly. Run S, on commit 3398250, did not finish, because a
-wait in the model bench's far-end cold-lock case set no timer a third of a picosecond before its
-end under the planted detector fault (doc/design_failures.rst, The model bench did not finish
-under the planted detector fault).
+It ended SIGNOFF OPEN (exit 0): every failure is on the pending list. It took 52.6 minutes in all
+(spec group 2532 s, faults 612 s) and 21142 s of CPU. Three of the four planted faults were
+caught, and bbpd_trim_fins is the listed miss. Commit 97d063a carries the 14-fin line with
+pmos-type fine loads, the spine split and outdrv at 16:12 fins (findings 22 and 24 of the corners
+review), the divider bench swept to 7.5 GHz from the line's own stage (finding 23), and the loop
+and sel benches at the bands that band search picks. Against run V (commit 2450b5f, the 12-fin
+line) duty_low at ss rose from 46.964 to 48.487%, and every duty row, the stretch rows too, is now
+met. The sel bench at ff loses the quarter-early window at 0 and 105 C, so select_margin has no
+figure there (pending, doc/design_failures.rst, Window lost at ff after a quarter-early edge).
+Run U, on commit ed4586c of the same line, failed on the loop's schedule and a divider stall,
+both mended since (doc/design_failures.rst, Loop and divider benches in run U).
 
-The tables were written by `python3 doc/results.py` from run V's folder. A row that signoff left
+The tables were written by `python3 doc/results.py` from run W's folder. A row that signoff left
 unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
 and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row
 says model, and model.rj_ps is an estimate from .noise and simulated sensitivities. The loop rows
@@ -55,41 +57,41 @@ half_period_injection from both.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical | loop.final_err_ps | <= 2 ps | 0.422 | not judged | not judged |
-| lock | loop.final_err_ps | <= 2 ps | 0.422 | 0.363 | 0.305 |
-| start_error | loop.start_err_ps | >= 10 ps | 11.591 | 17.082 | 18.098 |
+| lock_typical | loop.final_err_ps | <= 2 ps | 0.335 | not judged | not judged |
+| lock | loop.final_err_ps | <= 2 ps | 0.335 | 0.579 | 0.29 |
+| start_error | loop.start_err_ps | >= 10 ps | 17.985 | 16.606 | 16.252 |
 | loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.2 | 3.2 | 3.2 |
-| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.6502 (0 C), 1.452 (105 C) | 1.3698 (0 C), 1.2033 (105 C) | 1.9071 (0 C), 1.6884 (105 C) |
-| range_high | dl.f_hi_ghz | >= 3.2 GHz | 4.7553 (0 C), 4.394 (105 C) | 3.6427 (0 C), 3.3928 (105 C) | 6.0171 (0 C), 5.5295 (105 C) |
-| band_overlap | dl.overlap_pct | >= 10 % | 65.49 (0 C), 61.48 (105 C) | 61.89 (0 C), 57.46 (105 C) | 69.33 (0 C), 65.89 (105 C) |
-| dither | dl.dither_ps | <= 1 ps | 0.5902 (0 C), 0.5602 (105 C) | 0.553 (0 C), 0.5898 (105 C) | 0.5826 (0 C), 0.5642 (105 C) |
-| reference_spur | loop.spur_dbc | <= -35 dBc | -53.77 | -52.248 | -55.666 |
-| half_period_injection | loop.min_half_pct | >= 40 % | 97.92 | 95.78 | 97.5 |
-| power | loop.power_mw | <= 10 mW | 1.297 | not judged | not judged |
-| model_match | loop.step_err_pct | <= 20 % | 6.385 | 3.623 | 7.017 |
-| phase_step | loop.step_ps | >= 20 ps | 24.603 | 24.888 | 25.041 |
-| frequency_step | loop.fstep_err_ps | >= 10 ps | 16.273 | 16.207 | 15.845 |
-| cold_lock | model.lock_us | <= 2 us | 1.151 | 1.144 | 1.138 |
-| relock | model.relock_us | <= 0.5 us | 0.265 | 0.2633 | 0.2633 |
-| half_period_refloss | model.min_half_pct | >= 40 % | 83.28 | 75.78 | 87.81 |
-| random_jitter | model.rj_ps | <= 4 ps | 0.4371 | 0.6402 | 0.3683 |
-| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.4371 | 0.6402 | 0.3683 |
-| loop_bandwidth | model.bw_mhz | <= 10 MHz | 4.918 | 1.063 | 1.519 |
-| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9292 | 1.531 | 0.5387 |
-| duty_low | spine.duty_min_pct | >= 47 % | 47.803 | 46.964 | 48.223 |
-| duty_high | spine.duty_max_pct | <= 53 % | 52.492 | 51.722 | 52.715 |
-| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 47.803 | 46.964 | 48.223 |
-| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 52.492 | 51.722 | 52.715 |
-| mux_skew | mux.skew_ps | <= 1.5 ps | 0.951 | 1.19 | 0.791 |
+| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.8702 (0 C), 1.6284 (105 C) | 1.5479 (0 C), 1.3466 (105 C) | 2.1682 (0 C), 1.8978 (105 C) |
+| range_high | dl.f_hi_ghz | >= 3.2 GHz | 5.1856 (0 C), 4.7871 (105 C) | 3.9775 (0 C), 3.7006 (105 C) | 6.5478 (0 C), 6.0126 (105 C) |
+| band_overlap | dl.overlap_pct | >= 10 % | 68.04 (0 C), 68.7 (105 C) | 65.62 (0 C), 66.61 (105 C) | 70.83 (0 C), 71.29 (105 C) |
+| dither | dl.dither_ps | <= 1 ps | 0.5427 (0 C), 0.5815 (105 C) | 0.5584 (0 C), 0.6287 (105 C) | 0.531 (0 C), 0.5678 (105 C) |
+| reference_spur | loop.spur_dbc | <= -35 dBc | -53.737 | -50.74 | -54.214 |
+| half_period_injection | loop.min_half_pct | >= 40 % | 98.31 | 95.99 | 98.88 |
+| power | loop.power_mw | <= 10 mW | 1.318 | not judged | not judged |
+| model_match | loop.step_err_pct | <= 20 % | 4.727 | 19.866 | 14.904 |
+| phase_step | loop.step_ps | >= 20 ps | 24.974 | 24.989 | 24.887 |
+| frequency_step | loop.fstep_err_ps | >= 10 ps | 16.464 | 16.974 | 16.241 |
+| cold_lock | model.lock_us | <= 2 us | 1.134 | 1.151 | 1.141 |
+| relock | model.relock_us | <= 0.5 us | 0.2617 | 0.2617 | 0.265 |
+| half_period_refloss | model.min_half_pct | >= 40 % | 83.22 | 75.91 | 86.77 |
+| random_jitter | model.rj_ps | <= 4 ps | 0.3858 | 0.5746 | 0.3374 |
+| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.3858 | 0.5746 | 0.3374 |
+| loop_bandwidth | model.bw_mhz | <= 10 MHz | 0.8135 | 1.05 | 2.95 |
+| spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9249 | 1.5278 | 0.5343 |
+| duty_low | spine.duty_min_pct | >= 47 % | 49.537 | 48.487 | 49.229 |
+| duty_high | spine.duty_max_pct | <= 53 % | 51.36 | 50.562 | 51.469 |
+| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 49.537 | 48.487 | 49.229 |
+| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 51.36 | 50.562 | 51.469 |
+| mux_skew | mux.skew_ps | <= 1.5 ps | 0.904 | 1.155 | 0.746 |
 | pd_offset | bbpd.offset_ps | <= 1 ps | 0.418 | 0.504 | 0.355 |
 | pd_decision | bbpd.decide_ps | <= 500 ps | 46.19 | 71.08 | 33.22 |
-| divider_fast | div.fmax_ghz | >= 5.5 GHz | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) | 5.8 (0 C), 5.8 (105 C) |
+| divider_fast | div.fmax_ghz | >= 5.5 GHz | 7.5 (0 C), 7.5 (105 C) | 7.5 (0 C), 7.5 (105 C) | 7.5 (0 C), 7.5 (105 C) |
 | divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
-| ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.046 | 3.674 |
-| fb_edge | dl.fb_edge_ps | <= 15 ps | 4.277 (0 C), 4.938 (105 C) | 4.952 (0 C), 6.311 (105 C) | 3.309 (0 C), 4.049 (105 C) |
-| select_margin | sel.margin_ps | >= 15 ps | 24.18 (0 C), 26.92 (105 C) | 28.67 (0 C), 24.22 (105 C) | 20.06 (0 C), 18.37 (105 C) |
-| select_half_period | sel.min_half_pct | >= 40 % | 98.2 (0 C), 97.9 (105 C) | 97.1 (0 C), 97.4 (105 C) | 99.3 (0 C), 99.0 (105 C) |
-| select_free_run | sel.max_half_pct | <= 400 % | 234.7 (0 C), 246.7 (105 C) | 267.1 (0 C), 279.4 (105 C) | 216.3 (0 C), 227.5 (105 C) |
+| ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.045 | 3.674 |
+| fb_edge | dl.fb_edge_ps | <= 15 ps | 3.981 (0 C), 5.785 (105 C) | 4.905 (0 C), 6.2 (105 C) | 3.304 (0 C), 3.911 (105 C) |
+| select_margin | sel.margin_ps | >= 15 ps | 19.58 (0 C), 22.39 (105 C) | 28.31 (0 C), 23.85 (105 C) | not measured |
+| select_half_period | sel.min_half_pct | >= 40 % | 99.6 (0 C), 99.1 (105 C) | 98.5 (0 C), 98.2 (105 C) | 99.7 (0 C), 99.8 (105 C) |
+| select_free_run | sel.max_half_pct | <= 400 % | 233.8 (0 C), 246.1 (105 C) | 266.4 (0 C), 278.9 (105 C) | 216.2 (0 C), 226.9 (105 C) |
 | logic_tests | logic.failures | <= 0  | 0.0 | not judged | not judged |
 | logic_cases | logic.tests | >= 8  | 19.0 | not judged | not judged |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | not measured | not judged | not judged |
@@ -100,54 +102,54 @@ CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from th
 
 | bench | where | CPU s | simulated ns | wall min |
 |---|---|---|---|---|
-| bbpd | ff | 74.16 | 70.590 | 2.2 |
-| bbpd | ss | 87.18 | 96.186 | 2.5 |
-| bbpd | tt | 77.69 | 77.226 | 1.9 |
-| div | ff 0 | 281.62 | 482.658 | 4.7 |
-| div | ff 105 | 252.65 | 482.658 | 3.6 |
-| div | ss 0 | 243.14 | 482.658 | 3.9 |
-| div | ss 105 | 229.64 | 482.658 | 3.4 |
-| div | tt 0 | 251.63 | 482.658 | 4.0 |
-| div | tt 105 | 246.81 | 482.658 | 3.8 |
-| dl | ff 0 | 263.83 | 61.713 | 7.0 |
-| dl | ff 105 | 247.16 | 58.161 | 7.2 |
-| dl | ss 0 | 277.95 | 68.085 | 7.1 |
-| dl | ss 105 | 259.68 | 63.700 | 6.8 |
-| dl | tt 0 | 245.73 | 59.696 | 6.5 |
-| dl | tt 105 | 248.12 | 60.215 | 6.4 |
+| bbpd | ff | 75.57 | 70.590 | 1.9 |
+| bbpd | ss | 88.75 | 96.186 | 2.5 |
+| bbpd | tt | 80.49 | 77.226 | 2.1 |
+| div | ff 0 | 868.99 | 548.304 | 14.0 |
+| div | ff 105 | 442.41 | 548.304 | 7.6 |
+| div | ss 0 | 396.90 | 548.304 | 6.4 |
+| div | ss 105 | 359.98 | 548.304 | 5.6 |
+| div | tt 0 | 434.63 | 548.304 | 7.0 |
+| div | tt 105 | 410.05 | 548.304 | 6.9 |
+| dl | ff 0 | 268.18 | 58.513 | 6.6 |
+| dl | ff 105 | 294.90 | 62.016 | 8.4 |
+| dl | ss 0 | 303.32 | 67.814 | 7.6 |
+| dl | ss 105 | 283.46 | 66.365 | 6.9 |
+| dl | tt 0 | 285.44 | 63.062 | 7.3 |
+| dl | tt 105 | 272.31 | 60.248 | 6.8 |
 | logic | tt | no ngspice |  | 0.8 |
-| loop | ff | 1929.27 | 440.814 | 29.6 |
-| loop | ss | 1094.18 | 456.731 | 15.4 |
-| loop | tt | 1156.26 | 446.118 | 15.7 |
-| model | ff | 431.55 | 147.205 | 8.8 |
-| model | ss | 361.90 | 161.131 | 8.2 |
-| model | tt | 395.54 | 147.521 | 8.4 |
-| mux | ff | 90.98 | 19.950 | 2.2 |
-| mux | ss | 86.78 | 19.950 | 2.0 |
-| mux | tt | 84.41 | 19.950 | 2.0 |
-| refbuf | ff | 5.79 | 6.833 | 0.1 |
-| refbuf | ss | 5.72 | 6.833 | 0.1 |
-| refbuf | tt | 6.16 | 6.833 | 0.2 |
-| sel | ff 0 | 742.77 | 182.288 | 8.9 |
-| sel | ff 105 | 549.98 | 182.274 | 7.0 |
-| sel | ss 0 | 465.86 | 182.290 | 7.7 |
-| sel | ss 105 | 451.92 | 182.299 | 7.2 |
-| sel | tt 0 | 491.93 | 182.270 | 7.8 |
-| sel | tt 105 | 473.85 | 182.288 | 7.5 |
-| spine | ff | 1244.03 | 467.076 | 17.2 |
-| spine | ss | 596.61 | 513.590 | 8.2 |
-| spine | tt | 840.99 | 476.947 | 11.5 |
+| loop | ff | 2232.25 | 453.312 | 34.3 |
+| loop | ss | 1247.88 | 469.232 | 17.4 |
+| loop | tt | 1714.42 | 458.619 | 29.7 |
+| model | ff | 475.74 | 139.317 | 9.7 |
+| model | ss | 421.64 | 156.800 | 9.7 |
+| model | tt | 439.16 | 141.394 | 9.8 |
+| mux | ff | 114.13 | 19.950 | 2.8 |
+| mux | ss | 114.47 | 19.950 | 2.9 |
+| mux | tt | 113.19 | 19.950 | 2.7 |
+| refbuf | ff | 5.58 | 6.833 | 0.1 |
+| refbuf | ss | 5.91 | 6.833 | 0.2 |
+| refbuf | tt | 5.91 | 6.833 | 0.1 |
+| sel | ff 0 | 771.41 | 182.294 | 7.9 |
+| sel | ff 105 | 535.57 | 182.284 | 5.0 |
+| sel | ss 0 | 513.13 | 182.276 | 7.8 |
+| sel | ss 105 | 478.73 | 182.289 | 7.3 |
+| sel | tt 0 | 530.54 | 182.286 | 8.0 |
+| sel | tt 105 | 506.29 | 182.291 | 7.5 |
+| spine | ff | 1408.47 | 470.884 | 19.9 |
+| spine | ss | 775.19 | 502.982 | 10.0 |
+| spine | tt | 1164.37 | 478.911 | 15.8 |
 
 The loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).
 
 | corner | run | reference cycles | simulated ns | CPU s | wall min |
 |---|---|---|---|---|---|
-| ff | lock | 80 | 202.250 | 962.18 | 27.8 |
-| ff | steps | 58 | 147.691 | 694.20 | 19.7 |
-| ss | lock | 80 | 202.250 | 497.98 | 13.8 |
-| ss | steps | 58 | 147.691 | 381.89 | 11.0 |
-| tt | lock | 80 | 202.250 | 522.16 | 14.3 |
-| tt | steps | 58 | 147.691 | 392.79 | 11.2 |
+| ff | lock | 82 | 207.250 | 1073.88 | 30.6 |
+| ff | steps | 61 | 155.191 | 802.26 | 22.6 |
+| ss | lock | 82 | 207.250 | 576.52 | 15.9 |
+| ss | steps | 61 | 155.191 | 436.65 | 12.3 |
+| tt | lock | 82 | 207.250 | 990.47 | 27.8 |
+| tt | steps | 61 | 155.191 | 462.16 | 13.0 |
 
 ## The delay line
 
@@ -204,24 +206,23 @@ and N the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at s
 
 ## Run time
 
-The CPU and wall time of every bench run of run V are in the tables above. Run V's bench CPU
-times lie between 18% below and 4% above run P's, except the model bench, which gained the reference-loss sweep
-and the noise estimate's twin and both-sign kick runs in the corners-review repairs, and the
-bbpd bench, whose time-point grid costs 35 to 45% more a run. signoff starts the
+The CPU and wall time of every bench run of run W are in the tables above. signoff starts the
 benches in the order in which their rows first appear in the limits (loop, dl, model, spine, mux,
 bbpd, div, refbuf, sel, logic), eight runs at a time, and runs the faults after them, side by side,
-each fault's three corners two at a time. Run P took 43.1 minutes of wall time (spec group 2112 s,
-faults 457 s) and 17378 s of CPU (user and system time of `.ci/run` and everything it started,
-from `/usr/bin/time`), of which ngspice took 15546 s in the spec group and 1101 s in the faults.
-Both are over the specification's aims, 30 minutes here and 10800 s of CPU so that a machine with
-two cores stays inside CI's 120 minutes (pending `ci_time`). The CPU total sets the wall time: at
-eight cores it alone needs 36 minutes. The loop (4555 s), sel (3160 s) and spine (3081 s) benches
-take two thirds of the spec group's ngspice time. The loop at ff (started at minute 0, 32.4 minutes), the spine bench at ff
-(minute 13.5, 19.7 minutes) and the sel bench at ff and 0 C (minute 26.3, 8.9 minutes) ended the
-spec group at minute 35.2. In run N, on commit 9c5b74f with the loop as one run, CI took 47.7
-minutes and 16926 s of ngspice in the spec group alone. The CPU seconds of a run depend on what
-runs beside it: the ff lock run of the loop took 1048 CPU s in run P and 843 s in a hand run of
-the loop bench of commit 87e1514 with the tt and ss loop benches beside it (schematic).
+each fault's three corners two at a time. Run W took 52.6 minutes of wall time (spec group 2532 s,
+faults 612 s) and 21142 s of CPU (user and system time of `.ci/run` and everything it started,
+from `/usr/bin/time`), of which the bench runs' ngspice took 18439 s in the spec group. Both are
+over the specification's aims, 30 minutes here and 10800 s of CPU so that a machine with two cores
+stays inside CI's 120 minutes, and over run P's 43.1 minutes and 17378 s, the time that the loop's
+split reached (pending `ci_time`). The loop (5195 s), spine (3348 s), sel (3336 s) and div
+(2913 s) benches take most of it. Against run V (commit 2450b5f, 43.0 minutes, 17385 s) the 14-fin
+line costs about 3750 s more: the div bench's longer sweep on the line's own stage (2913 s against
+1505 s), the tt lock run of the loop, whose 2 ps step now collapses so that it reruns at 1.5 ps
+(990 CPU s against 522), and the spine bench (3348 s against 2682 s). The loop at ff (34.3
+minutes) and the sel bench at ff and 0 C, which starts when a slot frees at minute 34.3, end the
+spec group at minute 42.2. The CPU seconds of a run depend on what runs beside it: the ff lock
+run of the loop took 1048 CPU s in run P and 843 s in a hand run of the loop bench of commit
+87e1514 with the tt and ss loop benches beside it (schematic).
 
 The loop bench runs two transistor runs side by side, each with mdll_ctrl through d_cosim and every
 analog block on transistors, and fits the model from its own block measurements in a third thread.
@@ -231,11 +232,11 @@ after the decisions alternate (82 cycles in all). The step run starts at the loc
 25 ps phase step after the decisions alternate, eight cycles later a frequency step of 16 ps a
 period with acquire force held, and runs until that step has settled (61 cycles). Both preset
 the band that band search picks at their corner. The model runs
-each schedule from the same code, enable and ring phase. In run P the lock runs took 15.5, 14.5
-and 30.1 minutes of wall time at tt, ss and ff and the step runs 11.5, 11.0 and 22.7. By hand,
+each schedule from the same code, enable and ring phase. In run W the lock runs took 27.8, 15.9
+and 30.6 minutes of wall time at tt, ss and ff and the step runs 13.0, 12.3 and 22.6. By hand,
 with the three corners side by side and nothing else running, the lock run took 8.2, 7.8 and 14.4
 minutes (hand runs of the loop bench of commit 87e1514, doc/loop_full.rst), so at ff the design aim of 12 minutes a run is missed, and in CI the
-ff lock run took 30.1 minutes against the specification's 30 (pending `loop_time`). The specification's two
+ff lock run took 30.6 minutes against the specification's 30 (pending `loop_time`). The specification's two
 shorter runs for a corner over 30 minutes are not built. The whole 121-cycle run stays as `make
 loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with every loop row
 met (doc/loop_full.rst).
@@ -270,20 +271,24 @@ spine fde0735), all schematic:
 
 No analog block is drawn on this kit, so doubled wire loads (kw = 2) stand in for the layout
 step; CI judges kw = 1 (pending `wire_loads_doubled`). `make wires` ran every corner bench at tt,
-ss and ff with kw = 2 on commit 9c5b74f (doc/wires.rst, schematic), and doc/margins.rst sets
-each row's margin there against run N's at kw = 1. Headline shifts:
+ss and ff with kw = 2 on commit b02160d (doc/wires.rst, schematic), and doc/margins.rst sets
+each row's margin there against run W's at kw = 1. Every row has a figure at kw = 2. Headline
+shifts:
 
-- The line is slower: range_high falls by about 0.2 GHz at every corner and misses at ss and
-  105 C (3.193 GHz against 3.2), band_overlap loses 1.4 to 2.9 points and fb_edge 0.3 to 0.8 ps;
-  dither moves by under 0.07 ps.
-- The spine: spine_jitter rises by 0.4 to 1.1 ps (2.676 ps at ss against 3), duty_high misses at
-  tt (53.034%) and ff (53.099%) and duty_low moves from 46.959 to 46.765% at ss.
-- select_margin moves by -3.8, +4.4 and -1.1 ps at tt, ss and ff (17.32 ps at ff against 15);
-  mux_skew, ref_edge and the divider rows move by under 0.2 ps or not at all.
-- The detector bench has no figure at tt and ss, and the model bench and the transistor loop have
-  none at any corner: the detector's flip point is not bracketed at tt and its decisions are
-  wrong at ss, the model bench's spine timing pairs the wrong edges at ff, and at ss 3.2 GHz lies
-  outside the loop's preset band (doc/design_failures.rst).
+- The line is slower: range_high falls by about 0.24 GHz at every corner (3.4726 GHz at ss and
+  105 C against 3.2), band_overlap loses 1.2 to 2.4 points and fb_edge up to 0.97 ps; dither
+  moves by under 0.03 ps.
+- The spine: spine_jitter rises by 0.4 to 1.1 ps (2.674 ps at ss against 3), and the duty rows
+  stay inside 48.369 to 51.909%.
+- The loop locks at every corner (0.564, 0.481 and 0.299 ps) and its power at tt rises from 1.318
+  to 2.150 mW. model_match misses at ss (23.585% against 20), where the model settles 7 LSB from
+  the transistors (doc/design_failures.rst, Model against the transistors at ss with doubled wire
+  loads).
+- select_margin at ff reads 14.61 ps at 105 C against 15, with every window open. At kw = 1 the
+  quarter-early window at ff does not open, so run W's values hold no select_margin at any corner,
+  because signoff leaves out a row that some run gave no value for; the sel bench printed 19.58
+  and 22.39 ps at tt and 28.31 and 23.85 ps at ss there.
+- mux_skew, pd_offset, ref_edge and the divider rows move by under 0.24 ps or not at all.
 
 ## Getting started
 
