@@ -146,9 +146,9 @@ Window lost at ff after a quarter-early edge
    ``make wires`` on that commit every window at ff opened (band 8, fine 311 at 0 C and band 7,
    fine 4 at 105 C), and the earliest offset gave 14.61 ps at 105 C against 15.
 
-   A hand deck of the line alone at ff and 0 C (nandmux driving dline with its tap, the
-   detector's tap, div8sel and the spine as loads, band 9, fine 140, a low pulse on LIN after
-   eight cycles at 3.2 GHz) shows the limit. A LIN pulse of 80 ps reaches LOUT as 61 ps and one of
+   A hand deck of the line alone at ff and 0 C (schematic; nandmux driving dline with its tap,
+   the detector's tap, div8sel and the spine as loads, band 9, fine 140, a low pulse on LIN after
+   eight cycles at 3.2 GHz; the deck was not committed) shows the limit. A LIN pulse of 80 ps reaches LOUT as 61 ps and one of
    76 ps as 15 ps, below FB's threshold. The 12-fin line of commit 2450b5f at its own code for
    3.2 GHz (band 6, fine 479) carries 76 ps as 41 ps and loses 70 ps. Stages 1 and 3 narrow the
    pulse more than stages 2 and 4 widen it, because every load on a stage (fixed, band and now
@@ -161,8 +161,8 @@ Window lost at ff after a quarter-early edge
    for a later repair.
 
 Model against the transistors at ss with doubled wire loads
-   Still open. In ``make wires`` on commit b02160d the loop at ss with kw = 2 met every row but
-   model_match (23.585% against 20). The transistors settled at fine 311 to 312, where the
+   Still open. In ``make wires`` on commit b02160d (schematic against the model) the loop at ss
+   with kw = 2 met every row but model_match (23.585% against 20). The transistors settled at fine 311 to 312, where the
    free-running estimate put them (310.7), but the model settled at 305 with 1.2 ps of static
    error, and after the frequency step the transistors swung to -5.4 ps where the model swung to
    -2.7 ps. At tt and ff with kw = 2 the same comparison gave 2.512 and 7.42%. The model's static
@@ -191,7 +191,7 @@ Loop and divider benches in run U
      A damped trapezoidal rule (xmu = 0.45) only moved the stalls. The cause was not found. The
      down run now falls back to gear at 8 ps after both trapezoidal steps (commit 0b25590). At ff
      and 0 C that gave 0.9 to 7.5 GHz (both bounds) for 770.82 CPU s, with three down attempts
-     taking 509.25 s (hand run, machine shared).
+     taking 509.25 s (hand run of the div bench, schematic, machine shared).
 
 Divider bench stopped on its clock input
    In the full sign-off run of commit ba51000 the div bench stopped with "timestep too small" on
