@@ -9,6 +9,11 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss", "ff"]
 
+# CPU budgets a run from the architecture (Benches and sign-off); the loop's is its lock run, step
+# run and block fit together
+BUDGETS = {"loop": 1050, "model": 300, "dl": 150, "sel": 150, "spine": 300, "div": 60, "mux": 100, "bbpd": 80,
+           "refbuf": 10, "logic": 60}
+
 
 def limits():
     rows = {}
@@ -48,10 +53,10 @@ def printed(run, figure):
     return table
 
 
-def runtimes(run):
+def runtimes(run, pattern="spec/*/*/command.log"):
     times = {}
-    for log in sorted(run.glob("spec/*/*/command.log")):
-        bench, where = log.parent.parent.name, log.parent.name
+    for log in sorted(run.glob(pattern)):
+        bench, where = str(log.parent.parent.relative_to(run)).split("/", 1)[-1], log.parent.name
         text = log.read_text()
         cpu = re.search(r"^cpu_s = (\S+)", text, re.MULTILINE)
         sim = re.search(r"^sim_ns = (\S+)", text, re.MULTILINE)
@@ -81,12 +86,21 @@ def main(run):
                 cells.append(", ".join(entries) if entries else "not measured")
         label = f"{name} (stretch)" if stretch else name
         print(f"| {label} | {figure} | {bound} {unit} | " + " | ".join(cells) + " |")
-    print("\nCPU seconds of ngspice, simulated ns and wall minutes of each bench run, from the same run.\n")
-    print("| bench | where | CPU s | simulated ns | wall min |")
-    print("|---|---|---|---|---|")
+    print("\nCPU seconds of ngspice, simulated ns and wall minutes of each bench run, from the same run, with")
+    print("the architecture's CPU budget a run.\n")
+    print("| bench | where | CPU s | budget CPU s | simulated ns | wall min |")
+    print("|---|---|---|---|---|---|")
     for bench, places in runtimes(run).items():
         for where, (cpu, sim, wall) in places.items():
-            print(f"| {bench} | {where} | {cpu} | {sim} | {wall} |")
+            print(f"| {bench} | {where} | {cpu} | {BUDGETS.get(bench, '')} | {sim} | {wall} |")
+    faults = runtimes(run, "faults/**/command.log")
+    if faults:
+        print("\nThe planted faults' bench runs, as each bench printed its CPU seconds of ngspice.\n")
+        print("| fault | where | CPU s | simulated ns | wall min |")
+        print("|---|---|---|---|---|")
+        for fault, places in faults.items():
+            for where, (cpu, sim, wall) in places.items():
+                print(f"| {fault} | {where} | {cpu} | {sim} | {wall} |")
     runs = loop_runs(run)
     if runs:
         print("\nThe loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).\n")
