@@ -13,10 +13,19 @@ START_GHZ = 3.0
 BOTTOM_GHZ = 0.9
 STEP_GHZ = 0.1
 # The ring's fastest code (band 0, fine 0) runs at 6.0 GHz at ff and 0 C, and at about 6.5 GHz
-# with 14-fin line drivers. The up sweep takes a fixed count of steps well past that, and fmax is
-# only a lower bound when no step fails.
-UP_STEPS = 46
-TOP_GHZ = round(START_GHZ + (UP_STEPS - 1) * STEP_GHZ, 3)
+# with 14-fin line drivers. The up sweep goes well past that, and fmax is only a lower bound when
+# no step fails.
+TOP_GHZ = 7.5
+
+# A TSPC counter fails at the slow end when its dynamic nodes must hold through a longer half
+# period, and at the fast end when its stages run out of time. Neither can act in the middle, so a
+# failure starts at an end and spreads inward, and the ladder keeps 0.1 GHz steps at both ends. The
+# slow end runs to 1.5 GHz, where a node holds for 60% of its time at 0.9 GHz. The fast end starts
+# at 5.0 GHz, under the 5.5 GHz row and the ring's 6.0 to 6.5 GHz. In run W every step from 0.9 to
+# 7.5 GHz worked at every corner and temperature, and a hand sweep at ff and 0 C to 12 GHz.
+SLOW_END_GHZ = 1.5
+FAST_END_GHZ = 5.0
+COARSE_GHZ = 0.5
 STEP_CYCLES = 24
 # In run G (commit 231b1ed) the first DIV8 period of eight cycles with its one window was launched
 # at cycle 16 at every corner and temperature, so the steps start one DIV8 period after it.
@@ -24,6 +33,25 @@ SETTLE_CYCLES = 24
 FIRST_REF_CYCLE = 14
 REF_DELAY = 0.1
 DELAY_CYCLES = 12
+
+
+
+def frequencies(first, last, step=STEP_GHZ):
+    count = int(round(abs(last - first) / step)) + 1
+    sign = 1 if last > first else -1
+    return [round(first + sign * index * step, 3) for index in range(count)]
+
+
+def ladder():
+    """Every frequency tried, in GHz, from BOTTOM_GHZ to TOP_GHZ."""
+    points = set(frequencies(BOTTOM_GHZ, SLOW_END_GHZ) + frequencies(FAST_END_GHZ, TOP_GHZ)
+                 + frequencies(SLOW_END_GHZ, FAST_END_GHZ, COARSE_GHZ))
+    return sorted(points)
+
+
+def largest_gap(points):
+    return round(max(numpy.diff(sorted(points))), 3)
+
 
 # Each run starts next to START_GHZ, where the counter works, and steps away from it, so a failure
 # at one end cannot upset the other. Only the up run takes START_GHZ itself.
@@ -35,8 +63,10 @@ DELAY_CYCLES = 12
 # where Newton failed at any step size and with 60 iterations a point. Gear ran through it at 8 ps
 # with ck, DIV8 and select edges within 0.5 ps of the trapezoidal run, so it is the last resort.
 # Gear costs about 40% more points than trap, so it is not the first choice.
-RUNS = [("up", START_GHZ, TOP_GHZ, [(8e-12, "trap"), (1e-9 / TOP_GHZ / 30, "trap")]),
-        ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ, [(12e-12, "trap"), (8e-12, "trap"), (8e-12, "gear")])]
+RUNS = [("up", [ghz for ghz in ladder() if ghz >= START_GHZ],
+         [(8e-12, "trap"), (1e-9 / TOP_GHZ / 30, "trap")]),
+        ("down", [ghz for ghz in reversed(ladder()) if ghz < START_GHZ],
+         [(12e-12, "trap"), (8e-12, "trap"), (8e-12, "gear")])]
 
 # ck is LOUT at the ring's fastest code: the line's own stage at band 0 and fine 0 (its pmos-type
 # fine loads are off with their code nets low), fed through an inverter like the stage before it.
@@ -103,12 +133,6 @@ Cinjecting injecting 0 0.5f
 
 def pwl(points):
     return " ".join(f"{time:.6e} {value:.5g}" for time, value in points)
-
-
-def frequencies(first, last):
-    count = int(round(abs(last - first) / STEP_GHZ)) + 1
-    sign = 1 if last > first else -1
-    return [round(first + sign * index * STEP_GHZ, 3) for index in range(count)]
 
 
 def supply_points(vdd):
@@ -262,12 +286,11 @@ def body(corner):
     results, delays = {}, {}
     # The two runs are independent decks, so they go side by side, each one ngspice thread; in run I
     # they ran one after the other and took 14 to 18 minutes of wall time a corner.
-    sweeps = [(name, first, frequencies(first, last), max_steps) for name, first, last, max_steps in RUNS]
-    with ThreadPoolExecutor(max_workers=len(sweeps)) as pool:
-        found = list(pool.map(lambda sweep: run_steps(corner, levels, sweep[0], sweep[2], sweep[3],
-                                                       clock_delay - ref_delay), sweeps))
-    for (name, first, steps, _), (works, delay) in zip(sweeps, found):
-        delays[first] = delay
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        found = list(pool.map(lambda sweep: run_steps(corner, levels, sweep[0], sweep[1], sweep[2],
+                                                       clock_delay - ref_delay), RUNS))
+    for (name, steps, _), (works, delay) in zip(RUNS, found):
+        delays[steps[0]] = delay
         for ghz, ok in zip(steps, works):
             results.setdefault(ghz, []).append(ok)
     works = {ghz: all(found) for ghz, found in results.items()}
@@ -292,7 +315,9 @@ def body(corner):
             if not works[ghz]:
                 break
             bottom = ghz
+    print("ladder (GHz): " + " ".join(f"{ghz:.1f}" for ghz in ordered), file=sys.stderr)
     print(f"steps = {len(works)}")
+    print(f"ladder_gap_ghz = {largest_gap(ordered):.2f}")
     print(f"steps_failed = {len(failed)}")
     print(f"fmax_ghz = {top:.2f}")
     print(f"fmax_bound = {int(top == TOP_GHZ)}")

@@ -19,7 +19,7 @@ class Corner:
 
 
 def decks_of(run, folder, monkeypatch):
-    name, first, last, attempts = run
+    name, steps, attempts = run
     decks = []
 
     def record(corner, run_name, make_text, stop, steps):
@@ -28,7 +28,7 @@ def decks_of(run, folder, monkeypatch):
 
     monkeypatch.setattr(spicerun, "run_steps", record)
     with pytest.raises(spicerun.BenchError, match="recorded"):
-        div.run_steps(Corner(folder), (), name, div.frequencies(first, last)[:2], attempts, 0.0)
+        div.run_steps(Corner(folder), (), name, steps[:2], attempts, 0.0)
     return decks
 
 
