@@ -21,10 +21,11 @@ TOP_GHZ = 7.5
 # period, and at the fast end when its stages run out of time. Neither can act in the middle, so a
 # failure starts at an end and spreads inward, and the ladder keeps 0.1 GHz steps at both ends. The
 # slow end runs to 1.5 GHz, where a node holds for 60% of its time at 0.9 GHz. The fast end starts
-# at 5.0 GHz, under the 5.5 GHz row and the ring's 6.0 to 6.5 GHz. In run W every step from 0.9 to
-# 7.5 GHz worked at every corner and temperature, and a hand sweep at ff and 0 C to 12 GHz.
+# two steps under the 5.5 GHz row, so fmax keeps 0.1 GHz steps wherever it can decide the row. In
+# run W every step from 0.9 to 7.5 GHz worked at every corner and temperature, and a hand sweep at
+# ff and 0 C worked to 12 GHz. The middle has points on multiples of 0.5 GHz.
 SLOW_END_GHZ = 1.5
-FAST_END_GHZ = 5.0
+FAST_END_GHZ = 5.3
 COARSE_GHZ = 0.5
 STEP_CYCLES = 24
 # In run G (commit 231b1ed) the first DIV8 period of eight cycles with its one window was launched
@@ -32,8 +33,8 @@ STEP_CYCLES = 24
 SETTLE_CYCLES = 24
 FIRST_REF_CYCLE = 14
 REF_DELAY = 0.1
-DELAY_CYCLES = 12
-
+# six ck falls after the supply ramp give the median; run W took twelve cycles
+DELAY_CYCLES = 8
 
 
 def frequencies(first, last, step=STEP_GHZ):
@@ -44,8 +45,9 @@ def frequencies(first, last, step=STEP_GHZ):
 
 def ladder():
     """Every frequency tried, in GHz, from BOTTOM_GHZ to TOP_GHZ."""
+    coarse = [COARSE_GHZ * index for index in range(int(TOP_GHZ / COARSE_GHZ) + 1)]
     points = set(frequencies(BOTTOM_GHZ, SLOW_END_GHZ) + frequencies(FAST_END_GHZ, TOP_GHZ)
-                 + frequencies(SLOW_END_GHZ, FAST_END_GHZ, COARSE_GHZ))
+                 + [round(ghz, 3) for ghz in coarse if SLOW_END_GHZ < ghz < FAST_END_GHZ])
     return sorted(points)
 
 
@@ -203,8 +205,8 @@ def path_delays(corner, levels):
     period = 1e-9 / START_GHZ
     rises = 0.5e-9 + period * numpy.arange(DELAY_CYCLES + 1)
     clock = clock_points(corner.vdd, rises[:-1], [period] * DELAY_CYCLES)
-    ref_rise = rises[4] + 0.75 * period
-    ref = pulse_points(corner.vdd, [(ref_rise, rises[8] + 0.75 * period)])
+    ref_rise = rises[3] + 0.75 * period
+    ref = pulse_points(corner.vdd, [(ref_rise, rises[6] + 0.75 * period)])
     en = [(0.0, 0.0), (rises[-1], 0.0)]
     text = circuit(corner.vdd, clock, ref, en)
     stop = rises[-1]
@@ -277,6 +279,27 @@ def run_steps(corner, levels, name, steps, max_steps, shift):
     return works, delay
 
 
+def working_range(works):
+    """The highest and lowest step reached from START_GHZ before a step that fails.
+
+    Where no step fails up to an end of the sweep, that end is only a bound, and the bench says so.
+    """
+    ordered = sorted(works)
+    top = START_GHZ
+    for ghz in ordered:
+        if ghz > START_GHZ:
+            if not works[ghz]:
+                break
+            top = ghz
+    bottom = START_GHZ
+    for ghz in reversed(ordered):
+        if ghz < START_GHZ:
+            if not works[ghz]:
+                break
+            bottom = ghz
+    return top, bottom
+
+
 def body(corner):
     levels = stage_levels(corner)
     clock_delay, ref_delay = path_delays(corner, levels)
@@ -300,21 +323,8 @@ def body(corner):
     if failed:
         print("steps that fail (GHz): " + " ".join(f"{ghz:.1f}" for ghz in failed), file=sys.stderr)
 
-    # The range reaches out from START_GHZ to the last step before the first that fails. Where no
-    # step fails up to an end of the sweep, that end is only a bound, and the bench says so.
     ordered = sorted(works)
-    top = START_GHZ
-    for ghz in ordered:
-        if ghz > START_GHZ:
-            if not works[ghz]:
-                break
-            top = ghz
-    bottom = START_GHZ
-    for ghz in reversed(ordered):
-        if ghz < START_GHZ:
-            if not works[ghz]:
-                break
-            bottom = ghz
+    top, bottom = working_range(works)
     print("ladder (GHz): " + " ".join(f"{ghz:.1f}" for ghz in ordered), file=sys.stderr)
     print(f"steps = {len(works)}")
     print(f"ladder_gap_ghz = {largest_gap(ordered):.2f}")
