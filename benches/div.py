@@ -57,18 +57,20 @@ def largest_gap(points):
 
 # Each run starts next to START_GHZ, where the counter works, and steps away from it, so a failure
 # at one end cannot upset the other. Only the up run takes START_GHZ itself.
-# Each run has a longest time step and a shorter one to fall back on when ngspice stalls. The
-# shorter ones are those of run N (30 points a cycle at the top step, at most 8 ps). Against them
-# the longer ones moved no DIV8 or select edge after the settle by more than 1.3 ps at tt and 0 C;
-# 16 ps stalled at 0.9 GHz, and 12 ps did not.
-# At ff and 0 C the down run stalled at both of its steps on the first ck edge of the 1.1 GHz step,
-# where Newton failed at any step size and with 60 iterations a point. Gear ran through it at 8 ps
-# with ck, DIV8 and select edges within 0.5 ps of the trapezoidal run, so it is the last resort.
-# Gear costs about 40% more points than trap, so it is not the first choice.
+# Each run has a longest time step and shorter ones to fall back on when ngspice stalls. The up
+# run's shorter one is that of run N (30 points a cycle at the top step). Against it 8 ps moved no
+# DIV8 or select edge after the settle by more than 1.3 ps at tt and 0 C.
+# The down run stays at 2.5 GHz and below, where most of a cycle is quiet, so it starts at 24 ps.
+# Against 12 ps that moved no ck, DIV8 or select edge by more than 0.42 ps at ff and 0 C, with 19%
+# fewer points and 10% less CPU (hand runs of the down run's ladder, schematic, machine shared).
+# At ff and 0 C the down run of run W stalled at 12 and 8 ps on the first ck edge of its 1.1 GHz
+# step, where Newton failed at any step size and with 60 iterations a point. Gear ran through it
+# at 8 ps with ck, DIV8 and select edges within 0.5 ps of the trapezoidal run, so it is the last
+# resort. Gear costs about 40% more points than trap, so it is not the first choice.
 RUNS = [("up", [ghz for ghz in ladder() if ghz >= START_GHZ],
          [(8e-12, "trap"), (1e-9 / TOP_GHZ / 30, "trap")]),
         ("down", [ghz for ghz in reversed(ladder()) if ghz < START_GHZ],
-         [(12e-12, "trap"), (8e-12, "trap"), (8e-12, "gear")])]
+         [(24e-12, "trap"), (12e-12, "trap"), (8e-12, "gear")])]
 
 # ck is LOUT at the ring's fastest code: the line's own stage at band 0 and fine 0 (its pmos-type
 # fine loads are off with their code nets low), fed through an inverter like the stage before it.
@@ -176,10 +178,15 @@ def stimulus(vdd, steps, shift):
     # FB would rise in the ring. The reference edge detected after the falling edge of clock cycle
     # n presets the count at the rising edge n + 2, which then launches every DIV8 rising edge;
     # steps start on those edges.
+    # The last pulse runs past the stop, so the last window closes on REFB like every other. Left
+    # to its self-close timer, it switched in the middle of a low phase at the longest step, which
+    # is where 16 and 24 ps stalled at 0.9 GHz.
     edges = []
-    for index in range(FIRST_REF_CYCLE, len(periods) - 5, 8):
-        rise = rises[index] + (0.5 + REF_DELAY) * periods[index] + shift
-        fall = rises[index + 4] + (0.5 + REF_DELAY) * periods[index + 4] + shift
+    ahead = periods + [periods[-1]] * 4
+    ahead_rises = numpy.concatenate((rises, rises[-1] + numpy.cumsum(ahead[len(periods):])))
+    for index in range(FIRST_REF_CYCLE, len(periods) - 1, 8):
+        rise = ahead_rises[index] + (0.5 + REF_DELAY) * ahead[index] + shift
+        fall = ahead_rises[index + 4] + (0.5 + REF_DELAY) * ahead[index + 4] + shift
         edges.append((rise, fall))
     ref = pulse_points(vdd, edges)
 

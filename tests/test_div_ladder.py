@@ -61,3 +61,16 @@ def test_range_stops_before_the_first_failure_either_way():
 def test_failure_at_a_coarse_point_ends_the_range_below_it():
     assert div.working_range(works_except((4.0,))) == (3.5, 0.9)
     assert div.working_range(works_except((2.0,))) == (7.5, 2.5)
+
+
+def test_last_window_has_its_reference():
+    period = 1e-9 / 3.0
+    rises, starts, clock, ref, en = div.stimulus(0.7, [3.0], 0.0)
+    assert starts == [24]
+    cycles = len(rises) - 1
+    pulse_rises = [time - 10e-12 for (time, level), (_, before) in zip(ref[1:], ref[:-1])
+                   if level > 0.35 and before < 0.35]
+    assert len(pulse_rises) == len(range(div.FIRST_REF_CYCLE, cycles - 1, 8)) == 5
+    last = pulse_rises[-1]
+    assert last == pytest.approx(rises[46] + 0.6 * period)
+    assert rises[46] < last < rises[-1]
