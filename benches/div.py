@@ -60,9 +60,10 @@ def largest_gap(points):
 # Each run has a longest time step and shorter ones to fall back on when ngspice stalls. The up
 # run's shorter one is that of run N (30 points a cycle at the top step). Against it 8 ps moved no
 # DIV8 or select edge after the settle by more than 1.3 ps at tt and 0 C.
-# The down run stays at 2.5 GHz and below, where most of a cycle is quiet, so it starts at 24 ps.
-# Against 12 ps that moved no ck, DIV8 or select edge by more than 0.42 ps at ff and 0 C, with 19%
-# fewer points and 10% less CPU (hand runs of the down run's ladder, schematic, machine shared).
+# The down run's steps are at 2.5 GHz and below, where the step can grow through long quiet
+# phases, so it starts at 24 ps. Against 12 ps that moved no ck, DIV8 or select edge by more than
+# 0.42 ps at ff and 0 C, with 19% fewer points and 10% less CPU (hand runs of the down run's
+# ladder, schematic, machine shared).
 # At ff and 0 C the down run of run W stalled at 12 and 8 ps on the first ck edge of its 1.1 GHz
 # step, where Newton failed at any step size and with 60 iterations a point. Gear ran through it
 # at 8 ps with ck, DIV8 and select edges within 0.5 ps of the trapezoidal run, so it is the last
