@@ -33,7 +33,8 @@ STEP_CYCLES = 24
 SETTLE_CYCLES = 24
 FIRST_REF_CYCLE = 14
 REF_DELAY = 0.1
-# six ck falls after the supply ramp give the median; run W took twelve cycles
+# Six ck falls after the supply ramp give the median. Against twelve cycles that moved clock_delay
+# by 0.01 ps and ref_delay by 0.1 ps at tt and 105 C.
 DELAY_CYCLES = 8
 
 
