@@ -21,11 +21,15 @@ TOP_GHZ = 7.5
 # period, and at the fast end when its stages run out of time. Neither can act in the middle, so a
 # failure starts at an end and spreads inward, and the ladder keeps 0.1 GHz steps at both ends. The
 # slow end runs to 1.5 GHz, where a node holds for 60% of its time at 0.9 GHz. The fast end starts
-# two steps under the 5.5 GHz row, so fmax keeps 0.1 GHz steps wherever it can decide the row. In
-# run W every step from 0.9 to 7.5 GHz worked at every corner and temperature, and a hand sweep at
-# ff and 0 C worked to 12 GHz. The middle has points on multiples of 0.5 GHz.
+# two steps under the 5.5 GHz row and runs past the ring's fastest code (6.55 GHz at ff and 0 C),
+# where band search counts, so fmax keeps 0.1 GHz steps wherever the ring can take the counter.
+# Above that the points are 0.5 GHz apart up to the top, where a failure would start, and a
+# failure there ends fmax at the point below it, which can only read low. In run W every step
+# from 0.9 to 7.5 GHz worked at every corner and temperature, and a hand sweep at ff and 0 C
+# worked to 12 GHz. The middle has points on multiples of 0.5 GHz.
 SLOW_END_GHZ = 1.5
 FAST_END_GHZ = 5.3
+FAST_TOP_GHZ = 6.6
 COARSE_GHZ = 0.5
 STEP_CYCLES = 24
 # In run G (commit 231b1ed) the first DIV8 period of eight cycles with its one window was launched
@@ -47,8 +51,9 @@ def frequencies(first, last, step=STEP_GHZ):
 def ladder():
     """Every frequency tried, in GHz, from BOTTOM_GHZ to TOP_GHZ."""
     coarse = [COARSE_GHZ * index for index in range(int(TOP_GHZ / COARSE_GHZ) + 1)]
-    points = set(frequencies(BOTTOM_GHZ, SLOW_END_GHZ) + frequencies(FAST_END_GHZ, TOP_GHZ)
-                 + [round(ghz, 3) for ghz in coarse if SLOW_END_GHZ < ghz < FAST_END_GHZ])
+    fine = frequencies(BOTTOM_GHZ, SLOW_END_GHZ) + frequencies(FAST_END_GHZ, FAST_TOP_GHZ)
+    points = set(fine + [round(ghz, 3) for ghz in coarse
+                         if SLOW_END_GHZ < ghz < FAST_END_GHZ or FAST_TOP_GHZ < ghz <= TOP_GHZ])
     return sorted(points)
 
 

@@ -11,7 +11,7 @@ def test_ladder_spans_the_sweep():
     assert points == sorted(set(points))
 
 
-@pytest.mark.parametrize("low, high", [(0.9, 1.5), (5.3, 7.5)])
+@pytest.mark.parametrize("low, high", [(0.9, 1.5), (5.3, 6.6)])
 def test_ends_keep_fine_steps(low, high):
     inside = [ghz for ghz in div.ladder() if low <= ghz <= high]
     assert inside == div.frequencies(low, high)
@@ -25,6 +25,10 @@ def test_row_limits_inside_the_fine_ends():
         above = min(ghz for ghz in points if ghz > limit)
         assert limit in points
         assert above - below == pytest.approx(0.2)
+
+
+def test_coarse_points_above_the_fine_end():
+    assert [ghz for ghz in div.ladder() if ghz > div.FAST_TOP_GHZ] == [7.0, 7.5]
 
 
 def test_largest_gap():
@@ -50,9 +54,10 @@ def test_range_without_failures_reaches_both_ends():
 
 
 def test_range_stops_before_the_first_failure_either_way():
-    assert div.working_range(works_except((7.0,))) == (6.9, 0.9)
-    assert div.working_range(works_except((7.0, 6.0))) == (5.9, 0.9)
-    assert div.working_range(works_except((6.0, 7.0))) == (5.9, 0.9)
+    assert div.working_range(works_except((6.5,))) == (6.4, 0.9)
+    assert div.working_range(works_except((6.5, 6.0))) == (5.9, 0.9)
+    assert div.working_range(works_except((6.0, 6.5))) == (5.9, 0.9)
+    assert div.working_range(works_except((7.5,))) == (7.0, 0.9)
     assert div.working_range(works_except((1.2,))) == (7.5, 1.3)
     assert div.working_range(works_except((1.2, 1.0))) == (7.5, 1.3)
     assert div.working_range(works_except((1.0, 1.2))) == (7.5, 1.3)
