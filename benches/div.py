@@ -13,30 +13,71 @@ START_GHZ = 3.0
 BOTTOM_GHZ = 0.9
 STEP_GHZ = 0.1
 # The ring's fastest code (band 0, fine 0) runs at 6.0 GHz at ff and 0 C, and at about 6.5 GHz
-# with 14-fin line drivers. The up sweep takes a fixed count of steps well past that, and fmax is
-# only a lower bound when no step fails.
-UP_STEPS = 46
-TOP_GHZ = round(START_GHZ + (UP_STEPS - 1) * STEP_GHZ, 3)
+# with 14-fin line drivers. The up sweep goes well past that, and fmax is only a lower bound when
+# no step fails.
+TOP_GHZ = 7.5
+
+# A TSPC counter fails at the slow end when its dynamic nodes must hold through a longer half
+# period, and at the fast end when its stages run out of time. Neither can act in the middle, so a
+# failure starts at an end and spreads inward, and the ladder keeps 0.1 GHz steps at both ends. The
+# slow end runs to 1.5 GHz, where a node holds for 60% of its time at 0.9 GHz. The fast end starts
+# two steps under the 5.5 GHz row and runs past the ring's fastest code (6.55 GHz at ff and 0 C),
+# where band search counts, so fmax keeps 0.1 GHz steps wherever the ring can take the counter.
+# Above that the points are 0.5 GHz apart up to the top, where a failure would start, and a
+# failure there ends fmax at the point below it, which can only read low. In run W every step
+# from 0.9 to 7.5 GHz worked at every corner and temperature, and a hand sweep at ff and 0 C
+# worked to 12 GHz. The middle has points on multiples of 0.5 GHz.
+SLOW_END_GHZ = 1.5
+FAST_END_GHZ = 5.3
+FAST_TOP_GHZ = 6.6
+COARSE_GHZ = 0.5
 STEP_CYCLES = 24
 # In run G (commit 231b1ed) the first DIV8 period of eight cycles with its one window was launched
 # at cycle 16 at every corner and temperature, so the steps start one DIV8 period after it.
 SETTLE_CYCLES = 24
 FIRST_REF_CYCLE = 14
 REF_DELAY = 0.1
-DELAY_CYCLES = 12
+# Six ck falls after the supply ramp give the median. Against twelve cycles that moved clock_delay
+# by 0.01 ps and ref_delay by 0.1 ps at tt and 105 C.
+DELAY_CYCLES = 8
+
+
+def frequencies(first, last, step=STEP_GHZ):
+    count = int(round(abs(last - first) / step)) + 1
+    sign = 1 if last > first else -1
+    return [round(first + sign * index * step, 3) for index in range(count)]
+
+
+def ladder():
+    """Every frequency tried, in GHz, from BOTTOM_GHZ to TOP_GHZ."""
+    coarse = [COARSE_GHZ * index for index in range(int(TOP_GHZ / COARSE_GHZ) + 1)]
+    fine = frequencies(BOTTOM_GHZ, SLOW_END_GHZ) + frequencies(FAST_END_GHZ, FAST_TOP_GHZ)
+    points = set(fine + [round(ghz, 3) for ghz in coarse
+                         if SLOW_END_GHZ < ghz < FAST_END_GHZ or FAST_TOP_GHZ < ghz <= TOP_GHZ])
+    return sorted(points)
+
+
+def largest_gap(points):
+    return round(max(numpy.diff(sorted(points))), 3)
+
 
 # Each run starts next to START_GHZ, where the counter works, and steps away from it, so a failure
 # at one end cannot upset the other. Only the up run takes START_GHZ itself.
-# Each run has a longest time step and a shorter one to fall back on when ngspice stalls. The
-# shorter ones are those of run N (30 points a cycle at the top step, at most 8 ps). Against them
-# the longer ones moved no DIV8 or select edge after the settle by more than 1.3 ps at tt and 0 C;
-# 16 ps stalled at 0.9 GHz, and 12 ps did not.
-# At ff and 0 C the down run stalled at both of its steps on the first ck edge of the 1.1 GHz step,
-# where Newton failed at any step size and with 60 iterations a point. Gear ran through it at 8 ps
-# with ck, DIV8 and select edges within 0.5 ps of the trapezoidal run, so it is the last resort.
-# Gear costs about 40% more points than trap, so it is not the first choice.
-RUNS = [("up", START_GHZ, TOP_GHZ, [(8e-12, "trap"), (1e-9 / TOP_GHZ / 30, "trap")]),
-        ("down", round(START_GHZ - STEP_GHZ, 3), BOTTOM_GHZ, [(12e-12, "trap"), (8e-12, "trap"), (8e-12, "gear")])]
+# Each run has a longest time step and shorter ones to fall back on when ngspice stalls. The up
+# run's shorter one is that of run N (30 points a cycle at the top step). Against it 8 ps moved no
+# DIV8 or select edge after the settle by more than 1.3 ps at tt and 0 C.
+# The down run's steps are at 2.5 GHz and below, where the step can grow through long quiet
+# phases, so it starts at 24 ps. Against 12 ps that moved no ck, DIV8 or select edge by more than
+# 0.42 ps at ff and 0 C, with 19% fewer points and 10% less CPU (hand runs of the down run's
+# ladder, schematic, machine shared).
+# At ff and 0 C the down run of run W stalled at 12 and 8 ps on the first ck edge of its 1.1 GHz
+# step, where Newton failed at any step size and with 60 iterations a point. Gear ran through it
+# at 8 ps with ck, DIV8 and select edges within 0.5 ps of the trapezoidal run, so it is the last
+# resort. Gear costs about 40% more points than trap, so it is not the first choice.
+RUNS = [("up", [ghz for ghz in ladder() if ghz >= START_GHZ],
+         [(8e-12, "trap"), (1e-9 / TOP_GHZ / 30, "trap")]),
+        ("down", [ghz for ghz in reversed(ladder()) if ghz < START_GHZ],
+         [(24e-12, "trap"), (12e-12, "trap"), (8e-12, "gear")])]
 
 # ck is LOUT at the ring's fastest code: the line's own stage at band 0 and fine 0 (its pmos-type
 # fine loads are off with their code nets low), fed through an inverter like the stage before it.
@@ -105,12 +146,6 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.5g}" for time, value in points)
 
 
-def frequencies(first, last):
-    count = int(round(abs(last - first) / STEP_GHZ)) + 1
-    sign = 1 if last > first else -1
-    return [round(first + sign * index * STEP_GHZ, 3) for index in range(count)]
-
-
 def supply_points(vdd):
     return [(index * 10e-12, vdd * index / 30) for index in range(31)]
 
@@ -150,10 +185,15 @@ def stimulus(vdd, steps, shift):
     # FB would rise in the ring. The reference edge detected after the falling edge of clock cycle
     # n presets the count at the rising edge n + 2, which then launches every DIV8 rising edge;
     # steps start on those edges.
+    # The last pulse runs past the stop, so the last window closes on REFB like every other. Left
+    # to its self-close timer, it switched in the middle of a low phase at the longest step, which
+    # is where 16 and 24 ps stalled at 0.9 GHz.
     edges = []
-    for index in range(FIRST_REF_CYCLE, len(periods) - 5, 8):
-        rise = rises[index] + (0.5 + REF_DELAY) * periods[index] + shift
-        fall = rises[index + 4] + (0.5 + REF_DELAY) * periods[index + 4] + shift
+    ahead = periods + [periods[-1]] * 4
+    ahead_rises = numpy.concatenate((rises, rises[-1] + numpy.cumsum(ahead[len(periods):])))
+    for index in range(FIRST_REF_CYCLE, len(periods) - 1, 8):
+        rise = ahead_rises[index] + (0.5 + REF_DELAY) * ahead[index] + shift
+        fall = ahead_rises[index + 4] + (0.5 + REF_DELAY) * ahead[index + 4] + shift
         edges.append((rise, fall))
     ref = pulse_points(vdd, edges)
 
@@ -179,8 +219,8 @@ def path_delays(corner, levels):
     period = 1e-9 / START_GHZ
     rises = 0.5e-9 + period * numpy.arange(DELAY_CYCLES + 1)
     clock = clock_points(corner.vdd, rises[:-1], [period] * DELAY_CYCLES)
-    ref_rise = rises[4] + 0.75 * period
-    ref = pulse_points(corner.vdd, [(ref_rise, rises[8] + 0.75 * period)])
+    ref_rise = rises[3] + 0.75 * period
+    ref = pulse_points(corner.vdd, [(ref_rise, rises[6] + 0.75 * period)])
     en = [(0.0, 0.0), (rises[-1], 0.0)]
     text = circuit(corner.vdd, clock, ref, en)
     stop = rises[-1]
@@ -253,32 +293,11 @@ def run_steps(corner, levels, name, steps, max_steps, shift):
     return works, delay
 
 
-def body(corner):
-    levels = stage_levels(corner)
-    clock_delay, ref_delay = path_delays(corner, levels)
-    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
-    print(f"ref_delay_ps = {ref_delay * 1e12:.2f}")
+def working_range(works):
+    """The highest and lowest step reached from START_GHZ before a step that fails.
 
-    results, delays = {}, {}
-    # The two runs are independent decks, so they go side by side, each one ngspice thread; in run I
-    # they ran one after the other and took 14 to 18 minutes of wall time a corner.
-    sweeps = [(name, first, frequencies(first, last), max_steps) for name, first, last, max_steps in RUNS]
-    with ThreadPoolExecutor(max_workers=len(sweeps)) as pool:
-        found = list(pool.map(lambda sweep: run_steps(corner, levels, sweep[0], sweep[2], sweep[3],
-                                                       clock_delay - ref_delay), sweeps))
-    for (name, first, steps, _), (works, delay) in zip(sweeps, found):
-        delays[first] = delay
-        for ghz, ok in zip(steps, works):
-            results.setdefault(ghz, []).append(ok)
-    works = {ghz: all(found) for ghz, found in results.items()}
-    if not works.get(START_GHZ):
-        raise spicerun.BenchError(f"the counter does not work at {START_GHZ} GHz, so no range can be given")
-    failed = sorted(ghz for ghz, ok in works.items() if not ok)
-    if failed:
-        print("steps that fail (GHz): " + " ".join(f"{ghz:.1f}" for ghz in failed), file=sys.stderr)
-
-    # The range reaches out from START_GHZ to the last step before the first that fails. Where no
-    # step fails up to an end of the sweep, that end is only a bound, and the bench says so.
+    Where no step fails up to an end of the sweep, that end is only a bound, and the bench says so.
+    """
     ordered = sorted(works)
     top = START_GHZ
     for ghz in ordered:
@@ -292,7 +311,37 @@ def body(corner):
             if not works[ghz]:
                 break
             bottom = ghz
+    return top, bottom
+
+
+def body(corner):
+    levels = stage_levels(corner)
+    clock_delay, ref_delay = path_delays(corner, levels)
+    print(f"clock_delay_ps = {clock_delay * 1e12:.2f}")
+    print(f"ref_delay_ps = {ref_delay * 1e12:.2f}")
+
+    results, delays = {}, {}
+    # The two runs are independent decks, so they go side by side, each one ngspice thread; in run I
+    # they ran one after the other and took 14 to 18 minutes of wall time a corner.
+    with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
+        found = list(pool.map(lambda sweep: run_steps(corner, levels, sweep[0], sweep[1], sweep[2],
+                                                       clock_delay - ref_delay), RUNS))
+    for (name, steps, _), (works, delay) in zip(RUNS, found):
+        delays[steps[0]] = delay
+        for ghz, ok in zip(steps, works):
+            results.setdefault(ghz, []).append(ok)
+    works = {ghz: all(found) for ghz, found in results.items()}
+    if not works.get(START_GHZ):
+        raise spicerun.BenchError(f"the counter does not work at {START_GHZ} GHz, so no range can be given")
+    failed = sorted(ghz for ghz, ok in works.items() if not ok)
+    if failed:
+        print("steps that fail (GHz): " + " ".join(f"{ghz:.1f}" for ghz in failed), file=sys.stderr)
+
+    ordered = sorted(works)
+    top, bottom = working_range(works)
+    print("ladder (GHz): " + " ".join(f"{ghz:.1f}" for ghz in ordered), file=sys.stderr)
     print(f"steps = {len(works)}")
+    print(f"ladder_gap_ghz = {largest_gap(ordered):.2f}")
     print(f"steps_failed = {len(failed)}")
     print(f"fmax_ghz = {top:.2f}")
     print(f"fmax_bound = {int(top == TOP_GHZ)}")
