@@ -30,7 +30,7 @@ SETTLE_BAND = 1.0
 SETTLE_ENDS = 0.8
 SETTLE_FINE = 0.75
 SETTLE_FINE_ENDS = 0.5
-SETTLE_BIT = 0.25
+SETTLE_BIT = 0.2
 
 # Each slot measures one period of every ring node in a window of 1.5 expected periods, which
 # holds two rising or two falling edges of every node whatever the phase of the code step. One
@@ -49,6 +49,12 @@ MAXSTEPS = ["1p", "0.75p"]
 # in run N, which left the probe's slot there within 0.3% of one period, so ff takes 0.8 of ss.
 # The line slots are interpolated from the probe's periods in band and then in fine code, which
 # came within 1.2% of the measured periods.
+#
+# The probe's four codes are not taken again in the line deck unless their band takes LSB pairs,
+# which stay within one deck. A probe slot is longer than the line's would be, because the lowest
+# estimate against a measured period was 0.95 (band 0 at fine 1023, ss, 105 C and kw = 2), and at
+# tt and 105 C the probe and the line deck of commit 5cde739 gave the same four periods within
+# 0.011 ps.
 PROBE_MARGIN = 1.3
 LINE_MARGIN = 1.03
 SERVE_MARGIN = 0.03
@@ -73,14 +79,16 @@ def probe_ends(probe):
     return ends
 
 
-def line_codes(ends, step_bands, margin=LINE_MARGIN):
+def line_codes(ends, step_bands, measured=(), margin=LINE_MARGIN):
     """Codes of the line deck with their periods in ns: both fine ends of every band, and the
-    fine-step codes in the bands of step_bands, each period interpolated in fine code from ends."""
+    fine-step codes in the bands of step_bands, each period interpolated in fine code from ends.
+    Codes in measured are left out."""
     codes = []
     for band in BANDS:
         fast, slow = ends[(band, 0)], ends[(band, FINE_TOP)]
         for fine in STEP_CODES if band in step_bands else RANGE_CODES:
-            codes.append((band, fine, margin * 1e9 * (fast + (slow - fast) * fine / FINE_TOP)))
+            if (band, fine) not in measured:
+                codes.append((band, fine, margin * 1e9 * (fast + (slow - fast) * fine / FINE_TOP)))
     return codes
 
 
@@ -239,9 +247,10 @@ def body(corner):
     # expects to serve
     guess = probe_ends(probe)
     expected = serving_bands({band: (1e-9 / guess[(band, 0)], 1e-9 / guess[(band, FINE_TOP)]) for band in BANDS})
-    slots, stop_ns = schedule(line_codes(guess, expected), expected)
+    period = {code: value for code, value in probe.items() if code[0] not in expected}
+    slots, stop_ns = schedule(line_codes(guess, expected, period), expected)
     wave = run_slots(corner, "line", slots, stop_ns, MAXSTEPS)
-    period = slot_periods(wave, slots, corner.vdd / 2)
+    period.update(slot_periods(wave, slots, corner.vdd / 2))
     fb_edge = max(fb_edge, fb_edges(wave, corner.vdd, slots))
     ends = {(band, fine): period[(band, fine)] for band in BANDS for fine in RANGE_CODES}
 

@@ -190,3 +190,45 @@ def test_a_serving_band_missed_by_the_probe_gets_a_step_deck(monkeypatch, capsys
     lsb = 1e3 * (period_ns(8, 1) - period_ns(8, 0))
     assert float(printed["lsb_band8_at0_ps"]) == pytest.approx(lsb, abs=1e-3)
     assert float(printed["f_hi_ghz"]) == pytest.approx(1 / period_ns(0, 0), abs=1e-4)
+
+
+def fake_runs(monkeypatch, period_ns):
+    decks = {}
+
+    def run_slots(corner, name, slots, stop_ns, maxsteps):
+        decks[name] = [(band, fine) for band, fine, _, _, _ in slots]
+        return ring_wave(slots, {(band, fine): period_ns(band, fine) for band, fine, _, _, _ in slots})
+
+    monkeypatch.setattr(dl, "run_slots", run_slots)
+    return decks
+
+
+def test_the_line_deck_leaves_out_the_probe_codes(monkeypatch, capsys):
+    def period_ns(band, fine):
+        return (0.21 + 0.028 * band) * (1 + 0.25 * fine / dl.FINE_TOP)
+
+    decks = fake_runs(monkeypatch, period_ns)
+    dl.body(types.SimpleNamespace(vdd=0.7, process="tt"))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    probe_codes = [(band, fine) for band in (0, 15) for fine in dl.RANGE_CODES]
+    assert decks["probe"] == probe_codes
+    assert not set(probe_codes) & set(decks["line"])
+    assert {band for band, _ in decks["line"]} == set(range(1, 15))
+    assert float(printed["f_hi_ghz"]) == pytest.approx(1 / period_ns(0, 0), abs=1e-4)
+    assert float(printed["f_lo_ghz"]) == pytest.approx(1 / period_ns(15, dl.FINE_TOP), abs=1e-4)
+    assert float(printed["band15_fast_ghz"]) == pytest.approx(1 / period_ns(15, 0), abs=1e-4)
+
+
+def test_a_probe_band_that_serves_keeps_its_lsb_pairs_in_the_line_deck(monkeypatch, capsys):
+    # band 0 runs from 3.2 to 2.6 GHz, so its LSB pairs are taken
+    def period_ns(band, fine):
+        return (0.3125 + 0.028 * band) * (1 + 0.25 * fine / dl.FINE_TOP)
+
+    decks = fake_runs(monkeypatch, period_ns)
+    dl.body(types.SimpleNamespace(vdd=0.7, process="ss"))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["lsb_band_first"]) == 0
+    assert [fine for band, fine in decks["line"] if band == 0] == list(dl.STEP_CODES)
+    assert not [code for code in decks["line"] if code[0] == 15]
+    lsb = 1e3 * (period_ns(0, 1) - period_ns(0, 0))
+    assert float(printed["lsb_band0_at0_ps"]) == pytest.approx(lsb, abs=1e-3)
