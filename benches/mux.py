@@ -6,17 +6,21 @@ import numpy as np
 import measure
 import spicerun
 
-# one transient per seed: the reference path first, then the feedback path
+# One transient per seed: the reference path first, then the feedback path. At tt the select
+# switches 31 ps after OUT's last reference edge and the run ends 67 ps after its last feedback
+# edge, and every delay of the nominal run and the 20 seeds came out as with 50 ps more before the
+# select and 150 ps more at the end. An FB pulse of 150 ps moved the falling FB delay by 0.014 ps,
+# so it stays at 200 ps.
 RAMP = 10e-12
 REF_RAMP = 50e-12
 SETTLE = 70e-12
 REF_RISE = 100e-12
 REF_FALL = 250e-12
-SELB_RISE = 400e-12
-SEL_FALL = 420e-12
-FB_RISE = 500e-12
-FB_FALL = 700e-12
-STOP = 950e-12
+SELB_RISE = 350e-12
+SEL_FALL = 370e-12
+FB_RISE = 450e-12
+FB_FALL = 650e-12
+STOP = 800e-12
 SELECT_RAMP = 20e-12
 WINDOW = 200e-12
 
@@ -139,6 +143,8 @@ def delays(corner, seed):
             for kind, start in (("rise", rise), ("fall", fall)):
                 source = first_after(edges[(node, kind)], start, f"{name} {node} {kind}")
                 out = first_after(edges[("out", kind)], source, f"{name} out {kind}")
+                if node == "ref" and out >= SELB_RISE:
+                    raise spicerun.BenchError(f"{name}: out's reference {kind} edge comes after the select switches")
                 result.append(out - source)
         if seed == 0:
             # FB at the detector against FB at the mux
