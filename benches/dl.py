@@ -25,7 +25,9 @@ NODES = ["v(lin)", "v(xline.n1)", "v(xline.n2)", "v(xline.n3)", "v(lout)", "v(fb
 # waits one expected period where its band's LSBs are taken, and 0.8 where only the band's ends
 # are. A fine step that toggles several code bits leaves a tail on the period, 0.01 ps half a
 # period after the step at ff, so it waits 0.75 of a period before an LSB slot and 0.5 before a
-# band end. A step of one code bit had settled 0.2 of a period after it at tt, ss and ff.
+# band end. With 0.5 before the LSB slots too, the LSBs at 511 and 1022 read 0.006 and 0.009 ps
+# longer on average at ff and 0 C and the dither 0.606 against 0.521 ps (commit d9a59ac). A step
+# of one code bit had settled 0.2 of a period after it at tt, ss and ff.
 SETTLE_BAND = 1.0
 SETTLE_ENDS = 0.8
 SETTLE_FINE = 0.75
