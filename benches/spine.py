@@ -66,6 +66,21 @@ COUNTS = threading.Lock()
 # The duty cycle is the mean over three whole counts of div8sel (24 cycles), whose load on LOUT
 # repeats with each count, so the record holds at least the 20 settled cycles that the rows ask for.
 DUTY_CYCLES = 24
+# A duty run is two decks cut from one flattening of the seeded chain, so every transistor keeps the
+# offset that the whole chain in one deck gave it. The ring deck holds one whole count of div8sel
+# after its start and settling, and the spine deck replays that count over three counts.
+DUTY_RING_CYCLES = 8
+SPINE_PREFIX = "xspine_"
+# Outdrv and the first segment stay in the ring deck as LOUT's load. In a hand run at tt (band 6,
+# fine 0, seed 1) they kept LOUT's edges within 0.07 ps of the one-deck run's and the duty within
+# 0.001%, for 23% less CPU than the whole spine.
+RING_LOAD = ("xdrv", "xseg1")
+# The first whole LOUT period of the 42 duty runs at tt began 0.55 to 0.65 ring periods after uic,
+# so the start cycle covers it and the split decks run with no spare cycle.
+DUTY_SPARE_CYCLES = 0
+# The spine deck at 3 ps read 0.012% below the same deck at 0.5 ps (tt, band 6, fine 0, seed 1),
+# for a fifth of the CPU. At 7 ps it read 0.16% low.
+SPINE_MAXSTEPS = ("3p", "2p")
 # After one settling cycle the spine delays of run G's quiet runs were within 0.08 ps of their mean,
 # and the quiet jitter read 0.030, 0.015 and 0.016 ps at tt, ss and ff (0.031, 0.015 and 0.008 ps
 # after three cycles).
@@ -179,11 +194,37 @@ def replay_source(run, cycles=QUIET_CYCLES):
     return {"start": start, "period": end - start, "table": table}
 
 
-def stop_time(frequency, cycles, settle_cycles, margin=FREQUENCY_MARGIN):
+def chain_devices(corner, circuit, seed, load=RING_LOAD):
+    """Device lines of the chain for the ring deck and the spine deck, from one flattening.
+
+    The ring deck keeps the spine parts named in load as LOUT's load. Without a seed the repeated
+    transistors of each deck are merged, as in the nominal one-deck run.
+    """
+    library = corner.netlist.read_text() + "\n"
+    library += "".join(spicerun.level(name).read_text() + "\n" for name in ("dline", "spine"))
+    devices = spicerun.flatten(library, spicerun.instances(circuit), seed).splitlines()
+    loads = tuple(f"{SPINE_PREFIX}{part}_" for part in load)
+    ring, spine = [], []
+    for line in devices:
+        name = line.split()[0][1:].lower()
+        if not name.startswith(SPINE_PREFIX):
+            ring.append(line)
+            continue
+        spine.append(line)
+        if name.startswith(loads):
+            ring.append(line)
+    if not spine or len(spine) == len(devices):
+        raise spicerun.BenchError(f"no spine to split from the chain ({len(spine)} of {len(devices)} devices)")
+    if seed <= 0:
+        return spicerun.merge_parallel("\n".join(ring)), spicerun.merge_parallel("\n".join(spine))
+    return "\n".join(ring), "\n".join(spine)
+
+
+def stop_time(frequency, cycles, settle_cycles, margin=FREQUENCY_MARGIN, spare=SPARE_CYCLES):
     """Stop time for a run that must hold cycles settled ring periods at the given frequency."""
-    if not frequency > 0 or cycles < 1 or settle_cycles < 0 or not 0 <= margin < 0.5:
+    if not frequency > 0 or cycles < 1 or settle_cycles < 0 or not 0 <= margin < 0.5 or spare < 0:
         raise spicerun.BenchError(f"no run size for {cycles} cycles at {frequency} Hz")
-    periods = START_CYCLES + settle_cycles + cycles + SPARE_CYCLES
+    periods = START_CYCLES + settle_cycles + cycles + spare
     return periods / (frequency * (1 - margin))
 
 
@@ -227,12 +268,15 @@ class Run:
     resized = 0
 
     def __init__(self, corner, name, band, fine, frequency, cycles, settle_cycles, seed=0, rails=None,
-                 vectors=(), maxsteps=MAXSTEPS, margin=FREQUENCY_MARGIN, replay=None):
+                 vectors=(), maxsteps=MAXSTEPS, margin=FREQUENCY_MARGIN, replay=None, devices=None,
+                 outputs=("v(lout)", "v(ckout)"), spare=SPARE_CYCLES):
         self.name = name
         self.half = corner.vdd / 2
         self.replay = replay
+        self.devices = devices
+        self.outputs = outputs
         for attempt in range(2):
-            self.stop = stop_time(frequency, cycles, settle_cycles, margin)
+            self.stop = stop_time(frequency, cycles, settle_cycles, margin, spare)
             self.simulate(corner, band, fine, seed, rails, vectors, maxsteps)
             rises = measure.crossings(self.time, self.wave["v(lout)"], self.half, "rise")
             self.settle = settle_time(rises, settle_cycles)
@@ -257,11 +301,16 @@ class Run:
         else:
             circuit = RING.format(spine_rails=spine_rails, codes=code_sources(band, fine))
             levels = ("dline", "spine")
-        wanted = ["v(lout)", "v(ckout)"] + list(vectors)
+        if self.devices is not None:
+            # flattened and seeded already
+            kept = [line for line in circuit.splitlines() if not line.strip().lower().startswith("x")]
+            circuit = "\n".join(kept) + "\n" + self.devices + "\n"
+            levels, seed = (), 0
+        wanted = list(self.outputs) + list(vectors)
         for maxstep in maxsteps:
             control = spicerun.tran("1p", f"{self.stop:.6e}", wanted, maxstep=maxstep, uic=True)
-            text = spicerun.deck(corner, circuit, control, levels=levels, seed=seed, merge=True,
-                                 title=f"spine bench {self.name}")
+            text = spicerun.deck(corner, circuit, control, levels=levels, seed=seed,
+                                 merge=self.devices is None, title=f"spine bench {self.name}")
             try:
                 folder, _ = spicerun.run(corner, self.name, text, self.stop)
                 break
@@ -432,6 +481,17 @@ def duty_extremes(values):
     return figures
 
 
+def cpu_groups(runs):
+    """CPU seconds of the bench's ngspice runs by kind: probes, quiet, noisy, duty ring and duty spine decks."""
+    groups = {"probe": 0.0, "quiet": 0.0, "noisy": 0.0, "duty_ring": 0.0, "duty_spine": 0.0}
+    for name, spent in runs.items():
+        kind = "duty_" + name.rsplit("_", 1)[1] if name.startswith("duty_") else name.split("_")[0]
+        if kind not in groups:
+            raise spicerun.BenchError(f"run {name} is of no known kind")
+        groups[kind] += spent["cpu_s"]
+    return groups
+
+
 def body(corner):
     codes = Codes(corner)
 
@@ -491,10 +551,16 @@ def body(corner):
     def duty_run(job):
         label, band, fine, seed = job
         name = f"duty_{label}_b{band}_f{fine}_s{seed}"
-        run = Run(corner, name, band, fine, codes.frequency(band, fine), DUTY_CYCLES + 1,
-                  DUTY_SETTLE_CYCLES, seed=seed,
-                  maxsteps=DUTY_MAXSTEPS.get(corner.process, DUTY_MAXSTEPS_OTHER))
-        return name, duty(run)
+        chain = RING.format(spine_rails=CLEAN_RAILS.format(vdd=corner.vdd), codes=code_sources(band, fine))
+        ring_devices, spine_devices = chain_devices(corner, chain, seed)
+        ring = Run(corner, f"{name}_ring", band, fine, codes.frequency(band, fine), DUTY_RING_CYCLES,
+                   DUTY_SETTLE_CYCLES, maxsteps=DUTY_MAXSTEPS.get(corner.process, DUTY_MAXSTEPS_OTHER),
+                   devices=ring_devices, outputs=("v(lout)",), spare=DUTY_SPARE_CYCLES)
+        source = replay_source(ring, DUTY_RING_CYCLES)
+        spine = Run(corner, f"{name}_spine", band, fine, DUTY_RING_CYCLES / source["period"], DUTY_CYCLES + 1,
+                    DUTY_SETTLE_CYCLES, maxsteps=SPINE_MAXSTEPS, margin=NOISY_MARGIN, replay=source,
+                    devices=spine_devices, spare=DUTY_SPARE_CYCLES)
+        return name, duty(spine)
 
     values = {label: [] for label in duty_codes if label in DUTY_TARGETS}
     with ThreadPoolExecutor(max_workers=DUTY_WORKERS) as pool:
@@ -505,6 +571,8 @@ def body(corner):
         print(f"{name} = {value:.3f}")
     print(f"runs_retried_at_shorter_step = {Run.retries}")
     print(f"runs_resized = {Run.resized}")
+    for kind, seconds in cpu_groups(corner.runs).items():
+        print(f"cpu_{kind}_s = {seconds:.2f}")
 
 
 def checked(corner):
