@@ -7,7 +7,7 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
-from scipy import signal
+from scipy import interpolate, signal
 
 import measure
 import spicerun
@@ -78,9 +78,13 @@ RING_LOAD = ("xdrv", "xseg1")
 # The first whole LOUT period of the 42 duty runs at tt began 0.55 to 0.65 ring periods after uic,
 # so the start cycle covers it and the split decks run with no spare cycle.
 DUTY_SPARE_CYCLES = 0
-# The spine deck at 3 ps read 0.012% below the same deck at 0.5 ps (tt, band 6, fine 0, seed 1),
-# for a fifth of the CPU. At 7 ps it read 0.16% low.
-SPINE_MAXSTEPS = ("3p", "2p")
+# The spine deck runs at 2 ps on LOUT resampled every 0.5 ps through a monotone cubic. At 3 ps its
+# three counts of the same replayed LOUT differed by up to 0.045%, because its steps sample the
+# recorded corners at a phase that moves from count to count. At 2 ps they agreed within 0.0015%
+# and the duty came within 0.003% of a 1 ps run (tt, band 3, fine 1023, seed 8 and band 6, fine 0,
+# seed 17), for about 30% more CPU than 3 ps and half that of 1 ps.
+SPINE_MAXSTEPS = ("2p", "1p")
+REPLAY_SPACING = 0.5e-12
 # After one settling cycle the spine delays of run G's quiet runs were within 0.08 ps of their mean,
 # and the quiet jitter read 0.030, 0.015 and 0.016 ps at tt, ss and ff (0.031, 0.015 and 0.008 ps
 # after three cycles).
@@ -181,15 +185,25 @@ def noisy_rails(vdd, stop_s):
     return f"Bspine_dd vdd_s 0 V=pwl(time, {upper})\nBspine_ss vss_s 0 V=pwl(time, {lower})"
 
 
-def replay_source(run, cycles=QUIET_CYCLES):
-    """LOUT of a settled run over whole cycles from one rise to another, for the REPLAY deck."""
+def replay_source(run, cycles=QUIET_CYCLES, spacing=None):
+    """LOUT of a settled run over whole cycles from one rise to another, for the REPLAY deck.
+
+    With a spacing the record is resampled on that grid through a monotone cubic.
+    """
     rises = run.lout_rise
     if rises.size < cycles + 1:
         raise spicerun.BenchError(f"{run.name}: {rises.size - 1} settled cycles to replay, {cycles} needed")
     start, end = rises[0], rises[cycles]
-    inside = (run.time > start) & (run.time < end)
-    time = np.concatenate([[0.0], run.time[inside] - start, [end - start]])
-    value = np.concatenate([[run.half], run.wave["v(lout)"][inside], [run.half]])
+    if spacing:
+        distinct = np.concatenate([[True], np.diff(run.time) > 0])
+        curve = interpolate.PchipInterpolator(run.time[distinct], run.wave["v(lout)"][distinct])
+        inside = np.arange(spacing, end - start - spacing / 2, spacing)
+        samples = curve(start + inside)
+    else:
+        kept = (run.time > start) & (run.time < end)
+        inside, samples = run.time[kept] - start, run.wave["v(lout)"][kept]
+    time = np.concatenate([[0.0], inside, [end - start]])
+    value = np.concatenate([[run.half], samples, [run.half]])
     table = ", ".join(f"{t:.7e}, {v:.7f}" for t, v in zip(time, value))
     return {"start": start, "period": end - start, "table": table}
 
@@ -556,7 +570,7 @@ def body(corner):
         ring = Run(corner, f"{name}_ring", band, fine, codes.frequency(band, fine), DUTY_RING_CYCLES,
                    DUTY_SETTLE_CYCLES, maxsteps=DUTY_MAXSTEPS.get(corner.process, DUTY_MAXSTEPS_OTHER),
                    devices=ring_devices, outputs=("v(lout)",), spare=DUTY_SPARE_CYCLES)
-        source = replay_source(ring, DUTY_RING_CYCLES)
+        source = replay_source(ring, DUTY_RING_CYCLES, REPLAY_SPACING)
         spine = Run(corner, f"{name}_spine", band, fine, DUTY_RING_CYCLES / source["period"], DUTY_CYCLES + 1,
                     DUTY_SETTLE_CYCLES, maxsteps=SPINE_MAXSTEPS, margin=NOISY_MARGIN, replay=source,
                     devices=spine_devices, spare=DUTY_SPARE_CYCLES)

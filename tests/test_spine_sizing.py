@@ -39,6 +39,17 @@ def test_stop_time_rejects_bad_input(frequency, cycles, settle):
         spine.stop_time(frequency, cycles, settle)
 
 
+def test_stop_time_without_spare_cycle():
+    # the duty ring deck: start, one settling cycle and one count of eight
+    stop = spine.stop_time(3.2e9, 8, 1, spare=spine.DUTY_SPARE_CYCLES)
+    assert stop == pytest.approx(10 / (3.2e9 * 0.97))
+    assert stop == pytest.approx(spine.stop_time(3.2e9, 8, 1) - 1 / (3.2e9 * 0.97))
+    # a first whole period that begins 0.65 periods in, on a ring 1% slower than probed
+    assert (0.65 + 9) / (3.2e9 * 0.99) < stop
+    with pytest.raises(spicerun.BenchError):
+        spine.stop_time(3.2e9, 8, 1, spare=-1)
+
+
 # settled record
 
 def test_settle_after_given_rise():
@@ -239,3 +250,33 @@ def test_replay_needs_a_whole_count():
     run = Recorded(3.2e9, 2 * NS)
     with pytest.raises(spicerun.BenchError, match="settled cycles to replay"):
         spine.replay_source(run)
+
+
+@pytest.mark.parametrize("start_ns", [0.05, 0.31, 1.7, 2.49])
+def test_spine_deck_without_spare_holds_the_duty_record(start_ns):
+    # a count recorded at any phase, replayed into a spine deck sized with no spare cycle
+    run = Recorded(3.2e9, 4 * NS)
+    source = dict(spine.replay_source(run), start=start_ns * NS)
+    frequency = spine.DUTY_RING_CYCLES / source["period"]
+    stop = spine.stop_time(frequency, spine.DUTY_CYCLES + 1, spine.DUTY_SETTLE_CYCLES, spine.NOISY_MARGIN,
+                           spine.DUTY_SPARE_CYCLES)
+    time = np.arange(0.0, stop, 0.25e-12)
+    rises = measure.crossings(time, replayed(source, time), run.half, "rise")
+    settled = rises[rises > spine.settle_time(rises, spine.DUTY_SETTLE_CYCLES)]
+    assert settled.size >= spine.DUTY_CYCLES + 2
+
+
+def test_resampled_replay_keeps_the_edges():
+    run = Recorded(3.2e9, 4 * NS)
+    source = spine.replay_source(run, spine.DUTY_RING_CYCLES, spine.REPLAY_SPACING)
+    numbers = np.array([float(word) for word in source["table"].split(",")])
+    table_time = numbers[0::2]
+    assert table_time[0] == 0.0 and table_time[-1] == pytest.approx(source["period"])
+    assert np.diff(table_time[:-1]) == pytest.approx(np.full(table_time.size - 2, spine.REPLAY_SPACING), rel=1e-3)
+    assert 0 < table_time[-1] - table_time[-2] < 1.5 * spine.REPLAY_SPACING
+    # monotone, so no overshoot past the rails of the recorded square wave
+    assert numbers[1::2].min() >= 0.0 and numbers[1::2].max() <= 0.7
+    time = np.arange(0.0, 10 * NS, 0.25e-12)
+    rises = measure.crossings(time, replayed(source, time), run.half, "rise")
+    inside = run.lout_rise[:spine.DUTY_RING_CYCLES + 1]
+    assert np.all(np.abs(rises[:, None] - inside[None, :]).min(axis=0) < 1e-12)
