@@ -76,7 +76,8 @@ SPINE_PREFIX = "xspine_"
 # 0.001%, for 23% less CPU than the whole spine.
 RING_LOAD = ("xdrv", "xseg1")
 # The first whole LOUT period of the 42 duty runs at tt began 0.55 to 0.65 ring periods after uic,
-# so the start cycle covers it and the split decks run with no spare cycle.
+# and the replayed LOUT rises once in every period from t = 0, so the start cycle covers both and
+# the split decks run with no spare cycle.
 DUTY_SPARE_CYCLES = 0
 # The spine deck runs at 2 ps on LOUT resampled every 0.5 ps through a monotone cubic. At 3 ps its
 # three counts of the same replayed LOUT differed by up to 0.045%, because its steps sample the
