@@ -73,7 +73,9 @@ DUTY_RING_CYCLES = 8
 SPINE_PREFIX = "xspine_"
 # Outdrv and the first segment stay in the ring deck as LOUT's load. In a hand run at tt (band 6,
 # fine 0, seed 1) they kept LOUT's edges within 0.07 ps of the one-deck run's and the duty within
-# 0.001%, for 23% less CPU than the whole spine.
+# 0.001%, for 23% less CPU than the whole spine. At ff (band 9, fine 0, seed 19) LOUT's duty moved
+# by 0.1% at 3 ps, because the ring's 3 ps solution there follows the step sequence that the rest
+# of the spine sets. At 2 ps the two loads agreed within 0.001%.
 RING_LOAD = ("xdrv", "xseg1")
 # The first whole LOUT period of the 42 duty runs at tt began 0.55 to 0.65 ring periods after uic,
 # and the replayed LOUT rises once in every period from t = 0, so the start cycle covers both and
