@@ -792,3 +792,69 @@ The model bench did not finish under the planted detector fault
    lower bound, as both far-end lock times (by hand, model). Run T (CI on a fresh clone of
    commit d88abcf) then ended SIGNOFF OPEN with bbpd_output_side caught, and the four faults took
    885 s.
+
+Run time
+--------
+
+The entries below come from the work that brought CI's CPU time down after run W. Their runs are
+hand runs of the named bench (``signoff sim``) on a machine shared with other bench runs, so their
+CPU seconds read higher than on an idle machine. Figures are schematic.
+
+Divider bench stalled on the last window's self-close
+   The reference pulses stopped five cycles before the end of each divider run, so the last select
+   window closed on div8sel's own timer in the middle of a LOUT low phase, where the time step had
+   grown to its limit. At 0.9 GHz, 24 ps steps at tt and 0 C stopped with "timestep too small" on
+   ck, and gear at 40 ps stopped at the same event. This is the select fall where 16 and 24 ps had
+   stalled before, because the 0.9 GHz step is the last one of the down run. Fix (commit
+   f5a8228): the last reference pulse runs past the stop, and the down run starts at 24 ps, which
+   moved no ck, DIV8 or select edge by more than 0.42 ps against 12 ps at ff and 0 C.
+
+Smooth clock source in the divider bench
+   A tanh-shaped clock with no breakpoints inside a step cut the top steps' points by 27% at tt
+   and 105 C, but at ff and 0 C (12 ps) and tt and 0 C (24 ps) it stopped on ck where a long step
+   ran into a source edge with no breakpoint before it. With one breakpoint an edge it no longer
+   stalled and saved no CPU, so the trapezoid clock stays.
+
+Ring period locked to the time step
+   With a fixed step limit a free-running ring can settle to a period of exactly a whole number of
+   steps. In the spine bench's one-deck duty runs of commit 5cde739 this happened in 7 of 42 runs at
+   tt, 3 of 42 at ss (5 ps) and 9 of the 33 ff runs taken at 3 ps, and such a run does not average
+   its duty cycle over step phases. Band 6, fine 0, seed 12 at tt read 49.770% at 318.000 ps with
+   3 ps steps and 49.805% at 317.35 ps with 2 ps. This is not mended in the ring decks, whose step
+   is set by their CPU time, and it sets the spread of single seeds between bench versions (up to
+   0.093% at ff).
+
+Spine deck counts scattered at 3 ps
+   The first split of the spine bench's duty runs (commit 3a0add0) replayed LOUT as recorded into a
+   spine deck at 3 ps. Its three counts of one replayed LOUT differed by up to 0.045%, because the
+   steps sampled the recorded corners at a phase that moved from count to count, and single seeds
+   moved by up to 0.047% against the one-deck bench. Fix (commit 52fd512): the spine deck runs at
+   2 ps on LOUT resampled every 0.5 ps through a monotone cubic, and its counts agree within
+   0.0015%.
+
+Ring deck load at ff
+   At ff and 3 ps, cutting the spine after its first segment in the duty runs' ring deck moved
+   LOUT's duty cycle by 0.1% (band 9, fine 0, seed 19), although the load is the same circuit. At
+   2 ps the ring deck with the whole spine and the one with outdrv and the first segment agreed
+   within 0.001%, so the difference is the 3 ps solution following the step sequence. The ring
+   deck keeps outdrv and the first segment, and its duty cycle is within 0.005% of a one-deck run
+   at 2 ps, where the old bench read 0.09% high.
+
+Seeded mux decks drew new offsets
+   The first mux stand-in, which drives LOUT with the nominal run's own waveform in place of the
+   two line stages and LOUT's loads, flattened the reduced circuit. The seeded generator hands out
+   offsets in deck order, so every later transistor drew another offset, single delays moved by up
+   to 0.5 ps at tt and the worst seed changed. Fix (commit 2db80e2): the whole deck is flattened
+   first and the stand-in's devices are then taken out, after which no delay moved by more than
+   0.0021 ps.
+
+FB edge read during the probe's band step
+   At tt and 105 C the fb_edge figure (5.785 ps, run W's as well) is a rising FB edge in the settle
+   after the dl bench's probe steps from band 0 to band 15. Every edge inside a measuring window
+   read at most 4.75 ps in the probe and 4.79 ps in the line deck. This is not changed: the figure
+   stays the slower edge over the whole record, which reads high.
+
+Half a period of settle before the LSB slots
+   A settle of 0.5 of a period before the LSB slots after a multi-bit fine step (dl bench at ff and
+   0 C, not committed) read the LSBs at 511 and 1022 0.006 and 0.009 ps long on average and raised
+   dither from 0.521 to 0.606 ps. The bench keeps 0.75 of a period.
