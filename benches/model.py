@@ -2,8 +2,13 @@
 
 import json
 import math
+import os
 import pathlib
+import signal
 import sys
+import threading
+import time
+from concurrent import futures
 
 import numpy
 
@@ -534,25 +539,67 @@ def random_jitter(tables, sources):
     return found["on"], found["white"], found["off"]
 
 
+def noise_children(thread_ids):
+    """ngspice runs started by the noise thread, from the kernel's list of each thread's children."""
+    found = []
+    for thread_id in thread_ids:
+        path = pathlib.Path(f"/proc/{os.getpid()}/task/{thread_id}/children")
+        try:
+            found += [int(pid) for pid in path.read_text().split()]
+        except FileNotFoundError:
+            pass
+    return found
+
+
+def stop_noise(noise, running, thread_ids):
+    """After a failed fit, let no further noise deck start and kill the one that is running."""
+    noise.STOPPED.set()
+    while not running.done():
+        for pid in noise_children(thread_ids):
+            try:
+                os.kill(pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+        # The wait only paces the loop. A deck that started just before the flag was set is
+        # killed on the next pass.
+        futures.wait([running], timeout=0.1)
+
+
 def body(corner):
     import contextlib
     import io
-    from concurrent.futures import ThreadPoolExecutor
 
     # The noise estimate has its own decks and needs nothing from the fit, so it runs beside it.
     # The fit's lines are held back until the noise sources are in, so a failed noise run prints
     # no figure at all.
     noise = noise_module()
     held = io.StringIO()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        noise_run = pool.submit(noise_sources, corner, noise)
+    thread_ids = []
+
+    def noise_thread():
+        thread_ids.append(threading.get_native_id())
+        return noise_sources(corner, noise)
+
+    pool = futures.ThreadPoolExecutor(max_workers=1)
+    noise_run = pool.submit(noise_thread)
+    try:
+        started = time.thread_time()
         with contextlib.redirect_stdout(held):
             tables = fit(corner)
-        sources, noise_figures = noise_run.result()
+        fit_python = time.thread_time() - started
+    except BaseException:
+        stop_noise(noise, noise_run, thread_ids)
+        raise
+    finally:
+        pool.shutdown()
+    sources, noise_figures = noise_run.result()
     sys.stdout.write(held.getvalue())
     for name, value in noise_figures.items():
         print(f"{name} = {value:.4f}")
+    print(f"fit_python_cpu_s = {fit_python:.2f}")
+    started = time.thread_time()
     on, white, off = random_jitter(tables, sources)
+    print(f"jitter_cpu_s = {time.thread_time() - started:.2f}")
     from model import jitter
     print(f"rj_on_ps = {on * 1e12:.4f}")
     print(f"rj_dither_ps = {off * 1e12:.4f}")
@@ -572,7 +619,22 @@ def body(corner):
         # to take; the row then fails as not measured and the RTL cases still run.
         print(f"no figure for rj_ps: {error}", file=sys.stderr)
     run_rtl(corner, corner.dir / "tables.json", sources)
+    detector = [deck for deck in corner.runs if deck.startswith("pd_")]
+    for name, decks in (("detector", detector), ("ring", ["ring"]), ("window", ["window"])):
+        print(f"{name}_cpu_s = {sum(corner.runs[deck]['cpu_s'] for deck in decks):.2f}")
+
+
+def save_runs(corner):
+    """Each deck's CPU, wall time and simulated time, for the run-time tables."""
+    (corner.dir / "runs.json").write_text(json.dumps(corner.runs, indent=1, sort_keys=True) + "\n")
+
+
+def run(corner):
+    try:
+        body(corner)
+    finally:
+        save_runs(corner)
 
 
 if __name__ == "__main__":
-    spicerun.main(body)
+    spicerun.main(run)

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -128,6 +129,19 @@ LOAD_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
 # Supply switching noise is not a random source of this row, so sigma_sw of the relation is zero.
 SWITCHING_SIGMA_S = 0.0
 NOISE_RUNS = ("stage_loads", "refbuf_edges", "spine_edges")
+
+# The model bench sets this when its fit fails, so that no further noise deck starts.
+STOPPED = threading.Event()
+
+
+def go_on(name):
+    if STOPPED.is_set():
+        raise spicerun.BenchError(f"{name}: not started, because the bench is stopping")
+
+
+def run(corner, name, text, stop_s):
+    go_on(name)
+    return spicerun.run(corner, name, text, stop_s)
 
 
 class Noise:
@@ -264,6 +278,7 @@ def printed(part, pattern, name, index):
 
 def run_noise(corner, name, text):
     """A .noise deck has no transient, so its completion shows in the echo at its end."""
+    go_on(name)
     folder = corner.dir / "noise" / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.txt"):
@@ -373,7 +388,7 @@ def ring_run(corner, name, circuit, stop_s):
     vectors = [f"v({node})" for node in RING_NODES]
     control = spicerun.tran("0.5p", f"{stop_s:.6e}", vectors, maxstep=RING_MAXSTEP, uic=True)
     text = spicerun.deck(corner, circuit, control, levels=("dline",), merge=True, title=f"noise bench {name}")
-    folder, _ = spicerun.run(corner, name, text, stop_s)
+    folder, _ = run(corner, name, text, stop_s)
     return measure.read_wrdata(folder / "wave.txt")
 
 
@@ -609,7 +624,7 @@ def refbuf_sources(corner, figures):
                             source=f"PWL({refbuf.square_wave(corner.vdd, frequency)})", extra="")
     vectors = sorted({f"v({name})" for pair in REFBUF_NODES for name in pair})
     control = spicerun.tran("0.1p", f"{stop:.6e}", vectors, maxstep="1p", uic=True)
-    folder, _ = spicerun.run(corner, "refbuf_edges", spicerun.deck(corner, circuit, control, title="noise refbuf"),
+    folder, _ = run(corner, "refbuf_edges", spicerun.deck(corner, circuit, control, title="noise refbuf"),
                              stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, refbuf.SETTLE) for node, driver in REFBUF_NODES}
@@ -635,7 +650,7 @@ def spine_sources(corner, figures):
     vectors = sorted({f"v({name})" for node, driver, _ in SPINE_NODES for name in (node, driver)})
     control = spicerun.tran("0.5p", f"{stop:.6e}", vectors, maxstep="1p")
     text = spicerun.deck(corner, circuit, control, levels=("spine",), merge=True, title="noise spine")
-    folder, _ = spicerun.run(corner, "spine_edges", text, stop)
+    folder, _ = run(corner, "spine_edges", text, stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, first / 2) for node, driver, _ in SPINE_NODES}
     # gates on the held node cut as in the reference buffer

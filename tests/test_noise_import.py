@@ -4,8 +4,10 @@ import importlib.util
 import os
 import pathlib
 import shutil
+import signal
 import subprocess
 import sys
+import threading
 
 import pytest
 
@@ -97,4 +99,40 @@ def test_failed_noise_run_holds_back_the_fit_figures(monkeypatch, capsys):
     monkeypatch.setattr(bench, "fit", fit)
     with pytest.raises(spicerun.BenchError):
         bench.body(None)
+    assert figures(capsys.readouterr().out) == []
+
+
+class SlowNoise:
+    """Noise decks that run a long child process each, and note how each one ended."""
+
+    def __init__(self):
+        self.STOPPED = threading.Event()
+        self.child_started = threading.Event()
+        self.ends = []
+
+    def sources(self, corner):
+        for deck in range(3):
+            if self.STOPPED.is_set():
+                self.ends.append("not started")
+                raise spicerun.BenchError("not started")
+            child = subprocess.Popen(["sleep", "600"])
+            self.child_started.set()
+            _, status, _ = os.wait4(child.pid, 0)
+            self.ends.append(os.waitstatus_to_exitcode(status))
+        return None, {}
+
+
+def test_failed_fit_stops_the_noise_decks(monkeypatch, capsys):
+    bench = load_bench()
+    slow = SlowNoise()
+    monkeypatch.setattr(bench, "noise_module", lambda: slow)
+
+    def fit(corner):
+        slow.child_started.wait()
+        raise spicerun.BenchError("pd_sense: no detector")
+
+    monkeypatch.setattr(bench, "fit", fit)
+    with pytest.raises(spicerun.BenchError, match="no detector"):
+        bench.body(None)
+    assert slow.ends == [-signal.SIGKILL, "not started"]
     assert figures(capsys.readouterr().out) == []
