@@ -104,6 +104,10 @@ LOUT_EDGE_S = 45e-12
 
 # .noise at held (input, output) pairs
 NOISE_SWEEP = "dec 5 1e3 1e13"
+# Newton from the zero start never converges on these decks, so each operating point goes straight
+# to gmin stepping. Every held point and stage load came out within 1e-4 of the full path, for
+# 23% less CPU (the decks of a model bench run at tt on commit 5cde739, by hand).
+OP_OPTIONS = "noopiter"
 WHITE_FROM_HZ = 1e8
 LOAD_HZ = 1e8
 
@@ -197,7 +201,7 @@ def cut_netlist(corner, circuit, levels, node, driver_input, successor=None):
     # The operating point needs a firmer shunt than the transients, because the gate-capacitor
     # devices of the line leave internal nodes singular at the first iteration.
     rest = [line for line in circuit.splitlines() if line.strip() and line.strip()[0].lower() not in "x."]
-    rest += [".option rshunt=1e9", "Vheld_low held_low 0 dc 0"]
+    rest += [f".option rshunt=1e9 {OP_OPTIONS}", "Vheld_low held_low 0 dc 0"]
     return spicerun.merge_parallel("\n".join(lines)) + "\n" + "\n".join(rest) + "\n"
 
 
@@ -402,17 +406,26 @@ def kick_schedule(crossings, period, start, vdd):
     """Kick times near each node's rising and falling crossing of the unkicked ring, one kick a slot.
 
     The unkicked crossings repeat every period, so they are carried forward from the short run.
+    Each kick goes to the earliest crossing that is at least KICK_SPACING_CYCLES after the kick
+    before, whichever node it is on, which keeps the kicked runs as short as the spacing allows.
     """
-    kicks, last = [], start - period
+    pending = []
     for node in RING_NODES:
         for edge in ("rise", "fall"):
             first = crossings[node][edge][0][-1]
             transition = vdd / crossings[node][edge][1][-1]
-            for offset in KICK_OFFSETS:
-                cycles = math.ceil((last + KICK_SPACING_CYCLES * period - first - offset * transition) / period)
-                time_s = first + cycles * period + offset * transition
-                kicks.append({"node": node, "edge": edge, "offset": offset, "time": time_s, "transition": transition})
-                last = time_s
+            pending += [(node, edge, offset, first + offset * transition, transition) for offset in KICK_OFFSETS]
+    kicks, last = [], start - period
+    while pending:
+        def slot(kick):
+            cycles = math.ceil((last + KICK_SPACING_CYCLES * period - kick[3]) / period)
+            return kick[3] + cycles * period
+
+        chosen = min(pending, key=slot)
+        node, edge, offset, _, transition = chosen
+        last = slot(chosen)
+        kicks.append({"node": node, "edge": edge, "offset": offset, "time": last, "transition": transition})
+        pending.remove(chosen)
     return kicks
 
 
@@ -607,7 +620,7 @@ def stage_loads(corner, fine):
         control += ["destroy all"]
     control += [f"echo noise_points_done = {len(LOAD_LEVELS)}"]
     name = "stage_loads"
-    text = (f"{name}\n.include {corner.header}\n.include {corner.netlist}\n.option rshunt=1e9\n{body}\n"
+    text = (f"{name}\n.include {corner.header}\n.include {corner.netlist}\n.option rshunt=1e9 {OP_OPTIONS}\n{body}\n"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     folder, log, code = run_noise(corner, name, text)
     if "noise_points_done" not in log or code != 0:

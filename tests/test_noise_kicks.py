@@ -74,3 +74,27 @@ def test_twin_has_the_kicks_time_points_and_no_charge():
         assert line_plus[1::2] == pytest.approx([-value for value in line_minus[1::2]])
     # a triangle 2 ps wide holding the kick's charge
     assert max(points(plus)[0][1::2]) * noise.KICK_WIDTH_S / 2 == pytest.approx(0.2e-15)
+
+
+def test_kick_schedule_keeps_the_spacing_and_each_crossing():
+    period = 300 * PS
+    vdd = 0.7
+    # crossings spread round the cycle in ring order, the fall half a period after the rise
+    crossings = {}
+    for index, node in enumerate(noise.RING_NODES):
+        rise = 1e-9 + index * period / 9
+        crossings[node] = {"rise": (np.array([rise]), np.array([vdd / (20 * PS)])),
+                           "fall": (np.array([rise + period / 2]), np.array([vdd / (25 * PS)]))}
+    start = 2e-9
+    kicks = noise.kick_schedule(crossings, period, start, vdd)
+    assert len(kicks) == 2 * len(noise.RING_NODES) * len(noise.KICK_OFFSETS)
+    assert len({(kick["node"], kick["edge"], kick["offset"]) for kick in kicks}) == len(kicks)
+    times = np.array([kick["time"] for kick in kicks])
+    assert times[0] >= start - period + noise.KICK_SPACING_CYCLES * period
+    assert np.all(np.diff(times) >= noise.KICK_SPACING_CYCLES * period * (1 - 1e-9))
+    for kick in kicks:
+        crossing = crossings[kick["node"]][kick["edge"]][0][0] + kick["offset"] * kick["transition"]
+        cycles = (kick["time"] - crossing) / period
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+    # crossings a ninth of a period apart fill slots 1.25 periods apart with little left over
+    assert times[-1] - times[0] < (len(kicks) - 1) * 1.4 * period
