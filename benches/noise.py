@@ -417,15 +417,12 @@ def kick_schedule(crossings, period, start, vdd):
             pending += [(node, edge, offset, first + offset * transition, transition) for offset in KICK_OFFSETS]
     kicks, last = [], start - period
     while pending:
-        def slot(kick):
-            cycles = math.ceil((last + KICK_SPACING_CYCLES * period - kick[3]) / period)
-            return kick[3] + cycles * period
-
-        chosen = min(pending, key=slot)
-        node, edge, offset, _, transition = chosen
-        last = slot(chosen)
+        earliest = last + KICK_SPACING_CYCLES * period
+        times = [crossing + period * math.ceil((earliest - crossing) / period) for *_, crossing, _ in pending]
+        index = int(np.argmin(times))
+        node, edge, offset, _, transition = pending.pop(index)
+        last = times[index]
         kicks.append({"node": node, "edge": edge, "offset": offset, "time": last, "transition": transition})
-        pending.remove(chosen)
     return kicks
 
 
