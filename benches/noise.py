@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
@@ -103,6 +104,10 @@ LOUT_EDGE_S = 45e-12
 
 # .noise at held (input, output) pairs
 NOISE_SWEEP = "dec 5 1e3 1e13"
+# Newton from the zero start never converges on these decks, so each operating point goes straight
+# to gmin stepping. Every held point and stage load came out within 1e-4 of the full path, for
+# 23% less CPU (the decks of a model bench run at tt on commit 5cde739, by hand).
+OP_OPTIONS = "noopiter"
 WHITE_FROM_HZ = 1e8
 LOAD_HZ = 1e8
 
@@ -128,6 +133,19 @@ LOAD_LEVELS = (0.0, 0.25, 0.5, 0.75, 1.0)
 # Supply switching noise is not a random source of this row, so sigma_sw of the relation is zero.
 SWITCHING_SIGMA_S = 0.0
 NOISE_RUNS = ("stage_loads", "refbuf_edges", "spine_edges")
+
+# The model bench sets this when its fit fails, so that no further noise deck starts.
+STOPPED = threading.Event()
+
+
+def go_on(name):
+    if STOPPED.is_set():
+        raise spicerun.BenchError(f"{name}: not started, because the bench is stopping")
+
+
+def run(corner, name, text, stop_s):
+    go_on(name)
+    return spicerun.run(corner, name, text, stop_s)
 
 
 class Noise:
@@ -183,7 +201,7 @@ def cut_netlist(corner, circuit, levels, node, driver_input, successor=None):
     # The operating point needs a firmer shunt than the transients, because the gate-capacitor
     # devices of the line leave internal nodes singular at the first iteration.
     rest = [line for line in circuit.splitlines() if line.strip() and line.strip()[0].lower() not in "x."]
-    rest += [".option rshunt=1e9", "Vheld_low held_low 0 dc 0"]
+    rest += [f".option rshunt=1e9 {OP_OPTIONS}", "Vheld_low held_low 0 dc 0"]
     return spicerun.merge_parallel("\n".join(lines)) + "\n" + "\n".join(rest) + "\n"
 
 
@@ -264,6 +282,7 @@ def printed(part, pattern, name, index):
 
 def run_noise(corner, name, text):
     """A .noise deck has no transient, so its completion shows in the echo at its end."""
+    go_on(name)
     folder = corner.dir / "noise" / name
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.glob("point*.txt"):
@@ -373,7 +392,7 @@ def ring_run(corner, name, circuit, stop_s):
     vectors = [f"v({node})" for node in RING_NODES]
     control = spicerun.tran("0.5p", f"{stop_s:.6e}", vectors, maxstep=RING_MAXSTEP, uic=True)
     text = spicerun.deck(corner, circuit, control, levels=("dline",), merge=True, title=f"noise bench {name}")
-    folder, _ = spicerun.run(corner, name, text, stop_s)
+    folder, _ = run(corner, name, text, stop_s)
     return measure.read_wrdata(folder / "wave.txt")
 
 
@@ -387,17 +406,23 @@ def kick_schedule(crossings, period, start, vdd):
     """Kick times near each node's rising and falling crossing of the unkicked ring, one kick a slot.
 
     The unkicked crossings repeat every period, so they are carried forward from the short run.
+    Each kick goes to the earliest crossing that is at least KICK_SPACING_CYCLES after the kick
+    before, whichever node it is on, which keeps the kicked runs as short as the spacing allows.
     """
-    kicks, last = [], start - period
+    pending = []
     for node in RING_NODES:
         for edge in ("rise", "fall"):
             first = crossings[node][edge][0][-1]
             transition = vdd / crossings[node][edge][1][-1]
-            for offset in KICK_OFFSETS:
-                cycles = math.ceil((last + KICK_SPACING_CYCLES * period - first - offset * transition) / period)
-                time_s = first + cycles * period + offset * transition
-                kicks.append({"node": node, "edge": edge, "offset": offset, "time": time_s, "transition": transition})
-                last = time_s
+            pending += [(node, edge, offset, first + offset * transition, transition) for offset in KICK_OFFSETS]
+    kicks, last = [], start - period
+    while pending:
+        earliest = last + KICK_SPACING_CYCLES * period
+        times = [crossing + period * math.ceil((earliest - crossing) / period) for *_, crossing, _ in pending]
+        index = int(np.argmin(times))
+        node, edge, offset, _, transition = pending.pop(index)
+        last = times[index]
+        kicks.append({"node": node, "edge": edge, "offset": offset, "time": last, "transition": transition})
     return kicks
 
 
@@ -592,7 +617,7 @@ def stage_loads(corner, fine):
         control += ["destroy all"]
     control += [f"echo noise_points_done = {len(LOAD_LEVELS)}"]
     name = "stage_loads"
-    text = (f"{name}\n.include {corner.header}\n.include {corner.netlist}\n.option rshunt=1e9\n{body}\n"
+    text = (f"{name}\n.include {corner.header}\n.include {corner.netlist}\n.option rshunt=1e9 {OP_OPTIONS}\n{body}\n"
             ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     folder, log, code = run_noise(corner, name, text)
     if "noise_points_done" not in log or code != 0:
@@ -609,7 +634,7 @@ def refbuf_sources(corner, figures):
                             source=f"PWL({refbuf.square_wave(corner.vdd, frequency)})", extra="")
     vectors = sorted({f"v({name})" for pair in REFBUF_NODES for name in pair})
     control = spicerun.tran("0.1p", f"{stop:.6e}", vectors, maxstep="1p", uic=True)
-    folder, _ = spicerun.run(corner, "refbuf_edges", spicerun.deck(corner, circuit, control, title="noise refbuf"),
+    folder, _ = run(corner, "refbuf_edges", spicerun.deck(corner, circuit, control, title="noise refbuf"),
                              stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, refbuf.SETTLE) for node, driver in REFBUF_NODES}
@@ -635,7 +660,7 @@ def spine_sources(corner, figures):
     vectors = sorted({f"v({name})" for node, driver, _ in SPINE_NODES for name in (node, driver)})
     control = spicerun.tran("0.5p", f"{stop:.6e}", vectors, maxstep="1p")
     text = spicerun.deck(corner, circuit, control, levels=("spine",), merge=True, title="noise spine")
-    folder, _ = spicerun.run(corner, "spine_edges", text, stop)
+    folder, _ = run(corner, "spine_edges", text, stop)
     wave = measure.read_wrdata(folder / "wave.txt")
     crossings = {node: crossing_table(wave, node, driver, corner.vdd, first / 2) for node, driver, _ in SPINE_NODES}
     # gates on the held node cut as in the reference buffer
