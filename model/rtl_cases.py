@@ -164,7 +164,8 @@ def errors_between(plant, start_s, end_s):
 
 
 def lock_time(watch, plant, period, after_s=0.0):
-    """Lock flag time, moved later if the phase error of the last eight compares was outside the dither."""
+    """Lock flag time, moved later to the end of the first eight compares inside the dither when the
+    eight before the flag were not."""
     flag = watch.first("locked", 1, after_s)
     if flag is None:
         return None, None
@@ -172,8 +173,18 @@ def lock_time(watch, plant, period, after_s=0.0):
     worst = max((abs(error) for error in before), default=math.inf)
     if worst <= DITHER_S:
         return flag, worst
-    late = [time for time, error in plant.compares if time > flag and abs(error) <= DITHER_S]
-    return (late[0] if late else None), worst
+    # A loop that runs away passes through zero once, so a later lock needs eight compares in a row
+    # inside the dither, as the flag's own eight had to be.
+    compares = plant.compares
+    first = 0
+    for index, (time, _) in enumerate(compares):
+        while compares[first][0] <= time - 7.5 * period:
+            first += 1
+        if time <= flag or index - first + 1 < 8:
+            continue
+        if all(abs(error) <= DITHER_S for _, error in compares[first:index + 1]):
+            return time, worst
+    return None, worst
 
 
 def until_lock_us(flag_s, since_s, end_s):

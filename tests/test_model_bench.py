@@ -172,6 +172,41 @@ def test_a_lock_that_never_came_fails_its_row():
     assert value == pytest.approx(11.95) and seen == 0
 
 
+class _Flag:
+    def __init__(self, time):
+        self.time = time
+
+    def first(self, name, value, after_s=0.0):
+        return self.time
+
+
+class _Compares:
+    def __init__(self, errors, period):
+        self.compares = [(index * period, error) for index, error in enumerate(errors)]
+
+
+def test_a_runaway_loop_does_not_count_as_locked():
+    sys.path.insert(0, str(ROOT / "model"))
+    import rtl_cases
+
+    period = 2.5e-9
+    # flagged at compare 20 with 100 ps of error, passing through zero once on its way out
+    runaway = [100e-12 - 20e-12 * index for index in range(60)]
+    flag = 20 * period
+    locked, worst = rtl_cases.lock_time(_Flag(flag), _Compares(runaway, period), period)
+    assert locked is None and worst > 200e-12
+
+    # the same flag, with the error settling inside the dither from compare 30 on
+    settling = [50e-12] * 30 + [0.5e-12] * 30
+    locked, _ = rtl_cases.lock_time(_Flag(flag), _Compares(settling, period), period)
+    assert locked == pytest.approx(37 * period)
+
+    # eight compares inside the dither before the flag keep the flag's own time
+    settled = [50e-12] * 10 + [0.5e-12] * 50
+    locked, worst = rtl_cases.lock_time(_Flag(flag), _Compares(settled, period), period)
+    assert locked == flag and worst == pytest.approx(0.5e-12)
+
+
 def test_detector_sense_from_the_far_decisions():
     import bbpd
 
