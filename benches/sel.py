@@ -3,6 +3,7 @@
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from typing import NamedTuple
 
 import numpy
 
@@ -20,16 +21,37 @@ CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
-# A run whose step collapses (at refin, at ff) is taken again with the shorter limit. A 4 ps limit
-# collapsed in three of the four main runs at tt and ss, 0 and 105 C (at tt and 0 C on xref.mid1 at
-# 82.7 ns), so the limit stays at 2 ps. At 3 ps part 1 at tt and 0 C collapsed at 6.4 ns, and part 0
-# went through with its free-running period 0.28 ps longer than at 2 ps.
+# A collapse is a Newton failure in the detector, not at refin. When FBPD rises while REFB is high,
+# bbpd's input pair dumps drain_d onto the tail, where Ntail, Nink and Nresetk all sit at a Vds near
+# zero, and no step size gets past that point. ngspice names the deck's first node (xref.mid1, or
+# xref.mid2 once mid1's line is moved down), so that name says nothing. Hand decks of commit
+# 5cde739: removing Nresetk and Nresetd, or the tail capacitor at 1.5 fF, let tt and 0 C through at
+# 3 ps and 6 ps where the bench deck collapses, and at tt the 2.5, 3 and 4 ps limits all stop on the
+# same FB edge (6.42 ns in part 1).
+# At tt and ss the prerun and main runs stay at 2 ps, because each Newton iteration costs the same
+# and longer steps take more iterations: the tt prerun took 25.0 s at 2 ps and 19.5 s at 3 ps but
+# moved the free-running period by up to 0.3 ps.
 MAXSTEPS = ("2p", "1.5p")
-# The main run at ff collapsed at 2 ps at both temperatures in run H, so at ff it starts at 1.5.
-# At ff and 0 C it collapsed at 1.5 ps as well (on xref.mid1 at 82.7 ns in run H) and went through
-# at 1 ps by hand (commit c16274d), so there it runs at 1 ps from the start. With the schedule in
-# two parts both collapsed at 1.5 ps again (part 0 at 82.7 ns, part 1 at 22.2 ns), so 1 ps stays.
-MAIN_MAXSTEPS = {("ff", False): ("1.5p",), ("ff", True): ("1p",)}
+
+
+class Attempt(NamedTuple):
+    maxstep: str
+    chgtol: float = 1e-16
+
+    def __str__(self):
+        return f"{self.maxstep} with chgtol {self.chgtol:g}"
+
+
+# At ff the detector's kick stops a 2 ps run (part 1 at ff and 0 C at 22.18 ns), and 1.5 ps
+# collapsed at 0 C in run H. A charge tolerance of 3e-17 makes the step control shorten the step on
+# that kick alone, so at ff and 0 C the run takes 2 ps and falls back to 1 ps. By hand on part 1's
+# first 30 ns: 114 CPU s at 2 ps against 165 s at 1 ps (17317 and 30308 points). At ff and 105 C
+# 2 ps at 3e-17 takes about as many points as 1.5 ps, so that run stays at 1.5 ps.
+MAIN_ATTEMPTS = {
+    ("ff", False): (Attempt("1.5p"),),
+    ("ff", True): (Attempt("2p", 3e-17), Attempt("1p")),
+}
+DEFAULT_ATTEMPTS = tuple(Attempt(step) for step in MAXSTEPS)
 
 # Lock offsets are fractions of a ring period; a positive offset brings the reference late.
 # The source stops at four phases of the reference period after its last rise, the first two
@@ -59,7 +81,7 @@ def pwl(points):
     return " ".join(f"{time:.6e} {value:.5g}" for time, value in points)
 
 
-def ring(corner, band, fine_points, refin_points, en_points):
+def ring(corner, band, fine_points, refin_points, en_points, chgtol=1e-16):
     """The ring, its loads and sources; fine_points gives each fine bit as a list of (time, level)."""
     vdd = corner.vdd
     lines = [
@@ -98,9 +120,9 @@ def ring(corner, band, fine_points, refin_points, en_points):
     for bit in range(FINE_BITS):
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({pwl(fine_points[bit])})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} {CODE_OHMS}")
-    # The detector's regeneration on each REFB rise stalls ngspice's step control at the default
-    # charge tolerance (timestep too small at refin), so the tolerance is tightened.
-    lines += [".option rshunt=1e12 chgtol=1e-16", ".ic v(lin)=0"]
+    # The detector's kicks on each REFB and FBPD edge stall the step at the default charge
+    # tolerance, so the tolerance is tightened.
+    lines += [f".option rshunt=1e12 chgtol={chgtol:g}", ".ic v(lin)=0"]
     return "\n".join(lines) + "\n"
 
 
@@ -365,13 +387,17 @@ def body(corner):
 def measure_part(corner, band, fine, part, plan, stop):
     """One part's transient: its free-running period, half periods by stretch, margins and misses."""
     vdd = corner.vdd
-    circuit = ring(corner, band, fine_levels([fine], [0.0], vdd), plan.refin(vdd), plan.enable_levels(vdd))
     vectors = ["v(lin)", "v(lout)", "v(fb)", "v(refb)", "v(sel)", "v(selb)"]
     name = f"sel_part{part}"
-    folder, _ = spicerun.run_steps(
-        corner, name, lambda step: spicerun.deck(corner, circuit, control(stop, vectors, step), levels=("dline",),
-                                                 title=f"sel bench part {part}", merge=True), stop,
-        MAIN_MAXSTEPS.get((corner.process, corner.temp < 50), MAXSTEPS))
+
+    def text(attempt):
+        circuit = ring(corner, band, fine_levels([fine], [0.0], vdd), plan.refin(vdd), plan.enable_levels(vdd),
+                       attempt.chgtol)
+        return spicerun.deck(corner, circuit, control(stop, vectors, attempt.maxstep), levels=("dline",),
+                             title=f"sel bench part {part}", merge=True)
+
+    attempts = MAIN_ATTEMPTS.get((corner.process, corner.temp < 50), DEFAULT_ATTEMPTS)
+    folder, _ = spicerun.run_steps(corner, name, text, stop, attempts)
     try:
         wave = measure.read_wrdata(folder / "wave.txt")
         time = wave["time"]

@@ -1,3 +1,5 @@
+import types
+
 import numpy
 import pytest
 
@@ -56,3 +58,13 @@ def test_enable_stays_low_over_a_whole_ring_cycle_before_each_sweep_enable(perio
         for (fall, low), (rise, high) in zip(levels, levels[1:]):
             if low == 0 and high == 1:
                 assert rise - fall >= 1.5 * period - 1e-15
+
+
+def test_each_attempt_writes_its_own_charge_tolerance():
+    corner = types.SimpleNamespace(vdd=0.735)
+    levels = sel.fine_levels([140], [0.0], corner.vdd)
+    for attempts in list(sel.MAIN_ATTEMPTS.values()) + [sel.DEFAULT_ATTEMPTS]:
+        for attempt in attempts:
+            circuit = sel.ring(corner, 9, levels, [(0.0, 0.0)], [(0.0, 0.0)], attempt.chgtol)
+            assert f"chgtol={attempt.chgtol:g}" in circuit
+            assert circuit.count("chgtol") == 1
