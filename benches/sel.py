@@ -44,9 +44,10 @@ class Attempt(NamedTuple):
 
 # At ff the detector's kick stops a 2 ps run (part 1 at ff and 0 C at 22.18 ns), and 1.5 ps
 # collapsed at 0 C in run H. A charge tolerance of 3e-17 makes the step control shorten the step on
-# that kick alone, so at ff and 0 C the run takes 2 ps and falls back to 1 ps. By hand on part 1's
-# first 30 ns: 114 CPU s at 2 ps against 165 s at 1 ps (17317 and 30308 points). At ff and 105 C
-# 2 ps at 3e-17 takes about as many points as 1.5 ps, so that run stays at 1.5 ps.
+# that kick alone, so at ff and 0 C the run takes 2 ps and falls back to 1 ps. At ff and 0 C the
+# bench took 771 CPU s and 104172 points this way against 1074 s and 179480 points at 1 ps (hand
+# runs of commits 767eb29 and 5cde739, machine shared), with every figure within 0.1 ps or 0.3%.
+# ff and 105 C was not tried at 3e-17 and stays at 1.5 ps.
 MAIN_ATTEMPTS = {
     ("ff", False): (Attempt("1.5p"),),
     ("ff", True): (Attempt("2p", 3e-17), Attempt("1p")),
