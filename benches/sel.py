@@ -21,16 +21,15 @@ CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
-# A collapse is a Newton failure in the detector, not at refin. When FBPD rises while REFB is high,
-# bbpd's input pair dumps drain_d onto the tail, where Ntail, Nink and Nresetk all sit at a Vds near
-# zero, and no step size gets past that point. ngspice names the deck's first node (xref.mid1, or
-# xref.mid2 once mid1's line is moved down), so that name says nothing. Hand decks of commit
-# 5cde739: removing Nresetk and Nresetd, or the tail capacitor at 1.5 fF, let tt and 0 C through at
-# 3 ps and 6 ps where the bench deck collapses, and at tt the 2.5, 3 and 4 ps limits all stop on the
-# same FB edge (6.42 ns in part 1).
-# At tt and ss the prerun and main runs stay at 2 ps, because each Newton iteration costs the same
-# and longer steps take more iterations: the tt prerun took 25.0 s at 2 ps and 19.5 s at 3 ps but
-# moved the free-running period by up to 0.3 ps.
+# A collapse is a Newton failure in the detector, not at refin. As FBPD rises, bbpd's input pair
+# dumps drain_d onto the tail, where Ntail, Nink and Nresetk sat at a Vds near zero in the decks we
+# looked at, and Newton then fails at every step down to 1e-24 s. ngspice names the deck's first
+# node (xref.mid1, and xref.mid2 once mid1's line was moved down), so that name says nothing. In
+# hand decks of commit 5cde739 at tt and 0 C the 2.5 and 3 ps limits both stopped on the same FB
+# edge (part 1, 6.42 ns), and without Nresetk and Nresetd the decks got past their collapse points
+# at 3 and 6 ps.
+# Longer steps also take more Newton iterations a point (4.4 at 4 ps against 3.6 at 2 ps), and at
+# 3 ps the free-running period moved by up to 0.3 ps, so tt and ss stay at 2 ps.
 MAXSTEPS = ("2p", "1.5p")
 
 
