@@ -43,12 +43,12 @@ class Attempt(NamedTuple):
 
 # At ff the detector's kick stops a 2 ps run (part 1 at ff and 0 C at 22.18 ns), and 1.5 ps
 # collapsed at 0 C in run H. A charge tolerance of 3e-17 makes the step control shorten the step on
-# that kick alone, so at ff and 0 C the run takes 2 ps and falls back to 1 ps. At ff and 0 C the
-# bench took 771 CPU s and 104172 points this way against 1074 s and 179480 points at 1 ps (hand
-# runs of commits 767eb29 and 5cde739, machine shared), with every figure within 0.1 ps or 0.3%.
-# ff and 105 C was not tried at 3e-17 and stays at 1.5 ps.
+# that kick alone, so at ff the run takes 2 ps and falls back to the old limit. By hand (machine
+# shared) at ff and 0 C this took 771 CPU s and 104172 points against 1074 s and 179480 points at
+# 1 ps, and at ff and 105 C 639 s and 99650 points against 749 s and 121996 at 1.5 ps, with every
+# figure within 0.1 ps or 0.3%.
 MAIN_ATTEMPTS = {
-    ("ff", False): (Attempt("1.5p"),),
+    ("ff", False): (Attempt("2p", 3e-17), Attempt("1.5p")),
     ("ff", True): (Attempt("2p", 3e-17), Attempt("1p")),
 }
 DEFAULT_ATTEMPTS = tuple(Attempt(step) for step in MAXSTEPS)
