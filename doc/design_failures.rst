@@ -97,7 +97,8 @@ Select margin at ff, attempts at the window
    that carry a 49% pulse at the upper bands at ff), which has not been tried.
 
 Select bench at ff and 0 C stops on refbuf
-   Still open. In run H (commit 16f38e0) the sel bench at ff and 0 C stopped with "timestep too
+   Still open, and the collapse is in the detector, not refbuf (see Collapses named on xref.mid1
+   are the detector's tail, under Run time). In run H (commit 16f38e0) the sel bench at ff and 0 C stopped with "timestep too
    small" at 2 ps and again at 1.5 ps, the last on refbuf's inner node xref.mid1 at 82.7 ns, so
    the three select rows have no figure there. Without merged devices a hand run stopped at refin
    at 20.5 ns. It is the same collapse on the REFB edge as the loop's at ff. With 1 ps added as a
@@ -858,3 +859,21 @@ Half a period of settle before the LSB slots
    A settle of 0.5 of a period before the LSB slots after a multi-bit fine step (dl bench at ff and
    0 C, not committed) read the LSBs at 511 and 1022 0.006 and 0.009 ps long on average and raised
    dither from 0.521 to 0.606 ps. The bench keeps 0.75 of a period.
+
+Collapses named on xref.mid1 are the detector's tail
+   The sel bench's collapses "on xref.mid1" name the deck's first node, not the failing one: with
+   mid1's capacitor line moved down, the same deck named xref.mid2. In hand decks of commit 5cde739
+   (tt and 0 C, band 6, fine 119, and ff and 0 C) the step fails as FBPD rises, when the detector's
+   input pair dumps drain_d onto the tail while Ntail, Nink and Nresetk sit near zero Vds, and
+   Newton then fails at every step down to 1e-24 s. Without the tail reset devices, or without
+   bbpd, the decks ran past their collapse points at 3 and 6 ps. KLU, gmin, itl4, xmu, newtrunc,
+   cshunt, rshunt down to 1e9, a 1.5 fF tail capacitor at ff and a 1 mohm source in place of
+   50 ohm did not help. The cause in the cell is still open, and it holds the sel bench at 2 ps.
+
+Sel bench at ff on a tighter charge tolerance
+   At ff the sel bench's main run took 1 ps (0 C) or 1.5 ps (105 C), because 2 ps stopped on the
+   detector's kick (part 1 at 0 C, 22.18 ns). A charge tolerance of 3e-17 makes the step control
+   shorten the step on that kick alone. Fix (commits 767eb29 and 08c7d38): at ff the main run takes
+   2 ps at 3e-17 and falls back to the old limit. By hand the bench then took 771 CPU s against
+   1074 s at 0 C and 639 s against 749 s at 105 C, with every figure within 0.1 ps or 0.3 points of
+   the old run (windows_missing = 1 at ff as before, pending select_margin).
