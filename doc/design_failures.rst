@@ -877,3 +877,28 @@ Sel bench at ff on a tighter charge tolerance
    2 ps at 3e-17 and falls back to the old limit. By hand the bench then took 771 CPU s against
    1074 s at 0 C and 639 s against 749 s at 105 C, with every figure within 0.1 ps or 0.3 points of
    the old run (windows_missing = 1 at ff as before, pending select_margin).
+
+Kick estimate moved with the kick order
+   The noise decks now place each kick at the earliest crossing 1.25 periods after the one before
+   (commit ccb3862), which shortened the kicked decks from 20.47 to 15.48 ns at tt. That moved
+   ring_edge_sigma from 187.93 to 178.84 fs and rj_ps from 0.3858 to 0.3679 ps at tt, and the sigma
+   from 280.24 to 279.98 fs at ss. The kicked and unkicked runs drift apart by 30 to 45 fs an FB
+   edge between kicks once their time grids part, so a step read over one edge differs from one
+   read over two or three. The packed order is kept, since rj_ps holds its row ten times over. A
+   3 ps step in the kicked decks moved the sigma by 8.6% and was not taken.
+
+A runaway loop counted as locked
+   Under the planted fault bbpd_output_side at tt the model bench met cold_lock at 1.284 us with a
+   phase error of 218 ps, on commit 5cde739 and after. Where the eight compares before the lock
+   flag were outside the dither, the lock time was the first single compare inside it after the
+   flag, and a loop running away passes through zero once on its way out. Fix (commit 985c8a6): the
+   later lock needs eight compares in a row inside the dither, as the flag's own eight must be. The
+   fault then gives 11.95 us (no lock) at tt, and the bench's own figures at tt are unchanged
+   (cold_lock 1.134 us, relock 0.2617 us, by hand, model).
+
+The spine as a replayed load in the model's ring decks
+   Replacing the spine after its first segment in the model bench's ring decks with a replay of
+   LOUT cut the fit's ngspice time from about 243 to 175 s at tt, but the decks took 16% fewer
+   time points, the band periods moved by up to 0.37 ps and the window moved from fine 281 to 276.
+   That is over the tables' 0.15 ps repeatability, and the tables feed model_match, so the change
+   was not kept.
