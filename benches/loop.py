@@ -72,13 +72,17 @@ SETTLED_CYCLES = 4
 MAXSTEPS = ["2p", "1.5p", "1p"]
 # At ff the pre-runs collapsed at 2 ps in run G and in every hand run since, so they start at 1.5.
 PRE_MAXSTEPS = {"ff": ["1.5p", "1p"]}
-# At ff the charge tolerance is 1 fC (ngspice's default is 10 fC). With the default, run G's ff
-# loop deck with the codes through 1k collapsed at 2 ps on the first REFB edge, and with 1 fC this
-# bench's ff main run went through at 2 ps (fbf9916, 305 ns). The cost is points, 651 a nanosecond
-# at tt against 507 with the default, so tt and ss keep it. At 2.5 to 4 ps run G's tt loop deck
-# collapsed on the first REFB edges.
-OPTIONS = {"ff": ".option rshunt=1e12 chgtol=1e-15"}
+# At ff the pre-runs take a 1 fC charge tolerance (ngspice's default is 10 fC), as every ff deck of
+# this bench has since run G.
+PRE_OPTIONS = {"ff": ".option rshunt=1e12 chgtol=1e-15"}
 OPTIONS_OTHER = ".option rshunt=1e12"
+# The loop decks at tt and ff take a 3 fC charge tolerance. With the default they stopped with
+# "timestep too small" a few ps after a REFB edge, while the detector regenerated: the tt lock run
+# at 78.56 ns, where REFB and FB rose together, and ff on the first REFB edge with FB high. Newton
+# fails there at any step, so only a step that arrives in smaller pieces gets through, and the
+# tighter tolerance gives that. 5 fC still stopped on ff's first edge, and 1 fC cost a fifth more
+# points than 3 fC at ff. ss never collapsed and keeps the default, so its decks are as before.
+LOOP_OPTIONS = {"tt": ".option rshunt=1e12 chgtol=3e-15", "ff": ".option rshunt=1e12 chgtol=3e-15"}
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
@@ -168,7 +172,7 @@ def pre_run(corner, band, codes, name):
         lines.append(f"Vfine{bit} fine{bit}_src 0 PWL({' '.join(points)})")
         lines.append(f"Rfine{bit} fine{bit}_src fine{bit} 1k")
     lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 0 {BAND_NETS} {FINE_NETS} vdd 0 mdll")
-    lines += [OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
+    lines += [PRE_OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
     stop = round((starts[-1] + slot) * 1e9, 4) * 1e-9
     circuit = "\n".join(lines) + "\n"
 
@@ -311,7 +315,7 @@ def transistor_run(corner, schedule, band, preset):
                               outs_d=" ".join(name + "_d" for name in DRIVEN + STATUS),
                               outs=" ".join(outs), vvp=vvp.name))
     lines += [f"Rdrive_{name} {name}_drive {name} {DRIVE_OHMS}" for name in DRIVEN]
-    lines += [OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
+    lines += [LOOP_OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
     vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)",
                "v(tracking)", "i(vdd)"] + CODE_VECTORS
     circuit = "\n".join(lines) + "\n"
