@@ -76,13 +76,16 @@ PRE_MAXSTEPS = {"ff": ["1.5p", "1p"]}
 # this bench has since run G.
 PRE_OPTIONS = {"ff": ".option rshunt=1e12 chgtol=1e-15"}
 OPTIONS_OTHER = ".option rshunt=1e12"
-# The loop decks at tt and ff take a 3 fC charge tolerance. With the default they stopped with
-# "timestep too small" a few ps after a REFB edge, while the detector regenerated: the tt lock run
-# at 78.56 ns, where REFB and FB rose together, and ff on the first REFB edge with FB high. Newton
-# fails there at any step, so only a step that arrives in smaller pieces gets through, and the
-# tighter tolerance gives that. 5 fC still stopped on ff's first edge, and 1 fC cost a fifth more
-# points than 3 fC at ff. ss never collapsed and keeps the default, so its decks are as before.
-LOOP_OPTIONS = {"tt": ".option rshunt=1e12 chgtol=3e-15", "ff": ".option rshunt=1e12 chgtol=3e-15"}
+# Charge tolerance of the loop decks by corner and run, where the default does not go through at
+# 2 ps. Every such deck stopped with "timestep too small" a few ps after a REFB edge while the
+# detector regenerated, with Newton failing there at any step size: the tt lock run at 78.56 ns,
+# where REFB and FB rose together, and at ff the first REFB edge (run G) and, with 3 fC, the lock
+# run at 81.05 ns and the step run at 41.05 ns (commit da143c6). A tighter tolerance takes the edge
+# in smaller steps and gets through, and 1 fC has done so in every ff run since run G. The cost is
+# points, 652 a nanosecond for the tt lock run against 507 with the default (547 with 3 fC). Where
+# a collapse falls moves with any change to a deck, so a changed deck must be run through again,
+# and the step ladder still catches one that stops.
+CHARGE_TOLERANCE = {"tt": {"lock": "1e-15"}, "ff": {"lock": "1e-15", "steps": "1e-15", "loop": "1e-15"}}
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
@@ -315,7 +318,8 @@ def transistor_run(corner, schedule, band, preset):
                               outs_d=" ".join(name + "_d" for name in DRIVEN + STATUS),
                               outs=" ".join(outs), vvp=vvp.name))
     lines += [f"Rdrive_{name} {name}_drive {name} {DRIVE_OHMS}" for name in DRIVEN]
-    lines += [LOOP_OPTIONS.get(corner.process, OPTIONS_OTHER), ".ic v(xdut.lin)=0"]
+    charge = CHARGE_TOLERANCE.get(corner.process, {}).get(schedule.name)
+    lines += [OPTIONS_OTHER + (f" chgtol={charge}" if charge else ""), ".ic v(xdut.lin)=0"]
     vectors = ["v(refb)", "v(xdut.fbpd)", "v(ckout)", "v(xdut.sel)", "v(early)", "v(en)", "v(locked)",
                "v(tracking)", "i(vdd)"] + CODE_VECTORS
     circuit = "\n".join(lines) + "\n"
