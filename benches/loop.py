@@ -82,8 +82,8 @@ OPTIONS_OTHER = ".option rshunt=1e12"
 # where REFB and FB rose together, and at ff the first REFB edge (run G) and, with 3 fC, the lock
 # run at 81.05 ns and the step run at 41.05 ns (commit da143c6). A tighter tolerance takes the edge
 # in smaller steps and gets through, and 1 fC has done so in every ff run since run G. The cost is
-# points: the tt lock run went through with 113312 at 3 fC (hand run of its deck on commit
-# 129e658) and 135 thousand at 1 fC, against 507 a nanosecond with the default. Where a collapse
+# points: the tt lock run went through with 113312 at 3 fC (loop bench at tt on commit
+# 0881166) and 134876 at 1 fC, against 507 a nanosecond with the default. Where a collapse
 # falls moves with any change to a deck, so a changed deck must be run through again, and the
 # step ladder still catches one that stops.
 CHARGE_TOLERANCE = {"tt": {"lock": "3e-15"}, "ff": {"lock": "1e-15", "steps": "1e-15", "loop": "1e-15"}}
