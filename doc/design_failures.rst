@@ -902,3 +902,20 @@ The spine as a replayed load in the model's ring decks
    time points, the band periods moved by up to 0.37 ps and the window moved from fine 281 to 276.
    That is over the tables' 0.15 ps repeatability, and the tables feed model_match, so the change
    was not kept.
+
+Loop decks collapse on a REFB edge
+   The tt lock run's deck (commit 5cde739, by hand at 2 ps) stopped with "timestep too small" at
+   78.56 ns, about 5 ps after REFB crossed mid-supply at cycle 31 with FB 3 ps behind it, while the
+   detector regenerated. The step had fallen to 2.5e-24 s, so Newton failed at any step size, and
+   every ff collapse seen was the same event with REFB 2 to 4 ps ahead of FB or FB already high.
+   The cause was not found; it looks like the detector tail of the sel bench's collapses. The
+   charge tolerance is now set for each deck (commit 0881166): 3 fC for the tt lock run, which then
+   went through at 2 ps with 113312 points against 134876 at 1 fC, and 1 fC for every ff run as
+   before. The tt lock run no longer reruns at 1.5 ps (792 CPU s by hand against 1119 s for the
+   2 ps attempt and the rerun). Its lock figure moved from 0.335 to 0.378 ps and start_error from
+   17.99 to 16.94 ps, because the run at 2 ps meets the restart at another ring phase.
+   At ff, 3 fC stopped the lock run at 81.05 ns and the step run at 41.05 ns (commit da143c6),
+   and 5 fC stopped on the first REFB edge. Undoing the trtol of 1 that ngspice forces with XSPICE
+   devices (xtrtol=7) moved the collapse to 81.06 ns at tt and 8.55 ns at ff, 10 aF of cshunt went
+   through but moved the free-running period by about 0.9 ps, and rshunt, abstol, vntol and
+   reference edges of 30 to 70 ps did not help.
