@@ -427,3 +427,43 @@ plant, on the tables of run R.
        already reruns band search.
      - logic case ``return_across_watchdog_firing``: lock again 0.51 and 0.57 us after stops of
        7 and 6 DIV8 periods low
+
+Run time review
+---------------
+
+A review of CI as run on commit 97d063a (run W) recomputed the CPU time of every bench against a
+machine with two cores. The fixes below are in the benches, and their runs are run Y (CI on commit
+fc82994, README) and the hand runs in the design failures (Run time). The other findings of that
+review, on the select window's rules, the loop's recovery, a line that carries a 40% half period
+and the lock code's place in its band, are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 40
+     - CI took 52.6 minutes and 21142 s of CPU in run W. On a machine with two cores, which CI's
+       can be, that is about 176 minutes against CI's 120, so no change would land.
+     - high
+     - Every row is measured as before, with less simulated time for the same events: the spine
+       bench's duty runs as a seeded ring deck of one div8sel count and a spine deck that replays
+       it, the divider bench on a frequency ladder with 0.1 GHz steps at both ends, the mux
+       bench's seeded runs fed by the nominal LOUT, the tt lock run of the loop through its REFB
+       edge at 2 ps, the sel bench at ff at 2 ps, the noise decks' kicks packed and a failed fit
+       stopping the model bench at once.
+     - CI's run-time table (README, Run time): run Y took 46.3 minutes and 17888 s of CPU, still
+       over 30 minutes and 10800 s, so pending ``ci_time`` keeps its figures
+   * - 44
+     - The plan's CPU allowances a run added up to 13680 to 14760 s before logic, flow and tests,
+       above its own 10800 s, and run W's benches used 1.4 to 8 times their allowances.
+     - high
+     - A budget table in CPU seconds a run that sums to about 10700 s with faults, logic, flow and
+       tests (the architecture's), printed beside every bench run of CI's table.
+     - the run-time tables of the README from run Y, where the loop, sel, spine, dl, div, model
+       and bbpd benches are over their budgets and mux, refbuf, the tests and the faults inside
+       them

@@ -56,7 +56,10 @@ def printed(run, figure):
 def runtimes(run, pattern="spec/*/*/command.log"):
     times = {}
     for log in sorted(run.glob(pattern)):
-        bench, where = str(log.parent.parent.relative_to(run)).split("/", 1)[-1], log.parent.name
+        # a fault's runs lie in faults/NAME/run/spec/BENCH/CORNER
+        parts = log.parent.parent.relative_to(run).parts
+        bench = parts[-1] if parts[0] == "spec" else f"{parts[1]} ({parts[-1]})"
+        where = log.parent.name
         text = log.read_text()
         cpu = re.search(r"^cpu_s = (\S+)", text, re.MULTILINE)
         sim = re.search(r"^sim_ns = (\S+)", text, re.MULTILINE)

@@ -31,23 +31,20 @@ own feedback node. doc/logic.rst describes the logic, its ports and its register
 Every figure is schematic (ngspice on the hand-written netlists with estimated wire loads) unless
 it is marked model or estimate. There is no layout.
 
-### Run W, commit 97d063a
+### Run Y, commit fc82994
 
-Run W is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 97d063a in a new
+Run Y is `CI=true .ci/run` with an empty HOME on a fresh clone of commit fc82994 in a new
 temporary folder, on this machine (8 cores) with nothing else running, timed by `/usr/bin/time`.
-It ended SIGNOFF OPEN (exit 0): every failure is on the pending list. It took 52.6 minutes in all
-(spec group 2532 s, faults 612 s) and 21142 s of CPU. Three of the four planted faults were
-caught, and bbpd_trim_fins is the listed miss. Commit 97d063a carries the 14-fin line with
-pmos-type fine loads, the spine split and outdrv at 16:12 fins (findings 22 and 24 of the corners
-review), the divider bench swept to 7.5 GHz from the line's own stage (finding 23), and the loop
-and sel benches at the bands that band search picks. Against run V (commit 2450b5f, the 12-fin
-line) duty_low at ss rose from 46.964 to 48.487%, and every duty row, the stretch rows too, is now
-met. The sel bench at ff loses the quarter-early window at 0 and 105 C, so select_margin has no
-figure there (pending, doc/design_failures.rst, Window lost at ff after a quarter-early edge).
-Run U, on commit ed4586c of the same line, failed on the loop's schedule and a divider stall,
-both mended since (doc/design_failures.rst, Loop and divider benches in run U).
+It ended SIGNOFF OPEN (exit 0): every failure is on the pending list. It took 46.3 minutes in all
+(spec group 2052 s, faults 709 s) and 17888 s of CPU, against run W's 52.6 minutes and 21142 s
+(commit 97d063a). Three of the four planted faults were caught, and bbpd_trim_fins is the listed
+miss. The spec group failed on the same four rows as run W: select_margin at ff, where the
+quarter-early window does not open at 0 and 105 C (pending, doc/design_failures.rst, Window lost
+at ff after a quarter-early edge), and the three flow rows. Commit fc82994 has the circuits of
+run W. Its benches reach the same rows in less time (Run time below), and every row has run W's
+figure or one that moved for a stated reason.
 
-The tables were written by `python3 doc/results.py` from run W's folder. A row that signoff left
+The tables were written by `python3 doc/results.py` from run Y's folder. A row that signoff left
 unmeasured, because some of its runs gave no value, shows what the other runs printed. The dl, div
 and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic unless the row
 says model, and model.rj_ps is an estimate from .noise and simulated sensitivities. The loop rows
@@ -57,16 +54,16 @@ half_period_injection from both.
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| lock_typical | loop.final_err_ps | <= 2 ps | 0.335 | not judged | not judged |
-| lock | loop.final_err_ps | <= 2 ps | 0.335 | 0.579 | 0.29 |
-| start_error | loop.start_err_ps | >= 10 ps | 17.985 | 16.606 | 16.252 |
+| lock_typical | loop.final_err_ps | <= 2 ps | 0.378 | not judged | not judged |
+| lock | loop.final_err_ps | <= 2 ps | 0.378 | 0.579 | 0.29 |
+| start_error | loop.start_err_ps | >= 10 ps | 16.939 | 16.606 | 16.252 |
 | loop_frequency | loop.fout_ghz | >= 3.199 and <= 3.201 GHz | 3.2 | 3.2 | 3.2 |
-| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.8702 (0 C), 1.6284 (105 C) | 1.5479 (0 C), 1.3466 (105 C) | 2.1682 (0 C), 1.8978 (105 C) |
-| range_high | dl.f_hi_ghz | >= 3.2 GHz | 5.1856 (0 C), 4.7871 (105 C) | 3.9775 (0 C), 3.7006 (105 C) | 6.5478 (0 C), 6.0126 (105 C) |
-| band_overlap | dl.overlap_pct | >= 10 % | 68.04 (0 C), 68.7 (105 C) | 65.62 (0 C), 66.61 (105 C) | 70.83 (0 C), 71.29 (105 C) |
-| dither | dl.dither_ps | <= 1 ps | 0.5427 (0 C), 0.5815 (105 C) | 0.5584 (0 C), 0.6287 (105 C) | 0.531 (0 C), 0.5678 (105 C) |
-| reference_spur | loop.spur_dbc | <= -35 dBc | -53.737 | -50.74 | -54.214 |
-| half_period_injection | loop.min_half_pct | >= 40 % | 98.31 | 95.99 | 98.88 |
+| range_low | dl.f_lo_ghz | <= 2.4 GHz | 1.8702 (0 C), 1.6284 (105 C) | 1.5479 (0 C), 1.3466 (105 C) | 2.1682 (0 C), 1.8977 (105 C) |
+| range_high | dl.f_hi_ghz | >= 3.2 GHz | 5.1856 (0 C), 4.7872 (105 C) | 3.9775 (0 C), 3.7006 (105 C) | 6.5471 (0 C), 6.0126 (105 C) |
+| band_overlap | dl.overlap_pct | >= 10 % | 68.05 (0 C), 68.71 (105 C) | 65.62 (0 C), 66.61 (105 C) | 70.82 (0 C), 71.27 (105 C) |
+| dither | dl.dither_ps | <= 1 ps | 0.5289 (0 C), 0.5678 (105 C) | 0.5301 (0 C), 0.6355 (105 C) | 0.5209 (0 C), 0.5893 (105 C) |
+| reference_spur | loop.spur_dbc | <= -35 dBc | -53.548 | -50.74 | -54.214 |
+| half_period_injection | loop.min_half_pct | >= 40 % | 98.34 | 95.99 | 98.88 |
 | power | loop.power_mw | <= 10 mW | 1.318 | not judged | not judged |
 | model_match | loop.step_err_pct | <= 20 % | 4.727 | 19.866 | 14.904 |
 | phase_step | loop.step_ps | >= 20 ps | 24.974 | 24.989 | 24.887 |
@@ -74,82 +71,98 @@ half_period_injection from both.
 | cold_lock | model.lock_us | <= 2 us | 1.134 | 1.151 | 1.141 |
 | relock | model.relock_us | <= 0.5 us | 0.2617 | 0.2617 | 0.265 |
 | half_period_refloss | model.min_half_pct | >= 40 % | 83.22 | 75.91 | 86.77 |
-| random_jitter | model.rj_ps | <= 4 ps | 0.3858 | 0.5746 | 0.3374 |
-| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.3858 | 0.5746 | 0.3374 |
-| loop_bandwidth | model.bw_mhz | <= 10 MHz | 0.8135 | 1.05 | 2.95 |
+| random_jitter | model.rj_ps | <= 4 ps | 0.3679 | 0.5741 | 0.3353 |
+| random_jitter_stretch (stretch) | model.rj_ps | <= 3 ps | 0.3679 | 0.5741 | 0.3353 |
+| loop_bandwidth | model.bw_mhz | <= 10 MHz | 0.832 | 1.05 | 3.166 |
 | spine_jitter | spine.added_jitter_ps | <= 3 ps | 0.9249 | 1.5278 | 0.5343 |
-| duty_low | spine.duty_min_pct | >= 47 % | 49.537 | 48.487 | 49.229 |
-| duty_high | spine.duty_max_pct | <= 53 % | 51.36 | 50.562 | 51.469 |
-| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 49.537 | 48.487 | 49.229 |
-| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 51.36 | 50.562 | 51.469 |
-| mux_skew | mux.skew_ps | <= 1.5 ps | 0.904 | 1.155 | 0.746 |
+| duty_low | spine.duty_min_pct | >= 47 % | 49.541 | 48.497 | 49.218 |
+| duty_high | spine.duty_max_pct | <= 53 % | 51.375 | 50.555 | 51.429 |
+| duty_low_stretch (stretch) | spine.duty_min_pct | >= 48 % | 49.541 | 48.497 | 49.218 |
+| duty_high_stretch (stretch) | spine.duty_max_pct | <= 52 % | 51.375 | 50.555 | 51.429 |
+| mux_skew | mux.skew_ps | <= 1.5 ps | 0.905 | 1.155 | 0.745 |
 | pd_offset | bbpd.offset_ps | <= 1 ps | 0.418 | 0.504 | 0.355 |
 | pd_decision | bbpd.decide_ps | <= 500 ps | 46.19 | 71.08 | 33.22 |
 | divider_fast | div.fmax_ghz | >= 5.5 GHz | 7.5 (0 C), 7.5 (105 C) | 7.5 (0 C), 7.5 (105 C) | 7.5 (0 C), 7.5 (105 C) |
 | divider_slow | div.fmin_ghz | <= 1.0 GHz | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) | 0.9 (0 C), 0.9 (105 C) |
 | ref_edge | refbuf.edge_ps | <= 15 ps | 4.398 | 6.045 | 3.674 |
-| fb_edge | dl.fb_edge_ps | <= 15 ps | 3.981 (0 C), 5.785 (105 C) | 4.905 (0 C), 6.2 (105 C) | 3.304 (0 C), 3.911 (105 C) |
+| fb_edge | dl.fb_edge_ps | <= 15 ps | 3.939 (0 C), 5.785 (105 C) | 4.905 (0 C), 6.125 (105 C) | 3.295 (0 C), 3.899 (105 C) |
 | select_margin | sel.margin_ps | >= 15 ps | 19.58 (0 C), 22.39 (105 C) | 28.31 (0 C), 23.85 (105 C) | not measured |
 | select_half_period | sel.min_half_pct | >= 40 % | 99.6 (0 C), 99.1 (105 C) | 98.5 (0 C), 98.2 (105 C) | 99.7 (0 C), 99.8 (105 C) |
-| select_free_run | sel.max_half_pct | <= 400 % | 233.8 (0 C), 246.1 (105 C) | 266.4 (0 C), 278.9 (105 C) | 216.2 (0 C), 226.9 (105 C) |
+| select_free_run | sel.max_half_pct | <= 400 % | 233.8 (0 C), 246.1 (105 C) | 266.4 (0 C), 278.9 (105 C) | 216.3 (0 C), 227.0 (105 C) |
 | logic_tests | logic.failures | <= 0  | 0.0 | not judged | not judged |
 | logic_cases | logic.tests | >= 8  | 19.0 | not judged | not judged |
 | logic_setup | flow.setup_slack_ns | >= 0 ns | not measured | not judged | not judged |
 | logic_hold | flow.hold_slack_ns | >= 0 ns | not measured | not judged | not judged |
 | logic_drc | flow.drc_violations | <= 0  | not measured | not judged | not judged |
 
-CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from the same run.
+CPU seconds of ngspice, simulated ns and wall minutes of each bench run, from the same run, with
+the architecture's CPU budget a run.
 
-| bench | where | CPU s | simulated ns | wall min |
+| bench | where | CPU s | budget CPU s | simulated ns | wall min |
+|---|---|---|---|---|---|
+| bbpd | ff | 94.11 | 80 | 70.590 | 2.5 |
+| bbpd | ss | 106.94 | 80 | 96.186 | 2.9 |
+| bbpd | tt | 97.12 | 80 | 77.226 | 2.6 |
+| div | ff 0 | 241.49 | 60 | 284.296 | 4.0 |
+| div | ff 105 | 225.09 | 60 | 284.296 | 3.7 |
+| div | ss 0 | 211.04 | 60 | 284.296 | 3.5 |
+| div | ss 105 | 192.65 | 60 | 284.296 | 3.0 |
+| div | tt 0 | 223.92 | 60 | 284.296 | 4.2 |
+| div | tt 105 | 208.33 | 60 | 284.296 | 3.8 |
+| dl | ff 0 | 287.90 | 150 | 57.353 | 7.5 |
+| dl | ff 105 | 292.77 | 150 | 58.588 | 8.2 |
+| dl | ss 0 | 309.02 | 150 | 64.758 | 8.3 |
+| dl | ss 105 | 303.25 | 150 | 62.983 | 8.2 |
+| dl | tt 0 | 295.06 | 150 | 59.480 | 8.2 |
+| dl | tt 105 | 271.07 | 150 | 56.323 | 7.3 |
+| logic | tt | no ngspice | 60 |  | 1.7 |
+| loop | ff | 2319.66 | 1050 | 453.312 | 31.1 |
+| loop | ss | 1296.70 | 1050 | 469.232 | 16.5 |
+| loop | tt | 1519.25 | 1050 | 458.619 | 20.3 |
+| model | ff | 440.68 | 300 | 124.731 | 10.9 |
+| model | ss | 390.46 | 300 | 140.695 | 9.8 |
+| model | tt | 423.11 | 300 | 126.440 | 10.3 |
+| mux | ff | 71.59 | 100 | 16.800 | 1.8 |
+| mux | ss | 70.39 | 100 | 16.800 | 1.6 |
+| mux | tt | 69.86 | 100 | 16.800 | 1.7 |
+| refbuf | ff | 8.59 | 10 | 6.833 | 0.2 |
+| refbuf | ss | 8.54 | 10 | 6.833 | 0.2 |
+| refbuf | tt | 8.57 | 10 | 6.833 | 0.2 |
+| sel | ff 0 | 702.42 | 150 | 182.294 | 8.9 |
+| sel | ff 105 | 638.60 | 150 | 182.284 | 8.2 |
+| sel | ss 0 | 564.91 | 150 | 182.276 | 7.6 |
+| sel | ss 105 | 543.13 | 150 | 182.289 | 7.3 |
+| sel | tt 0 | 593.48 | 150 | 182.286 | 8.1 |
+| sel | tt 105 | 566.49 | 150 | 182.291 | 8.1 |
+| spine | ff | 623.88 | 300 | 581.323 | 8.8 |
+| spine | ss | 486.36 | 300 | 625.458 | 6.6 |
+| spine | tt | 612.79 | 300 | 593.172 | 9.2 |
+
+The planted faults' bench runs, as each bench printed its CPU seconds of ngspice.
+
+| fault | where | CPU s | simulated ns | wall min |
 |---|---|---|---|---|
-| bbpd | ff | 75.57 | 70.590 | 1.9 |
-| bbpd | ss | 88.75 | 96.186 | 2.5 |
-| bbpd | tt | 80.49 | 77.226 | 2.1 |
-| div | ff 0 | 868.99 | 548.304 | 14.0 |
-| div | ff 105 | 442.41 | 548.304 | 7.6 |
-| div | ss 0 | 396.90 | 548.304 | 6.4 |
-| div | ss 105 | 359.98 | 548.304 | 5.6 |
-| div | tt 0 | 434.63 | 548.304 | 7.0 |
-| div | tt 105 | 410.05 | 548.304 | 6.9 |
-| dl | ff 0 | 268.18 | 58.513 | 6.6 |
-| dl | ff 105 | 294.90 | 62.016 | 8.4 |
-| dl | ss 0 | 303.32 | 67.814 | 7.6 |
-| dl | ss 105 | 283.46 | 66.365 | 6.9 |
-| dl | tt 0 | 285.44 | 63.062 | 7.3 |
-| dl | tt 105 | 272.31 | 60.248 | 6.8 |
-| logic | tt | no ngspice |  | 0.8 |
-| loop | ff | 2232.25 | 453.312 | 34.3 |
-| loop | ss | 1247.88 | 469.232 | 17.4 |
-| loop | tt | 1714.42 | 458.619 | 29.7 |
-| model | ff | 475.74 | 139.317 | 9.7 |
-| model | ss | 421.64 | 156.800 | 9.7 |
-| model | tt | 439.16 | 141.394 | 9.8 |
-| mux | ff | 114.13 | 19.950 | 2.8 |
-| mux | ss | 114.47 | 19.950 | 2.9 |
-| mux | tt | 113.19 | 19.950 | 2.7 |
-| refbuf | ff | 5.58 | 6.833 | 0.1 |
-| refbuf | ss | 5.91 | 6.833 | 0.2 |
-| refbuf | tt | 5.91 | 6.833 | 0.1 |
-| sel | ff 0 | 771.41 | 182.294 | 7.9 |
-| sel | ff 105 | 535.57 | 182.284 | 5.0 |
-| sel | ss 0 | 513.13 | 182.276 | 7.8 |
-| sel | ss 105 | 478.73 | 182.289 | 7.3 |
-| sel | tt 0 | 530.54 | 182.286 | 8.0 |
-| sel | tt 105 | 506.29 | 182.291 | 7.5 |
-| spine | ff | 1408.47 | 470.884 | 19.9 |
-| spine | ss | 775.19 | 502.982 | 10.0 |
-| spine | tt | 1164.37 | 478.911 | 15.8 |
+| bbpd_output_side (model) | ff | 389.98 | 124.731 | 6.3 |
+| bbpd_output_side (model) | ss | 347.59 | 140.695 | 5.5 |
+| bbpd_output_side (model) | tt | 384.69 | 126.440 | 6.4 |
+| bbpd_trim_fins (model) | ff | failed |  | 0.0 |
+| bbpd_trim_fins (model) | ss | failed |  | 0.2 |
+| bbpd_trim_fins (model) | tt | failed |  | 0.0 |
+| nandmux_skew (mux) | ff | 70.72 | 16.800 | 1.2 |
+| nandmux_skew (mux) | ss | 69.89 | 16.800 | 1.2 |
+| nandmux_skew (mux) | tt | 71.03 | 16.800 | 1.2 |
+| watchdog_async_clear (logic) | tt | no ngspice |  | 1.0 |
 
 The loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).
 
 | corner | run | reference cycles | simulated ns | CPU s | wall min |
 |---|---|---|---|---|---|
-| ff | lock | 82 | 207.250 | 1073.88 | 30.6 |
-| ff | steps | 61 | 155.191 | 802.26 | 22.6 |
-| ss | lock | 82 | 207.250 | 576.52 | 15.9 |
-| ss | steps | 61 | 155.191 | 436.65 | 12.3 |
-| tt | lock | 82 | 207.250 | 990.47 | 27.8 |
-| tt | steps | 61 | 155.191 | 462.16 | 13.0 |
+| ff | lock | 82 | 207.250 | 1121.26 | 27.4 |
+| ff | steps | 61 | 155.191 | 817.55 | 20.1 |
+| ss | lock | 82 | 207.250 | 592.28 | 15.0 |
+| ss | steps | 61 | 155.191 | 447.92 | 11.9 |
+| tt | lock | 82 | 207.250 | 759.23 | 18.6 |
+| tt | steps | 61 | 155.191 | 475.17 | 12.4 |
 
 ## The delay line
 
@@ -199,30 +212,88 @@ caught when that row fails with a value.
 
 bbpd_trim_fins is a listed miss (signoff/pending): it stops the detector from resolving, so the
 model bench has no detector to fit and cold_lock has no value rather than a failing one. The model
-bench measures the detector's sense as well as its offset, so with bbpd_output_side its loop walks
-away from lock, and a lock that never comes is printed as the run's remaining length. In runs I
-and N the fault gave cold_lock 11.95 us at tt and ff (no lock) and 11.04 us at ss, and in run P
-11.95 us at every corner (no lock), against 2 (model). The layout fault waits for the logic's routed layout.
+bench then stops its noise decks and exits at once (a few CPU seconds a corner in run Y). The
+model bench measures the detector's sense as well as its offset, so with bbpd_output_side its
+loop walks away from lock, and a lock that never comes is printed as the run's remaining length.
+A lock after the flag must hold eight compares in a row inside the dither, so the runaway loop no
+longer counts as locked where it passes through zero (at tt it had met cold_lock at 1.284 us with
+218 ps of error, doc/design_failures.rst, A runaway loop counted as locked). In run Y the fault
+gave cold_lock 11.95 us at tt, ss and ff (no lock), against 2 (model). The layout fault waits
+for the logic's routed layout.
 
 ## Run time
 
-The CPU and wall time of every bench run of run W are in the tables above. signoff starts the
-benches in the order in which their rows first appear in the limits (loop, dl, model, spine, mux,
-bbpd, div, refbuf, sel, logic), eight runs at a time, and runs the faults after them, side by side,
-each fault's three corners two at a time. Run W took 52.6 minutes of wall time (spec group 2532 s,
-faults 612 s) and 21142 s of CPU (user and system time of `.ci/run` and everything it started,
-from `/usr/bin/time`), of which the bench runs' ngspice took 18439 s in the spec group. Both are
-over the specification's aims, 30 minutes here and 10800 s of CPU so that a machine with two cores
-stays inside CI's 120 minutes, and over run P's 43.1 minutes and 17378 s, the time that the loop's
-split reached (pending `ci_time`). The loop (5195 s), spine (3348 s), sel (3336 s) and div
-(2913 s) benches take most of it. Against run V (commit 2450b5f, 43.0 minutes, 17385 s) the 14-fin
-line costs about 3750 s more: the div bench's longer sweep on the line's own stage (2913 s against
-1505 s), the tt lock run of the loop, whose 2 ps step now collapses so that it reruns at 1.5 ps
-(990 CPU s against 522), and the spine bench (3348 s against 2682 s). The loop at ff (34.3
-minutes) and the sel bench at ff and 0 C, which starts when a slot frees at minute 34.3, end the
-spec group at minute 42.2. The CPU seconds of a run depend on what runs beside it: the ff lock
-run of the loop took 1048 CPU s in run P and 843 s in a hand run of the loop bench of commit
-87e1514 with the tt and ss loop benches beside it (schematic).
+The CPU and wall time of every bench run of run Y are in the tables above, beside the
+architecture's budget a run. signoff starts the benches in the order in which their rows first
+appear in the limits (loop, dl, model, spine, mux, bbpd, div, refbuf, sel, logic), eight runs at a
+time, and runs the faults after them, side by side, each fault's three corners two at a time.
+
+| part of run Y | CPU s | architecture's budget |
+|---|---|---|
+| bench runs' ngspice, spec group | 15319 | 7680 (the budget table less logic, flow, tests and faults) |
+| the model bench's RTL cases in Icarus | 503 | in the model's 300 a run |
+| faults: bbpd_output_side (1122 s of ngspice, 479 s of RTL) and nandmux_skew (212 s) | 1813 | 2560 with the flow's fault |
+| tests (`make test`) | 15 | 60 |
+| the rest: the logic bench and watchdog_async_clear (no ngspice), bbpd_trim_fins (stopped at its first detector deck), the benches' own Python, signoff, pip | 238 | 60 for the logic bench |
+| all of `.ci/run` (`/usr/bin/time`, user and system) | 17888 | 10800 |
+
+Run Y took 46.3 minutes of wall time and 17888 s of CPU, both over the specification's aims of 30
+minutes here and 10800 s, the latter so that a machine with two cores stays inside CI's 120
+minutes (about 149 minutes there). Both stay on the pending list as `ci_time`. The loop (5136 s),
+sel (3609 s), spine (1723 s), dl (1759 s) and div (1303 s) benches take most of it, and each is
+over its budget with its rows' meaning kept:
+
+- loop (1297 to 2320 CPU s a corner against 1050): two transistor runs of the whole core with
+  mdll_ctrl through d_cosim (82 and 61 reference cycles, 207 and 155 ns) and the block fit. Both
+  schedules are held by the rows' own windows: in hand runs of commits 0881166 and 129e658 the
+  lock window held 37 cycles at tt and ss against the 32 the spur needs, and the step run at ss
+  settled 20 cycles after the frequency step, one cycle inside its 61. At ff every deck keeps a charge tolerance of 1 fC, because 3 and
+  5 fC collapsed on a REFB edge, and that costs about 5 CPU s a simulated nanosecond against about
+  3 at tt and ss.
+- sel (543 to 702 CPU s a run against 150): 32 enables at most 10 ps apart across one ring
+  period, each about 12.5 ring periods, the stops and the lock offsets, 182 simulated ns. Every
+  simulated nanosecond but about ten ring periods a part lies inside a measured stretch, and a
+  point costs 3.6 Newton iterations on 388 merged transistors at 2 ps. Longer steps stop on the
+  detector's tail (doc/design_failures.rst, Collapses named on xref.mid1 are the detector's tail)
+  or move the ring period by 0.3 ps or more.
+- spine (486 to 624 CPU s a corner against 300): the 42 seeded duty runs are now a ring deck of one
+  div8sel count and a spine deck that replays it, and the seeded ring decks alone took about 410 s
+  at tt and ff by hand on commit 0ee0eb2 (about 10.3 ring periods of about 500 transistors with
+  their own offsets at 3 ps).
+- dl (271 to 309 CPU s a run against 150): the measuring windows of 1.5 expected periods for each
+  code of every band, at the 1 ps step that the LSBs need, are 39.6 of the 56.3 simulated ns at tt
+  and 105 C (about 179 s at run W's CPU a nanosecond, an estimate), and div8sel is 182 of the
+  deck's 381 merged transistors.
+- div (193 to 241 CPU s a run against 60): the up run, most of whose steps are the fast end's
+  0.1 GHz steps from 5.3 to 6.6 GHz, took 126 of 208 CPU s at tt and 105 C by hand on commit
+  3d9cb93, since each step takes 24 cycles at 50 to 58 points a cycle.
+- model (390 to 441 ngspice CPU s a corner and about 168 s of RTL cases against 300): the fitted
+  tables feed model_match, which is 19.866% at ss against 20, so the ring and window decks were
+  left as they were, and the reference-loss sweep of 2000 stops takes about 170 s of RTL a corner.
+
+The spec group ended at minute 34.2 and the faults took 11.8 minutes more. The loop at ff took
+31.1 minutes of wall time, its lock run 27.4 minutes (inside the specification's 30, against 30.6
+in run W) and its step run 20.1. The CPU seconds of a run depend on what runs beside it: the sel
+bench's tt and ss decks are the same as in run W and took 5 to 12% more CPU in run Y, and the ff
+lock run of the loop took 1121 CPU s here against 843 s in a hand run of commit 87e1514 with only
+the three loop corners on the machine.
+
+### What each bench changed for run time
+
+Each change was checked by a run of its bench before and after at one corner or more (hand runs,
+`signoff sim`, schematic unless marked model, on a machine shared with other bench runs, so their
+CPU seconds read higher than in CI's table above). The rows' figures are those the bench printed.
+
+| bench | change | before | after | figures |
+|---|---|---|---|---|
+| div | 0.1 GHz steps from 0.9 to 1.5 GHz and from 5.3 to 6.6 GHz, past the ring's fastest code (6.55 GHz at ff and 0 C), with 0.5 GHz points between and above (30 steps against 67); the last reference pulse runs past the stop, so the down run takes 24 ps; an 8-cycle delays run | 547.64 CPU s, 120082 points (tt, 105 C, commit 5cde739) | 208.46 CPU s, 53400 points (commit 3d9cb93) | fmax 7.5 and fmin 0.9 GHz, both bounds, no step failed, before and after at all six points; ref_delay 10.04 to 9.94 ps from the shorter delays run |
+| spine | each duty run is a seeded ring deck of one div8sel count and a seeded spine deck that replays it over three counts, both cut from one flattening of the whole chain, so every device keeps its offset | 1392.74, 955.92 and 1535.18 CPU s at tt, ss and ff (commit 5cde739) | 679.29, 548.27 and 706.15 (commit 0ee0eb2) | duty_min 49.537 to 49.541, 48.487 to 48.497 and 49.229 to 49.218%; duty_max 51.360 to 51.375, 50.562 to 50.555 and 51.469 to 51.429%; spine_jitter unchanged; single seeds moved by up to 0.031, 0.050 and 0.093%, set by the old one-deck runs' lock to their time step (doc/design_failures.rst, Ring period locked to the time step) |
+| sel | at ff the main run takes 2 ps at a charge tolerance of 3e-17 and falls back to the old 1 ps (0 C) or 1.5 ps (105 C) | 1074.3 and 748.95 CPU s at ff, 0 and 105 C (commit 5cde739) | 771.03 and 639.17 (commits 767eb29, 08c7d38) | every figure within 0.1 ps or 0.3 points; tt and ss decks unchanged |
+| loop | the tt lock run takes a charge tolerance of 3 fC and goes through at 2 ps, where it collapsed and reran at 1.5 ps | lock run 1119.06 CPU s, bench 2011.60 (tt, commit 5cde739) | lock run 792.01, bench 1639.76 (commit 0881166) | lock 0.335 to 0.378 ps, start_error 17.985 to 16.939 ps, spur -53.737 to -53.548 dBc, half period 98.31 to 98.34%, because the 2 ps run meets the restart at another ring phase; the step rows are unchanged (same deck) |
+| model | the noise decks pack their 36 kicks 1.25 periods apart and skip the direct Newton at their held points; a failed fit stops the noise decks beside it | 539.82 ngspice CPU s (tt, commit 5cde739) | 470.57 (commit ccb3862) | the fitted tables are byte-identical at tt, ss and ff; rj_ps 0.3858 to 0.3679 ps and bw_mhz 0.8135 to 0.832 MHz at tt with the kick order (doc/design_failures.rst, Kick estimate moved with the kick order); the bbpd_trim_fins fault run about 300 to 4.3 CPU s |
+| model (cases) | a lock after the flag needs eight compares in a row inside the dither | cold_lock 1.134 us at tt; under bbpd_output_side 1.284 us with 218 ps of error, met | cold_lock 1.134 us (commit 985c8a6); under the fault 11.95 us, missed (model) | a loop that ran away through zero was taken as locked |
+| dl | the probe's four codes are not run again in the line deck unless their band takes LSB pairs; a one-bit step waits 0.2 of a period | 334.07 CPU s, 60.248 ns (tt, 105 C, commit 5cde739) | 319.49, 56.323 ns (commit d9a59ac) | dither 0.5815 to 0.5678 ps (the slots start elsewhere on the step grid, LSBs 0.0038 ps rms apart), the other figures within 0.0001 GHz |
+| mux | the select switches 50 ps earlier and the run ends 150 ps sooner; the seeded runs drive LOUT with the nominal run's own LOUT in place of the two line stages and LOUT's loads, cut from the whole flattened deck | 142.5 CPU s (tt, commit 5cde739) | 74.12 (commit 2db80e2) | skew 0.904 to 0.905 ps; no seeded delay moved by more than 0.0021 ps |
 
 The loop bench runs two transistor runs side by side, each with mdll_ctrl through d_cosim and every
 analog block on transistors, and fits the model from its own block measurements in a third thread.
@@ -231,41 +302,15 @@ normal enable to lock and keeps a locked window of at least 32 reference cycles,
 after the decisions alternate (82 cycles in all). The step run starts at the lock code, takes the
 25 ps phase step after the decisions alternate, eight cycles later a frequency step of 16 ps a
 period with acquire force held, and runs until that step has settled (61 cycles). Both preset
-the band that band search picks at their corner. The model runs
-each schedule from the same code, enable and ring phase. In run W the lock runs took 27.8, 15.9
-and 30.6 minutes of wall time at tt, ss and ff and the step runs 13.0, 12.3 and 22.6. By hand,
-with the three corners side by side and nothing else running, the lock run took 8.2, 7.8 and 14.4
-minutes (hand runs of the loop bench of commit 87e1514, doc/loop_full.rst), so at ff the design aim of 12 minutes a run is missed, and in CI the
-ff lock run took 30.6 minutes against the specification's 30 (pending `loop_time`). The specification's two
-shorter runs for a corner over 30 minutes are not built. The whole 121-cycle run stays as `make
-loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with every loop row
-met (doc/loop_full.rst).
-
-The architecture's budgets on one core are 5 minutes for the model's block measurements, 10 for
-each short loop run, 10 a temperature for the dl bench and 3 for any other block bench. The model
-bench (270 to 324 CPU s with its noise decks and the RTL against the model) and the dl bench (263
-to 302 CPU s a temperature, a probe and one line deck with a settle sized to each code step) are
-inside them. The loop's lock and step runs are inside 600 s at tt and ss, and at ff they took 1048
-and 782 s in run P (843 and 626 by hand). Three block benches are over 180 s, and each keeps the
-meaning of its rows at that cost. The CPU figures below are run P's, and the step trials are hand
-runs of each bench at tt, ss and ff on the commit that shortened it (sel 7f1122a, div c909172,
-spine fde0735), all schematic:
-
-- sel (434 to 770 CPU s a run): the enable sweep places the enable at 32 points, at most 10 ps
-  apart, across one ring period, and each enable takes about 12.5 ring periods (the count from
-  the re-phasing to the first window, then the disarm and re-arm), so a run simulates 182 ns. A
-  simulated nanosecond costs about 2.3 CPU s at 2 ps, and longer steps collapsed on refbuf's
-  internal node or moved the ring period by 0.28 ps. At ff and 0 C it runs at 1 ps.
-- div: the two sweeps from 0.9 to 7.5 GHz in 0.1 GHz steps of 24 ring cycles, clocked from the
-  line's own stage, at steps of 8 ps going up and 12 ps going down. Steps of 16 and 24 ps stalled
-  at a select edge in the 0.9 GHz step. Where both trapezoidal steps of the down run stall (ff and
-  0 C) it falls back to gear at 8 ps.
-- spine (726 to 1361 CPU s a run): 42 seeded duty runs a corner (20 seeds and the nominal circuit
-  at both ends of the fine code), each over three counts of eight cycles, where the specification
-  asks for at least 20 settled cycles, with about 3000 time points of the whole ring deck at 3 ps.
-  Longer steps raised the cycle-to-cycle scatter fivefold or collapsed. The noise run drives the
-  spine with LOUT replayed from the quiet run in place of the ring, which took it from about 246
-  to 11 CPU s and moved the added jitter by at most 0.004 ps.
+the band that band search picks at their corner. The model runs each schedule from the same code,
+enable and ring phase. In run Y the lock runs took 18.6, 15.0 and 27.4 minutes of wall time at tt,
+ss and ff and the step runs 12.4, 11.9 and 20.1. By hand, with the three corners side by side and
+nothing else running, the lock run took 8.2, 7.8 and 14.4 minutes (hand runs of the loop bench of
+commit 87e1514, doc/loop_full.rst, with the same ff decks as run Y), so at ff the design aim of 12
+minutes a run is missed (pending `loop_time`). The specification's two shorter runs for a corner
+over 30 minutes are not built, since no run is over 30 minutes in run Y. The whole 121-cycle run
+stays as `make loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with
+every loop row met (doc/loop_full.rst).
 
 ## Doubled wire loads
 
