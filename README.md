@@ -247,9 +247,9 @@ over its budget with its rows' meaning kept:
   mdll_ctrl through d_cosim (82 and 61 reference cycles, 207 and 155 ns) and the block fit. Both
   schedules are held by the rows' own windows: in hand runs of commits 0881166 and 129e658 the
   lock window held 37 cycles at tt and ss against the 32 the spur needs, and the step run at ss
-  settled 20 cycles after the frequency step, one cycle inside its 61. At ff every deck keeps a charge tolerance of 1 fC, because 3 and
-  5 fC collapsed on a REFB edge, and that costs about 5 CPU s a simulated nanosecond against about
-  3 at tt and ss.
+  settled 20 cycles after the frequency step, one cycle inside its 61. At ff every deck keeps a
+  charge tolerance of 1 fC, because 3 and 5 fC collapsed on a REFB edge, and that costs about 5 CPU
+  s a simulated nanosecond against about 3 at tt and ss.
 - sel (543 to 702 CPU s a run against 150): 32 enables at most 10 ps apart across one ring
   period, each about 12.5 ring periods, the stops and the lock offsets, 182 simulated ns. Every
   simulated nanosecond but about ten ring periods a part lies inside a measured stretch, and a
@@ -290,9 +290,9 @@ CPU seconds read higher than in CI's table above). The rows' figures are those t
 | spine | each duty run is a seeded ring deck of one div8sel count and a seeded spine deck that replays it over three counts, both cut from one flattening of the whole chain, so every device keeps its offset | 1392.74, 955.92 and 1535.18 CPU s at tt, ss and ff (commit 5cde739) | 679.29, 548.27 and 706.15 (commit 0ee0eb2) | duty_min 49.537 to 49.541, 48.487 to 48.497 and 49.229 to 49.218%; duty_max 51.360 to 51.375, 50.562 to 50.555 and 51.469 to 51.429%; spine_jitter unchanged; single seeds moved by up to 0.031, 0.050 and 0.093%, set by the old one-deck runs' lock to their time step (doc/design_failures.rst, Ring period locked to the time step) |
 | sel | at ff the main run takes 2 ps at a charge tolerance of 3e-17 and falls back to the old 1 ps (0 C) or 1.5 ps (105 C) | 1074.3 and 748.95 CPU s at ff, 0 and 105 C (commit 5cde739) | 771.03 and 639.17 (commits 767eb29, 08c7d38) | every figure within 0.1 ps or 0.3 points; tt and ss decks unchanged |
 | loop | the tt lock run takes a charge tolerance of 3 fC and goes through at 2 ps, where it collapsed and reran at 1.5 ps | lock run 1119.06 CPU s, bench 2011.60 (tt, commit 5cde739) | lock run 792.01, bench 1639.76 (commit 0881166) | lock 0.335 to 0.378 ps, start_error 17.985 to 16.939 ps, spur -53.737 to -53.548 dBc, half period 98.31 to 98.34%, because the 2 ps run meets the restart at another ring phase; the step rows are unchanged (same deck) |
-| model | the noise decks pack their 36 kicks 1.25 periods apart and skip the direct Newton at their held points; a failed fit stops the noise decks beside it | 539.82 ngspice CPU s (tt, commit 5cde739) | 470.57 (commit ccb3862) | the fitted tables are byte-identical at tt, ss and ff; rj_ps 0.3858 to 0.3679 ps and bw_mhz 0.8135 to 0.832 MHz at tt with the kick order (doc/design_failures.rst, Kick estimate moved with the kick order); the bbpd_trim_fins fault run about 300 to 4.3 CPU s |
+| model | the noise decks pack their 36 kicks 1.25 periods apart and skip the direct Newton at their held points; a failed fit stops the noise decks beside it | 539.82 ngspice CPU s (tt, commit 5cde739) | 470.57 (commit ccb3862) | the fitted tables are byte-identical at tt, ss and ff; rj_ps 0.3858 to 0.3679 ps and bw_mhz 0.8135 to 0.832 MHz at tt with the kick order (doc/design_failures.rst, Kick estimate moved with the kick order); the bbpd_trim_fins fault run from about 300 CPU s (an estimate from the noise decks' time) to 4.3 |
 | model (cases) | a lock after the flag needs eight compares in a row inside the dither | cold_lock 1.134 us at tt; under bbpd_output_side 1.284 us with 218 ps of error, met | cold_lock 1.134 us (commit 985c8a6); under the fault 11.95 us, missed (model) | a loop that ran away through zero was taken as locked |
-| dl | the probe's four codes are not run again in the line deck unless their band takes LSB pairs; a one-bit step waits 0.2 of a period | 334.07 CPU s, 60.248 ns (tt, 105 C, commit 5cde739) | 319.49, 56.323 ns (commit d9a59ac) | dither 0.5815 to 0.5678 ps (the slots start elsewhere on the step grid, LSBs 0.0038 ps rms apart), the other figures within 0.0001 GHz |
+| dl | the probe's four codes are not run again in the line deck unless their band takes LSB pairs; a one-bit step waits 0.2 of a period | 334.07 CPU s, 60.248 ns (tt, 105 C, commit 5cde739) | 319.49, 56.323 ns (commit d9a59ac) | dither 0.5815 to 0.5678 ps (the slots start elsewhere on the step grid, LSBs 0.0038 ps rms apart), f_lo and f_hi within 0.0001 GHz, band_overlap within 0.01 points, fb_edge unchanged |
 | mux | the select switches 50 ps earlier and the run ends 150 ps sooner; the seeded runs drive LOUT with the nominal run's own LOUT in place of the two line stages and LOUT's loads, cut from the whole flattened deck | 142.5 CPU s (tt, commit 5cde739) | 74.12 (commit 2db80e2) | skew 0.904 to 0.905 ps; no seeded delay moved by more than 0.0021 ps |
 
 The loop bench runs two transistor runs side by side, each with mdll_ctrl through d_cosim and every
