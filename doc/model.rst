@@ -211,7 +211,11 @@ The impulse sensitivity comes from three ring runs of equal length with the same
 an unkicked twin, the kicks with a positive charge and the kicks with a negative one. Each kick's
 shift is the step in FB's edge times against the twin, and its sensitivity is half the difference
 of the two signs over the charge, so a drift common to the runs and the even-order response
-cancel. ``kick_asymmetry_pct`` prints how far the two signs differ.
+cancel. ``kick_asymmetry_pct`` prints how far the two signs differ. The kicks are placed one
+after another, each at the earliest crossing at least 1.25 periods after the one before, so the
+kicked runs are about 16 ns long. Packed that way the edge sigma at tt read 178.84 fs against
+187.93 fs with the kicks further apart, because the kicked and unkicked runs drift apart by 30 to
+45 fs an FB edge once their time grids part (model bench by hand, estimate).
 
 For a node's edge, white current of density S in a slot of width w with sensitivity g adds
 S g^2 w / 2 to the timing variance. Flicker is slow against a transition, so the slots of one
