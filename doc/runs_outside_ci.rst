@@ -40,7 +40,9 @@ seeded duty runs a corner there, at the nearest band with fine 0 and with fine 1
 duty-range CORNER=ss`` (``SPINE_DUTY_TARGETS=3g2,2g4``) takes the same 42 runs at 2.4 GHz as well
 and prints ``duty_min_2g4_pct`` and ``duty_max_2g4_pct`` beside the 3.2 GHz figures. Up to commit
 099da58 CI took both targets; runs M and N (commits 9a08168 and 9c5b74f) took 3.2 GHz only, each
-duty run over one count of eight cycles.
+duty run over one count of eight cycles. Since commit 3a0add0 each duty run is a seeded ring deck
+of one count and a seeded spine deck that replays it over three counts, and ``make duty-range``
+has not been run on that bench; the figures below are of the one-deck bench.
 
 ``make duty-range CORNER=ss`` ran on commit 6e24a30 (benches as in commit 9c5b74f, the machine
 shared with ``make wires``); its command with ``--out`` for tt and ff ran side by side on commit
