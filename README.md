@@ -305,9 +305,11 @@ period with acquire force held, and runs until that step has settled (61 cycles)
 the band that band search picks at their corner. The model runs each schedule from the same code,
 enable and ring phase. In run Y the lock runs took 18.6, 15.0 and 27.4 minutes of wall time at tt,
 ss and ff and the step runs 12.4, 11.9 and 20.1. By hand, with the three corners side by side and
-nothing else running, the lock run took 8.2, 7.8 and 14.4 minutes (hand runs of the loop bench of
-commit 87e1514, doc/loop_full.rst, with the same ff decks as run Y), so at ff the design aim of 12
-minutes a run is missed (pending `loop_time`). The specification's two shorter runs for a corner
+nothing else running (`signoff sim signoff/mdll.toml loop` at tt, ss and ff on a fresh clone of
+commit 36e1e9b, whose benches are those of run Y), the lock run took 11.9, 9.2 and 17.8 minutes
+(706, 547 and 1063 CPU s) and the step run 7.4, 6.9 and 13.1 minutes, with every loop row as in
+run Y, so at ff the design aim of 12 minutes a run is missed (pending `loop_time`). On commit
+87e1514 the same hand runs had taken 8.2, 7.8 and 14.4 minutes for the lock run (doc/loop_full.rst). The specification's two shorter runs for a corner
 over 30 minutes are not built, since no run is over 30 minutes in run Y. The whole 121-cycle run
 stays as `make loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with
 every loop row met (doc/loop_full.rst).
