@@ -33,6 +33,13 @@ def copy_codes(dut, plant):
                         f"inj_en {inj_en.value}") from None
 
 
+# cnt is read only by band_search's flip-flops on REFB's rise (tests/test_harness_cnt.py holds the
+# RTL to that), so its changes between two other inputs' events reach mdll_ctrl together with the
+# next of them, written first. That value is the one that the flip-flops would have sampled, and
+# about two thirds of the plant's events then need no step of the simulator.
+DEFERRED = ("cnt", "early")
+
+
 async def run_plant(dut, plant, until_s, lags=None):
     """Drive the plant's REFB, DIV8, cnt, early and injecting into dut until until_s.
 
@@ -40,6 +47,8 @@ async def run_plant(dut, plant, until_s, lags=None):
     after every event. Two events inside the same picosecond are applied one picosecond apart,
     because a written value cannot follow the read-only phase of its own time step. lags delays
     named inputs, for example DIV8 behind cnt as the count flip-flops' clock-to-output would.
+    An input in DEFERRED is written with the next event of another input, at that event's time;
+    every other event keeps the time that it would have with each event applied alone.
     """
     lags = lags or {}
     origin_ps = now_ps()
@@ -47,6 +56,8 @@ async def run_plant(dut, plant, until_s, lags=None):
     pending = []
     order = 0
     latest_ps = -1
+    applied_ps = now_ps()
+    deferred = {}
     await ReadOnly()
     copy_codes(dut, plant)
     while True:
@@ -58,10 +69,22 @@ async def run_plant(dut, plant, until_s, lags=None):
             order += 1
 
         at_ps, _, name, value = heapq.heappop(pending)
-        at_ps = max(at_ps, now_ps() + 1)
+        at_ps = max(at_ps, applied_ps + 1)
         if at_ps > until_ps:
+            if deferred:
+                if applied_ps > now_ps():
+                    await Timer(applied_ps - now_ps(), unit="ps")
+                for held, level in deferred.items():
+                    getattr(dut, held).value = level
             return
+        applied_ps = at_ps
+        if name in DEFERRED:
+            deferred[name] = value
+            continue
         await Timer(at_ps - now_ps(), unit="ps")
+        for held, level in deferred.items():
+            getattr(dut, held).value = level
+        deferred.clear()
         getattr(dut, name).value = value
         await ReadOnly()
         copy_codes(dut, plant)
