@@ -15,6 +15,7 @@ NOISE_BLOCK = 4096
 ORDER = {"refb": 0, "cnt": 0, "div8": 0, "injecting": 0, "early": 0,
          "lin": 1, "lout_rise": 1, "lout_fall": 1, "window": 2, "decide": 1}
 EXTERNAL = ("refb", "cnt", "div8", "injecting", "early")
+HANDLERS = {kind: "_on_" + kind for kind in ORDER}
 
 
 def johnson(cnt):
@@ -102,10 +103,11 @@ class Plant:
         """The next change at the logic's inputs as (time_s, name, value), name one of
         'refb', 'div8', 'cnt' (the 4-bit Johnson state), 'early' (the detector's decision,
         valid from its decision time after REFB's rise), 'injecting'. Times never decrease."""
-        while self._heap:
-            time, _, _, kind, value = heapq.heappop(self._heap)
+        heap = self._heap
+        while heap:
+            time, _, _, kind, value = heapq.heappop(heap)
             self.now = time
-            getattr(self, "_on_" + kind)(time, value)
+            getattr(self, HANDLERS[kind])(time, value)
             if kind in EXTERNAL:
                 return time, kind, value
         raise RuntimeError("the plant has no further events")
@@ -130,7 +132,9 @@ class Plant:
     def _on_lin(self, time, level):
         chain = self.tables.half_cycle(self.band, self.fine)[0 if level else 1]
         scale = 1 + self.tables.refb_high_load if self.refb.level(time) else 1.0
-        stage1, stage2, stage3, stage4, tap, mux = (value * scale for value in chain)
+        stage1, stage2, stage3, stage4, tap, mux = chain
+        stage1, stage2, stage3, stage4, tap, mux = (stage1 * scale, stage2 * scale, stage3 * scale, stage4 * scale,
+                                                    tap * scale, mux * scale)
         lout = time + stage1 + stage2 + stage3 + stage4 + self._edge_noise()
         fb = lout + tap
         self.lout_edges.append((lout, level))

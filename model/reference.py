@@ -180,7 +180,8 @@ class EdgeList:
             self.levels.append(level)
 
     def level(self, time_s):
-        self.extend_to(time_s)
+        if not self.done and (not self.times or self.times[-1] <= time_s):
+            self.extend_to(time_s)
         index = bisect.bisect_right(self.times, time_s) - 1
         return self.levels[index] if index >= 0 else 0
 
