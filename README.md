@@ -292,6 +292,7 @@ CPU seconds read higher than in CI's table above). The rows' figures are those t
 | loop | the tt lock run takes a charge tolerance of 3 fC and goes through at 2 ps, where it collapsed and reran at 1.5 ps | lock run 1119.06 CPU s, bench 2011.60 (tt, commit 5cde739) | lock run 792.01, bench 1639.76 (commit 0881166) | lock 0.335 to 0.378 ps, start_error 17.985 to 16.939 ps, spur -53.737 to -53.548 dBc, half period 98.31 to 98.34%, because the 2 ps run meets the restart at another ring phase; the step rows are unchanged (same deck) |
 | model | the noise decks pack their 36 kicks 1.25 periods apart and skip the direct Newton at their held points; a failed fit stops the noise decks beside it | 539.82 ngspice CPU s (tt, commit 5cde739) | 470.57 (commit ccb3862) | the fitted tables are byte-identical at tt, ss and ff; rj_ps 0.3858 to 0.3679 ps and bw_mhz 0.8135 to 0.832 MHz at tt with the kick order (doc/design_failures.rst, Kick estimate moved with the kick order); the bbpd_trim_fins fault run from about 300 CPU s (an estimate from the noise decks' time) to 4.3 |
 | model (cases) | a lock after the flag needs eight compares in a row inside the dither | cold_lock 1.134 us at tt; under bbpd_output_side 1.284 us with 218 ps of error, met | cold_lock 1.134 us (commit 985c8a6); under the fault 11.95 us, missed (model) | a loop that ran away through zero was taken as locked |
+| model (cases) and logic | the harness writes cnt and early, which only flip-flops clocked by REFB read, together with the next event of another input and at that event's time, so about two thirds of the plant's events take no step of the simulator (a test holds the RTL to that); the plant looks up its handlers and REFB's level without per-event work | RTL cases 183.45 CPU s with run Z's tt tables (commit 642fc74, by hand, nothing else running); logic bench 69.6 CPU s | 93.58 (commit 031bb32, machine shared with a loop run); logic bench 33.0 | every one of the cases' 52 figures byte-identical (results.json); the logic bench's 19 cases passed over the same 269398.11 simulated ns, and under watchdog_async_clear 2 of 19 failed before and after |
 | dl | the probe's four codes are not run again in the line deck unless their band takes LSB pairs; a one-bit step waits 0.2 of a period | 334.07 CPU s, 60.248 ns (tt, 105 C, commit 5cde739) | 319.49, 56.323 ns (commit d9a59ac) | dither 0.5815 to 0.5678 ps (the slots start elsewhere on the step grid, LSBs 0.0038 ps rms apart), f_lo and f_hi within 0.0001 GHz, band_overlap within 0.01 points, fb_edge unchanged |
 | mux | the select switches 50 ps earlier and the run ends 150 ps sooner; the seeded runs drive LOUT with the nominal run's own LOUT in place of the two line stages and LOUT's loads, cut from the whole flattened deck | 142.5 CPU s (tt, commit 5cde739) | 74.12 (commit 2db80e2) | skew 0.904 to 0.905 ps; no seeded delay moved by more than 0.0021 ps |
 
