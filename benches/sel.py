@@ -21,13 +21,12 @@ CODE_OHMS = 1000
 REF_OHMS = 50
 REF_RAMP = 50e-12
 EN_RAMP = 20e-12
-# A collapse is a Newton failure in the detector, not at refin. As FBPD rises, bbpd's input pair
-# dumps drain_d onto the tail, where Ntail, Nink and Nresetk sat at a Vds near zero in the decks we
-# looked at, and Newton then fails at every step down to 1e-24 s. ngspice names the deck's first
-# node (xref.mid1, and xref.mid2 once mid1's line was moved down), so that name says nothing. In
-# hand decks of commit 5cde739 at tt and 0 C the 2.5 and 3 ps limits both stopped on the same FB
-# edge (part 1, 6.42 ns), and without Nresetk and Nresetd the decks got past their collapse points
-# at 3 and 6 ps.
+# A collapse is a Newton failure in the detector, not at refin. An FB edge while REFB is high, after
+# the clock half has won, dumps drain_d from its precharge level through Nind onto the grounded tail,
+# and Newton then fails at every step down to 1e-24 s. ngspice names the deck's first node
+# (xref.mid1, and xref.mid2 once mid1's line was moved down), so that name says nothing. Part 1 at
+# ff and 0 C stopped there at 6.415 ns with or without the tail reset devices (hand decks of commit
+# 642fc74).
 # Longer steps also take more Newton iterations a point (4.4 at 4 ps against 3.6 at 2 ps), and at
 # 3 ps the free-running period moved by up to 0.3 ps, so tt and ss stay at 2 ps.
 MAXSTEPS = ("2p", "1.5p")

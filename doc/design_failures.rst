@@ -869,6 +869,29 @@ Collapses named on xref.mid1 are the detector's tail
    bbpd, the decks ran past their collapse points at 3 and 6 ps. KLU, gmin, itl4, xmu, newtrunc,
    cshunt, rshunt down to 1e9, a 1.5 fF tail capacitor at ff and a 1 mohm source in place of
    50 ohm did not help. The cause in the cell is still open, and it holds the sel bench at 2 ps.
+   A later trace at ff found the event itself (The detector's collapse is a floating drain node).
+
+The detector's collapse is a floating drain node
+   Hand decks of commit 642fc74 traced the sel collapses further. Part 1 of the sel bench at ff and
+   0 C (2 ps, 1e-16, band 9, fine 140) stops at 6.415 ns on an FB edge while REFB is high and the
+   clock half has already won. drain_d then sits at its precharge level (0.72 V) with Nprdd, Nlatd
+   and Nind all off, and the FB edge dumps it through Nind onto a tail that Ntail and Nink hold at
+   zero Vds. After a 2 ps step across that sub-picosecond dump, Newton fails at every step size. The
+   tail reset is not the cause: the deck stops at the same 6.415 ns with the series pair, with one
+   reset device on a NOR of ck and d, with the pair swapped and with no reset at all. It runs past
+   without Nind or Ntail, with 1.5 fF on drain_d, with gear, at 1 ps or at 3e-17. The loop's ff
+   pre-run of run Y fell back to 1 ps on the same event (8.589 ns). A mend was tried on branch
+   i21-bbpd (commit 03402d8): a 1-fin nmos on each drain node, gated by the other side's first
+   buffer, empties it once the decision shows, with nothing fighting the precharge. The sel decks
+   at ff and 0 C then ran at 2 ps and 1e-16 (633.84 CPU s against run Y's 702.42, every figure
+   within 0.1 points), the ff pre-run at 1.5 ps with the default tolerance, the tt lock run with
+   the default tolerance (105114 points against 113312 at 3 fC), and the bbpd rows held (offset
+   0.42, 0.516 and 0.353 ps). It was not taken. The ff loop decks still stop on the first REFB edge
+   with the default tolerance and at 76.05 ns with 3 fC, so they keep 1 fC, the loop bench read
+   1694, 1556 and 2848 CPU s at tt, ss and ff by hand against run Y's 1519, 1297 and 2320 (machine
+   shared, no same-day run before the change), and model_match at ss moved from 19.866 to 19.984%
+   against 20. A cell change that buys no measured time and takes a met row to within 0.02 points of
+   its limit waits for the line and detector work that mends model_match at ss.
 
 Sel bench at ff on a tighter charge tolerance
    At ff the sel bench's main run took 1 ps (0 C) or 1.5 ps (105 C), because 2 ps stopped on the

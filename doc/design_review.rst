@@ -432,8 +432,9 @@ Run time review
 ---------------
 
 A review of CI as run on commit 97d063a (run W) recomputed the CPU time of every bench against a
-machine with two cores. The fixes below are in the benches, and their runs are run Y (CI on commit
-fc82994, README) and the hand runs in the design failures (Run time). The other findings of that
+machine with two cores. The fixes below are in the benches and the RTL cases' harness, and their runs are run Y (CI on
+commit fc82994, README), run AA (CI on commit 92c28a7) and the hand runs in the design failures
+(Run time). The other findings of that
 review, on the select window's rules, the loop's recovery, a line that carries a 40% half period
 and the lock code's place in its band, are not built yet.
 
@@ -454,10 +455,14 @@ and the lock code's place in its band, are not built yet.
        bench's duty runs as a seeded ring deck of one div8sel count and a spine deck that replays
        it, the divider bench on a frequency ladder with 0.1 GHz steps at both ends, the mux
        bench's seeded runs fed by the nominal LOUT, the tt lock run of the loop through its REFB
-       edge at 2 ps, the sel bench at ff at 2 ps, the noise decks' kicks packed and a failed fit
-       stopping the model bench at once.
+       edge at 2 ps, the sel bench at ff at 2 ps, the noise decks' kicks packed, a failed fit
+       stopping the model bench at once, and the RTL cases' harness writing cnt and early with the
+       next event of another input.
      - CI's run-time table (README, Run time): run Y took 46.3 minutes and 17888 s of CPU, still
-       over 30 minutes and 10800 s, so pending ``ci_time`` keeps its figures
+       over 30 minutes and 10800 s. The RTL cases' harness then took 35 to 39% off the model
+       bench's RTL cases, and run AA (commit 92c28a7) took 55.7 minutes and 22120 s on a day when
+       the machine ran about 27% slower on the same decks (README, Run AA and the machine's speed),
+       so pending ``ci_time`` keeps its figures and its three recorded attempts
    * - 44
      - The plan's CPU allowances a run added up to 13680 to 14760 s before logic, flow and tests,
        above its own 10800 s, and run W's benches used 1.4 to 8 times their allowances.
@@ -466,4 +471,4 @@ and the lock code's place in its band, are not built yet.
        tests (the architecture's), printed beside every bench run of CI's table.
      - the run-time tables of the README from run Y, where the loop, sel, spine, dl, div, model
        and bbpd benches are over their budgets and mux, refbuf, the tests and the faults inside
-       them
+       them, and run AA's bench-by-bench ratios against run Y

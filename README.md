@@ -278,6 +278,39 @@ bench's tt and ss decks are the same as in run W and took 5 to 12% more CPU in r
 lock run of the loop took 1121 CPU s here against 843 s in a hand run of commit 87e1514 with only
 the three loop corners on the machine.
 
+### Run AA and the machine's speed
+
+Run AA is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 92c28a7, on this machine
+with nothing else running, timed by `/usr/bin/time`. It ended SIGNOFF OPEN (exit 0), with every
+row's figure as in run Y and the same four misses, in 55.7 minutes (spec group 2554 s, faults
+765 s) and 22120 s of CPU. Its decks are those of run Y, and only the RTL cases' harness and the
+plant changed, yet every bench's ngspice took more CPU than in run Y. The machine ran slower that
+day: after run AA the refbuf bench alone took 11.83 CPU s against 8.57 s in run Y under CI's load,
+and one 3 ns sel deck alone took 17.19 s at 12:28 against 11.7 s at 09:57 the same morning with two or three other runs beside it. CPU
+seconds on this machine can therefore move by up to half between runs of the same deck, and a
+bench change is judged against its own before and after runs, not against another day's CI.
+
+| part | run Y CPU s | run AA CPU s | AA / Y |
+|---|---|---|---|
+| loop | 5136 | 6823 | 1.33 |
+| sel | 3609 | 3936 | 1.09 |
+| dl | 1759 | 2442 | 1.39 |
+| spine | 1723 | 2302 | 1.34 |
+| div | 1303 | 1752 | 1.34 |
+| model (ngspice) | 1254 | 1460 | 1.16 |
+| mux, bbpd, refbuf | 536 | 705 | 1.32 |
+| model's RTL cases | 503 | 329 | 0.65 |
+| faults' ngspice | 1334 | 1831 | 1.37 |
+| faults' RTL cases | 479 | 293 | 0.61 |
+| all of `.ci/run` | 17888 | 22120 | 1.24 |
+
+The RTL cases are the only part that changed, and they took 35 to 39% less CPU on the slower
+machine. At run Y's speed (the benches' ngspice ratio of 1.27) they would have saved about 490 s
+and the logic bench about 36 s, so run AA's commit would take about 17360 s on run Y's machine (an
+estimate). The loop's ff lock run took 35.7 minutes of wall time in run AA (1425 CPU s), over the
+specification's 30 minutes, and its step run 26.8 minutes; at tt and ss the lock runs took 24.4
+and 20.1 minutes.
+
 ### What each bench changed for run time
 
 Each change was checked by a run of its bench before and after at one corner or more (hand runs,
