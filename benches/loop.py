@@ -101,7 +101,7 @@ class Schedule:
     """
 
     def __init__(self, name, cycles, first_step, acquire_step=None, phase_step_at=None, frequency_step_at=None,
-                 acquire_cycles=0):
+                 acquire_cycles=0, supply_at=None):
         self.name = name
         self.cycles = cycles
         self.first_step = first_step
@@ -109,6 +109,7 @@ class Schedule:
         self.phase_step_at = phase_step_at
         self.frequency_step_at = frequency_step_at
         self.acquire_cycles = acquire_cycles
+        self.supply_at = supply_at
 
     def edges(self):
         edges, time = [], 1e-9
@@ -132,6 +133,17 @@ class Schedule:
     def stop(self):
         return round((self.edges()[-1] + REF_PERIOD / 2) * 1e9, 4) * 1e-9
 
+    def supply_time(self):
+        """Start of the supply step, a quarter period after its reference rise."""
+        return self.edges()[self.supply_at] + REF_PERIOD / 4
+
+    def supply_points(self):
+        """vdd less its nominal level as (time, volts), empty without a supply step."""
+        if self.supply_at is None:
+            return []
+        start = self.supply_time()
+        return [(0.0, 0.0), (start, 0.0), (start + SUPPLY_RAMP_S, SUPPLY_STEP_V)]
+
 
 # The lock run starts about 17 ps away with a first step of 4 LSB and keeps a locked window of at least
 # 32 cycles. The step run starts at the lock code with 1 LSB steps, and acquire force holds the
@@ -147,6 +159,25 @@ STEP_RUN = Schedule("steps", 61, SINGLE_STEP, acquire_step=FOUR_LSB_STEP, phase_
 # the single run of make loop-full: the product's first step to lock, the locked window, both steps
 FULL_RUN = Schedule("loop", 121, PRODUCT_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=85, frequency_step_at=93,
                     acquire_cycles=28)
+
+# At tt a third run starts at the lock code as the step run does and goes on past the lock flag.
+# vdd steps by SUPPLY_STEP_V, reached in 1 ns a quarter period after rise SUPPLY_AT, and the run
+# holds SUPPLY_AFTER cycles more for the loop to follow the step in lock.
+SUPPLY_STEP_V = -2e-3
+SUPPLY_RAMP_S = 1e-9
+SUPPLY_AT = 96
+SUPPLY_AFTER = 84
+SUPPLY_CORNERS = ("tt",)
+SUPPLY_SETTLED = 8
+DITHER_PS = 1.0
+SUPPLY_RUN = Schedule("supply", SUPPLY_AT + SUPPLY_AFTER, SINGLE_STEP, supply_at=SUPPLY_AT)
+
+
+def schedules_at(corner):
+    if LOOP_RUNS == "full":
+        return [FULL_RUN]
+    return [LOCK_RUN, STEP_RUN] + ([SUPPLY_RUN] if corner.name in SUPPLY_CORNERS else [])
+
 
 # free-running pre-run
 
@@ -305,7 +336,12 @@ def transistor_run(corner, schedule, band, preset):
     vvp = compile_control(folder, band, preset, schedule)
     outs = [name + "_drive" for name in DRIVEN] + STATUS
     enable_time = schedule.enable_time()
-    lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
+    supply = schedule.supply_points()
+    if supply:
+        points = " ".join(f"{time:.6g} {corner.vdd + volts:.6g}" for time, volts in supply)
+        lines = [f"Vdd vdd 0 PWL({points})", reference_source(corner, edges)]
+    else:
+        lines = ["Vdd vdd 0 {vdd}", reference_source(corner, edges)]
     lines.append(step_source("rst_n", [(0, 0), (0.5e-9, 0), (0.52e-9, 1)], corner.vdd))
     lines.append(step_source("enable", [(0, 0), (enable_time, 0), (enable_time + 20e-12, 1)], corner.vdd))
     acquire = [(0, 0)]
@@ -470,6 +506,59 @@ def lock_run_figures(corner, schedule, wave, record):
     return figures
 
 
+def supply_figures(corner, schedule, wave, record):
+    """Whether lock held through the supply step, and CKOUT's half-periods after it.
+
+    Lock holds where the lock flag was high at the step and never fell, injection never
+    restarted, and SUPPLY_SETTLED compares in a row came back inside the 1 ps dither after the
+    first compare outside it.
+    """
+    time = wave["time"]
+    half = corner.vdd / 2
+    start = schedule.supply_time()
+    after = time >= start
+    try:
+        locked_at_step = int(measure.levels_at(time, wave["v(locked)"], numpy.array([start]), half)[0])
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(f"supply step: {error}") from None
+    dropped = int(bool(numpy.any(wave["v(locked)"][after] < half)))
+    restarted = int(bool(numpy.any(wave["v(en)"][after] < half)))
+    first = int(numpy.searchsorted(record.rises, start))
+    errors = numpy.abs(record.errors[first:])
+    if errors.size == 0 or not numpy.all(numpy.isfinite(errors)):
+        raise spicerun.BenchError("supply step: no phase error after the step")
+    recovered = None
+    outside = numpy.flatnonzero(errors > DITHER_PS * 1e-12)
+    if outside.size == 0:
+        recovered = 0
+    else:
+        inside = 0
+        for index in range(int(outside[0]), errors.size):
+            inside = inside + 1 if errors[index] <= DITHER_PS * 1e-12 else 0
+            if inside == SUPPLY_SETTLED:
+                recovered = index
+                break
+    crossings = measure.crossings(time, wave["v(ckout)"], half, "both")
+    crossings = crossings[crossings > start]
+    halves = numpy.diff(crossings)
+    nominal = REF_PERIOD / 16
+    figures = {
+        "supply_step_mv": SUPPLY_STEP_V * 1e3,
+        "supply_step_cycle": schedule.supply_at,
+        "supply_locked_at_step": locked_at_step,
+        "supply_dropped": dropped,
+        "supply_restarted": restarted,
+        "supply_peak_err_ps": float(errors.max()) * 1e12,
+        "supply_code_move": int(record.codes[-1] - record.codes[first]),
+        "supply_min_half_pct": measure.least(halves) / nominal * 100,
+        "supply_max_half_pct": measure.most(halves) / nominal * 100,
+    }
+    if recovered is not None:
+        figures["supply_recovered_cycles"] = recovered
+    figures["supply_held"] = int(locked_at_step == 1 and not dropped and not restarted and recovered is not None)
+    return figures
+
+
 def step_run_figures(corner, schedule, wave, record):
     half = corner.vdd / 2
     phase_at, frequency_at = schedule.phase_step_at, schedule.frequency_step_at
@@ -512,6 +601,7 @@ def stimulus(schedule, band, preset, ring_start_s=START_S):
         "stop_s": schedule.stop(),
         "first_step": schedule.first_step,
         "acquire_step": schedule.acquire_step,
+        "supply": [list(point) for point in schedule.supply_points()],
     }
 
 
@@ -622,14 +712,15 @@ def timed_run(corner, schedule, band, preset):
 
 
 def body(corner):
-    schedules = [FULL_RUN] if LOOP_RUNS == "full" else [LOCK_RUN, STEP_RUN]
+    schedules = schedules_at(corner)
     # The model is fitted on the block measurements alone, in a thread of its own beside the
     # transistor runs, and of the loop's runs only the ring phase before enable reaches it. The
     # loop's lines are printed after the fit has printed its own, so that no two lines mix.
     with ThreadPoolExecutor(max_workers=1 + len(schedules)) as pool:
         fitting = pool.submit(model_bench().fit, corner)
         band, preset, lock, slope = presets(corner)
-        starts = {LOCK_RUN.name: preset, STEP_RUN.name: int(round(lock)), FULL_RUN.name: preset}
+        starts = {LOCK_RUN.name: preset, STEP_RUN.name: int(round(lock)), FULL_RUN.name: preset,
+                  SUPPLY_RUN.name: int(round(lock))}
         running = {schedule.name: pool.submit(timed_run, corner, schedule, band, starts[schedule.name])
                    for schedule in schedules}
         fitting.result()
@@ -670,7 +761,10 @@ def body(corner):
         record = records[schedule.name]
         wave = waves[schedule.name][0]
         found = {}
-        if schedule.frequency_step_at is None or LOOP_RUNS == "full":
+        if schedule.supply_at is not None:
+            found.update(supply_figures(corner, schedule, wave, record))
+            found["min_half_pct"] = min_half_period(wave, schedule.enable_time(), corner.vdd / 2)
+        elif schedule.frequency_step_at is None or LOOP_RUNS == "full":
             found.update(lock_run_figures(corner, schedule, wave, record) if schedule.frequency_step_at is None
                          else full_run_figures(corner, schedule, wave, record))
         if schedule.frequency_step_at is not None:
@@ -692,6 +786,10 @@ def body(corner):
                  "step_err_phase_pct", "step_err_frequency_pct", "step_err_pct"):
         print(f"{name} = {figures[name]:.3f}")
     print(f"min_half_pct = {min(halves):.2f}")
+    # the supply step's figures, from the supply run at the corners that have one
+    for name, value in figures.items():
+        if name.startswith("supply_"):
+            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"latency_cycles = {figures['latency_cycles']}")
     print(f"model_latency_cycles = {figures['model_latency_cycles']}")
     if figures["latency_cycles"] != figures["model_latency_cycles"]:

@@ -78,11 +78,11 @@ def code_sources(name, width, values, starts, vdd):
     return lines
 
 
-def ring_circuit(corner, bands, fines, starts, refin_points, en_points):
+def ring_circuit(corner, bands, fines, starts, refin_points, en_points, vdd_points=None):
     """The whole ring with refbuf, div8sel, bbpd and the spine as its loads."""
     fine_nets = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
     lines = [
-        "Vdd vdd 0 {vdd}",
+        f"Vdd vdd 0 PWL({pwl(vdd_points)})" if vdd_points else "Vdd vdd 0 {vdd}",
         f"Vrefin refin_src 0 PWL({pwl(refin_points)})",
         f"Rrefin refin_src refin {REF_OHMS}",
         "Crefin refin 0 {0.15f*kc}",
@@ -282,12 +282,12 @@ def measure_tables(corner):
 
 # window, reference path and REFB load, at a code near 3.2 GHz
 
-def target_code(tables):
+def target_code(tables, target_hz=TARGET_HZ):
     """Slowest band whose fastest code reaches the target, and the fine code nearest to it."""
-    period = 1 / TARGET_HZ
+    period = 1 / target_hz
     bands = [band for band in range(BANDS) if tables.period(band, 0) <= period]
     if not bands:
-        raise spicerun.BenchError(f"no band reaches {TARGET_HZ * 1e-9:.2f} GHz")
+        raise spicerun.BenchError(f"no band reaches {target_hz * 1e-9:.2f} GHz")
     band = max(bands)
     codes = numpy.arange(FINE_TOP + 1)
     periods = numpy.array([tables.period(band, int(code)) for code in codes])
@@ -377,6 +377,47 @@ def measure_window(corner, band, fine, period):
     }, low, high
 
 
+# supply slope of the ring period, at the codes of both ends of the output range
+
+SUPPLY_TARGETS_HZ = (2.4e9, 3.2e9)
+# vdd is stepped this far either side of the corner's own, and the slope is the central difference
+SUPPLY_STEP_V = 0.01
+SUPPLY_CYCLES = 3
+
+
+def measure_supply(corner, tables):
+    """Share of change of the free-running ring period per volt of vdd at each target's code."""
+    slots = [(target_code(tables, target), volts) for target in SUPPLY_TARGETS_HZ
+             for volts in (-SUPPLY_STEP_V, SUPPLY_STEP_V)]
+    lengths = [1.1 * (SETTLE_PERIODS + 0.5 + SUPPLY_CYCLES + 0.3) * tables.period(*code) for code, _ in slots]
+    starts = list(0.3e-9 + numpy.concatenate([[0.0], numpy.cumsum(lengths[:-1])]))
+    stop = round((starts[-1] + lengths[-1]) * 1e12) * 1e-12
+    vdd = [(0.0, corner.vdd + slots[0][1])]
+    for before, after, start in zip(slots, slots[1:], starts[1:]):
+        vdd += [(start, corner.vdd + before[1]), (start + 10e-12, corner.vdd + after[1])]
+    circuit = ring_circuit(corner, [band for (band, _), _ in slots], [fine for (_, fine), _ in slots], starts,
+                           [(0.0, 0.0)], [(0.0, 0.0)], vdd_points=vdd)
+    wave = run_ring(corner, "supply", circuit, stop, ["v(lin)"])
+    # The crossings are taken at the corner's own mid-rail, which moves by 5 mV at most against
+    # the stepped one, the same in every cycle of a slot.
+    rises = Edges(wave, corner.vdd / 2)("lin", "rise")
+    periods = {}
+    for (code, volts), start, length in zip(slots, starts, lengths):
+        settled = start + SETTLE_PERIODS * tables.period(*code)
+        window = rises[(rises > settled) & (rises < start + length)]
+        if window.size < SUPPLY_CYCLES + 1:
+            raise spicerun.BenchError(f"supply deck: {window.size} LIN rises at band {code[0]} fine {code[1]}, "
+                                      f"{volts * 1e3:+.0f} mV")
+        periods[(code, volts)] = (window[SUPPLY_CYCLES] - window[0]) / SUPPLY_CYCLES
+    found = []
+    for target in SUPPLY_TARGETS_HZ:
+        code = target_code(tables, target)
+        low, high = periods[(code, -SUPPLY_STEP_V)], periods[(code, SUPPLY_STEP_V)]
+        slope = (high - low) / (2 * SUPPLY_STEP_V) / ((high + low) / 2)
+        found.append((tables.period(*code), slope, code))
+    return sorted(found)
+
+
 # detector, the short version of the phase-detector bench
 
 def measure_detector(corner):
@@ -406,8 +447,10 @@ def fit(corner):
     band, fine = target_code(tables)
     window, low, high = measure_window(corner, band, fine, tables.period(band, fine))
     figures.update(window)
+    supply = measure_supply(corner, tables)
     tables = Tables(corner=corner.name, fine_codes=fine_codes, delay=table, source=f"benches/model.py at {corner.name}",
-                    **figures)
+                    supply_periods_s=[period for period, _, _ in supply],
+                    supply_slope_per_v=[slope for _, slope, _ in supply], **figures)
     tables.save(corner.dir / "tables.json")
 
     print(f"window_band = {band}")
@@ -419,6 +462,11 @@ def fit(corner):
         if name.endswith("_s"):
             print(f"{name[:-2]}_ps = {value * 1e12:.3f}")
     print(f"refb_high_load_pct = {tables.refb_high_load * 100:.4f}")
+    for period, slope, (band, fine) in supply:
+        megahertz = round(1e-6 / (8 * period), -1)
+        print(f"supply_{megahertz:.0f}mhz_band = {band}")
+        print(f"supply_{megahertz:.0f}mhz_fine = {fine}")
+        print(f"supply_{megahertz:.0f}mhz_pct_per_mv = {slope * 0.1:.4f}")
     print(f"pd_inverted = {tables.pd_inverted}")
     for band in range(BANDS):
         print(f"band{band}_fast_ghz = {1e-9 / tables.period(band, 0):.4f}")
@@ -429,7 +477,7 @@ def fit(corner):
 # the RTL against the fitted model
 
 RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
-RTL_CASES = 5
+RTL_CASES = 6
 FIGURES = ("lock_us", "lock_seen", "lock_err_ps", "lock_search_us", "lock_enable_us", "lock_acquire_us", "lock_qualify_us",
            "lock_band", "lock_distance_lsb",
            "relock_us", "relock_seen", "relock_low_us", "relock_high_us", "relock_codes_held",
@@ -476,7 +524,8 @@ def run_rtl(corner, tables_path, noise_sources):
     print(f"rtl_cpu_s = {after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime:.2f}")
     tests, failures = get_results(pathlib.Path(xml))
     found = json.loads(results.read_text()) if results.is_file() else {}
-    for name in FIGURES:
+    # the supply steps' figures in the order that their case recorded them
+    for name in FIGURES + tuple(name for name in found if name.startswith("supply_")):
         if found.get(name) is not None:
             print(f"{name} = {found[name]:.4g}" if isinstance(found[name], float) else f"{name} = {found[name]}")
     for index, gain in enumerate(found.get("bw_gains", [])):
@@ -491,7 +540,8 @@ def run_rtl(corner, tables_path, noise_sources):
     if found.get("lock_far_placed") != 1:
         print("band search did not land on both sides of the far-end boundary, see the cases' log", file=sys.stderr)
     # A figure that the cases could not form is left out, so its row fails as not measured.
-    absent = [name for name in ("lock_us", "relock_us", "min_half_pct", "bw_mhz") if found.get(name) is None]
+    absent = [name for name in ("lock_us", "relock_us", "min_half_pct", "bw_mhz", "supply_lost", "supply_min_half_pct")
+              if found.get(name) is None]
     if absent:
         print(f"no figure for {' '.join(absent)}, see {folder}", file=sys.stderr)
 
@@ -620,7 +670,7 @@ def body(corner):
         print(f"no figure for rj_ps: {error}", file=sys.stderr)
     run_rtl(corner, corner.dir / "tables.json", sources)
     detector = [deck for deck in corner.runs if deck.startswith("pd_")]
-    for name, decks in (("detector", detector), ("ring", ["ring"]), ("window", ["window"])):
+    for name, decks in (("detector", detector), ("ring", ["ring"]), ("window", ["window"]), ("supply", ["supply"])):
         print(f"{name}_cpu_s = {sum(corner.runs[deck]['cpu_s'] for deck in decks):.2f}")
 
 

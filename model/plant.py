@@ -29,14 +29,16 @@ class Plant:
     """Everything of the MDLL except the logic, one step per ring edge.
 
     A LIN edge at t gives LOUT at t + s1 + s2 + s3 + s4 and FB a tap delay later, with the delays
-    of the codes held at t, scaled by (1 + refb_high_load) while REFB is high. The next LIN edge
+    of the codes held at t, scaled by (1 + refb_high_load) while REFB is high and by the tables'
+    supply slope where a supply schedule moves vdd. The next LIN edge
     follows FB through the mux, except in a select window, where LIN rises with REFB through
     the mux's reference path, or at the window's own expiry when REFB does not come.
     """
 
     def __init__(self, tables, reference, noise=None, seed: int = 1, band: int = 8, fine: int = 512,
-                 start_s: float = START_S):
+                 start_s: float = START_S, supply=None):
         self.tables = tables
+        self.supply = supply
         self.band = band
         self.fine = fine
         self.inj_en = 0
@@ -123,6 +125,12 @@ class Plant:
 
     # ring
 
+    def _supply_scale(self, time):
+        """Factor on the ring's delays at time, 1 without a supply schedule."""
+        if self.supply is None:
+            return 1.0
+        return self.tables.supply_scale(self.band, self.fine, self.supply(time))
+
     def fb_level(self, time):
         for edge_time, level in reversed(self._fb_edges):
             if edge_time <= time:
@@ -132,6 +140,8 @@ class Plant:
     def _on_lin(self, time, level):
         chain = self.tables.half_cycle(self.band, self.fine)[0 if level else 1]
         scale = 1 + self.tables.refb_high_load if self.refb.level(time) else 1.0
+        if self.supply is not None:
+            scale *= self._supply_scale(time)
         stage1, stage2, stage3, stage4, tap, mux = chain
         stage1, stage2, stage3, stage4, tap, mux = (stage1 * scale, stage2 * scale, stage3 * scale, stage4 * scale,
                                                     tap * scale, mux * scale)
@@ -155,6 +165,8 @@ class Plant:
     def _ckout(self, lout, level):
         tables = self.tables
         delay = tables.spine_rise_s if level ^ tables.spine_inverts else tables.spine_fall_s
+        if self.supply is not None:
+            delay *= self._supply_scale(lout)
         if self.noise is not None and getattr(self.noise, "spine_sigma_s", 0.0) > 0:
             delay += float(self.rng.normal(0.0, self.noise.spine_sigma_s))
         self.ckout_edges.append((lout + delay, level ^ tables.spine_inverts))
@@ -166,8 +178,9 @@ class Plant:
         refb_high = self.refb.level(time)
         load = self.enabled and not self.injecting and self.ref_now and not self.ref_old
         due = (self.cnt & 1) and not (self.cnt & 2) and self.injecting
+        scale = self._supply_scale(time) if self.supply is not None else 1.0
         if due and not refb_high:
-            self.window = {"open": time + tables.window_open_s, "first": self.first, "lout_rise": time}
+            self.window = {"open": time + tables.window_open_s * scale, "first": self.first, "lout_rise": time}
         elif due:
             self.windows.append((time, "refused", None))
 
@@ -177,7 +190,7 @@ class Plant:
         self.ref_old = self.ref_now
         if load:
             self.first = 1
-        out = time + tables.count_delay_s
+        out = time + tables.count_delay_s * scale
         if (cnt ^ self.cnt) & 8:
             self._push(out, "div8", cnt >> 3)
         self._push(out, "cnt", cnt)
@@ -194,13 +207,14 @@ class Plant:
         tables = self.tables
         window = self.window
         self.window = None
-        expiry = window["lout_fall"] + (tables.expire_first_s if window["first"] else tables.expire_s)
+        scale = self._supply_scale(time) if self.supply is not None else 1.0
+        expiry = window["lout_fall"] + (tables.expire_first_s if window["first"] else tables.expire_s) * scale
         if self.refb.level(window["open"]):
             rise = window["open"]
         else:
             rise = self.refb.next_rise(window["open"], expiry)
         if rise is not None:
-            lin = max(rise, window["open"]) + tables.mux_ref_rise_s
+            lin = max(rise, window["open"]) + tables.mux_ref_rise_s * scale
             self.windows.append((window["lout_rise"], "injected", rise - window["fb_rise"]))
         else:
             lin = expiry

@@ -20,6 +20,7 @@ for path in (ROOT, ROOT / "tb"):
 from harness import launch, now_ps, start_inputs  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from model.reference import Reference  # noqa: E402
+from model.supply import Supply  # noqa: E402
 from model.tables import Tables  # noqa: E402
 
 RESET_RELEASE_S = 50e-9
@@ -56,6 +57,22 @@ SWEEP_SETTLE_S = 0.5e-6
 SWEEP_LEAST_S = 1e-6
 SWEEP_PERIODS = 4
 PERIOD_AMPLITUDE_S = 0.25e-12
+
+
+# Lasting supply steps in lock at both ends of the reference range. Each run locks from reset, vdd
+# moves by the step in 1 ns at SUPPLY_AT_S, and the run goes on for SUPPLY_AFTER_S, several times
+# the 0.17 to 0.24 us after which the run-length rule had dropped lock.
+SUPPLY_REFERENCES_HZ = (300e6, 400e6)
+SUPPLY_STEPS_V = (-2e-3, 2e-3)
+SUPPLY_AT_S = 2.5e-6
+SUPPLY_RAMP_S = 1e-9
+SUPPLY_AFTER_S = 2e-6
+SUPPLY_SETTLED = 8
+SUPPLY_TAIL = 16
+
+
+def supply_name(frequency, volts):
+    return f"supply_{frequency * 1e-6:.0f}mhz_{'m' if volts < 0 else 'p'}{abs(volts) * 1e3:.0f}mv"
 
 
 def setting(name, default=None):
@@ -220,9 +237,9 @@ def split_figures(marks):
     return {name: (later - earlier) * 1e6 for name, earlier, later in zip(SPLIT, marks, marks[1:])}
 
 
-def start(dut, reference, seed=1, with_noise=False, table=None):
+def start(dut, reference, seed=1, with_noise=False, table=None, supply=None):
     start_inputs(dut)
-    return Plant(table or tables(), reference, noise=noise() if with_noise else None, seed=seed)
+    return Plant(table or tables(), reference, noise=noise() if with_noise else None, seed=seed, supply=supply)
 
 
 async def release(dut):
@@ -349,6 +366,89 @@ async def cold_lock_400mhz_and_reference_loss(dut):
            min_half_pct=100 * shortest / NOMINAL_HALF_S if math.isfinite(shortest) else None, **where,
            refloss_events=len(plan), refloss_unlocked=unlocked, refloss_not_lost=not_lost,
            refloss_lost_max_ns=latest_loss * 1e9, refloss_relock_max_us=slowest * 1e6)
+
+
+# Lasting supply steps in lock
+
+def half_range(plant, start_s, end_s):
+    """Shortest and longest CKOUT half-period that start inside [start_s, end_s), in seconds."""
+    times = np.sort(np.fromiter((edge[0] for edge in plant.ckout_edges), float))
+    lengths = np.diff(times)
+    inside = (times[:-1] >= start_s) & (times[:-1] < end_s)
+    if not np.any(inside):
+        return None, None
+    return float(lengths[inside].min()), float(lengths[inside].max())
+
+
+def recovery(plant, step_s, end_s):
+    """End of the first SUPPLY_SETTLED compares in a row inside the dither after the first one
+    outside it, from step_s on, with the largest error after the step. A step that moves no compare
+    out of the dither is recovered at once."""
+    compares = [(time, error) for time, error in plant.compares if step_s <= time < end_s]
+    if not compares:
+        return None, None
+    peak = max(abs(error) for _, error in compares)
+    outside = next((index for index, (_, error) in enumerate(compares) if abs(error) > DITHER_S), None)
+    if outside is None:
+        return step_s, peak
+    inside = 0
+    for time, error in compares[outside:]:
+        inside = inside + 1 if abs(error) <= DITHER_S else 0
+        if inside == SUPPLY_SETTLED:
+            return time, peak
+    return None, peak
+
+
+async def supply_step(dut, frequency, volts):
+    """One run: lock from reset, a lasting step of volts, and what the loop did after it."""
+    period = 1 / frequency
+    end = SUPPLY_AT_S + SUPPLY_AFTER_S
+    supply = Supply.step(SUPPLY_AT_S, volts, SUPPLY_RAMP_S)
+    await Timer(1, unit="ns")
+    plant = start(dut, Reference(period, start_s=1e-9), supply=supply)
+    task = launch(dut, plant, end)
+    watch = Watch(dut, STATUS + ("band", "fine"))
+    await release(dut)
+    await watch.until(end)
+    task.cancel()
+    watch.stop()
+
+    locked_at_step = watch.value_at("locked", SUPPLY_AT_S) == 1
+    dropped = watch.first("locked", 0, SUPPLY_AT_S) is not None
+    rerun = watch.first("inj_en", 0, SUPPLY_AT_S) is not None or watch.first("band_fail", 1, SUPPLY_AT_S) is not None
+    recovered, peak = recovery(plant, SUPPLY_AT_S, end)
+    tail = [abs(error) for time, error in plant.compares if time < end - period][-SUPPLY_TAIL:]
+    tail_error = max(tail) if tail else math.inf
+    shortest, longest = half_range(plant, SUPPLY_AT_S, end - 2 * period)
+    nominal = period / 16
+    held = (locked_at_step and not dropped and not rerun and recovered is not None and tail_error <= DITHER_S)
+    name = supply_name(frequency, volts)
+    return {
+        f"{name}_held": int(held),
+        f"{name}_locked_at_step": int(locked_at_step),
+        f"{name}_dropped": int(dropped),
+        f"{name}_rerun": int(rerun),
+        f"{name}_recovered_ns": None if recovered is None else (recovered - SUPPLY_AT_S) * 1e9,
+        f"{name}_peak_err_ps": error_ps(peak),
+        f"{name}_tail_err_ps": error_ps(tail_error),
+        f"{name}_code_move": watch.value_at("fine", end) - watch.value_at("fine", SUPPLY_AT_S),
+        f"{name}_min_half_pct": None if shortest is None else 100 * shortest / nominal,
+        f"{name}_max_half_pct": None if longest is None else 100 * longest / nominal,
+    }
+
+
+@cocotb.test()
+async def supply_steps_in_lock(dut):
+    found = {}
+    for frequency in SUPPLY_REFERENCES_HZ:
+        for volts in SUPPLY_STEPS_V:
+            found.update(await supply_step(dut, frequency, volts))
+    names = [supply_name(frequency, volts) for frequency in SUPPLY_REFERENCES_HZ for volts in SUPPLY_STEPS_V]
+    shortest = [found[f"{name}_min_half_pct"] for name in names]
+    longest = [found[f"{name}_max_half_pct"] for name in names]
+    record(supply_runs=len(names), supply_lost=sum(1 - found[f"{name}_held"] for name in names),
+           supply_min_half_pct=None if None in shortest else min(shortest),
+           supply_max_half_pct=None if None in longest else max(longest), **found)
 
 
 # Cold lock with the lock code at the far ends of band search's residual

@@ -38,6 +38,9 @@ class Tables:
     spine_inverts: int = 1
     # 1 where the detector bench found early high with the data edge after the clock edge
     pd_inverted: int = 0
+    # the ring period's share of change per volt of vdd, measured at codes of these periods
+    supply_periods_s: list = dataclasses.field(default_factory=list)
+    supply_slope_per_v: list = dataclasses.field(default_factory=list)
     source: str = ""
 
     def __post_init__(self):
@@ -53,6 +56,11 @@ class Tables:
         for codes in self.fine_codes:
             if codes[0] != 0 or codes[-1] != FINE_TOP or codes != sorted(set(codes)):
                 raise ValueError("every band needs increasing fine codes from 0 to the top code")
+        periods = self.supply_periods_s
+        if len(periods) != len(self.supply_slope_per_v) or periods != sorted(set(periods)):
+            raise ValueError("supply slopes need one value for each of their increasing periods")
+        if any(not math.isfinite(value) for value in self.supply_slope_per_v):
+            raise ValueError("a supply slope that is not a number")
         self._cache = {}
 
     @classmethod
@@ -118,6 +126,16 @@ class Tables:
                 chains.append(tuple(self.segment_delay(segment, edge, band, fine) for segment, edge in order))
             self._cache[key] = tuple(chains)
         return self._cache[key]
+
+    def supply_scale(self, band, fine, volts):
+        """Factor on every ring delay for vdd moved by volts. The slope is taken linearly over the
+        code's period between the measured periods, and held beyond them."""
+        if volts == 0:
+            return 1.0
+        if not self.supply_periods_s:
+            raise ValueError(f"tables of {self.corner} hold no supply slope")
+        slope = float(np.interp(self.period(band, fine), self.supply_periods_s, self.supply_slope_per_v))
+        return 1.0 + slope * volts
 
     def period(self, band, fine, refb_high=False):
         """Free-running ring period, the sum of both half cycles."""

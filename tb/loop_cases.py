@@ -18,6 +18,7 @@ for path in (ROOT, ROOT / "tb"):
 from harness import LoopInputs, loop_outputs, now_ps  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from model.reference import Reference  # noqa: E402
+from model.supply import Supply  # noqa: E402
 from model.tables import Tables  # noqa: E402
 
 
@@ -35,8 +36,9 @@ async def loop_schedule(dut):
     schedule = json.loads(pathlib.Path(os.environ["LOOP_SCHEDULE"]).read_text())
     tables = Tables.load(os.environ["MODEL_TABLES"])
     rises = np.asarray(schedule["rises_s"], dtype=float)
+    supply = Supply(schedule["supply"]) if schedule.get("supply") else None
     plant = Plant(tables, Reference.from_rises(rises), band=schedule["band"], fine=schedule["preset"],
-                  start_s=schedule["ring_start_s"])
+                  start_s=schedule["ring_start_s"], supply=supply)
     inputs = LoopInputs(dut)
     inputs.set()
 
@@ -50,7 +52,7 @@ async def loop_schedule(dut):
         heapq.heappush(pending, (origin_ps + round(time_s * 1e12), order, name, value))
         order += 1
     latest_ps = -1
-    codes, tracking = [], []
+    codes, tracking, locked = [], [], []
     await ReadOnly()
     while True:
         while not pending or pending[0][0] > latest_ps:
@@ -71,6 +73,7 @@ async def loop_schedule(dut):
         if name == "refb" and value:
             codes.append(found["fine"])
             tracking.append(found["tracking"])
+            locked.append(found["locked"])
 
     compares = dict(plant.compares)
     decisions = dict(plant.decisions)
@@ -80,6 +83,7 @@ async def loop_schedule(dut):
         "decisions": [decisions.get(rise) for rise in plant.refb_rises],
         "codes": codes,
         "tracking": tracking,
+        "locked": locked,
         "ckout_edges": plant.ckout_edges,
     }
     pathlib.Path(os.environ["LOOP_RESULTS"]).write_text(json.dumps(result))
