@@ -397,7 +397,7 @@ def measure_supply(corner, tables):
         vdd += [(start, corner.vdd + before[1]), (start + 10e-12, corner.vdd + after[1])]
     circuit = ring_circuit(corner, [band for (band, _), _ in slots], [fine for (_, fine), _ in slots], starts,
                            [(0.0, 0.0)], [(0.0, 0.0)], vdd_points=vdd)
-    wave = run_ring(corner, "supply", circuit, stop, ["v(lin)"])
+    wave = run_ring(corner, "ring_supply", circuit, stop, ["v(lin)"])
     # The crossings are taken at the corner's own mid-rail, which moves by 5 mV at most against
     # the stepped one, the same in every cycle of a slot.
     rises = Edges(wave, corner.vdd / 2)("lin", "rise")
@@ -670,7 +670,7 @@ def body(corner):
         print(f"no figure for rj_ps: {error}", file=sys.stderr)
     run_rtl(corner, corner.dir / "tables.json", sources)
     detector = [deck for deck in corner.runs if deck.startswith("pd_")]
-    for name, decks in (("detector", detector), ("ring", ["ring"]), ("window", ["window"]), ("supply", ["supply"])):
+    for name, decks in (("detector", detector), ("ring", ["ring"]), ("window", ["window"]), ("supply", ["ring_supply"])):
         print(f"{name}_cpu_s = {sum(corner.runs[deck]['cpu_s'] for deck in decks):.2f}")
 
 
