@@ -7,6 +7,7 @@ from .reference import Reference
 
 FINE_BITS = 10
 FRACTION = 7
+REACQUIRE_TOP_SHIFT = 4
 
 
 class Accumulator:
@@ -15,9 +16,10 @@ class Accumulator:
     Acquisition starts with steps of 2^first_shift LSB and halves the step at each change of sign
     down to 1 LSB, and a step that would reach a rail is cut to the largest power of two that
     stays off it. Tracking moves 2^-K LSB, with K below 4 taken as 4, from the next change of
-    sign at 1 LSB with the fraction at one half. A rising acquire restarts acquisition at the first
-    step. The decision of the restart edge is dropped, and hold freezes the accumulator and its
-    history.
+    sign at 1 LSB with the fraction at one half. A run of 2^(K+1) + 4 decisions of one sign in
+    tracking re-acquires from the held code, with 1 LSB steps doubling every four decisions up to
+    16 LSB until the sign changes. A rising acquire restarts acquisition at the first step. The
+    decision of the restart edge is dropped, and hold freezes the accumulator and its history.
     """
 
     def __init__(self, preset, fine_bits=FINE_BITS):
@@ -33,6 +35,9 @@ class Accumulator:
         self.have_previous = False
         self.previous = 0
         self.shift = 0
+        self.run_length = 0
+        self.reacquiring = False
+        self.grow_count = 0
         self.fine = preset
 
     def rise(self, enable, acquire, k, preset, hold=False, first_shift=0):
@@ -41,27 +46,50 @@ class Accumulator:
             self.counts = self.enable_seen = self.acquire_seen = False
             self.tracking = self.have_previous = False
             self.shift = first_shift
+            self.run_length = 0
+            self.reacquiring = False
+            self.grow_count = 0
             return
         if hold:
             return
+        k_used = max(k, 4)
         sign_change = self.counts and self.have_previous and self.decision != self.previous
         acquire_rise = acquire and not self.acquire_seen
+        tracking_gain = self.tracking and not acquire
+        same_sign = self.have_previous and self.decision == self.previous
+        run_next = min(self.run_length + 1, 511) if same_sign else 1
+        reacquire_start = self.counts and tracking_gain and run_next >= (1 << (k_used + 1)) + 4
+        grow = (self.counts and self.reacquiring and not sign_change and self.grow_count == 3
+                and self.shift != REACQUIRE_TOP_SHIFT)
         if acquire_rise:
             shift = first_shift
+        elif reacquire_start:
+            shift = 0
+        elif sign_change and self.shift:
+            shift = self.shift - 1
         else:
-            shift = self.shift - 1 if sign_change and self.shift else self.shift
+            shift = self.shift + 1 if grow else self.shift
         code = self.accumulator >> FRACTION
         distance = self.code_max - code if self.decision else code
         room = max(distance - 1, 0)
         shift = min(shift, max(room.bit_length() - 1, 0), 7)
-        tracking_next = not acquire and (self.tracking or self.acquire_seen or (sign_change and self.shift == 0))
-        tracking_gain = self.tracking and not acquire
+        tracking_next = not acquire and ((self.tracking and not reacquire_start) or self.acquire_seen
+                                         or (sign_change and self.shift == 0))
         if acquire_rise:
             self.shift = first_shift
-        elif self.counts and not tracking_gain:
+        elif self.counts and (not tracking_gain or reacquire_start):
             self.shift = shift
+        if acquire_rise or acquire or sign_change:
+            self.reacquiring = False
+            self.grow_count = 0
+        elif reacquire_start:
+            self.reacquiring = True
+            self.grow_count = 0
+        elif self.counts and self.reacquiring:
+            self.grow_count = (self.grow_count + 1) & 3
         if self.counts:
-            if tracking_gain:
+            self.run_length = run_next
+            if tracking_gain and not reacquire_start:
                 step = 1 << (FRACTION - max(k, 4))
                 value = self.accumulator + (step if self.decision else -step)
                 self.accumulator = min(max(value, 0), self.top)

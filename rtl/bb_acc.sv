@@ -1,6 +1,10 @@
 // bb_acc integrates the detector's decisions into the fine code. Acquisition starts with steps of
 // 2^first_shift LSB and halves the step at each change of sign down to 1 LSB, and tracking moves
-// 2^-K LSB per decision from the next change of sign at 1 LSB, with the fraction at one half. The decision made at REFB rising edge n is captured on the falling
+// 2^-K LSB per decision from the next change of sign at 1 LSB, with the fraction at one half. A
+// run of 2^(K+1) + 4 decisions of one sign in tracking, more than tracking's own start can need,
+// means that the lock point has moved, so the accumulator re-acquires from the code it holds: 1 LSB
+// steps doubling every four decisions up to 16 LSB until the sign changes, then halving as in
+// acquisition. The decision made at REFB rising edge n is captured on the falling
 // edge after it, added on rising edge n+1 and copied to the fine output on the falling edge
 // after that, so the line holds the new code before rising edge n+2. While enable is low the
 // accumulator holds the preset, and the decision made at the restart edge (the first rising
@@ -27,6 +31,7 @@ module bb_acc #(
 
     localparam int FRACTION = 7;
     localparam int WIDTH = F + FRACTION;
+    localparam logic [2:0] REACQUIRE_TOP_SHIFT = 3'd4;
     localparam logic [FRACTION-1:0] HALF = FRACTION'(1) << (FRACTION - 1);
     localparam logic [F-1:0] CODE_MAX = '1;
 
@@ -39,6 +44,9 @@ module bb_acc #(
     logic have_previous;
     logic previous_decision;
     logic [2:0] shift;
+    logic [8:0] run_length;
+    logic reacquiring;
+    logic [1:0] grow_count;
 
     assign code = accumulator[WIDTH-1:FRACTION];
 
@@ -53,12 +61,14 @@ module bb_acc #(
 
     // Tracking step
     // A K below 4 is taken as 4, so a cleared register cannot raise the loop gain.
+    logic tracking_gain;
     logic [2:0] k_used;
     logic [WIDTH-1:0] step;
     logic [WIDTH:0] raised;
     logic [WIDTH:0] lowered;
     logic [WIDTH-1:0] tracked;
 
+    assign tracking_gain = tracking && !acquire;
     assign k_used = (k < 3'd4) ? 3'd4 : k;
     assign step = WIDTH'(1) << (3'(FRACTION) - k_used);
     assign raised = {1'b0, accumulator} + {1'b0, step};
@@ -66,6 +76,16 @@ module bb_acc #(
 
     assign tracked = decision ? (raised[WIDTH] ? '1 : raised[WIDTH-1:0])
                               : (lowered[WIDTH] ? '0 : lowered[WIDTH-1:0]);
+
+    // Run length
+    // run_next counts the decisions of the present sign, this one included, and saturates.
+    logic same_sign;
+    logic [8:0] run_next;
+    logic [8:0] reacquire_run;
+
+    assign same_sign = have_previous && decision == previous_decision;
+    assign run_next = !same_sign ? 9'd1 : (run_length == '1) ? run_length : run_length + 1'b1;
+    assign reacquire_run = (9'd1 << ({1'b0, k_used} + 4'd1)) + 9'd4;
 
     // Acquisition step
     // The fraction sits at one half all through acquisition, so tracking starts from there. The
@@ -82,10 +102,18 @@ module bb_acc #(
     logic [F-1:0] acquisition_step;
     logic [WIDTH-1:0] acquired;
 
+    logic reacquire_start;
+    logic grow;
+
     assign sign_change = decision_counts && have_previous && (decision != previous_decision);
     assign acquire_rise = acquire && !acquire_seen;
+    assign reacquire_start = decision_counts && tracking_gain && run_next >= reacquire_run;
+    assign grow = decision_counts && reacquiring && !sign_change && grow_count == 2'd3
+                  && shift != REACQUIRE_TOP_SHIFT;
     assign shift_used = acquire_rise ? first_shift
-                      : (sign_change && shift != 3'd0) ? shift - 3'd1 : shift;
+                      : reacquire_start ? 3'd0
+                      : (sign_change && shift != 3'd0) ? shift - 3'd1
+                      : grow ? shift + 3'd1 : shift;
 
     assign distance = decision ? CODE_MAX - code : code;
     assign room = (distance == '0) ? '0 : distance - 1'b1;
@@ -106,11 +134,10 @@ module bb_acc #(
     // The decision that changes sign at 1 LSB still moves a whole LSB, and tracking takes over
     // from the next one. A rising acquire restarts acquisition at the first step, holds off
     // tracking while high, and lets tracking restart one edge after it falls.
-    logic tracking_gain;
     logic tracking_next;
 
-    assign tracking_gain = tracking && !acquire;
-    assign tracking_next = !acquire && (tracking || acquire_seen || (sign_change && shift == 3'd0));
+    assign tracking_next = !acquire && ((tracking && !reacquire_start) || acquire_seen
+                                        || (sign_change && shift == 3'd0));
 
     // Accumulator
     always_ff @(posedge clk or negedge rst_n) begin
@@ -123,6 +150,9 @@ module bb_acc #(
             have_previous <= 1'b0;
             previous_decision <= 1'b0;
             shift <= 3'd0;
+            run_length <= '0;
+            reacquiring <= 1'b0;
+            grow_count <= '0;
         end else if (!enable) begin
             accumulator <= {preset, HALF};
             decision_counts <= 1'b0;
@@ -132,6 +162,9 @@ module bb_acc #(
             have_previous <= 1'b0;
             previous_decision <= 1'b0;
             shift <= first_shift;
+            run_length <= '0;
+            reacquiring <= 1'b0;
+            grow_count <= '0;
         end else if (!hold) begin
             enable_seen <= 1'b1;
             decision_counts <= enable_seen;
@@ -139,12 +172,22 @@ module bb_acc #(
             tracking <= tracking_next;
             if (acquire_rise)
                 shift <= first_shift;
-            else if (decision_counts && !tracking_gain)
+            else if (decision_counts && (!tracking_gain || reacquire_start))
                 shift <= step_shift;
+            if (acquire_rise || acquire || sign_change) begin
+                reacquiring <= 1'b0;
+                grow_count <= '0;
+            end else if (reacquire_start) begin
+                reacquiring <= 1'b1;
+                grow_count <= '0;
+            end else if (decision_counts && reacquiring) begin
+                grow_count <= grow_count + 1'b1;
+            end
             if (decision_counts) begin
-                accumulator <= tracking_gain ? tracked : acquired;
+                accumulator <= (tracking_gain && !reacquire_start) ? tracked : acquired;
                 have_previous <= 1'b1;
                 previous_decision <= decision;
+                run_length <= run_next;
             end
         end
     end

@@ -6,8 +6,8 @@ import cocotb
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
 from harness import launch, now_ps, read_register, start_inputs, write_register
-from plants import (CORNERS, FINE_TOP, Reference, bench_tables, best_band, corner_tables, lock_code, make_plant,
-                    overlap_tables, ring_period, scaled_tables)
+from plants import (CORNERS, FINE_TOP, Reference, Supply, bench_tables, best_band, corner_tables, lock_code,
+                    make_plant, overlap_tables, ring_period, scaled_tables)
 
 RESET_RELEASE_NS = 5
 LOCK_LIMIT_S = 2e-6
@@ -25,11 +25,11 @@ OUTPUTS = ("band", "fine", "inj_en", "locked", "band_fail", "ref_lost", "reg_rda
 class Run:
     """One plant run from reset, with its own time origin."""
 
-    def __init__(self, dut, tables, reference, band=8, fine=512, lags=None):
+    def __init__(self, dut, tables, reference, band=8, fine=512, lags=None, supply=None):
         self.dut = dut
         self.tables = tables
         self.reference = reference
-        self.plant = make_plant(tables, reference, band=band, fine=fine)
+        self.plant = make_plant(tables, reference, band=band, fine=fine, supply=supply)
         self.lags = lags
         self.task = None
         self.origin_ps = 0
@@ -706,31 +706,107 @@ async def second_rail_sets_band_fail(dut):
 
 
 @cocotb.test()
-async def frequency_step_drops_lock_and_searches_again(dut):
-    """A 3% reference step in lock: more than 2^(K+2) + 4 decisions of one sign, then a new search and lock."""
+async def frequency_steps_in_lock(dut):
+    """A 3% longer reference period in lock is followed by re-acquisition with lock held and no new
+    search. A 2% shorter one takes the code, which lies near the fast rail at 350 MHz, to that rail,
+    drops lock, and band search relocks within 2 us of the step."""
     failures = Failures(dut)
     tables, _ = bench_tables()
-    period = 1 / 350e6
-    reference = Reference(period)
-    reference.period_change(1.6e-6, period * 1.03)
-    run = Run(dut, tables, reference)
-    await run.start(4.5e-6)
-    monitor = Monitor(run, ["locked", "band", "band_fail"])
-    locked = await run.wait_value(dut.locked, 1, 1.6e-6)
-    failures.check(locked is not None, "no lock before the step")
-    await run.wait_until(1.6e-6)
-    dropped = await run.wait_value(dut.locked, 0, 2.2e-6)
-    failures.check(dropped is not None, "lock held through a 3% step")
-    relocked = await run.wait_value(dut.locked, 1, 1.6e-6 + LOCK_LIMIT_S)
-    failures.check(relocked is not None, "no lock within 2 us of the step")
-    searched = [time for time, _ in monitor.changes["band"] if time > 1.6e-6]
-    failures.check(len(searched) >= 3, "band search did not run again")
-    failures.check(not monitor.changes["band_fail"], "band_fail moved")
-    if dropped is not None and relocked is not None:
-        dut._log.info("lock dropped %.0f ns after the step, back %.2f us after it",
-                      (dropped - 1.6e-6) * 1e9, (relocked - 1.6e-6) * 1e6)
-    monitor.stop()
-    run.stop()
+    for name, period, new_period, follows in (("3% step at 350 MHz", 1 / 350e6, 1.03 / 350e6, True),
+                                              ("-2% step at 350 MHz", 1 / 350e6, 0.98 / 350e6, False)):
+        reference = Reference(period)
+        reference.period_change(1.6e-6, new_period)
+        run = Run(dut, tables, reference)
+        await run.start(4.5e-6)
+        monitor = Monitor(run, ["locked", "band", "band_fail", "inj_en"])
+        locked = await run.wait_value(dut.locked, 1, 1.6e-6)
+        failures.check(locked is not None, f"{name}: no lock before the step")
+        await run.wait_until(1.6e-6)
+        dut._log.info("%s: band %d fine %d at the step", name, int(dut.band.value), int(dut.fine.value))
+        if follows:
+            await run.wait_until(3.5e-6)
+            drops = [time for time, value in monitor.changes["locked"] if value == 0 and time > 1.6e-6]
+            restarts = [time for time, value in monitor.changes["inj_en"] if value == 0 and time > 1.6e-6]
+            back = back_in_dither(run.plant.compares, 1.6e-6)
+            failures.check(not drops and not restarts, f"{name}: lock dropped or band search ran again")
+            failures.check(back is not None, f"{name}: the phase error did not come back inside the dither")
+            if back is not None:
+                dut._log.info("%s: followed in lock, back in the dither %.0f ns after it", name, (back - 1.6e-6) * 1e9)
+        else:
+            dropped = await run.wait_value(dut.locked, 0, 2.2e-6)
+            failures.check(dropped is not None, f"{name}: lock held through the step")
+            relocked = await run.wait_value(dut.locked, 1, 1.6e-6 + LOCK_LIMIT_S)
+            failures.check(relocked is not None, f"{name}: no lock within 2 us of the step")
+            searched = [time for time, _ in monitor.changes["band"] if time > 1.6e-6]
+            failures.check(len(searched) >= 3, f"{name}: band search did not run again")
+            if dropped is not None and relocked is not None:
+                dut._log.info("%s: lock dropped %.0f ns after the step, back %.2f us after it", name,
+                              (dropped - 1.6e-6) * 1e9, (relocked - 1.6e-6) * 1e6)
+        failures.check(not monitor.changes["band_fail"], f"{name}: band_fail moved")
+        monitor.stop()
+        run.stop()
+    failures.finish()
+
+
+# (p) lasting supply steps in lock
+
+SUPPLY_STEPS_MV = (-0.5, -1, -2, -5, -10, 1, 5)
+SUPPLY_AT_S = 2.5e-6
+SUPPLY_AFTER_S = 1.5e-6
+DITHER_S = 1e-12
+
+
+def back_in_dither(compares, after_s, count=8):
+    """Time of the count-th compare in a row inside the dither after the first one outside it."""
+    following = [(time, abs(error)) for time, error in compares if time >= after_s]
+    outside = next((index for index, (_, error) in enumerate(following) if error > DITHER_S), None)
+    if outside is None:
+        return after_s
+    inside = 0
+    for time, error in following[outside:]:
+        inside = inside + 1 if error <= DITHER_S else 0
+        if inside == count:
+            return time
+    return None
+
+
+@cocotb.test()
+async def supply_steps_followed_in_lock(dut):
+    """vdd steps of -10 to +5 mV, reached in 1 ns in lock at 300 and 400 MHz: lock stays, band
+    search does not run again, the phase error comes back inside the dither, and no CKOUT
+    half-period is under 40% of the nominal."""
+    failures = Failures(dut)
+    tables, _ = bench_tables()
+    results = []
+    for frequency in (300e6, 400e6):
+        period = 1 / frequency
+        for millivolts in SUPPLY_STEPS_MV:
+            supply = Supply.step(SUPPLY_AT_S, millivolts * 1e-3)
+            run = Run(dut, tables, Reference(period), supply=supply)
+            await run.start(SUPPLY_AT_S + SUPPLY_AFTER_S)
+            locked = await run.wait_value(dut.locked, 1, SUPPLY_AT_S)
+            name = f"{frequency * 1e-6:.0f} MHz, {millivolts:+g} mV"
+            failures.check(locked is not None, f"{name}: no lock before the step")
+            monitor = Monitor(run, ["locked", "inj_en", "fine"])
+            await run.wait_until(SUPPLY_AT_S)
+            code = int(dut.fine.value)
+            await run.wait_until(SUPPLY_AT_S + SUPPLY_AFTER_S - 10e-9)
+            drops = [time for time, value in monitor.changes["locked"] if value == 0]
+            restarts = [time for time, value in monitor.changes["inj_en"] if value == 0]
+            back = back_in_dither(run.plant.compares, SUPPLY_AT_S)
+            end = SUPPLY_AT_S + SUPPLY_AFTER_S - 20e-9
+            halves = [length for time, length in run.plant.half_periods if SUPPLY_AT_S <= time < end]
+            shortest = 100 * min(halves) / (period / 16)
+            failures.check(not drops, f"{name}: lock dropped at {[f'{time * 1e6:.3f}' for time in drops]} us")
+            failures.check(not restarts, f"{name}: injection restarted, band search again")
+            failures.check(back is not None, f"{name}: the phase error did not come back inside the dither")
+            failures.check(shortest >= 40, f"{name}: a CKOUT half-period of {shortest:.1f}%")
+            results.append(f"{name}: code {code} to {int(dut.fine.value)}, back in "
+                           + ("none" if back is None else f"{(back - SUPPLY_AT_S) * 1e9:.0f} ns")
+                           + f", shortest half-period {shortest:.1f}%")
+            monitor.stop()
+            run.stop()
+    dut._log.info("supply steps: %s", "; ".join(results))
     failures.finish()
 
 

@@ -13,6 +13,7 @@ import dataclasses  # noqa: E402
 
 from model.plant import Plant  # noqa: E402
 from model.reference import Reference  # noqa: E402
+from model.supply import Supply  # noqa: E402
 from model.tables import FINE_TOP, Tables, uniform  # noqa: E402
 
 MEASURED = ROOT / "model" / "tables_tt.json"
@@ -121,10 +122,10 @@ def best_band(tables, reference_period_s):
     return band, code
 
 
-def make_plant(tables, reference, band=8, fine=512, seed=1):
-    return Plant(tables, reference, seed=seed, band=band, fine=fine)
+def make_plant(tables, reference, band=8, fine=512, seed=1, supply=None):
+    return Plant(tables, reference, seed=seed, band=band, fine=fine, supply=supply)
 
 
-__all__ = ["Plant", "Reference", "FINE_TOP", "TABLE_SOURCE", "CORNERS", "bench_tables", "corner_tables",
+__all__ = ["Plant", "Reference", "Supply", "FINE_TOP", "TABLE_SOURCE", "CORNERS", "bench_tables", "corner_tables",
            "scaled_tables", "stand_in_tables", "overlap_tables",
            "lock_code", "best_band", "ring_period", "make_plant"]

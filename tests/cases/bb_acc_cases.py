@@ -29,6 +29,8 @@ class Harness:
 
     async def start(self, preset=100, k=4, first_shift=0):
         dut = self.dut
+        # leave a read-only phase that flags() may have entered
+        await Timer(1, unit="ps")
         dut.rst_n.value = 0
         dut.enable.value = 0
         dut.hold.value = 0
@@ -265,14 +267,15 @@ async def tracking_steps_every_two_to_the_k(dut):
     k = 5
     await harness.start(preset=300, k=k)
     await harness.restart()
-    codes = await harness.run([0, 1, 1, 0] + [1] * (3 * (1 << k) + 24))
+    # The run stays one decision short of re-acquisition.
+    codes = await harness.run([0, 1, 1, 0] + [1] * ((1 << (k + 1)) + 3) + [0, 0])
     assert set(steps_between(codes[6:])) == {0, 1}, codes
 
     # Tracking rises start at edge 4, and the first of them shows at edge 6.
     changes = [edge for edge in change_edges(codes) if edge > 5]
     assert changes[0] - 2 - 4 + 1 == 1 << (k - 1), changes
-    assert steps_between(changes) == [1 << k] * (len(changes) - 1), changes
-    assert len(changes) == 4, changes
+    assert steps_between(changes) == [1 << k], changes
+    assert (await harness.flags())[0] == 1
 
 
 @cocotb.test()
@@ -281,9 +284,17 @@ async def k_below_four_is_four(dut):
     for k in (0, 3):
         await harness.start(preset=300, k=k)
         await harness.restart()
-        codes = await harness.run([0, 1, 1, 0] + [1] * 48)
+        codes = await harness.run([0, 1, 1, 0] + [1] * 35 + [0, 0])
         changes = [edge for edge in change_edges(codes) if edge > 5]
-        assert steps_between(changes) == [16, 16], (k, changes)
+        assert steps_between(changes) == [16], (k, changes)
+        assert (await harness.flags())[0] == 1, k
+
+        # The 36th decision of one sign, 2^(4+1) + 4, re-acquires. A decision is added at the
+        # edge after the one that run() gives it at.
+        await harness.run([1] * 36)
+        assert (await harness.flags())[0] == 1, k
+        await harness.run([1])
+        assert (await harness.flags())[0] == 0, k
 
 
 # Saturation and rail
@@ -310,10 +321,69 @@ async def code_saturates_at_both_rails(dut):
     assert await harness.flags() == (0, 1)
 
     # In tracking the accumulator clamps too, so the code never wraps to the other rail.
-    codes = await harness.run([0] + [1] * 63)
+    codes = await harness.run([0] + [1] * 35)
     assert codes[2] == CODE_MAX - 1, codes
     assert min(codes) == CODE_MAX - 1 and codes[-1] == CODE_MAX, codes
     assert await harness.flags() == (1, 1)
+
+    # A run that goes on re-acquires, and the re-acquisition stays at the rail too.
+    codes = await harness.run([1] * 30)
+    assert set(codes) == {CODE_MAX}, codes
+    assert await harness.flags() == (0, 1)
+
+
+# Re-acquisition after a long run in tracking
+
+async def tracking_at(harness, preset, k):
+    """Acquire to a sign change at 1 LSB, so that tracking starts from preset."""
+    await harness.start(preset=preset, k=k)
+    await harness.restart()
+    codes = await harness.run([0, 1, 1, 0, 0, 1])
+    assert (await harness.flags())[0] == 1, codes
+
+
+@cocotb.test()
+async def long_run_reacquires_with_growing_steps(dut):
+    harness = Harness(dut)
+    await tracking_at(harness, 200, 4)
+
+    # The run counts from the last change of sign. Its 35 decisions in tracking move the code
+    # twice, and the 36th takes a 1 LSB step.
+    codes = await harness.run([1] * 34)
+    assert (await harness.flags())[0] == 1
+    codes += await harness.run([1] * 28)
+    assert (await harness.flags())[0] == 0
+    steps = [step for step in steps_between(codes) if step]
+    assert steps[:18] == [1] * 2 + [1] * 4 + [2] * 4 + [4] * 4 + [8] * 4, (steps, codes)
+    assert set(steps[18:]) == {16} and len(steps) >= 26, (steps, codes)
+
+
+@cocotb.test()
+async def reacquisition_halves_then_tracks(dut):
+    harness = Harness(dut)
+    await tracking_at(harness, 100, 4)
+    await harness.run([1] * 35)
+
+    # Up through the 1, 2 and 4 LSB steps, then down from 8, halving at each change of sign
+    # with no growth after the first, and tracking again at the change of sign at 1 LSB.
+    codes = await harness.run([1] * 13 + [0] * 6 + [1, 0, 1] + [0] * 4)
+    steps = [step for step in steps_between(codes) if step]
+    assert steps == [1] * 4 + [2] * 4 + [4] * 4 + [8, 8] + [-4] * 6 + [2, -1, 1], (steps, codes)
+    assert (await harness.flags())[0] == 1
+    codes = await harness.run([0] * 10)
+    assert set(steps_between(codes)) <= {0, -1}, codes
+
+
+@cocotb.test()
+async def reacquisition_run_follows_k(dut):
+    harness = Harness(dut)
+    for k in (5, 7):
+        await tracking_at(harness, 300, k)
+        run = (1 << (k + 1)) + 4
+        await harness.run([0] * run)
+        assert (await harness.flags())[0] == 1, k
+        await harness.run([0])
+        assert (await harness.flags())[0] == 0, k
 
 
 # Acquire register bit
@@ -433,27 +503,37 @@ async def random_decisions_match_model(dut):
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
 
-    # The lock point drifts, so the code walks, dithers and now and then meets a rail.
+    # The lock point drifts, so the code walks, dithers and now and then meets a rail. In the
+    # second half the inputs stay still and the lock point jumps, so tracking re-acquires.
     target = 256.0
-    for cycle in range(3000):
+    reacquired = 0
+    for cycle in range(4000):
         await RisingEdge(dut.clk)
+        was = model.reacquiring
         model.rise(**inputs)
+        reacquired += model.reacquiring and not was
         await Timer(DECIDE_PS, unit="ps")
-        target += rng.choice((-0.05, 0.05)) + (0.5 if cycle % 700 > 640 else 0.0)
-        early = int(model.fine < target) if rng.random() > 0.1 else rng.randint(0, 1)
+        quiet = cycle >= 2500
+        target += rng.choice((-0.05, 0.05)) + (0.5 if cycle % 700 > 640 and not quiet else 0.0)
+        if quiet and cycle % 300 == 0:
+            target = min(max(target + rng.choice((-40, 40)), 20), CODE_MAX - 20)
+        early = int(model.fine < target) if rng.random() > (0.02 if quiet else 0.1) else rng.randint(0, 1)
         dut.early.value = early
-        if rng.random() < 0.01:
-            inputs["enable"] ^= 1
-        if rng.random() < 0.01:
-            inputs["acquire"] ^= 1
-        if rng.random() < 0.02:
-            inputs["hold"] ^= 1
-        if rng.random() < 0.005:
-            inputs["k"] = rng.randint(0, 7)
-        if rng.random() < 0.005:
-            inputs["first_shift"] = rng.choice((0, 2, 4, 6))
-        if rng.random() < 0.005:
-            inputs["preset"] = rng.choice((0, 3, 256, 508, CODE_MAX))
+        if quiet:
+            inputs.update(enable=1, acquire=0, hold=0, k=4)
+        else:
+            if rng.random() < 0.01:
+                inputs["enable"] ^= 1
+            if rng.random() < 0.01:
+                inputs["acquire"] ^= 1
+            if rng.random() < 0.02:
+                inputs["hold"] ^= 1
+            if rng.random() < 0.005:
+                inputs["k"] = rng.randint(0, 7)
+            if rng.random() < 0.005:
+                inputs["first_shift"] = rng.choice((0, 2, 4, 6))
+            if rng.random() < 0.005:
+                inputs["preset"] = rng.choice((0, 3, 256, 508, CODE_MAX))
         for name, value in inputs.items():
             getattr(dut, name).value = value
         await FallingEdge(dut.clk)
@@ -463,3 +543,4 @@ async def random_decisions_match_model(dut):
         assert fine == model.fine, f"cycle {cycle}: fine {fine}, model {model.fine}"
         assert int(dut.tracking.value) == int(model.tracking), f"cycle {cycle}: tracking"
         assert int(dut.rail.value) == int(model.fine in (0, CODE_MAX)), f"cycle {cycle}: rail"
+    assert reacquired >= 5, f"the model re-acquired {reacquired} times"
