@@ -17,6 +17,7 @@ import spicerun
 sys.path.insert(0, str(spicerun.ROOT))
 
 from model.plant import START_S  # noqa: E402
+from model.settle import back_in_dither  # noqa: E402
 from model.tables import Tables  # noqa: E402
 
 # LOOP_REF_MHZ=300 runs the loop at the bottom of the reference range, with its own preset bands
@@ -527,19 +528,11 @@ def supply_figures(corner, schedule, wave, record):
     errors = numpy.abs(record.errors[first:])
     if errors.size == 0 or not numpy.all(numpy.isfinite(errors)):
         raise spicerun.BenchError("supply step: no phase error after the step")
-    recovered = None
-    outside = numpy.flatnonzero(errors > DITHER_PS * 1e-12)
-    if outside.size == 0:
-        recovered = 0
-    else:
-        inside = 0
-        for index in range(int(outside[0]), errors.size):
-            inside = inside + 1 if errors[index] <= DITHER_PS * 1e-12 else 0
-            if inside == SUPPLY_SETTLED:
-                recovered = index
-                break
+    cycles = numpy.arange(errors.size)
+    recovered = back_in_dither(list(zip(cycles, errors)), 0, DITHER_PS * 1e-12, SUPPLY_SETTLED)
+    # The last window of the run finds no reference and expires, so the halves end at the last rise.
     crossings = measure.crossings(time, wave["v(ckout)"], half, "both")
-    crossings = crossings[crossings > start]
+    crossings = crossings[(crossings > start) & (crossings < record.rises[-1])]
     halves = numpy.diff(crossings)
     nominal = REF_PERIOD / 16
     figures = {
@@ -554,7 +547,7 @@ def supply_figures(corner, schedule, wave, record):
         "supply_max_half_pct": measure.most(halves) / nominal * 100,
     }
     if recovered is not None:
-        figures["supply_recovered_cycles"] = recovered
+        figures["supply_recovered_cycles"] = int(recovered)
     figures["supply_held"] = int(locked_at_step == 1 and not dropped and not restarted and recovered is not None)
     return figures
 
@@ -777,6 +770,8 @@ def body(corner):
                                                               "step_err_pct", "latency_cycles")}}
             (corner.dir / f"{schedule.name}_case.json").write_text(json.dumps(case, indent=1) + "\n")
         for name, value in found.items():
+            if name.startswith("supply_"):
+                continue
             print(f"{schedule.name}_{name} = {value:.3f}" if isinstance(value, float) else f"{schedule.name}_{name} = {value}")
         halves.append(found.pop("min_half_pct"))
         figures.update(found)

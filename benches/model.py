@@ -412,10 +412,16 @@ def measure_supply(corner, tables):
     found = []
     for target in SUPPLY_TARGETS_HZ:
         code = target_code(tables, target)
-        low, high = periods[(code, -SUPPLY_STEP_V)], periods[(code, SUPPLY_STEP_V)]
-        slope = (high - low) / (2 * SUPPLY_STEP_V) / ((high + low) / 2)
+        slope = supply_slope(periods[(code, -SUPPLY_STEP_V)], periods[(code, SUPPLY_STEP_V)], SUPPLY_STEP_V)
         found.append((tables.period(*code), slope, code))
     return sorted(found)
+
+
+def supply_slope(low_s, high_s, step_v):
+    """Share of change of the period per volt, from the periods at vdd - step_v and vdd + step_v."""
+    if not (low_s > 0 and high_s > 0 and step_v > 0):
+        raise spicerun.BenchError(f"supply slope from periods {low_s} and {high_s} s at {step_v} V")
+    return (high_s - low_s) / (2 * step_v) / ((high_s + low_s) / 2)
 
 
 # detector, the short version of the phase-detector bench

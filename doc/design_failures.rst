@@ -643,6 +643,23 @@ Halving acquisition stepped onto a rail
    reach a rail is cut to the largest power of two that stays off it, so only a 1 LSB step can
    reach a rail. All 16 logic cases passed on commit fbae0ec.
 
+Lock lost after a lasting supply step
+   Tracking moved the fine code 2^-K LSB a decision and lock_det dropped lock after more than
+   2^(K+2) + 4 decisions of one sign, so the code could follow about 4.25 LSB in one run. The ring
+   period moves 0.23 to 0.28% a mV of vdd (model bench supply decks at tt, ss and ff), so a lasting
+   2 mV step moves the lock code 20 to 40 LSB. In the model bench on commit ee34778 all four steps
+   of -2 and +2 mV at 300 and 400 MHz lost lock at tt, ss and ff, each followed by a band-search
+   rerun with CKOUT half-periods of up to 285.6% (model). In the logic bench with that commit's tt
+   tables every step from -0.5 to -10 mV and of +1 and +5 mV at 300 and 400 MHz lost lock, and so
+   did a 3% reference step (model). In the loop bench at tt on commit 32abf37 the -2 mV step left
+   the ring 12.1 ps late at the detector, the code moved 5 LSB, and lock fell 171.9 ns after the
+   step, where injection restarted with a CKOUT half-period of 256.9% (schematic). Fix: a run of
+   2^(K+1) + 4 decisions of one sign in tracking re-acquires from the held code with 1 LSB steps
+   that double every four decisions up to 16 LSB, then halve at each change of sign. On commit
+   785627b every model run held at every corner, with the phase error back inside 1 ps 156 to 254
+   ns after the step, and on transistors at tt lock held, the code moved 27 LSB and the phase error
+   was back inside 1 ps 69 cycles after the step, with CKOUT half-periods of 93.3 to 104.0%.
+
 Noise and model benches
 -----------------------
 

@@ -472,3 +472,25 @@ and the lock code's place in its band, are not built yet.
      - the run-time tables of the README from run Y, where the loop, sel, spine, dl, div, model
        and bbpd benches are over their budgets and mux, refbuf, the tests and the faults inside
        them, and run AA's bench-by-bench ratios against run Y
+
+Supply step review
+------------------
+
+A review of lock through supply and temperature moves found that a lasting supply step drops lock.
+Its findings on the first window after an enable and on temperature drift are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - A lasting 2 mV supply step in lock needs 20 to 40 LSB, and the run-length rule dropped lock
+       and reran band search.
+     - high
+     - Re-acquisition from the held code after 2^(K+1) + 4 decisions of one sign.
+     - rows supply_step_lock and supply_step_lock_transistors

@@ -61,7 +61,18 @@ register) and halves the step at each change of sign down to 1 LSB. The next cha
 1 LSB starts tracking, which steps 2^-K LSB a decision (K of 4 or more, a smaller K is taken as 4)
 from the fraction at one half. A step that would reach a rail is cut to the largest power of two
 that stays off it, so only a 1 LSB step can reach a rail, and a lock code a few LSB from a rail is
-not taken for one beyond it. Raising acquire force restarts acquisition at the first step, and
+not taken for one beyond it.
+
+Tracking alone moves the code by at most a few LSB in the run that the loss rule allows, while a
+lasting supply step of 2 mV moves the lock code by 20 to 40 LSB (about 0.25% of the ring period
+per mV in the model bench at every corner). So a run of 2^(K+1) + 4 decisions of one sign in
+tracking (36 at K = 4) starts re-acquisition from the code held. Tracking's own start never needs
+that run, since acquisition leaves the code within about 2 LSB of lock. Re-acquisition steps 1 LSB
+a decision and doubles the step every four decisions up to 16 LSB while the sign holds, then halves
+it at each change of sign as acquisition does, and tracking takes over again at the change of sign
+at 1 LSB. For example, at tt and 400 MHz a 2 mV fall leaves the ring about 12 ps late at the
+detector; re-acquisition starts 36 reference cycles later and the phase error is back inside 1 ps
+about 70 cycles after the step. The tracking flag is low while re-acquisition runs. Raising acquire force restarts acquisition at the first step, and
 tracking restarts one edge after it falls. ``early`` is captured on REFB's falling edge and the code reaches the line on
 the falling edge one cycle later, two reference cycles after the decision. While ``hold`` is high
 the accumulator, its fraction and its tracking state stay as they are.
@@ -70,10 +81,10 @@ Lock
 ----
 
 lock_det flags lock after 64 REFB cycles in which the fine code stays inside a 4-LSB window (at
-most 3 LSB between the lowest and highest code). Once locked, slow drift moves the code without
-dropping lock. Lock is lost after more than 2^(K+2) + 4 decisions of one sign (68 at K = 4), which
-tracking never needs for one LSB, and the code reaching a rail at any time is treated the same
-way. Either loss reruns band search. A rail that comes after one rail-caused rerun sets band_fail
+most 3 LSB between the lowest and highest code). Once locked, slow drift and re-acquisition move
+the code without dropping lock. Lock is lost after more than 2^(K+2) + 4 decisions of one sign (68
+at K = 4), by which re-acquisition has moved the code about 316 LSB, and the code reaching a rail
+at any time is treated the same way. Either loss reruns band search. A rail that comes after one rail-caused rerun sets band_fail
 instead, unless lock has been qualified since that rerun: the credit for a rerun comes back with
 lock, so a rail reached by slow drift after a long good lock searches again. With band search
 skipped, a rail only clears locked, and a loss by the run-length rule restarts injection with the
@@ -297,9 +308,15 @@ with two drivers or an error, and runs the reset case alone.
    * - second_rail_sets_band_fail
      - with the fine spans cut to 0.7 band steps and the reference in a gap between bands, the
        first rail reruns band search and the second sets band_fail with injection off
-   * - frequency_step_drops_lock_and_searches_again
-     - a 3% reference step in lock drops lock through the run-length rule, band search runs
+   * - frequency_steps_in_lock
+     - at 350 MHz a reference period 3% longer is followed in lock by re-acquisition, with no drop
+       of lock and no new search, and the phase error back inside 1 ps; a period 2% shorter takes
+       the lock code (fine 37 with the tt tables) to the fast rail, lock drops, band search runs
        again and lock returns within 2 us of the step
+   * - supply_steps_followed_in_lock
+     - lasting vdd steps of -0.5, -1, -2, -5, -10, +1 and +5 mV reached in 1 ns in lock at 300 and
+       400 MHz: no drop of lock, no new search, the phase error back inside 1 ps (8 compares in
+       a row) and no CKOUT half-period under 40% of the nominal
    * - cold_lock_far_ends_every_corner
      - at 300 MHz with the tables of tt, ss and ff, the ring's delays scaled (by at most 4%) so
        that band search leaves the lock code as far above and as far below its start code as it
@@ -315,7 +332,9 @@ with two drivers or an error, and runs the reset case alone.
 
 The plant reads the model bench's delay tables at tt (``model/tables_tt.json``), and the far-end
 case also those at ss and ff (``model/tables_ss.json``, ``model/tables_ff.json``), all three
-written by ``model/make_tables.py`` from the model bench runs of run R (CI on commit a156f28). ``tb/plants.py``
+written by ``model/make_tables.py`` from model bench runs by hand on commit ee34778
+(``signoff sim signoff/mdll.toml model --corner tt``, ``ss`` and ``ff``), which carry the ring's
+supply slopes for the supply case. ``tb/plants.py``
 falls back on uniform stand-in tables when that file is absent, or takes the file that
 ``LOGIC_TABLES`` names, and the bench prints which tables it used. The 40 ps lag of DIV8 behind cnt
 stands for the count flip-flops' clock-to-output time. Without it the RTL counts update in zero

@@ -11,7 +11,9 @@ The ring
 
 A LIN edge at time t gives a LOUT edge at t plus the four stage delays, and FB a tap delay later.
 Each delay is read from the delay tables at the codes held at t, for the edge's own direction, and
-is scaled up by the measured REFB-high load while REFB is high. The next LIN edge follows FB
+is scaled up by the measured REFB-high load while REFB is high. Where a case moves vdd, every delay
+of the ring, the window and the spine is also scaled by 1 + s dV, with s the ring period's
+supply slope at the code's period. The next LIN edge follows FB
 through the mux's feedback path, except inside a select window, where LIN rises with REFB
 through the mux's reference path, or at the window's own expiry when REFB does not come.
 
@@ -24,7 +26,10 @@ its own ngspice runs through the corner's netlist:
 * a window deck at the 3.2 GHz code, with REFB held high, three injected windows, a disable, and
   a reload with the reference stopped, which gives the window's open and close delays, its
   expiry, the mux's reference path and the ring period with REFB high and low;
-* a short detector run for its offset and decision time.
+* a short detector run for its offset and decision time;
+* a supply deck, the free ring at the 2.4 and 3.2 GHz codes with vdd 10 mV below and above the
+  corner's, which gives the supply slope s (the period's share of change per volt, a central
+  difference) at those two periods. Between them s is taken on a straight line over the period.
 
 The loads are those of the loop (refbuf, div8sel, the detector on its own tap, and the spine), so
 the fitted periods are those the loop sees.
@@ -189,6 +194,52 @@ return, when injection starts again at a ring phase that the return did not choo
 before this one started its stops 0.6 of a period off the reference's edges, so six of its eight
 stops made an edge of their own and each phase's return moved in 80 ps steps. It gave 92.34, 76.14
 and 98.42% at tt, ss and ff (run P).
+
+Supply steps in lock
+--------------------
+
+The supply case locks from reset at 300 and 400 MHz, moves vdd by -2 or +2 mV in 1 ns at 2.5 us
+and runs 2 us more. Lock held where the lock flag stayed high, inj_en never fell (so band search
+did not run again), and the phase error came back inside 1 ps for 8 compares in a row and was still
+inside it over the last 16. ``supply_lost`` counts the runs that did not hold, and the bench prints
+each run's time back inside the dither, its peak error, its code move and its shortest and longest
+CKOUT half-period after the step.
+
+The model bench by hand (``signoff sim signoff/mdll.toml model`` at each corner) on commit
+785627b gave these figures (model). Its supply slopes are those of commit ee34778, whose decks are
+the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 16 16 12 26 20
+
+   * - Corner
+     - Slope at 3.2 GHz, % a mV
+     - Slope at 2.4 GHz, % a mV
+     - Runs lost
+     - Back inside 1 ps after the step (300, 400 MHz)
+     - CKOUT half-period after the step
+   * - tt
+     - -0.2534
+     - -0.2789
+     - 0 of 4
+     - 244 to 254 ns, 171 to 174 ns
+     - 92.16 to 110.2%
+   * - ss
+     - -0.2509
+     - -0.2822
+     - 0 of 4
+     - 248 to 251 ns, 156 to 166 ns
+     - 87.14 to 106.6%
+   * - ff
+     - -0.2265
+     - -0.2331
+     - 0 of 4
+     - 238 ns, 174 to 189 ns
+     - 94.28 to 110.0%
+
+On commit ee34778, before re-acquisition, every one of the twelve runs lost lock and band search ran
+again (doc/design_failures.rst, Lock lost after a lasting supply step).
 
 Random jitter
 -------------

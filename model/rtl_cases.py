@@ -20,6 +20,7 @@ for path in (ROOT, ROOT / "tb"):
 from harness import launch, now_ps, start_inputs  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from model.reference import Reference  # noqa: E402
+from model.settle import back_in_dither  # noqa: E402
 from model.supply import Supply  # noqa: E402
 from model.tables import Tables  # noqa: E402
 
@@ -380,25 +381,6 @@ def half_range(plant, start_s, end_s):
     return float(lengths[inside].min()), float(lengths[inside].max())
 
 
-def recovery(plant, step_s, end_s):
-    """End of the first SUPPLY_SETTLED compares in a row inside the dither after the first one
-    outside it, from step_s on, with the largest error after the step. A step that moves no compare
-    out of the dither is recovered at once."""
-    compares = [(time, error) for time, error in plant.compares if step_s <= time < end_s]
-    if not compares:
-        return None, None
-    peak = max(abs(error) for _, error in compares)
-    outside = next((index for index, (_, error) in enumerate(compares) if abs(error) > DITHER_S), None)
-    if outside is None:
-        return step_s, peak
-    inside = 0
-    for time, error in compares[outside:]:
-        inside = inside + 1 if abs(error) <= DITHER_S else 0
-        if inside == SUPPLY_SETTLED:
-            return time, peak
-    return None, peak
-
-
 async def supply_step(dut, frequency, volts):
     """One run: lock from reset, a lasting step of volts, and what the loop did after it."""
     period = 1 / frequency
@@ -416,7 +398,9 @@ async def supply_step(dut, frequency, volts):
     locked_at_step = watch.value_at("locked", SUPPLY_AT_S) == 1
     dropped = watch.first("locked", 0, SUPPLY_AT_S) is not None
     rerun = watch.first("inj_en", 0, SUPPLY_AT_S) is not None or watch.first("band_fail", 1, SUPPLY_AT_S) is not None
-    recovered, peak = recovery(plant, SUPPLY_AT_S, end)
+    compares = [(time, error) for time, error in plant.compares if time < end]
+    recovered = back_in_dither(compares, SUPPLY_AT_S, DITHER_S, SUPPLY_SETTLED)
+    peak = max((abs(error) for time, error in compares if time >= SUPPLY_AT_S), default=None)
     tail = [abs(error) for time, error in plant.compares if time < end - period][-SUPPLY_TAIL:]
     tail_error = max(tail) if tail else math.inf
     shortest, longest = half_range(plant, SUPPLY_AT_S, end - 2 * period)

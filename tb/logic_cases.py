@@ -6,6 +6,7 @@ import cocotb
 from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
 from harness import launch, now_ps, read_register, start_inputs, write_register
+from model.settle import back_in_dither
 from plants import (CORNERS, FINE_TOP, Reference, Supply, bench_tables, best_band, corner_tables, lock_code,
                     make_plant, overlap_tables, ring_period, scaled_tables)
 
@@ -727,7 +728,7 @@ async def frequency_steps_in_lock(dut):
             await run.wait_until(3.5e-6)
             drops = [time for time, value in monitor.changes["locked"] if value == 0 and time > 1.6e-6]
             restarts = [time for time, value in monitor.changes["inj_en"] if value == 0 and time > 1.6e-6]
-            back = back_in_dither(run.plant.compares, 1.6e-6)
+            back = back_in_dither(run.plant.compares, 1.6e-6, DITHER_S)
             failures.check(not drops and not restarts, f"{name}: lock dropped or band search ran again")
             failures.check(back is not None, f"{name}: the phase error did not come back inside the dither")
             if back is not None:
@@ -756,20 +757,6 @@ SUPPLY_AFTER_S = 1.5e-6
 DITHER_S = 1e-12
 
 
-def back_in_dither(compares, after_s, count=8):
-    """Time of the count-th compare in a row inside the dither after the first one outside it."""
-    following = [(time, abs(error)) for time, error in compares if time >= after_s]
-    outside = next((index for index, (_, error) in enumerate(following) if error > DITHER_S), None)
-    if outside is None:
-        return after_s
-    inside = 0
-    for time, error in following[outside:]:
-        inside = inside + 1 if error <= DITHER_S else 0
-        if inside == count:
-            return time
-    return None
-
-
 @cocotb.test()
 async def supply_steps_followed_in_lock(dut):
     """vdd steps of -10 to +5 mV, reached in 1 ns in lock at 300 and 400 MHz: lock stays, band
@@ -793,7 +780,7 @@ async def supply_steps_followed_in_lock(dut):
             await run.wait_until(SUPPLY_AT_S + SUPPLY_AFTER_S - 10e-9)
             drops = [time for time, value in monitor.changes["locked"] if value == 0]
             restarts = [time for time, value in monitor.changes["inj_en"] if value == 0]
-            back = back_in_dither(run.plant.compares, SUPPLY_AT_S)
+            back = back_in_dither(run.plant.compares, SUPPLY_AT_S, DITHER_S)
             end = SUPPLY_AT_S + SUPPLY_AFTER_S - 20e-9
             halves = [length for time, length in run.plant.half_periods if SUPPLY_AT_S <= time < end]
             shortest = 100 * min(halves) / (period / 16)

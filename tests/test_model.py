@@ -12,6 +12,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from model.compare import run_schedule  # noqa: E402
 from model.plant import Plant, johnson  # noqa: E402
 from model.reference import Reference  # noqa: E402
+from model.settle import back_in_dither  # noqa: E402
+from model.supply import Supply  # noqa: E402
 from model.tables import Tables, uniform  # noqa: E402
 
 STAGE = 26e-12
@@ -247,3 +249,72 @@ def test_segment_with_a_tiny_span_ignores_its_noisy_shape():
     value = tables.segment_delay("mux", "rise", 3, 512)
     assert STAGE <= value <= STAGE + 10e-15
     assert value == pytest.approx(STAGE + 10e-15 * 512 / 1023)
+
+
+# supply schedule and slope
+
+def test_supply_schedule_is_piecewise_linear_and_held_outside():
+    supply = Supply([(1e-9, 0.0), (2e-9, -2e-3), (4e-9, 1e-3)])
+    assert supply(0.0) == 0.0
+    assert supply(1.5e-9) == pytest.approx(-1e-3)
+    assert supply(3e-9) == pytest.approx(-0.5e-3)
+    assert supply(9e-9) == pytest.approx(1e-3)
+    step = Supply.step(5e-9, 2e-3, ramp_s=1e-9)
+    assert step(4.9e-9) == 0.0 and step(5.5e-9) == pytest.approx(1e-3) and step(7e-9) == pytest.approx(2e-3)
+    with pytest.raises(ValueError):
+        Supply([(2e-9, 0.0), (1e-9, 1e-3)])
+
+
+def sloped(slopes=(-2.0, -3.0)):
+    tables = uniform(STAGE, fine_span=0.02)
+    tables.supply_periods_s = [tables.period(0, 0), tables.period(0, 1023)]
+    tables.supply_slope_per_v = list(slopes)
+    return tables
+
+
+def test_supply_scale_follows_the_slope_of_the_nearest_periods():
+    tables = sloped()
+    assert tables.supply_scale(0, 0, -0.01) == pytest.approx(1.02)
+    assert tables.supply_scale(0, 1023, 0.01) == pytest.approx(0.97)
+    assert tables.supply_scale(0, 1023 // 2, 0.01) == pytest.approx(0.975, abs=1e-4)
+    assert tables.supply_scale(5, 1023, 0.01) == pytest.approx(0.97)
+    assert uniform(STAGE).supply_scale(0, 0, 0.0) == 1.0
+    with pytest.raises(ValueError):
+        uniform(STAGE).supply_scale(0, 0, 0.002)
+
+
+def test_tables_refuse_garbled_supply_slopes(tmp_path):
+    data = json.loads(json.dumps({field: getattr(sloped(), field) for field in sloped().__dataclass_fields__}))
+    data["supply_slope_per_v"] = [-2.0]
+    path = tmp_path / "tables.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Tables.load(path)
+    data["supply_slope_per_v"] = [-2.0, -3.0]
+    data["supply_periods_s"] = data["supply_periods_s"][::-1]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        Tables.load(path)
+
+
+def test_a_supply_step_slows_the_free_ring_by_its_slope():
+    tables = sloped((-2.0, -2.0))
+    plant = Plant(tables, Reference(100e-9, start_s=1.0), band=0, fine=0,
+                  supply=Supply.step(20e-9, -5e-3, ramp_s=1e-12))
+    plant.run_until(45e-9)
+    rises = ring_rises(plant)
+    before = np.diff(rises[(rises > 5e-9) & (rises < 19e-9)]).mean()
+    after = np.diff(rises[(rises > 22e-9) & (rises < 44e-9)]).mean()
+    assert before == pytest.approx(tables.period(0, 0), rel=1e-9)
+    assert after / before == pytest.approx(1.01, rel=1e-6)
+
+
+# recovery after a disturbance
+
+def test_back_in_dither_counts_from_the_first_compare_outside():
+    compares = [(t, e) for t, e in enumerate([0.2, 0.1, 3.0, 2.0, 0.5, 0.4, 1.5, 0.1, 0.2, 0.3, 0.9])]
+    assert back_in_dither(compares, 0, 1.0, count=3) == 9
+    assert back_in_dither(compares, 0, 1.0, count=4) == 10
+    assert back_in_dither(compares, 0, 1.0, count=5) is None
+    assert back_in_dither(compares, 7, 1.0, count=3) == 7
+    assert back_in_dither([(0, -2.0), (1, -0.5), (2, 0.5)], 0, 1.0, count=2) == 2

@@ -240,3 +240,13 @@ def test_detector_tap_delay_into_the_cycle_before_fails():
     bbpd.stimulus(VDD, [-40e-12, -25e-12], 110e-12)
     with pytest.raises(spicerun.BenchError):
         bbpd.stimulus(VDD, [-40e-12, -31e-12], 110e-12)
+
+
+def test_supply_slope_is_negative_where_a_higher_vdd_is_faster():
+    assert bench.supply_slope(1.02e-9, 0.98e-9, 0.01) == pytest.approx(-2.0)
+    assert bench.supply_slope(0.98e-9, 1.02e-9, 0.01) == pytest.approx(2.0)
+    assert bench.supply_slope(1.02e-9, 0.98e-9, 0.02) == pytest.approx(-1.0)
+    with pytest.raises(spicerun.BenchError):
+        bench.supply_slope(float("nan"), 0.98e-9, 0.01)
+    with pytest.raises(spicerun.BenchError):
+        bench.supply_slope(1.02e-9, 0.98e-9, 0.0)

@@ -21,7 +21,8 @@ place of the ring's own edge, so the ring's phase error is reset every reference
 detector decides whether the ring's edge had already risen at REFB's rising edge, and the
 accumulator in mdll_ctrl moves the fine code of the delay line in acquisition by a first step of
 16 LSB (a register field), halved at each change of sign down to one LSB, and then by 2^-K LSB a
-decision in tracking. Before that, mdll_ctrl picks the band by counting ring cycles against
+decision in tracking. A long run of one sign in tracking, such as a supply step leaves, starts
+re-acquisition from the code held. Before that, mdll_ctrl picks the band by counting ring cycles against
 the reference, and afterwards it flags lock and watches for a lost reference. The detector has
 its own copy of the tap, so its input load, which changes with REFB's level, stays off the ring's
 own feedback node. doc/logic.rst describes the logic, its ports and its registers.
@@ -196,6 +197,7 @@ ff and 0 C. With the 12-fin drivers the top band fell to 3.19 GHz there (make wi
 | detector input | bbpd.d on FB | bbpd.d on its own fbtap from LOUT | the detector's load on FB moved with REFB's level and made the four cycles with REFB high 1 ps longer (spur bench, see the design failures) |
 | refbuf | taper 2, 3, 5, 8 fins | taper 2, 5, 12, 32 fins | REFB's edge matched to FB's, so both mux paths have the same delay |
 | div8sel ports | `ck ref en sel selb div8 cnt` | `injecting` added after `div8` | the logic counts decisions only once the windows act |
+| accumulator | acquisition with halving steps, then tracking at 2^-K LSB a decision | re-acquisition from the held code after 2^(K+1) + 4 decisions of one sign in tracking | a lasting supply step of 2 mV moves the lock code 20 to 40 LSB, which tracking cannot follow inside the loss rule's run (doc/design_failures.rst, Lock lost after a lasting supply step) |
 
 ## Planted faults
 
@@ -335,7 +337,10 @@ The lock run starts from a preset about 17 ps from the free-running lock estimat
 normal enable to lock and keeps a locked window of at least 32 reference cycles, opened two cycles
 after the decisions alternate (82 cycles in all). The step run starts at the lock code, takes the
 25 ps phase step after the decisions alternate, eight cycles later a frequency step of 16 ps a
-period with acquire force held, and runs until that step has settled (61 cycles). Both preset
+period with acquire force held, and runs until that step has settled (61 cycles). At tt a third
+run, the supply run, starts at the lock code as the step run does, takes a lasting vdd step of
+-2 mV in 1 ns at cycle 96, eight cycles after the model's lock flag, and runs 84 cycles more for
+the re-acquisition and the phase error's return inside 1 ps (180 cycles). All of them preset
 the band that band search picks at their corner. The model runs each schedule from the same code,
 enable and ring phase. In run Y the lock runs took 18.6, 15.0 and 27.4 minutes of wall time at tt,
 ss and ff and the step runs 12.4, 11.9 and 20.1. By hand, with the three corners side by side and
