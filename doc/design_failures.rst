@@ -778,7 +778,9 @@ A short reference stop left the loop hunting
    reference, no window injected, and lock_det dropped lock again and again for about 3 us. Fix:
    with band search skipped, a lost lock away from a rail sends seq back to WAIT_REF with the
    codes held, and the re-enable re-phases div8sel. Lock came back 0.51 and 0.57 us after the
-   7 and 6 period stops. With band search enabled the same loss already reran the search.
+   7 and 6 period stops. With band search enabled the same loss already reran the search. With
+   re-acquisition (commit 785627b) lock holds through these stops and the restart is not reached
+   (logic bench on commit 6d7bc90).
 
 The held-node noise deck had no AC input
    The first .noise deck that held a ring node at its transient voltage stopped with "Noise input

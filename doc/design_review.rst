@@ -425,8 +425,10 @@ plant, on the tables of run R.
      - With band search skipped, a loss of lock away from a rail restarts injection with the
        codes held, and div8sel re-phases on the reference. With band search enabled the loss
        already reruns band search.
-     - logic case ``return_across_watchdog_firing``: lock again 0.51 and 0.57 us after stops of
-       7 and 6 DIV8 periods low
+     - logic case ``return_across_watchdog_firing``: with the RTL of commit 385b9fc lock came
+       again 0.52 and 0.57 us after stops of 7 and 6 DIV8 periods low, through the restart. Since
+       re-acquisition (commit 785627b) lock holds through those stops, so the case no longer
+       reaches the restart
 
 Run time review
 ---------------

@@ -343,10 +343,9 @@ time and a wrong choice of count would not show.
 Results
 -------
 
-``signoff sim signoff/mdll.toml logic --corner tt`` on commit ea872e7, which brought in the repairs
-of the corners review (the override load, the ref_lost synchroniser, the rerun credit and the
-restart after a lost lock with band search skipped), passed all 19 cases in 54 CPU seconds. These
-are model figures, from the RTL against the edge-by-edge plant.
+``signoff sim signoff/mdll.toml logic --corner tt`` on commit 6d7bc90 passed all 20 cases in 39 s
+of cocotb's wall time, with the tables of commit ee34778. These are model figures, from the RTL
+against the edge-by-edge plant.
 
 .. list-table::
    :header-rows: 1
@@ -358,20 +357,26 @@ are model figures, from the RTL against the edge-by-edge plant.
      - 1.15 us
    * - slowest cold lock at 300 MHz, lock code at a far end of band search's residual, tables of
        tt, ss and ff
-     - 1.171 us (tt, 176 LSB above the start code), enable at 0.818 us
+     - 1.171 us (tt, 169 LSB above the start code), enable at 0.818 us
    * - lock after enable, 300 MHz, codes 100 LSB slow, every enable phase
-     - 0.33 us
+     - 0.323 to 0.327 us
    * - relock after a stop of 10 to 16 DIV8 periods, 350 MHz
      - 0.22 to 0.23 us
-   * - relock after a stop of 6 to 8 DIV8 periods low, 350 MHz
-     - up to 0.57 us
+   * - stops of 6 to 9 DIV8 periods, too short for the watchdog, 350 MHz, band search skipped
+     - lock held
+   * - phase error back inside 1 ps after a vdd step of -10 to +5 mV in lock, 300 and 400 MHz
+     - 123 to 304 ns, with CKOUT half-periods of at least 60.3%
+   * - 3% longer reference period in lock, 350 MHz
+     - followed in lock, back inside 1 ps after 260 ns
+   * - 2% shorter reference period with the lock code at fine 37, 350 MHz
+     - lock dropped at the fast rail after 141 ns, relocked 1.08 us after the step
 
-With 1 LSB acquisition steps (commit bd87b60) the first and third figures were 1.45 us and
-0.58 us. The planted fault ``tests/faults/watchdog_async_clear.patch``, applied to a copy of commit
+With the RTL of commit 385b9fc and the same tables, 18 of the 20 cases passed. Every supply step
+and the 3% step dropped lock and reran band search, and the stops of 7 and 6 DIV8 periods low
+lost lock and relocked 0.52 and 0.57 us after the return, through the restart with the codes held.
+The planted fault ``tests/faults/watchdog_async_clear.patch``, applied to a copy of commit
 ea872e7, failed reference_stop_clears_within_13_div8 and override_while_locked_then_loss. The
-transistor loop ran the same RTL through d_cosim at tt, ss and ff on commit ea872e7 by hand
-(``signoff sim signoff/mdll.toml loop --corner tt``, ``ss`` and ``ff``), and every loop row was met
-(schematic): start_error 11.591, 17.082 and 18.098 ps and model_match 6.385, 3.623 and 7.017%.
-inj_en now rises three reference cycles later in that bench than before, two for the ref_lost
-synchroniser and one for the start through IDLE, so the first compare after the restart falls at
-another ring phase, which is why start_error at tt moved from 16.87 ps (run P).
+transistor loop ran the RTL of commit ea872e7 through d_cosim at tt, ss and ff by hand, and every
+loop row was met (schematic). On commit 785627b the loop bench at tt met every loop row with the
+figures of run Y, but for half_period_injection, which now also takes the supply run's
+half-periods (93.32%), and its supply run held lock through the -2 mV step (README).

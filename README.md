@@ -165,6 +165,29 @@ The loop bench's transistor runs, as it printed them (CPU s of that run's ngspic
 | tt | lock | 82 | 207.250 | 759.23 | 18.6 |
 | tt | steps | 61 | 155.191 | 475.17 | 12.4 |
 
+### Supply steps in lock
+
+Four rows of the configuration (signoff/mdll.toml), beside the locked limits, hold the loop to a
+lasting vdd step in lock. The model bench steps vdd by -2 and +2 mV in 1 ns at 300 and 400 MHz
+after a cold lock (supply_step_lock counts the runs that lost lock, supply_step_half_period takes
+the shortest CKOUT half-period after the step), and the loop bench's supply run at tt takes a
+-2 mV step after the lock flag on transistors (supply_step_lock_transistors and
+supply_step_half_period_transistors). The ring period moves 0.23 to 0.28% a mV in the model
+bench's supply decks, so a 2 mV step moves the lock code 20 to 40 LSB.
+
+| run | commit | lock held | back inside 1 ps | CKOUT half-period after the step |
+|---|---|---|---|---|
+| model bench, tt, ss, ff (model) | ee34778, before re-acquisition | 0 of 4 at each corner | after a band-search rerun | 68.53 to 285.6% |
+| model bench, tt, ss, ff (model) | 785627b | 4 of 4 at each corner | 156 to 254 ns after the step | 87.14 to 110.2% |
+| loop bench supply run, tt (schematic) | 32abf37, before re-acquisition | no: lock fell 171.9 ns after the step and injection restarted | not in the run | 93.32 to 256.9% |
+| loop bench supply run, tt (schematic) | 785627b | yes, the code moved 27 LSB | 69 cycles after the step | 93.32 to 103.97% |
+
+The supply run is 180 reference cycles (452 simulated ns) and took 1355 CPU s and 24.3 minutes of
+wall time by hand (`signoff sim signoff/mdll.toml loop --corner tt` on commit 785627b, beside the
+lock and step runs and three model bench runs), against 765 CPU s for the lock run beside it. Its
+lock flag comes about 88 cycles in, after the qualification of 64 cycles, and the phase error
+needs about 70 cycles after the step, which set its length.
+
 ## The delay line
 
 The line has four shunt-capacitor stages. Each stage is a 14-fin inverter, written as seven 2-fin
