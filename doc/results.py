@@ -118,7 +118,7 @@ def loop_runs(run):
     found = []
     for log in sorted(run.glob("spec/loop/*/command.log")):
         text = log.read_text()
-        for name in ("lock", "steps", "loop"):
+        for name in ("lock", "steps", "supply", "loop"):
             values = [re.search(rf"^{name}_run_{item} = (\S+)", text, re.MULTILINE)
                       for item in ("cycles", "sim_ns", "cpu_s", "wall_s")]
             if all(values):

@@ -101,15 +101,17 @@ module bb_acc #(
     logic [2:0] step_shift;
     logic [F-1:0] acquisition_step;
     logic [WIDTH-1:0] acquired;
-
     logic reacquire_start;
     logic grow;
 
     assign sign_change = decision_counts && have_previous && (decision != previous_decision);
     assign acquire_rise = acquire && !acquire_seen;
+
+    // Re-acquisition from a long run in tracking, and its growing step
     assign reacquire_start = decision_counts && tracking_gain && run_next >= reacquire_run;
     assign grow = decision_counts && reacquiring && !sign_change && grow_count == 2'd3
                   && shift != REACQUIRE_TOP_SHIFT;
+
     assign shift_used = acquire_rise ? first_shift
                       : reacquire_start ? 3'd0
                       : (sign_change && shift != 3'd0) ? shift - 3'd1

@@ -1,6 +1,7 @@
 // lock_det qualifies lock and watches it while the accumulator counts decisions. Lock is flagged
 // after 64 cycles with the fine code inside a 4-LSB window. Once locked, more than 2^(K+2) + 4
-// decisions of one sign drop it, so ordinary tracking and slow drift keep it. A rail at any time
+// decisions of one sign drop it, so tracking, slow drift and the accumulator's re-acquisition after
+// a supply step keep it. A rail at any time
 // while counting is reported as lost, and the sequencer reruns band search.
 
 module lock_det #(

@@ -336,6 +336,19 @@ estimate). The loop's ff lock run took 35.7 minutes of wall time in run AA (1425
 specification's 30 minutes, and its step run 26.8 minutes; at tt and ss the lock runs took 24.4
 and 20.1 minutes.
 
+### Run AD, commit 9b773e2
+
+Run AD is `CI=true .ci/run` with an empty HOME on a fresh clone of commit 9b773e2, which brings in
+re-acquisition and the supply steps, on this machine with nothing else running. It ended SIGNOFF
+OPEN (exit 0) with the misses of run Y, in 50.3 minutes (spec group 2372 s, faults 629 s) and
+20337 s of CPU, against run AB's 50.1 minutes and 20305 s on commit 385b9fc. Every row of the
+limits has run Y's figure but half_period_injection at tt, 93.32% against 98.34%, because it now
+also takes the supply run's half-periods. The four supply rows were met: supply_step_lock 0 runs
+lost at every corner, supply_step_half_period 87.14 to 94.28% (model), and on transistors at tt
+supply_step_lock_transistors 1 and supply_step_half_period_transistors 93.322%. The loop bench took
+39.5 minutes at tt, where the supply run took 37.7 minutes and 1506 CPU s, and 36.3 minutes at ff,
+where the lock run took 31.9 minutes.
+
 ### What each bench changed for run time
 
 Each change was checked by a run of its bench before and after at one corner or more (hand runs,
