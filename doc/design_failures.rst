@@ -432,6 +432,18 @@ Accumulator lost in a folder with capitals
    and the codes undriven. Fix: the model names the file relative to the run folder, and a run
    whose log shows a co-simulator that did not load now fails.
 
+Supply decks of the model and loop benches in one folder
+   The loop bench fits the model in its own run folder, and the model bench's supply deck and the
+   loop's supply run were both named supply. In the first loop run at tt (commit ee34778) the fit's
+   deck wrote its files over those of the transistor run while that run went on. Fix: the model
+   bench's deck is ring_supply (commit 32abf37), and the loop bench was run again.
+
+Longest half-period of the supply run read at the run's end
+   The loop bench's supply run at tt (commit 785627b) printed a longest CKOUT half-period of 238.9%
+   after the step. It was the last window of the run, which finds no reference after the final
+   rise and expires. Fix: the half-periods end at the last reference rise, which gives 103.97% on
+   the same run (commit 6d7bc90).
+
 Loop at ff stopped on the REFB edge
    In run G (commit 231b1ed) the loop bench at ff stopped at 239.8 ns with "timestep too small" on
    the dac_bridge output that drives fine9 (adac#branch_1_0), at 2, 1.5 and 1 ps alike. The bridge
@@ -646,8 +658,8 @@ Halving acquisition stepped onto a rail
 Lock lost after a lasting supply step
    Tracking moved the fine code 2^-K LSB a decision and lock_det dropped lock after more than
    2^(K+2) + 4 decisions of one sign, so the code could follow about 4.25 LSB in one run. The ring
-   period moves 0.23 to 0.28% a mV of vdd (model bench supply decks at tt, ss and ff), so a lasting
-   2 mV step moves the lock code 20 to 40 LSB. In the model bench on commit ee34778 all four steps
+   period moves 0.23 to 0.28% a mV of vdd (model bench supply decks at tt, ss and ff on commit
+   ee34778, schematic), so a lasting 2 mV step moves the lock code 19 to 40 LSB (model). In the model bench on commit ee34778 all four steps
    of -2 and +2 mV at 300 and 400 MHz lost lock at tt, ss and ff, each followed by a band-search
    rerun with CKOUT half-periods of up to 285.6% (model). In the logic bench with that commit's tt
    tables every step from -0.5 to -10 mV and of +1 and +5 mV at 300 and 400 MHz lost lock, and so
@@ -659,6 +671,16 @@ Lock lost after a lasting supply step
    785627b every model run held at every corner, with the phase error back inside 1 ps 156 to 254
    ns after the step, and on transistors at tt lock held, the code moved 27 LSB and the phase error
    was back inside 1 ps 69 cycles after the step, with CKOUT half-periods of 93.3 to 104.0%.
+
+Lock held through a large reference step with the windows idle
+   Found while writing the frequency-step case (logic bench, model, commit 6d7bc90's tables). A
+   reference stepped from 400 to 300 MHz, or 7% shorter at 350 MHz, both inside the reference range,
+   leaves most windows refused or expired (171 refused, 172 expired and 43 injected in the
+   microsecond after the first at 400 to 300 MHz), so the decisions change sign often, neither the
+   run-length rule nor a rail fires, and the lock flag stays high with phase errors of 120 to 166 ps
+   for more than 4 us. The RTL of commit 385b9fc behaves the same. No fix yet: the case
+   ``large_frequency_steps_drop_lock`` stays in as a listed miss (signoff/pending,
+   large_frequency_step). A loss rule on windows that do not inject would be the place to mend it.
 
 Noise and model benches
 -----------------------

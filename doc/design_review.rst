@@ -478,7 +478,8 @@ and the lock code's place in its band, are not built yet.
 Supply step review
 ------------------
 
-A review of lock through supply and temperature moves found that a lasting supply step drops lock.
+A review of lock through supply and temperature moves found that a lasting supply step drops lock,
+and building its cases found row 46.
 Its findings on the first window after an enable and on temperature drift are not built yet.
 
 .. list-table::
@@ -491,8 +492,14 @@ Its findings on the first window after an enable and on temperature drift are no
      - Fix
      - Covered by
    * - 45
-     - A lasting 2 mV supply step in lock needs 20 to 40 LSB, and the run-length rule dropped lock
-       and reran band search.
+     - A lasting 2 mV supply step in lock needs 19 to 40 LSB (model, commit 785627b), and the
+       run-length rule dropped lock and reran band search.
      - high
      - Re-acquisition from the held code after 2^(K+1) + 4 decisions of one sign.
      - rows supply_step_lock and supply_step_lock_transistors
+   * - 46
+     - A reference step from 400 to 300 MHz leaves most windows refused or expired, and lock stays
+       flagged with 120 ps errors.
+     - high
+     - None yet (doc/design_failures.rst).
+     - logic case ``large_frequency_steps_drop_lock``, a listed miss

@@ -64,15 +64,15 @@ that stays off it, so only a 1 LSB step can reach a rail, and a lock code a few 
 not taken for one beyond it.
 
 Tracking alone moves the code by at most a few LSB in the run that the loss rule allows, while a
-lasting supply step of 2 mV moves the lock code by 20 to 40 LSB (about 0.25% of the ring period
-per mV in the model bench at every corner). So a run of 2^(K+1) + 4 decisions of one sign in
+lasting supply step of 2 mV moves the lock code by 19 to 40 LSB (model bench by hand at tt, ss
+and ff on commit 785627b, model), since the ring period moves 0.23 to 0.28% a mV there. So a run of 2^(K+1) + 4 decisions of one sign in
 tracking (36 at K = 4) starts re-acquisition from the code held. Tracking's own start never needs
 that run, since acquisition leaves the code within about 2 LSB of lock. Re-acquisition steps 1 LSB
 a decision and doubles the step every four decisions up to 16 LSB while the sign holds, then halves
 it at each change of sign as acquisition does, and tracking takes over again at the change of sign
-at 1 LSB. For example, at tt and 400 MHz a 2 mV fall leaves the ring about 12 ps late at the
-detector; re-acquisition starts 36 reference cycles later and the phase error is back inside 1 ps
-about 70 cycles after the step. The tracking flag is low while re-acquisition runs. Raising acquire force restarts acquisition at the first step, and
+at 1 LSB. For example, in the loop bench's supply run at tt and 400 MHz (commit 785627b,
+schematic) a 2 mV fall left the ring 12.1 ps late at the detector, re-acquisition started 36
+reference cycles later, and the phase error was back inside 1 ps 69 cycles after the step. The tracking flag is low while re-acquisition runs. Raising acquire force restarts acquisition at the first step, and
 tracking restarts one edge after it falls. ``early`` is captured on REFB's falling edge and the code reaches the line on
 the falling edge one cycle later, two reference cycles after the decision. While ``hold`` is high
 the accumulator, its fraction and its tracking state stay as they are.
@@ -83,7 +83,7 @@ Lock
 lock_det flags lock after 64 REFB cycles in which the fine code stays inside a 4-LSB window (at
 most 3 LSB between the lowest and highest code). Once locked, slow drift and re-acquisition move
 the code without dropping lock. Lock is lost after more than 2^(K+2) + 4 decisions of one sign (68
-at K = 4), by which re-acquisition has moved the code about 316 LSB, and the code reaching a rail
+at K = 4), by which re-acquisition has moved the code about 316 LSB by its step rule (not a run), and the code reaching a rail
 at any time is treated the same way. Either loss reruns band search. A rail that comes after one rail-caused rerun sets band_fail
 instead, unless lock has been qualified since that rerun: the credit for a rerun comes back with
 lock, so a rail reached by slow drift after a long good lock searches again. With band search
@@ -313,6 +313,10 @@ with two drivers or an error, and runs the reset case alone.
        of lock and no new search, and the phase error back inside 1 ps; a period 2% shorter takes
        the lock code (fine 37 with the tt tables) to the fast rail, lock drops, band search runs
        again and lock returns within 2 us of the step
+   * - large_frequency_steps_drop_lock
+     - a reference stepped from 400 to 300 MHz, and one 7% shorter at 350 MHz: lock drops, band
+       search runs again and lock returns within 2 us of the step. A listed miss: ``tb/logic.py``
+       prints it and does not count it, and would count it as a failure if it passed
    * - supply_steps_followed_in_lock
      - lasting vdd steps of -0.5, -1, -2, -5, -10, +1 and +5 mV reached in 1 ns in lock at 300 and
        400 MHz: no drop of lock, no new search, the phase error back inside 1 ps (8 compares in
@@ -344,7 +348,9 @@ Results
 -------
 
 ``signoff sim signoff/mdll.toml logic --corner tt`` on commit 6d7bc90 passed all 20 cases in 39 s
-of cocotb's wall time, with the tables of commit ee34778. These are model figures, from the RTL
+of cocotb's wall time, with the tables of commit ee34778. The listed miss
+``large_frequency_steps_drop_lock``, added after it, fails on the present RTL and on that of commit
+385b9fc (logic bench by hand), and is the only case that does. These are model figures, from the RTL
 against the edge-by-edge plant.
 
 .. list-table::

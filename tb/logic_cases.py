@@ -749,6 +749,37 @@ async def frequency_steps_in_lock(dut):
     failures.finish()
 
 
+@cocotb.test()
+async def large_frequency_steps_drop_lock(dut):
+    """Reference steps inside the range that no re-acquisition can follow, 400 to 300 MHz and a period
+    7% shorter at 350 MHz: lock drops, band search runs again and lock returns within 2 us of the step."""
+    failures = Failures(dut)
+    tables, _ = bench_tables()
+    for name, period, new_period in (("400 to 300 MHz", 1 / 400e6, 1 / 300e6),
+                                     ("7% shorter at 350 MHz", 1 / 350e6, 0.93 / 350e6)):
+        reference = Reference(period)
+        reference.period_change(1.6e-6, new_period)
+        run = Run(dut, tables, reference)
+        await run.start(1.6e-6 + LOCK_LIMIT_S + 0.1e-6)
+        monitor = Monitor(run, ["locked", "band"])
+        locked = await run.wait_value(dut.locked, 1, 1.6e-6)
+        failures.check(locked is not None, f"{name}: no lock before the step")
+        await run.wait_until(1.6e-6 + LOCK_LIMIT_S)
+        drops = [time for time, value in monitor.changes["locked"] if value == 0 and time > 1.6e-6]
+        searched = [time for time, _ in monitor.changes["band"] if time > 1.6e-6]
+        relocked = drops and monitor.first("locked", 1, drops[0]) is not None
+        outcomes = {}
+        for time, outcome, _ in run.plant.windows:
+            if time > 1.6e-6 + 1e-6:
+                outcomes[outcome] = outcomes.get(outcome, 0) + 1
+        failures.check(bool(drops), f"{name}: lock held through the step, windows after 1 us {outcomes}")
+        failures.check(len(searched) >= 3, f"{name}: band search did not run again")
+        failures.check(bool(relocked), f"{name}: no lock within 2 us of the step")
+        monitor.stop()
+        run.stop()
+    failures.finish()
+
+
 # (p) lasting supply steps in lock
 
 SUPPLY_STEPS_MV = (-0.5, -1, -2, -5, -10, 1, 5)

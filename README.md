@@ -173,7 +173,8 @@ after a cold lock (supply_step_lock counts the runs that lost lock, supply_step_
 the shortest CKOUT half-period after the step), and the loop bench's supply run at tt takes a
 -2 mV step after the lock flag on transistors (supply_step_lock_transistors and
 supply_step_half_period_transistors). The ring period moves 0.23 to 0.28% a mV in the model
-bench's supply decks, so a 2 mV step moves the lock code 20 to 40 LSB.
+bench's supply decks (hand runs at tt, ss and ff on commit ee34778, schematic), so a 2 mV step moves
+the lock code 19 to 40 LSB (the code moves of those runs' supply cases on commit 785627b, model).
 
 | run | commit | lock held | back inside 1 ps | CKOUT half-period after the step |
 |---|---|---|---|---|
@@ -220,7 +221,7 @@ ff and 0 C. With the 12-fin drivers the top band fell to 3.19 GHz there (make wi
 | detector input | bbpd.d on FB | bbpd.d on its own fbtap from LOUT | the detector's load on FB moved with REFB's level and made the four cycles with REFB high 1 ps longer (spur bench, see the design failures) |
 | refbuf | taper 2, 3, 5, 8 fins | taper 2, 5, 12, 32 fins | REFB's edge matched to FB's, so both mux paths have the same delay |
 | div8sel ports | `ck ref en sel selb div8 cnt` | `injecting` added after `div8` | the logic counts decisions only once the windows act |
-| accumulator | acquisition with halving steps, then tracking at 2^-K LSB a decision | re-acquisition from the held code after 2^(K+1) + 4 decisions of one sign in tracking | a lasting supply step of 2 mV moves the lock code 20 to 40 LSB, which tracking cannot follow inside the loss rule's run (doc/design_failures.rst, Lock lost after a lasting supply step) |
+| accumulator | acquisition with halving steps, then tracking at 2^-K LSB a decision | re-acquisition from the held code after 2^(K+1) + 4 decisions of one sign in tracking | a lasting supply step of 2 mV moves the lock code 19 to 40 LSB (model bench on commit 785627b, model), which tracking cannot follow inside the loss rule's run (doc/design_failures.rst, Lock lost after a lasting supply step) |
 
 ## Planted faults
 
