@@ -206,8 +206,8 @@ each run's time back inside the dither, its peak error, its code move and its sh
 CKOUT half-period after the step.
 
 The model bench by hand (``signoff sim signoff/mdll.toml model`` at each corner) on commit
-785627b gave these figures (model). Its supply slopes are those of commit ee34778, whose decks are
-the same.
+785627b gave these figures. The slopes come from its supply decks (schematic) and equal those of
+the runs on commit ee34778 to the digits given, and the rest are model figures.
 
 .. list-table::
    :header-rows: 1

@@ -186,8 +186,9 @@ the lock code 19 to 40 LSB (the code moves of those runs' supply cases on commit
 The supply run is 180 reference cycles (452 simulated ns) and took 1355 CPU s and 24.3 minutes of
 wall time by hand (`signoff sim signoff/mdll.toml loop --corner tt` on commit 785627b, beside the
 lock and step runs and three model bench runs), against 765 CPU s for the lock run beside it. Its
-lock flag comes about 88 cycles in, after the qualification of 64 cycles, and the phase error
-needs about 70 cycles after the step, which set its length.
+lock flag comes about 88 cycles in, after the qualification of 64 cycles (the model of the same
+schedule at tt), and the phase error needed 69 cycles after the step on transistors, which set its
+length.
 
 ## The delay line
 
