@@ -351,6 +351,12 @@ supply_step_lock_transistors 1 and supply_step_half_period_transistors 93.322%. 
 39.5 minutes at tt, where the supply run took 37.7 minutes and 1506 CPU s, and 36.3 minutes at ff,
 where the lock run took 31.9 minutes.
 
+Run AE, the same CI run on a fresh clone of commit 0276308, which adds the listed miss
+large_frequency_steps_drop_lock to the logic bench, ended SIGNOFF OPEN (exit 0) in 49.7 minutes
+(spec group 2263 s, faults 708 s) and 19719 s of CPU. Every row has run AD's figure but
+logic_cases, 21 against 20. The logic bench printed the listed miss and 0 failures, and under
+watchdog_async_clear 2 failures, so that fault was caught.
+
 ### What each bench changed for run time
 
 Each change was checked by a run of its bench before and after at one corner or more (hand runs,
