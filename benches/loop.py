@@ -1,4 +1,5 @@
-"""Transistor loop bench: the whole core with mdll_ctrl through d_cosim, against the fitted model."""
+"""Transistor loop bench: the whole core with mdll_ctrl through d_cosim, against the fitted model,
+and the enable sweep at 300 MHz (enable_sweep.py) beside it."""
 
 import importlib.util
 import json
@@ -11,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
+import enable_sweep
 import measure
 import spicerun
 
@@ -709,8 +711,9 @@ def body(corner):
     # The model is fitted on the block measurements alone, in a thread of its own beside the
     # transistor runs, and of the loop's runs only the ring phase before enable reaches it. The
     # loop's lines are printed after the fit has printed its own, so that no two lines mix.
-    with ThreadPoolExecutor(max_workers=1 + len(schedules)) as pool:
+    with ThreadPoolExecutor(max_workers=2 + len(schedules)) as pool:
         fitting = pool.submit(model_bench().fit, corner)
+        sweeping = pool.submit(enable_sweep.body, corner)
         band, preset, lock, slope = presets(corner)
         starts = {LOCK_RUN.name: preset, STEP_RUN.name: int(round(lock)), FULL_RUN.name: preset,
                   SUPPLY_RUN.name: int(round(lock))}
@@ -718,6 +721,7 @@ def body(corner):
                    for schedule in schedules}
         fitting.result()
         waves = {name: future.result() for name, future in running.items()}
+        swept = sweeping.result()
     fitted = Tables.load(corner.dir / "tables.json")
     reaching = [trial for trial in range(BANDS) if fitted.period(trial, 0) <= REF_PERIOD / 8]
 
@@ -780,6 +784,10 @@ def body(corner):
     for name in ("start_err_ps", "final_err_ps", "fout_ghz", "spur_dbc", "power_mw", "step_ps", "fstep_err_ps",
                  "step_err_phase_pct", "step_err_frequency_pct", "step_err_pct"):
         print(f"{name} = {figures[name]:.3f}")
+    # the enable sweep at 300 MHz, its own decks (benches/enable_sweep.py)
+    for name, value in swept.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    halves.append(swept["sweep_min_half_pct"])
     print(f"min_half_pct = {min(halves):.2f}")
     # the supply step's figures, from the supply run at the corners that have one
     for name, value in figures.items():

@@ -240,6 +240,24 @@ Select bench over its CPU budget
    and mid1, gear took more points, and ff at 0 C collapsed at 1.5 ps. The part ends two ring
    periods after its last stretch, which saves 2% of the points. Still open (README, Run time).
 
+First window after an enable with the ring off its lock code (filed cut not reproduced)
+   Filed: at tt and 2.4 GHz, with band 11 and fine 128 (about 80 LSB slow of the lock code) enabled
+   from IDLE, the first window let REFB in about 92 ps after LIN fell and cut CKOUT's half-period
+   to 30%, or the line swallowed the pulse. By the count's rules the first window's reference
+   comes no earlier than the ring's period error over eight cycles before LOUT falls, less the
+   sampler's delay after LOUT's fall, and hand runs on commit 5eb077d (schematic, tt, decks not
+   kept) found no more than that: the whole core with codes and en from sources at band 11 and
+   fine 128, one enable a deck across a ring period by 10 ps and by 1 ps at the wrap, with en
+   before the reference and 55 ps after it, with and without the IDLE code (band 8, fine 512)
+   until en, and at the en race, gave the reference at most 15 ps before LOUT fell and CKOUT at
+   least 74.4%; the loop bench's own deck with loop_top and mdll_ctrl through d_cosim, preset band
+   11 and fine 128 at 300 MHz, the reference shifted by eighths of a ring period and by 0.5 to
+   6 ps near the worst (37 runs), gave CKOUT at least 72.0%, the earliest reference about 59 ps
+   before FB's rise in the second window after an expired first one. The cause of the filed
+   figures was not found, and div8sel is unchanged. The loop bench now runs the enable sweep that
+   the report asked for (README, loop bench), whose shortest CKOUT half-period goes into
+   half_period_injection at tt, ss and ff.
+
 Spine output
 ------------
 

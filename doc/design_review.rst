@@ -480,7 +480,8 @@ Supply step review
 
 A review of lock through supply and temperature moves found that a lasting supply step drops lock,
 and building its cases found row 46.
-Its findings on the first window after an enable and on temperature drift are not built yet.
+Its finding on temperature drift is not built yet; its finding on the first window after an
+enable has its sweep (row 47), which did not show the cut.
 
 .. list-table::
    :header-rows: 1
@@ -503,3 +504,9 @@ Its findings on the first window after an enable and on temperature drift are no
      - high
      - None yet (doc/design_failures.rst).
      - logic case ``large_frequency_steps_drop_lock``, a listed miss
+   * - 47
+     - Filed: the first window after an enable, ring 80 LSB slow, cuts CKOUT to 30% at tt and
+       2.4 GHz. Not reproduced: enable sweeps 128 LSB slow and fast gave CKOUT at least 74.31% (tt).
+     - high
+     - None: no failing case (doc/design_failures.rst).
+     - row half_period_injection (loop bench's enable sweep)

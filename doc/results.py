@@ -106,8 +106,9 @@ def main(run):
                 print(f"| {fault} | {where} | {cpu} | {sim} | {wall} |")
     runs = loop_runs(run)
     if runs:
-        print("\nThe loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone).\n")
-        print("| corner | run | reference cycles | simulated ns | CPU s | wall min |")
+        print("\nThe loop bench's transistor runs, as it printed them (CPU s of that run's ngspice alone; the "
+              "sweep is the enable sweep's decks, counted in enables).\n")
+        print("| corner | run | reference cycles or enables | simulated ns | CPU s | wall min |")
         print("|---|---|---|---|---|---|")
         for row in runs:
             print("| " + " | ".join(row) + " |")
@@ -118,9 +119,10 @@ def loop_runs(run):
     found = []
     for log in sorted(run.glob("spec/loop/*/command.log")):
         text = log.read_text()
-        for name in ("lock", "steps", "supply", "loop"):
+        for name in ("lock", "steps", "supply", "loop", "sweep"):
+            count = "enables" if name == "sweep" else "cycles"
             values = [re.search(rf"^{name}_run_{item} = (\S+)", text, re.MULTILINE)
-                      for item in ("cycles", "sim_ns", "cpu_s", "wall_s")]
+                      for item in (count, "sim_ns", "cpu_s", "wall_s")]
             if all(values):
                 cycles, sim, cpu, wall = (value.group(1) for value in values)
                 found.append((log.parent.name, name, cycles, sim, cpu, f"{float(wall) / 60:.1f}"))

@@ -51,7 +51,7 @@ and sel rows are taken at 0 and 105 C at each corner. Every figure is schematic 
 says model, and model.rj_ps is an estimate from .noise and simulated sensitivities. The loop rows
 come from the loop bench's two transistor runs: lock, start_error, loop_frequency, reference_spur
 and power from the lock run, phase_step, frequency_step and model_match from the step run, and
-half_period_injection from both.
+half_period_injection from both (since run AF also from the supply run and the enable sweep).
 
 | row | figure | limit | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -385,7 +385,13 @@ period with acquire force held, and runs until that step has settled (61 cycles)
 run, the supply run, starts at the lock code as the step run does, takes a lasting vdd step of
 -2 mV in 1 ns at cycle 96, eight cycles after the model's lock flag, and runs 84 cycles more for
 the re-acquisition and the phase error's return inside 1 ps (180 cycles). All of them preset
-the band that band search picks at their corner. The model runs each schedule from the same code,
+the band that band search picks at their corner. Beside them, three at a time, go the enable
+sweep's decks (`benches/enable_sweep.py`): the whole core at 300 MHz with the logic's codes and
+en from sources, each deck one enable from IDLE with the codes held, the ring started 128 LSB
+(band search's largest residual) slow and fast of its 300 MHz lock code, the reference's phase
+stepped across one ring period by 10 ps and by 1 ps through the step before the earliest
+reference rise that cut LIN's low phase in the first window. Its shortest CKOUT half-period goes
+into half_period_injection beside the transistor runs'. The model runs each schedule from the same code,
 enable and ring phase. In run Y the lock runs took 18.6, 15.0 and 27.4 minutes of wall time at tt,
 ss and ff and the step runs 12.4, 11.9 and 20.1. By hand, with the three corners side by side and
 nothing else running (`signoff sim signoff/mdll.toml loop` at tt, ss and ff on a fresh clone of
