@@ -256,7 +256,9 @@ First window after an enable with the ring off its lock code (filed cut not repr
    before FB's rise in the second window after an expired first one. The cause of the filed
    figures was not found, and div8sel is unchanged. The loop bench now runs the enable sweep that
    the report asked for (README, loop bench), whose shortest CKOUT half-period goes into
-   half_period_injection at tt, ss and ff.
+   half_period_injection at tt, ss and ff. In run AF (CI on commit 4549203, schematic) the first
+   window's reference came at most 38.0, 50.4 and 37.5 ps before LOUT fell at tt, ss and ff, with
+   the ring 128 LSB slow, and CKOUT's shortest half-period was 74.31, 63.05 and 76.54%.
 
 Spine output
 ------------

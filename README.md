@@ -357,6 +357,15 @@ large_frequency_steps_drop_lock to the logic bench, ended SIGNOFF OPEN (exit 0) 
 logic_cases, 21 against 20. The logic bench printed the listed miss and 0 failures, and under
 watchdog_async_clear 2 failures, so that fault was caught.
 
+Run AF, the same CI run on a fresh clone of commit 4549203, which adds the loop bench's enable
+sweep, ended SIGNOFF OPEN (exit 0) in 69.7 minutes (spec group 3476 s, faults 691 s) and 28999 s
+of CPU, with the misses of run Y. Every row has run AE's figure but half_period_injection, which
+now takes the sweep's shortest CKOUT half-period: 74.31, 63.05 and 76.54% at tt, ss and ff
+(schematic), with the first window's reference at most 38.0, 50.4 and 37.5 ps before LOUT fell
+with the ring 128 LSB slow. The sweeps' 93 decks a corner took 1972, 1856 and 2862 CPU s and 33.1,
+32.0 and 44.8 minutes beside the loop's runs; the tt supply run then took 55.7 minutes and the ff
+lock run 47.5 (pending `loop_time` and `ci_time`).
+
 ### What each bench changed for run time
 
 Each change was checked by a run of its bench before and after at one corner or more (hand runs,
