@@ -23,6 +23,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy
 
 import measure
+import sel
 import spicerun
 
 REF_HZ = 300e6
@@ -105,25 +106,14 @@ def free_periods(corner, band, codes, name):
     """The free ring's period at each code, one slot a code, in one transient with injection off."""
     slot = PRE_SETTLE + (PRE_PERIODS + 2) * 1.3 * REF_PERIOD / 8
     starts = [index * slot for index in range(len(codes))]
-    bits = []
-    for bit in range(FINE_BITS):
-        points = [(0.0, ((codes[0] >> bit) & 1) * corner.vdd)]
-        for before, code, start in zip(codes, codes[1:], starts[1:]):
-            old, new = (before >> bit) & 1, (code >> bit) & 1
-            if old != new:
-                points += [(start, old * corner.vdd), (start + 10e-12, new * corner.vdd)]
-        bits.append(points)
+    bits = sel.fine_levels(codes, starts, corner.vdd)
     stop = len(codes) * slot
     wave = run(corner, name, core(corner, band, bits, [], [(0.0, 0.0)]), stop, ["v(xdut.lout)"])
     rises = measure.crossings(wave["time"], wave["v(xdut.lout)"], corner.vdd / 2, "rise")
-    periods = []
-    for code, start in zip(codes, starts):
-        edges = rises[(rises > start + PRE_SETTLE) & (rises < start + slot)]
-        if edges.size < PRE_PERIODS + 1:
-            raise spicerun.BenchError(f"enable sweep: fine {code} gave {edges.size} edges in its slot")
-        edges = edges[:PRE_PERIODS + 1]
-        periods.append(numpy.polyfit(numpy.arange(edges.size), edges, 1)[0])
-    return periods
+    try:
+        return measure.slot_periods(rises, starts, slot, PRE_SETTLE, PRE_PERIODS, f"enable sweep, fine {codes}")
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(str(error)) from None
 
 
 def lock_code(codes, periods):

@@ -146,6 +146,18 @@ def edge_10_90(t, v, low, high, edge):
 
 # periods, frequency and duty cycle
 
+def slot_periods(rises, starts, slot, settle, count, label):
+    """Mean period of the first count + 1 rises after settle in each slot from starts, a line fit."""
+    found = []
+    for start in starts:
+        edges = rises[(rises > start + settle) & (rises < start + slot)]
+        if edges.size < count + 1:
+            raise MeasureError(f"{label}: slot at {start:.4g} s gave {edges.size} edges, {count + 1} needed")
+        edges = edges[:count + 1]
+        found.append(float(np.polyfit(np.arange(edges.size), edges, 1)[0]))
+    return found
+
+
 def periods(times):
     return np.diff(_edges(times, 2))
 

@@ -152,14 +152,10 @@ def free_periods(corner, band, codes, name):
                                                  levels=("dline",), title=f"sel {name}", merge=True), stop, MAXSTEPS)
     wave = measure.read_wrdata(folder / "wave.txt")
     rises = measure.crossings(wave["time"], wave["v(lout)"], corner.vdd / 2, "rise")
-    periods = []
-    for code, start in zip(codes, starts):
-        edges = rises[(rises > start + PRE_SETTLE_NS * 1e-9) & (rises < start + slot)]
-        if edges.size < PRE_PERIODS + 1:
-            raise spicerun.BenchError(f"{name}: fine {code} gave {edges.size} edges in its slot")
-        edges = edges[:PRE_PERIODS + 1]
-        periods.append(numpy.polyfit(numpy.arange(edges.size), edges, 1)[0])
-    return periods
+    try:
+        return measure.slot_periods(rises, starts, slot, PRE_SETTLE_NS * 1e-9, PRE_PERIODS, f"{name}, fine {codes}")
+    except measure.MeasureError as error:
+        raise spicerun.BenchError(str(error)) from None
 
 
 def pick_fine(codes, periods):

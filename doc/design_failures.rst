@@ -987,6 +987,14 @@ The spine as a replayed load in the model's ring decks
    That is over the tables' 0.15 ps repeatability, and the tables feed model_match, so the change
    was not kept.
 
+Enable sweep decks collapse at ff with 1 fC
+   The enable sweep's ff decks first took the 1 fC charge tolerance of the loop's own ff decks,
+   and 93 of 95 collapsed with "timestep too small" at 2 ps and 26 again at 1.5 ps, so most ran
+   at 1 ps (3536 CPU s, hand run at ff on commit 5eb077d, schematic). Cause not traced; the decks
+   hold the same detector as the sel bench's, whose ff collapses are the detector's tail. Fix: the
+   sweep's ff decks take 0.03 fC, as the sel bench's ff decks do, and went through at 2 ps with no
+   collapse (2307 CPU s; shortest CKOUT half-period 76.54% against 77.62% at 1 fC).
+
 Loop decks collapse on a REFB edge
    The tt lock run's deck (commit 5cde739, by hand at 2 ps) stopped with "timestep too small" at
    78.56 ns, about 5 ps after REFB crossed mid-supply at cycle 31 with FB 3 ps behind it, while the

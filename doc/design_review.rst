@@ -506,8 +506,8 @@ enable has its sweep (row 47), which did not show the cut.
      - logic case ``large_frequency_steps_drop_lock``, a listed miss
    * - 47
      - Filed: first window after an enable, ring 80 LSB slow, cuts CKOUT to 30% (tt, 2.4 GHz).
-       Not reproduced: sweeps 128 LSB slow and fast gave at least 74.31, 63.05, 76.54% (tt, ss,
-       ff; run AF).
+       Not reproduced: sweeps 128 LSB off gave at least 74.31, 63.05, 76.54% (tt, ss, ff; run AF,
+       schematic).
      - high
      - None: no failing case (doc/design_failures.rst).
      - row half_period_injection (loop bench's enable sweep)
