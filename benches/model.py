@@ -483,7 +483,7 @@ def fit(corner):
 # the RTL against the fitted model
 
 RTL = ("ref_watchdog", "bb_acc", "band_search", "lock_det", "seq", "regs", "mdll_ctrl")
-RTL_CASES = 6
+RTL_CASES = 7
 FIGURES = ("lock_us", "lock_seen", "lock_err_ps", "lock_search_us", "lock_enable_us", "lock_acquire_us", "lock_qualify_us",
            "lock_band", "lock_distance_lsb",
            "relock_us", "relock_seen", "relock_low_us", "relock_high_us", "relock_codes_held",
@@ -530,8 +530,8 @@ def run_rtl(corner, tables_path, noise_sources):
     print(f"rtl_cpu_s = {after.ru_utime + after.ru_stime - used.ru_utime - used.ru_stime:.2f}")
     tests, failures = get_results(pathlib.Path(xml))
     found = json.loads(results.read_text()) if results.is_file() else {}
-    # the supply steps' figures in the order that their case recorded them
-    for name in FIGURES + tuple(name for name in found if name.startswith("supply_")):
+    # the supply steps' and the drifts' figures in the order that their cases recorded them
+    for name in FIGURES + tuple(name for name in found if name.startswith(("supply_", "drift_"))):
         if found.get(name) is not None:
             print(f"{name} = {found[name]:.4g}" if isinstance(found[name], float) else f"{name} = {found[name]}")
     for index, gain in enumerate(found.get("bw_gains", [])):
@@ -546,7 +546,8 @@ def run_rtl(corner, tables_path, noise_sources):
     if found.get("lock_far_placed") != 1:
         print("band search did not land on both sides of the far-end boundary, see the cases' log", file=sys.stderr)
     # A figure that the cases could not form is left out, so its row fails as not measured.
-    absent = [name for name in ("lock_us", "relock_us", "min_half_pct", "bw_mhz", "supply_lost", "supply_min_half_pct")
+    absent = [name for name in ("lock_us", "relock_us", "min_half_pct", "bw_mhz", "supply_lost", "supply_min_half_pct",
+                                "drift_lost", "drift_min_half_pct")
               if found.get(name) is None]
     if absent:
         print(f"no figure for {' '.join(absent)}, see {folder}", file=sys.stderr)

@@ -29,16 +29,18 @@ class Plant:
     """Everything of the MDLL except the logic, one step per ring edge.
 
     A LIN edge at t gives LOUT at t + s1 + s2 + s3 + s4 and FB a tap delay later, with the delays
-    of the codes held at t, scaled by (1 + refb_high_load) while REFB is high and by the tables'
-    supply slope where a supply schedule moves vdd. The next LIN edge
+    of the codes held at t, scaled by (1 + refb_high_load) while REFB is high, by the tables'
+    supply slope where a supply schedule moves vdd, and by a drift's factor where a drift moves the
+    ring's temperature (the ring's delays only). The next LIN edge
     follows FB through the mux, except in a select window, where LIN rises with REFB through
     the mux's reference path, or at the window's own expiry when REFB does not come.
     """
 
     def __init__(self, tables, reference, noise=None, seed: int = 1, band: int = 8, fine: int = 512,
-                 start_s: float = START_S, supply=None):
+                 start_s: float = START_S, supply=None, drift=None):
         self.tables = tables
         self.supply = supply
+        self.drift = drift
         self.band = band
         self.fine = fine
         self.inj_en = 0
@@ -142,6 +144,8 @@ class Plant:
         scale = 1 + self.tables.refb_high_load if self.refb.level(time) else 1.0
         if self.supply is not None:
             scale *= self._supply_scale(time)
+        if self.drift is not None:
+            scale *= self.drift(self.band, self.fine, time)
         stage1, stage2, stage3, stage4, tap, mux = chain
         stage1, stage2, stage3, stage4, tap, mux = (stage1 * scale, stage2 * scale, stage3 * scale, stage4 * scale,
                                                     tap * scale, mux * scale)

@@ -18,6 +18,7 @@ for path in (ROOT, ROOT / "tb"):
         sys.path.insert(0, str(path))
 
 from harness import launch, now_ps, start_inputs  # noqa: E402
+from model.drift import Drift  # noqa: E402
 from model.plant import Plant  # noqa: E402
 from model.reference import Reference  # noqa: E402
 from model.settle import back_in_dither  # noqa: E402
@@ -238,9 +239,10 @@ def split_figures(marks):
     return {name: (later - earlier) * 1e6 for name, earlier, later in zip(SPLIT, marks, marks[1:])}
 
 
-def start(dut, reference, seed=1, with_noise=False, table=None, supply=None):
+def start(dut, reference, seed=1, with_noise=False, table=None, supply=None, drift=None):
     start_inputs(dut)
-    return Plant(table or tables(), reference, noise=noise() if with_noise else None, seed=seed, supply=supply)
+    return Plant(table or tables(), reference, noise=noise() if with_noise else None, seed=seed, supply=supply,
+                 drift=drift)
 
 
 async def release(dut):
@@ -433,6 +435,79 @@ async def supply_steps_in_lock(dut):
     record(supply_runs=len(names), supply_lost=sum(1 - found[f"{name}_held"] for name in names),
            supply_min_half_pct=None if None in shortest else min(shortest),
            supply_max_half_pct=None if None in longest else max(longest), **found)
+
+
+# Temperature drift in lock, from either end of 0 to 105 C to the other. Each run locks from reset
+# with the ring's delays of the first end (the corner's tables scaled by the delay-line bench's
+# band-end periods, model/temperature.json), and from DRIFT_AT_S the delays move on a straight line
+# to the other end's over DRIFT_S. The code then moves by up to about 0.7 of a band's fine span,
+# 12 LSB/us, against 18.75 LSB/us at which tracking slews at 300 MHz (2^-4 LSB a decision).
+DRIFT_REFERENCES_HZ = (300e6, 350e6, 400e6)
+DRIFT_ENDS_C = ((0, 105), (105, 0))
+DRIFT_AT_S = 3e-6
+DRIFT_S = 60e-6
+DRIFT_AFTER_S = 2e-6
+DRIFT_TAIL = 16
+
+
+def drift_name(frequency, from_c, to_c):
+    return f"drift_{frequency * 1e-6:.0f}mhz_{from_c}c_to_{to_c}c"
+
+
+async def temperature_drift(dut, frequency, from_c, to_c):
+    """One run: lock from reset at from_c, the move to to_c, and what the loop did through it."""
+    period = 1 / frequency
+    table = tables()
+    end = DRIFT_AT_S + DRIFT_S + DRIFT_AFTER_S
+    drift = Drift.between(table.corner, from_c, to_c, DRIFT_AT_S, DRIFT_AT_S + DRIFT_S)
+    await Timer(1, unit="ns")
+    plant = start(dut, Reference(period, start_s=1e-9), table=table, drift=drift)
+    task = launch(dut, plant, end)
+    watch = Watch(dut, STATUS + ("band", "fine"))
+    await release(dut)
+    await watch.until(end)
+    task.cancel()
+    watch.stop()
+
+    locked_at_start = watch.value_at("locked", DRIFT_AT_S) == 1
+    dropped = watch.first("locked", 0, DRIFT_AT_S) is not None
+    rerun = watch.first("inj_en", 0, DRIFT_AT_S) is not None or watch.first("band_fail", 1, DRIFT_AT_S) is not None
+    band_changes = sum(1 for time in watch.times["band"][1:] if time >= DRIFT_AT_S)
+    tail = [abs(error) for time, error in plant.compares if time < end - period][-DRIFT_TAIL:]
+    tail_error = max(tail) if tail else math.inf
+    shortest, longest = half_range(plant, DRIFT_AT_S, end - 2 * period)
+    nominal = period / 16
+    start_band, start_fine = watch.code_at(DRIFT_AT_S)
+    end_band, end_fine = watch.code_at(end)
+    held = locked_at_start and not dropped and not rerun and tail_error <= DITHER_S
+    name = drift_name(frequency, from_c, to_c)
+    return {
+        f"{name}_held": int(held),
+        f"{name}_locked_at_start": int(locked_at_start),
+        f"{name}_dropped": int(dropped),
+        f"{name}_rerun": int(rerun),
+        f"{name}_band_changes": band_changes,
+        f"{name}_start_band": start_band,
+        f"{name}_start_fine": start_fine,
+        f"{name}_end_band": end_band,
+        f"{name}_end_fine": end_fine,
+        f"{name}_tail_err_ps": error_ps(tail_error),
+        f"{name}_min_half_pct": None if shortest is None else 100 * shortest / nominal,
+        f"{name}_max_half_pct": None if longest is None else 100 * longest / nominal,
+    }
+
+
+@cocotb.test()
+async def temperature_drift_in_lock(dut):
+    found = {}
+    names = []
+    for frequency in DRIFT_REFERENCES_HZ:
+        for from_c, to_c in DRIFT_ENDS_C:
+            found.update(await temperature_drift(dut, frequency, from_c, to_c))
+            names.append(drift_name(frequency, from_c, to_c))
+    shortest = [found[f"{name}_min_half_pct"] for name in names]
+    record(drift_runs=len(names), drift_lost=sum(1 - found[f"{name}_held"] for name in names),
+           drift_min_half_pct=None if None in shortest else min(shortest), **found)
 
 
 # Cold lock with the lock code at the far ends of band search's residual
