@@ -2,7 +2,11 @@
 // bands at fine code 0 and then over the top two fine bits, each trial counting ring cycles over
 // 32 reference cycles against 8 a cycle. The ring position is kept in the DIV8 domain as two
 // counts, one on each DIV8 edge, and the sampled cnt picks the count away from its update.
-// Outside a search the codes take the enabled overrides only when seq asks for them with load.
+// From the counts of the found band at fine 0 and 512 and of its slower neighbour at fine 0 it
+// works out the band step in fine LSB, the fine code of the neighbouring band that gives the ring
+// the period of a band end, for the band changes at a rail in lock. Outside a search the codes
+// take the enabled overrides only when seq asks for them with load, and the band moves by one
+// when mdll_ctrl asks for a band change.
 
 module band_search #(
     parameter int F = 10,
@@ -20,12 +24,16 @@ module band_search #(
     input  logic [3:0]   band_override,
     input  logic         fine_override_en,
     input  logic [F-1:0] fine_override,
+    input  logic         band_down,
+    input  logic         band_up,
     output logic [3:0]   band,
     output logic [F-1:0] fine,
     output logic         busy,
     output logic         done,
     output logic         fail,
-    output logic [11:0]  last_count
+    output logic [11:0]  last_count,
+    output logic [F-1:0] band_step,
+    output logic         band_step_valid
 );
 
     localparam int COUNT_WIDTH = 9;
@@ -129,6 +137,14 @@ module band_search #(
     logic [1:0] next_top;
     logic [2:0] following;
 
+    // Counts kept for the band step: the last band trial that read fast is the found band at fine 0,
+    // the last that read slow its slower neighbour, and with no slow trial (band 15) the fast
+    // trial before the last is band 14. Trial 5 counts the found band at fine 512.
+    logic [POSITION_WIDTH-1:0] fast_count;
+    logic [POSITION_WIDTH-1:0] earlier_fast_count;
+    logic [POSITION_WIDTH-1:0] slow_count;
+    logic slow_seen;
+
     // A trial reaches the target only with one count to spare. A band whose fastest code counts
     // the target within the one-count error of a trial would start injection at its fast rail.
     assign count = position - start_position;
@@ -181,6 +197,67 @@ module band_search #(
         endcase
     endfunction
 
+    // Band step
+    // H = 512 (c(b, 0) - c(b + 1, 0)) / (c(b, 0) - c(b, 512)) LSB, by restoring division one
+    // quotient bit a REFB cycle from the end of trial 5, well inside trial 6's 37 cycles. The
+    // fine curve is taken as straight and the neighbouring bands' spans as equal: the bands step
+    // by about a third of a span, and a step outside 64 to 959 LSB (bands that hardly differ or
+    // hardly overlap) is not valid, so that a band change always lands 64 LSB or more inside
+    // the new band.
+    localparam int STEP_MIN = 64;
+    localparam int STEP_MAX = 959;
+    localparam int DIVIDEND_WIDTH = POSITION_WIDTH + F;
+
+    logic signed [POSITION_WIDTH:0] band_difference;
+    logic signed [POSITION_WIDTH:0] half_span;
+    logic [DIVIDEND_WIDTH-1:0] remainder;
+    logic [DIVIDEND_WIDTH-1:0] divisor;
+    logic [F-1:0] quotient;
+    logic [3:0] quotient_bit;
+    logic dividing;
+    logic step_measured;
+    logic [DIVIDEND_WIDTH-1:0] shifted_divisor;
+
+    assign band_difference = slow_seen ? $signed({1'b0, fast_count}) - $signed({1'b0, slow_count})
+                                       : $signed({1'b0, earlier_fast_count}) - $signed({1'b0, fast_count});
+    assign half_span = $signed({1'b0, fast_count}) - $signed({1'b0, count});
+    assign shifted_divisor = divisor << quotient_bit;
+
+    always_ff @(posedge refb or negedge refb_rst_n) begin
+        if (!refb_rst_n) begin
+            remainder <= '0;
+            divisor <= '0;
+            quotient <= '0;
+            quotient_bit <= '0;
+            dividing <= 1'b0;
+            step_measured <= 1'b0;
+        end else if (search && !search_seen) begin
+            dividing <= 1'b0;
+            step_measured <= 1'b0;
+        end else if (searching && trial == 3'd5 && tick == 6'(END_TICK)) begin
+            // The quotient fits in F bits only for a band difference under the whole span.
+            if (band_difference > 0 && half_span > 0 && band_difference < (half_span <<< 1)) begin
+                remainder <= DIVIDEND_WIDTH'(band_difference) << (F - 1);
+                divisor <= DIVIDEND_WIDTH'(half_span);
+                quotient <= '0;
+                quotient_bit <= 4'(F - 1);
+                dividing <= 1'b1;
+            end
+            step_measured <= 1'b0;
+        end else if (dividing) begin
+            if (remainder >= shifted_divisor) begin
+                remainder <= remainder - shifted_divisor;
+                quotient[quotient_bit] <= 1'b1;
+            end
+            if (quotient_bit == '0) begin
+                dividing <= 1'b0;
+                step_measured <= 1'b1;
+            end else begin
+                quotient_bit <= quotient_bit - 1'b1;
+            end
+        end
+    end
+
     always_ff @(posedge refb or negedge refb_rst_n) begin
         if (!refb_rst_n) begin
             searching <= 1'b0;
@@ -195,6 +272,12 @@ module band_search #(
             last_count <= '0;
             band <= RESET_BAND;
             fine <= RESET_FINE;
+            fast_count <= '0;
+            earlier_fast_count <= '0;
+            slow_count <= '0;
+            slow_seen <= 1'b0;
+            band_step <= '0;
+            band_step_valid <= 1'b0;
         end else begin
             search_seen <= search;
 
@@ -202,10 +285,14 @@ module band_search #(
                 searching <= 1'b0;
                 done <= 1'b0;
                 fail <= 1'b0;
-                if (load && band_override_en)
-                    band <= band_override;
                 if (load && fine_override_en)
                     fine <= fine_override;
+                if (load && band_override_en)
+                    band <= band_override;
+                else if (band_down && band != 4'd0)
+                    band <= band - 1'b1;
+                else if (band_up && band != 4'd15)
+                    band <= band + 1'b1;
 
             end else if (!search_seen) begin
                 // Start
@@ -218,6 +305,8 @@ module band_search #(
                 result_top <= '0;
                 band <= trial_band(3'd0, 4'd0);
                 fine <= '0;
+                slow_seen <= 1'b0;
+                band_step_valid <= 1'b0;
 
             end else if (searching) begin
                 tick <= tick + 1'b1;
@@ -230,6 +319,13 @@ module band_search #(
                     result_band <= next_band;
                     result_top <= next_top;
                     tick <= '0;
+                    if (trial <= 3'd4 && fast) begin
+                        earlier_fast_count <= fast_count;
+                        fast_count <= count;
+                    end else if (trial <= 3'd3) begin
+                        slow_count <= count;
+                        slow_seen <= 1'b1;
+                    end
 
                     if ((trial == 3'd4 && !fast) || (trial == 3'd7 && fast)) begin
                         searching <= 1'b0;
@@ -239,6 +335,8 @@ module band_search #(
                         done <= 1'b1;
                         band <= next_band;
                         fine <= {next_top, 1'b1, {(F - 3){1'b0}}};
+                        band_step <= quotient;
+                        band_step_valid <= step_measured && quotient >= F'(STEP_MIN) && quotient <= F'(STEP_MAX);
                     end else begin
                         trial <= following;
                         band <= trial_band(following, next_band);

@@ -9,7 +9,9 @@
 // after that, so the line holds the new code before rising edge n+2. While enable is low the
 // accumulator holds the preset, and the decision made at the restart edge (the first rising
 // edge with enable high) is dropped. While hold is high with enable high, the accumulator and its
-// tracking state stay as they are. The code saturates at both ends, where rail is asserted.
+// tracking state stay as they are. A jump loads its code, for a band change at a rail, in place of
+// the decision due at its edge, and re-acquires from it as after a long run. The code
+// saturates at both ends, where rail is asserted.
 
 module bb_acc #(
     parameter int F = 9,
@@ -24,6 +26,8 @@ module bb_acc #(
     input  logic         early,
     input  logic [2:0]   k,
     input  logic [F-1:0] preset,
+    input  logic         jump,
+    input  logic [F-1:0] jump_code,
     output logic [F-1:0] fine,
     output logic         tracking,
     output logic         rail
@@ -166,6 +170,17 @@ module bb_acc #(
             shift <= first_shift;
             run_length <= '0;
             reacquiring <= 1'b0;
+            grow_count <= '0;
+        end else if (!hold && jump) begin
+            accumulator <= {jump_code, HALF};
+            enable_seen <= 1'b1;
+            decision_counts <= enable_seen;
+            acquire_seen <= acquire;
+            tracking <= 1'b0;
+            have_previous <= 1'b0;
+            shift <= 3'd0;
+            run_length <= '0;
+            reacquiring <= 1'b1;
             grow_count <= '0;
         end else if (!hold) begin
             enable_seen <= 1'b1;

@@ -1,8 +1,9 @@
 // lock_det qualifies lock and watches it while the accumulator counts decisions. Lock is flagged
 // after 64 cycles with the fine code inside a 4-LSB window. Once locked, more than 2^(K+2) + 4
 // decisions of one sign drop it, so tracking, slow drift and the accumulator's re-acquisition after
-// a supply step keep it. A rail at any time
-// while counting is reported as lost, and the sequencer reruns band search.
+// a supply step keep it. A band change at a rail (jump) starts the run and the window again and
+// keeps the flag. A rail that no band change can leave, at any time while counting, is reported
+// as lost, and the sequencer reruns band search.
 
 module lock_det #(
     parameter int F = 10
@@ -13,6 +14,7 @@ module lock_det #(
     input  logic         early,
     input  logic [F-1:0] fine,
     input  logic         rail,
+    input  logic         jump,
     input  logic [2:0]   k,
     output logic         locked,
     output logic         lost,
@@ -65,6 +67,11 @@ module lock_det #(
             locked <= 1'b0;
             lost <= 1'b0;
             lost_at_rail <= 1'b0;
+            low <= fine;
+            high <= fine;
+            qualified <= '0;
+            run_length <= '0;
+        end else if (jump) begin
             low <= fine;
             high <= fine;
             qualified <= '0;

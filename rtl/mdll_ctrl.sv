@@ -3,7 +3,9 @@
 // counts and the watchdog, which run on DIV8 because DIV8 keeps going when the reference stops.
 // ref_lost clears inj_en, the injecting flag and the lock detector without a REFB edge, and
 // reaches seq and the accumulator's hold only through two REFB flip-flops. The accumulator counts
-// decisions only while div8sel reports that its windows act.
+// decisions only while div8sel reports that its windows act. A fine rail while counting moves the
+// band by one towards the code's way, with the fine code that band search's band step gives for
+// the other band, and only a rail that no band change can leave is a loss.
 
 module mdll_ctrl #(
     parameter bit AUTO_START = 1'b1,
@@ -157,6 +159,10 @@ module mdll_ctrl #(
 
     // Band search
     logic [F-1:0] start_fine;
+    logic [3:0] search_band;
+    logic [F-1:0] band_step;
+    logic band_step_valid;
+    logic band_down, band_up;
 
     band_search #(
         .F(F),
@@ -174,13 +180,27 @@ module mdll_ctrl #(
         .band_override(band_override),
         .fine_override_en(fine_override_en),
         .fine_override(fine_override),
-        .band(band),
+        .band_down(band_down),
+        .band_up(band_up),
+        .band(search_band),
         .fine(start_fine),
         .busy(),
         .done(search_done),
         .fail(search_fail),
-        .last_count(last_count)
+        .last_count(last_count),
+        .band_step(band_step),
+        .band_step_valid(band_step_valid)
     );
+
+    // Band output
+    // The band reaches the line on REFB's fall, with the fine code, so that a band change and its
+    // new fine code meet the ring together, away from the sampled edge.
+    always_ff @(negedge refb or negedge refb_rst_n) begin
+        if (!refb_rst_n)
+            band <= RESET_BAND;
+        else
+            band <= search_band;
+    end
 
     // Accumulator
     logic hold;
@@ -195,6 +215,29 @@ module mdll_ctrl #(
 
     assign preset = (load && fine_override_en) ? fine_override : start_fine;
 
+    // Band change at a rail
+    // The code at fine 0 of band b gives the ring the period of band b - 1 at the band step, and
+    // the top code that of band b + 1 at the top code less the step. With no valid step (no band
+    // search since reset, or bands that hardly overlap) and at the ends of the range, a rail
+    // stays a loss of lock.
+    logic fast_rail, slow_rail;
+    logic can_go_down, can_go_up;
+    logic counting;
+    logic jump;
+    logic [F-1:0] jump_code;
+    logic end_rail;
+
+    assign fast_rail = fine == '0;
+    assign slow_rail = fine == '1;
+    assign can_go_down = fast_rail && band_step_valid && search_band != 4'd0;
+    assign can_go_up = slow_rail && band_step_valid && search_band != 4'd15;
+    assign counting = accumulate && !hold;
+    assign band_down = counting && can_go_down;
+    assign band_up = counting && can_go_up;
+    assign jump = band_down || band_up;
+    assign jump_code = band_down ? band_step : ~band_step;
+    assign end_rail = rail && !can_go_down && !can_go_up;
+
     bb_acc #(
         .F(F),
         .RESET_CODE(RESET_FINE)
@@ -208,6 +251,8 @@ module mdll_ctrl #(
         .early(early),
         .k(k),
         .preset(preset),
+        .jump(jump),
+        .jump_code(jump_code),
         .fine(fine),
         .tracking(tracking),
         .rail(rail)
@@ -222,7 +267,8 @@ module mdll_ctrl #(
         .active(accumulate && !hold),
         .early(early),
         .fine(fine),
-        .rail(rail),
+        .rail(end_rail),
+        .jump(jump),
         .k(k),
         .locked(locked),
         .lost(lost),

@@ -709,41 +709,38 @@ async def second_rail_sets_band_fail(dut):
 @cocotb.test()
 async def frequency_steps_in_lock(dut):
     """A 3% longer reference period in lock is followed by re-acquisition with lock held and no new
-    search. A 2% shorter one takes the code, which lies near the fast rail at 350 MHz, to that rail,
-    drops lock, and band search relocks within 2 us of the step."""
+    search. A 2% shorter one takes the code, which lies near the fast rail at 350 MHz, to that rail:
+    the band moves one faster with the band step's fine code, lock stays and band search does not
+    run again."""
     failures = Failures(dut)
     tables, _ = bench_tables()
-    for name, period, new_period, follows in (("3% step at 350 MHz", 1 / 350e6, 1.03 / 350e6, True),
-                                              ("-2% step at 350 MHz", 1 / 350e6, 0.98 / 350e6, False)):
+    for name, period, new_period, band_moves in (("3% step at 350 MHz", 1 / 350e6, 1.03 / 350e6, 0),
+                                                 ("-2% step at 350 MHz", 1 / 350e6, 0.98 / 350e6, -1)):
         reference = Reference(period)
         reference.period_change(1.6e-6, new_period)
         run = Run(dut, tables, reference)
-        await run.start(4.5e-6)
+        await run.start(3.6e-6)
         monitor = Monitor(run, ["locked", "band", "band_fail", "inj_en"])
         locked = await run.wait_value(dut.locked, 1, 1.6e-6)
         failures.check(locked is not None, f"{name}: no lock before the step")
         await run.wait_until(1.6e-6)
-        dut._log.info("%s: band %d fine %d at the step", name, int(dut.band.value), int(dut.fine.value))
-        if follows:
-            await run.wait_until(3.5e-6)
-            drops = [time for time, value in monitor.changes["locked"] if value == 0 and time > 1.6e-6]
-            restarts = [time for time, value in monitor.changes["inj_en"] if value == 0 and time > 1.6e-6]
-            back = back_in_dither(run.plant.compares, 1.6e-6, DITHER_S)
-            failures.check(not drops and not restarts, f"{name}: lock dropped or band search ran again")
-            failures.check(back is not None, f"{name}: the phase error did not come back inside the dither")
-            if back is not None:
-                dut._log.info("%s: followed in lock, back in the dither %.0f ns after it", name, (back - 1.6e-6) * 1e9)
-        else:
-            dropped = await run.wait_value(dut.locked, 0, 2.2e-6)
-            failures.check(dropped is not None, f"{name}: lock held through the step")
-            relocked = await run.wait_value(dut.locked, 1, 1.6e-6 + LOCK_LIMIT_S)
-            failures.check(relocked is not None, f"{name}: no lock within 2 us of the step")
-            searched = [time for time, _ in monitor.changes["band"] if time > 1.6e-6]
-            failures.check(len(searched) >= 3, f"{name}: band search did not run again")
-            if dropped is not None and relocked is not None:
-                dut._log.info("%s: lock dropped %.0f ns after the step, back %.2f us after it", name,
-                              (dropped - 1.6e-6) * 1e9, (relocked - 1.6e-6) * 1e6)
+        band = int(dut.band.value)
+        dut._log.info("%s: band %d fine %d at the step", name, band, int(dut.fine.value))
+        await run.wait_until(3.5e-6)
+        drops = [time for time, value in monitor.changes["locked"] if value == 0 and time > 1.6e-6]
+        restarts = [time for time, value in monitor.changes["inj_en"] if value == 0 and time > 1.6e-6]
+        back = back_in_dither(run.plant.compares, 1.6e-6, DITHER_S)
+        halves = [length for time, length in run.plant.half_periods if 1.6e-6 <= time < 3.45e-6]
+        shortest = 100 * min(halves) / (new_period / 16)
+        failures.check(not drops and not restarts, f"{name}: lock dropped or band search ran again")
+        failures.check(back is not None, f"{name}: the phase error did not come back inside the dither")
+        failures.check(int(dut.band.value) == band + band_moves,
+                       f"{name}: band {int(dut.band.value)} after the step, expected {band + band_moves}")
+        failures.check(shortest >= 40, f"{name}: a CKOUT half-period of {shortest:.1f}%")
         failures.check(not monitor.changes["band_fail"], f"{name}: band_fail moved")
+        if back is not None:
+            dut._log.info("%s: followed in lock in band %d, back in the dither %.0f ns after it, shortest "
+                          "half-period %.1f%%", name, int(dut.band.value), (back - 1.6e-6) * 1e9, shortest)
         monitor.stop()
         run.stop()
     failures.finish()
@@ -988,20 +985,21 @@ async def return_across_watchdog_firing(dut):
     failures.finish()
 
 
-# (o) a rail, a rerun, a long lock and a second rail
+# (o) band changes at the rails through a drift and back
 
 @cocotb.test()
-async def rail_rerun_lock_drift_relock(dut):
-    """A slow drift takes the code to a rail, band search reruns and the loop locks in the next band.
-    The reference holds still for 4 us, then drifts back until the code reaches that band's other
-    rail. With lock qualified after the first rerun, band search runs again and the loop relocks
-    with no band_fail."""
+async def rail_band_changes_through_drift_and_back(dut):
+    """A slow drift takes the code to band 7's fast rail: the band moves to 6 with the band step's
+    fine code, whose error against band 6's own step the loop takes up, and lock stays. The reference
+    holds still for 4 us, then drifts back until the code reaches band 6's slow rail, and the band
+    moves back to 7. Band search runs once, lock is flagged once and never falls, and no CKOUT
+    half-period is under 40% of the nominal."""
     failures = Failures(dut)
     tables = overlap_tables(0.10)
-    start = period_for(tables, 8, 150)
-    fast_end = period_for(tables, 8, 0) * (1 - 0.003)
-    slow_end = period_for(tables, 7, FINE_TOP) * (1 + 0.003)
-    lsb = (period_for(tables, 8, FINE_TOP) - period_for(tables, 8, 0)) / FINE_TOP
+    start = period_for(tables, 7, 150)
+    fast_end = period_for(tables, 7, 0) * (1 - 0.003)
+    slow_end = period_for(tables, 6, FINE_TOP) * (1 + 0.003)
+    lsb = (period_for(tables, 7, FINE_TOP) - period_for(tables, 7, 0)) / FINE_TOP
     step = 0.12 * lsb
     reference = Reference(start)
     at, period = 2e-6, start
@@ -1015,24 +1013,61 @@ async def rail_rerun_lock_drift_relock(dut):
         period += step
         reference.period_change(at, period)
         at += 10e-9
-    end = at + 3e-6
+    end = at + 2e-6
     run = Run(dut, tables, reference)
     await run.start(end)
     monitor = Monitor(run, ["locked", "inj_en", "band", "band_fail"])
+    locked = await run.wait_value(dut.locked, 1, 2e-6)
+    failures.check(locked is not None, "no lock before the drift")
     await run.wait_until(end - 10e-9)
     locks = [time for time, value in monitor.changes["locked"] if value == 1]
     drops = [time for time, value in monitor.changes["locked"] if value == 0]
     enables = [time for time, value in monitor.changes["inj_en"] if value == 1]
+    bands = [value for time, value in monitor.changes["band"] if time > 2e-6]
+    halves = [length for time, length in run.plant.half_periods if 2e-6 <= time < end - 20e-9]
+    shortest = 100 * min(halves) / (start / 16)
+    back = back_in_dither(run.plant.compares, end - 1e-6, DITHER_S)
     failures.check(not monitor.changes["band_fail"], "band_fail moved")
-    failures.check(len(enables) == 3, f"inj_en rose {len(enables)} times, expected a start and two reruns")
-    failures.check(len(locks) == 3 and len(drops) == 2, f"lock came {len(locks)} times and dropped {len(drops)} times")
-    if len(locks) >= 2 and len(drops) >= 2:
-        failures.check(drops[1] - locks[1] >= 2e-6, f"lock held only {(drops[1] - locks[1]) * 1e6:.2f} us after the first rerun")
-    failures.check(int(dut.locked.value) == 1 and int(dut.band.value) == 8,
-                   f"locked {int(dut.locked.value)} in band {int(dut.band.value)} at the end, expected band 8")
-    bands = [monitor.value_at("band", time) for time in locks]
-    dut._log.info("locks at %s us in bands %s, drops at %s us", [f"{time * 1e6:.2f}" for time in locks], bands,
-                  [f"{time * 1e6:.2f}" for time in drops])
+    failures.check(len(enables) == 1, f"inj_en rose {len(enables)} times, expected one start")
+    failures.check(len(locks) == 1 and not drops, f"lock came {len(locks)} times and dropped {len(drops)} times")
+    failures.check(bands == [6, 7], f"bands {bands} after the drift began, expected 6 and then 7")
+    failures.check(shortest >= 40, f"a CKOUT half-period of {shortest:.1f}%")
+    failures.check(back is not None and int(dut.locked.value) == 1, "not locked inside the dither at the end")
+    dut._log.info("band changes to %s at %s us, band step %d LSB, shortest half-period %.1f%%", bands,
+                  [f"{time * 1e6:.2f}" for time, value in monitor.changes["band"] if time > 2e-6],
+                  int(dut.search_unit.band_step.value), shortest)
     monitor.stop()
     run.stop()
+    failures.finish()
+
+
+# (q) the band step that band search measures
+
+@cocotb.test()
+async def band_step_from_counts(dut):
+    """At every corner's tables and references across the range, band search's band step lies within
+    15% of the band step that the tables give between the found band and its slower neighbour (band
+    14 and 15 for band 15): the fine code of the faster band with the period of the slower band's
+    fine 0. A count is good to one ring cycle of the 13 to 17 by which the two bands' fine-0 counts
+    differ, and a count goes as the inverse of the period, which reads the step about 3% long."""
+    failures = Failures(dut)
+    found = []
+    for corner in CORNERS:
+        tables = corner_tables(corner)
+        for frequency in (300e6, 350e6, 400e6):
+            period = 1 / frequency
+            run = Run(dut, tables, Reference(period))
+            await run.start(1.2e-6)
+            enabled = await run.wait_value(dut.inj_en, 1, 1.1e-6)
+            band = int(dut.search_unit.band.value)
+            step, valid = int(dut.search_unit.band_step.value), int(dut.search_unit.band_step_valid.value)
+            faster = min(band, tables.bands - 2)
+            expected = lock_code(tables, faster, 8 * ring_period(tables, faster + 1, 0))
+            name = f"{corner} {frequency / 1e6:.0f} MHz"
+            failures.check(enabled is not None and valid == 1, f"{name}: no valid band step after the search")
+            failures.check(expected is not None and abs(step - expected) <= 0.15 * expected,
+                           f"{name}: band step {step} LSB in band {band}, the tables give {expected}")
+            found.append(f"{name}: band {band}, step {step} against {expected}")
+            run.stop()
+    dut._log.info("band steps: %s", "; ".join(found))
     failures.finish()

@@ -9,7 +9,7 @@ from cocotb_tools.runner import get_runner
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SOURCE = ROOT / "rtl" / "bb_acc.sv"
-CASE_COUNT = 19
+CASE_COUNT = 20
 
 
 def test_bb_acc(tmp_path, monkeypatch):

@@ -39,6 +39,8 @@ class Harness:
         dut.early.value = 0
         dut.k.value = k
         dut.preset.value = preset
+        dut.jump.value = 0
+        dut.jump_code.value = 0
         if self.clock is None:
             self.clock = Clock(dut.clk, PERIOD_PS, unit="ps")
             self.clock.start(start_high=False)
@@ -99,6 +101,8 @@ async def reset_leaves_no_unknown_output(dut):
     dut.first_shift.value = 4
     dut.k.value = 4
     dut.preset.value = 300
+    dut.jump.value = 0
+    dut.jump_code.value = 0
     await Timer(100, unit="ps")
     outputs = (dut.fine, dut.tracking, dut.rail)
     assert all(known(signal) for signal in outputs), "unknown output in reset before any clock"
@@ -356,6 +360,23 @@ async def long_run_reacquires_with_growing_steps(dut):
     steps = [step for step in steps_between(codes) if step]
     assert steps[:18] == [1] * 2 + [1] * 4 + [2] * 4 + [4] * 4 + [8] * 4, (steps, codes)
     assert set(steps[18:]) == {16} and len(steps) >= 26, (steps, codes)
+
+
+@cocotb.test()
+async def jump_loads_its_code_and_reacquires(dut):
+    harness = Harness(dut)
+    await tracking_at(harness, 200, 4)
+
+    # The jump is sampled at the next edge, which loads its code in place of adding the decision
+    # due there, and the line holds the code at the edge after. Re-acquisition then steps as after
+    # a long run, from the decision made at the jump's edge.
+    codes = [await harness.step(1, jump=1, jump_code=400)]
+    codes.append(await harness.step(1, jump=0))
+    assert (await harness.flags())[0] == 0
+    codes += await harness.run([1] * 16)
+    assert codes[:3] == [201, 201, 400], codes
+    steps = [step for step in steps_between(codes[2:]) if step]
+    assert steps[:11] == [1] * 3 + [2] * 4 + [4] * 4, (steps, codes)
 
 
 @cocotb.test()
