@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings loop300 loop-full spur-split duty-range wires margins logic-5c1958e $(BENCHES)
+.PHONY: test signoff crossings loop300 loop-full band-change spur-split duty-range wires margins logic-5c1958e $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -35,6 +35,15 @@ loop300:
 # before the split; its figures are recorded in doc/loop_full.rst
 loop-full:
 	LOOP_RUNS=full signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# a band change in lock on transistors, as mdll_ctrl makes it at a fine rail, both ways; its figures
+# are recorded in doc/band_change.rst. signoff judges the loop rows, which this run does not print,
+# so its exit status is not the target's: the target fails unless the bench printed its last figure.
+BAND_CHANGE_LOG := build/signoff/mdll.sim.loop/spec/loop/$(CORNER)/command.log
+band-change:
+	-LOOP_RUNS=band_change signoff sim $(CONFIG) loop --corner $(CORNER)
+	grep '^band_change_' $(BAND_CHANGE_LOG)
+	grep -q '^band_change_run_sim_ns = ' $(BAND_CHANGE_LOG)
 
 # the spur bench with the two variants that split REFB's load between the mux and the detector
 spur-split:

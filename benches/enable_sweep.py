@@ -72,7 +72,8 @@ def pwl(points):
 
 
 def core(corner, band, fine_points, ref_pulses, en_points):
-    """The whole core with its codes, en and reference from sources; fine_points per bit."""
+    """The whole core with its codes, en and reference from sources; fine_points per bit, and band
+    a band or, as fine_points, points per bit."""
     vdd = corner.vdd
     refin = [(0.0, 0.0)]
     for rise, fall in ref_pulses:
@@ -80,7 +81,8 @@ def core(corner, band, fine_points, ref_pulses, en_points):
     lines = ["Vdd vdd 0 {vdd}", f"Vrefsrc refsrc 0 PWL({pwl(refin)})", f"Rref refsrc refin {REF_OHMS}",
              f"Ven en_src 0 PWL({pwl(en_points)})", "Ren en_src en 1k"]
     for bit in range(4):
-        lines += [f"Vband{bit} band{bit}_src 0 {((band >> bit) & 1) * vdd:.4g}", f"Rband{bit} band{bit}_src band{bit} 1k"]
+        level = f"{((band >> bit) & 1) * vdd:.4g}" if isinstance(band, int) else f"PWL({pwl(band[bit])})"
+        lines += [f"Vband{bit} band{bit}_src 0 {level}", f"Rband{bit} band{bit}_src band{bit} 1k"]
     for bit in range(FINE_BITS):
         lines += [f"Vfine{bit} fine{bit}_src 0 PWL({pwl(fine_points[bit])})", f"Rfine{bit} fine{bit}_src fine{bit} 1k"]
     lines.append(f"Xdut refin refb ckout early div8 injecting cnt3 cnt2 cnt1 cnt0 en {BAND_NETS} {FINE_NETS} vdd 0 mdll")

@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy
 
+import band_change
 import enable_sweep
 import measure
 import spicerun
@@ -33,7 +34,8 @@ FINE_TOP = 2 ** FINE_BITS - 1
 BANDS = 16
 K = 4
 
-# LOOP_RUNS=full (make loop-full) runs the whole schedule as one transient, as before the split
+# LOOP_RUNS=full (make loop-full) runs the whole schedule as one transient, as before the split, and
+# LOOP_RUNS=band_change (make band-change) only the band change in lock (band_change.py)
 LOOP_RUNS = os.environ.get("LOOP_RUNS", "split")
 
 # Preset band for each reference and corner, the band that band search picks there: the slowest
@@ -707,6 +709,9 @@ def timed_run(corner, schedule, band, preset):
 
 
 def body(corner):
+    if LOOP_RUNS == "band_change":
+        band_change.body(corner)
+        return
     schedules = schedules_at(corner)
     # The model is fitted on the block measurements alone, in a thread of its own beside the
     # transistor runs, and of the loop's runs only the ring phase before enable reaches it. The

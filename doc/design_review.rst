@@ -480,7 +480,7 @@ Supply step review
 
 A review of lock through supply and temperature moves found that a lasting supply step drops lock,
 and building its cases found row 46.
-Its finding on temperature drift is not built yet; its finding on the first window after an
+Its finding on temperature drift is row 48; its finding on the first window after an
 enable has its sweep (row 47), which did not show the cut.
 
 .. list-table::
@@ -511,3 +511,9 @@ enable has its sweep (row 47), which did not show the cut.
      - high
      - None: no failing case (doc/design_failures.rst).
      - row half_period_injection (loop bench's enable sweep)
+   * - 48
+     - Drift over 0 to 105 C took the lock code to a fine rail, rerunning band search: 10 of 18
+       model drifts lost lock (run AI).
+     - high
+     - A rail changes band by band search's counted step.
+     - rows drift_lock, drift_half_period

@@ -27,12 +27,23 @@ only at the ends of the range: band 0 is tried when no other band reached the ta
 at fine 1023 when even that quarter was fast. If band 0 is too slow or band 15 at fine 1023 is too
 fast, band_fail is set, injection stays off and the search stops.
 
+From the counts it already takes, band search also works out the band step, the fine code of a
+band at which the ring has the period of the next slower band's fine 0. The last band trial that
+read fast counted the found band b at fine 0, the last that read slow counted band b + 1 at fine 0
+(with no slow trial, b is 15 and the fast trial before the last counted band 14), and trial 5
+counts band b at fine 512. The step is 512 (c(b, 0) - c(b + 1, 0)) / (c(b, 0) - c(b, 512)) LSB,
+taken by restoring division one quotient bit a REFB cycle during trial 6, with the fine curve taken
+as straight and neighbouring bands' spans as equal. A band steps by about a third of its span on
+this line (in CI run AG's delay-line bench at tt, ss and ff, 0 and 105 C, schematic, each band's
+slower neighbour has its fine 0 at 28 to 37% of the band's span from its fast end), so the step is
+about 300 to 380 LSB. A step outside 64 to 959 LSB,
+bands that hardly differ or hardly overlap, is not valid, and a rail then stays a loss of lock.
+
 Each trial sets its codes, waits two REFB cycles for the ring and five for the position pipeline,
 and then counts ring cycles over 32 reference cycles, so one trial takes 37 REFB cycles and one
 count is 0.4%. A trial reaches the target when it counts more than 257 cycles. The spare count
 keeps a band whose fastest code only just reaches the target from being chosen, because the
-one-count error of a trial could then start injection beyond the fast rail, and the rerun after
-that rail does not fit in the 2 us cold-lock budget.
+one-count error of a trial could then start injection beyond the fast rail.
 
 Counting ring cycles
 --------------------
@@ -74,7 +85,9 @@ at 1 LSB. For example, in the loop bench's supply run at tt and 400 MHz (commit 
 schematic) a 2 mV fall left the ring 12.1 ps late at the detector, re-acquisition started 36
 reference cycles later, and the phase error was back inside 1 ps 69 cycles after the step. The tracking flag is low while re-acquisition runs. Raising acquire force restarts acquisition at the first step, and
 tracking restarts one edge after it falls. ``early`` is captured on REFB's falling edge and the code reaches the line on
-the falling edge one cycle later, two reference cycles after the decision. While ``hold`` is high
+the falling edge one cycle later, two reference cycles after the decision. The band reaches the line
+on the same falling edge, through its own register, so a band change and its fine code meet the
+ring together, half a reference period away from the injected edge. While ``hold`` is high
 the accumulator, its fraction and its tracking state stay as they are.
 
 Lock
@@ -83,11 +96,23 @@ Lock
 lock_det flags lock after 64 REFB cycles in which the fine code stays inside a 4-LSB window (at
 most 3 LSB between the lowest and highest code). Once locked, slow drift and re-acquisition move
 the code without dropping lock. Lock is lost after more than 2^(K+2) + 4 decisions of one sign (68
-at K = 4), by which re-acquisition has moved the code about 316 LSB by its step rule (not a run), and the code reaching a rail
-at any time is treated the same way. Either loss reruns band search. A rail that comes after one rail-caused rerun sets band_fail
+at K = 4), by which re-acquisition has moved the code about 316 LSB by its step rule (not a run).
+
+A fine rail while the accumulator counts changes the band. At fine 0 of band b the band moves to
+b - 1 with the band step as its fine code, and at fine 1023 to b + 1 with 1023 less the step, so
+the ring keeps about the period it had. The accumulator takes that code in place of the decision
+due at that edge and re-acquires from it as after a long run (1 LSB steps doubling every four
+decisions), which takes up the step's error, and lock_det starts its run length and its window
+again and keeps the lock flag. From 0 to 105 C a band's period at a fixed code moves by 0.32
+(band 0) to 1.21 (band 15) of its fine span (the delay-line bench's band ends in CI run AG,
+schematic), so a drift in lock changes band once or more where it needs to, and band search does
+not run again.
+
+Only a rail that no band change can leave is a loss: fine 0 of band 0, fine 1023 of band 15, or any
+rail with no valid band step (band search skipped since reset, or bands that hardly overlap). Both
+kinds of loss rerun band search. A rail that comes after one rail-caused rerun sets band_fail
 instead, unless lock has been qualified since that rerun: the credit for a rerun comes back with
-lock, so a rail reached by slow drift after a long good lock searches again. With band search
-skipped, a rail only clears locked, and a loss by the run-length rule restarts injection with the
+lock. With band search skipped, such a rail only clears locked, and a loss by the run-length rule restarts injection with the
 codes held (inj_en low for the 4-edge qualification), so div8sel re-phases its count on the
 reference. We added that restart because a reference stopped low for 6 to 8 DIV8 periods, too short
 for the watchdog, lets the windows expire and stretch the ring, and the count then sits a few ring
@@ -164,7 +189,8 @@ high. ``reg_rdata`` is a plain multiplexer of ``reg_addr``, so reading has no si
      - fine bits 9 to 2
 
 The overrides act at one moment only, the enable from IDLE with band search skipped, which loads
-band search's codes and the accumulator's preset on the same REFB rise that raises inj_en.
+band search's codes and the accumulator's preset on the same REFB rise that raises inj_en. The
+band step is not readable through the port. The status register's band is the band on the line.
 
 .. list-table::
    :header-rows: 1
@@ -233,7 +259,7 @@ Ports
    * - band, fine
      - out
      - 4, 10
-     - delay-line codes
+     - delay-line codes, both changing on REFB's falling edge
    * - inj_en
      - out
      - 1
@@ -309,10 +335,10 @@ with two drivers or an error, and runs the reset case alone.
      - with the fine spans cut to 0.7 band steps and the reference in a gap between bands, the
        first rail reruns band search and the second sets band_fail with injection off
    * - frequency_steps_in_lock
-     - at 350 MHz a reference period 3% longer is followed in lock by re-acquisition, with no drop
-       of lock and no new search, and the phase error back inside 1 ps; a period 2% shorter takes
-       the lock code (fine 37 with the tt tables) to the fast rail, lock drops, band search runs
-       again and lock returns within 2 us of the step
+     - at 350 MHz a reference period 3% longer is followed in lock by re-acquisition, and a period
+       2% shorter takes the lock code (fine 37 with the tt tables) to the fast rail, where the band
+       moves one faster: in both no drop of lock, no new search, the phase error back inside 1 ps
+       and no CKOUT half-period under 40% of the nominal
    * - large_frequency_steps_drop_lock
      - a reference stepped from 400 to 300 MHz, and one 7% shorter at 350 MHz: lock drops, band
        search runs again and lock returns within 2 us of the step. A listed miss: ``tb/logic.py``
@@ -329,10 +355,14 @@ with two drivers or an error, and runs the reset case alone.
      - REFB stopped low and high for 16 down to 6 DIV8 periods, so it returns after, as and
        before the watchdog fires: seq only in its legal states, the code within 1 LSB of the code
        at the stop until 16 periods after the return, and lock again within 1 us of the return
-   * - rail_rerun_lock_drift_relock
-     - with a 10% overlap, a slow drift takes the code to a rail, band search reruns and locks in
-       the next band, the reference holds for 4 us, then drifts back to that band's other rail:
-       band search runs again and the loop relocks in the first band, with band_fail low
+   * - rail_band_changes_through_drift_and_back
+     - with a 10% overlap, a slow drift takes the code to band 7's fast rail and the band moves to
+       6, the reference holds for 4 us, then drifts back to band 6's slow rail and the band moves
+       back to 7: one search, lock flagged once and never dropped, no CKOUT half-period under 40%
+       of the nominal, locked inside 1 ps at the end, band_fail low
+   * - band_step_from_counts
+     - at the tables of tt, ss and ff and 300, 350 and 400 MHz, band search's band step is valid
+       and within 15% of the tables' own
 
 The plant reads the model bench's delay tables at tt (``model/tables_tt.json``), and the far-end
 case also those at ss and ff (``model/tables_ss.json``, ``model/tables_ff.json``), all three

@@ -440,12 +440,14 @@ async def supply_steps_in_lock(dut):
 # Temperature drift in lock, from either end of 0 to 105 C to the other. Each run locks from reset
 # with the ring's delays of the first end (the corner's tables scaled by the delay-line bench's
 # band-end periods, model/temperature.json), and from DRIFT_AT_S the delays move on a straight line
-# to the other end's over DRIFT_S. The code then moves by up to about 0.7 of a band's fine span,
-# 12 LSB/us, against 18.75 LSB/us at which tracking slews at 300 MHz (2^-4 LSB a decision).
+# to the other end's over DRIFT_S. A band's period at a fixed code moves by 0.32 (band 0) to 1.21
+# (band 15) of its fine span from 0 to 105 C in the committed tables, so over 100 us the code
+# moves at most 12.4 LSB/us, two thirds of the 18.75 LSB/us at which tracking slews at 300 MHz
+# (2^-4 LSB a decision). Over 60 us band 15 at tt would ask 20.6 LSB/us.
 DRIFT_REFERENCES_HZ = (300e6, 350e6, 400e6)
 DRIFT_ENDS_C = ((0, 105), (105, 0))
 DRIFT_AT_S = 3e-6
-DRIFT_S = 60e-6
+DRIFT_S = 100e-6
 DRIFT_AFTER_S = 2e-6
 DRIFT_TAIL = 16
 

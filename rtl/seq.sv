@@ -2,7 +2,9 @@
 // be qualified, runs band search unless skipped, then enables injection and lets the accumulator
 // count. With band search skipped, the start from IDLE loads the enabled overrides at the enable,
 // and no other start reads them. A loss of lock reruns band search, and a second rail
-// after one rerun sets band_fail, unless lock was qualified in between. With band search skipped
+// after one rerun sets band_fail, unless lock was qualified in between. A rail that a band change
+// can leave is not a loss (mdll_ctrl), so lost_at_rail comes only at the ends of the range or with
+// no valid band step. With band search skipped
 // a loss of lock away from a rail restarts injection with the codes held. A reference loss while
 // running resumes with the codes held, any other loss starts again from IDLE or band search.
 
