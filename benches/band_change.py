@@ -70,7 +70,7 @@ def change_deck(corner, name, codes_from, codes_to, period):
         lout = measure.crossings(times, wave["v(xdut.lout)"], vdd / 2, "rise")
     except measure.MeasureError as error:
         raise spicerun.BenchError(f"{name}: {error}") from None
-    # injection has settled from the third injected cycle on
+    # injection has settled from the second injected reference rise on (rises[1] is the first)
     settled = rises[2]
     halves = numpy.diff(ckout)
     nominal = reference / 16

@@ -706,21 +706,23 @@ Lock lost through temperature drift
    Band search keeps the slowest band whose fastest code reaches the target, and each band's slower
    neighbour has its fine 0 at 28 to 37% of the band's span (CI run AG's delay-line bench at tt, ss
    and ff, 0 and 105 C, schematic), so the lock code sits in the lower third of the span, 31 to
-   284 LSB from the fast rail in the model's drift runs. From 0 to 105 C the ring's period at a
-   fixed code grows by about 0.6 to 0.7 of a band's span, and a fine rail in lock was a loss that
-   reran band search. The model bench's drift case (lock at one end of 0 to 105 C, the ring's
-   delays moved to the other end's over 60 us, at 300, 350 and 400 MHz) run alone on the RTL of
-   commit 2772a86 against model/tables_tt.json, tables_ss.json and tables_ff.json (run AI, model)
-   lost lock in 3, 3 and 4 of the 6 drifts at tt, ss and ff, every heating drift among them, each
-   at a rail that reran band search, with CKOUT half-periods down to 69.82%. Fix: a fine rail while
-   the accumulator counts moves the band by one, with the fine code of the band step that band
-   search works out from its own counts (about 330 LSB), and re-acquires from it. Only a rail at an
-   end of the range, or with no valid band step, is still a loss. The same case on the mended RTL
-   against the same tables (run AJ, model) held lock in all 18 drifts with no rerun, with up to 3
-   band changes in one drift and CKOUT half-periods of at least 74.91% (ss, 400 MHz, heating).
-   The band step read from counts lies 1% below to 11% above the tables' own at tt, ss and ff
-   (logic case band_step_from_counts, model). The band change itself was not run on transistors
-   in lock.
+   284 LSB from the fast rail in the model's drift runs. From 0 to 105 C a band's period at a fixed
+   code grows by 0.32 (band 0) to 1.21 (band 15) of its fine span, and a fine rail in lock was a
+   loss that reran band search. The model bench's drift case (lock at one end of 0 to 105 C, the
+   ring's delays moved to the other end's over 100 us, at 300, 350 and 400 MHz) run alone on the
+   RTL of commit 2772a86 against model/tables_tt.json, tables_ss.json and tables_ff.json (run AL,
+   model) lost lock in 3, 3 and 4 of the 6 drifts at tt, ss and ff, every heating drift among
+   them, each at a rail that reran band search, with CKOUT half-periods down to 65.14% (run AI,
+   the same over 60 us, lost the same runs). Fix: a fine rail while the accumulator counts moves
+   the band by one, with the fine code of the band step that band search works out from its own
+   counts (about 330 LSB), and the accumulator re-acquires from it. Only a rail at an end of the
+   range, or with no valid band step, is still a loss. The model bench by hand on commit 24c5737
+   (run AM, model) held lock in all 18 drifts with no rerun, with up to 3 band changes in one
+   drift and CKOUT half-periods of at least 74.96% (ss, 400 MHz, heating). The band step read from
+   counts lies 1% below to 11% above the tables' own at tt, ss and ff (logic case
+   band_step_from_counts, model). On transistors (``make band-change`` at tt, ss and ff, run AN,
+   schematic) a change with the codes then held left CKOUT half-periods of at least 86.24%
+   (doc/band_change.rst).
 
 Noise and model benches
 -----------------------

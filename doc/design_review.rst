@@ -333,10 +333,12 @@ plant, on the tables of run R.
        band_fail and left injection off.
      - medium
      - The rerun credit returns once lock has been qualified after the rerun.
-     - logic case ``rail_rerun_lock_drift_relock`` (10% overlap, drift to a rail, rerun, 20 us in
-       lock, drift to the other rail): locks at 1.11, 15.51 and 36.42 us in bands 8, 7 and 8 with
-       band_fail low on the mended RTL; on the RTL of commit 5c1958e the second rail set
-       band_fail (fails)
+     - logic case ``rail_rerun_lock_drift_relock`` up to commit 2772a86 (10% overlap, drift to a
+       rail, rerun, 20 us in lock, drift to the other rail): locks at 1.11, 15.51 and 36.42 us in
+       bands 8, 7 and 8 with band_fail low on the mended RTL; on the RTL of commit 5c1958e the
+       second rail set band_fail (fails). Since row 48 such a rail changes band, and no case
+       reaches the credit's return: a line that overlaps enough for band search at the rail gives
+       a valid band step (doc/logic.rst)
    * - 29
      - The reference-loss sweep started 0.6 of a period off the reference's edges, so six of its
        eight stops changed REFB's level at the stop, and each phase's return moved in 80 ps.
@@ -438,7 +440,9 @@ machine with two cores. The fixes below are in the benches and the RTL cases' ha
 commit fc82994, README), run AA (CI on commit 92c28a7) and the hand runs in the design failures
 (Run time). The other findings of that
 review, on the select window's rules, the loop's recovery, a line that carries a 40% half period
-and the lock code's place in its band, are not built yet.
+and the lock code's place in its band, are not built yet. The band change at a rail (row 48) meets
+the temperature drift that the last of these is about, with the lock code where band search
+leaves it.
 
 .. list-table::
    :header-rows: 1
@@ -513,7 +517,7 @@ enable has its sweep (row 47), which did not show the cut.
      - row half_period_injection (loop bench's enable sweep)
    * - 48
      - Drift over 0 to 105 C took the lock code to a fine rail, rerunning band search: 10 of 18
-       model drifts lost lock (run AI).
+       model drifts lost lock (run AL).
      - high
      - A rail changes band by band search's counted step.
      - rows drift_lock, drift_half_period

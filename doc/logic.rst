@@ -112,7 +112,8 @@ Only a rail that no band change can leave is a loss: fine 0 of band 0, fine 1023
 rail with no valid band step (band search skipped since reset, or bands that hardly overlap). Both
 kinds of loss rerun band search. A rail that comes after one rail-caused rerun sets band_fail
 instead, unless lock has been qualified since that rerun: the credit for a rerun comes back with
-lock. With band search skipped, such a rail only clears locked, and a loss by the run-length rule restarts injection with the
+lock. No logic case reaches that return now: a line whose bands overlap enough for band search to
+find the next band at the rail's instant gives a valid band step, so its rails change band. With band search skipped, such a rail only clears locked, and a loss by the run-length rule restarts injection with the
 codes held (inj_en low for the 4-edge qualification), so div8sel re-phases its count on the
 reference. We added that restart because a reference stopped low for 6 to 8 DIV8 periods, too short
 for the watchdog, lets the windows expire and stretch the ring, and the count then sits a few ring
@@ -377,10 +378,10 @@ time and a wrong choice of count would not show.
 Results
 -------
 
-``signoff sim signoff/mdll.toml logic --corner tt`` on commit 6d7bc90 passed all 20 cases in 39 s
-of cocotb's wall time, with the tables of commit ee34778. The listed miss
-``large_frequency_steps_drop_lock``, added after it, fails on the present RTL and on that of commit
-385b9fc (logic bench by hand), and is the only case that does. These are model figures, from the RTL
+``signoff sim signoff/mdll.toml logic --corner tt`` on commit 24c5737 ran the 22 cases in 44 s of
+cocotb's wall time, with the tables of commit ee34778: 21 passed and the listed miss
+``large_frequency_steps_drop_lock`` failed, as it did on the RTL of commit 385b9fc (logic bench by
+hand) and in CI run AG (commit 2772a86), and is the only case that does. These are model figures, from the RTL
 against the edge-by-edge plant.
 
 .. list-table::
@@ -393,7 +394,7 @@ against the edge-by-edge plant.
      - 1.15 us
    * - slowest cold lock at 300 MHz, lock code at a far end of band search's residual, tables of
        tt, ss and ff
-     - 1.171 us (tt, 169 LSB above the start code), enable at 0.818 us
+     - 1.168 us (ss, 155 LSB above the start code), enable at 0.821 us
    * - lock after enable, 300 MHz, codes 100 LSB slow, every enable phase
      - 0.323 to 0.327 us
    * - relock after a stop of 10 to 16 DIV8 periods, 350 MHz
@@ -403,9 +404,16 @@ against the edge-by-edge plant.
    * - phase error back inside 1 ps after a vdd step of -10 to +5 mV in lock, 300 and 400 MHz
      - 123 to 304 ns, with CKOUT half-periods of at least 60.3%
    * - 3% longer reference period in lock, 350 MHz
-     - followed in lock, back inside 1 ps after 260 ns
+     - followed in lock, back inside 1 ps after 260 ns, CKOUT half-periods of at least 95.4%
    * - 2% shorter reference period with the lock code at fine 37, 350 MHz
-     - lock dropped at the fast rail after 141 ns, relocked 1.08 us after the step
+     - followed in lock through a change from band 8 to 7, back inside 1 ps after 281 ns, CKOUT
+       half-periods of at least 69.8%
+   * - band changes through a drift to band 7's fast rail and back to band 6's slow rail, 10%
+       overlap
+     - bands 6 and 7 at 14.10 and 29.58 us, band step 896 LSB, lock held, CKOUT half-periods of
+       at least 91.2%
+   * - band step against the tables' own, tt, ss and ff at 300, 350 and 400 MHz
+     - 325 to 354 LSB, 1% below to 11% above
 
 With the RTL of commit 385b9fc and the same tables, 18 of the 20 cases passed. Every supply step
 and the 3% step dropped lock and reran band search, and the stops of 7 and 6 DIV8 periods low

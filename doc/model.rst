@@ -13,7 +13,9 @@ A LIN edge at time t gives a LOUT edge at t plus the four stage delays, and FB a
 Each delay is read from the delay tables at the codes held at t, for the edge's own direction, and
 is scaled up by the measured REFB-high load while REFB is high. Where a case moves vdd, every delay
 of the ring, the window and the spine is also scaled by 1 + s dV, with s the ring period's
-supply slope at the code's period. The next LIN edge follows FB
+supply slope at the code's period. Where a case moves the temperature, every delay of the ring
+alone is also scaled by the drift's factor at the code (Temperature drift in lock, below). The next
+LIN edge follows FB
 through the mux's feedback path, except inside a select window, where LIN rises with REFB
 through the mux's reference path, or at the window's own expiry when REFB does not come.
 
@@ -259,8 +261,8 @@ rose and the phase error was inside 1 ps over the last 16 compares. ``drift_lost
 that did not hold, and the bench prints each run's band changes, its codes at the start and the
 end and its shortest and longest CKOUT half-period.
 
-The model bench by hand (``signoff sim signoff/mdll.toml model`` at each corner, run AK) on commit
-088e927 gave these figures (model).
+The model bench by hand (``signoff sim signoff/mdll.toml model`` at each corner, run AM) on commit
+24c5737 gave these figures (model).
 
 .. list-table::
    :header-rows: 1
@@ -270,27 +272,25 @@ The model bench by hand (``signoff sim signoff/mdll.toml model`` at each corner,
      - Runs lost
      - Band changes in a heating run (300, 350, 400 MHz)
      - Lock code at the start, heating runs
-     - CKOUT half-period through the drift
+     - Shortest CKOUT half-period of a run
    * - tt
      - 0 of 6
      - 2, 2, 2
      - 264, 234, 116
-     - 93.31 to 99.20% at the shortest
+     - 93.36 to 99.20%
    * - ss
      - 0 of 6
      - 2, 1, 1
      - 160, 284, 258
-     - 74.91 to 97.48% at the shortest
+     - 74.96 to 97.48%
    * - ff
      - 0 of 6
      - 3, 3, 2
      - 178, 31, 141
-     - 90.66 to 98.36% at the shortest
+     - 90.46 to 98.36%
 
-No cooling run changed band at tt and ss, and at ff one did (300 MHz); the cooling runs' codes
-ended 606 to 973. On the RTL of commit 2772a86 the same case against the committed tables lost
-3, 3 and 4 of the 6 runs at tt, ss and ff, each at a rail that reran band search (run AI,
-doc/design_failures.rst, Lock lost through temperature drift).
+Of the cooling runs only ff's at 300 MHz changed band, once, and their codes ended at 592 to 972.
+Each run's phase error was inside 1 ps over its last 16 compares.
 
 Random jitter
 -------------
