@@ -383,23 +383,33 @@ def half_range(plant, start_s, end_s):
     return float(lengths[inside].min()), float(lengths[inside].max())
 
 
-async def supply_step(dut, frequency, volts):
-    """One run: lock from reset, a lasting step of volts, and what the loop did after it."""
-    period = 1 / frequency
-    end = SUPPLY_AT_S + SUPPLY_AFTER_S
-    supply = Supply.step(SUPPLY_AT_S, volts, SUPPLY_RAMP_S)
+async def run_from_reset(dut, period, end, **plant_options):
+    """Lock from reset and run to end: the plant and a watch of the status, band and fine."""
     await Timer(1, unit="ns")
-    plant = start(dut, Reference(period, start_s=1e-9), supply=supply)
+    plant = start(dut, Reference(period, start_s=1e-9), **plant_options)
     task = launch(dut, plant, end)
     watch = Watch(dut, STATUS + ("band", "fine"))
     await release(dut)
     await watch.until(end)
     task.cancel()
     watch.stop()
+    return plant, watch
 
-    locked_at_step = watch.value_at("locked", SUPPLY_AT_S) == 1
-    dropped = watch.first("locked", 0, SUPPLY_AT_S) is not None
-    rerun = watch.first("inj_en", 0, SUPPLY_AT_S) is not None or watch.first("band_fail", 1, SUPPLY_AT_S) is not None
+
+def lock_after(watch, at_s):
+    """Whether lock was flagged at at_s, whether the flag fell after it, and whether band search ran
+    again (inj_en fell) or band_fail rose after it."""
+    rerun = watch.first("inj_en", 0, at_s) is not None or watch.first("band_fail", 1, at_s) is not None
+    return watch.value_at("locked", at_s) == 1, watch.first("locked", 0, at_s) is not None, rerun
+
+
+async def supply_step(dut, frequency, volts):
+    """One run: lock from reset, a lasting step of volts, and what the loop did after it."""
+    period = 1 / frequency
+    end = SUPPLY_AT_S + SUPPLY_AFTER_S
+    supply = Supply.step(SUPPLY_AT_S, volts, SUPPLY_RAMP_S)
+    plant, watch = await run_from_reset(dut, period, end, supply=supply)
+    locked_at_step, dropped, rerun = lock_after(watch, SUPPLY_AT_S)
     compares = [(time, error) for time, error in plant.compares if time < end]
     recovered = back_in_dither(compares, SUPPLY_AT_S, DITHER_S, SUPPLY_SETTLED)
     peak = max((abs(error) for time, error in compares if time >= SUPPLY_AT_S), default=None)
@@ -462,18 +472,8 @@ async def temperature_drift(dut, frequency, from_c, to_c):
     table = tables()
     end = DRIFT_AT_S + DRIFT_S + DRIFT_AFTER_S
     drift = Drift.between(table.corner, from_c, to_c, DRIFT_AT_S, DRIFT_AT_S + DRIFT_S)
-    await Timer(1, unit="ns")
-    plant = start(dut, Reference(period, start_s=1e-9), table=table, drift=drift)
-    task = launch(dut, plant, end)
-    watch = Watch(dut, STATUS + ("band", "fine"))
-    await release(dut)
-    await watch.until(end)
-    task.cancel()
-    watch.stop()
-
-    locked_at_start = watch.value_at("locked", DRIFT_AT_S) == 1
-    dropped = watch.first("locked", 0, DRIFT_AT_S) is not None
-    rerun = watch.first("inj_en", 0, DRIFT_AT_S) is not None or watch.first("band_fail", 1, DRIFT_AT_S) is not None
+    plant, watch = await run_from_reset(dut, period, end, table=table, drift=drift)
+    locked_at_start, dropped, rerun = lock_after(watch, DRIFT_AT_S)
     band_changes = sum(1 for time in watch.times["band"][1:] if time >= DRIFT_AT_S)
     tail = [abs(error) for time, error in plant.compares if time < end - period][-DRIFT_TAIL:]
     tail_error = max(tail) if tail else math.inf
