@@ -383,6 +383,16 @@ with the ring 128 LSB slow. The sweeps' 93 decks a corner took 1972, 1856 and 28
 32.0 and 44.8 minutes beside the loop's runs; the tt supply run then took 55.7 minutes and the ff
 lock run 47.5 (pending `loop_time` and `ci_time`).
 
+Run AO, the same CI run on a fresh clone of commit 95a2c75, which adds the model bench's
+temperature drift case and the band change at a fine rail, ended SIGNOFF OPEN (exit 0) in 68.8
+minutes (spec group 3252 s, faults 860 s) and 27711 s of CPU, with the misses of run Y. The two
+drift rows were met: drift_lock 0 runs lost at every corner and drift_half_period 93.36, 74.96
+and 90.46% at tt, ss and ff (model). The band now reaches the line on REFB's fall with the fine
+code, which moves the model's lock histories, so cold_lock at ss is 1.154 against 1.151 us,
+loop_bandwidth 1.188 and 1.034 against 0.832 and 1.05 MHz at tt and ss, and
+supply_step_half_period at tt 92.02 against 92.16%; every other row has run AF's figure, and
+logic_cases is 22. The model bench's RTL cases took 225 to 227 CPU s a corner, about 110 s more.
+
 ### What each bench changed for run time
 
 Each change was checked by a run of its bench before and after at one corner or more (hand runs,
