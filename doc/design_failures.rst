@@ -706,8 +706,8 @@ Lock lost through temperature drift
    Band search keeps the slowest band whose fastest code reaches the target, and each band's slower
    neighbour has its fine 0 at 28 to 37% of the band's span (CI run AG's delay-line bench at tt, ss
    and ff, 0 and 105 C, schematic), so the lock code sits in the lower third of the span, 31 to
-   284 LSB from the fast rail in the model's drift runs. From 0 to 105 C a band's period at a fixed
-   code grows by 0.32 (band 0) to 1.21 (band 15) of its fine span, and a fine rail in lock was a
+   284 LSB from the fast rail in the drift runs of run AL (model). From 0 to 105 C a band's period
+   at a fixed code grows by 0.32 (band 0) to 1.21 (band 15) of its fine span (the delay-line bench's band-end periods of CI run AG and hand run AH against the spans of the model tables of commit ee34778, schematic), and a fine rail in lock was a
    loss that reran band search. The model bench's drift case (lock at one end of 0 to 105 C, the
    ring's delays moved to the other end's over 100 us, at 300, 350 and 400 MHz) run alone on the
    RTL of commit 2772a86 against model/tables_tt.json, tables_ss.json and tables_ff.json (run AL,
@@ -715,7 +715,7 @@ Lock lost through temperature drift
    them, each at a rail that reran band search, with CKOUT half-periods down to 65.14% (run AI,
    the same over 60 us, lost the same runs). Fix: a fine rail while the accumulator counts moves
    the band by one, with the fine code of the band step that band search works out from its own
-   counts (about 330 LSB), and the accumulator re-acquires from it. Only a rail at an end of the
+   counts (325 to 354 LSB in the logic bench on commit 24c5737, model), and the accumulator re-acquires from it. Only a rail at an end of the
    range, or with no valid band step, is still a loss. The model bench by hand on commit 24c5737
    (run AM, model) held lock in all 18 drifts with no rerun, with up to 3 band changes in one
    drift and CKOUT half-periods of at least 74.96% (ss, 400 MHz, heating). The band step read from
@@ -723,6 +723,38 @@ Lock lost through temperature drift
    band_step_from_counts, model). On transistors (``make band-change`` at tt, ss and ff, run AN,
    schematic) a change with the codes then held left CKOUT half-periods of at least 86.24%
    (doc/band_change.rst).
+
+Drift over 60 us outran tracking
+   The drift case first moved the ring's delays over 60 us, as the issue's own run had. Band 15
+   at tt then asks 20.6 LSB/us of code, against 18.75 LSB/us at which tracking slews at 300 MHz
+   (estimate from the committed tables and model/temperature.json), so the case would have judged
+   re-acquisition as well as tracking. Fix: 100 us, at most 12.4 LSB/us. The mended RTL held all 18
+   drifts at either length (runs AJ and AM, model).
+
+Band step read from counts came out up to 11% long
+   The first bound of band_step_from_counts, 10% of the tables' own step, failed at ss and 350 MHz
+   (341 against 307 LSB, logic bench by hand on the RTL of commit 088e927, model). A count goes as
+   one over the period, which reads the step 2 to 5% long, and a count is good to one ring cycle of
+   the 12 to 21 that the step spans (estimates from the committed tables). Fix: the bound is 15%; a
+   landing code that far off (about 53 LSB) re-acquires within the run that lock allows (60 LSB in
+   16 decisions by the step rule, against 68), and the drift and band-change runs kept every CKOUT
+   half-period at or above 74.96% (runs AM and AN).
+
+No case reaches the rerun credit's return
+   rail_rerun_lock_drift_relock drove two rails that rerun band search, with lock qualified in
+   between. With the band change at a rail, a rail reruns only with no valid band step, so the case
+   was tried on bands that hardly overlap (logic bench by hand on the RTL of commit 088e927, model):
+   tables of 3% overlap (overlap_tables(0.03)) and uniform tables of 4% overlap set band_fail,
+   because at the rail's instant the target lies within band search's spare count of the next band,
+   and uniform tables of 5% overlap with spans of 23% of the period give a valid step of 873 to 904
+   LSB (computed from the tables), since a count read across so wide a span reads the step short.
+   Not fixed: the credit's return has no case (doc/design_review.rst, row 28).
+
+make band-change failed on rows it does not print
+   The first band-change target ran ``signoff sim ... loop`` alone, which exits 1 because the loop
+   rows have no figure in that run, though the bench had printed all of its own (hand runs at tt, ss
+   and ff with the bench files of commit 24c5737). Fix: the target ignores signoff's exit status and
+   fails unless the bench's command log holds its last figure, band_change_run_sim_ns.
 
 Noise and model benches
 -----------------------

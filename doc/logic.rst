@@ -36,7 +36,8 @@ taken by restoring division one quotient bit a REFB cycle during trial 6, with t
 as straight and neighbouring bands' spans as equal. A band steps by about a third of its span on
 this line (in CI run AG's delay-line bench at tt, ss and ff, 0 and 105 C, schematic, each band's
 slower neighbour has its fine 0 at 28 to 37% of the band's span from its fast end), so the step is
-about 300 to 380 LSB. A step outside 64 to 959 LSB,
+about 290 to 380 LSB (estimate); in the logic bench on commit 24c5737 band search found 325 to 354
+LSB (model). A step outside 64 to 959 LSB,
 bands that hardly differ or hardly overlap, is not valid, and a rail then stays a loss of lock.
 
 Each trial sets its codes, waits two REFB cycles for the ring and five for the position pipeline,
@@ -104,8 +105,7 @@ the ring keeps about the period it had. The accumulator takes that code in place
 due at that edge and re-acquires from it as after a long run (1 LSB steps doubling every four
 decisions), which takes up the step's error, and lock_det starts its run length and its window
 again and keeps the lock flag. From 0 to 105 C a band's period at a fixed code moves by 0.32
-(band 0) to 1.21 (band 15) of its fine span (the delay-line bench's band ends in CI run AG,
-schematic), so a drift in lock changes band once or more where it needs to, and band search does
+(band 0) to 1.21 (band 15) of its fine span (the delay-line bench's band-end periods of CI run AG and hand run AH against the spans of the model tables of commit ee34778, schematic), so a drift in lock changes band once or more where it needs to, and band search does
 not run again.
 
 Only a rail that no band change can leave is a loss: fine 0 of band 0, fine 1023 of band 15, or any

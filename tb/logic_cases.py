@@ -1048,8 +1048,9 @@ async def band_step_from_counts(dut):
     """At every corner's tables and references across the range, band search's band step lies within
     15% of the band step that the tables give between the found band and its slower neighbour (band
     14 and 15 for band 15): the fine code of the faster band with the period of the slower band's
-    fine 0. A count is good to one ring cycle of the 13 to 17 by which the two bands' fine-0 counts
-    differ, and a count goes as the inverse of the period, which reads the step about 3% long."""
+    fine 0. A count is good to one ring cycle of the 12 to 21 by which the two bands' fine-0 counts
+    differ, and a count goes as the inverse of the period, which reads the step 2 to 5% long (both
+    from the committed tables at the case's nine points, an estimate)."""
     failures = Failures(dut)
     found = []
     for corner in CORNERS:

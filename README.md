@@ -197,8 +197,8 @@ one end of 0 to 105 C and moves the ring's delays to the other end's over 100 us
 400 MHz and both ways (drift_lock counts the runs that lost lock or reran band search,
 drift_half_period takes the shortest CKOUT half-period). The end delays are the corner's tables
 scaled band by band by the delay-line bench's band-end periods at each temperature
-(model/temperature.json, schematic). A band's period at a fixed code moves by 0.32 to 1.21 of its
-fine span over that range, so the logic changes band at a fine rail in lock, with the band step
+(model/temperature.json, from CI run AG and hand run AH, schematic). A band's period at a fixed
+code moves by 0.32 to 1.21 of its fine span over that range (the delay-line bench's band-end periods of CI run AG and hand run AH against the spans of the model tables of commit ee34778, schematic), so the logic changes band at a fine rail in lock, with the band step
 that band search counts (doc/logic.rst, Lock), and only a rail at an end of the range is a loss.
 
 | run | commit | drifts that held | band changes in one drift | shortest CKOUT half-period |
@@ -239,7 +239,7 @@ ff and 0 C. With the 12-fin drivers the top band fell to 3.19 GHz there (make wi
 | refbuf | taper 2, 3, 5, 8 fins | taper 2, 5, 12, 32 fins | REFB's edge matched to FB's, so both mux paths have the same delay |
 | div8sel ports | `ck ref en sel selb div8 cnt` | `injecting` added after `div8` | the logic counts decisions only once the windows act |
 | accumulator | acquisition with halving steps, then tracking at 2^-K LSB a decision | re-acquisition from the held code after 2^(K+1) + 4 decisions of one sign in tracking | a lasting supply step of 2 mV moves the lock code 19 to 40 LSB (model bench on commit 785627b, model), which tracking cannot follow inside the loss rule's run (doc/design_failures.rst, Lock lost after a lasting supply step) |
-| fine rail in lock | band search keeps the band that puts the lock code nearer the middle of its span, and a rail hops to the neighbouring band at the fine code of the two bands' middle-code counts, with inj_en low across the switch | band search as before; a rail moves the band by one with the band step from the found band's counts at fine 0 and 512 and its slower neighbour's at fine 0, injection kept on; only the range's ends are losses | a 0 to 105 C drift moves a band's period by up to 1.21 of its fine span, so a centred code would still reach a rail (doc/design_failures.rst, Lock lost through temperature drift); the step needs no new trial, and a change with injection on left CKOUT half-periods of at least 86.24% on transistors (run AN, doc/band_change.rst) |
+| fine rail in lock | band search keeps the band that puts the lock code nearer the middle of its span, and a rail hops to the neighbouring band at the fine code of the two bands' middle-code counts, with inj_en low across the switch | band search as before; a rail moves the band by one with the band step from the found band's counts at fine 0 and 512 and its slower neighbour's at fine 0, injection kept on; only the range's ends are losses | a 0 to 105 C drift moves a band's period by up to 1.21 of its fine span (the delay-line bench's band-end periods of CI run AG and hand run AH against the spans of the model tables of commit ee34778, schematic), so a centred code would still reach a rail (doc/design_failures.rst, Lock lost through temperature drift); the step needs no new trial, and a change with injection on left CKOUT half-periods of at least 86.24% on transistors (run AN, doc/band_change.rst) |
 
 ## Planted faults
 
