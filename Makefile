@@ -3,7 +3,7 @@ CORNER ?= tt
 CONFIG := signoff/mdll.toml
 BENCHES := refbuf mux spur dl div sel bbpd spine model loop logic
 
-.PHONY: test signoff crossings loop300 loop-full band-change spur-split duty-range wires margins logic-5c1958e $(BENCHES)
+.PHONY: test signoff crossings loop300 loop-full band-change enable-sweep spur-split duty-range wires margins logic-5c1958e $(BENCHES)
 
 test:
 	python3 -m pytest -q tests
@@ -48,6 +48,15 @@ band-change:
 # the spur bench with the two variants that split REFB's load between the mux and the detector
 spur-split:
 	SPUR_VARIANTS=all signoff sim $(CONFIG) spur --corner $(CORNER)
+
+# the loop bench's enable sweep alone, with every core; its figures are recorded in
+# doc/enable_sweep.rst. As with band-change, signoff judges loop rows that this run does not print,
+# so the target fails unless the bench printed its last figure.
+SWEEP_LOG := build/signoff/mdll.sim.loop/spec/loop/$(CORNER)/command.log
+enable-sweep:
+	-LOOP_RUNS=sweep signoff sim $(CONFIG) loop --corner $(CORNER)
+	grep '^sweep' $(SWEEP_LOG)
+	grep -q '^sweep_run_wall_s = ' $(SWEEP_LOG)
 
 # the spine bench with its seeded duty runs at 2.4 GHz as well as 3.2 GHz
 duty-range:

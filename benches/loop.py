@@ -1,5 +1,5 @@
 """Transistor loop bench: the whole core with mdll_ctrl through d_cosim, against the fitted model,
-and the enable sweep at 300 MHz (enable_sweep.py) beside it."""
+and the enable sweep (enable_sweep.py) beside it."""
 
 import importlib.util
 import json
@@ -34,8 +34,9 @@ FINE_TOP = 2 ** FINE_BITS - 1
 BANDS = 16
 K = 4
 
-# LOOP_RUNS=full (make loop-full) runs the whole schedule as one transient, as before the split, and
-# LOOP_RUNS=band_change (make band-change) only the band change in lock (band_change.py)
+# LOOP_RUNS=full (make loop-full) runs the whole schedule as one transient, as before the split,
+# LOOP_RUNS=band_change (make band-change) only the band change in lock (band_change.py), and
+# LOOP_RUNS=sweep (make enable-sweep) only the enable sweep (enable_sweep.py)
 LOOP_RUNS = os.environ.get("LOOP_RUNS", "split")
 
 # Preset band for each reference and corner, the band that band search picks there: the slowest
@@ -708,9 +709,24 @@ def timed_run(corner, schedule, band, preset):
     return wave, clock.monotonic() - started
 
 
+# the sweep alone takes the machine's cores
+SWEEP_ALONE_WORKERS = int(os.environ.get("SWEEP_WORKERS", str(os.cpu_count() or 1)))
+
+
+def print_sweep(swept, lines):
+    """The sweep's table, a line for each deck, then its figures."""
+    for line in lines:
+        print(f"sweep: {line}")
+    for name, value in swept.items():
+        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+
+
 def body(corner):
     if LOOP_RUNS == "band_change":
         band_change.body(corner)
+        return
+    if LOOP_RUNS == "sweep":
+        print_sweep(*enable_sweep.body(corner, workers=SWEEP_ALONE_WORKERS))
         return
     schedules = schedules_at(corner)
     # The model is fitted on the block measurements alone, in a thread of its own beside the
@@ -726,7 +742,7 @@ def body(corner):
                    for schedule in schedules}
         fitting.result()
         waves = {name: future.result() for name, future in running.items()}
-        swept = sweeping.result()
+        swept, sweep_lines = sweeping.result()
     fitted = Tables.load(corner.dir / "tables.json")
     reaching = [trial for trial in range(BANDS) if fitted.period(trial, 0) <= REF_PERIOD / 8]
 
@@ -789,9 +805,8 @@ def body(corner):
     for name in ("start_err_ps", "final_err_ps", "fout_ghz", "spur_dbc", "power_mw", "step_ps", "fstep_err_ps",
                  "step_err_phase_pct", "step_err_frequency_pct", "step_err_pct"):
         print(f"{name} = {figures[name]:.3f}")
-    # the enable sweep at 300 MHz, its own decks (benches/enable_sweep.py)
-    for name, value in swept.items():
-        print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
+    # the enable sweep, its own decks (benches/enable_sweep.py)
+    print_sweep(swept, sweep_lines)
     halves.append(swept["sweep_min_half_pct"])
     print(f"min_half_pct = {min(halves):.2f}")
     # the supply step's figures, from the supply run at the corners that have one
