@@ -31,6 +31,9 @@ ENABLE_WITHIN_CYCLES = 400
 # accumulator holds them until the logic has seen div8sel's injecting flag, two REFB rises after
 # the first window.
 SETTLED_PERIODS = 1.5
+# The harness applies the plant's edges on whole picoseconds, and two in one picosecond a
+# picosecond apart, so a change on an edge reads up to this far from it.
+EDGE_TOLERANCE_S = 3e-12
 
 
 class Changes:
@@ -100,7 +103,7 @@ async def one_start(dut, tables, start):
     task.cancel()
     changes.stop()
     settled = enabled + SETTLED_PERIODS * period
-    rises = [time for time in plant.refb_rises if abs(time - enabled) < 0.5e-12]
+    rises = [time for time in plant.refb_rises if abs(time - enabled) <= EDGE_TOLERANCE_S]
     if not rises:
         raise AssertionError(f"{start['name']}: inj_en rose at {enabled * 1e12:.1f} ps, not on a REFB rise")
     found = {"name": start["name"], "kind": start["kind"], "reference_hz": start["reference_hz"],
@@ -113,7 +116,7 @@ async def one_start(dut, tables, start):
             entry["halves"] = None
         else:
             halves = round((changed - enabled) / (period / 2))
-            if abs(changed - enabled - halves * period / 2) > 1e-12:
+            if abs(changed - enabled - halves * period / 2) > EDGE_TOLERANCE_S:
                 raise AssertionError(f"{start['name']}: {name} changed at {changed * 1e12:.1f} ps, not on a REFB edge")
             entry["halves"] = halves
         found[name] = entry
