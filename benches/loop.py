@@ -159,11 +159,13 @@ class Schedule:
 # The free-running estimate sits 3 to 4 LSB under the code that the injected loop settles at (ff
 # in runs V and U and by hand on the 14-fin line, tt in run U). That cost the step run its tracking
 # before the phase step at tt and ff, so the step run waits three more cycles and the lock run two.
-LOCK_RUN = Schedule("lock", 82, FOUR_LSB_STEP)
-STEP_RUN = Schedule("steps", 61, SINGLE_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=27, frequency_step_at=35,
+# inj_en rises one REFB cycle after the start's codes are loaded (seq), so every count from the
+# enable on is one cycle longer than the model's sizing gave before that.
+LOCK_RUN = Schedule("lock", 83, FOUR_LSB_STEP)
+STEP_RUN = Schedule("steps", 62, SINGLE_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=28, frequency_step_at=36,
                     acquire_cycles=26)
 # the single run of make loop-full: the product's first step to lock, the locked window, both steps
-FULL_RUN = Schedule("loop", 121, PRODUCT_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=85, frequency_step_at=93,
+FULL_RUN = Schedule("loop", 122, PRODUCT_STEP, acquire_step=FOUR_LSB_STEP, phase_step_at=86, frequency_step_at=94,
                     acquire_cycles=28)
 
 # At tt a third run starts at the lock code as the step run does and goes on past the lock flag.
@@ -171,7 +173,7 @@ FULL_RUN = Schedule("loop", 121, PRODUCT_STEP, acquire_step=FOUR_LSB_STEP, phase
 # holds SUPPLY_AFTER cycles more for the loop to follow the step in lock.
 SUPPLY_STEP_V = -2e-3
 SUPPLY_RAMP_S = 1e-9
-SUPPLY_AT = 96
+SUPPLY_AT = 97
 SUPPLY_AFTER = 84
 SUPPLY_CORNERS = ("tt",)
 SUPPLY_SETTLED = 8

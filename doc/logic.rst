@@ -16,7 +16,20 @@ Start-up
 
 After reset the ring runs free at band 8 and fine 512 with inj_en low. The sequencer first waits
 for the reference to qualify (the watchdog sees it and 4 more REFB rises pass), then runs band
-search, then raises inj_en and lets the accumulator count.
+search, then enters RUN, raises inj_en one REFB cycle later and lets the accumulator count.
+
+The edge that enters RUN loads the codes of the start: band search's start code, or with band
+search skipped the enabled overrides. They reach the line on the REFB fall after that edge, with
+the band's fall-edge register and the accumulator's output register, and inj_en rises on the next
+REFB rise. div8sel re-phases its count on the first REFB rise that it samples after the enable,
+which can be the very rise that raised inj_en, and its first window expects the ring to have run
+eight periods at the codes of the start since then. So the codes are on the line half a reference
+period before any rise that div8sel can take as its first. With inj_en raised on the edge that
+loaded the codes, the ring ran the code before the start (the reset code or band search's last
+trial) for the first half period of the count, and where that code was slower the first window's
+reference came inside LOUT's high phase and cut LIN's low half period (doc/design_failures.rst,
+Enable cut a pulse before the codes reached the line). The accumulator holds the loaded code until
+it has seen div8sel's injecting flag.
 
 Band search is a binary search over the 16 bands with every trial at fine 0, the fastest code. It
 keeps the slowest band whose fastest code still beats the target of 8 ring cycles a reference
@@ -189,8 +202,9 @@ high. ``reg_rdata`` is a plain multiplexer of ``reg_addr``, so reading has no si
      - read
      - fine bits 9 to 2
 
-The overrides act at one moment only, the enable from IDLE with band search skipped, which loads
-band search's codes and the accumulator's preset on the same REFB rise that raises inj_en. The
+The overrides act at one moment only, the start from IDLE with band search skipped, which loads
+band search's codes and the accumulator's preset on the REFB rise that enters RUN, a REFB cycle
+before inj_en rises. The
 band step is not readable through the port. The status register's band is the band on the line.
 
 .. list-table::
@@ -273,8 +287,8 @@ Ports
 The parameters ``RESET_BAND`` and ``RESET_FINE`` set the codes in reset. ``benches/loop_top.sv``
 sets them, and ``AUTO_START`` to 0, for the transistor loop, then writes both overrides, band search
 skip and K after reset, and writes control on every REFB rise so that run follows the bench's
-enable and acquire force its acquire input. inj_en then rises about ten REFB cycles after reset at
-the earliest, because the reference is qualified first.
+enable and acquire force its acquire input. inj_en then rises about eleven REFB cycles after reset
+at the earliest, because the reference is qualified first.
 
 Verification
 ------------
@@ -364,6 +378,11 @@ with two drivers or an error, and runs the reset case alone.
    * - band_step_from_counts
      - at the tables of tt, ss and ff and 300, 350 and 400 MHz, band search's band step is valid
        and within 15% of the tables' own
+   * - codes_on_the_line_before_the_enable
+     - inj_en rises on a REFB rise, and band and fine hold the codes of the start from the REFB
+       fall before that rise until a REFB period after it: a host start from IDLE with both
+       overrides at 400 MHz, a start after band search at 300 MHz, and the restart after a
+       reference stop in lock
 
 The plant reads the model bench's delay tables at tt (``model/tables_tt.json``), and the far-end
 case also those at ss and ff (``model/tables_ss.json``, ``model/tables_ff.json``), all three

@@ -63,7 +63,7 @@ The model bench runs mdll_ctrl against the corner's tables from reset at 300 MHz
 reference and so the longest lock in time. We split the time to the lock figure at four marks,
 read from the outputs, the ``injecting`` input and the accumulator's ``tracking`` flag:
 
-* band search, from reset release until inj_en rises, one reference cycle after band search is done;
+* band search, from reset release until inj_en rises, two reference cycles after band search is done;
 * enable, from there until ``injecting`` has passed its two REFB flip-flops;
 * acquisition, from there until tracking starts, one decision after the first change of sign at 1 LSB;
 * qualification, from tracking to the lock figure.

@@ -220,7 +220,7 @@ def error_ps(error):
 
 
 def lock_split(watch, plant, locked_s):
-    """Marks of a cold lock: reset release, search done (inj_en rises, one REFB cycle after band
+    """Marks of a cold lock: reset release, search done (inj_en rises, two REFB cycles after band
     search's done), injecting seen (the second REFB rise after injecting rises), tracking and
     the lock figure. Any that did not come is None."""
     enabled = watch.first("inj_en", 1, RESET_RELEASE_S)

@@ -209,8 +209,9 @@ module mdll_ctrl #(
 
     assign hold = ref_lost_refb || !injecting_seen;
 
-    // The accumulator takes its preset on the enable's edge, the same edge that loads the overrides
-    // into band search, so the fine override goes to it directly.
+    // The accumulator takes its preset on the edge that enters RUN, the same edge that loads the
+    // overrides into band search, so the fine override goes to it directly. inj_en rises a REFB
+    // cycle later (seq).
     logic [F-1:0] preset;
 
     assign preset = (load && fine_override_en) ? fine_override : start_fine;

@@ -1,7 +1,10 @@
 // seq is the start-up sequencer. After reset or a reference loss it waits for the reference to
-// be qualified, runs band search unless skipped, then enables injection and lets the accumulator
-// count. With band search skipped, the start from IDLE loads the enabled overrides at the enable,
-// and no other start reads them. A loss of lock reruns band search, and a second rail
+// be qualified, runs band search unless skipped, then enters RUN and lets the accumulator count.
+// With band search skipped, the start from IDLE loads the enabled overrides on the edge that
+// enters RUN, and no other start reads them. inj_en rises one REFB cycle after RUN is entered, so
+// the codes of the start (band search's start code or the overrides), which reach the line on the
+// REFB fall after that edge, are on the line before any REFB rise that div8sel can take as the
+// first of its count. A loss of lock reruns band search, and a second rail
 // after one rerun sets band_fail, unless lock was qualified in between. A rail that a band change
 // can leave is not a loss (mdll_ctrl), so lost_at_rail comes only at the ends of the range or with
 // no valid band step. With band search skipped
@@ -128,12 +131,14 @@ module seq (
     end
 
     // Injection enable
-    // ref_lost clears inj_en through run_clear_n, with no REFB edge needed.
+    // inj_en rises on the first REFB rise after the edge that enters RUN, half a REFB period
+    // after the start's codes reached the line, and falls on the edge that leaves RUN. ref_lost
+    // clears it through run_clear_n, with no REFB edge needed.
     always_ff @(posedge refb or negedge run_clear_n) begin
         if (!run_clear_n)
             inj_en <= 1'b0;
         else
-            inj_en <= (next_state == RUN);
+            inj_en <= (state == RUN) && (next_state == RUN);
     end
 
     assign search = (state == SEARCH);

@@ -1072,3 +1072,64 @@ async def band_step_from_counts(dut):
             run.stop()
     dut._log.info("band steps: %s", "; ".join(found))
     failures.finish()
+
+
+# (r) the start's codes on the line before inj_en rises
+
+def changes_between(monitor, names, after_s, until_s):
+    return [(name, time, value) for name in names for time, value in monitor.changes[name] if after_s < time <= until_s]
+
+
+@cocotb.test()
+async def codes_on_the_line_before_the_enable(dut):
+    """inj_en rises on a REFB rise, and band and fine hold the start's codes from the REFB fall
+    before that rise until one REFB period after it, when the first window can come at the
+    earliest: a host start from IDLE with both overrides at 400 MHz, a start after band search at
+    300 MHz, and the restart after a reference stopped low in lock."""
+    failures = Failures(dut)
+    tables, _ = bench_tables()
+    starts = []
+    period = 1 / 400e6
+    band, code = best_band(tables, period)
+    band = band - 1 if band == 8 else band
+    run = Run(dut, tables, Reference(period))
+    await run.start(3e-6)
+    monitor = Monitor(run, ["band", "fine", "inj_en"])
+    await run.skip_search(band, 100)
+    starts.append(("host start from IDLE", run, monitor, period, await run.wait_value(dut.inj_en, 1, 1e-6)))
+    await run.wait_until(run.time_s() + 2 * period)
+    monitor.stop()
+    run.stop()
+
+    period = 1 / 300e6
+    run = Run(dut, tables, Reference(period))
+    await run.start(4e-6)
+    monitor = Monitor(run, ["band", "fine", "inj_en"])
+    starts.append(("start after band search", run, monitor, period, await run.wait_value(dut.inj_en, 1, 3e-6)))
+    await run.wait_until(run.time_s() + 2 * period)
+    monitor.stop()
+    run.stop()
+
+    period = 1 / 330e6
+    at_s = stop_time(period, 0, 1.5e-6)
+    run, _ = await locked_run(dut, tables, period, [(at_s, 1e-6, 0)], until_s=3.5e-6)
+    monitor = Monitor(run, ["band", "fine", "inj_en"])
+    await run.wait_value(dut.ref_lost, 1, at_s + 100e-9)
+    starts.append(("restart after a reference stop", run, monitor, period,
+                   await run.wait_value(dut.inj_en, 1, at_s + 1.5e-6)))
+    await run.wait_until(run.time_s() + 2 * period)
+    monitor.stop()
+    run.stop()
+
+    for text, run, monitor, period, enabled in starts:
+        failures.check(enabled is not None, f"{text}: inj_en did not rise")
+        if enabled is None:
+            continue
+        on_rise = any(abs(rise - enabled) <= 2e-12 for rise in run.plant.refb_rises)
+        failures.check(on_rise, f"{text}: inj_en rose at {enabled * 1e9:.4f} ns, not on a REFB rise")
+        moved = changes_between(monitor, ("band", "fine"), enabled - period / 2 + 2e-12, enabled + period)
+        failures.check(not moved, f"{text}: codes moved within a period of inj_en's rise at {enabled * 1e9:.4f} ns: "
+                                  + ", ".join(f"{name} {value} at {time * 1e9:.4f} ns" for name, time, value in moved))
+        dut._log.info("%s: inj_en at %.4f ns, band %s, fine %s", text, enabled * 1e9,
+                      monitor.value_at("band", enabled), monitor.value_at("fine", enabled))
+    failures.finish()
