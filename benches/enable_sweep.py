@@ -90,7 +90,8 @@ WORKERS = int(os.environ.get("SWEEP_WORKERS", "3"))
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"
 OUTPUTS = ("div8", "cnt3", "cnt2", "cnt1", "cnt0", "injecting", "early")
-COLUMNS = ("phase_ps", "period_ps", "refb_after_lout_fall_ps", "lin_min_pct", "ckout_min_pct", "ckout_max_pct")
+COLUMNS = ("phase_ps", "period_ps", "window_opened", "refb_after_lout_fall_ps", "lin_min_pct", "ckout_min_pct",
+           "ckout_max_pct")
 
 
 class Start:
@@ -314,21 +315,25 @@ def enable_deck(corner, start, period, phase, name):
         raise spicerun.BenchError(f"{name}: {error}") from None
     if lin.size < 3 or ckout.size < 3:
         raise spicerun.BenchError(f"{name}: LIN or CKOUT does not toggle")
+    # A first window that is refused (its REFB already high) disarms the count, which re-phases on
+    # a later rise, so a deck can end with no window open; its half periods still count, and the
+    # sweep prints how many decks had none.
     opened = opens[opens > en_at]
-    if opened.size == 0:
-        raise spicerun.BenchError(f"{name}: no select window opened after the enable")
-    # The window's reference rise: the first REFB rise after the LOUT rise that opened the window
-    # and before it closed, none where the window closed by its expiry. A rise before the window
-    # opened still passes when it opens, as REFB is high then.
-    window_rise = lout_rises[lout_rises < opened[0]][-1]
-    closing = closes[closes > opened[0]]
-    close = closing[0] if closing.size else times[-1]
-    inside = refb[(refb > window_rise) & (refb < close)]
-    after_fall = float(inside[0] - (window_rise + period / 2)) if inside.size else math.nan
+    after_fall = math.nan
+    if opened.size:
+        # The window's reference rise: the first REFB rise after the LOUT rise that opened the
+        # window and before it closed, none where the window closed by its expiry. A rise before
+        # the window opened still passes when it opens, as REFB is high then.
+        window_rise = lout_rises[lout_rises < opened[0]][-1]
+        closing = closes[closes > opened[0]]
+        close = closing[0] if closing.size else times[-1]
+        inside = refb[(refb > window_rise) & (refb < close)]
+        after_fall = float(inside[0] - (window_rise + period / 2)) if inside.size else math.nan
     nominal = reference / 16
     return {
         "phase_ps": phase * 1e12,
         "period_ps": period * 1e12,
+        "window_opened": int(opened.size > 0),
         "refb_after_lout_fall_ps": after_fall * 1e12,
         "lin_min_pct": float(numpy.min(numpy.diff(lin))) / nominal * 100,
         "ckout_min_pct": float(numpy.min(numpy.diff(ckout))) / nominal * 100,
@@ -398,6 +403,7 @@ def body(corner, workers=WORKERS):
         "sweep_slow_fine": starts[0].fine,
         "sweep_fast_fine": starts[1].fine,
         "sweep_cut_enables": sum(1 for row in every if cut(row)),
+        "sweep_no_window_enables": sum(1 for row in every if not row["window_opened"]),
         "sweep_earliest_refb_ps": min((row["refb_after_lout_fall_ps"] for row in every
                                        if not math.isnan(row["refb_after_lout_fall_ps"])), default=math.nan),
         "sweep_lin_min_half_pct": min(row["lin_min_pct"] for row in every),
