@@ -34,9 +34,6 @@ window whole.
 import json
 import math
 import os
-import pathlib
-import shutil
-import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
@@ -159,33 +156,15 @@ def run(corner, name, circuit, stop, vectors):
 
 def enable_order(corner, starts):
     """Run tb/enable_order.py on the shipped mdll_ctrl for every start; its results by label."""
-    from cocotb_tools.check_results import get_results
-    from cocotb_tools.runner import get_runner
-
-    if not shutil.which("iverilog"):
-        raise spicerun.BenchError("iverilog is not installed")
     folder = corner.dir / "enable_order"
-    folder.mkdir(parents=True, exist_ok=True)
     results = folder / "results.json"
-    if results.exists():
-        results.unlink()
     sources = sorted((spicerun.ROOT / "rtl").glob("*.sv"))
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="mdll_ctrl", build_args=["-g2012"], build_dir=folder / "build",
-                 timescale=("1ps", "1ps"))
-    # the runner hands its own sys.path to the simulator's Python
-    for path in (spicerun.ROOT, spicerun.ROOT / "tb"):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
     environment = {"ENABLE_ORDER_CORNER": corner.process,
                    "ENABLE_ORDER_STARTS": json.dumps([start.order_request() for start in starts]),
                    "ENABLE_ORDER_RESULTS": str(results)}
-    xml = runner.test(test_module="enable_order", hdl_toplevel="mdll_ctrl", build_dir=folder / "build",
-                      test_dir=folder, seed=1, extra_env=environment)
-    tests, failures = get_results(pathlib.Path(xml))
-    if tests != 1 or failures or not results.is_file():
-        raise spicerun.BenchError(f"the enable order run in {folder} failed")
-    return {entry["name"]: entry for entry in json.loads(results.read_text())}
+    found = spicerun.run_cocotb(sources, "mdll_ctrl", "enable_order", folder, environment, results,
+                                "enable order run")
+    return {entry["name"]: entry for entry in found}
 
 
 # free-running periods

@@ -607,36 +607,16 @@ def stimulus(schedule, band, preset, ring_start_s=START_S):
 
 def model_run(folder, tables_path, inputs):
     """loop_top in Icarus around the fitted plant, through the transistor run's own schedule."""
-    import shutil
-
-    from cocotb_tools.check_results import get_results
-    from cocotb_tools.runner import get_runner
-
-    if not shutil.which("iverilog"):
-        raise spicerun.BenchError("iverilog is not installed")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "schedule.json").write_text(json.dumps(inputs))
     results = folder / "results.json"
-    if results.exists():
-        results.unlink()
     sources = [spicerun.ROOT / "benches" / "loop_top.sv"] + [spicerun.ROOT / "rtl" / f"{name}.sv" for name in RTL]
-    runner = get_runner("icarus")
-    runner.build(sources=sources, hdl_toplevel="loop_top", build_args=["-g2012"], build_dir=folder / "build",
-                 parameters=parameters(inputs["band"], inputs["preset"], inputs["first_step"],
-                                            inputs["acquire_step"]), timescale=("1ps", "1ps"))
-    # the runner hands its own sys.path to the simulator's Python
-    for path in (spicerun.ROOT, spicerun.ROOT / "tb"):
-        if str(path) not in sys.path:
-            sys.path.insert(0, str(path))
     environment = {"MODEL_TABLES": str(tables_path), "LOOP_SCHEDULE": str(folder / "schedule.json"),
                    "LOOP_RESULTS": str(results)}
-    xml = runner.test(test_module="loop_cases", hdl_toplevel="loop_top", build_dir=folder / "build",
-                      test_dir=folder, seed=1, extra_env=environment)
-    tests, failures = get_results(pathlib.Path(xml))
-    if tests != 1 or failures or not results.is_file():
-        raise spicerun.BenchError(f"the model run in {folder} failed")
-    found = json.loads(results.read_text())
+    found = spicerun.run_cocotb(sources, "loop_top", "loop_cases", folder, environment, results, "model run",
+                                parameters=parameters(inputs["band"], inputs["preset"], inputs["first_step"],
+                                                      inputs["acquire_step"]))
     count = len(found["codes"])
     errors = [numpy.nan if value is None else value for value in found["errors_s"][:count]]
     decisions = [numpy.nan if value is None else value for value in found["decisions"][:count]]

@@ -1,8 +1,10 @@
 """ngspice runs for the command benches: deck assembly, mismatch, completion checks."""
 
+import json
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -293,6 +295,35 @@ def tran(step, stop, vectors, data="wave.txt", maxstep=None, start=0, uic=False)
             f"save {' '.join(vectors)}\n"
             f"tran {step} {stop}{first}{limit}{initial}\n"
             f"wrdata {data} {' '.join(vectors)}\n" + END_REPORT)
+
+
+def run_cocotb(sources, toplevel, test_module, folder, environment, results, what, parameters=None):
+    """Build sources in Icarus under folder/build and run test_module's one cocotb test there, with
+    the project's root and tb/ on its path. Fails unless that test passed and wrote results, a
+    JSON file, which is returned read."""
+    from cocotb_tools.check_results import get_results
+    from cocotb_tools.runner import get_runner
+
+    if not shutil.which("iverilog"):
+        raise BenchError("iverilog is not installed")
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    results = pathlib.Path(results)
+    if results.exists():
+        results.unlink()
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel=toplevel, build_args=["-g2012"], build_dir=folder / "build",
+                 parameters=parameters or {}, timescale=("1ps", "1ps"))
+    # the runner hands its own sys.path to the simulator's Python
+    for path in (ROOT, ROOT / "tb"):
+        if str(path) not in sys.path:
+            sys.path.insert(0, str(path))
+    xml = runner.test(test_module=test_module, hdl_toplevel=toplevel, build_dir=folder / "build",
+                      test_dir=folder, seed=1, extra_env=environment)
+    tests, failures = get_results(pathlib.Path(xml))
+    if tests != 1 or failures or not results.is_file():
+        raise BenchError(f"the {what} in {folder} failed")
+    return json.loads(results.read_text())
 
 
 def report_runtime(corner, prefix=""):
