@@ -91,8 +91,11 @@ OPTIONS_OTHER = ".option rshunt=1e12"
 # points: the tt lock run went through with 113312 at 3 fC (loop bench at tt on commit
 # 0881166) and 134876 at 1 fC, against 507 a nanosecond with the default. Where a collapse
 # falls moves with any change to a deck, so a changed deck must be run through again, and the
-# step ladder still catches one that stops.
-CHARGE_TOLERANCE = {"tt": {"lock": "3e-15"}, "ff": {"lock": "1e-15", "steps": "1e-15", "loop": "1e-15"}}
+# step ladder still catches one that stops. The tt supply run of 181 cycles collapsed at 2 ps with
+# the default (run AT, commit 4c93c2a) and went through at 2 ps with 3 fC (248450 points, its deck
+# by hand).
+CHARGE_TOLERANCE = {"tt": {"lock": "3e-15", "supply": "3e-15"},
+                    "ff": {"lock": "1e-15", "steps": "1e-15", "loop": "1e-15"}}
 
 FINE_NETS = " ".join(f"fine{bit}" for bit in reversed(range(FINE_BITS)))
 BAND_NETS = "band3 band2 band1 band0"

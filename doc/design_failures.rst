@@ -756,6 +756,33 @@ make band-change failed on rows it does not print
    and ff with the bench files of commit 24c5737). Fix: the target ignores signoff's exit status and
    fails unless the bench's command log holds its last figure, band_change_run_sim_ns.
 
+Enable cut a pulse before the codes reached the line
+   Up to commit be028c2 the edge that raised inj_en also loaded the codes of the start: the
+   overrides for a host start from IDLE, or band search's start code after a search. They reached the
+   line on the REFB fall after it. div8sel re-phases its count on the first REFB rise that it
+   samples after en, and at some ring phases that is the rise that raised inj_en. The first window
+   then expects eight ring periods at the new codes, but for the first half reference period the ring
+   ran the code before the start: the reset code, or band search's last trial, 128 LSB out. Where
+   that code is slower, the window's reference came inside LOUT's high phase and cut LIN's low half
+   period. The line either swallowed the cut pulse, leaving CKOUT high for up to 950% of the nominal,
+   or passed it as a CKOUT runt. The reset code is the slower one at tt above about 2.6 GHz and at ss
+   over the whole range (model tables).
+
+   The sweep of run AF held the codes from the deck's start, with en before the reference. The hand
+   runs on commit 5eb077d held the reset code only until en. loop_top presets the codes that it
+   writes. So no bench met the logic's own order.
+
+   With the sweep in that order, read from the RTL (runs AR and AS, doc/enable_sweep.rst,
+   schematic), LIN fell to 25.70% at tt and 26.82% at ss. CKOUT's shortest half period was 33.62%
+   and 14.72%, and its longest 943.25% and 950.63%. Some first windows were refused: 18 decks at tt
+   opened none.
+
+   Fix (commit 4c93c2a): inj_en rises one REFB cycle after seq enters RUN, so the codes are on the
+   line half a reference period before any rise that div8sel can take as its first. The loop bench
+   at tt, ss and ff (run AT) then gave LIN at least 63.31% and CKOUT at least 59.90%, with no pulse
+   swallowed. The logic case codes_on_the_line_before_the_enable holds the order. The model passes
+   every LIN pulse whole, so it could not show the cut.
+
 Noise and model benches
 -----------------------
 
@@ -1048,6 +1075,15 @@ Enable sweep decks collapse at ff with 1 fC
    hold the same detector as the sel bench's, whose ff collapses are the detector's tail. Fix: the
    sweep's ff decks take 0.03 fC, as the sel bench's ff decks do, and went through at 2 ps with no
    collapse (2307 CPU s; shortest CKOUT half-period 76.54% against 77.62% at 1 fC).
+
+Supply run collapsed at 2 ps
+   With the schedules one cycle longer (commit 4c93c2a) the tt supply run of 181 cycles stopped
+   with "timestep too small" at 2 ps and was taken again at 1.5 ps. That came to 3834 CPU s for both
+   attempts and 99.3 minutes in run AT, against 1632 CPU s in run AF at 180 cycles. Its own deck by
+   hand at 2 ps with a charge tolerance of 3 fC, as the tt lock run takes, went through: 248450
+   points, 2439 CPU s beside one other deck (schematic). Its figures, read by the bench's own
+   functions: lock held, the phase error back inside 1 ps 69 cycles after the step, and CKOUT half
+   periods of 93.53 to 104.11% (93.351 to 104.148% at 1.5 ps). Fix: the tt supply run takes 3 fC.
 
 Loop decks collapse on a REFB edge
    The tt lock run's deck (commit 5cde739, by hand at 2 ps) stopped with "timestep too small" at

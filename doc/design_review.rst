@@ -306,9 +306,10 @@ plant, on the tables of run R.
      - A band override written while locked acted during a reference loss, because overrides
        acted whenever search and inj_en were low.
      - medium
-     - Overrides load only at the enable from IDLE with band search skipped, into band search and
-       the accumulator's preset on the edge that raises inj_en. A restart with codes held never
-       reads them. A fresh start with band search skipped after a loss passes through IDLE.
+     - Overrides load only at the start from IDLE with band search skipped, into band search and
+       the accumulator's preset on the edge that enters RUN, a REFB cycle before inj_en rises. A
+       restart with codes held never reads them. A fresh start with band search skipped after a
+       loss passes through IDLE.
      - logic case ``override_while_locked_then_loss`` (330 MHz, overrides written in lock, REFB
        stopped for 1 us, skip clear and set): codes (6, 409) at the loss and at the return on the
        mended RTL; on the RTL of commit 5c1958e the band went from 6 to 11 with skip clear and
@@ -485,7 +486,8 @@ Supply step review
 A review of lock through supply and temperature moves found that a lasting supply step drops lock,
 and building its cases found row 46.
 Its finding on temperature drift is row 48; its finding on the first window after an
-enable has its sweep (row 47), which did not show the cut.
+enable has its sweep (row 47), which did not show the cut. Row 49 is the cut that the enable's own
+order made, found once the sweep took that order from the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -521,3 +523,9 @@ enable has its sweep (row 47), which did not show the cut.
      - high
      - A rail changes band by band search's counted step.
      - rows drift_lock, drift_half_period
+   * - 49
+     - Codes reached the line after div8sel's first REFB rise: LIN cut to 25.70%, CKOUT 14.72%
+       or stalled (runs AR, AS).
+     - high
+     - inj_en rises a REFB cycle after the codes load.
+     - row half_period_injection; logic case ``codes_on_the_line_before_the_enable``

@@ -397,8 +397,9 @@ time and a wrong choice of count would not show.
 Results
 -------
 
-``signoff sim signoff/mdll.toml logic --corner tt`` on commit 24c5737 ran the 22 cases in 44 s of
-cocotb's wall time, with the tables of commit ee34778: 21 passed and the listed miss
+``python3 tb/logic.py``, the logic bench's command, by hand on commit 4c93c2a ran the 23 cases in
+159 s of cocotb's wall time on a machine shared with loop and model bench runs, with the tables of
+commit ee34778: 22 passed and the listed miss
 ``large_frequency_steps_drop_lock`` failed, as it did on the RTL of commit 385b9fc (logic bench by
 hand) and in CI run AG (commit 2772a86), and is the only case that does. These are model figures, from the RTL
 against the edge-by-edge plant.
@@ -410,10 +411,10 @@ against the edge-by-edge plant.
    * - Figure
      - Value
    * - slowest cold lock, 300 to 400 MHz in 2.5 MHz steps
-     - 1.15 us
+     - 1.16 us
    * - slowest cold lock at 300 MHz, lock code at a far end of band search's residual, tables of
        tt, ss and ff
-     - 1.168 us (ss, 155 LSB above the start code), enable at 0.821 us
+     - 1.171 us (ss, 155 LSB above the start code), enable at 0.824 us
    * - lock after enable, 300 MHz, codes 100 LSB slow, every enable phase
      - 0.323 to 0.327 us
    * - relock after a stop of 10 to 16 DIV8 periods, 350 MHz
@@ -421,18 +422,24 @@ against the edge-by-edge plant.
    * - stops of 6 to 9 DIV8 periods, too short for the watchdog, 350 MHz, band search skipped
      - lock held
    * - phase error back inside 1 ps after a vdd step of -10 to +5 mV in lock, 300 and 400 MHz
-     - 123 to 304 ns, with CKOUT half-periods of at least 60.3%
+     - 128 to 304 ns, with CKOUT half-periods of at least 60.3%
    * - 3% longer reference period in lock, 350 MHz
      - followed in lock, back inside 1 ps after 260 ns, CKOUT half-periods of at least 95.4%
    * - 2% shorter reference period with the lock code at fine 37, 350 MHz
-     - followed in lock through a change from band 8 to 7, back inside 1 ps after 281 ns, CKOUT
+     - followed in lock through a change from band 8 to 7, back inside 1 ps after 284 ns, CKOUT
        half-periods of at least 69.8%
    * - band changes through a drift to band 7's fast rail and back to band 6's slow rail, 10%
        overlap
-     - bands 6 and 7 at 14.10 and 29.58 us, band step 896 LSB, lock held, CKOUT half-periods of
+     - bands 6 and 7 at 14.09 and 29.59 us, band step 896 LSB, lock held, CKOUT half-periods of
        at least 91.2%
    * - band step against the tables' own, tt, ss and ff at 300, 350 and 400 MHz
      - 325 to 354 LSB, 1% below to 11% above
+   * - codes of the start against inj_en's rise: host start from IDLE at 400 MHz, start after
+       band search at 300 MHz, restart after a reference stop at 330 MHz
+     - on the line from the REFB fall before the rise (host start and search start) or held
+       through the stop, none moved within a period after it; on the RTL of commit be028c2 the
+       host start's band and fine and the search start's fine came a half period after the rise
+       (``--case codes_on_the_line_before_the_enable --rtl`` with that commit's rtl/, fails)
 
 With the RTL of commit 385b9fc and the same tables, 18 of the 20 cases passed. Every supply step
 and the 3% step dropped lock and reran band search, and the stops of 7 and 6 DIV8 periods low

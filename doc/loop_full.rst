@@ -3,14 +3,14 @@ The whole loop as one run
 
 The loop bench runs the transistor loop as two runs side by side, a lock run and a step run (see
 the README, Run time). ``make loop-full CORNER=...`` runs the same bench with ``LOOP_RUNS=full``,
-which takes the whole schedule as one transistor run of 121 reference cycles, as before the
+which takes the whole schedule as one transistor run of 122 reference cycles, as before the
 split. It starts from the same preset, about 17 ps from the free-running lock estimate, with the
 product's first acquisition step of 16 LSB (S = 2), where the split lock run uses 4 LSB. The
-locked window closes at the phase step of cycle 85, the frequency step comes at cycle 93, and
+locked window closes at the phase step of cycle 86, the frequency step comes at cycle 94, and
 acquire force holds the 4 LSB first step from there to the end. The model goes through the same
 schedule from the same code and ring phase, as in the split runs.
 
-We ran it once at each locked corner on commit 87e1514 (``make loop-full CORNER=tt``, ``ss`` and
+It ran once at each locked corner on commit 87e1514, at 121 cycles (``make loop-full CORNER=tt``, ``ss`` and
 ``ff``, three runs side by side with two dl bench runs beside them). The split figures come from
 ``signoff sim signoff/mdll.toml loop`` at each corner on the same loop bench, run by hand before
 that commit (the same files). Every figure is schematic.

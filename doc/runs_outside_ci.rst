@@ -2,8 +2,9 @@ Runs outside CI
 ===============
 
 These runs are make targets that CI does not run. Each is recorded here with the commit it ran on.
-The range crossings have their own record in doc/crossings.rst, and the whole loop as one run of
-121 reference cycles (``make loop-full``) in doc/loop_full.rst.
+The range crossings have their own record in doc/crossings.rst, the whole loop as one run of
+122 reference cycles (``make loop-full``) in doc/loop_full.rst, and the enable sweep alone
+(``make enable-sweep``) in doc/enable_sweep.rst.
 
 Loop at 300 MHz
 ---------------

@@ -116,8 +116,11 @@ def run_schedule(tables, reference_rises_s, band, fine, enable_at_s, acquire_win
                  noise=None, seed=1):
     """Phase error at every reference rise, REFB rise less the nearest FB rise, in seconds.
 
-    As in the loop bench, injection follows enable at once and the accumulator's enable follows
-    it by one REFB rise, so the restart decision is dropped. Returns (rises, errors, plant).
+    Injection follows enable at once and the accumulator's enable follows it by one REFB rise, so
+    the restart decision is dropped. The codes start at the given band and fine, so the order in
+    which mdll_ctrl puts a start's codes on the line before inj_en rises (seq) has nothing to act
+    on here; the loop bench's model runs take that order from the RTL (loop_top in Icarus).
+    Returns (rises, errors, plant).
     """
     rises = np.asarray(reference_rises_s, dtype=float)
     plant = Plant(tables, Reference.from_rises(rises), noise=noise, seed=seed, band=band, fine=fine)

@@ -183,12 +183,13 @@ the lock code 19 to 40 LSB (the code moves of those runs' supply cases on commit
 | loop bench supply run, tt (schematic) | 32abf37, before re-acquisition | no: lock fell 171.9 ns after the step and injection restarted | not in the run | 93.32 to 256.9% |
 | loop bench supply run, tt (schematic) | 785627b | yes, the code moved 27 LSB | 69 cycles after the step | 93.32 to 103.97% |
 
-The supply run is 180 reference cycles (452 simulated ns) and took 1355 CPU s and 24.3 minutes of
-wall time by hand (`signoff sim signoff/mdll.toml loop --corner tt` on commit 785627b, beside the
-lock and step runs and three model bench runs), against 765 CPU s for the lock run beside it. Its
-lock flag comes about 88 cycles in, after the qualification of 64 cycles (the model of the same
-schedule at tt), and the phase error needed 69 cycles after the step on transistors, which set its
-length.
+The supply run is 181 reference cycles. At 180 cycles (452 simulated ns) it took 1355 CPU s and
+24.3 minutes of wall time by hand (`signoff sim signoff/mdll.toml loop --corner tt` on commit
+785627b, beside the lock and step runs and three model bench runs), against 765 CPU s for the lock
+run beside it. Its lock flag came about 88 cycles in there, after the qualification of 64 cycles
+(the model of the same schedule at tt), and the phase error needed 69 cycles after the step on
+transistors, which set its length. Since commit 4c93c2a inj_en rises a reference cycle later after
+the enable, so the step and every count after it come a cycle later.
 
 ### Temperature drift in lock
 
@@ -205,6 +206,19 @@ that band search counts (doc/logic.rst, Lock), and only a rail at an end of the 
 |---|---|---|---|---|
 | run AM, model bench by hand, tt, ss, ff (model) | 24c5737 | 6 of 6 at each corner | up to 3 | 74.96% |
 | run AN, `make band-change`, tt, ss, ff (schematic) | 24c5737 | one change down and one up, codes held after it | 1 | 86.24% |
+
+### Enable order
+
+The loop bench's enable sweep (Run time below, doc/enable_sweep.rst) enables the whole core on
+transistors in the order in which mdll_ctrl puts a start's codes on the line, read from the RTL.
+inj_en rises a REFB cycle after the edge that loads the codes (doc/logic.rst, Start-up), so they
+reach the line half a reference period before any REFB rise that div8sel can take as the first of
+its count. Half periods below are shares of T_ref/16, from en's rise.
+
+| run | RTL | corners | shortest LIN | shortest CKOUT | longest CKOUT |
+|---|---|---|---|---|---|
+| runs AR and AS, `make enable-sweep` (schematic) | commit be028c2, inj_en on the edge that loads the codes | tt, ss | 25.70, 26.82% | 33.62, 14.72% | 943.25, 950.63% |
+| run AT, loop bench by hand (schematic) | commit 4c93c2a | tt, ss, ff | 68.94, 63.31, 72.29% | 68.29, 59.90, 71.52% | 268.28, 265.75, 218.40% |
 
 ## The delay line
 
@@ -393,6 +407,28 @@ loop_bandwidth 1.188 and 1.034 against 0.832 and 1.05 MHz at tt and ss, and
 supply_step_half_period at tt 92.02 against 92.16%; every other row has run AF's figure, and
 logic_cases is 22. The model bench's RTL cases took 225 to 227 CPU s a corner, about 110 s more.
 
+Runs AT and AU are the loop and model benches by hand at tt, ss and ff on commit 4c93c2a, where
+inj_en rises a REFB cycle after the codes of a start are loaded and the enable sweep takes the
+logic's own order (`signoff sim signoff/mdll.toml loop` and `model`, the six side by side with
+make enable-sweep runs AR and AS). Every row of the two benches was met. Against run AO:
+- half_period_injection took the new sweep's 68.29, 59.90 and 71.52% at tt, ss and ff (schematic).
+- The loop's lock run meets its restart a cycle later and at another ring phase: lock 0.339 ps at
+  tt (0.378 before), start_error 16.91, 16.57 and 16.082 ps, and reference_spur -54.388 dBc at tt
+  (schematic).
+- The supply run held lock, with CKOUT half periods of at least 93.351% and the phase error back
+  inside 1 ps 68 cycles after the step.
+- Every step row kept its figure.
+- In the model, cold_lock is 1.138, 1.158 and 1.144 us, relock 0.2683, 0.265 and 0.2683 us,
+  half_period_refloss 83.21, 76.19 and 86.77%, loop_bandwidth 1.188, 1.125 and 3.56 MHz, and
+  drift_half_period 93.36, 74.95 and 90.46%. That is about a reference cycle more to each lock
+  (model).
+- The sweeps took 138, 109 and 77 decks (1160, 1003 and 712 simulated ns), and 4553, 3763 and
+  4038 CPU s, against run AF's 93 decks and 1972, 1856 and 2862 CPU s.
+- At tt the supply run's time step collapsed at 2 ps and the run was taken again at 1.5 ps: 3834
+  CPU s for both and 99.3 minutes on the shared machine. Its deck now takes a charge tolerance of
+  3 fC and goes through at 2 ps: 2439 CPU s by hand, lock held and CKOUT at least 93.53%
+  (doc/design_failures.rst, Supply run collapsed at 2 ps).
+
 ### What each bench changed for run time
 
 Each change was checked by a run of its bench before and after at one corner or more (hand runs,
@@ -415,19 +451,26 @@ The loop bench runs two transistor runs side by side, each with mdll_ctrl throug
 analog block on transistors, and fits the model from its own block measurements in a third thread.
 The lock run starts from a preset about 17 ps from the free-running lock estimate, goes through the
 normal enable to lock and keeps a locked window of at least 32 reference cycles, opened two cycles
-after the decisions alternate (82 cycles in all). The step run starts at the lock code, takes the
+after the decisions alternate (83 cycles in all). The step run starts at the lock code, takes the
 25 ps phase step after the decisions alternate, eight cycles later a frequency step of 16 ps a
-period with acquire force held, and runs until that step has settled (61 cycles). At tt a third
+period with acquire force held, and runs until that step has settled (62 cycles). At tt a third
 run, the supply run, starts at the lock code as the step run does, takes a lasting vdd step of
--2 mV in 1 ns at cycle 96, eight cycles after the model's lock flag, and runs 84 cycles more for
-the re-acquisition and the phase error's return inside 1 ps (180 cycles). All of them preset
+-2 mV in 1 ns at cycle 97, eight cycles after the model's lock flag, and runs 84 cycles more for
+the re-acquisition and the phase error's return inside 1 ps (181 cycles). All of them preset
 the band that band search picks at their corner. Beside them, three at a time, go the enable
-sweep's decks (`benches/enable_sweep.py`): the whole core at 300 MHz with the logic's codes and
-en from sources, each deck one enable from IDLE with the codes held, the ring started 128 LSB
-(band search's largest residual) slow and fast of its 300 MHz lock code, the reference's phase
-stepped across one ring period by 10 ps and by 1 ps through the step before the earliest
-reference rise that cut LIN's low phase in the first window. Its shortest CKOUT half-period goes
-into half_period_injection beside the transistor runs'. The model runs each schedule from the same code,
+sweep's decks (`benches/enable_sweep.py`): the whole core with the logic's codes and en from
+sources, each deck one enable in the order in which mdll_ctrl puts the start's codes on the line,
+which the bench reads from the RTL itself (`tb/enable_order.py`, mdll_ctrl in Icarus with the
+plant on the corner's model tables). At every corner the starts after band search at 300 MHz take
+the ring 128 LSB (band search's largest residual) slow and fast of its lock code, with the last
+trial code 128 LSB further out until the codes arrive; at tt the host starts from IDLE write band
+5 with fine 384 and 180 at 400 MHz, and at ss band 5 with fine 128 at 300 MHz, with the reset
+code until the codes arrive. The reference's phase steps across one ring period by 13 ps, and by
+1 ps through the step before the earliest reference rise that cut LIN's low phase in the first
+window; each deck runs two reference periods past the enable's rise, since div8sel re-phases on
+that rise or the next. Its shortest CKOUT half-period goes into half_period_injection beside the
+transistor runs', and the bench prints each deck's shortest LIN and CKOUT and longest CKOUT
+half-periods. `make enable-sweep` runs the sweep alone (doc/enable_sweep.rst). The model runs each schedule from the same code,
 enable and ring phase. In run Y the lock runs took 18.6, 15.0 and 27.4 minutes of wall time at tt,
 ss and ff and the step runs 12.4, 11.9 and 20.1. By hand, with the three corners side by side and
 nothing else running (`signoff sim signoff/mdll.toml loop` at tt, ss and ff on a fresh clone of
@@ -435,8 +478,8 @@ commit 36e1e9b, whose benches are those of run Y), the lock run took 11.9, 9.2 a
 (706, 547 and 1063 CPU s) and the step run 7.4, 6.9 and 13.1 minutes, with every loop row as in
 run Y, so at ff the design aim of 12 minutes a run is missed (pending `loop_time`). On commit
 87e1514 the same hand runs had taken 8.2, 7.8 and 14.4 minutes for the lock run (doc/loop_full.rst). The specification's two shorter runs for a corner
-over 30 minutes are not built, since no run is over 30 minutes in run Y. The whole 121-cycle run
-stays as `make loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with
+over 30 minutes are not built, since no run is over 30 minutes in run Y. The whole run (122 cycles,
+121 before commit 4c93c2a) stays as `make loop-full`, which took 12.7, 11.9 and 22.0 minutes by hand on commit 87e1514 with
 every loop row met (doc/loop_full.rst).
 
 ## Doubled wire loads
@@ -478,8 +521,9 @@ make test          # tests of the measurement code, the model and the RTL
 `make BENCH CORNER=ss` runs one bench at one corner (`refbuf mux spur dl div sel bbpd spine model
 loop logic`), `make signoff` runs the whole sign-off, and `.ci/run` is what CI runs. These make
 targets run outside CI and their results are recorded in doc/: `make loop-full CORNER=ff` runs the
-transistor loop as one run of 121 reference cycles, as it was before the split (doc/loop_full.rst),
-`make loop300` runs the transistor loop once at 300 MHz at ss, `make duty-range CORNER=ss` runs
+transistor loop as one run of 122 reference cycles, as it was before the split (doc/loop_full.rst),
+`make loop300` runs the transistor loop once at 300 MHz at ss, `make enable-sweep CORNER=tt` runs
+the loop bench's enable sweep alone (doc/enable_sweep.rst), `make duty-range CORNER=ss` runs
 the spine bench with its seeded duty runs at 2.4 GHz as well as 3.2 GHz (doc/runs_outside_ci.rst), `make crossings` runs each block's
 shortest bench, the model bench and the loop at the range crossings and writes doc/crossings.rst,
 `make wires` runs every corner bench at tt, ss and ff with doubled wire loads and writes
@@ -497,7 +541,7 @@ spur-split` adds the two variants that split it between the mux and the detector
 | benches/ | the benches (`python3 benches/NAME.py`, run by signoff), the run helpers, the measurement code, the noise estimate and loop_top, the wrapper that runs mdll_ctrl in the transistor loop |
 | rtl/ | mdll_ctrl and its modules: seq, band_search, bb_acc, lock_det, ref_watchdog and regs |
 | model/ | the edge-by-edge model, its jitter relations and the typical tables for the logic bench |
-| tb/ | the logic bench, mdll_ctrl in Icarus through cocotb against the model |
+| tb/ | the logic bench, mdll_ctrl in Icarus through cocotb against the model, and the runs of mdll_ctrl that the loop bench takes its model runs and its enable order from |
 | tools/ | the runners of the range crossings and of the doubled wire loads, and the margin table |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model, the noise estimate and the RTL, planted faults, test inputs |
