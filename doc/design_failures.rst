@@ -765,8 +765,9 @@ Enable cut a pulse before the codes reached the line
    ran the code before the start: the reset code, or band search's last trial, 128 LSB out. Where
    that code is slower, the window's reference came inside LOUT's high phase and cut LIN's low half
    period. The line either swallowed the cut pulse, leaving CKOUT high for up to 950% of the nominal,
-   or passed it as a CKOUT runt. The reset code is the slower one at tt above about 2.6 GHz and at ss
-   over the whole range (model tables).
+   or passed it as a CKOUT runt. The reset code is the slower one at tt and 3.2 GHz (385.3 against
+   318.7 ps a ring period at band 5, fine 384) and at ss and 2.4 GHz (515.4 against 409.2 ps at
+   band 5, fine 128), read from the model tables of commit ee34778 (model).
 
    The sweep of run AF held the codes from the deck's start, with en before the reference. The hand
    runs on commit 5eb077d held the reset code only until en. loop_top presets the codes that it
@@ -1075,6 +1076,20 @@ Enable sweep decks collapse at ff with 1 fC
    hold the same detector as the sel bench's, whose ff collapses are the detector's tail. Fix: the
    sweep's ff decks take 0.03 fC, as the sel bench's ff decks do, and went through at 2 ps with no
    collapse (2307 CPU s; shortest CKOUT half-period 76.54% against 77.62% at 1 fC).
+
+Enable order read a code change off its edge
+   The enable order run (tb/enable_order.py) first required a code change within 1 ps of a REFB
+   edge. At ss and 300 MHz it read band search's start code 1 ps further off (make enable-sweep at
+   ss on commit 671bdca), because the harness applies the plant's edges on whole picoseconds, and two
+   in one picosecond a picosecond apart, while a 300 MHz period is not a whole number of them. Fix
+   (commit be028c2): 3 ps.
+
+Enable sweep stopped on a deck with no window
+   Run AR's first attempt (commit 671bdca, rtl/ of commit be028c2) stopped at its 39 ps deck of the
+   tt host start at fine 384: "no select window opened after the enable". The first window had been
+   refused, as the ring ran the slower reset code, so the count re-phased two reference periods
+   later, after the deck's end. Fix (commit 7e3a765): such a deck keeps its half periods and is
+   counted in sweep_no_window_enables. Run AR then counted 18 such decks.
 
 Supply run collapsed at 2 ps
    With the schedules one cycle longer (commit 4c93c2a) the tt supply run of 181 cycles stopped

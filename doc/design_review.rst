@@ -525,7 +525,7 @@ order made, found once the sweep took that order from the RTL.
      - rows drift_lock, drift_half_period
    * - 49
      - Codes reached the line after div8sel's first REFB rise: LIN cut to 25.70%, CKOUT 14.72%
-       or stalled (runs AR, AS).
+       or stalled (runs AR, AS, schematic).
      - high
      - inj_en rises a REFB cycle after the codes load.
      - row half_period_injection; logic case ``codes_on_the_line_before_the_enable``

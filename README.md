@@ -416,7 +416,7 @@ make enable-sweep runs AR and AS). Every row of the two benches was met. Against
   tt (0.378 before), start_error 16.91, 16.57 and 16.082 ps, and reference_spur -54.388 dBc at tt
   (schematic).
 - The supply run held lock, with CKOUT half periods of at least 93.351% and the phase error back
-  inside 1 ps 68 cycles after the step.
+  inside 1 ps 68 cycles after the step (schematic).
 - Every step row kept its figure.
 - In the model, cold_lock is 1.138, 1.158 and 1.144 us, relock 0.2683, 0.265 and 0.2683 us,
   half_period_refloss 83.21, 76.19 and 86.77%, loop_bandwidth 1.188, 1.125 and 3.56 MHz, and
@@ -426,7 +426,7 @@ make enable-sweep runs AR and AS). Every row of the two benches was met. Against
   4038 CPU s, against run AF's 93 decks and 1972, 1856 and 2862 CPU s.
 - At tt the supply run's time step collapsed at 2 ps and the run was taken again at 1.5 ps: 3834
   CPU s for both and 99.3 minutes on the shared machine. Its deck now takes a charge tolerance of
-  3 fC and goes through at 2 ps: 2439 CPU s by hand, lock held and CKOUT at least 93.53%
+  3 fC and goes through at 2 ps: 2439 CPU s by hand, lock held and CKOUT at least 93.53% (schematic)
   (doc/design_failures.rst, Supply run collapsed at 2 ps).
 
 ### What each bench changed for run time
